@@ -1,0 +1,39 @@
+# Citrell: build, tests and the main job. `make test` is the README's test command (and CI's).
+SHELL := bash
+PY    ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim rtl-test pytest test signoff loop plots clean
+
+all: cosim
+
+# The ratio-word logic compiled for ngspice's d_cosim (Icarus), read by the loop bench.
+cosim: build/cosim/citrell_mash.vvp
+build/cosim/citrell_mash.vvp: $(wildcard rtl/*.sv)
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ -s citrell_mash_cosim rtl/citrell_mash.sv
+
+# The logic's self-checking bench in Icarus.
+rtl-test:
+	bash tb/run_mash.sh
+
+# Short tests of the project's own measurement code.
+pytest:
+	$(PY) -m pytest -q tests
+
+# Sign-off: every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
+signoff: all
+	set -e; for c in $(CONFIGS); do signoff run $$c; done
+
+test: all pytest rtl-test signoff
+
+# The main job: the transistor loop at typical, its lock figures and the lock transient plot.
+loop: all
+	signoff sim signoff/citrell.toml loop --corner tt
+	$(PY) doc/plots/make_plots.py lock build/signoff/citrell.sim.loop/spec/loop/tt
+
+plots:
+	$(PY) doc/plots/make_plots.py ring build/signoff/citrell.sim.ring/spec/ring/tt
+
+clean:
+	rm -rf build
