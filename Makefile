@@ -7,15 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: cosim
 
-# The ratio-word logic compiled for ngspice's d_cosim (Icarus), read by the loop bench.
-cosim: build/cosim/citrell_mash.vvp
-build/cosim/citrell_mash.vvp: $(wildcard rtl/*.sv)
-	mkdir -p build/cosim
-	iverilog -g2012 -o $@ -s citrell_mash_cosim rtl/citrell_mash.sv
-
-# The logic's self-checking bench in Icarus.
-rtl-test:
-	bash tb/run_mash.sh
+# The logic: its Icarus bench, synthesis check, lint, and the d_cosim build that the loop bench
+# reads (cosim: build/cosim/citrell_mash.vvp).
+include mk/rtl.mk
 
 # Short tests of the project's own measurement code.
 pytest:

@@ -32,6 +32,8 @@ PHASE_STEP = 1e-9        # reference leads the divided edge by 1 ns at the start
 SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "9")) * 1e-6   # run before the window
 WINDOW_CYCLES = 100
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz
+T_RSTB = 40e-9           # divider reset released after the logic's first words (d_cosim starts at 0000)
+COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of paths in sim_args
 
 # Preset codes at the typical corner (the calibration logic sets them in the product).
 BAND = int(os.environ.get("CITRELL_BAND", "32"))   # band of 1.0 GHz at vc ~0.9 V (ring bench)
@@ -74,13 +76,16 @@ xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
 * static codes and controls
 {static}
 vcp_en cp_en 0 {enable}
-vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd})
+vrstb rstb 0 pwl(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {vdd})
+vlrst lrstb 0 pwl(0 0 1n 0 1.05n {vdd})
+vlow lowin 0 0
 
-* the ratio word: citrell_mash in Icarus (d_cosim), bits through kit buffers to the divider
-aref [refc div rstb] [d_ref d_div d_rstb] a2d
+* the ratio word: citrell_mash in Icarus (d_cosim), bits through kit buffers to the divider; the
+* divider stays in reset until the logic's first words are out (T_RSTB)
+aref [refc div lrstb lowin lowin] [d_ref d_div d_rstb d_spread d_recentre] a2d
 .model a2d adc_bridge(in_low={vdd * 0.45:.3f} in_high={vdd * 0.55:.3f} rise_delay=1e-12 fall_delay=1e-12)
-amash [d_ref d_div d_rstb] [d_n3 d_n2 d_n1 d_n0] mash
-.model mash d_cosim simulation="ivlng" sim_args=["{ROOT / 'build/cosim/citrell_mash.vvp'}"]
+amash [d_ref d_div d_rstb d_spread d_recentre] [d_n3 d_n2 d_n1 d_n0] mash
+.model mash d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=100p
 ad2a [d_n3 d_n2 d_n1 d_n0] [an3 an2 an1 an0] d2a
 .model d2a dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=100p t_fall=100p)
 xb3 an3 0 0 vio vio n3 sky130_fd_sc_hd__buf_2
@@ -102,6 +107,7 @@ set num_threads=1
 option method=trap
 {save}
 tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
+set numdgt=15
 wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(xdut.vc)
 meas tran i_ip avg i(vdd_ip) from={max(tstop - WINDOW_CYCLES * T_REF, 0):.6e} to={tstop:.6e}
 .endc
@@ -131,8 +137,12 @@ def main():
     folder = c["dir"] / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    if not (ROOT / "build/cosim/citrell_mash.vvp").exists():
-        raise ngspice.SimulationFailed("build/cosim/citrell_mash.vvp is missing: run 'make cosim'")
+    vvp = ROOT / "build/cosim/citrell_mash.vvp"
+    if not vvp.exists():
+        raise ngspice.SimulationFailed(f"{vvp} is missing: run 'make cosim'")
+    link = folder / COSIM
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
 
     # 1. the locked control voltage, from the open loop at two presets
     probe = 150e-9
