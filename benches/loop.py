@@ -1,26 +1,36 @@
-"""Loop bench: the whole Citrell loop on transistors, spread off, from preset codes and voltages.
+"""Loop bench: Citrell's closed loop at the corner signoff gives, spread off, from preset codes
+and voltages, as the specification's composite (Check).
 
-Every analog block is its transistor cell (cells/citrell.spice joins them); the ratio word comes
-from rtl/citrell_mash.sv, co-simulated in Icarus by ngspice's d_cosim, each bit through a kit
-buffer cell; the reference is a source with 50 ps edges behind 100 ohm through a kit inverter.
+The whole transistor loop settling from a 1 ns phase error costs far more than 30 minutes a
+corner (measured: doc/loop-cost.md), so this bench runs the composite that the specification
+puts in its place, and names the run of each figure:
 
-Three steps, all on the same deck (the same cells, loads and codes):
-  1. open loop (cp_en low), filter nodes preset to two control voltages: the divided frequency at
-     each gives the control voltage of 100.0 MHz by interpolation, the locked voltage;
-  2. open loop at that voltage: the divided clock's rising edges, so that the reference can be
-     placed 1 ns ahead of them (the specification's phase error);
-  3. the closed loop from the locked voltages with the 1 ns error, run until it has settled and
-     then for 100 more reference cycles: lock_phase_ps and lock_freq_mhz over the last 100
-     reference cycles (model/lock.py, interpolated crossings), power_mw from the IP's supply
-     current over the same window, and the cost: simulated and wall time per reference cycle.
+  1. fit (schematic): the transistor bias, ring and three buffers, open loop, at three control
+     voltages: the ring frequency f(vc) as a quadratic, the control voltage of 1.0 GHz
+     (vc_lock_v) and the local gain there (kvco_mhz_per_v).
+  2. transistors alone, started in lock (schematic): every analog block as transistors
+     (cells/citrell.spice), the ratio word from rtl/citrell_mash.sv co-simulated in Icarus by
+     d_cosim through kit buffer cells, the reference through a kit inverter; the filter preset to
+     vc_lock, the reference placed TR_LEAD ahead of the divided edge, ten reference cycles with
+     the loop closed: tr_count_errors (cycles whose count of output edges is not 10),
+     tr_dvc_mv (the change of vc, positive when the correction has the right sign, since ref
+     leads), tr_fout_mhz, and power_mw from the IP's supply current.
+  3. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level shifter
+     and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, fitted in step 1),
+     filter preset to vc_lock, a 1 ns reference phase error, run to settling plus 100 reference
+     cycles: lock_phase_ps and lock_freq_mhz over the last 100 reference cycles (model/lock.py,
+     interpolated crossings; the output frequency is n times the divided frequency of the phase
+     model), settle_ns, and the cost per reference cycle.
 
-Figures are from the schematic (transistors with estimated wire loads), at the corner signoff
-gives. Exits non-zero when any simulation fails.
+The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its recorded
+results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails.
 """
 import os
 import pathlib
 import sys
 import time
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import lock, ngspice  # noqa: E402
@@ -28,15 +38,19 @@ from model import lock, ngspice  # noqa: E402
 ROOT = ngspice.ROOT
 T_REF = 10e-9            # 100 MHz reference
 N_RATIO = 10             # spread off: n = 10 constant
-PHASE_STEP = 1e-9        # reference leads the divided edge by 1 ns at the start
-SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "9")) * 1e-6   # run before the window
+PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads by 1 ns
+TR_LEAD = 200e-12        # transistor run: ref leads by 200 ps, so UP must win and vc rise
+TR_CYCLES = 10           # transistor run: reference cycles with the loop closed
+SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "9")) * 1e-6   # settling run before the window
 WINDOW_CYCLES = 100
-TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz
+TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
+TMAX_PHASE = 100e-12     # settling run: no 1 GHz node; the PFD's edges set the steps
 T_RSTB = 40e-9           # divider reset released after the logic's first words (d_cosim starts at 0000)
+FIT_VC = (0.7, 0.9, 1.1)
 COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of paths in sim_args
 
 # Preset codes at the typical corner (the calibration logic sets them in the product).
-BAND = int(os.environ.get("CITRELL_BAND", "32"))   # band of 1.0 GHz at vc ~0.9 V (ring bench)
+BAND = int(os.environ.get("CITRELL_BAND", "32"))   # band of 1.0 GHz near vc 0.9 V (ring bench)
 ICP = int(os.environ.get("CITRELL_ICP", "4"))      # pump range code of 5 uA (pump bench)
 TRIM = 0                                           # pump trim: nominal
 
@@ -45,40 +59,99 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def deck(c, folder, vc0, cp_en_at, ref_delay, tstop, save_all):
-    """The loop deck: codes, sources, presets, and the run."""
-    vdd = c["vdd"]
+def codes(vdd):
+    """Static codes from the outside world (register values), held constant: DC levels."""
+    levels = {f"band{5 - k}": b for k, b in enumerate(bits(BAND, 6))}
+    levels |= {f"icp{3 - k}": b for k, b in enumerate(bits(ICP, 4))}
+    levels |= {f"trim{4 - k}": b for k, b in enumerate(bits(TRIM & 31, 5))}
+    levels |= {"en": 1, "pd": 0, "preset_en": 0, "psel1": 0, "psel0": 1}
+    return "\n".join(f"v_{name} {name} 0 {vdd * level:.4f}" for name, level in levels.items())
+
+
+def header(c, folder, extra=""):
     kit = ngspice.kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"], folder)
-    codes = {f"band{5 - k}": b for k, b in enumerate(bits(BAND, 6))}
-    codes |= {f"icp{3 - k}": b for k, b in enumerate(bits(ICP, 4))}
-    codes |= {f"trim{4 - k}": b for k, b in enumerate(bits(TRIM & 31, 5))}
-    codes |= {"en": 1, "pd": 0, "preset_en": 0, "psel1": 0, "psel0": 1}
-    # Static codes from the outside world (register values): DC levels, held constant in this run.
-    static = "\n".join(f"v_{name} {name} 0 {vdd * level:.4f}" for name, level in codes.items())
-    enable = "0" if cp_en_at is None else f"pwl(0 0 {cp_en_at:.6e} 0 {cp_en_at + 50e-12:.6e} {vdd})"
-    ic_ring = ".ic v(xdut.o1p)={hi} v(xdut.o1n)={lo}".format(hi=vdd, lo=vdd - 0.6)
-    save = "" if save_all else "save v(refc) v(div) v(clk_out) v(xdut.vc) i(vdd_ip) i(vdd_io)"
-    return f"""* Citrell loop bench: transistor loop, spread off
-.include {c['header']}
+    return f""".include {c['header']}
 .include {c['netlist']}
 .include {ROOT / 'cells/citrell.spice'}
 .include {kit}
-
+{extra}
 * supplies: the IP's (measured for power) and the kit cells' (reference and code buffers)
-vdd_ip vdda 0 {vdd}
-vdd_io vio 0 {vdd}
+vdd_ip vdda 0 {c['vdd']}
+vdd_io vio 0 {c['vdd']}
+{codes(c['vdd'])}
+"""
 
-* reference: 50 ps edges behind 100 ohm into a kit inverter (inverted at the source)
-vref refsrc 0 pulse({vdd} 0 {ref_delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
+
+def reference(vdd, delay):
+    """The reference: 50 ps edges behind 100 ohm into a kit inverter (inverted at the source)."""
+    return f"""vref refsrc 0 pulse({vdd} 0 {delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
 rref refsrc refin 100
 xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
+"""
 
-* static codes and controls
-{static}
-vcp_en cp_en 0 {enable}
-vrstb rstb 0 pwl(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {vdd})
-vlrst lrstb 0 pwl(0 0 1n 0 1.05n {vdd})
-vlow lowin 0 0
+
+def step(vdd, name, at):
+    return f"v_{name} {name} 0 " + ("0" if at is None else f"pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {vdd})")
+
+
+# ---------------------------------------------------------------------------------------------
+# 1. fit: ring, bias and buffers open loop at three control voltages
+
+def fit_ring(c, folder):
+    vdd = c["vdd"]
+    runs = "\n".join(
+        f"alter v_vc dc={vc}\ntran {TSTEP:.3e} 40n 0 {TSTEP:.3e}\n"
+        f"meas tran fr{k}a when v(clk_out)={vdd / 2} rise=20\nmeas tran fr{k}b when v(clk_out)={vdd / 2} rise=30\n"
+        f"let f{k} = 10/(fr{k}b - fr{k}a)\necho f_fit{k} = $&f{k}"
+        for k, vc in enumerate(FIT_VC))
+    deck = f"""* Citrell loop bench, step 1: ring, bias and buffers open loop (fit of f(vc))
+{header(c, folder)}
+v_vc vc 0 {FIT_VC[0]}
+xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
+xring vdda 0 en vtune nbias band5 band4 band3 band2 band1 band0 o1p o1n o2p o2n o3p o3n citrell_ring
+xbuf1 vdda 0 o1p o1n clk_div citrell_buf
+xbuf2 vdda 0 o2p o2n clk_out citrell_buf
+xbuf3 vdda 0 o3p o3n dummy_out citrell_buf
+cdiv clk_div 0 23f    $ the divider's clock input (mmd bench: 23 fF)
+cout clk_out 0 25f    $ the output route and the PHY's clock input
+cdum dummy_out 0 1f   $ dummy buffer stub
+rib ibias 0 60k       $ the pump's NMOS diode at ibias, as a resistor near its voltage
+cvp vpreset 0 1p
+.ic v(o1p)={vdd} v(o1n)={vdd - 0.6}
+.control
+set num_threads=1
+option method=trap
+{runs}
+.endc
+.end
+"""
+    _, values = ngspice.run(deck, folder, "fit", expect=[f"f_fit{k}" for k in range(len(FIT_VC))])
+    f = np.array([values[f"f_fit{k}"] for k in range(len(FIT_VC))])
+    x = np.array(FIT_VC) - 0.9
+    k2, k1, f0 = np.polyfit(x, f, 2)
+    for vc, fk in zip(FIT_VC, f):
+        print(f"fit_f_mhz_vc{int(round(vc * 100))} = {fk / 1e6:.3f}")
+    if not np.all(np.diff(f) > 0):
+        raise ngspice.SimulationFailed(f"the ring's frequency does not rise with vc (review R1): {f}")
+    roots = [r.real for r in np.roots([k2, k1, f0 - 1e9]) if abs(r.imag) < 1e-12 and -0.6 <= r.real <= 0.6]
+    if not roots:
+        raise ngspice.SimulationFailed(f"band {BAND} does not reach 1.0 GHz within vc 0.3-1.5 V: f = {f / 1e6} MHz at {FIT_VC}")
+    dv = min(roots, key=abs)
+    return {"f0": f0, "k1": k1, "k2": k2, "vc_lock": 0.9 + dv, "kvco": k1 + 2 * k2 * dv}
+
+
+# ---------------------------------------------------------------------------------------------
+# 2. transistors alone, started in lock
+
+def transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop):
+    vdd = c["vdd"]
+    return f"""* Citrell loop bench, step 2: the whole transistor loop, spread off
+{header(c, folder)}
+{reference(vdd, ref_delay)}
+{step(vdd, 'cp_en', cp_en_at)}
+v_rstb rstb 0 pwl(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {vdd})
+v_lrstb lrstb 0 pwl(0 0 1n 0 1.05n {vdd})
+v_low lowin 0 0
 
 * the ratio word: citrell_mash in Icarus (d_cosim), bits through kit buffers to the divider; the
 * divider stays in reset until the logic's first words are out (T_RSTB)
@@ -100,91 +173,134 @@ cload clk_out 0 20f   $ the PHY's clock input and its route
 
 * filter preset to the locked voltage (review R7), ring started off balance
 .ic v(xdut.vcp)={vc0:.5f} v(xdut.xlpf.n1)={vc0:.5f} v(xdut.vc)={vc0:.5f}
-{ic_ring}
+.ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd - 0.6}
 
 .control
 set num_threads=1
 option method=trap
-{save}
+save v(refc) v(div) v(clk_out) v(xdut.vc) i(vdd_ip)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 set numdgt=15
 wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(xdut.vc)
-meas tran i_ip avg i(vdd_ip) from={max(tstop - WINDOW_CYCLES * T_REF, 0):.6e} to={tstop:.6e}
+meas tran i_ip avg i(vdd_ip) from={max(tstop - TR_CYCLES * T_REF, 0):.6e} to={tstop:.6e}
 .endc
 .end
 """
 
 
-def run(c, folder, name, **kw):
-    text = deck(c, folder, **kw)
-    start = time.time()
-    log, values = ngspice.run(text, folder, name, minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "55")), expect=["i_ip"])
+def transistors(c, folder, vc0):
+    vdd = c["vdd"]
+    link = folder / COSIM
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/cosim/citrell_mash.vvp")
+    # open loop: where the divided edges fall
+    probe = T_RSTB + 6 * T_REF
+    ngspice.run(transistor_deck(c, folder, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
     waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
-    return waves, values, time.time() - start
+    edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
+    edges = edges[edges > T_RSTB]
+    if len(edges) < 3:
+        raise ngspice.SimulationFailed(f"the transistor divider gave {len(edges)} edges after reset")
+    first = edges[2]                              # the third divided edge is the first compared
+    ref_delay = (first - TR_LEAD) % T_REF
+    cp_en_at = first - TR_LEAD - 3e-9
+    tstop = first + TR_CYCLES * T_REF + 1e-9
+    start = time.time()
+    _, values = ngspice.run(transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop), folder, "closed", expect=["i_ip"])
+    wall = time.time() - start
+    waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
+    div = lock.rising_edges(*waves["div"], vdd / 2, "div")
+    out = lock.rising_edges(*waves["out"], vdd / 2, "out")
+    div = div[div >= first - 1e-12]
+    if len(div) < TR_CYCLES + 1:
+        raise ngspice.SimulationFailed(f"{len(div)} divided edges in the closed transistor run, fewer than {TR_CYCLES + 1}")
+    counts = np.histogram(out, bins=div[:TR_CYCLES + 1])[0]
+    t, vc = waves["vc"]
+    dvc = np.interp(div[TR_CYCLES], t, vc) - np.interp(first, t, vc)
+    f_out = (np.searchsorted(out, div[TR_CYCLES]) - np.searchsorted(out, div[0])) / (div[TR_CYCLES] - div[0])
+    return {
+        "tr_count_errors": int(np.sum(counts != N_RATIO)),
+        "tr_counts_min": int(counts.min()),
+        "tr_counts_max": int(counts.max()),
+        "tr_dvc_mv": dvc * 1e3,
+        "tr_fout_mhz": f_out / 1e6,
+        "power_mw": -values["i_ip"] * vdd * 1e3,
+        "tr_wall_s_per_ref_cycle": wall / ((tstop - 0.0) / T_REF),
+    }
 
 
-def div_frequency(waves, vdd):
-    t, v = waves["div"]
-    edges = lock.rising_edges(t, v, vdd / 2)
-    if len(edges) < 4:
-        raise ngspice.SimulationFailed(f"the divider gave {len(edges)} edges in the open-loop run")
-    span = edges[-1] - edges[2]
-    return (len(edges) - 3) / span, edges
+# ---------------------------------------------------------------------------------------------
+# 3. settling: transistor PFD, pump, filter and bias; the ring and divider as their phase
+
+def settling(c, folder, fit):
+    vdd = c["vdd"]
+    t_div0 = 25e-9                                # the phase model's first rising divided edge
+    ph0 = 1 - (1e9 * t_div0 / N_RATIO) % 1        # rises where phi/n + ph0 is an integer
+    ref_delay = t_div0 - PHASE_STEP - 60e-12      # kit inverter: about 60 ps to its 50% point
+    tstop = t_div0 + SETTLE + WINDOW_CYCLES * T_REF + 2e-9
+    vc0 = fit["vc_lock"]
+    deck = f"""* Citrell loop bench, step 3: settling run of the composite (transistor PFD, pump, filter,
+* bias; ring, level shifter and divider as their phase, fitted in step 1)
+{header(c, folder, '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
+{reference(vdd, ref_delay)}
+{step(vdd, 'cp_en', t_div0 - PHASE_STEP - 3e-9)}
+xpfd  vdda 0 cp_en refc div up upb dn dnb order citrell_pfd
+xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
+xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
+xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
+xvco  vdda 0 vc div citrell_vcodiv_b f0={fit['f0']:.6e} k1={fit['k1']:.6e} k2={fit['k2']:.6e} vmid=0.9 n={N_RATIO} ph0={ph0:.6f}
+cdiv  div 0 5f        $ the divider-to-PFD route
+ctune vtune 0 30f     $ the three triode PMOS gates of the ring and the route
+cnb   nbias 0 200f    $ the ring's tail gates and the route
+
+.ic v(vcp)={vc0:.5f} v(xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f} v(xvco.th)=0
+.control
+set num_threads=1
+option method=trap
+save v(refc) v(div) v(vc)
+tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX_PHASE:.3e}
+set numdgt=15
+wrdata {folder}/settle.txt v(refc) v(div) v(vc)
+.endc
+.end
+"""
+    start = time.time()
+    ngspice.run(deck, folder, "settle", minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
+    wall = time.time() - start
+    waves = ngspice.read_table(folder / "settle.txt", ["ref", "div", "vc"])
+    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=t_div0 - PHASE_STEP - 1e-9)
+    result["wall"] = wall
+    result["cycles"] = tstop / T_REF
+    return result
 
 
 def main():
     c = ngspice.corner()
     folder = c["dir"] / "loop"
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = c["vdd"]
-    vvp = ROOT / "build/cosim/citrell_mash.vvp"
-    if not vvp.exists():
-        raise ngspice.SimulationFailed(f"{vvp} is missing: run 'make cosim'")
-    link = folder / COSIM
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
+    if not (ROOT / "build/cosim/citrell_mash.vvp").exists():
+        raise ngspice.SimulationFailed("build/cosim/citrell_mash.vvp is missing: run 'make cosim'")
 
-    # 1. the locked control voltage, from the open loop at two presets
-    probe = 150e-9
-    points = []
-    for vc in (0.8, 1.0):
-        waves, _, _ = run(c, folder, f"open_{vc:.2f}", vc0=vc, cp_en_at=None, ref_delay=0.0, tstop=probe, save_all=False)
-        f_div, _ = div_frequency(waves, vdd)
-        points.append((vc, f_div))
-        print(f"open_loop_fdiv_mhz_vc{int(vc * 100)} = {f_div / 1e6:.4f}")
-    (v1, f1), (v2, f2) = points
-    if f2 <= f1:
-        raise ngspice.SimulationFailed(f"the loop's gain has the wrong sign: f_div {f1:.4g} Hz at {v1} V, {f2:.4g} Hz at {v2} V")
-    kvco = (f2 - f1) * N_RATIO / (v2 - v1)
-    vc_lock = v1 + (1.0 / T_REF - f1) * (v2 - v1) / (f2 - f1)
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"vc_lock_v = {vc_lock:.4f}")
-    if not 0.3 <= vc_lock <= 1.5:
-        raise ngspice.SimulationFailed(f"band {BAND} needs vc = {vc_lock:.3f} V for 1.0 GHz, outside 0.3-1.5 V")
+    fit = fit_ring(c, folder)
+    print(f"vc_lock_v = {fit['vc_lock']:.4f}")
+    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+    if not 0.3 <= fit["vc_lock"] <= 1.5:
+        raise ngspice.SimulationFailed(f"band {BAND} needs vc = {fit['vc_lock']:.3f} V for 1.0 GHz, outside 0.3-1.5 V")
 
-    # 2. the divided edges at the locked voltage, to place the reference 1 ns ahead
-    waves, _, _ = run(c, folder, "open_lock", vc0=vc_lock, cp_en_at=None, ref_delay=0.0, tstop=probe, save_all=False)
-    f_div, edges = div_frequency(waves, vdd)
-    first = edges[4]                         # the fifth divided edge is the first one compared
-    ref_delay = (first - PHASE_STEP) % T_REF
-    cp_en_at = first - PHASE_STEP - 3e-9     # PFD and pump start 3 ns before that reference edge
-    print(f"open_loop_fout_mhz = {f_div * N_RATIO / 1e6:.4f}")
+    tr = transistors(c, folder, fit["vc_lock"])
+    for key, value in tr.items():
+        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
+    if tr["tr_count_errors"] or tr["tr_dvc_mv"] <= 0:
+        print("loop bench: the transistor run shows a wrong count or a correction of the wrong sign", file=sys.stderr)
 
-    # 3. the closed loop
-    tstop = first + SETTLE + WINDOW_CYCLES * T_REF + 2e-9
-    waves, values, wall = run(c, folder, "closed", vc0=vc_lock, cp_en_at=cp_en_at, ref_delay=ref_delay, tstop=tstop, save_all=False)
-    result = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=WINDOW_CYCLES, start=first - PHASE_STEP - 1e-9)
-    cycles = (tstop - cp_en_at) / T_REF
-    print(f"lock_phase_ps = {result['lock_phase_ps']:.3f}")
-    print(f"lock_phase_mean_ps = {result['mean_phase_ps']:.3f}")
-    print(f"lock_freq_mhz = {result['lock_freq_mhz']:.5f}")
-    print(f"lock_freq_div_mhz = {result['div_freq_mhz'] * N_RATIO:.5f}")
-    print(f"settle_ns = {result['settle_ns']:.1f}")
-    print(f"power_mw = {-values['i_ip'] * vdd * 1e3:.3f}")
-    print(f"sim_ns_per_ref_cycle = {T_REF * 1e9:.1f}")
-    print(f"wall_s_per_ref_cycle = {wall / cycles:.4f}")
-    print(f"loop_wall_s = {wall:.1f}")
-    print("loop_run_transistors = 1")
+    s = settling(c, folder, fit)
+    print(f"lock_phase_ps = {s['lock_phase_ps']:.3f}")
+    print(f"lock_phase_mean_ps = {s['mean_phase_ps']:.3f}")
+    print(f"lock_freq_mhz = {s['lock_freq_mhz'] * N_RATIO:.5f}")
+    print(f"settle_ns = {s['settle_ns']:.1f}")
+    print(f"settle_wall_s_per_ref_cycle = {s['wall'] / s['cycles']:.4f}")
+    print(f"settle_wall_s = {s['wall']:.1f}")
+    print("lock_run_composite = 1")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,197 @@
+* citrell_cp: current-steering charge pump with a replica-servoed UP source.
+* Architecture, "Blocks"; design review R12 (compliance 0.3-1.5 V at 1.71 V) and R13 (trim).
+*
+* DN: cascoded NMOS mirror of ibias (low-voltage cascode, mirror drains held ~0.15 V by vcn),
+*   so DN needs ~0.3 V at vcp. UP: at vcp 1.5 V and vdd 1.71 V only ~0.2 V is left, too little
+*   for a cascode, so the UP source is one long PMOS in weak inversion whose gate vgp is set by
+*   a servo: a replica PMOS (same legs, same always-on switch) drives node rr into a replica of
+*   the DN sink, and amplifier A1 moves vgp until rr equals vcp. The main UP source then sees
+*   the replica's drain voltage and carries the replica's current, i.e. the DN current at that
+*   very vcp, over the whole range, saturated or not.
+* Steering: UP and DN switch between vcp and the dump node; amplifier A2 (unity gain) holds the
+*   dump node at vcp, so the source nodes do not jump at switching (no charge sharing).
+*   A1 and A2 have complementary input pairs (NMOS and PMOS halves summed at the output), so
+*   they follow 0.3-1.5 V.
+* Range icp3..icp0: DN = 10 uA x (10 + icp[2:0]) / (30 - 13*icp3) -> 3.33..5.67 uA (icp3 = 0),
+*   5.88..10.0 uA (icp3 = 1); largest step x1.10 (10 -> 11 units). Nominal 5.00 uA: icp = 0101.
+* Trim trim4..trim0 (two's complement t, -16..15): UP legs 84 + 16*(1-trim4) + 8*trim3 +
+*   4*trim2 + 2*trim1 + trim0 = 100 + t units against a 100-unit replica: UP = DN x (1 + t/100).
+* en low: ibias disconnected, NMOS gates to vss, PMOS gates to vdd: no current into vcp.
+.subckt citrell_cp vdd vss en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
+
+* ---- control complements (min inverters)
+xmi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi2 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi3 t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi4 t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi5 t3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi6 t3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi7 t2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi8 t2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi9 t1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi10 t1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi11 t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi12 t0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi13 i3b icp3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi14 i3b icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi15 i2b icp2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi16 i2b icp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi17 i1b icp1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi18 i1b icp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi19 i0b icp0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmi20 i0b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- reference: ibias (10 uA from the bias block) into a cascoded diode of 30 (or 17) units.
+* Unit NMOS W4/L1: 0.33-0.59 uA, weak-to-moderate inversion, Vdsat ~0.1 V; L=1 for matching.
+xmen ibias en vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmenp vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmcr vbn vcn dref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdr dref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17
+xmdr3 dref g3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
+* g3 = vbn while icp3 = 0, vss while icp3 = 1
+xmg3n g3 i3b vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg3p g3 icp3 vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg3d g3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* g0..g2 = vbn while icpk = 1, vss otherwise
+xmg0n g0 icp0 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg0p g0 i0b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg0d g0 i0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg1n g1 icp1 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg1p g1 i1b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg1d g1 i1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg2n g2 icp2 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg2p g2 i2b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg2d g2 i2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- cascode bias: 4 units into a PMOS diode (vbp), mirrored 1:1 into a narrow NMOS diode:
+* vcn = Vgs(cascode) + ~0.15 V, so the mirror drains sit near 0.15 V.
+xmb1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmb4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb5 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---- DN sink: 10 + icp[2:0] units, cascode, steering switches to vcp or dump
+xmdn ddn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xmdn0 ddn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn1 ddn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmdn2 ddn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmdnc cdn vcn ddn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsdn vcp dn cdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsdnb dump dnb cdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- replica of the DN sink, switch always on, into node rr
+xmrn drn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xmrn0 drn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrn1 drn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- replica UP source: 100 units PMOS W1/L2 (50 nA each at 5 uA: weak inversion,
+* saturated from ~0.14 V at 125 C), switch always on, into rr
+xmrp drp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
+xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- main UP source: 84 fixed units + trim legs 16 (on while trim4 = 0), 8, 4, 2, 1
+xmup dup vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=84
+xmup4 dup gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xmup3 dup gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xmup2 dup gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xmup1 dup gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xmup0 dup gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trim gate selects: gt4 = vgp while trim4 = 0; gtk = vgp while trimk = 1; else vdd
+xmt4n gt4 t4b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt4p gt4 trim4 vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt4u gt4 t4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt3n gt3 trim3 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt3p gt3 t3b vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt3u gt3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2n gt2 trim2 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2p gt2 t2b vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt2u gt2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt1n gt1 trim1 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt1p gt1 t1b vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt1u gt1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt0n gt0 trim0 vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt0p gt0 t0b vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmt0u gt0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- A1, servo: (+) rr, (-) vcp, out vgp; Miller capacitor vgp-rr across the replica PMOS
+* NMOS half (works from ~0.7 V up), tail 4 units
+xms1 sa1 rr stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2 vgp vcp stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms3 stn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xms4 sa1 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms5 vgp sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* PMOS half (works up to ~1.1 V at 1.71 V), tail 1:1 of vbp
+xms6 sb1 rr stp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms7 vgp vcp stp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms8 stp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms9 sb1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms10 vgp sb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsen vgp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Miller 0.4 pF: (14.15 um)^2 x 2 fF/um2
+xccs vgp rr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* ---- A2, dump buffer: (+) vcp, (-) and out dump; 1 pF on dump holds it through a pulse.
+* Each half's tail (16-28 uA) exceeds the largest pump current (11.6 uA), which the dump node
+* must take alone while the other switch is steered to vcp (long pulses in acquisition).
+xma1 aa1 vcp atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma2 dump dump atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xma3 atn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
+xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xma6 ab1 vcp atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xma7 dump dump atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xma8 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
+xma9 ab1 ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xma10 dump ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* 1.0 pF: (22.35 um)^2 x 2 fF/um2
+xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* ---- estimated wire loads
+cw_enb enb vss 1f $ wire ~10 um met1
+cw_t4b t4b vss 0.5f $ wire ~5 um met1
+cw_t3b t3b vss 0.5f $ wire ~5 um met1
+cw_t2b t2b vss 0.5f $ wire ~5 um met1
+cw_t1b t1b vss 0.5f $ wire ~5 um met1
+cw_t0b t0b vss 0.5f $ wire ~5 um met1
+cw_i3b i3b vss 0.5f $ wire ~5 um met1
+cw_i2b i2b vss 0.5f $ wire ~5 um met1
+cw_i1b i1b vss 0.5f $ wire ~5 um met1
+cw_i0b i0b vss 0.5f $ wire ~5 um met1
+cw_vbn vbn vss 8f $ wire ~80 um met1 along the NMOS mirror rows
+cw_dref dref vss 3f $ wire ~30 um met1
+cw_g3 g3 vss 3f $ wire ~30 um met1
+cw_g0 g0 vss 1f $ wire ~10 um met1
+cw_g1 g1 vss 1.5f $ wire ~15 um met1
+cw_g2 g2 vss 2f $ wire ~20 um met1
+cw_vbp vbp vss 4f $ wire ~40 um met1
+cw_vcn vcn vss 4f $ wire ~40 um met1
+cw_ddn ddn vss 2f $ wire ~20 um met1
+cw_cdn cdn vss 1f $ wire ~10 um met1
+cw_drn drn vss 2f $ wire ~20 um met1
+cw_crn crn vss 1f $ wire ~10 um met1
+cw_rr rr vss 3f $ wire ~30 um met1
+cw_drp drp vss 3f $ wire ~30 um met1 along the replica row
+cw_dup dup vss 3f $ wire ~30 um met1 along the UP row
+cw_gt4 gt4 vss 2f $ wire ~20 um met1
+cw_gt3 gt3 vss 1f $ wire ~10 um met1
+cw_gt2 gt2 vss 1f $ wire ~10 um met1
+cw_gt1 gt1 vss 0.5f $ wire ~5 um met1
+cw_gt0 gt0 vss 0.5f $ wire ~5 um met1
+cw_vgp vgp vss 8f $ wire ~80 um met1 over both PMOS rows
+cw_vcp vcp vss 5f $ wire ~50 um met2 to the filter
+cw_dump dump vss 3f $ wire ~30 um met1
+cw_sa1 sa1 vss 1f $ wire ~10 um met1
+cw_sb1 sb1 vss 1f $ wire ~10 um met1
+cw_stn stn vss 1f $ wire ~10 um met1
+cw_stp stp vss 1f $ wire ~10 um met1
+cw_aa1 aa1 vss 1f $ wire ~10 um met1
+cw_ab1 ab1 vss 1f $ wire ~10 um met1
+cw_atn atn vss 1f $ wire ~10 um met1
+cw_atp atp vss 1f $ wire ~10 um met1
+.ends citrell_cp
