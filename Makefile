@@ -31,3 +31,8 @@ plots:
 
 clean:
 	rm -rf build
+
+# The whole transistor loop settling from 1 ns at typical: hours, not part of CI; the results are
+# recorded in doc/loop-cost.md.
+loop-full: all
+	signoff sim signoff/citrell.toml loop_full --corner tt

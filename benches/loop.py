@@ -143,7 +143,7 @@ option method=trap
 # ---------------------------------------------------------------------------------------------
 # 2. transistors alone, started in lock
 
-def transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop):
+def transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop, window=TR_CYCLES):
     vdd = c["vdd"]
     return f"""* Citrell loop bench, step 2: the whole transistor loop, spread off
 {header(c, folder)}
@@ -172,28 +172,29 @@ xdut vdda 0 refc en cp_en pd rstb preset_en psel1 psel0
 cload clk_out 0 20f   $ the PHY's clock input and its route
 
 * filter preset to the locked voltage (review R7), ring started off balance
-.ic v(xdut.vcp)={vc0:.5f} v(xdut.xlpf.n1)={vc0:.5f} v(xdut.vc)={vc0:.5f}
+.ic v(xdut.vcp)={vc0:.5f} v(xdut.xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f}
 .ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd - 0.6}
 
 .control
 set num_threads=1
 option method=trap
-save v(refc) v(div) v(clk_out) v(xdut.vc) i(vdd_ip)
+save v(refc) v(div) v(clk_out) v(vc) i(vdd_ip)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 set numdgt=15
-wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(xdut.vc)
-meas tran i_ip avg i(vdd_ip) from={max(tstop - TR_CYCLES * T_REF, 0):.6e} to={tstop:.6e}
+wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(vc)
+meas tran i_ip avg i(vdd_ip) from={max(tstop - window * T_REF, 0):.6e} to={tstop:.6e}
 .endc
 .end
 """
 
 
-def transistors(c, folder, vc0):
+def divided_edge(c, folder, vc0):
+    """Open loop from the preset: the time of the third divided edge after the divider's reset,
+    the first one the closed run compares (the runs are the same up to the pump's start)."""
     vdd = c["vdd"]
     link = folder / COSIM
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/cosim/citrell_mash.vvp")
-    # open loop: where the divided edges fall
     probe = T_RSTB + 6 * T_REF
     ngspice.run(transistor_deck(c, folder, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
     waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
@@ -201,7 +202,12 @@ def transistors(c, folder, vc0):
     edges = edges[edges > T_RSTB]
     if len(edges) < 3:
         raise ngspice.SimulationFailed(f"the transistor divider gave {len(edges)} edges after reset")
-    first = edges[2]                              # the third divided edge is the first compared
+    return edges[2], edges
+
+
+def transistors(c, folder, vc0):
+    vdd = c["vdd"]
+    first, _ = divided_edge(c, folder, vc0)
     ref_delay = (first - TR_LEAD) % T_REF
     cp_en_at = first - TR_LEAD - 3e-9
     tstop = first + TR_CYCLES * T_REF + 1e-9

@@ -80,8 +80,8 @@ def run(deck, folder, name, minutes=30, expect=()):
     return log, values
 
 
-ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*\bfailed\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*)$")
-HARMLESS = re.compile(r"(?i)(warning: .*|.*ignored.*|.*no compatibility mode selected.*)")
+ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*\bfailed\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*|.*non-existent node.*)$")
+HARMLESS = re.compile(r"(?i)(warning: (?!.*non-existent node).*|.*no compatibility mode selected.*)")
 
 
 def check(log, path="deck"):

@@ -1,0 +1,55 @@
+"""Full loop run: the whole Citrell loop on transistors settling from a 1 ns reference phase
+error, spread off, at the corner signoff gives (`make loop-full`, or
+`signoff sim signoff/citrell.toml loop_full --corner tt`).
+
+It costs far more than the 30 minutes a corner that CI gives a bench, so CI runs the
+specification's composite (benches/loop.py) and this run's results are recorded in
+doc/loop-cost.md, failures too. Same deck, codes and presets as the loop bench's transistor
+step: the ring fitted open loop for the locked control voltage, the divided edges found open
+loop, then the closed loop from the filter preset at that voltage with the reference 1 ns ahead,
+run until it has settled and for 100 more reference cycles. Figures are from the schematic.
+"""
+import pathlib
+import sys
+import time
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop  # noqa: E402
+from loop import lock, ngspice  # noqa: E402
+
+
+def main():
+    c = ngspice.corner()
+    folder = c["dir"] / "loop_full"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = c["vdd"]
+    fit = loop.fit_ring(c, folder)
+    print(f"vc_lock_v = {fit['vc_lock']:.4f}")
+    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+    first, _ = loop.divided_edge(c, folder, fit["vc_lock"])
+    ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
+    cp_en_at = first - loop.PHASE_STEP - 3e-9
+    tstop = first + loop.SETTLE + loop.WINDOW_CYCLES * loop.T_REF + 2e-9
+    start = time.time()
+    deck = loop.transistor_deck(c, folder, fit["vc_lock"], cp_en_at, ref_delay, tstop, window=loop.WINDOW_CYCLES)
+    _, values = ngspice.run(deck, folder, "full", minutes=600, expect=["i_ip"])
+    wall = time.time() - start
+    waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
+    r = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=loop.WINDOW_CYCLES, start=cp_en_at)
+    print(f"lock_phase_ps = {r['lock_phase_ps']:.3f}")
+    print(f"lock_phase_mean_ps = {r['mean_phase_ps']:.3f}")
+    print(f"lock_freq_mhz = {r['lock_freq_mhz']:.5f}")
+    print(f"lock_freq_div_mhz = {r['div_freq_mhz'] * loop.N_RATIO:.5f}")
+    print(f"settle_ns = {r['settle_ns']:.1f}")
+    print(f"power_mw = {-values['i_ip'] * vdd * 1e3:.3f}")
+    print(f"full_wall_s = {wall:.0f}")
+    print(f"full_wall_s_per_ref_cycle = {wall / (tstop / loop.T_REF):.3f}")
+    print("lock_run_transistors = 1")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationFailed, ValueError) as error:
+        print(f"loop_full bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
