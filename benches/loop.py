@@ -150,7 +150,7 @@ def transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop, window=TR_CYCLES
 {reference(vdd, ref_delay)}
 {step(vdd, 'cp_en', cp_en_at)}
 v_rstb rstb 0 pwl(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {vdd})
-v_lrstb lrstb 0 pwl(0 0 1n 0 1.05n {vdd})
+v_lrstb lrstb 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})   $ a reset pulse: the RTL resets on its falling edge
 v_low lowin 0 0
 
 * the ratio word: citrell_mash in Icarus (d_cosim), bits through kit buffers to the divider; the

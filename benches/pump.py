@@ -15,7 +15,8 @@ junction areas and estimated wire loads):
      inverters), aligned; PFD into the pump into the filter, filter nodes started at 0.9 V;
      the pump's current into the filter read through a 0 V ammeter.
        cp_charge_fc                net charge into vcp per reference cycle (mean of 20)
-       pfd_up_width_ps, pfd_dn_width_ps, pfd_min_pulse_ps   UP and DN pulse widths at vdd/2
+       pfd_up_width_ps, pfd_dn_width_ps, pfd_min_pulse_ps   UP and DN pulse widths at vdd/2,
+                                   each on its vcp-side switch gate (upb low, dn high)
        static_phase_ps             the ref-to-div offset that cancels that charge,
                                    cp_charge / Icp (positive: ref must lag div)
        pump_power_mw               PFD + pump supply power over the window (the bias block's
@@ -127,7 +128,7 @@ def tran_deck(c, folder, kit):
             f"meas tran i_bias avg i(vdd_b) from={t0:.6e} to={t1:.6e}"]
     for k in range(CYCLES):
         n = SKIP + 1 + k
-        meas.append(f"meas tran upw{k} trig v(up) val={vdd / 2} rise={n} targ v(up) val={vdd / 2} fall={n}")
+        meas.append(f"meas tran upw{k} trig v(upb) val={vdd / 2} fall={n} targ v(upb) val={vdd / 2} rise={n}")
         meas.append(f"meas tran dnw{k} trig v(dn) val={vdd / 2} rise={n} targ v(dn) val={vdd / 2} fall={n}")
     meas = "\n".join(meas)
     return f"""* pump bench, transient: PFD, pump and filter in lock, ref and div aligned
