@@ -217,7 +217,7 @@ def transistors(c, folder, vc0):
     waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
     out = lock.rising_edges(*waves["out"], vdd / 2, "out")
-    div = div[div >= first - 1e-12]
+    div = div[div >= first - T_REF / 2]
     if len(div) < TR_CYCLES + 1:
         raise ngspice.SimulationFailed(f"{len(div)} divided edges in the closed transistor run, fewer than {TR_CYCLES + 1}")
     counts = np.histogram(out, bins=div[:TR_CYCLES + 1])[0]
