@@ -49,9 +49,14 @@ T_RSTB = 40e-9           # divider reset released after the logic's first words 
 FIT_VC = (0.7, 0.9, 1.1)
 COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of paths in sim_args
 
-# Preset codes at the typical corner (the calibration logic sets them in the product).
-BAND = int(os.environ.get("CITRELL_BAND", "32"))   # band of 1.0 GHz near vc 0.9 V (ring bench)
-ICP = int(os.environ.get("CITRELL_ICP", "4"))      # pump range code of 5 uA (pump bench)
+# Preset codes by corner (the calibration logic sets them in the product; it is not built yet):
+# the band of 1.0 GHz near vc 0.9 V from the ring bench, and the pump range code that brings
+# Icp*Kvco nearest 5 uA x 100 MHz/V from the ring bench's local Kvco and the pump's range law
+# (Icp = ibias*(10 + icp[2:0])/(30 - 13*icp3), ibias about 11 uA).
+PRESETS = {"tt": (15, 1), "ss_hot": (31, 5), "ff_cold": (4, 0)}
+_corner = os.environ.get("SIGNOFF_CORNER", "tt")
+BAND = int(os.environ.get("CITRELL_BAND", PRESETS.get(_corner, PRESETS["tt"])[0]))
+ICP = int(os.environ.get("CITRELL_ICP", PRESETS.get(_corner, PRESETS["tt"])[1]))
 TRIM = 0                                           # pump trim: nominal
 
 
