@@ -41,7 +41,7 @@ N_RATIO = 10             # spread off: n = 10 constant
 PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads by 1 ns
 TR_LEAD = 200e-12        # transistor run: ref leads by 200 ps, so UP must win and vc rise
 TR_CYCLES = 10           # transistor run: reference cycles with the loop closed
-SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "9")) * 1e-6   # settling run before the window
+SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "14")) * 1e-6  # settling run before the window
 WINDOW_CYCLES = 100
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
 TMAX_PHASE = 100e-12     # settling run: no 1 GHz node; the PFD's edges set the steps

@@ -31,7 +31,7 @@ def ring(run):
     ax.axhspan(900, 1100, color="C1", alpha=0.15, label="0.9-1.1 GHz")
     ax.set_xlabel("vc (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"Ring tuning curves, every band (schematic)\nrun: {run}", fontsize=8)
+    ax.set_title(f"Ring tuning, every band, from its ends at vc 0.3 and 1.5 V (schematic)\nrun: ring bench, {run}", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
@@ -39,27 +39,34 @@ def ring(run):
 
 
 def lock_transient(run):
-    waves = ngspice.read_table(run / "loop/wave.txt", ["ref", "div", "out", "vc"])
+    """The settling run's phase error and vc: the loop bench's composite (loop/settle.txt), or the
+    whole-transistor run (loop_full/wave.txt) when RUN is a loop_full run."""
+    if (run / "loop_full/wave.txt").exists():
+        waves = ngspice.read_table(run / "loop_full/wave.txt", ["ref", "div", "out", "vc"])
+        what, name = "whole loop on transistors (make loop-full)", "lock_transient_full.png"
+    else:
+        waves = ngspice.read_table(run / "loop/settle.txt", ["ref", "div", "vc"])
+        what, name = "composite: transistor PFD, pump, filter, bias; ring and divider as their phase", "lock_transient.png"
     vdd = float(np.max(waves["ref"][1]))
     ref = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
     t_div = waves["div"][0]
     t_ref, err = lock.phase_errors(ref, div, 10e-9, (t_div[0], t_div[-1]))
-    keep = np.abs(err) < 5e-9
-    fig, (a, b) = plt.subplots(2, 1, figsize=(6, 5), dpi=90, sharex=True)
-    a.plot(t_ref[keep] * 1e6, err[keep] * 1e12, ".", ms=2)
+    fig, (a, b) = plt.subplots(2, 1, figsize=(6, 5), dpi=80, sharex=True)
+    a.plot(t_ref * 1e6, err * 1e12, ".", ms=1.5)
     a.axhline(50, color="C3", lw=0.6)
     a.axhline(-50, color="C3", lw=0.6)
     a.set_ylabel("phase error t_div - t_ref (ps)")
     a.grid(alpha=0.3)
     t, vc = waves["vc"]
-    b.plot(t * 1e6, vc, lw=0.6)
+    step = max(1, t.size // 20000)
+    b.plot(t[::step] * 1e6, vc[::step], lw=0.6)
     b.set_ylabel("vc (V)")
     b.set_xlabel("time (us)")
     b.grid(alpha=0.3)
-    a.set_title(f"Lock transient, transistor loop, spread off (schematic)\nrun: {run}", fontsize=8)
+    a.set_title(f"Lock from a 1 ns phase error, spread off, schematic\n{what}\nrun: loop bench, {run}", fontsize=7)
     fig.tight_layout()
-    fig.savefig(HERE / "lock_transient.png")
+    fig.savefig(HERE / name)
 
 
 if __name__ == "__main__":
