@@ -18,7 +18,32 @@ at 1.8 V +-5% from -40 to 125 C.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistors with junction areas and estimated wire loads) unless
+the row says otherwise; nothing is extracted yet (the ring is not drawn). "tt" is the typical
+corner (tt, 1.8 V, 27 C). Each names the bench that made it (`signoff sim signoff/citrell.toml
+BENCH --corner tt`, or `make test`'s `signoff run`).
+
+| figure | value | limit | run |
+|---|---|---|---|
+| lock phase error, last 100 reference cycles, tt | 16.5 ps | <= 50 ps | loop bench, settling run of the composite: transistor PFD, pump, filter and bias, the ring and divider as their phase fitted at the corner; schematic |
+| lock frequency, last 100 reference cycles, tt | 999.975 MHz | 999.9-1000.1 | same run |
+| ten reference cycles on transistors, started in lock, tt | count 10 in every cycle; vc +2.4 mV with ref leading (right sign) | | loop bench, step 2, whole transistor loop with the co-simulated modulator; schematic |
+| power, loop in lock, tt | 8.87 mW | <= 40 mW | loop bench, step 2; schematic |
+| ring near 1 GHz, tt | band 15: 987 MHz at vc 0.9 V, Kvco 130 MHz/V at vc_lock 1.00 V | | loop bench, step 1 (fit); schematic |
+| lowest / highest ring frequency, tt | 610 / 1976 MHz | <= 900 / >= 1100 | ring bench; schematic |
+| least band overlap, tt | 78.8% | >= 20% | ring bench; schematic |
+| ring drift, band near 1 GHz, vc 0.9 V, -40 to 125 C, tt | 18.2% | budget 2% (review R3) | ring bench; schematic; open |
+| divider counts, n changing every cycle over 4..15 | 0 errors in 145 cycles, at 1.0 and 1.5 GHz, tt, ss_hot, ff_cold | 0 | mmd bench; schematic |
+| pump current error over vcp 0.3-1.5 V, tt | 0.36% | < 2% | pump bench; schematic |
+| pump net charge a cycle, aligned inputs, tt | +0.039 fC | | pump bench; schematic |
+| modulator mean ratio over 2^16 cycles | within 4.7e-5 | 1e-4 | mash bench (Icarus, RTL) |
+| ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
+
+Not built yet, and listed in signoff/pending with their rows: the calibration logic (sequencer,
+band search, Kvco count, trim, lock detection, registers, profile), the phase-domain model
+(bandwidth, peaking, spread, hold, jitter, agreement), the ring layout, the logic's flow, the
+planted faults and the duty bench. The whole transistor loop settling from 1 ns takes hours a
+corner; its recorded runs are in doc/loop-cost.md.
 
 ## Tools
 
