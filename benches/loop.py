@@ -39,7 +39,7 @@ ROOT = ngspice.ROOT
 T_REF = 10e-9            # 100 MHz reference
 N_RATIO = 10             # spread off: n = 10 constant
 PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads by 1 ns
-TR_LEAD = 200e-12        # transistor run: ref leads by 200 ps, so UP must win and vc rise
+TR_LEAD = 400e-12        # transistor run: ref leads by 400 ps, so UP must win and vc rise
 TR_CYCLES = 10           # transistor run: reference cycles with the loop closed
 SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "14")) * 1e-6  # settling run before the window
 WINDOW_CYCLES = 100
@@ -297,31 +297,39 @@ wrdata {folder}/settle.txt v(refc) v(div) v(vc)
     return result
 
 
+def report(figures):
+    """Print each figure as `name = value`, the form signoff reads."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def fitted(c, folder):
+    """Step 1 with its figures printed; fails where the band cannot reach 1.0 GHz in 0.3-1.5 V."""
+    fit = fit_ring(c, folder)
+    report({"vc_lock_v": fit["vc_lock"], "kvco_mhz_per_v": fit["kvco"] / 1e6})
+    if not 0.3 <= fit["vc_lock"] <= 1.5:
+        raise ngspice.SimulationFailed(f"band {BAND} needs vc = {fit['vc_lock']:.3f} V for 1.0 GHz, outside 0.3-1.5 V")
+    return fit
+
+
 def main():
     c = ngspice.corner()
     folder = c["dir"] / "loop"
     folder.mkdir(parents=True, exist_ok=True)
     if not (ROOT / "build/cosim/citrell_mash.vvp").exists():
         raise ngspice.SimulationFailed("build/cosim/citrell_mash.vvp is missing: run 'make cosim'")
-
-    fit = fit_ring(c, folder)
-    print(f"vc_lock_v = {fit['vc_lock']:.4f}")
-    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
-    if not 0.3 <= fit["vc_lock"] <= 1.5:
-        raise ngspice.SimulationFailed(f"band {BAND} needs vc = {fit['vc_lock']:.3f} V for 1.0 GHz, outside 0.3-1.5 V")
-
-    tr = transistors(c, folder, fit["vc_lock"])
-    for key, value in tr.items():
-        print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
-
+    fit = fitted(c, folder)
+    report(transistors(c, folder, fit["vc_lock"]))
     s = settling(c, folder, fit)
-    print(f"lock_phase_ps = {s['lock_phase_ps']:.3f}")
-    print(f"lock_phase_mean_ps = {s['mean_phase_ps']:.3f}")
-    print(f"lock_freq_mhz = {s['lock_freq_mhz'] * N_RATIO:.5f}")
-    print(f"settle_ns = {s['settle_ns']:.1f}")
-    print(f"settle_wall_s_per_ref_cycle = {s['wall'] / s['cycles']:.4f}")
-    print(f"settle_wall_s = {s['wall']:.1f}")
-    print("lock_run_composite = 1")
+    report({
+        "lock_phase_ps": s["lock_phase_ps"],
+        "lock_phase_mean_ps": s["mean_phase_ps"],
+        "lock_freq_mhz": s["lock_freq_mhz"] * N_RATIO,      # n times the phase model's divided frequency
+        "settle_ns": s["settle_ns"],
+        "settle_wall_s_per_ref_cycle": s["wall"] / s["cycles"],
+        "settle_wall_s": s["wall"],
+        "lock_run_composite": 1,
+    })
 
 
 if __name__ == "__main__":

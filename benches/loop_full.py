@@ -23,9 +23,7 @@ def main():
     folder = c["dir"] / "loop_full"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    fit = loop.fit_ring(c, folder)
-    print(f"vc_lock_v = {fit['vc_lock']:.4f}")
-    print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.2f}")
+    fit = loop.fitted(c, folder)
     first, _ = loop.divided_edge(c, folder, fit["vc_lock"])
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
     cp_en_at = first - loop.PHASE_STEP - 3e-9
@@ -36,15 +34,17 @@ def main():
     wall = time.time() - start
     waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
     r = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=loop.WINDOW_CYCLES, start=cp_en_at)
-    print(f"lock_phase_ps = {r['lock_phase_ps']:.3f}")
-    print(f"lock_phase_mean_ps = {r['mean_phase_ps']:.3f}")
-    print(f"lock_freq_mhz = {r['lock_freq_mhz']:.5f}")
-    print(f"lock_freq_div_mhz = {r['div_freq_mhz'] * loop.N_RATIO:.5f}")
-    print(f"settle_ns = {r['settle_ns']:.1f}")
-    print(f"power_mw = {-values['i_ip'] * vdd * 1e3:.3f}")
-    print(f"full_wall_s = {wall:.0f}")
-    print(f"full_wall_s_per_ref_cycle = {wall / (tstop / loop.T_REF):.3f}")
-    print("lock_run_transistors = 1")
+    loop.report({
+        "lock_phase_ps": r["lock_phase_ps"],
+        "lock_phase_mean_ps": r["mean_phase_ps"],
+        "lock_freq_mhz": r["lock_freq_mhz"],
+        "lock_freq_div_mhz": r["div_freq_mhz"] * loop.N_RATIO,
+        "settle_ns": r["settle_ns"],
+        "power_mw": -values["i_ip"] * vdd * 1e3,
+        "full_wall_s": wall,
+        "full_wall_s_per_ref_cycle": wall / (tstop / loop.T_REF),
+        "lock_run_transistors": 1,
+    })
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ project uses ngspice's default (1e-3) with trap and a 20 ps step ceiling.
 1. Fit (schematic): bias, ring and three buffers open loop at vc = 0.7, 0.9, 1.1 V: f(vc) as a
    quadratic, the locked control voltage and the local Kvco.
 2. Transistors alone, started in lock (schematic): the whole transistor loop, filter preset to
-   the locked voltage, the reference 200 ps ahead of the divided edge, ten reference cycles:
+   the locked voltage, the reference 400 ps ahead of the divided edge at its source, ten reference cycles:
    the count of output edges in each divided cycle (must be 10), the change of vc (must be
    positive: the right sign), the output frequency, and the power.
 3. Settling (composite): transistor PFD, pump, filter and bias; the ring, level shifter and
