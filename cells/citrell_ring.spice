@@ -1,4 +1,4 @@
-* citrell_ring: banded three-stage CML ring oscillator, 0.74-2.07 GHz at tt (schematic).
+* citrell_ring: banded three-stage CML ring oscillator, 0.61-1.98 GHz at tt (schematic).
 *
 * Three NMOS differential pairs with composite-poly loads and tail sources (the published
 * three-stage differential ring of the specification, Product; the architecture, Blocks).
@@ -6,14 +6,21 @@
 * segment on each output together with a matching tail leg: conductance and current step
 * together and the swing i_u*R_u = 0.6 V holds. Band code b: load G = (24 + b) g_u, tail
 * I = (24 + b) i_u, with g_u = 1/(22.6 k) and i_u = 26.6 uA (one unit leg at nbias).
-* Band plan (ring bench, tt, schematic): 0.74 GHz (band 0, vc 0.3 V) to 2.07 GHz (band 63,
-* vc 1.5 V), 17-25 MHz a step: wide so that the slow-hot corner and an extracted ring at
+* Band plan (ring bench, tt, schematic): 0.61 GHz (band 0, vc 0.3 V) to 1.98 GHz (band 63,
+* vc 1.5 V), 17-26 MHz a step: wide so that the slow-hot corner and an extracted ring at
 * 0.8 of this speed still reach 1.2 GHz (the architecture, "Composite resistor"; review R5).
 * A triode lvt PMOS across each load, gate at vtune, tunes continuously: vtune falls as vc
 * rises (citrell_bias), the load conductance rises and the frequency rises (review R1).
 * Loads are the composite poly of the architecture ("Composite resistor"): res_high_po in
 * series with res_xhigh_po, 4.8:1 in body resistance, whose temperature coefficients cancel
 * (review R3). Pairs and tails at L = 0.30 um against flicker (review R6).
+* Temperature (scratch runs at tt, band 15, vc 0.9 V, schematic, -40 to 125 C): this ring
+* drifts -18.2% (ring bench); with the xhigh_po body's stated TC applied in a scratch copy of
+* the kit's model, -13.4%. With ideal loads and vtune held at its 27 C value the ring moves
+* +0.1%, and with ideal loads and the tuning PMOS off -12.0%: the pairs slow the ring as their
+* mobility falls (a bare ring of these pairs with ideal R, C and tails: -10.9%, and +3.2% with
+* the model's mobility TC zeroed), and the replica holds the tuning PMOS's conductance flat, so
+* nothing offsets the pairs. Open: a conductance that rises ~20% over the range at every band.
 * en low: tail switches and load-segment switches open, the ring stops with every output
 * at vdd.
 * Outputs: o1p/o1n to buffer 1 (divider), o2p/o2n to buffer 2 (clk_out), o3p/o3n to a dummy

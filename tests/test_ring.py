@@ -1,0 +1,238 @@
+"""Short tests of the ring bench's measurement code (benches/ring.py): band overlaps, the tuning
+sign (review R1), one oscillation mode, the run window, the settling check, and the frequency
+measures run by ngspice on signals of known frequency. Known answers are written here."""
+import math
+import pathlib
+import shutil
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import ring  # noqa: E402
+from model.ngspice import SimulationFailed, run  # noqa: E402
+
+
+# --- overlaps: share of the wider band's width, in band order
+
+def test_overlap_known_answer():
+    # bands 100-200 and 150-260 MHz: 50 MHz shared, wider band 110 MHz wide
+    assert ring.overlaps({0: (100.0, 200.0), 1: (150.0, 260.0)}) == pytest.approx([100 * 50 / 110])
+
+
+def test_overlap_reads_either_end_order():
+    assert ring.overlaps({0: (200.0, 100.0), 1: (260.0, 150.0)}) == pytest.approx([100 * 50 / 110])
+
+
+def test_overlap_of_disjoint_bands_is_zero():
+    assert ring.overlaps({0: (100.0, 200.0), 1: (210.0, 300.0)}) == [0.0]
+
+
+@pytest.mark.parametrize("ends, least_at", [
+    ({0: (100.0, 200.0), 1: (190.0, 290.0), 2: (200.0, 300.0)}, 0),  # least overlap first
+    ({0: (100.0, 200.0), 1: (110.0, 210.0), 2: (200.0, 300.0)}, 1),  # least overlap last
+])
+def test_overlap_least_found_in_both_orders(ends, least_at):
+    shares = ring.overlaps(ends)
+    assert len(shares) == 2
+    assert min(shares) == pytest.approx(10.0)
+    assert shares[least_at] == pytest.approx(10.0)
+    assert shares[1 - least_at] == pytest.approx(90.0)
+
+
+@pytest.mark.parametrize("ends", [
+    {},
+    {0: (100.0, 200.0)},
+    {0: (100.0, 200.0), 2: (150.0, 260.0)},  # band 1 missing
+    {0: (100.0, 200.0), 1: (150.0, float("nan"))},
+    {0: (100.0, 200.0), 1: (150.0, "260")},
+    {0: (100.0, 200.0), 1: (150.0,)},
+    {0: (100.0, 200.0), 1: (0.0, 260.0)},
+    {0: (100.0, 100.0), 1: (100.0, 100.0)},  # no width
+])
+def test_overlap_missing_or_garbled_fails(ends):
+    with pytest.raises(SimulationFailed):
+        ring.overlaps(ends)
+
+
+# --- the tuning sign (review R1): f(1.5 V) must exceed f(0.3 V)
+
+def test_wrong_sign_known_answer():
+    ends = {0: (100.0, 200.0), 1: (210.0, 205.0), 2: (300.0, 300.0), 3: (310.0, 400.0)}
+    assert ring.wrong_sign(ends) == [1, 2]
+
+
+def test_right_sign_passes():
+    assert ring.wrong_sign({0: (100.0, 200.0), 1: (150.0, 260.0)}) == []
+
+
+def test_wrong_sign_missing_band_fails():
+    with pytest.raises(SimulationFailed):
+        ring.wrong_sign({0: (100.0, 200.0), 2: (150.0, 260.0)})
+
+
+# --- one oscillation mode: ring and clock buffer agree within 1%
+
+def test_one_mode_passes_within_one_percent():
+    ring.one_mode({"f": 1000.0, "f_buf": 1009.0}, ["f", "f_buf"])
+    ring.one_mode({"f": 1000.0, "f_buf": 991.0}, ["f", "f_buf"])
+
+
+@pytest.mark.parametrize("values", [
+    {"f": 1000.0, "f_buf": 500.0},   # buffer misses every other edge
+    {"f": 1000.0, "f_buf": 2000.0},  # ring in a mode at half the buffer's rate
+    {"f": 1000.0, "f_buf": 1011.0},
+    {"f": 0.0, "f_buf": 0.0},
+    {"f": -1000.0, "f_buf": -1000.0},
+    {"f": 1000.0, "f_buf": float("nan")},
+    {"f": float("nan"), "f_buf": 1000.0},
+    {"f": 1000.0},
+    {"f_buf": 1000.0},
+])
+def test_one_mode_refuses(values):
+    with pytest.raises(SimulationFailed):
+        ring.one_mode(values, ["f", "f_buf"])
+
+
+# --- the window of a band-end run and the settling check of a power-up run
+
+def test_window_known_answer():
+    line = ring.window("flow")
+    assert line.startswith("let tstop = ")
+    tstop = eval(line.split("=", 1)[1], {"flow": 1.0})  # the frequency in GHz
+    assert tstop == pytest.approx(3e-9 + 4.5 / 0.9e9)  # 8 ns; 2x or 1/2 of the periods fails
+    assert eval(line.split("=", 1)[1], {"flow": 0.5}) == pytest.approx(3e-9 + 9 / 0.9e9)
+
+
+def test_settled_passes_equal_windows():
+    ring.settled({"f_a": 1000.0, "f": 1000.5}, ["f"])
+
+
+@pytest.mark.parametrize("values", [
+    {"f_a": 995.0, "f": 1000.0},  # still moving by 0.5%
+    {"f_a": 1005.0, "f": 1000.0},
+    {"f_a": 1000.0, "f": 0.0},
+    {"f_a": float("nan"), "f": 1000.0},
+])
+def test_settled_refuses_a_moving_ring(values):
+    with pytest.raises(SimulationFailed):
+        ring.settled(values, ["f"])
+
+
+def test_settled_missing_value_fails():
+    with pytest.raises(SimulationFailed):
+        ring.settled({"f": 1000.0}, ["f"])
+
+
+# --- the frequency measures, run by ngspice on known signals
+
+@pytest.fixture
+def bench_corner(tmp_path, monkeypatch):
+    """The environment signoff would hand over (only vdd and the folder are read here)."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found: the frequency-measure tests cannot run")
+    for key, value in dict(SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.8", SIGNOFF_TEMP="27",
+                           SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+                           SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path)).items():
+        monkeypatch.setenv(key, value)
+    return tmp_path
+
+
+def held(level=1.5):
+    """The nodes whose operating point the bench checks, held at LEVEL (V)."""
+    return [f"vop{k} {node} 0 {level}" for k, node in enumerate(ring.OP_NODES) if node not in ("o2p", "o2n")]
+
+
+def signals(f_ring_hz, f_buf_hz, duty=0.3):
+    """o2p/o2n in antiphase at F_RING_HZ (0.3 V a side about 1.5 V); clk_out a 0-1.8 V pulse
+    train at F_BUF_HZ with DUTY high, so that a rise-to-fall count would be off by a part of a
+    period; the other checked nodes held at 1.5 V."""
+    period = 1 / f_buf_hz
+    return "\n".join(held() + [
+        f"vp o2p 0 sin(1.5 0.3 {f_ring_hz:.6g})",
+        f"vn o2n 0 sin(1.5 -0.3 {f_ring_hz:.6g})",
+        f"vc clk_out 0 pulse(0 1.8 0.1n 10p 10p {duty * period - 10e-12:.6g} {period:.6g})",
+        "rp o2p 0 1k", "rn o2n 0 1k", "rc clk_out 0 1k",
+    ])
+
+
+def measure_deck(f_ring_hz, f_buf_hz, lines):
+    return "* known signals for the ring bench's measures\n" + signals(f_ring_hz, f_buf_hz) + \
+        "\n.control\n" + "\n".join(lines + ["quit"]) + "\n.endc\n.end\n"
+
+
+def test_frequency_measure_known_answer(bench_corner):
+    _, values = run(measure_deck(1.25e9, 1.25e9, ring.measure("f", ring.LOCAL)), bench_corner, "known",
+                    expect=["f", "f_buf"])
+    assert values["f"] == pytest.approx(1250.0, rel=1e-3)
+    assert values["f_buf"] == pytest.approx(1250.0, rel=1e-3)
+    ring.one_mode(values, ["f_buf"])
+    ring.op_sane(values, ["f"], 1.8)
+
+
+def test_frequency_measure_sees_a_slower_buffer(bench_corner):
+    _, values = run(measure_deck(1.25e9, 0.9e9, ring.measure("f", ring.LOCAL)), bench_corner, "slow",
+                    expect=["f", "f_buf"])
+    assert values["f"] == pytest.approx(1250.0, rel=1e-3)
+    assert values["f_buf"] == pytest.approx(900.0, rel=1e-3)
+    with pytest.raises(SimulationFailed):
+        ring.one_mode(values, ["f_buf"])
+
+
+def test_frequency_measure_buffer_at_half_rate_fails(bench_corner):
+    # 625 MHz gives too few buffer edges in the window: the measure fails, and so must the run
+    with pytest.raises(SimulationFailed):
+        run(measure_deck(1.25e9, 0.625e9, ring.measure("f", ring.LOCAL)), bench_corner, "half",
+            expect=["f", "f_buf"])
+
+
+def test_powerup_measure_known_answer(bench_corner):
+    lines = ring.measure_powerup("f", 1000.0)
+    assert any(line.endswith(" uic") and line.startswith("tran ") for line in lines)
+    _, values = run(measure_deck(0.9e9, 0.9e9, lines), bench_corner, "powerup", expect=["f", "f_a", "f_buf"])
+    assert values["f_a"] == pytest.approx(900.0, rel=1e-3)
+    assert values["f"] == pytest.approx(900.0, rel=1e-3)
+    assert values["f_buf"] == pytest.approx(900.0, rel=1e-3)
+    ring.settled(values, ["f"])
+
+
+def test_frequency_measure_without_oscillation_fails(bench_corner):
+    # a still ring: no zero crossing, so the measures fail and the run must raise
+    deck = "* still ring\nvp o2p 0 1.5\nvn o2n 0 1.5\nvc clk_out 0 0\n" + "\n".join(held()) + "\n.control\n" + \
+        "\n".join(ring.measure("f", ring.LOCAL) + ["quit"]) + "\n.endc\n.end\n"
+    with pytest.raises(SimulationFailed):
+        run(deck, bench_corner, "still", expect=["f", "f_buf"])
+
+
+def test_name_tags_are_distinct():
+    tags = {ring.name(b, vc, t) for b in (0, 63) for vc in (0.3, 1.5) for t in (None, -40.0, 125.0)}
+    assert len(tags) == 12
+    assert ring.name(15, 0.9, -40.0) != ring.name(15, 0.9, 40.0)
+    assert math.isclose(float(ring.name(7, 0.8).split("_v")[1]), 80)
+
+
+# --- the operating-point check: every checked node within the rails at t = 0
+
+def test_op_range_known_answer(bench_corner):
+    deck = "* op range\n" + "\n".join(held(1.2)) + "\nvp o2p 0 -0.5\nvn o2n 0 9\n.control\n" + \
+        "tran 10p 1n\n" + "\n".join(ring.op_range("f") + ["quit"]) + "\n.endc\n.end\n"
+    _, values = run(deck, bench_corner, "oprange", expect=["f_oplo", "f_ophi"])
+    assert values["f_oplo"] == pytest.approx(-0.5)
+    assert values["f_ophi"] == pytest.approx(9.0)
+    with pytest.raises(SimulationFailed):
+        ring.op_sane(values, ["f"], 1.8)
+
+
+@pytest.mark.parametrize("lo, hi", [(-0.31, 1.5), (0.5, 2.11), (float("nan"), 1.5)])
+def test_op_sane_refuses_outside_the_rails(lo, hi):
+    with pytest.raises(SimulationFailed):
+        ring.op_sane({"f_oplo": lo, "f_ophi": hi}, ["f"], 1.8)
+
+
+def test_op_sane_passes_within_the_rails_and_fails_missing():
+    ring.op_sane({"f_oplo": -0.29, "f_ophi": 2.09}, ["f"], 1.8)
+    with pytest.raises(SimulationFailed):
+        ring.op_sane({"f_oplo": 0.5}, ["f"], 1.8)
