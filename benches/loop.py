@@ -248,7 +248,8 @@ def transistors(c, folder, vc0):
     out = lock.rising_edges(*waves["out"], vdd / 2, "out")
     return transistor_checks(div, out, waves["vc"], first) | {
         "power_mw": -values["i_ip"] * vdd * 1e3,
-        "tr_wall_s_per_ref_cycle": wall / ((tstop - 0.0) / T_REF),
+        "tr_sim_ns": tstop * 1e9,
+        "tr_wall_s_per_ref_cycle": wall / (tstop / T_REF),
     }
 
 
@@ -294,6 +295,7 @@ wrdata {folder}/settle.txt v(refc) v(div) v(vc)
     result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=t_div0 - PHASE_STEP - 1e-9)
     result["wall"] = wall
     result["cycles"] = tstop / T_REF
+    result["sim_us"] = tstop * 1e6
     return result
 
 
@@ -326,6 +328,7 @@ def main():
         "lock_phase_mean_ps": s["mean_phase_ps"],
         "lock_freq_mhz": s["lock_freq_mhz"] * N_RATIO,      # n times the phase model's divided frequency
         "settle_ns": s["settle_ns"],
+        "settle_sim_us": s["sim_us"],
         "settle_wall_s_per_ref_cycle": s["wall"] / s["cycles"],
         "settle_wall_s": s["wall"],
         "lock_run_composite": 1,

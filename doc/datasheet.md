@@ -45,7 +45,10 @@ FIGURES_TABLE
 
 ## Known limits of this cut
 
-- Ring drift at a fixed band and vc = 0.9 V from -40 to 125 C: DRIFT_TEXT
+- Ring drift at a fixed band and vc = 0.9 V from -40 to 125 C: 18.2% at tt, 20.1% at ss_hot,
+  17.2% at ff_cold (ring bench, schematic), against a budget of 2% (review R3). The pairs'
+  mobility sets most of it; see the failure log. The hold rows that depend on it need the model,
+  which is not built yet.
 - ngspice runs the res_xhigh_po body as a behavioural resistor (its value is an expression of its
   own voltage) and drops the model's tc1 and tc2, so in simulation the composite load moves
   +7% from -40 to 125 C instead of cancelling (scratch run, tt).

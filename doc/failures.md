@@ -27,11 +27,23 @@ otherwise.
   antiphase. Fix: the ring bench fails if the buffer's frequency differs from the ring's by more
   than 1%.
 - Drift at a fixed band and vc (ring bench, tt): 18% from -40 to 125 C against the 2% budget of
-  review R3. Causes found: ngspice drops the xhigh_po body's temperature coefficient (+7% on the
-  composite in simulation), and the ring with ideal resistors and tail still moves 10-13%.
-  Three attempts (the composite as specified: 18%; a Vt-referenced offset current in the level
-  shifter: 14.6% but the ring stopped at ss_hot; equal degeneration: 17.9%) did not meet it.
-  Open.
+  review R3 (ss_hot 20%, ff_cold 17%). Mechanism (scratch runs, tt, band 15, vc 0.9 V): the
+  pairs' mobility falls with temperature and slows the ring about 10-11% by itself (a bare ring
+  of the real pairs with ideal R, C and tails: -10.9%; with the pairs' mobility temperature
+  terms zeroed: +3.2%); the level shifter holds the tuning PMOS's conductance flat, as review R4
+  asks, so nothing offsets it; ngspice's dropping of the xhigh_po body's TC adds about 5 points
+  (-18.2% as run, -13.4% with the kit's stated TC in a scratch copy of the model). Attempts:
+  the composite as specified (18%); a Vt-referenced offset current in the level shifter (14.6%,
+  but the ring stopped at ss_hot); equal degeneration (17.9%); an ideal current rising
+  +0.15 uA/K into the replica (-2.65% tt, -4.6% ss, -1.2% ff with the kit's TC); that current
+  from transistors (-12%, and the 27 C frequency fell to 926 MHz); vtune held fixed (-3.6%,
+  against review R4). None is in the product. Open: a conductance rising about 20% over
+  temperature at every band is needed.
+- False operating point at ss_hot, -40 C (ring bench's drift step): the direct solve put stage
+  3's xhigh_po middle nodes at -64 V and -124 V, where the kit's voltage-dependent body
+  resistance turns negative; the ring stood still with 20.6 mA. No powered circuit reaches it.
+  Fix in the bench: temperature runs start from zero supply with a ramp, and every solved
+  operating point is checked against the rails (the bench fails on one outside).
 
 ## PFD and pump
 
