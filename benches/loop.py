@@ -280,7 +280,7 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 .ic v(vcp)={vc0:.5f} v(xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f} v(xvco.th)=0
 .control
 set num_threads=1
-option method=trap
+option method=trap reltol=1e-4
 save v(refc) v(div) v(vc)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX_PHASE:.3e}
 set numdgt=15

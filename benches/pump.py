@@ -156,7 +156,9 @@ cl_nbias nbias 0 100f
 cl_order order 0 5f
 .ic v(vcp)=0.9 v(vc)=0.9 v(xlpf.n1)=0.9
 {NODESET}
-.options method=trap
+* reltol 1e-4: at ngspice's default 1e-3 the charge a cycle against phase offset is a staircase
+* with +-0.1 fC jumps (scratch sweep of the ref-to-div offset, tt), the size of what is measured
+.options method=trap reltol=1e-4
 .control
 set num_threads=1
 tran 2p {t1 + 1e-9:.6e} 0 5p
