@@ -148,12 +148,13 @@ option method=trap
 # ---------------------------------------------------------------------------------------------
 # 2. transistors alone, started in lock
 
-def transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop, window=TR_CYCLES):
+def transistor_deck(c, folder, vc0, pfd_en_at, ref_delay, tstop, window=TR_CYCLES):
     vdd = c["vdd"]
     return f"""* Citrell loop bench, step 2: the whole transistor loop, spread off
 {header(c, folder)}
 {reference(vdd, ref_delay)}
-{step(vdd, 'cp_en', cp_en_at)}
+v_cp_en cp_en 0 {vdd}
+{step(vdd, 'pfd_en', pfd_en_at)}
 v_rstb rstb 0 pwl(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {vdd})
 v_lrstb lrstb 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})   $ a reset pulse: the RTL resets on its falling edge
 v_low lowin 0 0
@@ -171,7 +172,7 @@ xb2 an2 0 0 vio vio n2 sky130_fd_sc_hd__buf_2
 xb1 an1 0 0 vio vio n1 sky130_fd_sc_hd__buf_2
 xb0 an0 0 0 vio vio n0 sky130_fd_sc_hd__buf_2
 
-xdut vdda 0 refc en cp_en pd rstb preset_en psel1 psel0
+xdut vdda 0 refc en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
 + n3 n2 n1 n0 div clk_out vc up dn order citrell
 cload clk_out 0 20f   $ the PHY's clock input and its route
@@ -238,10 +239,10 @@ def transistors(c, folder, vc0):
     vdd = c["vdd"]
     first, _ = divided_edge(c, folder, vc0)
     ref_delay = (first - TR_LEAD) % T_REF
-    cp_en_at = first - TR_LEAD - 3e-9
+    pfd_en_at = first - TR_LEAD - 3e-9
     tstop = first + TR_CYCLES * T_REF + 1e-9
     start = time.time()
-    _, values = ngspice.run(transistor_deck(c, folder, vc0, cp_en_at, ref_delay, tstop), folder, "closed", expect=["i_ip"])
+    _, values = ngspice.run(transistor_deck(c, folder, vc0, pfd_en_at, ref_delay, tstop), folder, "closed", expect=["i_ip"])
     wall = time.time() - start
     waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
@@ -267,8 +268,9 @@ def settling(c, folder, fit):
 * bias; ring, level shifter and divider as their phase, fitted in step 1)
 {header(c, folder, '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
 {reference(vdd, ref_delay)}
-{step(vdd, 'cp_en', t_div0 - PHASE_STEP - 3e-9)}
-xpfd  vdda 0 cp_en refc div up upb dn dnb order citrell_pfd
+v_cp_en cp_en 0 {vdd}
+{step(vdd, 'pfd_en', t_div0 - PHASE_STEP - 3e-9)}
+xpfd  vdda 0 pfd_en refc div up upb dn dnb order citrell_pfd
 xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
 xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias

@@ -26,14 +26,14 @@ def main():
     fit = loop.fitted(c, folder)
     first, _ = loop.divided_edge(c, folder, fit["vc_lock"])
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
-    cp_en_at = first - loop.PHASE_STEP - 3e-9
+    pfd_en_at = first - loop.PHASE_STEP - 3e-9
     tstop = first + loop.SETTLE + loop.WINDOW_CYCLES * loop.T_REF + 2e-9
     start = time.time()
-    deck = loop.transistor_deck(c, folder, fit["vc_lock"], cp_en_at, ref_delay, tstop, window=loop.WINDOW_CYCLES)
+    deck = loop.transistor_deck(c, folder, fit["vc_lock"], pfd_en_at, ref_delay, tstop, window=loop.WINDOW_CYCLES)
     _, values = ngspice.run(deck, folder, "full", minutes=600, expect=["i_ip"])
     wall = time.time() - start
     waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
-    r = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=loop.WINDOW_CYCLES, start=cp_en_at)
+    r = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=loop.WINDOW_CYCLES, start=pfd_en_at)
     loop.report({
         "lock_phase_ps": r["lock_phase_ps"],
         "lock_phase_mean_ps": r["mean_phase_ps"],

@@ -168,6 +168,24 @@ tran 2p {t1 + 1e-9:.6e} 0 5p
 """
 
 
+def dc_figures(vcp, iup, idn):
+    """(Iup, Idn at 0.9 V, worst |Iup - Idn| / Idn(0.9 V) in %, worst departure of either current
+    from its 0.9 V value in %) over a sweep of vcp that must cover VCP_LO to VCP_HI."""
+    import numpy as np
+    vcp, iup, idn = (np.asarray(x, dtype=float) for x in (vcp, iup, idn))
+    if vcp.size < 20 or not (vcp.size == iup.size == idn.size) or not np.all(np.isfinite([*vcp, *iup, *idn])):
+        raise ngspice.SimulationFailed("DC sweep: too few, unequal or non-finite points")
+    if abs(vcp[0] - VCP_LO) > 1e-6 or abs(vcp[-1] - VCP_HI) > 1e-3:
+        raise ngspice.SimulationFailed(f"DC sweep covers {vcp[0]:.3f}-{vcp[-1]:.3f} V, not {VCP_LO}-{VCP_HI} V")
+    k9 = int(np.argmin(abs(vcp - 0.9)))
+    up9, dn9 = iup[k9], idn[k9]
+    if not (up9 > 0 and dn9 > 0):
+        raise ngspice.SimulationFailed(f"pump currents at 0.9 V have the wrong sign: up {up9:.3e}, dn {dn9:.3e}")
+    mismatch = 100 * max(abs(iup - idn)) / dn9
+    error = 100 * max(max(abs(iup / up9 - 1)), max(abs(idn / dn9 - 1)))
+    return up9, dn9, mismatch, error
+
+
 def main():
     c = ngspice.corner()
     folder = pathlib.Path(c["dir"]) / "pump"
@@ -182,16 +200,8 @@ def main():
     import numpy as np
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn", "ioff"])
     vcp, iup = data["iup"]
-    idn = data["idn"][1]
+    up9, dn9, mismatch, error = dc_figures(vcp, iup, data["idn"][1])
     ioff = data["ioff"][1]
-    if len(vcp) < 20 or abs(vcp[0] - VCP_LO) > 1e-6 or abs(vcp[-1] - VCP_HI) > 1e-3:
-        raise ngspice.SimulationFailed(f"DC sweep covers {vcp[0]:.3f}-{vcp[-1]:.3f} V, not {VCP_LO}-{VCP_HI} V")
-    k9 = int(np.argmin(abs(vcp - 0.9)))
-    up9, dn9 = iup[k9], idn[k9]
-    if not (up9 > 0 and dn9 > 0):
-        raise ngspice.SimulationFailed(f"pump currents at 0.9 V have the wrong sign: up {up9:.3e}, dn {dn9:.3e}")
-    mismatch = 100 * max(abs(iup - idn)) / dn9
-    error = 100 * max(max(abs(iup / up9 - 1)), max(abs(idn / dn9 - 1)))
 
     _, m = ngspice.run(tran_deck(c, folder, kit), folder, "pump_tran",
                        expect=["q_net", "i_pfd", "i_cp", "i_bias"]

@@ -3,16 +3,18 @@
 * enables) drives it from outside through kit buffer cells.
 *
 * en      ring and buffers running
-* cp_en   PFD and pump running (low: the loop is open and vc holds)
+* cp_en   pump running (its bias and servo settle; its switches stay on the dump node)
+* pfd_en  PFD running (low: UP and DN held off, the loop is open and vc holds); the logic
+*         raises it after cp_en, once the pump has settled (about 1 us from a disabled pump)
 * ref     100 MHz reference, CMOS, from the PHY
 * div     divided clock (to the logic: the ratio FIFO's read clock and the edge counters)
 * clk_out 1.0 GHz CMOS output clock (buffer 2)
 * vc      control voltage (observation)
 * up dn order  PFD outputs, for the lock detector and the pump trim
-.subckt citrell vdd vss ref en cp_en pd rstb preset_en psel1 psel0
+.subckt citrell vdd vss ref en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
 + n3 n2 n1 n0 div clk_out vc up dn order
-xpfd  vdd vss cp_en ref div up upb dn dnb order citrell_pfd
+xpfd  vdd vss pfd_en ref div up upb dn dnb order citrell_pfd
 xcp   vdd vss cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdd vss vcp vc vpreset preset_en citrell_lpf
 xbias vdd vss pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias

@@ -52,9 +52,8 @@ FIGURES_TABLE
 - ngspice runs the res_xhigh_po body as a behavioural resistor (its value is an expression of its
   own voltage) and drops the model's tc1 and tc2, so in simulation the composite load moves
   +7% from -40 to 125 C instead of cancelling (scratch run, tt).
-- The loop's settling from a 1 ns phase error is slower than the linear loop predicts (an
-  undershoot near -170 ps against -124 ps for the same Icp*Kvco), loop bench, settling run, tt.
-  The model that would explain it is not built yet.
+- The pump takes about 1 us to start after cp_en rises (its UP servo slews and rings); the
+  loop's first microsecond from a disabled pump carries it (scratch run, tt).
 - The pump leaves under 0.1 fC a cycle at aligned inputs at every corner (nominal), but
   -0.28 to +0.55 fC over 8 mismatch samples at tt (pump bench): the trim logic that cancels it
   is not built yet.

@@ -96,6 +96,21 @@ otherwise.
 - [spice] reltol = 1e-4 doubled the loop's time points (14,547 against 7,632 in 100 ns). Fix:
   ngspice's default tolerances with trap and a 20 ps step ceiling.
 - The settling run with a 20 ps step ceiling stopped with "timestep too small" at 133.9 ns
-  (loop bench, step 3, tt; trap ringing on the MOS body nodes was seen just before), while the
-  100 ps ceiling runs through; 100 ps and 50 ps ceilings give phase trajectories within 20 ps.
-  The bench keeps 100 ps for the settling run (it has no 1 GHz node). Cause not found; open.
+  (loop bench, step 3, tt, reltol 1e-3; trap ringing on the MOS body nodes was seen just
+  before), while the 100 ps ceiling runs through; 100 ps and 50 ps ceilings give phase
+  trajectories within 20 ps. The bench keeps 100 ps for the settling run (it has no 1 GHz
+  node). Cause not found; open.
+- Plateaus in the settling run (loop bench, step 3, tt): the phase error sat near -70 ps from 5
+  to 12.6 us with vc flat, then jumped to 0; another band showed plateaus at -90 and -63 ps.
+  The pump's internal nodes stayed flat through it (scratch rerun with them saved). Cause: at
+  ngspice's default reltol (1e-3) the pump's charge a cycle against a slowly swept ref-to-div
+  offset is a staircase, flat from -77 to -47 ps and jumping by 0.1 fC, with 0.03-0.1 fC of
+  scatter a cycle; at reltol 1e-4 it is a straight line of 4.0 fC/ns (Icp = 3.67 uA) with
+  0.005 fC of scatter (scratch sweeps, PFD, pump and bias with vcp held). A flat step has no
+  loop gain, so the phase lingered while C1 drained through R1. Fix: the settling run and the
+  pump bench's transient run at reltol 1e-4; the settling run then follows a smooth tail and is
+  within 50 ps from 7.4 us (scratch rerun, tt).
+- The pump takes about 1 us to start after cp_en rises (scratch run, tt): the UP servo's gate
+  slews from vdd with 1.33 uA into its 0.4 pF Miller capacitor and rings, and the charge a cycle
+  swings from -3 to +2.5 fC before it settles. Open: it moves the first microsecond of a lock
+  from a disabled pump.

@@ -39,7 +39,8 @@ project uses ngspice's default (1e-3) with trap and a 20 ps step ceiling.
 3. Settling (composite): transistor PFD, pump, filter and bias; the ring, level shifter and
    divider as their phase (cells/behavioural/citrell_vcodiv_b.spice) with f(vc) from step 1; the
    specification's 1 ns phase error; lock_phase_ps and lock_freq_mhz over the last 100 reference
-   cycles. About 0.43 s a reference cycle at tt.
+   cycles. It runs at reltol 1e-4: at the default 1e-3 the pump's charge a cycle against phase
+   is a staircase that stalls the loop (doc/failures.md). About 0.7 s a reference cycle at tt.
 
 ## Recorded whole-transistor runs (make loop-full)
 
