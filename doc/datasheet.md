@@ -41,7 +41,30 @@ sources, at 1.08 GHz and 11 mW with 601 mV peak-to-peak swing ("Voltage-Controll
 
 ## Figures
 
-FIGURES_TABLE
+All from the schematic. "ring bench", "pump bench", "mmd bench", "loop bench" are
+`signoff sim signoff/citrell.toml BENCH --corner C` (the same benches `signoff run` uses in CI).
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| lowest frequency, band 0 at vc 0.3 V (MHz) | 610.2 | 453.7 | 808.4 | ring bench |
+| highest frequency, band 63 at vc 1.5 V (MHz) | 1976 | 1509 | 2580 | ring bench |
+| least band overlap (% of the wider band) | 78.8 | 79.1 | 78.8 | ring bench |
+| band of 1.0 GHz at vc 0.9 V; its frequency (MHz) | 15; 988.1 | 31; 991.2 | 4; 1004.5 | ring bench |
+| Kvco near 1 GHz (MHz/V) | 126.7 | 91.8 | 183.1 | ring bench (local slope at vc 0.9 V) |
+| ring drift, that band, vc 0.9 V, -40 to 125 C (%) | 18.2 | 20.1 | 17.2 | ring bench |
+| ring / bias / three buffers power (mW) | 5.63 / 0.44 / 2.38 | 6.30 / 0.34 / 1.83 | 5.09 / 0.56 / 3.08 | ring bench |
+| pump current at code 0101, UP / DN (uA) | 5.50 / 5.50 | | | pump bench |
+| pump current error over vcp 0.3-1.5 V (%) | 0.36 | | | pump bench |
+| pump charge a cycle, aligned inputs (fC) | +0.039 | | | pump bench (reltol 1e-4) |
+| UP / DN pulse in lock (ps) | 473 / 476 | | | pump bench |
+| divider count errors, 145 word changes, 1.0 and 1.5 GHz | 0 | 0 | 0 | mmd bench |
+| divider delay clk to div (ps); spread over n (ps) | 180; 0.54 | 235; 0.57 | 140; 0.38 | mmd bench |
+| divider power at 1 GHz (mW) | 0.24 | 0.22 | 0.25 | mmd bench |
+| loop power in lock (mW) | LOOP_TT_POWER | LOOP_SS_POWER | LOOP_FF_POWER | loop bench, step 2 (whole transistor loop) |
+| lock phase error, last 100 cycles (ps) | LOOP_TT_PHASE | LOOP_SS_PHASE | LOOP_FF_PHASE | loop bench, settling run of the composite |
+| lock frequency, last 100 cycles (MHz) | LOOP_TT_FREQ | LOOP_SS_FREQ | LOOP_FF_FREQ | same run |
+| vc at lock (V); Kvco there (MHz/V) | LOOP_TT_VC | LOOP_SS_VC | LOOP_FF_VC | loop bench, step 1 (fit) |
+
 
 ## Known limits of this cut
 
