@@ -19,17 +19,19 @@ at 1.8 V +-5% from -40 to 125 C.
 ## Results
 
 Figures from the schematic (transistors with junction areas and estimated wire loads) unless
-the row says otherwise; nothing is extracted yet (the ring is not drawn). "tt" is the typical
+the row says otherwise; the loop rows are from the CI run (`make test`: `signoff run
+signoff/citrell.toml` on a clean clone, verdict SIGNOFF OPEN, every failing row in
+signoff/pending); nothing is extracted yet (the ring is not drawn). "tt" is the typical
 corner (tt, 1.8 V, 27 C). Each names the bench that made it (`signoff sim signoff/citrell.toml
 BENCH --corner tt`, or `make test`'s `signoff run`).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock phase error, last 100 reference cycles, tt | 16.5 ps | <= 50 ps | loop bench, settling run of the composite: transistor PFD, pump, filter and bias, the ring and divider as their phase fitted at the corner; schematic |
-| lock frequency, last 100 reference cycles, tt | 999.975 MHz | 999.9-1000.1 | same run |
-| ten reference cycles on transistors, started in lock, tt | count 10 in every cycle; vc +2.4 mV with ref leading (right sign) | | loop bench, step 2, whole transistor loop with the co-simulated modulator; schematic |
-| power, loop in lock, tt | 8.87 mW | <= 40 mW | loop bench, step 2; schematic |
-| ring near 1 GHz, tt | band 15: 987 MHz at vc 0.9 V, Kvco 130 MHz/V at vc_lock 1.00 V | | loop bench, step 1 (fit); schematic |
+| lock phase error, last 100 reference cycles, tt (ss_hot, ff_cold) | 10.6 ps (26.5, 10.2) | <= 50 ps | loop bench, settling run of the composite: transistor PFD, pump, filter and bias, the ring and divider as their phase fitted at the corner; schematic |
+| lock frequency, last 100 reference cycles, tt (ss_hot, ff_cold) | 999.998 MHz (999.998, 999.999) | 999.9-1000.1 | same run |
+| ten reference cycles on transistors, started in lock, tt (ss_hot, ff_cold) | count 10 in every cycle; vc +0.50 mV (+0.45, +0.69) with ref 400 ps ahead (right sign) | 0 wrong counts; > 0.1 mV | loop bench, step 2, whole transistor loop with the co-simulated modulator; schematic |
+| power, loop in lock, tt | 8.88 mW | <= 40 mW | loop bench, step 2; schematic |
+| ring near 1 GHz, tt | band 15: 987 MHz at vc 0.9 V; vc at lock 1.00 V, Kvco there 130 MHz/V | | loop bench, step 1 (fit); schematic |
 | lowest / highest ring frequency, tt | 610 / 1976 MHz | <= 900 / >= 1100 | ring bench; schematic |
 | least band overlap, tt | 78.8% | >= 20% | ring bench; schematic |
 | ring drift, band near 1 GHz, vc 0.9 V, -40 to 125 C, tt | 18.2% | budget 2% (review R3) | ring bench; schematic; open |

@@ -41,8 +41,10 @@ sources, at 1.08 GHz and 11 mW with 601 mV peak-to-peak swing ("Voltage-Controll
 
 ## Figures
 
-All from the schematic. "ring bench", "pump bench", "mmd bench", "loop bench" are
-`signoff sim signoff/citrell.toml BENCH --corner C` (the same benches `signoff run` uses in CI).
+All from the schematic. "ring bench", "pump bench", "mmd bench", "loop bench" are the benches
+of signoff/citrell.toml; the loop rows come from the CI run `signoff run signoff/citrell.toml` on
+a clean clone (verdict SIGNOFF OPEN), the others from `signoff sim ... BENCH --corner C` runs of
+the same benches.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -60,10 +62,10 @@ All from the schematic. "ring bench", "pump bench", "mmd bench", "loop bench" ar
 | divider count errors, 145 word changes, 1.0 and 1.5 GHz | 0 | 0 | 0 | mmd bench |
 | divider delay clk to div (ps); spread over n (ps) | 180; 0.54 | 235; 0.57 | 140; 0.38 | mmd bench |
 | divider power at 1 GHz (mW) | 0.24 | 0.22 | 0.25 | mmd bench |
-| loop power in lock (mW) | LOOP_TT_POWER | LOOP_SS_POWER | LOOP_FF_POWER | loop bench, step 2 (whole transistor loop) |
-| lock phase error, last 100 cycles (ps) | LOOP_TT_PHASE | LOOP_SS_PHASE | LOOP_FF_PHASE | loop bench, settling run of the composite |
-| lock frequency, last 100 cycles (MHz) | LOOP_TT_FREQ | LOOP_SS_FREQ | LOOP_FF_FREQ | same run |
-| vc at lock (V); Kvco there (MHz/V) | LOOP_TT_VC | LOOP_SS_VC | LOOP_FF_VC | loop bench, step 1 (fit) |
+| loop power in lock (mW) | 8.88 | 8.87 | 9.21 | loop bench, step 2 (whole transistor loop) |
+| lock phase error, last 100 cycles (ps) | 10.6 | 26.5 | 10.2 | loop bench, settling run of the composite |
+| lock frequency, last 100 cycles (MHz) | 999.998 | 999.998 | 999.999 | same run |
+| vc at lock (V); Kvco there (MHz/V) | 1.000; 129.8 | 1.004; 94.0 | 0.879; 179.4 | loop bench, step 1 (fit) |
 
 
 ## Known limits of this cut

@@ -16,7 +16,7 @@ trap, at most 20 ps a step, ngspice's default tolerances, on this machine with o
 | time points in 100 ns | 7,632 (6,184 accepted, 1,448 rejected) |
 | Newton iterations | 29,053 (3.8 a time point) |
 | analysis time | 67 s, of which device evaluation (load) 47 s |
-| wall time per reference cycle | 6.7 s (this run); 9.8 s in the loop bench's closed run at tt (step 2, `tr_wall_s_per_ref_cycle`) |
+| wall time per reference cycle | 6.7 s (this run); 11-17 s in the loop bench's step 2 in CI at the three corners (`tr_wall_s_per_ref_cycle`, eight benches sharing the cores) |
 
 The edges of the divider, PFD and buffers force steps of 7 ps on average, well under the 20 ps
 limit. Settling from a 1 ns phase error takes about 7.6 us in the behavioural loop (benches/
@@ -40,8 +40,12 @@ project uses ngspice's default (1e-3) with trap and a 20 ps step ceiling.
    divider as their phase (cells/behavioural/citrell_vcodiv_b.spice) with f(vc) from step 1; the
    specification's 1 ns phase error; lock_phase_ps and lock_freq_mhz over the last 100 reference
    cycles. It runs at reltol 1e-4: at the default 1e-3 the pump's charge a cycle against phase
-   is a staircase that stalls the loop (doc/failures.md). About 0.7 s a reference cycle at tt.
+   is a staircase that stalls the loop (doc/failures.md). About 0.76-0.84 s a reference cycle in CI (`settle_wall_s_per_ref_cycle`), 1,500 cycles a corner.
 
 ## Recorded whole-transistor runs (make loop-full)
 
-RUNS_TABLE
+| run | commit | corner | settling | result |
+|---|---|---|---|---|
+| `make loop-full`, started 00:27 on the session's machine | 3088d0b (cells as then; the pump's enable still shared with the PFD's; reltol 1e-3) | tt | 9 us from a 1 ns phase error, then 100 cycles | not finished: still running after 2 h 38 min (153 CPU minutes) when this page was written, and stopped with the session; no figure. At the step 2 cost of 10-13 s a reference cycle it needs about 2.5-3.5 hours. |
+
+A run that ends is added here with its lock figures, pass or fail.
