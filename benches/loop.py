@@ -11,8 +11,9 @@ puts in its place, and names the run of each figure:
   2. transistors alone, started in lock (schematic): every analog block as transistors
      (cells/citrell.spice), the ratio word from rtl/citrell_mash.sv co-simulated in Icarus by
      d_cosim through kit buffer cells, the reference through a kit inverter; the filter preset to
-     vc_lock, the reference placed TR_LEAD ahead of the divided edge, ten reference cycles with
-     the loop closed: tr_count_errors (cycles whose count of output edges is not 10),
+     vc_lock, the pump enabled from the start (settled at the operating point) and the PFD
+     3 ns before the first compared edge, the reference placed TR_LEAD ahead of the divided
+     edge, ten reference cycles with the loop closed: tr_count_errors (cycles whose count of output edges is not 10),
      tr_dvc_mv (the change of vc, positive when the correction has the right sign, since ref
      leads), tr_fout_mhz, and power_mw from the IP's supply current.
   3. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level shifter
