@@ -1,0 +1,75 @@
+"""The loop's phase error at the PFD after a step, from the error transfer of model/loop.py.
+
+With the filter's impedance written as a ratio of polynomials,
+    Z(s) = (1 + s R1 C1) / (s D(s)),
+    D(s) = C2 (1 + s R1 C1)(1 + s R3 C3) + C1 (1 + s R3 C3) + C3 (1 + s R1 C1),
+the open loop is G(s) = K (1 + s R1 C1) / (s^2 D(s)), K = Icp Kvco / N, and
+    E(s) = 1 / (1 + G) = s^2 D / (s^2 D + K (1 + s R1 C1)).
+Phase error e = t_div - t_ref in seconds (positive when the reference leads, as model/lock.py):
+    reference phase step of step_s:        e(s) = step_s E(s) / s
+    output frequency df_hz above lock:     e(s) = -(df_hz / (N fref)) E(s) / s^2
+(the divided edges come early by df/(N fref) of elapsed time). A start with the filter's
+capacitors all offset by dv from their locked voltage is the frequency case with
+df = f(vc_lock + dv) - f(vc_lock): shifting the states by dv leaves only the VCO's offset.
+The rational forms are inverted in state space (scipy.signal.tf2ss, a matrix exponential) with s scaled by the loop's crossover region
+(1e6 rad/s), so that the coefficients stay near unity.
+"""
+import numpy as np
+from scipy import linalg, signal
+
+SCALE = 1e6     # rad/s: s = SCALE * p
+
+
+def _polynomials(loop):
+    """(numerator, denominator) of E(s) in p = s/SCALE, highest power first."""
+    f = loop.filt
+    a = np.array([f.r1 * f.c1 * SCALE, 1.0])          # 1 + s R1 C1
+    b = np.array([f.r3 * f.c3 * SCALE, 1.0])          # 1 + s R3 C3
+    d = f.c2 * np.polymul(a, b)
+    d = np.polyadd(d, f.c1 * b)
+    d = np.polyadd(d, f.c3 * a)
+    k = loop.icp * loop.kvco / loop.n
+    s2d = np.polymul([SCALE**2, 0.0, 0.0], d)         # s^2 D with s = SCALE p
+    den = np.polyadd(s2d, k * a)
+    num = np.trim_zeros(s2d, "f")
+    den = np.trim_zeros(den, "f")
+    return num / den[0], den / den[0]
+
+
+def _times(t):
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size == 0 or not np.all(np.isfinite(t)) or np.any(t < 0):
+        raise ValueError("t must be a non-empty array of finite times >= 0")
+    return t
+
+
+def _response(num, den, t):
+    """Step response of num/den (in p) at times T (s): the impulse response of num/(den p),
+    C expm(A SCALE t) B in state space, summed over the poles where they are distinct."""
+    a, b, c, d = signal.tf2ss(num, np.polymul(den, [1.0, 0.0]))
+    if np.any(np.abs(d) > 0):
+        raise ValueError("the step response's transfer is not strictly proper")
+    lam, v = linalg.eig(a)
+    if np.linalg.cond(v) < 1e8:                       # distinct poles: modal sum
+        left = (c @ v).ravel()
+        right = np.linalg.solve(v, b).ravel()
+        return np.real(np.exp(np.outer(t * SCALE, lam)) @ (left * right))
+    return np.array([(c @ linalg.expm(a * SCALE * tk) @ b).item() for tk in t])
+
+
+def phase_error_step(loop, step_s, t):
+    """Phase error (s) at times T (s) after a reference phase step of STEP_S (s) at t = 0."""
+    num, den = _polynomials(loop)
+    return step_s * _response(num, den, _times(t))
+
+
+def freq_step(loop, df_hz, t):
+    """Phase error (s) at times T (s) with the output DF_HZ above its locked frequency from t = 0."""
+    num, den = _polynomials(loop)
+    # E/s^2 = (E/s)/s: one more integrator, in p; 1/SCALE turns p-time back into seconds
+    return -(df_hz / (loop.n * loop.fref)) / SCALE * _response(num, np.polymul(den, [1.0, 0.0]), _times(t))
+
+
+def settling(loop, t, step_s=0.0, df_hz=0.0):
+    """Phase error (s) at T for a reference phase step and an output frequency error together."""
+    return phase_error_step(loop, step_s, t) + freq_step(loop, df_hz, t)
