@@ -1,0 +1,242 @@
+"""Block measurements for the model: frequency per window, counts, kick phase shifts, tuning
+tables, local gain, the filter from its transimpedances, and device noise densities.
+
+Every input is checked; anything that gives no trustworthy figure raises MeasureError: a missing,
+empty or garbled signal, NaN, time that does not increase, a window with too few crossings, a
+kicked run whose crossings cannot be paired with the reference run's.
+
+    rising crossings     t_c = t_i - v_i (t_i+1 - t_i) / (v_i+1 - v_i)   (linear between samples)
+    frequency in window  f = (n - 1) / (t_c[n-1] - t_c[0]) over the n crossings inside it
+    count                floor(f cycles / (N fref)): DIV edges in CYCLES reference cycles
+    kick phase shift     d_k = mean(t_kicked - t_ref) over the window after kick k;
+                         dphi_k = -2 pi f0 (d_k - d_k-1), positive when crossings come early
+    local gain           slope of the parabola through the three table points nearest vc
+    filter               R1, C1, C2, R3, C3 fitted to Z(vcp) and Z(vc) of an .ac of the cell
+    device noise         S(f) = S_w + K / f, least squares over the .noise points
+"""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that gives no trustworthy figure."""
+
+
+def signal(t, v, name="signal"):
+    """T, V as checked float arrays: one dimension, equal length >= 2, finite, time rising."""
+    if t is None or v is None:
+        raise MeasureError(f"{name}: missing")
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: not numbers ({error})") from error
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise MeasureError(f"{name}: expected two one-dimensional arrays of equal length")
+    if t.size < 2:
+        raise MeasureError(f"{name}: fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{name}: NaN or infinite samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{name}: time does not increase at sample {int(np.argmax(np.diff(t) <= 0)) + 1}")
+    return t, v
+
+
+def crossings(t, v, level=0.0, name="signal"):
+    """Times where V rises through LEVEL, interpolated between samples."""
+    t, v = signal(t, v, name)
+    x = v - level
+    i = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    return t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def window_frequency(t, v, start, stop, periods=2, level=0.0, name="signal"):
+    """Frequency (Hz) from the rising crossings inside [START, STOP]; at least PERIODS whole
+    periods, and the record must reach past STOP."""
+    t, v = signal(t, v, name)
+    if not stop > start:
+        raise MeasureError(f"{name}: window {start:g}-{stop:g} s is empty")
+    if t[0] > start or t[-1] < stop:
+        raise MeasureError(f"{name}: record {t[0]:g}-{t[-1]:g} s does not cover {start:g}-{stop:g} s")
+    tc = crossings(t, v, level, name)
+    tc = tc[(tc >= start) & (tc <= stop)]
+    if tc.size < periods + 1:
+        raise MeasureError(f"{name}: {tc.size} crossings in {start * 1e9:.2f}-{stop * 1e9:.2f} ns, need {periods + 1}")
+    return (tc.size - 1) / (tc[-1] - tc[0])
+
+
+def windows_frequency(t, v, windows, periods=2, level=0.0, name="signal"):
+    """window_frequency for each (start, stop) of WINDOWS."""
+    if not windows:
+        raise MeasureError(f"{name}: no windows")
+    return [window_frequency(t, v, a, b, periods, level, name) for a, b in windows]
+
+
+def count(f_hz, cycles, n=10, fref=100e6):
+    """DIV edges counted in CYCLES reference cycles: floor(f cycles / (N fref))."""
+    if not (isinstance(f_hz, (int, float, np.floating)) and math.isfinite(f_hz) and f_hz > 0):
+        raise MeasureError(f"frequency {f_hz!r}: must be finite and positive")
+    return int(math.floor(f_hz * cycles / (n * fref)))
+
+
+def delay_in_window(tc_kick, tc_ref, start, stop, period):
+    """Mean of (kicked - reference) crossing times inside [START, STOP]; each kicked crossing is
+    paired with the nearest reference crossing, which must lie within a quarter period."""
+    a = tc_kick[(tc_kick >= start) & (tc_kick <= stop)]
+    if a.size < 1:
+        raise MeasureError(f"no kicked crossing in {start * 1e9:.2f}-{stop * 1e9:.2f} ns")
+    j = np.clip(np.searchsorted(tc_ref, a), 1, tc_ref.size - 1)
+    near = np.where(np.abs(tc_ref[j - 1] - a) < np.abs(tc_ref[j] - a), tc_ref[j - 1], tc_ref[j])
+    d = a - near
+    if np.any(np.abs(d) > period / 4):
+        raise MeasureError(f"kicked run {np.max(np.abs(d)) * 1e12:.1f} ps from the reference in "
+                           f"{start * 1e9:.2f}-{stop * 1e9:.2f} ns: more than a quarter period")
+    return float(np.mean(d))
+
+
+def kick_shifts(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
+    """Lasting phase shift (rad) of each kick at the times KICKS (rising): the kicked run's
+    delay against the reference run, averaged over [kick + SETTLE, next kick - GUARD] (the
+    last window ends GUARD before the record does), minus the same before the kick (the window
+    before the first kick ends GUARD before it and starts SETTLE before that). Positive when
+    the kicked run's crossings come early. Returns (dphi, f0)."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size < 1 or np.any(np.diff(kicks) <= 0) or not np.all(np.isfinite(kicks)):
+        raise MeasureError("kicks: a rising sequence of times")
+    tc = crossings(t, v, level, "kicked run")
+    tr = crossings(t_ref, v_ref, level, "reference run")
+    if tr.size < 3 or tc.size < 3:
+        raise MeasureError("fewer than three crossings in a run")
+    period = float(np.median(np.diff(tr)))
+    ends = np.append(kicks[1:], min(t[-1], t_ref[-1]))
+    if kicks[0] - guard - settle < max(t[0], t_ref[0]) or np.any(ends - kicks <= settle + guard):
+        raise MeasureError("kicks: no room for the windows (settle and guard)")
+    before = delay_in_window(tc, tr, kicks[0] - guard - settle, kicks[0] - guard, period)
+    delays = [delay_in_window(tc, tr, k + settle, e - guard, period) for k, e in zip(kicks, ends)]
+    d = np.diff(np.concatenate(([before], delays)))
+    return -2 * math.pi * d / period, 1 / period
+
+
+def node_capacitance(t, v, t_ref, v_ref, t_kick, width, dq):
+    """C = dq / dv: the kicked node's step against the reference run at the kick's end."""
+    t, v = signal(t, v, "kicked node")
+    t_ref, v_ref = signal(t_ref, v_ref, "reference node")
+    at = t_kick + width
+    dv = float(np.interp(at, t, v) - np.interp(at, t_ref, v_ref))
+    if dv == 0 or not math.isfinite(dv) or math.copysign(1, dv) != math.copysign(1, dq):
+        raise MeasureError(f"kick of {dq:g} C moved the node by {dv:g} V")
+    return dq / dv
+
+
+def swing(t, v, start, stop, name="node"):
+    """Peak-to-peak of V inside [START, STOP]."""
+    t, v = signal(t, v, name)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{name}: no samples in {start:g}-{stop:g} s")
+    return float(np.ptp(v[inside]))
+
+
+def slope_at(vcs, fs, vc):
+    """df/dvc at VC from the parabola through the three table points nearest it."""
+    vcs = np.asarray(vcs, dtype=float)
+    fs = np.asarray(fs, dtype=float)
+    if vcs.ndim != 1 or vcs.size != fs.size or vcs.size < 3:
+        raise MeasureError("slope: need a table of three points or more")
+    if not (np.all(np.isfinite(vcs)) and np.all(np.isfinite(fs))) or np.any(np.diff(vcs) <= 0):
+        raise MeasureError("slope: garbled table")
+    if not vcs[0] <= vc <= vcs[-1]:
+        raise MeasureError(f"slope: vc {vc:g} V outside the table's {vcs[0]:g}-{vcs[-1]:g} V")
+    i = int(np.clip(np.searchsorted(vcs, vc) - 1, 0, vcs.size - 3))
+    a, b, _ = np.polyfit(vcs[i:i + 3], fs[i:i + 3], 2)
+    return float(2 * a * vc + b)
+
+
+def worst_bandwidth(cases, centre=300e3):
+    """The case (key, bandwidth) farthest from CENTRE by ratio."""
+    if not cases:
+        raise MeasureError("no bandwidth cases")
+    for key, bw in cases.items():
+        if not (isinstance(bw, (int, float, np.floating)) and math.isfinite(bw) and bw > 0):
+            raise MeasureError(f"bandwidth {bw!r} at {key}")
+    key = max(cases, key=lambda k: abs(math.log(cases[k] / centre)))
+    return key, cases[key]
+
+
+def worst_peaking(cases):
+    """The case (key, peaking) of the highest peaking."""
+    if not cases:
+        raise MeasureError("no peaking cases")
+    for key, p in cases.items():
+        if not (isinstance(p, (int, float, np.floating)) and math.isfinite(p)):
+            raise MeasureError(f"peaking {p!r} at {key}")
+    key = max(cases, key=cases.get)
+    return key, cases[key]
+
+
+def law_error(icp_by_code, law):
+    """Largest |Icp(code) / (k law(code)) - 1| with k fitted (least squares on the ratio), and k."""
+    if len(icp_by_code) < 2:
+        raise MeasureError("pump law: need two codes or more")
+    codes = sorted(icp_by_code)
+    measured = np.array([icp_by_code[c] for c in codes], dtype=float)
+    model = np.array([law(c) for c in codes], dtype=float)
+    if not (np.all(np.isfinite(measured)) and np.all(measured > 0)):
+        raise MeasureError(f"pump currents {measured.tolist()}: must be finite and positive")
+    k = float(np.sum(measured * model) / np.sum(model * model))
+    return float(np.max(np.abs(measured / (k * model) - 1))), k
+
+
+def filter_impedances(r1, c1, c2, r3, c3, f):
+    """Z(vcp) and Z(vc) (V/A) of the filter, current into vcp."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    y3 = s * c3 / (1 + s * r3 * c3)
+    z_vcp = 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)) + y3)
+    return z_vcp, z_vcp / (1 + s * r3 * c3)
+
+
+def fit_filter(f, z_vcp, z_vc, guess):
+    """R1, C1, C2, R3, C3 from Z(vcp) and Z(vc) at the frequencies F, starting at GUESS; fails
+    where the fit leaves more than 2% anywhere."""
+    from scipy.optimize import least_squares
+
+    f = np.asarray(f, dtype=float)
+    z_vcp = np.asarray(z_vcp, dtype=complex)
+    z_vc = np.asarray(z_vc, dtype=complex)
+    if f.ndim != 1 or f.size < 6 or z_vcp.shape != f.shape or z_vc.shape != f.shape:
+        raise MeasureError("filter: need Z(vcp) and Z(vc) at six frequencies or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(z_vcp)) and np.all(np.isfinite(z_vc))) \
+            or np.any(f <= 0) or np.any(z_vcp == 0) or np.any(z_vc == 0):
+        raise MeasureError("filter: garbled impedances")
+    if len(guess) != 5 or not all(g > 0 for g in guess):
+        raise MeasureError("filter: a guess of five positive values")
+
+    def residual(p):
+        a, b = filter_impedances(*np.exp(p), f)
+        return np.concatenate([np.log(a / z_vcp).view(float), np.log(b / z_vc).view(float)])
+
+    fit = least_squares(residual, np.log(guess), method="lm", xtol=1e-12, ftol=1e-12)
+    values = np.exp(fit.x)
+    worst = float(np.max(np.abs(np.exp(residual(fit.x).view(complex)) - 1)))
+    if not fit.success or worst > 0.02:
+        raise MeasureError(f"filter: the fit leaves {100 * worst:.2f}% (limit 2%)")
+    return tuple(float(x) for x in values), worst
+
+
+def white_flicker(f, s):
+    """S_w (A^2/Hz) and K (A^2) of S(f) = S_w + K/f by least squares, both >= 0; fails where
+    the fit leaves more than 5% at any point."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.ndim != 1 or f.size < 3 or s.shape != f.shape:
+        raise MeasureError("noise: need densities at three frequencies or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(s))) or np.any(f <= 0) or np.any(s <= 0):
+        raise MeasureError("noise: garbled densities (NaN, or not positive)")
+    a = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    (sw, k), *_ = np.linalg.lstsq(a, np.ones_like(f), rcond=None)
+    sw, k = max(float(sw), 0.0), max(float(k), 0.0)
+    worst = float(np.max(np.abs((sw + k / f) / s - 1)))
+    if worst > 0.05:
+        raise MeasureError(f"noise: S_w + K/f leaves {100 * worst:.1f}% (limit 5%)")
+    return sw, k

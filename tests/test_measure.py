@@ -1,0 +1,232 @@
+"""Short tests of model/measure.py: known answers written here, worsts picked in both orders,
+garbled or missing input fails."""
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+
+def sine(f, t0, t1, step=20e-12, phase=0.0):
+    t = np.arange(t0, t1, step)
+    return t, np.sin(2 * np.pi * f * t + phase)
+
+
+# --- frequency per window
+
+def test_window_frequency_known_answer():
+    t, v = sine(1.013e9, 0, 20e-9)
+    assert measure.window_frequency(t, v, 2e-9, 18e-9) == pytest.approx(1.013e9, rel=2e-5)
+
+
+def test_windows_of_two_frequencies_in_one_record():
+    t1, v1 = sine(0.9e9, 0, 10e-9)
+    t2 = np.arange(10e-9 + 20e-12, 20e-9, 20e-12)
+    v2 = np.sin(2 * np.pi * 1.1e9 * (t2 - 10e-9) + 2 * np.pi * 0.9e9 * 10e-9)
+    t, v = np.concatenate([t1, t2]), np.concatenate([v1, v2])
+    f = measure.windows_frequency(t, v, [(1e-9, 9.5e-9), (11e-9, 19.5e-9)])
+    assert f == pytest.approx([0.9e9, 1.1e9], rel=1e-4)
+
+
+def test_window_needs_periods_and_coverage():
+    t, v = sine(1e9, 0, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.window_frequency(t, v, 1e-9, 2.5e-9, periods=2)
+    with pytest.raises(MeasureError):
+        measure.window_frequency(t, v, 5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        measure.window_frequency(t, v, 5e-9, 5e-9)
+
+
+def test_flat_signal_fails():
+    t = np.arange(0, 10e-9, 20e-12)
+    with pytest.raises(MeasureError):
+        measure.window_frequency(t, np.zeros_like(t), 1e-9, 9e-9)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "backwards", "none"])
+def test_garbled_signal_fails(bad):
+    t, v = sine(1e9, 0, 10e-9)
+    if bad == "nan":
+        v = v.copy()
+        v[100] = np.nan
+    elif bad == "short":
+        v = v[:-1]
+    elif bad == "backwards":
+        t = t.copy()
+        t[50] = t[49]
+    else:
+        v = None
+    with pytest.raises(MeasureError):
+        measure.window_frequency(t, v, 1e-9, 9e-9)
+
+
+def test_count_is_floor_of_div_edges():
+    # 1.0 GHz over 1024 reference cycles of 10 ns at N 10: 1024 edges; 0.999 GHz: 1022.976 -> 1022
+    assert measure.count(1.0e9, 1024) == 1024
+    assert measure.count(0.999e9, 1024) == 1022
+    with pytest.raises(MeasureError):
+        measure.count(float("nan"), 1024)
+    with pytest.raises(MeasureError):
+        measure.count(-1e9, 1024)
+
+
+# --- kick phase shifts
+
+def shifted_record(f, shifts, kicks, t1, step=5e-12):
+    """A sine whose phase steps by SHIFTS[k] (rad, positive = ahead) at KICKS[k]."""
+    t = np.arange(0, t1, step)
+    phase = 2 * np.pi * f * t
+    for dphi, tk in zip(shifts, kicks):
+        phase = phase + dphi * (t >= tk)
+    return t, np.sin(phase)
+
+
+def test_kick_shifts_known_answer_and_sign():
+    f = 1e9
+    kicks = [10e-9, 18e-9, 26e-9]
+    shifts = [0.05, -0.02, 0.11]
+    t, v = shifted_record(f, shifts, kicks, 34e-9)
+    t_ref, v_ref = sine(f, 0, 34e-9, step=5e-12)
+    dphi, f0 = measure.kick_shifts(t, v, t_ref, v_ref, kicks, settle=2e-9, guard=1e-9)
+    assert f0 == pytest.approx(f, rel=1e-4)
+    assert dphi == pytest.approx(shifts, abs=2e-3)
+
+
+def test_kick_shift_of_a_late_run_is_negative():
+    t, v = shifted_record(1e9, [-0.1], [10e-9], 20e-9)
+    t_ref, v_ref = sine(1e9, 0, 20e-9, step=5e-12)
+    dphi, _ = measure.kick_shifts(t, v, t_ref, v_ref, [10e-9], settle=2e-9, guard=1e-9)
+    assert dphi[0] == pytest.approx(-0.1, abs=2e-3)
+
+
+def test_kick_shifts_fail_on_an_unpaired_run():
+    t, v = sine(1.2e9, 0, 20e-9, step=5e-12)
+    t_ref, v_ref = sine(1e9, 0, 20e-9, step=5e-12)
+    with pytest.raises(MeasureError):
+        measure.kick_shifts(t, v, t_ref, v_ref, [10e-9], settle=2e-9, guard=1e-9)
+
+
+def test_kick_shifts_need_room():
+    t, v = sine(1e9, 0, 20e-9, step=5e-12)
+    with pytest.raises(MeasureError):
+        measure.kick_shifts(t, v, t, v, [10e-9, 11e-9], settle=2e-9, guard=1e-9)
+    with pytest.raises(MeasureError):
+        measure.kick_shifts(t, v, t, v, [12e-9, 11e-9], settle=2e-9, guard=1e-9)
+
+
+def test_node_capacitance_known_answer():
+    t = np.linspace(0, 1e-9, 1001)
+    v_ref = np.zeros_like(t)
+    v = np.where(t >= 0.5e-9, 1e-3, 0.0)   # 0.2 fC on 0.2 pF: 1 mV
+    assert measure.node_capacitance(t, v, t, v_ref, 0.49e-9, 0.02e-9, 0.2e-15) == pytest.approx(0.2e-12)
+    with pytest.raises(MeasureError):
+        measure.node_capacitance(t, -v, t, v_ref, 0.49e-9, 0.02e-9, 0.2e-15)
+
+
+# --- table slope, worsts, law
+
+def test_slope_known_answer_on_a_parabola():
+    vc = np.arange(0.3, 1.51, 0.1)
+    f = 1e9 + 120e6 * (vc - 0.9) - 30e6 * (vc - 0.9) ** 2
+    assert measure.slope_at(vc, f, 0.9) == pytest.approx(120e6, rel=1e-6)
+    assert measure.slope_at(vc, f, 1.25) == pytest.approx(120e6 - 60e6 * 0.35, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.slope_at(vc, f, 1.6)
+    with pytest.raises(MeasureError):
+        measure.slope_at(vc[:2], f[:2], 0.35)
+
+
+def test_worst_bandwidth_both_orders():
+    a = {("cold", "hot"): 230e3, ("hot", "cold"): 420e3}
+    b = dict(reversed(list(a.items())))
+    assert measure.worst_bandwidth(a) == (("hot", "cold"), 420e3)
+    assert measure.worst_bandwidth(b) == (("hot", "cold"), 420e3)
+    c = {1: 200e3, 2: 390e3}
+    assert measure.worst_bandwidth(c) == (1, 200e3)
+    assert measure.worst_bandwidth(dict(reversed(list(c.items())))) == (1, 200e3)
+    with pytest.raises(MeasureError):
+        measure.worst_bandwidth({1: float("nan")})
+    with pytest.raises(MeasureError):
+        measure.worst_bandwidth({})
+
+
+def test_worst_peaking_both_orders():
+    a = {1: 0.8, 2: 1.9}
+    assert measure.worst_peaking(a) == (2, 1.9)
+    assert measure.worst_peaking(dict(reversed(list(a.items())))) == (2, 1.9)
+    with pytest.raises(MeasureError):
+        measure.worst_peaking({})
+
+
+def law(code):
+    return 10e-6 * (10 + (code & 7)) / (30 - 13 * ((code >> 3) & 1))
+
+
+def test_law_error_known_answer():
+    icp = {c: 1.1 * law(c) for c in range(16)}
+    icp[5] *= 1.04
+    err, k = measure.law_error(icp, law)
+    assert k == pytest.approx(1.1, rel=5e-3)
+    assert err == pytest.approx(0.04, abs=5e-3)
+    with pytest.raises(MeasureError):
+        measure.law_error({5: 0.0, 6: 1e-6}, law)
+
+
+# --- filter and noise
+
+NOMINAL = (24e3, 230e-12, 5.75e-12, 40e3, 3.3e-12)
+
+
+def test_fit_filter_recovers_known_values():
+    f = np.logspace(3, 7.7, 30)
+    true = (26e3, 210e-12, 6.3e-12, 37e3, 3.6e-12)
+    a, b = measure.filter_impedances(*true, f)
+    values, worst = measure.fit_filter(f, a, b, NOMINAL)
+    assert values == pytest.approx(true, rel=1e-3)
+    assert worst < 1e-3
+
+
+def test_filter_impedance_known_answer():
+    # at 10 Hz the filter is C1 + C2 + C3 alone; far above, C2 and C3 through R3
+    a, b = measure.filter_impedances(*NOMINAL, [10.0])
+    assert abs(a[0]) == pytest.approx(1 / (2 * np.pi * 10 * (230e-12 + 5.75e-12 + 3.3e-12)), rel=1e-3)
+    assert abs(b[0]) == pytest.approx(abs(a[0]), rel=1e-3)
+
+
+def test_fit_filter_fails_on_garbled_or_unfit_data():
+    f = np.logspace(3, 7.7, 30)
+    a, b = measure.filter_impedances(*NOMINAL, f)
+    with pytest.raises(MeasureError):
+        measure.fit_filter(f, a * np.where(f > 1e6, 1.3, 1.0), b, NOMINAL)
+    bad = a.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fit_filter(f, bad, b, NOMINAL)
+
+
+def test_white_flicker_known_answer():
+    f = np.logspace(3, 9, 25)
+    sw, k = measure.white_flicker(f, 4e-24 + 2e-18 / f)
+    assert sw == pytest.approx(4e-24, rel=1e-3)
+    assert k == pytest.approx(2e-18, rel=1e-3)
+
+
+def test_white_flicker_fails_on_garbled_or_other_shapes():
+    f = np.logspace(3, 9, 25)
+    with pytest.raises(MeasureError):
+        measure.white_flicker(f, 1e-30 * f**2)
+    with pytest.raises(MeasureError):
+        measure.white_flicker(f, -np.ones_like(f))
+    with pytest.raises(MeasureError):
+        measure.white_flicker(f[:2], np.ones(2))
+
+
+def test_swing_known_answer():
+    t, v = sine(1e9, 0, 10e-9)
+    assert measure.swing(t, 0.3 * v, 1e-9, 9e-9) == pytest.approx(0.6, rel=5e-3)
