@@ -109,3 +109,19 @@ def test_bad_periods_fail(bad):
 def test_garbled_ratio_fails():
     with pytest.raises(ValueError):
         sp.through_loop(Loop(5e-6, 100e6, 10, NOMINAL), [10.0, float("nan"), 10.0])
+
+
+def test_steady_state_agrees_with_a_zoh_discretisation():
+    # H/N = k (1 + s R1 C1) / (s D(s) + k (1 + s R1 C1)), k = Icp Kvco / N, D the filter's denominator
+    from scipy import signal
+
+    loop, f = Loop(5e-6, 100e6, 10, NOMINAL), NOMINAL
+    both = np.polymul([f.r1 * f.c1, 1], [f.r3 * f.c3, 1])
+    den = np.polyadd(np.polyadd(np.polymul([f.c2, 0], both), np.polymul([f.c1, 0], [f.r3 * f.c3, 1])),
+                     np.polymul([f.c3, 0], [f.r1 * f.c1, 1]))
+    k = loop.icp * loop.kvco / loop.n
+    num = k * np.array([f.r1 * f.c1, 1])
+    bd, ad, _ = signal.cont2discrete((num, np.polyadd(np.polymul(den, [1, 0]), num)), 1 / loop.fref, method="zoh")
+    ratio = sp.N_INT + sp.profile_frac(12 * PERIOD) / sp.M
+    f_out = signal.lfilter(bd.ravel(), ad, (ratio - 10) * loop.fref)[-4 * PERIOD:]
+    assert 100 * -f_out.min() / (10 * loop.fref) == pytest.approx(sp.spread(loop, periods=2, modulator=False).peak_pct, abs=1e-5)
