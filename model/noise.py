@@ -85,7 +85,8 @@ def isf_from_kicks(t_kick, dphi, dq, q_max, period, t0=0.0):
     """Gamma = dphi q_max / dq at x = 2 pi ((t_kick - t0) mod period) / period.
 
     DPHI (rad) is the lasting phase shift each kick of charge DQ (C; one value or one a kick)
-    caused, positive when the kicked run's later crossings come early."""
+    caused, positive when the kicked run's later crossings come early. T0 is the time of phase
+    zero: one value, or one a kick (the crossing before each kick, for kicks many cycles apart)."""
     q_max = _positive("q_max", q_max)
     period = _positive("period", period)
     t_kick = _array("t_kick", t_kick)
@@ -97,6 +98,7 @@ def isf_from_kicks(t_kick, dphi, dq, q_max, period, t0=0.0):
         raise ValueError("dq: a kick of zero charge")
     if t_kick.size < 4:
         raise ValueError(f"{t_kick.size} kicks: at least four over the cycle")
+    t0 = _array("t0", t0, t_kick.size)
     x = TWO_PI * np.mod((t_kick - t0) / period, 1.0)
     order = np.argsort(x)
     x = x[order]

@@ -35,6 +35,18 @@ def test_offset_cosine_isf_from_uneven_negative_kicks():
     assert isf.gamma_rms == pytest.approx(math.sqrt(0.09 + 0.5), abs=2e-3)
 
 
+def test_kicks_many_cycles_apart_with_their_own_phase_zero():
+    # kick k in cycle 3 k of a ring whose period is 0.2% longer than the nominal T
+    period = 1.002 * T
+    x = 2 * np.pi * np.arange(24) / 24
+    t0 = 3 * np.arange(24) * period + 0.1e-9
+    isf = noise.isf_from_kicks(t0 + x / (2 * np.pi) * period, np.sin(x) * 1e-15 / Q_MAX, 1e-15, Q_MAX, period, t0=t0)
+    assert isf.gamma_rms == pytest.approx(1 / math.sqrt(2), abs=1e-9)
+    assert isf.x == pytest.approx(x, abs=1e-9)
+    with pytest.raises(ValueError):
+        noise.isf_from_kicks(t0, np.zeros(24), 1e-15, Q_MAX, period, t0=t0[:5])
+
+
 def test_isf_scales_with_q_max_and_charge():
     t, dphi = kicks(np.sin)
     one = noise.isf_from_kicks(t, dphi, 1e-15, Q_MAX, T)
