@@ -6,9 +6,11 @@ empty or garbled signal, NaN, time that does not increase, a window with too few
 kicked run whose crossings cannot be paired with the reference run's.
 
     rising crossings     t_c = t_i - v_i (t_i+1 - t_i) / (v_i+1 - v_i)   (linear between samples)
-    frequency in window  f = (n - 1) / (t_c[n-1] - t_c[0]) over the n crossings inside it
+    frequency in window  f = m / (t_c[2m] - t_c[0]), m = (n - 1) // 2 whole periods over the n
+                         crossings (either direction) inside it
     count                floor(f cycles / (N fref)): DIV edges in CYCLES reference cycles
-    kick phase shift     d_k = mean(t_kicked - t_ref) over the window after kick k;
+    kick phase shift     d_k = mean(t_kicked - t_ref) over the crossings (either direction) in
+                         the window after kick k;
                          dphi_k = -2 pi f0 (d_k - d_k-1), positive when crossings come early
     local gain           slope of the parabola through the three table points nearest vc
     filter               R1, C1, C2, R3, C3 fitted to Z(vcp) and Z(vc) of an .ac of the cell
@@ -43,27 +45,41 @@ def signal(t, v, name="signal"):
     return t, v
 
 
-def crossings(t, v, level=0.0, name="signal"):
-    """Times where V rises through LEVEL, interpolated between samples."""
+def crossings(t, v, level=0.0, name="signal", both=False):
+    """Times where V rises (BOTH: rises or falls) through LEVEL, interpolated between samples."""
     t, v = signal(t, v, name)
     x = v - level
-    i = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    up = (x[:-1] < 0) & (x[1:] >= 0)
+    i = np.nonzero(up | ((x[:-1] >= 0) & (x[1:] < 0)) if both else up)[0]
     return t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
 
 
 def window_frequency(t, v, start, stop, periods=2, level=0.0, name="signal"):
-    """Frequency (Hz) from the rising crossings inside [START, STOP]; at least PERIODS whole
-    periods, and the record must reach past STOP."""
+    """Frequency (Hz) over the whole periods between crossings of one direction inside
+    [START, STOP] (either direction may start: m = (n - 1) // 2 periods from the first of n
+    crossings); at least PERIODS periods, and the record must reach past STOP."""
     t, v = signal(t, v, name)
     if not stop > start:
         raise MeasureError(f"{name}: window {start:g}-{stop:g} s is empty")
     if t[0] > start or t[-1] < stop:
         raise MeasureError(f"{name}: record {t[0]:g}-{t[-1]:g} s does not cover {start:g}-{stop:g} s")
-    tc = crossings(t, v, level, name)
+    tc = crossings(t, v, level, name, both=True)
     tc = tc[(tc >= start) & (tc <= stop)]
-    if tc.size < periods + 1:
-        raise MeasureError(f"{name}: {tc.size} crossings in {start * 1e9:.2f}-{stop * 1e9:.2f} ns, need {periods + 1}")
-    return (tc.size - 1) / (tc[-1] - tc[0])
+    m = (tc.size - 1) // 2
+    if m < periods:
+        raise MeasureError(f"{name}: {tc.size} crossings in {start * 1e9:.2f}-{stop * 1e9:.2f} ns, "
+                           f"need {2 * periods + 1}")
+    return m / (tc[2 * m] - tc[0])
+
+
+def window_flatness(t, v, start, stop, level=0.0, name="signal"):
+    """|first period / last period - 1| over the rising crossings inside [START, STOP]: a window
+    still settling shows it (needs three crossings)."""
+    tc = crossings(t, v, level, name, both=True)
+    tc = tc[(tc >= start) & (tc <= stop)]
+    if tc.size < 3:
+        raise MeasureError(f"{name}: {tc.size} crossings in {start * 1e9:.2f}-{stop * 1e9:.2f} ns, need 3")
+    return abs((tc[2] - tc[0]) / (tc[-1] - tc[-3]) - 1)
 
 
 def windows_frequency(t, v, windows, periods=2, level=0.0, name="signal"):
@@ -80,40 +96,51 @@ def count(f_hz, cycles, n=10, fref=100e6):
     return int(math.floor(f_hz * cycles / (n * fref)))
 
 
-def delay_in_window(tc_kick, tc_ref, start, stop, period):
-    """Mean of (kicked - reference) crossing times inside [START, STOP]; each kicked crossing is
-    paired with the nearest reference crossing, which must lie within a quarter period."""
-    a = tc_kick[(tc_kick >= start) & (tc_kick <= stop)]
-    if a.size < 1:
-        raise MeasureError(f"no kicked crossing in {start * 1e9:.2f}-{stop * 1e9:.2f} ns")
-    j = np.clip(np.searchsorted(tc_ref, a), 1, tc_ref.size - 1)
-    near = np.where(np.abs(tc_ref[j - 1] - a) < np.abs(tc_ref[j] - a), tc_ref[j - 1], tc_ref[j])
+def _paired(a, ref, period, start, stop):
+    a = a[(a >= start) & (a <= stop)]
+    if a.size == 0 or ref.size < 2:
+        return a
+    j = np.clip(np.searchsorted(ref, a), 1, ref.size - 1)
+    near = np.where(np.abs(ref[j - 1] - a) < np.abs(ref[j] - a), ref[j - 1], ref[j])
     d = a - near
     if np.any(np.abs(d) > period / 4):
         raise MeasureError(f"kicked run {np.max(np.abs(d)) * 1e12:.1f} ps from the reference in "
                            f"{start * 1e9:.2f}-{stop * 1e9:.2f} ns: more than a quarter period")
+    return d
+
+
+def delay_in_window(kicked, ref, start, stop, period):
+    """Mean of (kicked - reference) crossing times inside [START, STOP]; KICKED and REF are
+    (rising, falling) crossing times, each paired with the nearest reference crossing of the
+    same direction, which must lie within a quarter period."""
+    d = np.concatenate([_paired(k, r, period, start, stop) for k, r in zip(kicked, ref)])
+    if d.size < 1:
+        raise MeasureError(f"no kicked crossing in {start * 1e9:.2f}-{stop * 1e9:.2f} ns")
     return float(np.mean(d))
 
 
 def kick_shifts(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
     """Lasting phase shift (rad) of each kick at the times KICKS (rising): the kicked run's
-    delay against the reference run, averaged over [kick + SETTLE, next kick - GUARD] (the
-    last window ends GUARD before the record does), minus the same before the kick (the window
-    before the first kick ends GUARD before it and starts SETTLE before that). Positive when
-    the kicked run's crossings come early. Returns (dphi, f0)."""
+    delay against the reference run, averaged over the crossings (either direction) in
+    [kick + SETTLE, next kick - GUARD] (the last window ends GUARD before the record does),
+    minus the same before the kick (the window before the first kick ends GUARD before it and
+    starts SETTLE before that). Positive when the kicked run's crossings come early.
+    Returns (dphi, f0)."""
     kicks = np.asarray(kicks, dtype=float)
     if kicks.ndim != 1 or kicks.size < 1 or np.any(np.diff(kicks) <= 0) or not np.all(np.isfinite(kicks)):
         raise MeasureError("kicks: a rising sequence of times")
-    tc = crossings(t, v, level, "kicked run")
-    tr = crossings(t_ref, v_ref, level, "reference run")
-    if tr.size < 3 or tc.size < 3:
-        raise MeasureError("fewer than three crossings in a run")
-    period = float(np.median(np.diff(tr)))
+    kicked = (crossings(t, v, level, "kicked run"), crossings(t, -v, -level, "kicked run"))
+    ref = (crossings(t_ref, v_ref, level, "reference run"), crossings(t_ref, -v_ref, -level, "reference run"))
+    first = kicks[0] - guard - settle
+    rising = ref[0][ref[0] >= first]
+    if rising.size < 3 or kicked[0][kicked[0] >= first].size < 3:
+        raise MeasureError("fewer than three crossings in a run after the first window starts")
+    period = float(np.median(np.diff(rising)))
     ends = np.append(kicks[1:], min(t[-1], t_ref[-1]))
-    if kicks[0] - guard - settle < max(t[0], t_ref[0]) or np.any(ends - kicks <= settle + guard):
+    if first < max(t[0], t_ref[0]) or np.any(ends - kicks <= settle + guard):
         raise MeasureError("kicks: no room for the windows (settle and guard)")
-    before = delay_in_window(tc, tr, kicks[0] - guard - settle, kicks[0] - guard, period)
-    delays = [delay_in_window(tc, tr, k + settle, e - guard, period) for k, e in zip(kicks, ends)]
+    before = delay_in_window(kicked, ref, first, kicks[0] - guard, period)
+    delays = [delay_in_window(kicked, ref, k + settle, e - guard, period) for k, e in zip(kicks, ends)]
     d = np.diff(np.concatenate(([before], delays)))
     return -2 * math.pi * d / period, 1 / period
 
@@ -224,9 +251,9 @@ def fit_filter(f, z_vcp, z_vc, guess):
     return tuple(float(x) for x in values), worst
 
 
-def white_flicker(f, s):
-    """S_w (A^2/Hz) and K (A^2) of S(f) = S_w + K/f by least squares, both >= 0; fails where
-    the fit leaves more than 5% at any point."""
+def white_flicker(f, s, limit=0.05):
+    """S_w (A^2/Hz) and K (A^2) of S(f) = S_w + K/f by least squares on the ratio, both >= 0;
+    fails where the fit leaves more than LIMIT at any point. Returns (S_w, K, worst)."""
     f = np.asarray(f, dtype=float)
     s = np.asarray(s, dtype=float)
     if f.ndim != 1 or f.size < 3 or s.shape != f.shape:
@@ -237,6 +264,6 @@ def white_flicker(f, s):
     (sw, k), *_ = np.linalg.lstsq(a, np.ones_like(f), rcond=None)
     sw, k = max(float(sw), 0.0), max(float(k), 0.0)
     worst = float(np.max(np.abs((sw + k / f) / s - 1)))
-    if worst > 0.05:
-        raise MeasureError(f"noise: S_w + K/f leaves {100 * worst:.1f}% (limit 5%)")
-    return sw, k
+    if worst > limit:
+        raise MeasureError(f"noise: S_w + K/f leaves {100 * worst:.1f}% (limit {100 * limit:g}%)")
+    return sw, k, worst

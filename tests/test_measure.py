@@ -33,6 +33,14 @@ def test_windows_of_two_frequencies_in_one_record():
     assert f == pytest.approx([0.9e9, 1.1e9], rel=1e-4)
 
 
+def test_window_frequency_of_an_uneven_duty_cycle():
+    # 30% duty: half periods of 0.3 and 0.7 ns; whole periods are counted, either edge first
+    t, v = sine(1.0e9, 0, 20e-9, step=5e-12)
+    square = np.where(v > np.sin(np.pi * 0.2), 1.0, -1.0) + 0.01 * v
+    for start in (2e-9, 2.25e-9, 2.5e-9, 2.8e-9):
+        assert measure.window_frequency(t, square, start, start + 3.1e-9) == pytest.approx(1.0e9, rel=1e-3)
+
+
 def test_window_needs_periods_and_coverage():
     t, v = sine(1e9, 0, 10e-9)
     with pytest.raises(MeasureError):
@@ -64,6 +72,15 @@ def test_garbled_signal_fails(bad):
         v = None
     with pytest.raises(MeasureError):
         measure.window_frequency(t, v, 1e-9, 9e-9)
+
+
+def test_flatness_sees_a_window_still_settling():
+    t, v = sine(1e9, 0, 10e-9)
+    assert measure.window_flatness(t, v, 1e-9, 9e-9) < 1e-3
+    chirp = np.sin(2 * np.pi * (1e9 * t + 2e16 * t**2))     # 1.0 GHz rising by 4% a 1 ns
+    assert measure.window_flatness(t, chirp, 1e-9, 6e-9) > 0.05
+    with pytest.raises(MeasureError):
+        measure.window_flatness(t, v, 1e-9, 1.8e-9)
 
 
 def test_count_is_floor_of_div_edges():
@@ -212,9 +229,19 @@ def test_fit_filter_fails_on_garbled_or_unfit_data():
 
 def test_white_flicker_known_answer():
     f = np.logspace(3, 9, 25)
-    sw, k = measure.white_flicker(f, 4e-24 + 2e-18 / f)
+    sw, k, worst = measure.white_flicker(f, 4e-24 + 2e-18 / f)
     assert sw == pytest.approx(4e-24, rel=1e-3)
     assert k == pytest.approx(2e-18, rel=1e-3)
+    assert worst < 1e-6
+
+
+def test_white_flicker_limit_is_kept():
+    f = np.logspace(6, 7.5, 8)
+    s = 4e-22 + 1e-14 / f**0.85          # a flicker slope flatter than 1/f
+    with pytest.raises(MeasureError):
+        measure.white_flicker(f, s, limit=0.01)
+    sw, k, worst = measure.white_flicker(f, s, limit=0.2)
+    assert 0.01 < worst <= 0.2
 
 
 def test_white_flicker_fails_on_garbled_or_other_shapes():
