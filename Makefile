@@ -3,7 +3,7 @@ SHELL := bash
 PY    ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim rtl-test pytest test signoff loop plots clean
+.PHONY: all cosim rtl-test pytest test signoff loop plots clean crossings
 
 all: cosim
 
@@ -36,3 +36,10 @@ clean:
 # recorded in doc/loop-cost.md.
 loop-full: all
 	signoff sim signoff/citrell.toml loop_full --corner tt
+
+# Each block's shortest bench at four corner crossings outside CI (benches/crossings.toml); the
+# runs are recorded in doc/crossings.md.
+CROSSINGS := ss_cold ff_hot_lowv ss_rc_low ff_rc_high
+crossings: all
+	set -e; for b in ring pump mmd; do for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c; done; done
