@@ -145,6 +145,19 @@ def kick_shifts(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
     return -2 * math.pi * d / period, 1 / period
 
 
+def cycle_phase(times, rising):
+    """Each time's place in its cycle, 0..1: (t - c_k) / (c_k+1 - c_k) between the rising
+    crossings RISING that bracket it."""
+    times = np.asarray(times, dtype=float)
+    rising = np.asarray(rising, dtype=float)
+    if rising.ndim != 1 or rising.size < 2 or np.any(np.diff(rising) <= 0):
+        raise MeasureError("cycle phase: need rising crossings in order")
+    k = np.searchsorted(rising, times, side="right") - 1
+    if np.any(k < 0) or np.any(k >= rising.size - 1):
+        raise MeasureError("cycle phase: a time outside the crossings' span")
+    return (times - rising[k]) / (rising[k + 1] - rising[k])
+
+
 def node_capacitance(t, v, t_ref, v_ref, t_kick, width, dq):
     """C = dq / dv: the kicked node's step against the reference run at the kick's end."""
     t, v = signal(t, v, "kicked node")

@@ -137,6 +137,16 @@ def test_kick_shifts_need_room():
         measure.kick_shifts(t, v, t, v, [12e-9, 11e-9], settle=2e-9, guard=1e-9)
 
 
+def test_cycle_phase_known_answer():
+    rising = np.array([1.0, 2.0, 3.1, 4.0]) * 1e-9
+    frac = measure.cycle_phase([1.25e-9, 2.55e-9, 3.19e-9, 3.91e-9], rising)
+    assert frac == pytest.approx([0.25, 0.5, 0.1, 0.9])
+    with pytest.raises(MeasureError):
+        measure.cycle_phase([0.5e-9], rising)
+    with pytest.raises(MeasureError):
+        measure.cycle_phase([4.5e-9], rising)
+
+
 def test_node_capacitance_known_answer():
     t = np.linspace(0, 1e-9, 1001)
     v_ref = np.zeros_like(t)
