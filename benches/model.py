@@ -1,0 +1,971 @@
+"""Model bench: every block of Citrell measured at the corner signoff gives, then the phase-domain
+model (the architecture, "Verification": model; design review D10-D13). Block figures are
+schematic figures (transistors with junction areas and estimated wire loads); loop figures are
+the model's, from those blocks; the jitter is an estimate from the ISF and .noise.
+
+Runs, all with one thread:
+  dc        operating points: the bias block's presets (psel 00, 01, 10) and the pump's UP and
+            DN currents into vcp held at 0.9 V at its 16 range codes, at -40, 27 and 125 C.
+  filter    .ac of citrell_lpf at the three temperatures: R1, C1, C2, R3, C3 fitted to Z(vcp)
+            and Z(vc) (model/measure.py).
+  tune_T    one power-up a temperature of the ring with its bias and three buffers. Static band
+            bits and vc through 1 k are altered between windows (the run pauses, alters and
+            resumes): first the bands that the band search visits at the centre preset (a
+            bisection on the frequency measured in the run, so that every band that
+            calibration.band_search asks for is counted), then the band nearest 1.0 GHz and its
+            neighbours at vc 0.3-1.5 V in 0.1 V steps. Frequency over whole periods between
+            zero crossings of stage 2's differential output in each window; each window must be
+            flat (first and last periods within WINDOW_FLAT) and the clock buffer's output must
+            agree within 1%.
+  more_T    a second power-up at T for the bands chosen at the other temperatures (hold,
+            bandwidth) that T's table lacks.
+  isf_*     at the corner's temperature, on the band chosen there at the vc of 1.0 GHz: an
+            unkicked reference run and one run a device group of stage 2 (pair, load, tail:
+            found by their connections in the ring's stage subcircuit), each with KICKS charge
+            kicks spread over one period, then KICKS_2X at twice the charge (the two sizes must
+            agree: linear); each kick's shift is read between kicks against the reference run,
+            its phase from the reference run's own crossings.
+  noise     .noise at CYCLE_POINTS bias points of the reference run's cycle: every device of a
+            group on the kicked side with its terminals held at that point, its current noise
+            (white and K/f over the jitter band); resistors as 4kT I/V (the kit's xhigh_po body
+            is silent in .noise).
+
+Then the model (model/): hold (hold.py), the loop at every calibration temperature crossed with
+every running temperature (band search and Kvco count at the calibration temperature with the
+preset settled, pump range code, then Icp, the local Kvco at the operating vc on that band and
+the filter at the running temperature: loop.py), spread (spread.py), and the random jitter
+estimate (noise.py: ring groups through E, filter resistors and the modulator through the loop;
+the pump's and the bias block's noise are not in it).
+
+Prints hold_vc_min_v, hold_vc_max_v, spread_peak_pct, bw_khz, peaking_db, rj_ps, isf_rms_pair,
+isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporting figures.
+Exits non-zero when a simulation or a measurement fails.
+"""
+import math
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from model import calibration, hold, measure, ngspice, noise, spread  # noqa: E402
+from model.loop import Filter, Loop  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+from model.ngspice import SimulationFailed  # noqa: E402
+
+TEMPS = (-40.0, 27.0, 125.0)
+VC_GRID = tuple(round(0.3 + 0.1 * k, 1) for k in range(13))
+PSEL = {"lo": (0, 0), "centre": (0, 1), "hi": (1, 0)}     # (psel1, psel0): 0.75, 0.90, 1.05 V nominal
+NOMINAL = {"lo": 0.75, "centre": 0.9, "hi": 1.05}
+F_TARGET = 1.0e9
+F_SPREAD_LOW = 995e6
+N_RATIO = calibration.N_RATIO
+FREF = calibration.FREF
+F_THRESH = (1024 + 1) * N_RATIO * FREF / calibration.BAND_CYCLES   # count <= 1024 below this
+
+# Transients: trap, 20 ps steps (50 a cycle at 1 GHz).
+TSTEP = 20e-12
+RAMP = 10e-9
+# Each window starts a settling time after its change and is moved on by its own length while
+# its first and last periods differ by more than RUN_FLAT (at most MAX_MOVES times); the
+# bench then needs them within WINDOW_FLAT. Settling times from a scratch run at tt (first-cut
+# ring): power-up flat within 0.03% from 57 ns; a band change of 16 units about 5 ns, of 8
+# units over 6 ns, of one unit one cycle; a 0.1 V step of vc 8 ns to 0.1%; 0.6 V about 25 ns.
+T_UP = 60e-9
+SCAN_SETTLE = {2: 12e-9, 3: 9e-9, 4: 5e-9, 5: 3.5e-9, 6: 2.5e-9, 7: 2.5e-9}
+SCAN_WIN = 4e-9
+BAND_SETTLE = 2e-9
+VC_SETTLE = 7e-9
+VC_JUMP_SETTLE = 30e-9
+SWEEP_WIN = 3.5e-9
+RUN_FLAT = 1e-3
+MAX_MOVES = 12
+WINDOW_FLAT = 3e-3
+PERIODS = 2             # whole periods a sweep window (the scan's: 1)
+AGREE = 0.01
+# ISF: kicks of KICK_Q spread over one period, then KICKS_2X at twice the charge; a kick is a
+# 5-10-5 ps trapezoid; the shift is read from KICK_SETTLE after it to KICK_GUARD before the next.
+KICKS = 20
+KICKS_2X = 4
+KICK_Q = 6e-15
+# Scratch run at tt: a pair kick's phase settles within 1.5 ns; after it the kicked run drifts
+# from the reference by about 0.02 ps a ns (slow bias nodes), a few % of a shift in 3 ns.
+KICK_SPACING = 4e-9
+KICK_SETTLE = 1.5e-9
+KICK_GUARD = 0.2e-9
+# The kicks start once the power-up is flat.
+T_KICK = T_UP
+KICK_EDGE, KICK_FLAT = 5e-12, 10e-12
+LINEAR = 0.20           # the two sizes' Gamma agree within 20% of the group's peak
+CYCLE_POINTS = 8
+NOISE_BAND = (0.5e6, 40e6)   # the jitter band's offsets (1-20 MHz) with a margin
+NOISE_FIT = 0.15
+IDLE = 1e-3             # a device under this share of its group's largest current is off
+GROUPS = ("pair", "load", "tail")
+K_BOLTZMANN = 1.380649e-23
+
+
+# --- the ring fixture (ring + bias + three buffers), as the ring bench builds it
+
+def fixture(c, temp, band, vc, extra=(), save=()):
+    vdd = c["vdd"]
+    bits = [(band >> k) & 1 for k in range(6)]
+    lines = [
+        f"* citrell model bench: ring + bias + three buffers ({c['name']}, {temp:g} C)",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        "* supplies and enable ramp from zero: a power-up",
+        f"vring vdd_r 0 pwl(0 0 {RAMP:.3e} {vdd})",
+        f"vbias vdd_b 0 pwl(0 0 {RAMP:.3e} {vdd})",
+        f"vbuf vdd_f 0 pwl(0 0 {RAMP:.3e} {vdd})",
+        f"ven en_s 0 pwl(0 0 {RAMP:.3e} {vdd})",
+        "ren en_s en 1k",
+        "vpd pd 0 0",
+        "* vc and band bits: static levels through 1 k, altered between windows",
+        f"vvc vc_s 0 dc {vc}",
+        "rvc vc_s vc 1k",
+        "vps1 ps1 0 0",
+        f"vps0 ps0 0 {vdd}",
+    ]
+    for k in range(5, -1, -1):
+        lines += [f"vb{k} b{k}s 0 dc {vdd * bits[k]}", f"rb{k} b{k}s b{k} 1k"]
+    lines += [
+        "xbias vdd_b 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias",
+        "* the pump's input diode takes ibias; the filter's preset gates load vpreset",
+        "xpump ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "cpre vpreset 0 1p",
+        "xring vdd_r 0 en vtune nbias b5 b4 b3 b2 b1 b0 o1p o1n o2p o2n o3p o3n citrell_ring",
+        "xbuf1 vdd_f 0 o1p o1n div_clk citrell_buf",
+        "xbuf2 vdd_f 0 o2p o2n clk_out citrell_buf",
+        "xbuf3 vdd_f 0 o3p o3n dummy citrell_buf",
+        "* next stages: the divider's TSPC clock, the clock output's route, the dummy's stub",
+        "cdiv div_clk 0 10f",
+        "cout clk_out 0 20f",
+        "cdum dummy 0 5f",
+        "* start-up kicks from outside (a simulated ring is exactly balanced)",
+        "ikick o1p 0 pulse(0 300u 30n 20p 20p 0.3n 30n 2)",
+        *extra,
+        ".save " + " ".join(["v(o2p)", "v(o2n)", "v(clk_out)", *save]),
+    ]
+    return "\n".join(lines)
+
+
+def control(c, temp, body, table, vectors):
+    return "\n".join([
+        ".control",
+        "set num_threads=1",
+        "option method=trap",
+        f"option temp={temp}",
+        *body,
+        f"wrdata {table} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+# --- tuning: windows of (band, vc), each extended until it is flat
+
+class Slot:
+    """One window: its vc, its band (known, or printed by the run where the run chose it), the
+    whole periods it must hold, and its bounds (printed by the run)."""
+    def __init__(self, vc, band=None, periods=PERIODS):
+        self.vc, self.band, self.periods = vc, band, periods
+        self.window = None
+
+
+def set_band_lines(vdd, expr):
+    """Control lines: band bits from the control vector EXPR."""
+    lines = [f"let rem = {expr}"]
+    for j in range(5, -1, -1):
+        lines += [f"let bit = floor(rem / {2 ** j})", f"let rem = rem - bit * {2 ** j}",
+                  f"let lvl = bit * {vdd}", f"alter vb{j} dc = $&lvl"]
+    return lines
+
+
+FLAT_LINES = [
+    # one period at the window's start (crossings 1 to 3) and its last (crossings last-2 to last)
+    "let d = v(o2p) - v(o2n)",
+    "meas tran x1 when d=0 cross=1 from=$&ta to=$&tb",
+    "meas tran x3 when d=0 cross=3 from=$&ta to=$&tb",
+    "meas tran xl when d=0 cross=last from=$&ta to=$&tb",
+    "let tq = xl - 0.75 * (x3 - x1)",
+    "meas tran xm when d=0 cross=last from=$&ta to=$&tq",
+    "let flat = abs((x3 - x1) / (xl - xm) - 1)",
+]
+
+
+def window_lines(k, settle, win, first, t_stop):
+    """Control lines: run window K from SETTLE after time t for WIN, then move it on by WIN
+    while its first and last periods differ by more than RUN_FLAT, at most MAX_MOVES times;
+    print its bounds (wa_K, wb_K) and leave t at its end and f at its last period's frequency."""
+    return [
+        f"let ta = t + {settle:.4e}",
+        f"let tb = ta + {win:.4e}",
+        "stop when time = $&tb",
+        f"tran {TSTEP:.3e} {t_stop:.6e} uic" if first else "resume",
+        *FLAT_LINES,
+        "let moves = 0",
+        f"while flat > {RUN_FLAT} and moves < {MAX_MOVES}",
+        f"let ta = ta + {win:.4e}",
+        f"let tb = tb + {win:.4e}",
+        "stop when time = $&tb",
+        "resume",
+        *FLAT_LINES,
+        "let moves = moves + 1",
+        "end",
+        f"let wa_{k} = ta",
+        f"let wb_{k} = tb",
+        f"print wa_{k} wb_{k}",
+        "let f = 1 / (xl - xm)",
+        "let t = tb",
+    ]
+
+
+def sweep_lines(vdd, k0, bands, start_vc, first_settle, first, t_stop):
+    """Serpentine over VC_GRID for each band of BANDS (control expressions), windows from K0."""
+    body, slots = [], []
+    vc_now = start_vc
+    for i, band in enumerate(bands):
+        grid = VC_GRID if i % 2 == 0 else VC_GRID[::-1]
+        for j, vc in enumerate(grid):
+            k = k0 + len(slots)
+            if not slots:
+                settle = first_settle
+            elif j == 0:
+                settle = BAND_SETTLE if vc == vc_now else VC_SETTLE
+            else:
+                settle = VC_SETTLE
+            if j == 0:
+                body += [f"let sb = {band}"] + set_band_lines(vdd, "sb")
+            body += [f"alter vvc dc = {vc}"] + window_lines(k, settle, SWEEP_WIN, first and not slots, t_stop)
+            body += [f"echo slotband {k} $&sb"]
+            slots.append(Slot(vc))
+            vc_now = vc
+    return body, slots
+
+
+def tune_pass1(c, temp, vc_centre):
+    """From a power-up at band 32: the bisection at the centre preset (the run keeps a trial
+    band while its frequency is below the count threshold of 1024), then the band nearest
+    1.0 GHz and its neighbours over vc."""
+    vdd = c["vdd"]
+    t_stop = T_UP + 2e-6       # far beyond the last window; the run ends at the last window
+    body = ["let t = 0", "let band = 0", "let fb = 0", "let fb1 = 1e30"]
+    slots = []
+    for k in range(1, 8):
+        if k <= 6:
+            body += [f"let trial{k} = band + {2 ** (6 - k)}"] + set_band_lines(vdd, f"trial{k}")
+            var = f"trial{k}"
+        else:
+            body += ["let x7 = band", "if acc6 = 1", "let x7 = band + 1", "end",
+                     "if x7 > 63", "let x7 = 63", "end"] + set_band_lines(vdd, "x7")
+            var = "x7"
+        settle = T_UP if k == 1 else SCAN_SETTLE[k]
+        body += window_lines(k, settle, SCAN_WIN, k == 1, t_stop)
+        body += [f"let f{k} = f", f"let b{k} = {var}", f"echo slotband {k} $&{var}"]
+        if k <= 6:
+            body += [f"let acc{k} = 0", f"if f{k} < {F_THRESH:.10e}", f"let band = trial{k}",
+                     f"let acc{k} = 1", "end"]
+        slots.append(Slot(vc_centre, periods=1))
+    for k in range(1, 8):
+        body += [f"if b{k} = band", f"let fb = f{k}", "end", f"if b{k} = band + 1", f"let fb1 = f{k}", "end"]
+    body += ["let near = band", f"if abs(fb1 - {F_TARGET:.6e}) < abs(fb - {F_TARGET:.6e})",
+             "let near = band + 1", "end", "let s0 = near - 1", "if s0 < 0", "let s0 = 0", "end",
+             "if s0 > 61", "let s0 = 61", "end"]
+    more, sweep = sweep_lines(vdd, 8, ["s0", "s0 + 1", "s0 + 2"], vc_centre, VC_JUMP_SETTLE, False, t_stop)
+    return slots + sweep, body + more
+
+
+def tune_pass2(c, temp, bands):
+    """From a power-up at (BANDS[0], 0.3 V): BANDS over vc."""
+    t_stop = T_UP + 2e-6
+    body, slots = sweep_lines(c["vdd"], 1, [str(b) for b in bands], VC_GRID[0], T_UP, True, t_stop)
+    return slots, ["let t = 0"] + body
+
+
+def run_tune(c, temp, name, folder, slots, body, band0, vc0):
+    table = f"{name}.txt"
+    deck = fixture(c, temp, band0, vc0) + "\n" + control(c, temp, body, table, ["v(o2p)-v(o2n)", "v(clk_out)"])
+    log, values = ngspice.run(deck, folder, name)
+    return tune_windows(c, name, folder, slots, log, values)
+
+
+def tune_windows(c, name, folder, slots, log, values):
+    """Each slot's band (printed by the run) and its window's frequency; the clock buffer must
+    agree within AGREE and each window must be flat (first and last periods within WINDOW_FLAT)."""
+    table = f"{name}.txt"
+    bands = {int(k): int(float(b)) for k, b in re.findall(r"(?m)^slotband (\d+) (\S+)\s*$", log)}
+    for k, slot in enumerate(slots, start=1):
+        if slot.band is None:
+            if k not in bands:
+                raise SimulationFailed(f"{name}: no band printed for window {k}")
+            slot.band = bands[k]
+        if f"wa_{k}" not in values or f"wb_{k}" not in values:
+            raise SimulationFailed(f"{name}: no bounds printed for window {k}")
+        slot.window = (values[f"wa_{k}"], values[f"wb_{k}"])
+    data = ngspice.read_table(pathlib.Path(folder) / table, ["d", "clk"])
+    t, d = data["d"]
+    tk, clk = data["clk"]
+    freqs = []
+    for k, slot in enumerate(slots, start=1):
+        a, b = slot.window
+        try:
+            f = measure.window_frequency(t, d, a, b, slot.periods, 0.0, f"{name} window {k}")
+            f_buf = measure.window_frequency(tk, clk, a, b, 1, c["vdd"] / 2, f"{name} buffer {k}")
+            flat = measure.window_flatness(t, d, a, b)
+        except MeasureError as error:
+            raise SimulationFailed(str(error)) from error
+        if flat > WINDOW_FLAT:
+            raise SimulationFailed(f"{name} window {k} (band {slot.band}, vc {slot.vc} V): first and last periods "
+                                   f"differ by {100 * flat:.2f}% (not settled)")
+        if abs(f_buf - f) > AGREE * f:
+            raise SimulationFailed(f"{name} window {k}: ring {f / 1e6:.2f} MHz, clock buffer {f_buf / 1e6:.2f} MHz")
+        freqs.append(f)
+    return freqs
+
+
+def tuning(c, presets, folder):
+    """Tables {T: {band: (vc, f)}}, scan frequencies {T: {band: f}}, band results {T: BandResult}."""
+    tables = {T: {} for T in TEMPS}
+    scans = {T: {} for T in TEMPS}
+    for T in TEMPS:
+        vc_centre = presets[T]["centre"]
+        slots, body = tune_pass1(c, T, vc_centre)
+        freqs = run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
+        for slot, f in zip(slots[:7], freqs[:7]):
+            scans[T][slot.band] = f
+        add_points(tables[T], slots[7:], freqs[7:])
+    picks = choose(tables, scans, presets)
+    for T in TEMPS:
+        missing = sorted(b for b in needed(T, picks) if b not in tables[T])
+        if missing:
+            slots, body = tune_pass2(c, T, missing)
+            freqs = run_tune(c, T, f"more_{tag(T)}", folder, slots, body, missing[0], VC_GRID[0])
+            add_points(tables[T], slots, freqs)
+    picks = choose(tables, scans, presets)
+    for T in TEMPS:
+        lost = [b for b in needed(T, picks) if b not in tables[T]]
+        if lost:
+            raise SimulationFailed(f"bands {lost} are needed at {T:g} C but were not swept")
+    return tables, scans, picks
+
+
+def needed(T, picks):
+    own = picks[T].band
+    return {b for b in (own - 1, own, own + 1) if 0 <= b <= 63} | {p.band for p in picks.values()}
+
+
+def add_points(table, slots, freqs):
+    points = {}
+    for slot, f in zip(slots, freqs):
+        points.setdefault(slot.band, {})[slot.vc] = f
+    for band, by_vc in points.items():
+        if sorted(by_vc) != list(VC_GRID):
+            raise SimulationFailed(f"band {band}: vc points {sorted(by_vc)}, expected {VC_GRID}")
+        table[band] = (np.array(VC_GRID), np.array([by_vc[v] for v in VC_GRID]))
+
+
+def tag(T):
+    return f"{'m' if T < 0 else ''}{abs(round(T))}"
+
+
+def choose(tables, scans, presets):
+    """calibration.band_search at each temperature on counts at the centre preset: from the scan
+    where it measured the band, else from the band's table (linear in vc)."""
+    picks = {}
+    for T in TEMPS:
+        def count_at(band, T=T):
+            if band in scans[T]:
+                f = scans[T][band]
+            elif band in tables[T]:
+                f = hold.f_at(tables[T][band], presets[T]["centre"])
+            else:
+                raise SimulationFailed(f"the band search asks for band {band} at {T:g} C, which was not measured")
+            return measure.count(f, calibration.BAND_CYCLES, N_RATIO, FREF)
+        result = calibration.band_search(count_at)
+        if result.cal_fail:
+            raise SimulationFailed(f"band search fails at {T:g} C: {result.reason} (path {result.path})")
+        picks[T] = result
+    return picks
+
+
+# --- dc: presets and pump currents
+
+def dc_session(c, folder):
+    vdd = c["vdd"]
+    body = []
+    for T in TEMPS:
+        body.append(f"option temp={T}")
+        for key, (p1, p0) in PSEL.items():
+            body += [f"alter vps1 dc={vdd * p1}", f"alter vps0 dc={vdd * p0}", "op",
+                     f"let pre_{key}_{tag(T)} = v(vpreset)", f"print pre_{key}_{tag(T)}"]
+        for code in range(16):
+            body += [f"alter vi{k} dc={vdd * ((code >> k) & 1)}" for k in range(4)]
+            for side, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
+                body += [f"alter v{n} dc={vdd * lv}" for n, lv in zip(("up", "upb", "dn", "dnb"), levels)]
+                sign = "" if side == "up" else "-"
+                body += ["op", f"let {side}_{code}_{tag(T)} = {sign}i(vcp)", f"print {side}_{code}_{tag(T)}"]
+    controls = ["en", "up", "upb", "dn", "dnb"] + [f"trim{k}" for k in range(5)]
+    lines = [
+        f"* citrell model bench: presets and pump currents ({c['name']})",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        f"vdd_cp vddc 0 {vdd}",
+        f"vdd_b vddb 0 {vdd}",
+        "* static controls through 1 k, as from logic",
+        f"ven en_s 0 {vdd}", "ren en_s en 1k",
+        "vup up_s 0 0", "rup up_s up 1k", "vupb upb_s 0 0", "rupb upb_s upb 1k",
+        "vdn dn_s 0 0", "rdn dn_s dn 1k", "vdnb dnb_s 0 0", "rdnb dnb_s dnb 1k",
+        *[f"vt{k} trim{k}_s 0 0\nrt{k} trim{k}_s trim{k} 1k" for k in range(5)],
+        *[f"vi{k} icp{k}_s 0 0\nri{k} icp{k}_s icp{k} 1k" for k in range(4)],
+        "vpd pd 0 0", "vps1 ps1_s 0 0", "rps1 ps1_s ps1 1k", "vps0 ps0_s 0 0", "rps0 ps0_s ps0 1k",
+        "* the pump's output held by the bench at 0.9 V",
+        "vcp vcp 0 0.9",
+        "xcp vddc 0 en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp",
+        "vvc vc 0 0.9",
+        "xbias vddb 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias",
+        "cl_vtune vtune 0 100f",
+        "cl_nbias nbias 0 100f",
+        "* the filter's three preset gates on vpreset (off: gate and junction load only)",
+        "cl_pre vpreset 0 30f",
+        bias_nodesets(c["netlist"].read_text()),
+        ".control", "set num_threads=1", *body, "quit", ".endc", ".end",
+    ]
+    del controls
+    expect = [f"pre_{k}_{tag(T)}" for T in TEMPS for k in PSEL]
+    expect += [f"{s}_{code}_{tag(T)}" for T in TEMPS for code in range(16) for s in ("up", "dn")]
+    _, values = ngspice.run("\n".join(lines), folder, "dc", expect=expect)
+    presets = {T: {k: values[f"pre_{k}_{tag(T)}"] for k in PSEL} for T in TEMPS}
+    icp = {}
+    for T in TEMPS:
+        icp[T] = {}
+        for code in range(16):
+            up, dn = values[f"up_{code}_{tag(T)}"], values[f"dn_{code}_{tag(T)}"]
+            if not (up > 0 and dn > 0):
+                raise SimulationFailed(f"pump at code {code}, {T:g} C: up {up:.3e} A, dn {dn:.3e} A")
+            icp[T][code] = (up, dn)
+    for T in TEMPS:
+        lo, ce, hi = (presets[T][k] for k in ("lo", "centre", "hi"))
+        if not 0.3 < lo < ce < hi < 1.5:
+            raise SimulationFailed(f"presets at {T:g} C out of order: {lo:.3f} {ce:.3f} {hi:.3f} V")
+    return presets, icp
+
+
+def bias_nodesets(netlist_text):
+    """First guesses for the bias block's level-shifter chain where the block has those nodes
+    (from an all-zero guess Newton's first steps overflowed the xhigh_po body expression there,
+    pump bench)."""
+    body = re.search(r"(?ims)^\.subckt\s+citrell_bias\s.*?^\.ends", netlist_text)
+    guesses = {"sn": 0.3, "snm": 0.2, "snn": 0.1}
+    have = [n for n in guesses if body and re.search(rf"(?m)\s{n}(\s|$)", body[0])]
+    return ".nodeset " + " ".join(f"v(xbias.{n})={guesses[n]}" for n in have) if have else "* no first guesses"
+
+
+# --- the filter from its .ac
+
+def filter_session(c, folder):
+    vdd = c["vdd"]
+    body = []
+    for T in TEMPS:
+        body += [f"option temp={T}", "ac dec 8 1k 50meg",
+                 f"wrdata lpf_{tag(T)}.txt real(v(vcp)) imag(v(vcp)) real(v(vc)) imag(v(vc))"]
+    deck = "\n".join([
+        f"* citrell model bench: loop filter transimpedance ({c['name']})",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        f"vdd vdd 0 {vdd}",
+        "vpre vpreset 0 0.9",
+        "* preset off through 1 k, as from logic",
+        "vpen pen_s 0 0", "rpen pen_s preset_en 1k",
+        "xlpf vdd 0 vcp vc vpreset preset_en citrell_lpf",
+        "* the pump's current into vcp; 1 G to 0.9 V sets the DC level (0.07% of |Z| at 1 kHz)",
+        "iin 0 vcp dc 0 ac 1",
+        "rdc vcp vb 1g", "vb vb 0 0.9",
+        ".control", "set num_threads=1", *body, "quit", ".endc", ".end"])
+    ngspice.run(deck, folder, "filter")
+    filters = {}
+    guess = (24e3, 230e-12, 5.75e-12, 40e3, 3.3e-12)
+    for T in TEMPS:
+        data = ngspice.read_table(pathlib.Path(folder) / f"lpf_{tag(T)}.txt", ["ar", "ai", "br", "bi"])
+        f = data["ar"][0]
+        za = data["ar"][1] + 1j * data["ai"][1]
+        zb = data["br"][1] + 1j * data["bi"][1]
+        try:
+            values, worst = measure.fit_filter(f, za, zb, guess)
+        except MeasureError as error:
+            raise SimulationFailed(f"filter at {T:g} C: {error}") from error
+        filters[T] = (Filter(*values), worst)
+    return filters
+
+
+# --- the stage's device groups
+
+def stage_groups(netlist_text):
+    """The stage subcircuit of citrell_ring (the one it instantiates three times), its port
+    map at stage 2, and its devices by group: pair (gate at an input port), tail (gate at
+    nbias), load (a non-capacitor with a terminal at op that is neither)."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    subckts = {}
+    for m in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+        ports = [p for p in m.group(2).split() if "=" not in p]
+        subckts[m.group(1).lower()] = (ports, m.group(3))
+    if "citrell_ring" not in subckts:
+        raise SimulationFailed("citrell_ring is not in the bench netlist")
+    ring_ports, ring_body = subckts["citrell_ring"]
+    inst = [line.split() for line in ring_body.splitlines() if line.strip().lower().startswith("x")]
+    counts = {}
+    for words in inst:
+        counts[words[-1].lower()] = counts.get(words[-1].lower(), 0) + 1
+    stages = [name for name, n in counts.items() if n == 3 and name in subckts]
+    if len(stages) != 1:
+        raise SimulationFailed(f"citrell_ring: no single stage subcircuit instantiated three times ({counts})")
+    stage = stages[0]
+    ports, body = subckts[stage]
+    for needed_port in ("vdd", "vss", "ip", "in", "op", "on", "nbias"):
+        if needed_port not in ports:
+            raise SimulationFailed(f"{stage}: port {needed_port} not found in {ports}")
+    xs2 = [w for w in inst if w[-1].lower() == stage][1]
+    top = dict(zip(["vdd", "vss", "en", "vtune", "nbias", "band5", "band4", "band3", "band2", "band1", "band0",
+                    "o1p", "o1n", "o2p", "o2n", "o3p", "o3n"], ["vdd_r", "0", "en", "vtune", "nbias", "b5", "b4",
+                                                                "b3", "b2", "b1", "b0", "o1p", "o1n", "o2p", "o2n",
+                                                                "o3p", "o3n"]))
+    if [p.lower() for p in ring_ports] != list(top):
+        raise SimulationFailed(f"citrell_ring ports {ring_ports} differ from the fixture's")
+    ring_net = dict(zip(ports, xs2[1:-1]))
+
+    def node(n):
+        if n in ring_net:
+            outer = ring_net[n]
+            return top.get(outer, f"xring.{outer}")
+        return f"xring.{xs2[0].lower()}.{n}"
+
+    devices = []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() not in "xmr" or words[0].startswith("*"):
+            continue
+        model_at = next((i for i, w in enumerate(words[1:], 1) if w.lower().startswith("sky130_fd_pr__")
+                         or w.lower() in subckts), None)
+        if model_at is None:
+            continue
+        model = words[model_at].lower()
+        nodes = words[1:model_at]
+        if "cap" in model:
+            continue
+        kind = "mos" if "fet" in model else "two"
+        devices.append(dict(name=words[0].lower(), nodes=nodes, model=words[model_at],
+                            params=" ".join(w for w in words[model_at + 1:] if not w.startswith("$")), kind=kind))
+    groups = {g: [] for g in GROUPS}
+    for dev in devices:
+        n = dev["nodes"]
+        if dev["kind"] == "mos" and n[1] in ("ip", "in"):
+            if n[0] == "op":
+                groups["pair"].append(dev)
+        elif dev["kind"] == "mos" and n[1] == "nbias":
+            groups["tail"].append(dev)
+        elif "op" in n[:2] and dev["kind"] == "two" or (dev["kind"] == "mos" and n[0] == "op"):
+            groups["load"].append(dev)
+    for g in GROUPS:
+        if not groups[g]:
+            raise SimulationFailed(f"{stage}: no {g} device found")
+    return stage, groups, node
+
+
+def kick_nodes(groups, node):
+    """Where each group's kicks go (from, to): across the pair device at op (drain to source),
+    from vdd into op (the load), from the pair's common source to vss (the tail legs, each
+    behind its switch; a kick on a leg's own small drain node moved it far from linear:
+    scratch run, tt, 6 fC kicks, 1x and 2x differing by 30% of the peak)."""
+    pair = groups["pair"][0]["nodes"]
+    return {"pair": (node(pair[0]), node(pair[2])),
+            "load": (node("vdd"), node("op")),
+            "tail": (node(pair[2]), node("vss"))}
+
+
+# --- ISF
+
+def kick_times(t0, period):
+    """KICKS kicks of size 1 at phases k/KICKS of the period, then KICKS_2X of size 2 at every
+    (KICKS/KICKS_2X)-th of those phases; one every KICK_SPACING (rounded to whole periods)."""
+    spacing = round(KICK_SPACING / period) * period
+    phases = [k / KICKS for k in range(KICKS)] + [k / KICKS for k in range(0, KICKS, KICKS // KICKS_2X)]
+    sizes = [1] * KICKS + [2] * KICKS_2X
+    # phases rise within each set, so a kick follows the one before by at least SPACING, except
+    # at the wrap into the second set, which one extra period covers
+    times = [t0 + n * spacing + (p + (n >= KICKS)) * period for n, p in enumerate(phases)]
+    return times, sizes, phases, spacing
+
+
+def kick_pwl(times, sizes):
+    amp = KICK_Q / (KICK_FLAT + KICK_EDGE)
+    points = ["0 0"]
+    for t, s in zip(times, sizes):
+        points += [f"{t:.6e} 0", f"{t + KICK_EDGE:.6e} {amp * s:.6e}", f"{t + KICK_EDGE + KICK_FLAT:.6e} {amp * s:.6e}",
+                   f"{t + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def isf_session(c, band, vc, f0, groups, node, folder):
+    T = c["temp"]
+    period = 1 / f0
+    t0 = T_KICK + KICK_SETTLE + KICK_GUARD
+    times, sizes, phases, spacing = kick_times(t0, period)
+    t_stop = times[-1] + spacing
+    kicks = kick_nodes(groups, node)
+    probe = sorted({node(n) for g in GROUPS for d in groups[g] for n in d["nodes"]} - {"0", "vdd_r", "o2p", "o2n"})
+    save = [f"v({n})" for n in probe]
+    runs = {}
+    for group in (None, *GROUPS):
+        name = f"isf_{group or 'ref'}"
+        extra = [] if group is None else [f"* charge kicks across the {group} of stage 2",
+                                           f"ikicks {kicks[group][0]} {kicks[group][1]} {kick_pwl(times, sizes)}"]
+        vectors = ["v(o2p)-v(o2n)", "v(o2p)"] + ([] if group else save)
+        deck = fixture(c, T, band, vc, extra, [] if group else save) + "\n" + "\n".join([
+            ".control", "set num_threads=1", "option method=trap", f"option temp={T}",
+            f"tran {TSTEP:.3e} {t_stop:.6e} uic", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"])
+        ngspice.run(deck, folder, name)
+        cols = ["d", "o2p"] + ([] if group else probe)
+        runs[group] = ngspice.read_table(pathlib.Path(folder) / f"{name}.txt", cols)
+    t_ref, d_ref = runs[None]["d"]
+    f_meas = measure.window_frequency(t_ref, d_ref, t0, t_stop - period, PERIODS)
+    rising = measure.crossings(t_ref, d_ref)
+    rising = rising[rising >= t0 - 2 * period]
+    # each kick's place in the reference run's own cycle (phase 0: stage 2's rising crossing)
+    frac = measure.cycle_phase(times, rising)
+    out = {"t0": float(rising[1]), "period": 1 / f_meas, "times": times, "frac": frac, "sizes": sizes,
+           "ref": runs[None], "probe": probe}
+    q_all = {}
+    for group in GROUPS:
+        t, d = runs[group]["d"]
+        try:
+            dphi, _ = measure.kick_shifts(t, d, t_ref, d_ref, times, KICK_SETTLE, KICK_GUARD)
+        except MeasureError as error:
+            raise SimulationFailed(f"ISF of the {group}: {error}") from error
+        out[group] = dphi
+        if group == "load":
+            tk, vk = runs[group]["o2p"]
+            tr, vr = runs[None]["o2p"]
+            q_all["c_node"] = measure.node_capacitance(tk, vk, tr, vr, times[0], KICK_EDGE + KICK_FLAT, KICK_Q)
+            q_all["swing"] = measure.swing(tr, vr, t0, t_stop, "o2p")
+    out.update(q_all)
+    return out
+
+
+def isf_figures(isf):
+    """Gamma per group from the single-size kicks; the double-size kicks must agree (linear)."""
+    q_max = noise.q_max_of(isf["c_node"], isf["swing"])
+    result = {"q_max": q_max}
+    n1 = KICKS
+    for g in GROUPS:
+        dphi = np.asarray(isf[g])
+        # the kicked run's phase when each kick lands: the reference run's, moved on by the
+        # shifts of the kicks before it (a shift ahead makes the next kick land later)
+        ahead = np.concatenate(([0.0], np.cumsum(dphi)[:-1])) / (2 * math.pi)
+        at = np.mod(np.asarray(isf["frac"]) + ahead, 1.0) * isf["period"]
+        one = noise.isf_from_kicks(at[:n1], dphi[:n1], KICK_Q, q_max, isf["period"])
+        two = noise.isf_from_kicks(at[n1:], dphi[n1:] / 2, KICK_Q, q_max, isf["period"]) \
+            if KICKS_2X >= 4 else None
+        peak = float(np.max(np.abs(one.gamma)))
+        if peak <= 0:
+            raise SimulationFailed(f"ISF of the {g}: no phase shift from any kick")
+        if two is not None:
+            miss = float(np.max(np.abs(one.at(two.x) - two.gamma))) / peak
+        else:
+            miss = 0.0
+        result[g] = (one, miss)
+        if miss > LINEAR:
+            raise SimulationFailed(f"ISF of the {g}: kicks of {KICK_Q:g} and {2 * KICK_Q:g} C differ by "
+                                   f"{100 * miss:.1f}% of the peak (not linear)")
+    return result
+
+
+# --- .noise at the cycle's bias points
+
+def noise_session(c, isf, groups, node, folder):
+    """Each group's device current noise at CYCLE_POINTS points of one cycle of the reference
+    run: (phases, S_white per point, K per point, worst fit)."""
+    ref = isf["ref"]
+    period, t0 = isf["period"], isf["t0"]
+    points = [t0 + k * period / CYCLE_POINTS for k in range(CYCLE_POINTS)]
+    phases = [2 * math.pi * k / CYCLE_POINTS for k in range(CYCLE_POINTS)]
+
+    def volt(n, t):
+        if n == "0":
+            return 0.0
+        if n == "vdd_r":
+            return c["vdd"]
+        key = n if n in ref else None
+        if key is None:
+            raise SimulationFailed(f"noise: node {n} not saved in the reference run")
+        tt, vv = ref[key]
+        return float(np.interp(t, tt, vv))
+
+    ref = dict(ref)
+    t_p, v_p = ref["o2p"]
+    ref["o2n"] = (t_p, v_p - ref["d"][1])
+    lines = [f"* citrell model bench: device noise at the cycle's bias points ({c['name']})",
+             f".include {c['header']}", f".include {c['netlist']}",
+             "vin in 0 dc 0 ac 1", "rin in 0 1k"]
+    body = ["set num_threads=1", f"option temp={c['temp']}", "op"]
+    jobs = []
+    for k, t in enumerate(points):
+        for g in GROUPS:
+            for i, dev in enumerate(groups[g]):
+                tag_ = f"k{k}{g[0]}{i}"
+                held = {}
+                names = []
+                for n in dev["nodes"]:
+                    if n not in held:
+                        held[n] = f"{tag_}_{n}"
+                        lines.append(f"vh_{tag_}_{n} {tag_}_{n}_s 0 dc {volt(node(n), t):.6f}")
+                    names.append(held[n])
+                out = dev["nodes"][0] if g != "load" else ("op" if "op" in dev["nodes"] else dev["nodes"][0])
+                # the device's terminal at OUT through an ammeter; the others straight to their sources
+                conn = []
+                for n in dev["nodes"]:
+                    conn.append(f"{tag_}_{n}_d" if n == out else f"{tag_}_{n}_s")
+                lines.append(f"vam_{tag_} {tag_}_{out}_s {tag_}_{out}_d dc 0")
+                lines.append(f"h_{tag_} nz_{tag_} 0 vam_{tag_} 1")
+                lines.append(f"x{tag_} {' '.join(conn)} {dev['model']} {dev['params']}")
+                jobs.append((k, g, i, tag_, dev))
+    for n, (k, g, i, tag_, dev) in enumerate(jobs):
+        body += [f"let i_{tag_} = i(vam_{tag_})", f"let v_{tag_} = v({tag_}_{dev['nodes'][0]}_s) - v({tag_}_{dev['nodes'][1]}_s)",
+                 f"print i_{tag_} v_{tag_}"]
+    for n, (k, g, i, tag_, dev) in enumerate(jobs):
+        body += [f"noise v(nz_{tag_}) vin dec 4 100k 1g", f"setplot noise{2 * n + 1}",
+                 f"wrdata nz_{tag_}.txt onoise_spectrum"]
+    lines += [".control", *body, "quit", ".endc", ".end"]
+    _, values = ngspice.run("\n".join(lines), folder, "noise",
+                            expect=[f"i_{j[3]}" for j in jobs] + [f"v_{j[3]}" for j in jobs])
+    sw = {g: np.zeros(CYCLE_POINTS) for g in GROUPS}
+    kf = {g: np.zeros(CYCLE_POINTS) for g in GROUPS}
+    worst = 0.0
+    silent = []
+    temp_k = c["temp"] + 273.15
+    biggest = {}
+    for k, g, i, tag_, dev in jobs:
+        biggest[(k, g)] = max(biggest.get((k, g), 0.0), abs(values[f"i_{tag_}"]))
+    for k, g, i, tag_, dev in jobs:
+        if abs(values[f"i_{tag_}"]) < IDLE * biggest[(k, g)]:
+            continue    # no current: a leg or segment switched off, whose noise has no path
+        data = ngspice.read_table(pathlib.Path(folder) / f"nz_{tag_}.txt", ["s"])
+        f, s = data["s"]
+        s = s**2
+        current = abs(values[f"i_{tag_}"])
+        band = (f >= NOISE_BAND[0]) & (f <= NOISE_BAND[1])
+        if dev["kind"] == "two":
+            v = abs(values[f"v_{tag_}"])
+            if current <= 0 or v <= 0:
+                continue
+            thermal = 4 * K_BOLTZMANN * temp_k * current / v
+            silent.append(float(np.median(s[band])) / thermal)
+            sw[g][k] += thermal
+            continue
+        try:
+            w, kk, miss = measure.white_flicker(f[band], s[band], NOISE_FIT)
+        except MeasureError as error:
+            raise SimulationFailed(f"noise of {dev['name']} at point {k}: {error}") from error
+        worst = max(worst, miss)
+        sw[g][k] += w
+        kf[g][k] += kk
+    return phases, sw, kf, worst, silent
+
+
+# --- the model
+
+def hold_figures(tables, picks, presets):
+    """hold.hold_vc at each end on the band the band search chose there (from the counts this
+    bench measured), the least and greatest vc over both ends."""
+    out = []
+    for end in hold.ENDS:
+        try:
+            out.append(hold.hold_vc(tables, chooser=lambda _count_at, end=end: picks[end], ends=(end,),
+                                    vc_centre=presets[end]["centre"]))
+        except hold.HoldError as error:
+            raise SimulationFailed(f"hold: {error}") from error
+    low = min(out, key=lambda h: h.vc_min_v)
+    high = max(out, key=lambda h: h.vc_max_v)
+    beyond = sorted({b for h in out for b in h.beyond})
+    return low, high, beyond
+
+
+def icp_at(icp, T, code):
+    up, dn = icp[T][code]
+    return (up + dn) / 2
+
+
+def operating(tables, band, T, f_target):
+    """vc of F_TARGET on BAND at T and the local Kvco there; a target beyond the table is
+    reported (the slope is then taken at the table's end)."""
+    vcs, fs = tables[T][band]
+    vc, side = hold.vc_for((vcs, fs), f_target)
+    at = min(max(vc, vcs[0]), vcs[-1])
+    return vc, measure.slope_at(vcs, fs, at), side
+
+
+def loop_grid(tables, picks, presets, icp, filters):
+    """Every calibration temperature crossed with every running temperature, at 1000 and 995 MHz."""
+    cases, beyond, codes, kvco_counts = {}, [], {}, {}
+    for Tc in TEMPS:
+        band = picks[Tc].band
+        actual = {NOMINAL["lo"]: presets[Tc]["lo"], NOMINAL["hi"]: presets[Tc]["hi"]}
+
+        def count_at_vc(v, cycles, Tc=Tc, band=band, actual=actual):
+            return measure.count(hold.f_at(tables[Tc][band], actual[v]), cycles, N_RATIO, FREF)
+
+        k = calibration.kvco_count(count_at_vc, NOMINAL["lo"], NOMINAL["hi"])
+        if k.cal_fail:
+            raise SimulationFailed(f"Kvco count fails at {Tc:g} C on band {band}: counts {k.counts}")
+        code = calibration.pump_range(k.kvco_hz_per_v, icp_of_code=lambda cd, Tc=Tc: icp_at(icp, Tc, cd))
+        codes[Tc], kvco_counts[Tc] = code, k.kvco_hz_per_v
+        for Tr in TEMPS:
+            for f_op in (F_TARGET, F_SPREAD_LOW):
+                vc, kv, side = operating(tables, band, Tr, f_op)
+                if side:
+                    beyond.append((Tc, Tr, f_op, side))
+                lp = Loop(icp_at(icp, Tr, code), kv, f_op / FREF, filters[Tr][0])
+                cases[(Tc, Tr, f_op)] = (lp, lp.bandwidth_hz(), lp.peaking_db(), vc, kv)
+    return cases, beyond, codes, kvco_counts
+
+
+def jitter(c, cases, isf_fig, noise_data):
+    """Random jitter 1-20 MHz, spread on, at the corner's temperature calibrated there: the ring's
+    device groups (ISF and .noise, cyclostationary) through E, R1 and R3 through the loop, and
+    the modulator through H/N."""
+    T = c["temp"]
+    if T not in TEMPS:
+        raise SimulationFailed(f"corner temperature {T:g} C is not one of {TEMPS}")
+    lp = cases[(T, T, F_TARGET)][0]
+    phases, sw, kf, _, _ = noise_data
+    f = np.logspace(5.5, 7.7, 120)
+    counts = {"pair": 6, "load": 6, "tail": 3}   # 3 stages x 2 sides; one tail a stage
+    levels = {}
+    for g in GROUPS:
+        isf_g = isf_fig[g][0]
+        l_ring = noise.source_noise(f, isf_g, isf_fig["q_max"], sw[g], kf[g], phases, counts[g])
+        levels[f"ring_{g}"] = noise.ring_in_loop(lp, f, l_ring)
+    levels["r1"] = noise.resistor_in_loop(lp, f, "r1", T)
+    levels["r3"] = noise.resistor_in_loop(lp, f, "r3", T)
+    levels["mash"] = noise.mash_in_loop(lp, f)
+    return noise.budget(f, levels)
+
+
+def main():
+    start = time.time()
+    c = ngspice.corner()
+    folder = c["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = c["netlist"].read_text()
+    for cell in ("citrell_ring", "citrell_bias", "citrell_buf", "citrell_cp", "citrell_lpf"):
+        if f".subckt {cell} " not in netlist.lower():
+            raise SimulationFailed(f"{cell} is not in the bench netlist {c['netlist']}")
+    stage, groups, node = stage_groups(netlist)
+
+    presets, icp = dc_session(c, folder)
+    filters = filter_session(c, folder)
+    tables, scans, picks = tuning(c, presets, folder)
+    low, high, beyond = hold_figures(tables, picks, presets)
+    cases, loop_beyond, codes, kvco_counts = loop_grid(tables, picks, presets, icp, filters)
+    bw_key, bw = measure.worst_bandwidth({k: v[1] for k, v in cases.items()})
+    pk_key, pk = measure.worst_peaking({k: v[2] for k, v in cases.items()})
+    spreads = {k: spread.spread_peak_pct(v[0]) for k, v in cases.items() if k[2] == F_TARGET}
+    sp_key = max(spreads, key=lambda k: abs(spreads[k] - 0.5))
+
+    T = c["temp"]
+    band = picks[T].band
+    vc_op, kv_op, side = operating(tables, band, T, F_TARGET)
+    if side:
+        raise SimulationFailed(f"1.0 GHz lies {side} band {band}'s table at {T:g} C: no ISF operating point")
+    f_op = float(np.interp(vc_op, *tables[T][band]))
+    isf = isf_session(c, band, vc_op, f_op, groups, node, folder)
+    isf_fig = isf_figures(isf)
+    noise_data = noise_session(c, isf, groups, node, folder)
+    rj = jitter(c, cases, isf_fig, noise_data)
+
+    kv_cold = operating(tables, picks[-40.0].band, -40.0, F_TARGET)[1]
+    kv_hot = operating(tables, picks[125.0].band, 125.0, F_TARGET)[1]
+
+    out = {
+        "hold_vc_min_v": low.vc_min_v,
+        "hold_vc_max_v": high.vc_max_v,
+        "spread_peak_pct": spreads[sp_key],
+        "bw_khz": bw / 1e3,
+        "peaking_db": pk,
+        "rj_ps": rj.rj_ps,
+        "isf_rms_pair": isf_fig["pair"][0].gamma_rms,
+        "isf_rms_load": isf_fig["load"][0].gamma_rms,
+        "isf_rms_tail": isf_fig["tail"][0].gamma_rms,
+        "kvco_cold_mhz_per_v": kv_cold / 1e6,
+        "kvco_hot_mhz_per_v": kv_hot / 1e6,
+    }
+    for name, value in out.items():
+        if not math.isfinite(value):
+            raise SimulationFailed(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+    # supporting figures
+    for Tx in TEMPS:
+        print(f"band_{tag(Tx)} = {picks[Tx].band}")
+        print(f"icp_code_{tag(Tx)} = {codes[Tx]}")
+        print(f"kvco_count_{tag(Tx)}_mhz_per_v = {kvco_counts[Tx] / 1e6:.3f}")
+        for key in ("lo", "centre", "hi"):
+            print(f"preset_{key}_{tag(Tx)}_v = {presets[Tx][key]:.4f}")
+        r1, c1, c2, r3, c3 = (getattr(filters[Tx][0], a) for a in ("r1", "c1", "c2", "r3", "c3"))
+        print(f"filter_{tag(Tx)}_r1_kohm = {r1 / 1e3:.3f}")
+        print(f"filter_{tag(Tx)}_c1_pf = {c1 * 1e12:.2f}")
+        print(f"filter_{tag(Tx)}_c2_pf = {c2 * 1e12:.3f}")
+        print(f"filter_{tag(Tx)}_r3_kohm = {r3 / 1e3:.3f}")
+        print(f"filter_{tag(Tx)}_c3_pf = {c3 * 1e12:.3f}")
+        print(f"filter_{tag(Tx)}_fit_pct = {100 * filters[Tx][1]:.3f}")
+        law_err, ibias = measure.law_error({cd: icp_at(icp, Tx, cd) for cd in range(16)}, calibration.pump_law)
+        print(f"icp_law_err_{tag(Tx)}_pct = {100 * law_err:.3f}")
+        print(f"icp_scale_{tag(Tx)} = {ibias:.4f}")
+        mism = max(abs(icp[Tx][cd][0] / icp[Tx][cd][1] - 1) for cd in range(16))
+        print(f"icp_mismatch_{tag(Tx)}_pct = {100 * mism:.3f}")
+    print(f"icp_code5_27_ua = {icp_at(icp, 27.0, 5) * 1e6:.4f}")
+    bws = [v[1] for v in cases.values()]
+    print(f"bw_min_khz = {min(bws) / 1e3:.2f}")
+    print(f"bw_max_khz = {max(bws) / 1e3:.2f}")
+    print(f"bw_worst_cal_c = {bw_key[0]:g}")
+    print(f"bw_worst_run_c = {bw_key[1]:g}")
+    print(f"peaking_worst_cal_c = {pk_key[0]:g}")
+    print(f"peaking_worst_run_c = {pk_key[1]:g}")
+    print(f"loop_cases_beyond_table = {len(loop_beyond)}")
+    print(f"hold_cases_beyond_table = {len(beyond)}")
+    print(f"hold_min_band = {low.at_min[0]}")
+    print(f"hold_min_temp_c = {low.at_min[1]:g}")
+    print(f"hold_max_band = {high.at_max[0]}")
+    print(f"hold_max_temp_c = {high.at_max[1]:g}")
+    d = tables[-40.0].get(picks[27.0].band), tables[125.0].get(picks[27.0].band)
+    f_cold = float(np.interp(presets[27.0]["centre"], *d[0]))
+    f_hot = float(np.interp(presets[27.0]["centre"], *d[1]))
+    print(f"drift_pct = {100 * (f_cold - f_hot) / F_TARGET:.3f}")
+    print(f"isf_q_max_fc = {isf_fig['q_max'] * 1e15:.2f}")
+    print(f"isf_c_node_ff = {isf['c_node'] * 1e15:.2f}")
+    print(f"isf_swing_v = {isf['swing']:.4f}")
+    for g in GROUPS:
+        print(f"isf_dc_{g} = {isf_fig[g][0].gamma_dc:.4f}")
+        print(f"isf_linear_miss_{g}_pct = {100 * isf_fig[g][1]:.2f}")
+    for name, ps in rj.rj_by_source.items():
+        print(f"rj_{name}_ps = {ps:.3f}")
+        print(f"rj_share_{name}_pct = {100 * rj.shares[name]:.2f}")
+    print(f"noise_fit_worst_pct = {100 * noise_data[3]:.2f}")
+    if noise_data[4]:
+        print(f"res_noise_sim_ratio = {float(np.median(noise_data[4])):.4f}")
+    print(f"isf_band = {band}")
+    print(f"isf_vc_v = {vc_op:.4f}")
+    import resource
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationFailed, MeasureError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(2)
