@@ -2,33 +2,38 @@
 and loaded by three citrell_buf (divider, clock output, dummy), as in the product.
 
 Session 1 runs all 64 bands at vc = 0.3 V and 1.5 V in one ngspice session (alter on the band
-and vc sources). Session 2 takes the band nearest 1.0 GHz at vc = 0.9 V and runs it at 0.8, 0.9
-and 1.0 V (local Kvco, power). Session 3 powers that band up from zero at -40 and 125 C (drift
-and start-up). Frequency comes from interpolated zero crossings of the differential stage-2
-output (the clock buffer's input) over several periods after start-up. Figures are schematic
+and vc sources), 50 steps a cycle of the band below's fastest. Session 2 takes the band nearest
+1.0 GHz at vc = 0.9 V and runs it at 0.8, 0.9 and 1.0 V (local Kvco, power), once more with 20 fF
+on every output (node charge) and for its swing. Session 3 powers the ring up from zero at -40
+and 125 C, one transient a temperature: that band at 0.9 V (start-up, drift), then vc stepped
+over 0.3-1.5 V inside the same run (the shifter's slope, Kvco at each end), then bands 0 and 63
+at 0.9 V (their drift). Session 4 runs bands 0 and 63 at 0.9 V and reads the least V_DS - V_DSsat
+of stage 2's pair and tail devices over the cycle. Frequency comes from interpolated zero
+crossings of the differential stage-2 output (the clock buffer's input). Figures are schematic
 figures at the corner signoff hands over.
 
-Operating points. The kit's xhigh_po body is an expression of its own voltage that turns
-negative at ~13 V across a 1.23 um body, so the solver can land on a false solution that no
-powered circuit reaches: at ss, 1.71 V, -40 C, band 31, a direct solve put stage 3's load-unit
-middle nodes at -64 and -124 V, o3p/o3n at 9 V and 20.6 mA in a still ring. Source stepping
-was no cure: at tt, band 15, vc 0.8 V it put the replica's node r at -1.1 V and vtune at the
-rail. So every operating point is checked (key nodes within the rails at t = 0: an op outside
-them fails the bench), and the temperature runs, which met the false solution, start from zero
-supply instead (the start silicon has; it found the ring oscillating at 1190 MHz there).
+Operating points are checked (key nodes within the rails at t = 0: an op outside them fails the
+bench); the temperature runs start from zero supply (the start silicon has).
 
-Prints fmin_mhz, fmax_mhz, overlap_min_pct, drift_pct, kvco_mhz_per_v, band_1ghz,
-ring_power_mw, and the supporting figures; writes $SIGNOFF_DIR/tuning.csv (band, vc_v, f_mhz).
-Exits non-zero if any simulation or measure fails, if the ring fails to start from zero supply
-at either temperature end, or if any band's f(1.5 V) <= f(0.3 V) (review R1: the tuning sign).
+Prints fmin_mhz, fmax_mhz, overlap_min_pct, band_1ghz, kvco_mhz_per_v, drift_pct (magnitude, %
+of the band of 1 GHz at 0.9 V, -40 against 125 C), drift_b0_pct, drift_b63_pct, swing_min_v,
+kvco_cold_hot_ratio, shifter_slope_dev_pct, sat_margin_min_mv, qmax_pc, ring_power_mw and the
+supporting figures; writes $SIGNOFF_DIR/tuning.csv (band, vc_v, f_mhz). Exits non-zero if any
+simulation or measure fails, if the ring fails to start from zero supply at either temperature
+end, or if any band's f(1.5 V) <= f(0.3 V) (review R1: the tuning sign).
 """
 import csv
 import math
+import os
+import re
 import sys
 import time
 import pathlib
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+HERE = pathlib.Path(__file__).resolve().parent
+# the project's root first, and not this folder: a bench script here named like a package of the
+# root (benches/model.py) would shadow it
+sys.path[:] = [str(HERE.parent)] + [p for p in sys.path if pathlib.Path(p or ".").resolve() != HERE]
 from model.ngspice import SimulationFailed, corner, run  # noqa: E402
 
 BANDS = range(64)
@@ -36,22 +41,23 @@ VC_ENDS = (0.3, 1.5)
 VC_LOCAL = (0.8, 0.9, 1.0)
 TEMPS = (-40.0, 125.0)
 TARGET_MHZ = 1000.0
-# Transients. The band ends: 3 periods after 3 ns of start-up, 20 ps steps (50 a cycle at
-# 1 GHz); each run's length is set from the lowest frequency already measured below it (the
-# band under it, or the same band at 0.3 V), so the window always holds the periods. The chosen
-# band (Kvco, drift, power): 10 periods, 12 ps steps. A scratch run of one band at tt moved by
-# 0.06% from 2 to 5 ns of settling and by 0.08% from 12 to 20 ps steps.
-ENDS = dict(step="20p", stop="tstop", settle="3n", periods=3)
+# Transients. The band ends: 3 periods after 3 ns of start-up; each run's length is set from the
+# lowest frequency already measured below it (the band under it, or the same band at 0.3 V), so
+# the window always holds the periods, and its step from the fastest (STEPS_A_CYCLE). The chosen
+# band (Kvco, power, node charge): 10 periods, 12 ps steps.
+ENDS = dict(step="tstep", stop="tstop", settle="3n", periods=3)
+PROBE_F = 20e-15  # added on every output for the node charge
 LOCAL = dict(step="12p", stop="18n", settle="3n", periods=10)
 F_FLOOR_GHZ = 0.4  # the first run's window: 3 ns + 4.5 periods at 400 MHz
 AGREE = 0.01  # the clock buffer's output must give the same frequency (one oscillation mode)
 # Power-up runs (drift, start-up): every supply, the enable, the band bits and vc ramp from 0 V
 # in RAMP; kicks of the start-up source at 30 and 60 ns stand in for noise (a simulated ring is
 # exactly balanced); two windows of POWERUP periods after POWERUP_T0 must agree within SETTLED
-# (the bias settles within ~100 ns from zero: the start-up leg, then vtune's 0.5 pF slewing).
+# (the bias alone settles within 1 mV of every node by 300 ns at tt -40 C, ss_hot and ff_cold;
+# the PTAT core is the slowest).
 RAMP = "10n"
-POWERUP_T0 = 120e-9
-POWERUP = 10
+POWERUP_T0 = 300e-9
+POWERUP = 8
 SETTLED = 0.001
 
 
@@ -108,6 +114,13 @@ xbuf3 vdd_f 0 o3p o3n dummy citrell_buf
 cdiv div_clk 0 10f
 cout clk_out 0 20f
 cdum dummy 0 5f
+* probes for the node charge: 1 aF here, PROBE_F in one run (alter)
+cq1 o1p 0 1e-18
+cq2 o1n 0 1e-18
+cq3 o2p 0 1e-18
+cq4 o2n 0 1e-18
+cq5 o3p 0 1e-18
+cq6 o3n 0 1e-18
 * start-up kick from outside: 300 uA for 0.3 ns pulled from o1p (~0.3 V). Holding o1p/o1n
 * apart by .ic instead let the operating point land on a false solution (ff_cold, band 18).
 ikick o1p 0 {kick}
@@ -129,27 +142,21 @@ def guesses(vdd):
 * overflows on wild Newton trials, and ngspice reports that as an error
 .nodeset v(o2p)={vdd - 0.3:.3f} v(o2n)={vdd - 0.3:.3f} v(o3p)={vdd - 0.3:.3f} v(o3n)={vdd - 0.3:.3f}
 .nodeset v(xbias.pg)=0.43 v(xbias.nd)=0.79 v(nbias)=0.9 v(ibias)=0.79 v(xbias.rb)={vdd / 2:.3f}
-.nodeset v(vtune)={vdd - 0.63:.3f} v(xbias.x)={vdd - 0.345:.3f} v(xbias.r)={vdd - 0.345:.3f}
-.nodeset v(xbias.y)=0.78 v(xbias.sn)=0.35 v(xbias.snm)=0.23 v(xbias.snn)=0.12 v(xbias.pdn)=0.7
-.nodeset v(xbias.sp)={vdd - 0.4:.3f} v(xbias.spm)={vdd - 0.2:.3f} v(xbias.at)=0.18
-.nodeset v(xbias.a1)=0.64 v(xbias.o1)={vdd - 0.55:.3f} v(xbias.ot)=0.67
+.nodeset v(vtune)=0.6 v(xbias.x)={vdd - 0.345:.3f} v(xbias.r)={vdd - 0.345:.3f}
+.nodeset v(xbias.sv)=0.8 v(xbias.at)=0.18 v(xbias.q)={vdd - 0.65:.3f} v(xbias.sw)={vdd - 0.65:.3f}
+.nodeset v(xbias.a1)=0.64 v(xbias.o1)={vdd - 0.55:.3f} v(xbias.o2)={vdd - 0.6:.3f} v(xbias.ot)=0.67
 {ring_nodesets(vdd)}"""
 
 
 def ring_nodesets(vdd):
-    """First guesses inside the ring: segment and load-unit nodes near vdd, tail nodes low.
-    Without them a band change can land the operating point on a false solution with the
-    xhigh_po voltage coefficient turned negative (seen at ff_cold, band 18)."""
+    """First guesses inside the ring: segment nodes near vdd, tail nodes low."""
     lines = []
     for stage in (1, 2, 3):
         here = f"xring.xs{stage}"
-        nodes = [f"v({here}.cs)=0.7", f"v({here}.t0)=0.3", f"v({here}.t0u)=0.3"]
-        nodes += [f"v({here}.xl{side}0.mid)={vdd - 0.1:.3f}" for side in "pn"]
+        nodes = [f"v({here}.cs)=0.7", f"v({here}.t)=0.3"]
         for k in range(6):
-            nodes += [f"v({here}.t{k})=0.3"] if k else []
-            for side in "pn":
-                unit = f"xl{side}{k}" if k else f"xl{side}0u"
-                nodes += [f"v({here}.s{side}{k})={vdd - 0.05:.3f}", f"v({here}.{unit}.mid)={vdd - 0.1:.3f}"]
+            nodes += [f"v({here}.t{k})=0.3"]
+            nodes += [f"v({here}.s{side}{k})={vdd - 0.05:.3f}" for side in "pn"]
         lines += [".nodeset " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6)]
     return "\n".join(lines)
 
@@ -164,7 +171,7 @@ def measure(label, run, power=False):
     stage-2 output, and as LABEL_buf from the clock buffer's output; optionally the powers."""
     step, stop, settle, periods = run["step"], run["stop"], run["settle"], run["periods"]
     lines = [
-        f"tran {step} {'$&tstop' if stop == 'tstop' else stop}",
+        f"tran {'$&tstep' if step == 'tstep' else step} {'$&tstop' if stop == 'tstop' else stop}",
         *op_range(label),
         "let d = v(o2p) - v(o2n)",
         f"meas tran ta when d=0 rise=1 td={settle}",
@@ -194,8 +201,8 @@ def measure(label, run, power=False):
 # Nodes that a false operating point throws outside the rails (seen: stage 3's outputs and load
 # units, the replica's r and x); a powered circuit keeps every node within them.
 OP_NODES = ["o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "vtune", "nbias", "xbias.r", "xbias.x",
-            "xbias.rb", "xbias.pg", "xbias.y"] + [
-    f"xring.xs{k}.{n}" for k in (1, 2, 3) for n in ("cs", "xlp0.mid", "xln0.mid", "xlp1.mid", "xln1.mid")]
+            "xbias.rb", "xbias.pg", "xbias.sv"] + [
+    f"xring.xs{k}.{n}" for k in (1, 2, 3) for n in ("cs", "sp0", "sn0", "sp5", "sn5")]
 OP_MARGIN = 0.3  # V beyond either rail
 
 
@@ -229,18 +236,31 @@ def window(f_ghz_vector):
     return f"let tstop = 3e-9 + 4.5/({f_ghz_vector}*0.9e9)"
 
 
+F_FIRST_GHZ = 1.2  # the step of the first run: band 0 runs below this at every corner
+STEP_AHEAD = 1.15  # the next band runs at most this much faster than the last one at 1.5 V
+STEPS_A_CYCLE = 50
+
+
+def step_line(f_ghz_vector):
+    """Control line: tstep for STEPS_A_CYCLE steps a cycle at the frequency (GHz) in F_GHZ_VECTOR."""
+    return f"let tstep = 1/({f_ghz_vector}*1e9*{STEPS_A_CYCLE})"
+
+
 def session_ends(folder):
-    body = ["let vdd = " + str(corner()["vdd"]), f"let flow = {F_FLOOR_GHZ}"]
+    body = ["let vdd = " + str(corner()["vdd"]), f"let flow = {F_FLOOR_GHZ}", f"let fhigh = {F_FIRST_GHZ}"]
     expect = []
     for band in BANDS:
         body += set_band(band)
         for vc in VC_ENDS:
             body.append(f"alter vvc dc={vc}")
             body.append(window("flow"))
+            body.append(step_line("fhigh"))
             body += measure(name(band, vc), ENDS)
             expect += [name(band, vc), name(band, vc) + "_buf"]
             if vc == VC_ENDS[0]:
                 body.append(f"let flow = {name(band, vc)}/1000")
+            else:
+                body.append(f"let fhigh = {name(band, vc)}/1000*{STEP_AHEAD}")
     body.append("quit")
     _, values = run(deck("\n".join(body)), folder, "ring_ends", minutes=25, expect=expect)
     op_sane(values, [label for label in expect if not label.endswith("_buf")], corner()["vdd"])
@@ -258,39 +278,91 @@ def session_local(folder, bands):
             body.append(f"alter vvc dc={vc}")
             body += measure(name(band, vc), LOCAL, power=(vc == 0.9))
             expect += [name(band, vc), name(band, vc) + "_buf"]
+    if len(bands) == 1:  # the chosen band: the node charge (probe caps) and the swing at 0.9 V
+        band = bands[0]
+        body.append("alter vvc dc=0.9")
+        body += [f"alter cq{k} {PROBE_F}" for k in range(1, 7)]
+        body += measure(name(band, 0.9) + "_c", LOCAL)
+        body += [f"alter cq{k} 1e-18" for k in range(1, 7)]
+        body += measure(name(band, 0.9) + "_s", LOCAL)
+        body += [f"meas tran swhi max v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
+                 f"meas tran swlo min v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
+                 f"let {name(band, 0.9)}_sw = swhi - swlo", f"print {name(band, 0.9)}_sw"]
+        expect += [name(band, 0.9) + "_c", name(band, 0.9) + "_s", name(band, 0.9) + "_sw"]
     body.append("quit")
     _, values = run(deck("\n".join(body)), folder, "ring_local", expect=expect + ["ring_power_mw"])
-    op_sane(values, [label for label in expect if not label.endswith("_buf")], corner()["vdd"])
-    one_mode(values, expect)
+    op_sane(values, [label for label in expect if not label.endswith(("_buf", "_sw"))], corner()["vdd"])
+    one_mode(values, [label for label in expect if not label.endswith("_sw")])
     return values
 
 
-def measure_powerup(label, f_guess_mhz):
-    """Control lines: a transient from zero supply; the frequency in two windows of POWERUP
-    periods after POWERUP_T0, from the ring (LABEL_a, LABEL) and the clock buffer (LABEL_buf)."""
-    t0 = POWERUP_T0
-    stop = t0 + (2 * POWERUP + 2) / (0.7 * f_guess_mhz * 1e6)  # room for a ring 30% slower
+# One power-up a temperature: the chosen band at vc 0.9 V (two windows: settled, then the drift
+# figure), then vc stepped over 0.3-1.5 V (the shifter's slope, Kvco at 0.8/1.0 V), then bands 0
+# and 63 at 0.9 V (their drift). Each step holds STEP_HOLD before a window of POWERUP periods.
+SWEEP_VC = (0.3, 0.6, 0.8, 1.0, 1.2, 1.5)
+STEP_HOLD = 50e-9
+TEMP_STEP = "16p"
+
+
+def temp_plan(band, f_guess_mhz):
+    """The power-up run's steps: [(label tag, band, vc, start of its window)], and its stop time.
+    Windows are sized for a ring 30% slower than F_GUESS_MHZ (band 0 for 2.5x slower)."""
+    period = 1 / (0.7 * f_guess_mhz * 1e6)
+    steps, t = [], POWERUP_T0
+    steps.append(("a", band, 0.9, t))
+    t += (POWERUP + 1) * period
+    steps.append(("m", band, 0.9, t))
+    t += (POWERUP + 1) * period
+    for vc in SWEEP_VC:
+        t += STEP_HOLD
+        steps.append((f"v{round(vc * 100)}", band, vc, t))
+        t += (POWERUP + 1) * period
+    for other in (0, 63):
+        t += STEP_HOLD
+        steps.append((f"b{other}", other, 0.9, t))
+        t += (POWERUP + 1) * period * (2.5 if other == 0 else 1)
+    return steps, t
+
+
+def pwl_sources(steps, vdd):
+    """PWL texts for vc and the six band bits following STEPS (each value from STEP_HOLD before
+    its window; the first from the ramp)."""
+    def pwl(values):
+        points = [(0.0, 0.0), (float(RAMP[:-1]) * 1e-9, values[0])]
+        for (_, _, _, t), value, previous in zip(steps[1:], values[1:], values[:-1]):
+            if value != previous:
+                points += [(t - STEP_HOLD, previous), (t - STEP_HOLD + 1e-9, value)]
+        return "pwl(" + " ".join(f"{time:.4g} {value:.4g}" for time, value in points) + ")"
+    vc = pwl([vc for _, _, vc, _ in steps])
+    bits = {k: pwl([vdd if (b >> k) & 1 else 0.0 for _, b, _, _ in steps]) for k in range(6)}
+    return vc, bits
+
+
+def measure_windows(label, steps):
+    """Control lines: the frequency (MHz) of each step's window of POWERUP periods as LABEL_TAG,
+    the clock buffer's over the first settled window as LABEL_buf, and the single-ended swing of
+    o2p over that window as LABEL_sw."""
     level = corner()["vdd"] / 2
-    return [
-        f"tran {LOCAL['step']} {stop:.4g} uic",
-        "let d = v(o2p) - v(o2n)",
-        f"meas tran ta when d=0 rise=1 td={t0:.4g}",
-        f"meas tran tb when d=0 rise={1 + POWERUP} td={t0:.4g}",
-        f"meas tran tc when d=0 rise={1 + 2 * POWERUP} td={t0:.4g}",
-        f"let {label}_a = {POWERUP}/(tb - ta)/1e6",
-        f"let {label} = {POWERUP}/(tc - tb)/1e6",
-        f"meas tran ca when v(clk_out)={level} rise=1 td=tb",
-        f"meas tran cb when v(clk_out)={level} rise={1 + POWERUP} td=tb",
-        f"let {label}_buf = {POWERUP}/(cb - ca)/1e6",
-        f"print {label}_a {label} {label}_buf",
-    ]
+    lines = ["let d = v(o2p) - v(o2n)"]
+    for tag, _, _, t in steps:
+        lines += [f"meas tran ta_{tag} when d=0 rise=1 td={t:.5g}",
+                  f"meas tran tb_{tag} when d=0 rise={1 + POWERUP} td={t:.5g}",
+                  f"let {label}_{tag} = {POWERUP}/(tb_{tag} - ta_{tag})/1e6"]
+    lines += [f"meas tran ca when v(clk_out)={level} rise=1 td=tb_a",
+              f"meas tran cb when v(clk_out)={level} rise={1 + POWERUP} td=tb_a",
+              f"let {label}_buf = {POWERUP}/(cb - ca)/1e6",
+              f"meas tran swhi max v(o2p) from=ta_m to=tb_m",
+              f"meas tran swlo min v(o2p) from=ta_m to=tb_m",
+              f"let {label}_sw = swhi - swlo",
+              "print " + " ".join(f"{label}_{tag}" for tag, *_ in steps) + f" {label}_buf {label}_sw"]
+    return lines
 
 
 def settled(values, labels):
     """Each power-up run's two windows must agree within SETTLED: a ring still starting, or a
     bias still moving, fails rather than gives a figure."""
     for label in labels:
-        first, last = values.get(label + "_a"), values.get(label)
+        first, last = values.get(label + "_a"), values.get(label + "_m")
         if first is None or last is None:
             raise SimulationFailed(f"{label}: no frequency after power-up")
         if not (math.isfinite(first) and math.isfinite(last)) or not last > 0 or abs(first - last) > SETTLED * last:
@@ -298,21 +370,59 @@ def settled(values, labels):
 
 
 def session_temp(folder, band, f_guess_mhz):
-    """The chosen band at vc = 0.9 V powered up from zero at each temperature end: the drift,
-    and the proof that the ring starts there. One deck a temperature (uic takes its sources'
-    values at t = 0, so each run is a fresh power-up)."""
-    freqs = []
+    """Each temperature end: one power-up from zero (the start-up proof), then the steps of
+    temp_plan. Returns {temp: {tag: MHz, 'sw': V}}."""
+    vdd = corner()["vdd"]
+    steps, stop = temp_plan(band, f_guess_mhz)
+    vc_pwl, bit_pwl = pwl_sources(steps, vdd)
+    result = {}
     for temp in TEMPS:
         label = name(band, 0.9, temp)
-        body = ["let vdd = " + str(corner()["vdd"]), f"option temp={temp}"]
-        body += measure_powerup(label, f_guess_mhz) + ["quit"]
+        body = ["let vdd = " + str(vdd), f"option temp={temp}", f"tran {TEMP_STEP} {stop:.5g} uic"]
+        body += measure_windows(label, steps) + ["quit"]
+        text = deck("\n".join(body), powerup=(band, 0.9))
+        text = re.sub(r"(?m)^vvc vc_s 0 .*$", f"vvc vc_s 0 {vc_pwl}", text)
+        for k in range(6):
+            text = re.sub(rf"(?m)^vb{k} b{k}s 0 .*$", f"vb{k} b{k}s 0 {bit_pwl[k]}", text)
         tag = f"ring_temp_{'m' if temp < 0 else ''}{abs(round(temp))}"
-        _, values = run(deck("\n".join(body), powerup=(band, 0.9)), folder, tag,
-                        expect=[label, label + "_a", label + "_buf"])
+        expect = [f"{label}_{t}" for t, *_ in steps] + [label + "_buf", label + "_sw"]
+        _, values = run(text, folder, tag, expect=expect)
         settled(values, [label])
-        one_mode(values, [label + "_buf"])
-        freqs.append(values[label])
-    return freqs
+        one_mode({label: values[label + "_m"], label + "_buf": values[label + "_buf"]}, [label + "_buf"])
+        figures = {t: values[f"{label}_{t}"] for t, *_ in steps}
+        if not all(math.isfinite(v) and v > 0 for v in figures.values()):
+            raise SimulationFailed(f"{label}: a window without a frequency: {figures}")
+        figures["sw"] = values[label + "_sw"]
+        result[temp] = figures
+    return result
+
+
+def slope_deviation(points):
+    """POINTS maps vc (V) -> f (MHz), at least 0.8, 1.0 and two more. The slope of each
+    neighbouring pair against the mid slope (0.8 to 1.0 V); returns the largest deviation, %.
+    Missing points, fewer than four, or a mid slope that is not positive fail."""
+    if not all(v in points for v in (0.8, 1.0)) or len(points) < 4:
+        raise SimulationFailed(f"slope: points missing: {sorted(points)}")
+    if not all(isinstance(f, (int, float)) and math.isfinite(f) for f in points.values()):
+        raise SimulationFailed(f"slope: garbled points {points!r}")
+    mid = (points[1.0] - points[0.8]) / 0.2
+    if not mid > 0:
+        raise SimulationFailed(f"slope: mid slope {mid:.2f} MHz/V is not positive")
+    grid = sorted(points)
+    slopes = [(points[b] - points[a]) / (b - a) for a, b in zip(grid, grid[1:])]
+    return max(abs(slope / mid - 1) for slope in slopes) * 100
+
+
+def node_charge(period0, period1, added_f, swing):
+    """q_max (pC) = C_node x swing, with C_node (F) = ADDED_F x T0 / (T1 - T0): the period grows
+    by the share of a capacitance ADDED_F put on every output. Anything not finite, a period that
+    does not grow, or a swing that is not positive fails."""
+    values = (period0, period1, added_f, swing)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise SimulationFailed(f"node charge: garbled input {values!r}")
+    if not (period1 > period0 > 0 and added_f > 0 and swing > 0):
+        raise SimulationFailed(f"node charge: periods {period0:.4g}, {period1:.4g} s, swing {swing:.3g} V")
+    return added_f * period0 / (period1 - period0) * swing * 1e12
 
 
 def one_mode(values, labels):
@@ -360,8 +470,68 @@ def wrong_sign(ends):
     return [band for band in checked_ends(ends) if ends[band][1] <= ends[band][0]]
 
 
+SAT_BANDS = (0, 63)
+SAT_DEVICES = {"pair": ["xpairp", "xpairn"], "tail": ["xtail"] + [f"xtail{k}" for k in range(6)]}
+
+
+def sat_probes():
+    """(margin, current) vector expressions of stage 2's pair and tail devices."""
+    probes = []
+    for devices in SAT_DEVICES.values():
+        for dev in devices:
+            here = f"@m.xring.xs2.{dev}.msky130_fd_pr__nfet_01v8"
+            probes.append((f"{here}[vds] - {here}[vdsat]", f"{here}[id]"))
+    return probes
+
+
+def sat_lines(label, probes, start, stop):
+    """Control lines: the least margin (mV) over START-STOP among PROBES (margin V, current A)
+    whose current passes 1 uA somewhere in the window, as LABEL_sat (1e9 if none conducts)."""
+    lines = [f"let {label}_sat = 1e9"]
+    for margin, current in probes:
+        lines += [f"let m = {margin}",
+                  f"let i = {current}",
+                  f"meas tran mlo min m from={start} to={stop}",
+                  f"meas tran imax max i from={start} to={stop}",
+                  "if imax > 1e-6",
+                  f"  let {label}_sat = ({label}_sat + mlo*1e3 - abs({label}_sat - mlo*1e3))/2",
+                  "end"]
+    return lines + [f"print {label}_sat"]
+
+
+def session_sat(folder):
+    """Bands 0 and 63 at vc 0.9 V: the least saturation margin of stage 2's pair and tails over
+    the settled window (tail legs that are off are skipped)."""
+    saves = []
+    for dev in (d for devices in SAT_DEVICES.values() for d in devices):
+        here = f"@m.xring.xs2.{dev}.msky130_fd_pr__nfet_01v8"
+        saves += [f"{here}[vds]", f"{here}[vdsat]", f"{here}[id]"]
+    body = ["let vdd = " + str(corner()["vdd"]), "save all " + " ".join(saves)]
+    expect = []
+    for band in SAT_BANDS:
+        body += set_band(band) + ["alter vvc dc=0.9"]
+        label = name(band, 0.9) + "_q"
+        body += measure(label, dict(LOCAL, step="8p"))
+        body += sat_lines(label, sat_probes(), LOCAL["settle"], LOCAL["stop"])
+        expect += [label, label + "_sat"]
+    body.append("quit")
+    _, values = run(deck("\n".join(body)), folder, "ring_sat", expect=expect)
+    margins = [values[name(band, 0.9) + "_q_sat"] for band in SAT_BANDS]
+    if not all(math.isfinite(m) and abs(m) < 1e6 for m in margins):
+        raise SimulationFailed(f"saturation margins not measured: {margins}")
+    return dict(zip(SAT_BANDS, margins))
+
+
+def drift(cold, hot, ref):
+    """Drift magnitude, % of REF, between the two ends' frequencies."""
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in (cold, hot, ref)):
+        raise SimulationFailed(f"drift: garbled input {(cold, hot, ref)!r}")
+    return 100 * abs(hot - cold) / ref
+
+
 def main():
-    start = time.time()
+    start = time.process_time()
+    children = os.times()
     c = corner()
     folder = c["dir"] / "ring"
     f = session_ends(folder)
@@ -373,9 +543,9 @@ def main():
     candidates = [b for b in (guess - 1, guess, guess + 1) if b in BANDS]
     local = session_local(folder, candidates)
     band = min(candidates, key=lambda b: abs(local[name(b, 0.9)] - TARGET_MHZ))
-    if band != candidates[-1]:  # the powers printed belong to the last band run: rerun the chosen
-        local = session_local(folder, [band])
-    f_cold, f_hot = session_temp(folder, band, local[name(band, 0.9)])
+    local = session_local(folder, [band])
+    temps = session_temp(folder, band, local[name(band, 0.9)])
+    sat = session_sat(folder)
 
     rows = [(b, vc, f[b, vc]) for b in BANDS for vc in VC_ENDS]
     rows += [(band, vc, local[name(band, vc)]) for vc in VC_LOCAL]
@@ -385,23 +555,49 @@ def main():
         writer.writerows(sorted(rows))
 
     f09 = local[name(band, 0.9)]
+    cold, hot = temps[TEMPS[0]], temps[TEMPS[1]]
+    kvco = (local[name(band, 1.0)] - local[name(band, 0.8)]) / 0.2
+    kvco_end = {t: (temps[t]["v100"] - temps[t]["v80"]) / 0.2 for t in TEMPS}
+    if not all(k > 0 for k in kvco_end.values()):
+        raise SimulationFailed(f"Kvco at the temperature ends not positive: {kvco_end}")
+    sweep = {t: {0.3: temps[t]["v30"], 0.6: temps[t]["v60"], 0.9: temps[t]["m"], 1.2: temps[t]["v120"],
+                 1.5: temps[t]["v150"], 0.8: temps[t]["v80"], 1.0: temps[t]["v100"]} for t in TEMPS}
+    slope_dev = max(slope_deviation(sweep[t]) for t in TEMPS)
+    f_c = local[name(band, 0.9) + "_s"]
+    f_p = local[name(band, 0.9) + "_c"]
+    qmax = node_charge(1e-6 / f_c, 1e-6 / f_p, PROBE_F, local[name(band, 0.9) + "_sw"])
+    swing_min = min(local[name(band, 0.9) + "_sw"], cold["sw"], hot["sw"])
+
     print(f"fmin_mhz = {min(v for pair in ends.values() for v in pair):.2f}")
     print(f"fmax_mhz = {max(v for pair in ends.values() for v in pair):.2f}")
     print(f"overlap_min_pct = {min(share):.2f}")
     print(f"band_1ghz = {band}")
     print(f"f_band_1ghz_mhz = {f09:.2f}")
-    print(f"kvco_mhz_per_v = {(local[name(band, 1.0)] - local[name(band, 0.8)]) / 0.2:.2f}")
+    print(f"kvco_mhz_per_v = {kvco:.2f}")
+    print(f"kvco_cold_mhz_per_v = {kvco_end[TEMPS[0]]:.2f}")
+    print(f"kvco_hot_mhz_per_v = {kvco_end[TEMPS[1]]:.2f}")
+    print(f"kvco_cold_hot_ratio = {kvco_end[TEMPS[0]] / kvco_end[TEMPS[1]]:.3f}")
+    print(f"shifter_slope_dev_pct = {slope_dev:.2f}")
     print(f"band_mid_pct = {100 * (f09 - ends[band][0]) / (ends[band][1] - ends[band][0]):.2f}")
-    print(f"drift_pct = {100 * abs(f_hot - f_cold) / f09:.3f}")
-    print(f"f_cold_mhz = {f_cold:.2f}")
-    print(f"f_hot_mhz = {f_hot:.2f}")
+    print(f"drift_pct = {drift(cold['m'], hot['m'], f09):.3f}")
+    print(f"drift_b0_pct = {drift(cold['b0'], hot['b0'], (cold['b0'] + hot['b0']) / 2):.3f}")
+    print(f"drift_b63_pct = {drift(cold['b63'], hot['b63'], (cold['b63'] + hot['b63']) / 2):.3f}")
+    print(f"f_cold_mhz = {cold['m']:.2f}")
+    print(f"f_hot_mhz = {hot['m']:.2f}")
+    print(f"swing_min_v = {swing_min:.4f}")
+    print(f"qmax_pc = {qmax:.4f}")
+    print(f"sat_margin_min_mv = {min(sat.values()):.1f}")
+    print(f"sat_margin_b0_mv = {sat[0]:.1f}")
+    print(f"sat_margin_b63_mv = {sat[63]:.1f}")
     steps = [ends[b + 1][0] - ends[b][0] for b in BANDS if b + 1 in BANDS]
     print(f"step_max_mhz = {max(steps):.2f}")
     print(f"step_min_mhz = {min(steps):.2f}")
     for key in ("ring_power_mw", "bias_power_mw", "buf_power_mw", "vtune_v", "nbias_v", "ibias_v"):
         print(f"{key} = {local[key]:.4f}")
     print(f"wrong_sign_bands = {len(wrong)}")
-    print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
+    done = os.times()
+    cpu = (done.children_user + done.children_system) - (children.children_user + children.children_system)
+    print(f"bench_cpu_minutes = {(cpu + time.process_time() - start) / 60:.2f}")
     if wrong:
         print(f"bands with f(1.5 V) <= f(0.3 V): {wrong}", file=sys.stderr)
         return 1

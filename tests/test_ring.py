@@ -1,6 +1,7 @@
 """Short tests of the ring bench's measurement code (benches/ring.py): band overlaps, the tuning
 sign (review R1), one oscillation mode, the run window, the settling check, and the frequency
 measures run by ngspice on signals of known frequency. Known answers are written here."""
+import importlib.util
 import math
 import pathlib
 import shutil
@@ -9,11 +10,14 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import ring  # noqa: E402
 from model.ngspice import SimulationFailed, run  # noqa: E402
+
+# the bench by its path: a script beside it (benches/model.py) must not shadow the model package
+_spec = importlib.util.spec_from_file_location("ring", ROOT / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(ring)
 
 
 # --- overlaps: share of the wider band's width, in band order
@@ -108,14 +112,14 @@ def test_window_known_answer():
 
 
 def test_settled_passes_equal_windows():
-    ring.settled({"f_a": 1000.0, "f": 1000.5}, ["f"])
+    ring.settled({"f_a": 1000.0, "f_m": 1000.5}, ["f"])
 
 
 @pytest.mark.parametrize("values", [
-    {"f_a": 995.0, "f": 1000.0},  # still moving by 0.5%
-    {"f_a": 1005.0, "f": 1000.0},
-    {"f_a": 1000.0, "f": 0.0},
-    {"f_a": float("nan"), "f": 1000.0},
+    {"f_a": 995.0, "f_m": 1000.0},  # still moving by 0.5%
+    {"f_a": 1005.0, "f_m": 1000.0},
+    {"f_a": 1000.0, "f_m": 0.0},
+    {"f_a": float("nan"), "f_m": 1000.0},
 ])
 def test_settled_refuses_a_moving_ring(values):
     with pytest.raises(SimulationFailed):
@@ -124,7 +128,7 @@ def test_settled_refuses_a_moving_ring(values):
 
 def test_settled_missing_value_fails():
     with pytest.raises(SimulationFailed):
-        ring.settled({"f": 1000.0}, ["f"])
+        ring.settled({"f_m": 1000.0}, ["f"])
 
 
 # --- the frequency measures, run by ngspice on known signals
@@ -189,14 +193,131 @@ def test_frequency_measure_buffer_at_half_rate_fails(bench_corner):
             expect=["f", "f_buf"])
 
 
-def test_powerup_measure_known_answer(bench_corner):
-    lines = ring.measure_powerup("f", 1000.0)
-    assert any(line.endswith(" uic") and line.startswith("tran ") for line in lines)
-    _, values = run(measure_deck(0.9e9, 0.9e9, lines), bench_corner, "powerup", expect=["f", "f_a", "f_buf"])
-    assert values["f_a"] == pytest.approx(900.0, rel=1e-3)
-    assert values["f"] == pytest.approx(900.0, rel=1e-3)
+def test_window_measures_known_answer(bench_corner):
+    steps, stop = ring.temp_plan(15, 1000.0)
+    lines = [f"tran 20p {stop:.5g}"] + ring.measure_windows("f", steps)
+    tags = [tag for tag, *_ in steps]
+    _, values = run(measure_deck(0.9e9, 0.9e9, lines), bench_corner, "windows",
+                    expect=[f"f_{tag}" for tag in tags] + ["f_buf", "f_sw"])
+    for tag in tags:
+        assert values[f"f_{tag}"] == pytest.approx(900.0, rel=1e-3)
     assert values["f_buf"] == pytest.approx(900.0, rel=1e-3)
-    ring.settled(values, ["f"])
+    assert values["f_sw"] == pytest.approx(0.6, rel=0.01)  # 0.3 V amplitude: 0.6 V p-p
+    ring.settled({"f_a": values["f_a"], "f_m": values["f_m"]}, ["f"])
+
+
+def test_temp_plan_order_and_windows():
+    steps, stop = ring.temp_plan(15, 1000.0)
+    tags = [tag for tag, *_ in steps]
+    assert tags == ["a", "m", "v30", "v60", "v80", "v100", "v120", "v150", "b0", "b63"]
+    starts = [t for *_, t in steps]
+    assert starts == sorted(starts) and stop > starts[-1]
+    period = 1 / (0.7 * 1000e6)
+    # each window holds POWERUP periods of a ring 30% slow; band 0's 2.5 times that
+    assert starts[1] - starts[0] == pytest.approx((ring.POWERUP + 1) * period)
+    assert stop - starts[-1] == pytest.approx((ring.POWERUP + 1) * period)
+    assert [b for _, b, _, _ in steps][-2:] == [0, 63]
+    assert [vc for _, _, vc, _ in steps][2:8] == [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
+
+
+def pwl_value(text, t):
+    """The value of an ngspice pwl(...) text at time T (linear between points)."""
+    numbers = [float(x) for x in text[4:-1].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_pwl_sources_follow_the_plan():
+    steps, _ = ring.temp_plan(21, 1000.0)  # band 21 = 010101: bits 0, 2, 4 set
+    vc, bits = ring.pwl_sources(steps, 1.8)
+    for tag, band, level, t in steps:
+        assert pwl_value(vc, t) == pytest.approx(level), tag
+        for k in range(6):
+            assert pwl_value(bits[k], t) == pytest.approx(1.8 if (band >> k) & 1 else 0.0), (tag, k)
+    assert pwl_value(vc, 0.0) == 0.0  # from zero supply
+
+
+# --- the shifter's slope, the node charge, the drift
+
+def test_slope_deviation_known_answer():
+    line = {v: 1000 + 100 * v for v in (0.3, 0.6, 0.8, 0.9, 1.0, 1.2, 1.5)}
+    assert ring.slope_deviation(line) == pytest.approx(0.0, abs=1e-9)
+    low = dict(line)
+    low[0.3] = low[0.6] - 0.3 * 50  # half the slope on the lowest segment
+    assert ring.slope_deviation(low) == pytest.approx(50.0)
+    high = dict(line)
+    high[1.5] = high[1.2] + 0.3 * 130  # 30% steeper on the highest segment
+    assert ring.slope_deviation(high) == pytest.approx(30.0)
+    both = dict(low)
+    both[1.5] = high[1.5]
+    assert ring.slope_deviation(both) == pytest.approx(50.0)  # the worst, wherever it lies
+    both_other = dict(high)
+    both_other[0.3] = both_other[0.6] - 0.3 * 90  # 10% low at the bottom, 30% high at the top
+    assert ring.slope_deviation(both_other) == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("points", [
+    {0.3: 1000.0, 0.6: 1030.0, 0.9: 1060.0},  # no 0.8 / 1.0
+    {0.3: 1000.0, 0.8: 1050.0, 1.0: 1050.0, 1.5: 1100.0},  # mid slope zero
+    {0.3: 1100.0, 0.8: 1050.0, 1.0: 1030.0, 1.5: 1000.0},  # falling: wrong sign
+    {0.3: 1000.0, 0.8: 1050.0, 1.0: float("nan"), 1.5: 1100.0},
+    {0.8: 1050.0, 1.0: 1070.0},
+])
+def test_slope_deviation_refuses(points):
+    with pytest.raises(SimulationFailed):
+        ring.slope_deviation(points)
+
+
+def test_node_charge_known_answer():
+    # 20 fF on every node stretches 1.000 ns to 1.020 ns: C_node 1 pF; at 0.5 V, 0.5 pC
+    assert ring.node_charge(1.0e-9, 1.02e-9, 20e-15, 0.5) == pytest.approx(0.5)
+    assert ring.node_charge(1.0e-9, 1.04e-9, 20e-15, 0.5) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("args", [
+    (1.02e-9, 1.0e-9, 20e-15, 0.5),  # swapped: the period shrank
+    (1.0e-9, 1.0e-9, 20e-15, 0.5),
+    (1.0e-9, 1.02e-9, 20e-15, 0.0),
+    (1.0e-9, float("nan"), 20e-15, 0.5),
+    (1.0e-9, None, 20e-15, 0.5),
+])
+def test_node_charge_refuses(args):
+    with pytest.raises(SimulationFailed):
+        ring.node_charge(*args)
+
+
+def test_drift_known_answer_both_orders():
+    assert ring.drift(1010.0, 990.0, 1000.0) == pytest.approx(2.0)
+    assert ring.drift(990.0, 1010.0, 1000.0) == pytest.approx(2.0)  # a positive magnitude
+    with pytest.raises(SimulationFailed):
+        ring.drift(float("nan"), 990.0, 1000.0)
+    with pytest.raises(SimulationFailed):
+        ring.drift(1010.0, 0.0, 1000.0)
+
+
+def test_step_line_known_answer():
+    line = ring.step_line("fhigh")
+    assert line.startswith("let tstep = ")
+    assert eval(line.split("=", 1)[1], {"fhigh": 2.0}) == pytest.approx(1 / (2e9 * 50))  # 10 ps at 2 GHz
+
+
+def test_sat_lines_known_answer(bench_corner):
+    # three probes: margins 0.20 V-0.05 V swinging, 0.12 V steady, -0.3 V on a leg that carries 0.5 uA
+    deck = "* sat\n" + "\n".join(held()) + "\nvp o2p 0 1.5\nvn o2n 0 1.5\nvc clk_out 0 0\n" + \
+        "va a 0 sin(0.125 0.075 1e9)\nvb b 0 0.12\nvz z 0 -0.3\nvi i1 0 1e-3\nvj i2 0 0.5e-6\n" + \
+        "ra a 0 1k\nrb b 0 1k\nrz z 0 1k\nri i1 0 1k\nrj i2 0 1k\n.control\ntran 10p 4n\n" + \
+        "\n".join(ring.sat_lines("s", [("v(a)", "v(i1)"), ("v(b)", "v(i1)"), ("v(z)", "v(i2)")], "1n", "4n")) + \
+        "\nquit\n.endc\n.end\n"
+    _, values = run(deck, bench_corner, "sat", expect=["s_sat"])
+    assert values["s_sat"] == pytest.approx(50.0, abs=1.0)  # least of 50 and 120 mV; the off leg skipped
+    order = [("v(b)", "v(i1)"), ("v(a)", "v(i1)")]  # the other order gives the same least
+    lines = ring.sat_lines("s", order, "1n", "4n")
+    deck2 = deck.split(".control")[0] + ".control\ntran 10p 4n\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
+    _, values2 = run(deck2, bench_corner, "sat2", expect=["s_sat"])
+    assert values2["s_sat"] == pytest.approx(50.0, abs=1.0)
 
 
 def test_frequency_measure_without_oscillation_fails(bench_corner):
