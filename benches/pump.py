@@ -1,6 +1,6 @@
 """Pump bench: PFD, charge pump, loop filter and bias block on transistors, from real drivers.
 
-Two ngspice runs on the corner signoff gives (figures from the schematic: transistors with
+Four ngspice runs on the corner signoff gives (figures from the schematic: transistors with
 junction areas and estimated wire loads):
 
   1. DC, one session: the pump's output held by a bench source swept over vcp 0.3-1.5 V, its
@@ -11,46 +11,77 @@ junction areas and estimated wire loads):
        cp_mismatch_worst_pct       worst |Iup - Idn| / Idn(0.9 V) over the sweep
        cp_current_err_worst_pct    worst departure of either current from its 0.9 V value
        cp_off_na                   worst |current| into vcp with en low (both switches on vcp)
-  2. Transient in lock: ref and div from one pulse shape (50 ps edges behind 100 ohm, kit
-     inverters), aligned; PFD into the pump into the filter, filter nodes started at 0.9 V;
-     the pump's current into the filter read through a 0 V ammeter.
-       cp_charge_fc                net charge into vcp per reference cycle (mean of 20)
+  2. Transient in lock: ref and div from two PWL sources (50 ps edges behind 100 ohm, kit
+     inverters); PFD into the pump into the filter, filter nodes started at 0.9 V; the pump's
+     current into the filter read through a 0 V ammeter. Aligned edges first, then div moved
+     against ref from -50 to +50 ps in 10 ps steps (positive: div late), two cycles a step.
+       cp_charge_fc                net charge into vcp per reference cycle, aligned (mean of 5)
        pfd_up_width_ps, pfd_dn_width_ps, pfd_min_pulse_ps   UP and DN pulse widths at vdd/2,
-                                   each on its vcp-side switch gate (upb low, dn high)
-       static_phase_ps             the ref-to-div offset that cancels that charge,
-                                   cp_charge / Icp (positive: ref must lag div)
-       pump_power_mw               PFD + pump supply power over the window (the bias block's
-                                   own is printed apart as bias_power_mw)
+                                   each on its vcp-side switch gate (upb low, dn high), aligned
+       pfd_pulse_ps                the wider of the two mean widths
+       gain_fc_per_ps              slope of charge a cycle against phase, fit over -10..+10 ps
+       gain_linearity_pct          largest departure of the slope between neighbouring steps
+                                   over -50..+50 ps from its mean (a dead zone shows here)
+       static_phase_ps             cp_charge_fc / gain (positive: ref must lag div)
+       pump_power_mw               PFD + pump supply power over the aligned cycles (the bias
+                                   block's own is printed apart as bias_power_mw)
+  3. Static phase offset against vcp, one session: vcp held by a bench source through the
+     ammeter at 0.3 to 1.5 V in 0.1 V steps (alter), aligned edges, a transient from the
+     operating point at each; then trim at its two ends (-16, +15) at 0.9 V.
+       spo_worst_ps, spo_at_0v9_ps the untrimmed offset (charge a cycle / gain), the largest in
+                                   magnitude over vcp (printed with its sign), and at 0.9 V
+       spo_vcp_lo_ps, spo_vcp_hi_ps at 0.3 and 1.5 V
+       trim_lo_fc, trim_hi_fc      charge a cycle at 0.9 V with trim -16 and +15: the trim can
+                                   cancel a sample's offset where cp_charge lies between them
+  4. Start, one session: cp_en rises through a kit inverter with the bias block running, vcp
+     held at 0.9 V, UP steered to vcp, then again with DN steered to vcp.
+       cp_start_ns                 the later of the two: from cp_en at vdd/2 until the current
+                                   into vcp stays within 2% of its DC value
 
 Codes: icp = 0101 (15 of 30 units: 5.0 uA from an exact 10 uA ibias), trim = 00000, psel = 01.
-The reference-spur figure waits for the trim logic and is not printed here.
+The switching transients run at reltol 1e-4 and chgtol 1e-16 (the default 1e-14 C is some 2000
+times the charge of one picosecond of pump current): at the default reltol the charge a cycle
+against phase is a staircase with +-0.1 fC jumps, and at the default chgtol neighbouring 10 ps
+steps scatter by +-0.02 fC (scratch lock decks, tt); 20 ps and 10 ps largest steps agree to
+0.001 fC. The start run uses gear: under trap its current creeps by 1-2% with every node
+settled. The reference-spur figure waits for the trim logic and is not printed here.
 Exits non-zero when any simulation or measure fails.
 """
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model import ngspice  # noqa: E402
 
 T_REF = 10e-9
+EDGE = 50e-12
 ICP = 0b0101          # ibias x 15/30 (5.0 uA from 10 uA)
 TRIM = 0
+TRIM_ENDS = (-16, 15)
 VCP_LO, VCP_HI, VCP_STEP = 0.3, 1.5, 0.05
-CYCLES = 20           # measured cycles of the lock run
-SKIP = 10             # cycles for the servo and filter to settle first
+SKIP = 4              # aligned cycles for the PFD to leave its start state
+CYCLES = 5            # aligned cycles measured
+PHASES_PS = list(range(-50, 51, 10))
+HOLD = 2              # cycles a phase step; the last one is measured
+SPO_VCP = [round(0.3 + 0.1 * k, 2) for k in range(13)]
+SPO_WARM, SPO_CYCLES = 2, 1
+START_AT, START_RUN = 20e-9, 600e-9
+START_TOL = 0.02
+TSTEP = "2p 20p"      # print step and largest internal step of the switching transients
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
-# A start for the level shifter's degeneration chain in citrell_bias: from an all-zero guess
-# Newton's first steps overflow the xhigh_po body expression there (an ngspice error).
-NODESET = ".nodeset v(xbias.sn)=0.3 v(xbias.snm)=0.2 v(xbias.snn)=0.1"
+# Starts for the bias block's level-shifter chain: from an all-zero guess Newton's first steps
+# can overflow a resistor body expression there. Applied only to nodes the bias cell has.
+NODESETS = {"sn": 0.3, "snm": 0.2, "snn": 0.1}
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def code_levels():
+def code_levels(trim=TRIM):
     levels = {f"icp{3 - k}": b for k, b in enumerate(bits(ICP, 4))}
-    levels |= {f"trim{4 - k}": b for k, b in enumerate(bits(TRIM & 31, 5))}
+    levels |= {f"trim{4 - k}": b for k, b in enumerate(bits(trim & 31, 5))}
     return levels
 
 
@@ -58,6 +89,15 @@ def driven(name, level, vdd):
     """A static control through a kit inverter: the source holds the complement."""
     return (f"v_{name} s_{name} 0 {vdd * (1 - level):.4f}\n"
             f"x_{name} s_{name} 0 0 vio vio {name} sky130_fd_sc_hd__inv_1")
+
+
+def nodeset(netlist):
+    """.nodeset for the bias block's inner nodes that its cell has (none if it has none)."""
+    text = netlist.lower()
+    body = re.search(r"(?ms)^\.subckt citrell_bias .*?^\.ends", text)
+    found = [f"v(xbias.{n})={v}" for n, v in NODESETS.items()
+             if body and re.search(rf"[ \t]{n}(?=[ \t\n])", body[0])]
+    return ".nodeset " + " ".join(found) if found else ""
 
 
 def preamble(c, kit):
@@ -68,7 +108,7 @@ vdd_io vio 0 {c['vdd']}
 """
 
 
-def dc_deck(c, folder, kit):
+def dc_deck(c, folder, kit, ns):
     vdd = c["vdd"]
     controls = code_levels() | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
                                 "pd": 0, "psel1": 0, "psel0": 1}
@@ -88,7 +128,7 @@ xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 * the bias block's ring-side outputs loaded by estimated gate and wire capacitance
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
-{NODESET}
+{ns}
 .options method=trap
 .control
 set num_threads=1
@@ -113,38 +153,75 @@ wrdata {table} dc1.iup dc2.idn dc3.ioff
 """
 
 
-def tran_deck(c, folder, kit):
+def clock_pwl(vdd, delays):
+    """PWL of a bench clock source that feeds two kit inverters: rising edges (at the source)
+    at T/2 + k T + delays[k], falling T/2 later, 50 ps ramps; low before the first edge."""
+    points = [(0.0, 0.0)]
+    for k, d in enumerate(delays):
+        rise = T_REF / 2 + k * T_REF + d
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def rise_time(k, delay=0.0):
+    return T_REF / 2 + k * T_REF + delay
+
+
+def lock_plan():
+    """Per-cycle div delays of the lock run and the cycles measured: (delays, aligned cycle
+    indices, {phase_ps: cycle index})."""
+    delays = [0.0] * (SKIP + CYCLES)
+    aligned = list(range(SKIP, SKIP + CYCLES))
+    at_phase = {}
+    for p in PHASES_PS:
+        delays += [p * 1e-12] * HOLD
+        at_phase[p] = len(delays) - 1
+    delays += [0.0]
+    return delays, aligned, at_phase
+
+
+def cycle_window(k):
+    """Integration window of cycle k: from 3 ns before its source edge, one period long."""
+    start = rise_time(k) - 3e-9
+    return start, start + T_REF
+
+
+def clock_front(name, pwl):
+    return (f"v{name} {name}s 0 {pwl}\n"
+            f"r{name} {name}s {name}in 100\n"
+            f"x{name}1 {name}in 0 0 vio vio {name}mid sky130_fd_sc_hd__inv_2\n"
+            f"x{name}2 {name}mid 0 0 vio vio {name} sky130_fd_sc_hd__inv_2")
+
+
+def lock_deck(c, folder, kit, ns):
     vdd = c["vdd"]
     controls = code_levels() | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
-    t0 = SKIP * T_REF + 2e-9
-    t1 = t0 + CYCLES * T_REF
-    edge = 50e-12
-    # ref and div: the same edges from two sources, inverted twice by kit cells (1 ns first edge)
-    src = f"pulse({vdd} 0 1n {edge} {edge} {T_REF / 2 - edge:.4e} {T_REF:.4e})"
-    meas = [f"meas tran q_net integ i(vam) from={t0:.6e} to={t1:.6e}",
-            f"meas tran i_pfd avg i(vdd_pfd) from={t0:.6e} to={t1:.6e}",
-            f"meas tran i_cp avg i(vdd_cp) from={t0:.6e} to={t1:.6e}",
-            f"meas tran i_bias avg i(vdd_b) from={t0:.6e} to={t1:.6e}"]
-    for k in range(CYCLES):
-        n = SKIP + 1 + k
-        meas.append(f"meas tran upw{k} trig v(upb) val={vdd / 2} fall={n} targ v(upb) val={vdd / 2} rise={n}")
-        meas.append(f"meas tran dnw{k} trig v(dn) val={vdd / 2} rise={n} targ v(dn) val={vdd / 2} fall={n}")
+    delays, aligned, at_phase = lock_plan()
+    t_end = rise_time(len(delays) - 1)
+    a0, _ = cycle_window(aligned[0])
+    _, a1 = cycle_window(aligned[-1])
+    meas = [f"meas tran q_net integ i(vam) from={a0:.6e} to={a1:.6e}",
+            f"meas tran i_pfd avg i(vdd_pfd) from={a0:.6e} to={a1:.6e}",
+            f"meas tran i_cp avg i(vdd_cp) from={a0:.6e} to={a1:.6e}",
+            f"meas tran i_bias avg i(vdd_b) from={a0:.6e} to={a1:.6e}"]
+    for j, k in enumerate(aligned):
+        td = rise_time(k) - 1e-9
+        meas.append(f"meas tran upw{j} trig v(upb) val={vdd / 2} td={td:.6e} fall=1 targ v(upb) val={vdd / 2} td={td:.6e} rise=1")
+        meas.append(f"meas tran dnw{j} trig v(dn) val={vdd / 2} td={td:.6e} rise=1 targ v(dn) val={vdd / 2} td={td:.6e} fall=1")
+    for j, p in enumerate(PHASES_PS):
+        w0, w1 = cycle_window(at_phase[p])
+        meas.append(f"meas tran qp{j} integ i(vam) from={w0:.6e} to={w1:.6e}")
     meas = "\n".join(meas)
-    return f"""* pump bench, transient: PFD, pump and filter in lock, ref and div aligned
+    return f"""* pump bench, transient: PFD, pump and filter in lock, div swept against ref
 {preamble(c, kit)}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 {drivers}
-vref rsrc 0 {src}
-rref rsrc rin 100
-xref1 rin 0 0 vio vio rmid sky130_fd_sc_hd__inv_2
-xref2 rmid 0 0 vio vio ref sky130_fd_sc_hd__inv_2
-vdiv dsrc 0 {src}
-rdiv dsrc din 100
-xdiv1 din 0 0 vio vio dmid sky130_fd_sc_hd__inv_2
-xdiv2 dmid 0 0 vio vio div sky130_fd_sc_hd__inv_2
+{clock_front("ref", clock_pwl(vdd, [0.0] * len(delays)))}
+{clock_front("div", clock_pwl(vdd, delays))}
 xpfd vddp 0 en ref div up upb dn dnb order citrell_pfd
 xcp vddc 0 en up upb dn dnb vcpo ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 * ammeter: the pump's current into the filter
@@ -155,14 +232,103 @@ cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 cl_order order 0 5f
 .ic v(vcp)=0.9 v(vc)=0.9 v(xlpf.n1)=0.9
-{NODESET}
-* reltol 1e-4: at ngspice's default 1e-3 the charge a cycle against phase offset is a staircase
-* with +-0.1 fC jumps (scratch sweep of the ref-to-div offset, tt), the size of what is measured
-.options method=trap reltol=1e-4
+{ns}
+.options method=trap reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
-tran 2p {t1 + 1e-9:.6e} 0 5p
+tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}
 {meas}
+.endc
+.end
+"""
+
+
+def spo_deck(c, folder, kit, ns):
+    """vcp held by the bench; one transient from the operating point at each vcp, then at 0.9 V
+    with trim at its two ends."""
+    vdd = c["vdd"]
+    controls = code_levels() | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1}
+    drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
+    n = SPO_WARM + SPO_CYCLES
+    t_end = rise_time(n)
+    w0, _ = cycle_window(SPO_WARM)
+    _, w1 = cycle_window(n - 1)
+    runs = []
+    for j, v in enumerate(SPO_VCP):
+        runs += [f"alter vcp dc={v}", f"tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}",
+                 f"meas tran qv{j} integ i(vam) from={w0:.6e} to={w1:.6e}"]
+    runs.append("alter vcp dc=0.9")
+    for name, t in zip(("lo", "hi"), TRIM_ENDS):
+        runs += [f"alter v_{b} dc={vdd * (1 - lv):.4f}" for b, lv in code_levels(t).items() if b.startswith("trim")]
+        runs += [f"tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}",
+                 f"meas tran qt{name} integ i(vam) from={w0:.6e} to={w1:.6e}"]
+    runs = "\n".join(runs)
+    return f"""* pump bench, transient: untrimmed offset against vcp, trim ends
+{preamble(c, kit)}
+vdd_pfd vddp 0 {vdd}
+vdd_cp vddc 0 {vdd}
+vdd_b vddb 0 {vdd}
+{drivers}
+{clock_front("ref", clock_pwl(vdd, [0.0] * (n + 1)))}
+{clock_front("div", clock_pwl(vdd, [0.0] * (n + 1)))}
+xpfd vddp 0 en ref div up upb dn dnb order citrell_pfd
+xcp vddc 0 en up upb dn dnb vcpo ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
+* the pump's output held by the bench through the ammeter (the filter's 236 pF moves < 1 mV a cycle)
+vam vcpo vcp 0
+vcp vcp 0 0.9
+vvc vc 0 0.9
+xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
+cl_vtune vtune 0 100f
+cl_nbias nbias 0 100f
+cl_order order 0 5f
+{ns}
+.options method=trap reltol=1e-4 chgtol=1e-16
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+
+def start_deck(c, folder, kit, ns):
+    """cp_en rises at START_AT with the bias running and vcp held at 0.9 V: UP steered to vcp,
+    then DN steered to vcp."""
+    vdd = c["vdd"]
+    controls = code_levels() | {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "pd": 0, "psel1": 0, "psel0": 1}
+    drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
+    return f"""* pump bench, transient: the pump's start after cp_en
+{preamble(c, kit)}
+vdd_cp vddc 0 {vdd}
+vdd_b vddb 0 {vdd}
+{drivers}
+* cp_en through a kit inverter: its source falls at START_AT
+v_en s_en 0 pwl(0 {vdd} {START_AT:.4e} {vdd} {START_AT + EDGE:.4e} 0)
+x_en s_en 0 0 vio vio en sky130_fd_sc_hd__inv_1
+vcp vcp 0 0.9
+xcp vddc 0 en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
+vvc vc 0 0.9
+xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
+cl_vtune vtune 0 100f
+cl_nbias nbias 0 100f
+{ns}
+* gear: under trap the current into vcp creeps by 1-2 % for a microsecond with every node voltage
+* settled to 10 uV (scratch start deck, tt); gear's agrees with the operating point
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 0.1n {START_RUN:.4e} 0 0.5n
+let iup = i(vcp)
+let enu = v(en)
+wrdata {folder / "start_up.txt"} iup enu
+alter v_up dc={vdd}
+alter v_upb dc=0
+alter v_dn dc=0
+alter v_dnb dc={vdd}
+tran 0.1n {START_RUN:.4e} 0 0.5n
+let idn = -i(vcp)
+let end = v(en)
+wrdata {folder / "start_dn.txt"} idn end
 .endc
 .end
 """
@@ -186,7 +352,85 @@ def dc_figures(vcp, iup, idn):
     return up9, dn9, mismatch, error
 
 
+def gain_figures(phases_ps, charges_fc):
+    """(gain in fC/ps, linearity in %) from the charge a cycle at each phase step.
+
+    The gain is the least-squares slope over the steps within +-10 ps; the linearity is the
+    largest departure of the slope between neighbouring steps from the mean slope over the
+    whole sweep, in % of that mean. Phases must be increasing and cover -50..+50 ps."""
+    import numpy as np
+    p, q = np.asarray(phases_ps, dtype=float), np.asarray(charges_fc, dtype=float)
+    if p.size < 5 or p.size != q.size or not np.all(np.isfinite([*p, *q])):
+        raise ngspice.SimulationFailed("phase sweep: too few, unequal or non-finite points")
+    if np.any(np.diff(p) <= 0) or p[0] > -50 or p[-1] < 50:
+        raise ngspice.SimulationFailed(f"phase sweep must rise over -50..+50 ps, got {p[0]:.1f}..{p[-1]:.1f}")
+    near = abs(p) <= 10 + 1e-9
+    if near.sum() < 2:
+        raise ngspice.SimulationFailed("phase sweep has fewer than two steps within +-10 ps")
+    gain = np.polyfit(p[near], q[near], 1)[0]
+    slopes = np.diff(q) / np.diff(p)
+    mean = (q[-1] - q[0]) / (p[-1] - p[0])
+    if not (gain > 0 and mean > 0):
+        raise ngspice.SimulationFailed(f"charge does not rise with phase: gain {gain:.3e}, mean slope {mean:.3e} fC/ps")
+    linearity = 100 * max(abs(slopes - mean)) / mean
+    return gain, linearity
+
+
+def spo_figures(vcp, charges_fc, gain_fc_per_ps):
+    """(worst offset, offset at 0.9 V, at the lowest vcp, at the highest vcp), in ps, from the
+    net charge a cycle at aligned inputs at each vcp. The worst is the largest in magnitude,
+    with its sign (positive: ref must lag div)."""
+    import numpy as np
+    v, q = np.asarray(vcp, dtype=float), np.asarray(charges_fc, dtype=float)
+    if v.size < 3 or v.size != q.size or not np.all(np.isfinite([*v, *q])):
+        raise ngspice.SimulationFailed("offset sweep: too few, unequal or non-finite points")
+    if not gain_fc_per_ps > 0:
+        raise ngspice.SimulationFailed(f"pump gain {gain_fc_per_ps} fC/ps is not positive")
+    k9 = np.flatnonzero(abs(v - 0.9) < 1e-6)
+    if k9.size != 1:
+        raise ngspice.SimulationFailed("offset sweep has no point at 0.9 V")
+    spo = q / gain_fc_per_ps
+    worst = spo[int(np.argmax(abs(spo)))]
+    return worst, spo[k9[0]], spo[int(np.argmin(v))], spo[int(np.argmax(v))]
+
+
+def settle_time(t, i, t_on, final, tol=START_TOL):
+    """Time from t_on until i stays within tol of final to the end of the record. Fails when
+    the record does not reach past t_on, is not finite, or ends outside the band."""
+    import numpy as np
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    if t.size < 10 or t.size != i.size or not np.all(np.isfinite([*t, *i])) or not final:
+        raise ngspice.SimulationFailed("start record: too few, unequal or non-finite points")
+    if not (t[0] < t_on < t[-1]):
+        raise ngspice.SimulationFailed(f"start record {t[0]:.3e}-{t[-1]:.3e} s does not hold cp_en's edge at {t_on:.3e} s")
+    outside = np.flatnonzero(abs(i / final - 1) > tol)
+    if outside.size and outside[-1] == t.size - 1:
+        raise ngspice.SimulationFailed("the pump's current is not within the band at the end of the start record")
+    last = t[outside[-1] + 1] if outside.size else t[0]
+    return max(last - t_on, 0.0)
+
+
+def edge_time(t, v, level):
+    """First rising crossing of level in v (linear interpolation)."""
+    import numpy as np
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    up = np.flatnonzero((v[:-1] < level) & (v[1:] >= level))
+    if not up.size:
+        raise ngspice.SimulationFailed("cp_en never rises in the start record")
+    k = up[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def start_time(sides, vdd):
+    """The later pump start over SIDES, each (t, current, v(en), DC current): from en's rise
+    through vdd/2 until the current stays within START_TOL of its DC value."""
+    if not sides:
+        raise ngspice.SimulationFailed("no start record")
+    return max(settle_time(t, i, edge_time(t, en, vdd / 2), dc) for t, i, en, dc in sides)
+
+
 def main():
+    import numpy as np
     c = ngspice.corner()
     folder = pathlib.Path(c["dir"]) / "pump"
     folder.mkdir(parents=True, exist_ok=True)
@@ -195,25 +439,40 @@ def main():
         if f".subckt {cell} " not in netlist.lower():
             raise ngspice.SimulationFailed(f"{cell} is not in the bench netlist {c['netlist']}")
     kit = ngspice.kit_cells(KIT, folder)
+    ns = nodeset(netlist)
+    vdd = c["vdd"]
 
-    ngspice.run(dc_deck(c, folder, kit), folder, "pump_dc")
-    import numpy as np
+    ngspice.run(dc_deck(c, folder, kit, ns), folder, "pump_dc")
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn", "ioff"])
     vcp, iup = data["iup"]
     up9, dn9, mismatch, error = dc_figures(vcp, iup, data["idn"][1])
     ioff = data["ioff"][1]
 
-    _, m = ngspice.run(tran_deck(c, folder, kit), folder, "pump_tran",
+    _, m = ngspice.run(lock_deck(c, folder, kit, ns), folder, "pump_tran",
                        expect=["q_net", "i_pfd", "i_cp", "i_bias"]
-                       + [f"upw{k}" for k in range(CYCLES)] + [f"dnw{k}" for k in range(CYCLES)])
+                       + [f"upw{k}" for k in range(CYCLES)] + [f"dnw{k}" for k in range(CYCLES)]
+                       + [f"qp{j}" for j in range(len(PHASES_PS))])
     upw = np.array([m[f"upw{k}"] for k in range(CYCLES)])
     dnw = np.array([m[f"dnw{k}"] for k in range(CYCLES)])
     if min(upw.min(), dnw.min()) <= 0 or max(upw.max(), dnw.max()) > T_REF / 2:
         raise ngspice.SimulationFailed(f"implausible pulse widths: up {upw.min():.3e}-{upw.max():.3e}, dn {dnw.min():.3e}-{dnw.max():.3e}")
     charge = m["q_net"] / CYCLES
-    vdd = c["vdd"]
+    qp = [m[f"qp{j}"] * 1e15 for j in range(len(PHASES_PS))]
+    gain, linearity = gain_figures(PHASES_PS, qp)
     p_pump = -(m["i_pfd"] + m["i_cp"]) * vdd
     p_bias = -m["i_bias"] * vdd
+
+    _, s = ngspice.run(spo_deck(c, folder, kit, ns), folder, "pump_spo",
+                       expect=[f"qv{j}" for j in range(len(SPO_VCP))] + ["qtlo", "qthi"])
+    qv = [s[f"qv{j}"] / SPO_CYCLES * 1e15 for j in range(len(SPO_VCP))]
+    spo_worst, spo9, spo_lo, spo_hi = spo_figures(SPO_VCP, qv, gain)
+
+    ngspice.run(start_deck(c, folder, kit, ns), folder, "pump_start")
+    sides = []
+    for side, dc in (("up", up9), ("dn", dn9)):
+        st = ngspice.read_table(folder / f"start_{side}.txt", ["i", "en"])
+        sides.append((*st["i"], st["en"][1], dc))
+    start = start_time(sides, vdd)
 
     figures = {
         "icp_up_ua": up9 * 1e6,
@@ -225,7 +484,17 @@ def main():
         "pfd_up_width_ps": upw.mean() * 1e12,
         "pfd_dn_width_ps": dnw.mean() * 1e12,
         "pfd_min_pulse_ps": min(upw.min(), dnw.min()) * 1e12,
-        "static_phase_ps": charge / dn9 * 1e12,
+        "pfd_pulse_ps": max(upw.mean(), dnw.mean()) * 1e12,
+        "gain_fc_per_ps": gain,
+        "gain_linearity_pct": linearity,
+        "static_phase_ps": charge * 1e15 / gain,
+        "spo_worst_ps": spo_worst,
+        "spo_at_0v9_ps": spo9,
+        "spo_vcp_lo_ps": spo_lo,
+        "spo_vcp_hi_ps": spo_hi,
+        "trim_lo_fc": s["qtlo"] / SPO_CYCLES * 1e15,
+        "trim_hi_fc": s["qthi"] / SPO_CYCLES * 1e15,
+        "cp_start_ns": start * 1e9,
         "pump_power_mw": p_pump * 1e3,
         "bias_power_mw": p_bias * 1e3,
     }

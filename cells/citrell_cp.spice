@@ -1,23 +1,12 @@
-* citrell_cp: current-steering charge pump with a replica-servoed UP source.
-* Architecture, "Blocks"; design review R12 (compliance 0.3-1.5 V at 1.71 V) and R13 (trim).
-*
-* DN: cascoded NMOS mirror of ibias (low-voltage cascode, mirror drains held ~0.15 V by vcn),
-*   so DN needs ~0.3 V at vcp. UP: at vcp 1.5 V and vdd 1.71 V only ~0.2 V is left, too little
-*   for a cascode, so the UP source is one long PMOS in weak inversion whose gate vgp is set by
-*   a servo: a replica PMOS (same legs, same always-on switch) drives node rr into a replica of
-*   the DN sink, and amplifier A1 moves vgp until rr equals vcp. The main UP source then sees
-*   the replica's drain voltage and carries the replica's current, i.e. the DN current at that
-*   very vcp, over the whole range, saturated or not.
-* Steering: UP and DN switch between vcp and the dump node; amplifier A2 (unity gain) holds the
-*   dump node at vcp, so the source nodes do not jump at switching (no charge sharing).
-*   A1 and A2 have complementary input pairs (NMOS and PMOS halves summed at the output), so
-*   they follow 0.3-1.5 V.
-* Range icp3..icp0: DN = 10 uA x (10 + icp[2:0]) / (30 - 13*icp3) -> 3.33..5.67 uA (icp3 = 0),
-*   5.88..10.0 uA (icp3 = 1); largest step x1.10 (10 -> 11 units). Nominal 5.00 uA: icp = 0101.
-* Trim trim4..trim0 (two's complement t, -16..15): UP legs 84 + 16*(1-trim4) + 8*trim3 +
-*   4*trim2 + 2*trim1 + trim0 = 100 + t units against a 100-unit replica: UP = DN x (1 + t/100).
-* en low: ibias disconnected, NMOS gates to vss, PMOS gates to vdd: no current into vcp.
 .subckt citrell_cp vdd vss en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
+* current-steering pump: cascoded NMOS DN sink; UP a weak-inversion PMOS whose gate a servo sets
+* so that a replica (same legs, same switches) into a replica DN sink sits at vcp (compliance
+* 0.3-1.5 V at 1.71 V, design review R12); UP and DN steer between vcp and a dump node held at
+* vcp by A2. Range: DN = ibias x (10 + icp[2:0]) / (30 - 13 icp3). Trim t = trim[4:0] two's
+* complement: UP = 100 + t units against the 100-unit replica, UP = DN x (1 + t/100).
+* en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
+* dump buffer keep running: the current is within 2% 73 / 103 / 53 ns after en at tt / ss_hot /
+* ff_cold (pump bench; the first cut took about 1 us)
 
 * ---- control complements (min inverters)
 xmi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -43,63 +32,70 @@ xmi20 i0b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * ---- reference: ibias (10 uA from the bias block) into a cascoded diode of 30 (or 17) units.
 * Unit NMOS W4/L1: 0.33-0.59 uA, weak-to-moderate inversion, Vdsat ~0.1 V; L=1 for matching.
-xmen ibias en vbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmenp vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmcr vbn vcn dref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdr dref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17
+xmcr ibias vcn dref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdr dref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17
 xmdr3 dref g3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
-* g3 = vbn while icp3 = 0, vss while icp3 = 1
-xmg3n g3 i3b vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg3p g3 icp3 vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* g3 = ibias while icp3 = 0, vss while icp3 = 1
+xmg3n g3 i3b ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg3p g3 icp3 ibias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmg3d g3 icp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* g0..g2 = vbn while icpk = 1, vss otherwise
-xmg0n g0 icp0 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg0p g0 i0b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* g0..g2 = ibias while icpk = 1, vss otherwise
+xmg0n g0 icp0 ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg0p g0 i0b ibias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmg0d g0 i0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg1n g1 icp1 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg1p g1 i1b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg1n g1 icp1 ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg1p g1 i1b ibias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmg1d g1 i1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg2n g2 icp2 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg2p g2 i2b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg2n g2 icp2 ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg2p g2 i2b ibias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmg2d g2 i2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- cascode bias: 4 units into a PMOS diode (vbp), mirrored 1:1 into a narrow NMOS diode:
 * vcn = Vgs(cascode) + ~0.15 V, so the mirror drains sit near 0.15 V.
-xmb1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmb1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb3 vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmb4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb5 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* vcnd: the DN output cascode's own copy of vcn at 3x current (fast start), held at vss while en
+* is low (no DN current), so vcn, the replica and the servo stay settled
+xmb6 vcnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+xmb7 vcnd vcnd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=3
+xmb8 vcnd enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- DN sink: 10 + icp[2:0] units, cascode, steering switches to vcp or dump
-xmdn ddn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xmdn ddn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 xmdn0 ddn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn1 ddn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xmdn2 ddn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmdnc cdn vcn ddn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdnc cdn vcnd ddn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmsdn vcp dn cdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsdnb dump dnb cdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- replica of the DN sink, switch always on, into node rr
-xmrn drn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xmrn drn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 xmrn0 drn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrn1 drn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- replica UP source: 100 units PMOS W1/L2 (50 nA each at 5 uA: weak inversion,
-* saturated from ~0.14 V at 125 C), switch always on, into rr
-xmrp drp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
+* ---- replica UP source: 100 units PMOS W0.5/L1 (W/L of the first cut's W1/L2 at a quarter of the
+* gate: the servo's gate node is 4x lighter), switch always on, into rr
+xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=100
 xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* drain gates: the main UP source's drains cut off while en is low (no UP current) with the servo
+* and its gate settled; the replica's own always on, matched, so its drop (15 mV at 5.5 uA, tt)
+* cancels
+xmgu dup enb dum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmgr drp vss drm vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- main UP source: 84 fixed units + trim legs 16 (on while trim4 = 0), 8, 4, 2, 1
-xmup dup vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=84
-xmup4 dup gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xmup3 dup gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xmup2 dup gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xmup1 dup gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xmup0 dup gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=84
+xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
+xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8
+xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4
+xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2
+xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * trim gate selects: gt4 = vgp while trim4 = 0; gtk = vgp while trimk = 1; else vdd
@@ -123,7 +119,7 @@ xmt0u gt0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * NMOS half (works from ~0.7 V up), tail 4 units
 xms1 sa1 rr stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 vgp vcp stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3 stn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xms3 stn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xms4 sa1 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms5 vgp sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS half (works up to ~1.1 V at 1.71 V), tail 1:1 of vbp
@@ -132,18 +128,22 @@ xms7 vgp vcp stp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xms8 stp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms9 sb1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms10 vgp sb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsen vgp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Miller 0.4 pF: (14.15 um)^2 x 2 fF/um2
-xccs vgp rr sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Miller 0.8 pF with a 10 k nulling resistor (above 1/gm of the replica: the zero moves to the
+* left half plane); with it and the lighter gate node the servo settles without ringing
+* (scratch start deck, tt: vgp within 0.1 mV 150 ns after a 25 mV kick)
+xccs vgp ccz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrcz ccz rr vss sky130_fd_pr__res_high_po w=0.35 l=9.09
 
 * ---- A2, dump buffer: (+) vcp, (-) and out dump; 1 pF on dump holds it through a pulse.
 * Each half's tail (16-28 uA) exceeds the largest pump current (11.6 uA), which the dump node
 * must take alone while the other switch is steered to vcp (long pulses in acquisition).
 xma1 aa1 vcp atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 dump dump atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma3 atn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
-xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
-xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4
+xma3 atn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
+* NMOS half's mirror twice the first cut's width: its output device keeps 0.3 V at vcp 1.5 V, and
+* dump - vcp there went from -33 to -19 mV (DC, both switches on dump, tt)
+xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
 xma6 ab1 vcp atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma7 dump dump atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma8 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
@@ -153,7 +153,7 @@ xma10 dump ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * ---- estimated wire loads
-cw_enb enb vss 1f $ wire ~10 um met1
+cw_enb enb vss 3f $ wire ~30 um met1 to the header and vcnd
 cw_t4b t4b vss 0.5f $ wire ~5 um met1
 cw_t3b t3b vss 0.5f $ wire ~5 um met1
 cw_t2b t2b vss 0.5f $ wire ~5 um met1
@@ -163,14 +163,17 @@ cw_i3b i3b vss 0.5f $ wire ~5 um met1
 cw_i2b i2b vss 0.5f $ wire ~5 um met1
 cw_i1b i1b vss 0.5f $ wire ~5 um met1
 cw_i0b i0b vss 0.5f $ wire ~5 um met1
-cw_vbn vbn vss 8f $ wire ~80 um met1 along the NMOS mirror rows
+cw_vbn ibias vss 8f $ wire ~80 um met1 along the NMOS mirror rows
 cw_dref dref vss 3f $ wire ~30 um met1
 cw_g3 g3 vss 3f $ wire ~30 um met1
 cw_g0 g0 vss 1f $ wire ~10 um met1
 cw_g1 g1 vss 1.5f $ wire ~15 um met1
 cw_g2 g2 vss 2f $ wire ~20 um met1
 cw_vbp vbp vss 4f $ wire ~40 um met1
-cw_vcn vcn vss 4f $ wire ~40 um met1
+cw_vcn vcn vss 3f $ wire ~30 um met1
+cw_vcnd vcnd vss 2f $ wire ~20 um met1
+cw_dum dum vss 1f $ wire ~10 um met1
+cw_drm drm vss 1f $ wire ~10 um met1
 cw_ddn ddn vss 2f $ wire ~20 um met1
 cw_cdn cdn vss 1f $ wire ~10 um met1
 cw_drn drn vss 2f $ wire ~20 um met1

@@ -1,4 +1,5 @@
-"""Short tests of the pump bench's DC figures (benches/pump.py dc_figures): known currents."""
+"""Short tests of the pump bench's measurements (benches/pump.py): known answers, both orders,
+garbled input."""
 import pathlib
 import sys
 
@@ -10,6 +11,9 @@ import pump  # noqa: E402
 from model import ngspice  # noqa: E402
 
 VCP = np.linspace(pump.VCP_LO, pump.VCP_HI, 25)
+PHASES = np.array(pump.PHASES_PS, dtype=float)
+SPO_VCP = np.array(pump.SPO_VCP)
+G = 0.0055  # fC/ps: 5.5 uA
 
 
 def test_equal_flat_currents():
@@ -42,3 +46,179 @@ def test_garbled_values_fail():
     iup[3] = np.nan
     with pytest.raises(ngspice.SimulationFailed):
         pump.dc_figures(VCP, iup, np.full(25, 5e-6))
+
+
+# gain and linearity of the charge a cycle against phase
+
+def test_straight_line_gives_its_slope_and_no_departure():
+    gain, linearity = pump.gain_figures(PHASES, G * PHASES + 0.1)
+    assert gain == pytest.approx(G)
+    assert linearity == pytest.approx(0, abs=1e-9)
+
+
+def test_doubled_slope_near_zero():
+    # q = G p + 10 G sign(p): slope 2G within +-10 ps, G outside; mean slope 1.2 G
+    q = G * PHASES + 10 * G * np.sign(PHASES)
+    gain, linearity = pump.gain_figures(PHASES, q)
+    assert gain == pytest.approx(2 * G)
+    assert linearity == pytest.approx(100 * 0.8 / 1.2)
+
+
+@pytest.mark.parametrize("step", [0, -1])
+def test_a_bent_end_step_is_found_at_either_end(step):
+    q = G * PHASES
+    if step == 0:
+        q[0] -= 10 * G      # the first step twice as steep
+    else:
+        q[-1] += 10 * G     # the last step twice as steep
+    _, linearity = pump.gain_figures(PHASES, q)
+    mean = 110 * G / 100
+    assert linearity == pytest.approx(100 * (2 * G - mean) / mean)
+
+
+def test_charge_falling_with_phase_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.gain_figures(PHASES, -G * PHASES)
+
+
+@pytest.mark.parametrize("phases", [PHASES[:-1], PHASES[::-1], PHASES[1:]])
+def test_sweep_short_of_50ps_or_out_of_order_fails(phases):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.gain_figures(phases, G * phases)
+
+
+def test_garbled_charge_fails():
+    q = G * PHASES
+    q[4] = np.nan
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.gain_figures(PHASES, q)
+
+
+# static phase offset against vcp
+
+def test_flat_offset():
+    worst, at9, lo, hi = pump.spo_figures(SPO_VCP, np.full(13, 0.11), G)
+    assert worst == pytest.approx(20) and at9 == pytest.approx(20)
+    assert lo == pytest.approx(20) and hi == pytest.approx(20)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_largest_magnitude_with_its_sign(order):
+    q = np.zeros(13)
+    q[0], q[-1] = (-0.33, 0.22)[::order]
+    worst, _, lo, hi = pump.spo_figures(SPO_VCP, q, G)
+    assert worst == pytest.approx(-60)
+    assert (lo, hi) == pytest.approx((q[0] / G, q[-1] / G))
+
+
+def test_offset_at_0v9_is_read_at_0v9():
+    q = (SPO_VCP - 0.6) * 0.1
+    _, at9, _, _ = pump.spo_figures(SPO_VCP, q, G)
+    assert at9 == pytest.approx(0.03 / G)
+
+
+def test_offset_without_a_0v9_point_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.spo_figures(SPO_VCP + 0.05, np.zeros(13), G)
+
+
+@pytest.mark.parametrize("gain", [0, -G, np.nan])
+def test_offset_with_no_positive_gain_fails(gain):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.spo_figures(SPO_VCP, np.zeros(13), gain)
+
+
+def test_garbled_offset_fails():
+    q = np.zeros(13)
+    q[5] = np.inf
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.spo_figures(SPO_VCP, q, G)
+
+
+# the pump's start
+
+T = np.arange(0, 600e-9, 0.1e-9)
+T_ON = 20e-9
+
+
+def rising(tau, final=5e-6):
+    return np.where(T > T_ON, final * (1 - np.exp(-(T - T_ON) / tau)), 0.0)
+
+
+def en_edge(at=T_ON, vdd=1.8):
+    return np.clip((T - at + 25e-12) / 50e-12, 0, 1) * vdd
+
+
+def test_exponential_start_settles_in_tau_ln50():
+    assert pump.settle_time(T, rising(20e-9), T_ON, 5e-6) == pytest.approx(20e-9 * np.log(50), abs=0.2e-9)
+
+
+def test_overshoot_settles_when_it_last_leaves_the_band():
+    i = np.where(T > T_ON, 5e-6 * (1 + 0.1 * np.exp(-(T - T_ON) / 30e-9)), 0.0)
+    assert pump.settle_time(T, i, T_ON, 5e-6) == pytest.approx(30e-9 * np.log(5), abs=0.2e-9)
+
+
+def test_a_late_excursion_counts():
+    i = rising(10e-9)
+    i[(T > 300e-9) & (T < 301e-9)] *= 1.05
+    assert pump.settle_time(T, i, T_ON, 5e-6) == pytest.approx(301e-9 - T_ON, abs=0.2e-9)
+
+
+def test_start_not_settled_at_the_end_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settle_time(T, rising(200e-9), T_ON, 5e-6)
+
+
+def test_start_against_the_wrong_final_value_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settle_time(T, rising(20e-9), T_ON, 2.5e-6)
+
+
+def test_start_edge_outside_the_record_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settle_time(T, rising(20e-9), 1e-6, 5e-6)
+
+
+def test_garbled_start_record_fails():
+    i = rising(20e-9)
+    i[100] = np.nan
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settle_time(T, i, T_ON, 5e-6)
+
+
+def test_en_edge_found_at_half_supply():
+    assert pump.edge_time(T, en_edge(), 0.9) == pytest.approx(T_ON, abs=1e-12)
+
+
+def test_en_that_never_rises_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.edge_time(T, np.zeros_like(T), 0.9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_later_side_is_the_start(order):
+    sides = [(T, rising(10e-9), en_edge(), 5e-6), (T, rising(30e-9, 4e-6), en_edge(), 4e-6)][::order]
+    assert pump.start_time(sides, 1.8) == pytest.approx(30e-9 * np.log(50), abs=0.2e-9)
+
+
+# deck pieces
+
+def test_lock_plan_holds_each_phase_and_measures_its_last_cycle():
+    delays, aligned, at_phase = pump.lock_plan()
+    assert all(delays[k] == 0 for k in aligned)
+    assert list(at_phase) == pump.PHASES_PS
+    for p, k in at_phase.items():
+        assert delays[k] == pytest.approx(p * 1e-12) and delays[k - 1] == delays[k]
+
+
+def test_clock_pwl_puts_edges_where_asked():
+    pwl = pump.clock_pwl(1.8, [0.0, 20e-12])
+    points = np.array(pwl[4:-1].split(), dtype=float).reshape(-1, 2)
+    rises = points[1:][np.diff(points[:, 1]) > 0]
+    assert rises[:, 0] == pytest.approx([pump.T_REF / 2 + pump.EDGE, 1.5 * pump.T_REF + 20e-12 + pump.EDGE])
+
+
+def test_nodeset_only_for_nodes_the_bias_cell_has():
+    has = ".subckt citrell_bias vdd vss pd\nxmn x vc sn vss nfet\nxr sn snm vss r\n.ends\n"
+    assert pump.nodeset(has) == ".nodeset v(xbias.sn)=0.3 v(xbias.snm)=0.2"
+    assert pump.nodeset(".subckt citrell_bias vdd vss\nxm a b c d nfet\n.ends\n") == ""
