@@ -1,90 +1,114 @@
-"""Loop bench: Citrell's closed loop at the corner signoff gives, spread off, from preset codes
-and voltages, as the specification's composite (Check).
+"""Loop bench: Citrell's closed loop at the corner signoff gives, on the codes that calibration
+picks, as the specification's composite (Check), and the model against it.
 
 The whole transistor loop settling from a 1 ns phase error costs far more than 30 minutes a
 corner (measured: doc/loop-cost.md), so this bench runs the composite that the specification
 puts in its place, and names the run of each figure:
 
-  1. fit (schematic): the transistor bias, ring and three buffers, open loop, at three control
-     voltages: the ring frequency f(vc) as a quadratic, the control voltage of 1.0 GHz
-     (vc_lock_v) and the local gain there (kvco_mhz_per_v).
-  2. transistors alone, started in lock (schematic): every analog block as transistors
-     (cells/citrell.spice), the ratio word from rtl/citrell_mash.sv co-simulated in Icarus by
-     d_cosim through kit buffer cells, the reference through a kit inverter; the filter preset to
-     vc_lock, the pump enabled from the start (settled at the operating point) and the PFD
-     3 ns before the first compared edge, the reference placed TR_LEAD ahead of the divided
-     edge, ten reference cycles with the loop closed: tr_count_errors (cycles whose count of output edges is not 10),
-     tr_dvc_mv (the change of vc, positive when the correction has the right sign, since ref
-     leads), tr_fout_mhz, and power_mw from the IP's supply current.
-  3. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level shifter
-     and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, fitted in step 1),
-     filter preset to vc_lock, a 1 ns reference phase error, run to settling plus 100 reference
-     cycles: lock_phase_ps and lock_freq_mhz over the last 100 reference cycles (model/lock.py,
-     interpolated crossings; the output frequency is n times the divided frequency of the phase
-     model), settle_ns, and the cost per reference cycle.
+  1. calibration (schematic): the whole IP open loop (PFD off, pump on, filter preset on, the
+     divider at n = 10), one short transient for each band that model/calibration.py's band
+     search visits, with vc at the centre preset that the bias cell's psel gives; the count of DIV
+     edges in 1024 reference cycles is the ring's frequency times 1024 T_ref / N, rounded
+     down. On the chosen band, the Kvco count at the low and high presets (4096 cycles), then
+     the pump range code for that Kvco. Trim stays 0: the trim in lock is the logic's next
+     step. f(vc) through the three presets' measured vc as a quadratic gives the locked
+     control voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
+  2. the pump's current at the chosen code with vcp at vc_lock (operating points of the
+     transistor bias and pump), and the filter's R1, C1, C2, R3, C3 as netlisted, fitted to its
+     small-signal impedance at vc_lock (AC, 3 kHz-30 MHz).
+  3. transistors alone, started in lock (schematic), twice: spread off (n = 10) and spread on
+     (n from rtl/citrell_mash.sv co-simulated in Icarus by d_cosim, through kit buffer cells,
+     changing from cycle to cycle; its ten cycles start SPREAD_SKIP cycles later, past the
+     modulator's first words of 10). Every analog block as transistors (cells/citrell.spice),
+     the reference through a kit inverter; the filter preset to vc_lock, the pump enabled from
+     the start and the PFD 3 ns before the first compared edge, the reference TR_LEAD ahead of
+     the divided edge, ten reference cycles with the loop closed. Each divided cycle's count of
+     output edges must equal the word at the divider's pins at the edge that starts it:
+     tr_count_errors over both runs; tr_dvc_mv (the change of vc, positive when the correction
+     has the right sign, since ref leads), tr_fout_mhz and power_mw from the spread-off run.
+  4. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level
+     shifter and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, f(vc) of
+     step 1); the filter preset DV_START away from vc_lock (a frequency error at the start,
+     review D15) and the reference 1 ns ahead; run to settling plus 100 reference cycles:
+     lock_phase_ps and lock_freq_mhz over the last 100 reference cycles (model/lock.py),
+     settle_ns, settle_freq_ok. At reltol 3e-4: against 1e-4 at tt its phase errors differ by
+     at most 7 ps and it costs 15% less; at the default 1e-3 the pump's charge a cycle against
+     phase is a staircase that stalled the loop (doc/failures.md).
+  5. the model (model/step.py) built from steps 1 and 2 (Kvco at vc_lock, the pump current,
+     the fitted filter), started as the settling run (its first phase error and the frequency
+     error of the preset offset): step_error_pct, the largest difference of the phase-error
+     trajectories over the run, as a share of the phase step.
 
-The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its recorded
-results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails.
+Steps 3 and 4 run side by side (two ngspice processes, one thread each). The whole-transistor
+settling run is `make loop-full` (benches/loop_full.py); its recorded results are in
+doc/loop-cost.md. Exits non-zero when any simulation or measure fails or calibration fails.
 """
+import concurrent.futures
+import math
 import os
 import pathlib
+import resource
 import sys
 import time
 
 import numpy as np
+from scipy import optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import lock, ngspice  # noqa: E402
+from model import calibration, lock, ngspice, step  # noqa: E402
+from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 
 ROOT = ngspice.ROOT
 T_REF = 10e-9            # 100 MHz reference
 N_RATIO = 10             # spread off: n = 10 constant
 PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads by 1 ns
-TR_LEAD = 400e-12        # transistor run: ref leads by 400 ps, so UP must win and vc rise
-TR_CYCLES = 10           # transistor run: reference cycles with the loop closed
-SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "14")) * 1e-6  # settling run before the window
+DF_START = -1e6          # settling run: the output starts 1 MHz slow (a band's residual, D15)
+TR_LEAD = 400e-12        # transistor runs: ref leads by 400 ps, so UP must win and vc rise
+TR_CYCLES = 10           # transistor runs: reference cycles with the loop closed
+SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "15")) * 1e-6  # settling run before the window (tt: settled at 12.6 us)
 WINDOW_CYCLES = 100
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
 TMAX_PHASE = 100e-12     # settling run: no 1 GHz node; the PFD's edges set the steps
-T_RSTB = 40e-9           # divider reset released after the logic's first words (d_cosim starts at 0000)
-FIT_VC = (0.7, 0.9, 1.1)
+T_RSTB = 12e-9           # divider reset released once the words at its pins read 10 (from 1 ns, tt)
 COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of paths in sim_args
+WORD_SAMPLE = 1e-9       # a cycle's word is read at the divider's pins this long before its edge
+SPREAD_SKIP = 4          # spread on: the ten cycles start this many after the first compared edge;
+                         # the modulator's first words are 10 by design (tt: 10 10 10 10 9 12 ...)
 
-# Preset codes by corner (the calibration logic sets them in the product; it is not built yet):
-# the band of 1.0 GHz near vc 0.9 V from the ring bench, and the pump range code that brings
-# Icp*Kvco nearest 5 uA x 100 MHz/V from the ring bench's local Kvco and the pump's range law
-# (Icp = ibias*(10 + icp[2:0])/(30 - 13*icp3), ibias about 11 uA).
-PRESETS = {"tt": (15, 1), "ss_hot": (31, 5), "ff_cold": (4, 0)}
-_corner = os.environ.get("SIGNOFF_CORNER", "tt")
-BAND = int(os.environ.get("CITRELL_BAND", PRESETS.get(_corner, PRESETS["tt"])[0]))
-ICP = int(os.environ.get("CITRELL_ICP", PRESETS.get(_corner, PRESETS["tt"])[1]))
-TRIM = 0                                           # pump trim: nominal
+# The bias cell's preset select (cells/citrell_bias.spice): psel1 psel0, and the nominal voltage
+# that the logic's Kvco count divides by.
+PSEL = {"lo": ((0, 0), 0.75), "centre": ((0, 1), 0.90), "hi": ((1, 0), 1.05)}
+RING_STOP = 16e-9        # ring transient
+RING_SETTLED = 5e-9      # frequency from clk_out's edges after this (tt, band 16: 5-16 ns and 20-40 ns agree to 0.003%)
+RING_EDGES_MIN = 6
+FILTER_F = (3e3, 30e6)   # AC span of the filter fit
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def codes(vdd):
+def codes(vdd, band, icp, trim=0, psel="centre", preset_en=0):
     """Static codes from the outside world (register values), held constant: DC levels."""
-    levels = {f"band{5 - k}": b for k, b in enumerate(bits(BAND, 6))}
-    levels |= {f"icp{3 - k}": b for k, b in enumerate(bits(ICP, 4))}
-    levels |= {f"trim{4 - k}": b for k, b in enumerate(bits(TRIM & 31, 5))}
-    levels |= {"en": 1, "pd": 0, "preset_en": 0, "psel1": 0, "psel0": 1}
+    levels = {f"band{5 - k}": b for k, b in enumerate(bits(band, 6))}
+    levels |= {f"icp{3 - k}": b for k, b in enumerate(bits(icp, 4))}
+    levels |= {f"trim{4 - k}": b for k, b in enumerate(bits(trim & 31, 5))}
+    (p1, p0), _ = PSEL[psel]
+    levels |= {"en": 1, "pd": 0, "preset_en": preset_en, "psel1": p1, "psel0": p0}
     return "\n".join(f"v_{name} {name} 0 {vdd * level:.4f}" for name, level in levels.items())
 
 
-def header(c, folder, extra=""):
-    kit = ngspice.kit_cells(["sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_2"], folder)
+def header(c, folder, code_text, extra="", kit=True):
+    kit_line = f".include {ngspice.kit_cells(['sky130_fd_sc_hd__inv_2', 'sky130_fd_sc_hd__buf_2'], folder)}" if kit else ""
     return f""".include {c['header']}
 .include {c['netlist']}
 .include {ROOT / 'cells/citrell.spice'}
-.include {kit}
+{kit_line}
 {extra}
 * supplies: the IP's (measured for power) and the kit cells' (reference and code buffers)
 vdd_ip vdda 0 {c['vdd']}
 vdd_io vio 0 {c['vdd']}
-{codes(c['vdd'])}
+{code_text}
 """
 
 
@@ -96,73 +120,265 @@ xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
 """
 
 
-def step(vdd, name, at):
+def step_source(vdd, name, at):
     return f"v_{name} {name} 0 " + ("0" if at is None else f"pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {vdd})")
 
 
-# ---------------------------------------------------------------------------------------------
-# 1. fit: ring, bias and buffers open loop at three control voltages
+def report(figures):
+    """Print each figure as `name = value`, the form signoff reads."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
-def fit_ring(c, folder):
-    vdd = c["vdd"]
-    runs = "\n".join(
-        f"alter v_vc dc={vc}\ntran {TSTEP:.3e} 40n 0 {TSTEP:.3e}\n"
-        f"meas tran fr{k}a when v(clk_out)={vdd / 2} rise=20\nmeas tran fr{k}b when v(clk_out)={vdd / 2} rise=30\n"
-        f"let f{k} = 10/(fr{k}b - fr{k}a)\necho f_fit{k} = $&f{k}"
-        for k, vc in enumerate(FIT_VC))
-    deck = f"""* Citrell loop bench, step 1: ring, bias and buffers open loop (fit of f(vc))
-{header(c, folder)}
-v_vc vc 0 {FIT_VC[0]}
-xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
-xring vdda 0 en vtune nbias band5 band4 band3 band2 band1 band0 o1p o1n o2p o2n o3p o3n citrell_ring
-xbuf1 vdda 0 o1p o1n clk_div citrell_buf
-xbuf2 vdda 0 o2p o2n clk_out citrell_buf
-xbuf3 vdda 0 o3p o3n dummy_out citrell_buf
-cdiv clk_div 0 23f    $ the divider's clock input (mmd bench: 23 fF)
-cout clk_out 0 25f    $ the output route and the PHY's clock input
-cdum dummy_out 0 1f   $ dummy buffer stub
-rib ibias 0 60k       $ the pump's NMOS diode at ibias, as a resistor near its voltage
-cvp vpreset 0 1p
-.ic v(o1p)={vdd} v(o1n)={vdd - 0.6}
+
+# ---------------------------------------------------------------------------------------------
+# 1. calibration on the transistor ring
+
+def count_of(f_hz, cycles, n=N_RATIO):
+    """DIV edges in CYCLES reference cycles of a ring at F_HZ, rounded down (the logic's counter)."""
+    if not (math.isfinite(f_hz) and f_hz > 0):
+        raise ngspice.SimulationFailed(f"ring frequency {f_hz!r}")
+    return int(math.floor(f_hz * cycles * T_REF / n + 1e-9))
+
+
+class Ring:
+    """The whole IP (cells/citrell.spice) as in calibration: PFD off, pump on, filter preset on
+    at the preset that psel selects, the divider running at n = 10. One short transient a (band,
+    preset), kept, so a band the search counts twice is simulated once."""
+
+    def __init__(self, c, folder):
+        self.c, self.folder = c, pathlib.Path(folder)
+        self.runs = {}
+
+    def deck(self, band, preset):
+        vdd = self.c["vdd"]
+        return f"""* Citrell loop bench, step 1: the whole IP open loop, preset on (band {band}, preset {preset})
+{header(self.c, self.folder, codes(vdd, band, 0, psel=preset, preset_en=1), kit=False)}
+v_cp_en cp_en 0 {vdd}
+v_pfd_en pfd_en 0 0
+v_ref refc 0 0
+v_rstb rstb 0 pwl(0 0 1n 0 1.05n {vdd})
+v_n3 n3 0 {vdd}
+v_n2 n2 0 0
+v_n1 n1 0 {vdd}
+v_n0 n0 0 0
+xdut vdda 0 refc en cp_en pfd_en pd rstb preset_en psel1 psel0
++ band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
++ n3 n2 n1 n0 div clk_out vc up dn order citrell
+cload clk_out 0 20f   $ the PHY's clock input and its route
+.ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd - 0.6}
 .control
 set num_threads=1
 option method=trap
-{runs}
+tran {TSTEP:.3e} {RING_STOP:.3e} 0 {TSTEP:.3e}
+meas tran vc_v avg v(vc) from=2n to={RING_STOP:.3e}
+meas tran vpre_v avg v(xdut.vpreset) from=2n to={RING_STOP:.3e}
+set numdgt=15
+wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
 .endc
 .end
 """
-    _, values = ngspice.run(deck, folder, "fit", expect=[f"f_fit{k}" for k in range(len(FIT_VC))])
-    f = np.array([values[f"f_fit{k}"] for k in range(len(FIT_VC))])
-    x = np.array(FIT_VC) - 0.9
-    k2, k1, f0 = np.polyfit(x, f, 2)
-    for vc, fk in zip(FIT_VC, f):
-        print(f"fit_f_mhz_vc{int(round(vc * 100))} = {fk / 1e6:.3f}")
-    if not np.all(np.diff(f) > 0):
-        raise ngspice.SimulationFailed(f"the ring's frequency does not rise with vc (review R1): {f}")
-    roots = [r.real for r in np.roots([k2, k1, f0 - 1e9]) if abs(r.imag) < 1e-12 and -0.6 <= r.real <= 0.6]
+
+    def measure(self, band, preset):
+        """(frequency Hz, vc V) of BAND at PRESET, simulated once."""
+        key = (band, preset)
+        if key not in self.runs:
+            start = time.process_time()
+            name = self.name(band, preset)
+            _, v = ngspice.run(self.deck(band, preset), self.folder, name, expect=["vc_v", "vpre_v"])
+            if abs(v["vc_v"] - v["vpre_v"]) > 5e-3 or not 0.3 <= v["vc_v"] <= 1.5:
+                raise ngspice.SimulationFailed(f"band {band}, preset {preset}: vc {v['vc_v']:.4f} V against vpreset {v['vpre_v']:.4f} V")
+            f = ring_frequency(*ngspice.read_table(self.folder / f"{name}.txt", ["out"])["out"], self.c["vdd"])
+            self.runs[key] = (f, v["vc_v"])
+            print(f"ring band {band} preset {preset}: {f / 1e6:.3f} MHz at vc {v['vc_v']:.4f} V (schematic)", flush=True)
+        return self.runs[key]
+
+    @staticmethod
+    def name(band, preset):
+        return f"ring_b{band}_{preset}"
+
+    def count(self, band, preset, cycles):
+        return count_of(self.measure(band, preset)[0], cycles)
+
+
+def ring_frequency(t, v, vdd, settled=RING_SETTLED, least=RING_EDGES_MIN):
+    """Mean frequency of clk_out from its rising edges after SETTLED: (edges - 1) over the time
+    from the first to the last; fewer than LEAST edges fail."""
+    try:
+        edges = lock.rising_edges(t, v, vdd / 2, "clk_out")
+    except ValueError as error:
+        raise ngspice.SimulationFailed(f"the ring does not run: {error}") from error
+    edges = edges[edges >= settled]
+    if edges.size < least:
+        raise ngspice.SimulationFailed(f"{edges.size} rising edges of clk_out after {settled * 1e9:g} ns, fewer than {least}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def fit_quadratic(vcs, freqs):
+    """f(vc) through three (vc, f) points as f0 + k1 x + k2 x^2, x = vc - 0.9; the vc of 1.0 GHz
+    nearest 0.9 V within 0.3-1.5 V, and the slope there. Fails where f does not rise with vc."""
+    vcs, freqs = np.asarray(vcs, dtype=float), np.asarray(freqs, dtype=float)
+    order = np.argsort(vcs)
+    vcs, freqs = vcs[order], freqs[order]
+    if vcs.size != 3 or not np.all(np.isfinite(freqs)) or not np.all(np.diff(vcs) > 0):
+        raise ngspice.SimulationFailed(f"three distinct presets needed for the fit: vc {vcs}")
+    if not np.all(np.diff(freqs) > 0):
+        raise ngspice.SimulationFailed(f"the ring's frequency does not rise with vc (review R1): {freqs / 1e6} MHz at {vcs} V")
+    k2, k1, f0 = np.polyfit(vcs - 0.9, freqs, 2)
+    roots = [r.real for r in np.roots([k2, k1, f0 - 1e9]) if abs(r.imag) < 1e-9 and -0.6 <= r.real <= 0.6]
     if not roots:
-        raise ngspice.SimulationFailed(f"band {BAND} does not reach 1.0 GHz within vc 0.3-1.5 V: f = {f / 1e6} MHz at {FIT_VC}")
+        raise ngspice.SimulationFailed(f"1.0 GHz not reached within vc 0.3-1.5 V: f = {freqs / 1e6} MHz at {vcs} V")
     dv = min(roots, key=abs)
     return {"f0": f0, "k1": k1, "k2": k2, "vc_lock": 0.9 + dv, "kvco": k1 + 2 * k2 * dv}
 
 
-# ---------------------------------------------------------------------------------------------
-# 2. transistors alone, started in lock
+def f_of(fit, vc):
+    x = vc - 0.9
+    return fit["f0"] + fit["k1"] * x + fit["k2"] * x * x
 
-def transistor_deck(c, folder, vc0, pfd_en_at, ref_delay, tstop, window=TR_CYCLES):
+
+def calibrate(c, folder):
+    """The calibration's band, Kvco count and pump range on the transistor ring; the fit."""
+    ring = Ring(c, folder)
+    band = calibration.band_search(lambda b: ring.count(b, "centre", calibration.BAND_CYCLES))
+    print("calibration path (band:count, 1024 cycles at the centre preset): "
+          + " ".join(f"{b}:{n}" for b, n in band.path), flush=True)
+    if band.cal_fail:
+        raise ngspice.SimulationFailed(f"calibration fails in band search: {band.reason}")
+    preset_of = {PSEL[p][1]: p for p in ("lo", "hi")}
+    kvco = calibration.kvco_count(lambda v, cycles: ring.count(band.band, preset_of[v], cycles),
+                                  PSEL["lo"][1], PSEL["hi"][1])
+    if kvco.cal_fail:
+        raise ngspice.SimulationFailed(f"calibration fails in the Kvco count: counts {kvco.counts} (review R1)")
+    icp = calibration.pump_range(kvco.kvco_hz_per_v)
+    points = [ring.measure(band.band, p) for p in ("lo", "centre", "hi")]
+    fit = fit_quadratic([p[1] for p in points], [p[0] for p in points])
+    print(f"calibration codes: band {band.band}, icp {icp} ({icp:04b}), trim 0 "
+          "(trim 0: the trim in lock is the logic's next step)", flush=True)
+    report({
+        "cal_band": band.band,
+        "cal_icp": icp,
+        "cal_trim": 0,
+        "cal_band_count": band.path[[b for b, _ in band.path].index(band.band)][1],
+        "cal_kvco_count_lo": kvco.counts[0],
+        "cal_kvco_count_hi": kvco.counts[1],
+        "cal_kvco_mhz_per_v": kvco.kvco_hz_per_v / 1e6,
+        "ring_runs": len(ring.runs),
+        "vpreset_lo_v": points[0][1],
+        "vpreset_centre_v": points[1][1],
+        "vpreset_hi_v": points[2][1],
+        "vc_lock_v": fit["vc_lock"],
+        "kvco_mhz_per_v": fit["kvco"] / 1e6,
+    })
+    return {"band": band.band, "icp": icp, "trim": 0, "fit": fit}
+
+
+# ---------------------------------------------------------------------------------------------
+# 2. the pump's current at the code, the filter as netlisted
+
+def pump_current(c, folder, cal):
+    vdd, vc = c["vdd"], cal["fit"]["vc_lock"]
+    deck = f"""* Citrell loop bench, step 2: the pump's UP and DN currents at the code, vcp at vc_lock
+{header(c, folder, codes(vdd, cal['band'], cal['icp'], cal['trim']), kit=False)}
+v_cp_en cp_en 0 {vdd}
+v_vcx vcx 0 {vc:.5f}
+v_vcp vcp 0 {vc:.5f}
+v_up up 0 {vdd}
+v_upb upb 0 0
+v_dn dn 0 0
+v_dnb dnb 0 {vdd}
+xbias vdda 0 pd vcx psel1 psel0 vtune nbias ibias vpreset citrell_bias
+xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
+.control
+set num_threads=1
+op
+let i_up = i(v_vcp)
+echo i_up_a = $&i_up
+alter v_up dc=0
+alter v_upb dc={vdd}
+alter v_dn dc={vdd}
+alter v_dnb dc=0
+op
+let i_dn = -i(v_vcp)
+echo i_dn_a = $&i_dn
+.endc
+.end
+"""
+    _, v = ngspice.run(deck, folder, "pump", expect=["i_up_a", "i_dn_a"])
+    # i(v_vcp) is the current into vcp's source: positive when the pump sources into vcp
+    if not (v["i_up_a"] > 0 and v["i_dn_a"] > 0):
+        raise ngspice.SimulationFailed(f"pump current of the wrong sign: UP {v['i_up_a']:.3e} A, DN {-v['i_dn_a']:.3e} A")
+    return v["i_up_a"], v["i_dn_a"]
+
+
+def fit_filter(freq, z_vcp, z_vc):
+    """R1, C1, C2, R3, C3 (model/loop.py's Filter) from the impedances vcp/I and vc/I (complex,
+    V/A) of a current into vcp at FREQ (Hz): least squares on the logs, from the nominal."""
+    freq = np.asarray(freq, dtype=float)
+    z_vcp, z_vc = np.asarray(z_vcp, dtype=complex), np.asarray(z_vc, dtype=complex)
+    if freq.size < 10 or z_vcp.shape != freq.shape or z_vc.shape != freq.shape or not (
+            np.all(np.isfinite(z_vcp)) and np.all(np.isfinite(z_vc)) and np.all(np.abs(z_vcp) > 0) and np.all(np.abs(z_vc) > 0)):
+        raise ValueError("filter fit: garbled or missing impedance data")
+    s = 2j * np.pi * freq
+    nominal = np.array([NOMINAL.r1, NOMINAL.c1, NOMINAL.c2, NOMINAL.r3, NOMINAL.c3])
+
+    def residual(x):
+        f = Filter(*(nominal * np.exp(x)))
+        z3 = f.z(s)
+        z2 = z3 * (1 + s * f.r3 * f.c3)
+        d = np.concatenate([np.log(z2 / z_vcp), np.log(z3 / z_vc)])
+        return np.concatenate([d.real, d.imag])
+
+    sol = optimize.least_squares(residual, np.zeros(5), method="lm", xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(residual(sol.x))))
+    if not sol.success or worst > 0.02:
+        raise ValueError(f"filter fit: the netlisted filter does not follow R1 C1 | C2, R3 C3 (worst log error {worst:.3g})")
+    return Filter(*(nominal * np.exp(sol.x))), worst
+
+
+def filter_values(c, folder, vc):
+    deck = f"""* Citrell loop bench, step 2: the filter's impedance as netlisted, at vc_lock
+.include {c['header']}
+.include {c['netlist']}
+vdd_ip vdda 0 {c['vdd']}
+v_pre preset_en 0 0
+v_vp vpreset 0 {vc:.5f}
+v_set vset 0 {vc:.5f}
+rset vset vcp 1e9     $ sets the operating point only: 5000x C1's impedance at 3 kHz
+i_ac 0 vcp dc 0 ac 1
+xlpf vdda 0 vcp vc vpreset preset_en citrell_lpf
+.control
+set num_threads=1
+ac dec 10 {FILTER_F[0]:.3e} {FILTER_F[1]:.3e}
+set numdgt=12
+wrdata {folder}/filter.txt real(v(vcp)) imag(v(vcp)) real(v(vc)) imag(v(vc))
+.endc
+.end
+"""
+    ngspice.run(deck, folder, "filter")
+    table = ngspice.read_table(folder / "filter.txt", ["vcp_re", "vcp_im", "vc_re", "vc_im"])
+    freq = table["vcp_re"][0]
+    filt, worst = fit_filter(freq, table["vcp_re"][1] + 1j * table["vcp_im"][1], table["vc_re"][1] + 1j * table["vc_im"][1])
+    return filt, worst
+
+
+# ---------------------------------------------------------------------------------------------
+# 3. transistors alone, started in lock
+
+def transistor_deck(c, folder, cal, vc0, pfd_en_at, ref_delay, tstop, spread=False, window=TR_CYCLES):
     vdd = c["vdd"]
-    return f"""* Citrell loop bench, step 2: the whole transistor loop, spread off
-{header(c, folder)}
+    return f"""* Citrell loop bench, step 3: the whole transistor loop, spread {'on' if spread else 'off'}
+{header(c, folder, codes(vdd, cal['band'], cal['icp'], cal['trim']))}
 {reference(vdd, ref_delay)}
 v_cp_en cp_en 0 {vdd}
-{step(vdd, 'pfd_en', pfd_en_at)}
+{step_source(vdd, 'pfd_en', pfd_en_at)}
 v_rstb rstb 0 pwl(0 0 {T_RSTB:.3e} 0 {T_RSTB + 50e-12:.3e} {vdd})
 v_lrstb lrstb 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})   $ a reset pulse: the RTL resets on its falling edge
 v_low lowin 0 0
+v_spread spreadin 0 {vdd if spread else 0}
 
 * the ratio word: citrell_mash in Icarus (d_cosim), bits through kit buffers to the divider; the
 * divider stays in reset until the logic's first words are out (T_RSTB)
-aref [refc div lrstb lowin lowin] [d_ref d_div d_rstb d_spread d_recentre] a2d
+aref [refc div lrstb spreadin lowin] [d_ref d_div d_rstb d_spread d_recentre] a2d
 .model a2d adc_bridge(in_low={vdd * 0.45:.3f} in_high={vdd * 0.55:.3f} rise_delay=1e-12 fall_delay=1e-12)
 amash [d_ref d_div d_rstb d_spread d_recentre] [d_n3 d_n2 d_n1 d_n0] mash
 .model mash d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=100p
@@ -185,37 +401,62 @@ cload clk_out 0 20f   $ the PHY's clock input and its route
 .control
 set num_threads=1
 option method=trap
-save v(refc) v(div) v(clk_out) v(vc) i(vdd_ip)
+save v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0) i(vdd_ip)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 set numdgt=15
-wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(vc)
+wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0)
 meas tran i_ip avg i(vdd_ip) from={max(tstop - window * T_REF, 0):.6e} to={tstop:.6e}
 .endc
 .end
 """
 
 
-def divided_edge(c, folder, vc0):
-    """Open loop from the preset: the time of the third divided edge after the divider's reset,
-    the first one the closed run compares (the runs are the same up to the pump's start)."""
-    vdd = c["vdd"]
+WAVES = ["ref", "div", "out", "vc", "n3", "n2", "n1", "n0"]
+
+
+def link_cosim(folder):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     link = folder / COSIM
     link.unlink(missing_ok=True)
     link.symlink_to(ROOT / "build/cosim/citrell_mash.vvp")
-    probe = T_RSTB + 6 * T_REF
-    ngspice.run(transistor_deck(c, folder, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
-    waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
+
+
+def divided_edge(c, folder, cal, vc0):
+    """Open loop from the preset: the time of the third divided edge after the divider's reset,
+    the first one the closed runs compare (the runs are the same up to the pump's start; with
+    spread on the first words are 10 too)."""
+    vdd = c["vdd"]
+    link_cosim(folder)
+    probe = T_RSTB + 3 * T_REF                    # the third edge comes about 24 ns after the reset
+    ngspice.run(transistor_deck(c, folder, cal, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
+    waves = ngspice.read_table(folder / "wave.txt", WAVES)
     edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
     edges = edges[edges > T_RSTB]
     if len(edges) < 3:
         raise ngspice.SimulationFailed(f"the transistor divider gave {len(edges)} edges after reset")
-    return edges[2], edges
+    return edges[2]
 
 
-def transistor_checks(div, out, vc, first, cycles=TR_CYCLES, ratio=N_RATIO):
+def words_at(times, bit_waves, vdd):
+    """The ratio word at the divider's pins at each of TIMES, from (t, v) waves of n3..n0 (most
+    significant first). A bit between 20% and 80% of vdd at a sample is a garbled word."""
+    if len(bit_waves) != 4:
+        raise ValueError(f"{len(bit_waves)} bit waves, expected four (n3..n0)")
+    words = np.zeros(len(times), dtype=int)
+    for t, v in bit_waves:
+        level = np.interp(times, np.asarray(t, dtype=float), np.asarray(v, dtype=float)) / vdd
+        if np.any((level > 0.2) & (level < 0.8)) or not np.all(np.isfinite(level)):
+            raise ValueError(f"a ratio bit is neither low nor high at a sample: {np.round(level, 2)}")
+        words = 2 * words + (level >= 0.5)
+    return words
+
+
+def transistor_checks(div, out, vc, first, cycles=TR_CYCLES, ratios=None):
     """The transistor run's figures from its rising edges (s) and vc = (t, v): the count of output
     edges in each of CYCLES divided cycles from the divided edge nearest FIRST, how many differ
-    from RATIO, the change of vc over those cycles (mV) and the output frequency (MHz)."""
+    from RATIOS (the word of each cycle; N_RATIO in each by default), the change of vc over those
+    cycles (mV) and the output frequency (MHz)."""
     div = np.asarray(div, dtype=float)
     out = np.asarray(out, dtype=float)
     div = div[div >= first - T_REF / 2]
@@ -223,54 +464,86 @@ def transistor_checks(div, out, vc, first, cycles=TR_CYCLES, ratio=N_RATIO):
         raise ngspice.SimulationFailed(f"{len(div)} divided edges in the closed transistor run, fewer than {cycles + 1}")
     if out.size == 0 or out[0] > div[0] or out[-1] < div[cycles]:
         raise ngspice.SimulationFailed("the output's edges do not span the divided cycles")
+    ratios = np.full(cycles, N_RATIO) if ratios is None else np.asarray(ratios, dtype=int)
+    if ratios.shape != (cycles,):
+        raise ngspice.SimulationFailed(f"{ratios.size} words for {cycles} cycles")
     counts = np.histogram(out, bins=div[:cycles + 1])[0]
     t, v = vc
     dvc = np.interp(div[cycles], t, v) - np.interp(div[0], t, v)
     f_out = (np.searchsorted(out, div[cycles]) - np.searchsorted(out, div[0])) / (div[cycles] - div[0])
     return {
-        "tr_count_errors": int(np.sum(counts != ratio)),
-        "tr_counts_min": int(counts.min()),
-        "tr_counts_max": int(counts.max()),
+        "tr_count_errors": int(np.sum(counts != ratios)),
+        "tr_counts": counts,
         "tr_dvc_mv": float(dvc * 1e3),
         "tr_fout_mhz": float(f_out / 1e6),
+        "edges": div[:cycles + 1],
     }
 
 
-def transistors(c, folder, vc0):
+def transistor_run(c, folder, cal, vc0, first, spread, skip=0):
+    """One closed run started in lock; the ten cycles checked start SKIP divided edges after FIRST."""
     vdd = c["vdd"]
-    first, _ = divided_edge(c, folder, vc0)
+    link_cosim(folder)
     ref_delay = (first - TR_LEAD) % T_REF
     pfd_en_at = first - TR_LEAD - 3e-9
-    tstop = first + TR_CYCLES * T_REF + 1e-9
+    start_at = first + skip * T_REF
+    tstop = start_at + (TR_CYCLES + 0.5) * T_REF     # half a cycle spare: the ring may run a few % off
     start = time.time()
-    _, values = ngspice.run(transistor_deck(c, folder, vc0, pfd_en_at, ref_delay, tstop), folder, "closed", expect=["i_ip"])
+    _, values = ngspice.run(transistor_deck(c, folder, cal, vc0, pfd_en_at, ref_delay, tstop, spread), folder, "closed", expect=["i_ip"])
     wall = time.time() - start
-    waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
+    waves = ngspice.read_table(folder / "wave.txt", WAVES)
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
     out = lock.rising_edges(*waves["out"], vdd / 2, "out")
-    return transistor_checks(div, out, waves["vc"], first) | {
-        "power_mw": -values["i_ip"] * vdd * 1e3,
-        "tr_sim_ns": tstop * 1e9,
-        "tr_wall_s_per_ref_cycle": wall / (tstop / T_REF),
+    edges = div[div >= start_at - T_REF / 2][:TR_CYCLES]
+    if len(edges) < TR_CYCLES:
+        raise ngspice.SimulationFailed(f"{len(edges)} divided edges in the closed transistor run, fewer than {TR_CYCLES + 1}")
+    words = words_at(edges - WORD_SAMPLE, [waves[b] for b in ("n3", "n2", "n1", "n0")], vdd)
+    r = transistor_checks(div, out, waves["vc"], start_at, ratios=words)
+    r |= {"words": words, "power_mw": -values["i_ip"] * vdd * 1e3, "sim_ns": tstop * 1e9,
+          "wall_s_per_ref_cycle": wall / (tstop / T_REF)}
+    return r
+
+
+def transistors(c, folder, cal, vc0):
+    """The spread-off and spread-on runs (the probe for the first compared edge first)."""
+    first = divided_edge(c, folder / "tr_probe", cal, vc0)
+    off = transistor_run(c, folder / "tr_off", cal, vc0, first, spread=False)
+    on = transistor_run(c, folder / "tr_on", cal, vc0, first, spread=True, skip=SPREAD_SKIP)
+    for name, r in (("off", off), ("on", on)):
+        print(f"transistor run, spread {name} (schematic): words {' '.join(map(str, r['words']))}; "
+              f"counts {' '.join(map(str, r['tr_counts']))}", flush=True)
+    if np.all(on["words"] == on["words"][0]):
+        raise ngspice.SimulationFailed(f"spread on: the co-simulated word never changed ({on['words'][0]}); the count check shows nothing")
+    return {
+        "tr_count_errors": off["tr_count_errors"] + on["tr_count_errors"],
+        "tr_count_errors_off": off["tr_count_errors"],
+        "tr_count_errors_on": on["tr_count_errors"],
+        "tr_word_changes_on": int(np.sum(np.diff(on["words"]) != 0)),
+        "tr_dvc_mv": off["tr_dvc_mv"],
+        "tr_dvc_on_mv": on["tr_dvc_mv"],
+        "tr_fout_mhz": off["tr_fout_mhz"],
+        "power_mw": off["power_mw"],
+        "tr_sim_ns": off["sim_ns"],
+        "tr_wall_s_per_ref_cycle": max(off["wall_s_per_ref_cycle"], on["wall_s_per_ref_cycle"]),
     }
 
 
 # ---------------------------------------------------------------------------------------------
-# 3. settling: transistor PFD, pump, filter and bias; the ring and divider as their phase
+# 4. settling: transistor PFD, pump, filter and bias; the ring and divider as their phase
 
-def settling(c, folder, fit):
-    vdd = c["vdd"]
+def settling(c, folder, cal, vc0):
+    vdd, fit = c["vdd"], cal["fit"]
+    folder.mkdir(parents=True, exist_ok=True)
     t_div0 = 25e-9                                # the phase model's first rising divided edge
     ph0 = 1 - (1e9 * t_div0 / N_RATIO) % 1        # rises where phi/n + ph0 is an integer
     ref_delay = t_div0 - PHASE_STEP - 60e-12      # kit inverter: about 60 ps to its 50% point
     tstop = t_div0 + SETTLE + WINDOW_CYCLES * T_REF + 2e-9
-    vc0 = fit["vc_lock"]
-    deck = f"""* Citrell loop bench, step 3: settling run of the composite (transistor PFD, pump, filter,
+    deck = f"""* Citrell loop bench, step 4: settling run of the composite (transistor PFD, pump, filter,
 * bias; ring, level shifter and divider as their phase, fitted in step 1)
-{header(c, folder, '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
+{header(c, folder, codes(vdd, cal['band'], cal['icp'], cal['trim']), '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
 {reference(vdd, ref_delay)}
 v_cp_en cp_en 0 {vdd}
-{step(vdd, 'pfd_en', t_div0 - PHASE_STEP - 3e-9)}
+{step_source(vdd, 'pfd_en', t_div0 - PHASE_STEP - 3e-9)}
 xpfd  vdda 0 pfd_en refc div up upb dn dnb order citrell_pfd
 xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
@@ -283,7 +556,7 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 .ic v(vcp)={vc0:.5f} v(xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f} v(xvco.th)=0
 .control
 set num_threads=1
-option method=trap reltol=1e-4
+option method=trap reltol=3e-4
 save v(refc) v(div) v(vc)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX_PHASE:.3e}
 set numdgt=15
@@ -295,26 +568,40 @@ wrdata {folder}/settle.txt v(refc) v(div) v(vc)
     ngspice.run(deck, folder, "settle", minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
     wall = time.time() - start
     waves = ngspice.read_table(folder / "settle.txt", ["ref", "div", "vc"])
-    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=t_div0 - PHASE_STEP - 1e-9)
-    result["wall"] = wall
-    result["cycles"] = tstop / T_REF
-    result["sim_us"] = tstop * 1e6
+    t_end = waves["ref"][0][-1]
+    if t_end < tstop * (1 - 1e-6):
+        raise ngspice.SimulationFailed(f"the settling run stopped at {t_end * 1e6:.3f} us of {tstop * 1e6:.3f} us")
+    begin = t_div0 - PHASE_STEP - 1e-9
+    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=begin)
+    ref_edges = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
+    div_edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
+    t_ref, err = lock.phase_errors(ref_edges[ref_edges >= begin], div_edges[div_edges >= begin], T_REF, (begin, t_end))
+    result |= {"wall": wall, "cycles": tstop / T_REF, "sim_us": tstop * 1e6, "t_ref": t_ref, "err": err}
     return result
 
 
-def report(figures):
-    """Print each figure as `name = value`, the form signoff reads."""
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+# ---------------------------------------------------------------------------------------------
+# 5. the model against the settling run
 
-
-def fitted(c, folder):
-    """Step 1 with its figures printed; fails where the band cannot reach 1.0 GHz in 0.3-1.5 V."""
-    fit = fit_ring(c, folder)
-    report({"vc_lock_v": fit["vc_lock"], "kvco_mhz_per_v": fit["kvco"] / 1e6})
-    if not 0.3 <= fit["vc_lock"] <= 1.5:
-        raise ngspice.SimulationFailed(f"band {BAND} needs vc = {fit['vc_lock']:.3f} V for 1.0 GHz, outside 0.3-1.5 V")
-    return fit
+def step_error(t_ref, err, loop, df_hz):
+    """The largest difference (% of the first error, the phase step) between a run's phase errors
+    ERR (s) at reference edges T_REF (s) and model/step.py's response of LOOP to the same start:
+    the first error as a reference phase step at the first edge, and an output DF_HZ off its
+    locked frequency. Returns (pct, time of the worst difference from the first edge, s)."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if t_ref.ndim != 1 or t_ref.shape != err.shape or t_ref.size < 20:
+        raise ValueError(f"step comparison: {t_ref.size} edges, at least 20 needed with one error each")
+    if not (np.all(np.isfinite(t_ref)) and np.all(np.isfinite(err))) or np.any(np.diff(t_ref) <= 0):
+        raise ValueError("step comparison: times must increase and every value be finite")
+    step_s = err[0]
+    if abs(step_s) < 1e-12:
+        raise ValueError("step comparison: no phase step at the first edge")
+    t = t_ref - t_ref[0]
+    model = step.settling(loop, t, step_s=step_s, df_hz=df_hz)
+    diff = np.abs(err - model)
+    worst = int(np.argmax(diff))
+    return float(100 * diff[worst] / abs(step_s)), float(t[worst])
 
 
 def main():
@@ -323,19 +610,46 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if not (ROOT / "build/cosim/citrell_mash.vvp").exists():
         raise ngspice.SimulationFailed("build/cosim/citrell_mash.vvp is missing: run 'make cosim'")
-    fit = fitted(c, folder)
-    report(transistors(c, folder, fit["vc_lock"]))
-    s = settling(c, folder, fit)
+    wall0 = time.time()
+    cal = calibrate(c, folder / "ring")
+    fit = cal["fit"]
+    i_up, i_dn = pump_current(c, folder / "pump", cal)
+    filt, filt_err = filter_values(c, folder / "filter", fit["vc_lock"])
+    icp = (i_up + i_dn) / 2
+    report({"icp_up_ua": i_up * 1e6, "icp_dn_ua": i_dn * 1e6, "filter_r1_kohm": filt.r1 / 1e3, "filter_c1_pf": filt.c1 * 1e12,
+            "filter_c2_pf": filt.c2 * 1e12, "filter_r3_kohm": filt.r3 / 1e3, "filter_c3_pf": filt.c3 * 1e12,
+            "filter_fit_log_error": filt_err, "calibration_wall_s": time.time() - wall0})
+    loop = Loop(icp=icp, kvco=fit["kvco"], n=N_RATIO, filt=filt)
+    report({"model_bandwidth_khz": loop.bandwidth_hz() / 1e3, "model_peaking_db": loop.peaking_db()})
+
+    # the settling run's start: the filter DV_START off vc_lock, so the output is DF_START off
+    vc_start = fit["vc_lock"] + DF_START / fit["kvco"]
+    df = f_of(fit, vc_start) - 1e9
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start)
+        tr_job = pool.submit(transistors, c, folder, cal, fit["vc_lock"])
+        tr = tr_job.result()
+        report(tr)
+        s = settle_job.result()
+    settled = s["settle_at_ns"] < s["window_start_ns"]
     report({
         "lock_phase_ps": s["lock_phase_ps"],
         "lock_phase_mean_ps": s["mean_phase_ps"],
         "lock_freq_mhz": s["lock_freq_mhz"] * N_RATIO,      # n times the phase model's divided frequency
         "settle_ns": s["settle_ns"],
+        "settle_vc_start_v": vc_start,
+        "settle_df_start_mhz": df / 1e6,
+        "settle_freq_ok": int(settled),
         "settle_sim_us": s["sim_us"],
         "settle_wall_s_per_ref_cycle": s["wall"] / s["cycles"],
         "settle_wall_s": s["wall"],
         "lock_run_composite": 1,
     })
+    pct, at = step_error(s["t_ref"], s["err"], loop, df)
+    report({"step_error_pct": pct, "step_error_at_us": at * 1e6, "step_first_error_ps": s["err"][0] * 1e12})
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    mine = resource.getrusage(resource.RUSAGE_SELF)
+    report({"loop_cpu_s": used.ru_utime + used.ru_stime + mine.ru_utime + mine.ru_stime})
 
 
 if __name__ == "__main__":

@@ -4,10 +4,11 @@ error, spread off, at the corner signoff gives (`make loop-full`, or
 
 It costs far more than the 30 minutes a corner that CI gives a bench, so CI runs the
 specification's composite (benches/loop.py) and this run's results are recorded in
-doc/loop-cost.md, failures too. Same deck, codes and presets as the loop bench's transistor
-step: the ring fitted open loop for the locked control voltage, the divided edges found open
-loop, then the closed loop from the filter preset at that voltage with the reference 1 ns ahead,
-run until it has settled and for 100 more reference cycles. Figures are from the schematic.
+doc/loop-cost.md, failures too. Same deck and codes as the loop bench's transistor runs: the
+calibration's band, Kvco count and pump range on the transistor ring (trim 0), the divided edges
+found open loop, then the closed loop from the filter preset at the locked voltage with the
+reference 1 ns ahead, run until it has settled and for 100 more reference cycles. Figures are
+from the schematic.
 """
 import pathlib
 import sys
@@ -23,16 +24,19 @@ def main():
     folder = c["dir"] / "loop_full"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    fit = loop.fitted(c, folder)
-    first, _ = loop.divided_edge(c, folder, fit["vc_lock"])
+    cal = loop.calibrate(c, folder / "ring")
+    vc = cal["fit"]["vc_lock"]
+    first = loop.divided_edge(c, folder / "probe", cal, vc)
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
     pfd_en_at = first - loop.PHASE_STEP - 3e-9
     tstop = first + loop.SETTLE + loop.WINDOW_CYCLES * loop.T_REF + 2e-9
+    run = folder / "full"
+    loop.link_cosim(run)
     start = time.time()
-    deck = loop.transistor_deck(c, folder, fit["vc_lock"], pfd_en_at, ref_delay, tstop, window=loop.WINDOW_CYCLES)
-    _, values = ngspice.run(deck, folder, "full", minutes=600, expect=["i_ip"])
+    deck = loop.transistor_deck(c, run, cal, vc, pfd_en_at, ref_delay, tstop, window=loop.WINDOW_CYCLES)
+    _, values = ngspice.run(deck, run, "full", minutes=600, expect=["i_ip"])
     wall = time.time() - start
-    waves = ngspice.read_table(folder / "wave.txt", ["ref", "div", "out", "vc"])
+    waves = ngspice.read_table(run / "wave.txt", loop.WAVES)
     r = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=loop.WINDOW_CYCLES, start=pfd_en_at)
     loop.report({
         "lock_phase_ps": r["lock_phase_ps"],

@@ -1,19 +1,23 @@
-"""Short tests of the loop bench's transistor-run figures (benches/loop.py transistor_checks):
-synthetic edge times with known counts, vc change and frequency."""
+"""Short tests of the loop bench's measurements (benches/loop.py): synthetic edge times with known
+counts, words, vc change and frequency; the count of a ring; the ring's fit; the filter's fit; the
+model-against-run comparison."""
 import pathlib
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from model import ngspice, step  # noqa: E402
+
+sys.path.append(str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
-from model import ngspice  # noqa: E402
+from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 
 
-def edges(f_out=1.0e9, n=10, cycles=10, first=50e-9, skip=None):
-    out = first - 5e-9 + np.arange(int((cycles + 2) * n * 1.2)) / f_out + 0.3e-9
-    div = first + np.arange(cycles + 2) * n / f_out
+def edges(f_out=1.0e9, n=10, cycles=10, first=50e-9, skip=None, words=None):
+    out = first - 5e-9 + np.arange(int((cycles + 2) * max(n, 15) * 1.2)) / f_out + 0.3e-9
+    lengths = np.full(cycles + 1, n) if words is None else np.concatenate([words, [n]])
+    div = first + np.concatenate([[0], np.cumsum(lengths)]) / f_out
     if skip is not None:
         out = np.delete(out, np.searchsorted(out, div[skip]) + 2)
     return div, out
@@ -28,7 +32,7 @@ def test_known_counts_frequency_and_rising_vc():
     div, out = edges()
     r = loop.transistor_checks(div, out, vc_ramp(50e-9, 3e4), 50e-9)
     assert r["tr_count_errors"] == 0
-    assert r["tr_counts_min"] == r["tr_counts_max"] == 10
+    assert list(r["tr_counts"]) == [10] * 10
     assert r["tr_fout_mhz"] == pytest.approx(1000.0, abs=0.01)
     assert r["tr_dvc_mv"] == pytest.approx(3.0, rel=1e-3)      # 3e4 V/s over 100 ns
 
@@ -61,3 +65,185 @@ def test_output_not_spanning_fails():
     div, out = edges()
     with pytest.raises(ngspice.SimulationFailed):
         loop.transistor_checks(div, out[out < div[3]], vc_ramp(50e-9, 0), 50e-9)
+
+
+WORDS = np.array([10, 9, 12, 8, 10, 11, 9, 13, 7, 10])
+
+
+def test_counts_against_changing_words():
+    div, out = edges(words=WORDS)
+    r = loop.transistor_checks(div, out, vc_ramp(50e-9, 0), 50e-9, ratios=WORDS)
+    assert r["tr_count_errors"] == 0
+    assert list(r["tr_counts"]) == list(WORDS)
+
+
+def test_words_one_cycle_late_are_caught():
+    div, out = edges(words=WORDS)
+    late = np.concatenate([[10], WORDS[:-1]])
+    assert loop.transistor_checks(div, out, vc_ramp(50e-9, 0), 50e-9, ratios=late)["tr_count_errors"] >= 8
+
+
+def test_wrong_number_of_words_fails():
+    div, out = edges(words=WORDS)
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.transistor_checks(div, out, vc_ramp(50e-9, 0), 50e-9, ratios=WORDS[:9])
+
+
+def bit_waves(words, times, vdd=1.8):
+    """n3..n0 as (t, v) steps: word k from times[k] on (100 ps edges)."""
+    waves = []
+    for bit in (3, 2, 1, 0):
+        t, v = [0.0], [vdd * ((words[0] >> bit) & 1)]
+        for k in range(1, len(words)):
+            t += [times[k], times[k] + 100e-12]
+            v += [v[-1], vdd * ((words[k] >> bit) & 1)]
+        t.append(times[-1] + 20e-9)
+        v.append(v[-1])
+        waves.append((np.array(t), np.array(v)))
+    return waves
+
+
+def test_words_read_at_the_pins():
+    changes = np.arange(len(WORDS)) * 10e-9
+    waves = bit_waves(WORDS, changes)
+    assert list(loop.words_at(changes + 5e-9, waves, 1.8)) == list(WORDS)
+    assert list(loop.words_at(changes[1:] - 1e-9, waves, 1.8)) == list(WORDS[:-1])
+
+
+def test_a_word_read_mid_edge_fails():
+    changes = np.arange(len(WORDS)) * 10e-9
+    with pytest.raises(ValueError):
+        loop.words_at(changes[1:3] + 50e-12, bit_waves(WORDS, changes), 1.8)
+
+
+def test_three_bit_waves_fail():
+    changes = np.arange(len(WORDS)) * 10e-9
+    with pytest.raises(ValueError):
+        loop.words_at(changes + 5e-9, bit_waves(WORDS, changes)[:3], 1.8)
+
+
+@pytest.mark.parametrize("f_hz, cycles, count", [(1.0e9, 1024, 1024), (0.999e9, 1024, 1022), (2.0e9, 1024, 2048),
+                                                 (1.0e9, 4096, 4096), (0.5e9, 4096, 2048)])
+def test_count_of_a_ring(f_hz, cycles, count):
+    assert loop.count_of(f_hz, cycles) == count
+
+
+@pytest.mark.parametrize("f_hz", [0.0, -1e9, float("nan")])
+def test_count_of_nothing_fails(f_hz):
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.count_of(f_hz, 1024)
+
+
+def test_fit_of_a_known_quadratic_in_any_order():
+    vcs = [1.05, 0.75, 0.9]
+    f = lambda v: 1.0e9 + 120e6 * (v - 0.95) - 30e6 * (v - 0.95) ** 2
+    fit = loop.fit_quadratic(vcs, [f(v) for v in vcs])
+    assert fit["vc_lock"] == pytest.approx(0.95, abs=1e-9)
+    assert fit["kvco"] == pytest.approx(120e6, rel=1e-9)
+    assert loop.f_of(fit, 1.2) == pytest.approx(f(1.2), rel=1e-12)
+
+
+def test_fit_of_a_falling_ring_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.fit_quadratic([0.75, 0.9, 1.05], [1.02e9, 1.0e9, 0.98e9])
+
+
+def test_fit_that_misses_1ghz_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.fit_quadratic([0.75, 0.9, 1.05], [0.80e9, 0.81e9, 0.82e9])
+
+
+FREQ = np.logspace(np.log10(3e3), np.log10(30e6), 41)
+KNOWN = Filter(r1=21e3, c1=250e-12, c2=6.3e-12, r3=44e3, c3=3.0e-12)
+
+
+def impedances(f):
+    s = 2j * np.pi * FREQ
+    z = f.z(s)
+    return z * (1 + s * f.r3 * f.c3), z
+
+
+def test_filter_fit_recovers_known_values():
+    filt, worst = loop.fit_filter(FREQ, *impedances(KNOWN))
+    for name in ("r1", "c1", "c2", "r3", "c3"):
+        assert getattr(filt, name) == pytest.approx(getattr(KNOWN, name), rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_filter_fit_refuses_another_structure():
+    z_vcp, z_vc = impedances(KNOWN)
+    with pytest.raises(ValueError):
+        loop.fit_filter(FREQ, z_vcp, z_vc * (1 + 2j * np.pi * FREQ * 1e-7))    # an extra pole at 1.6 MHz
+
+
+def test_filter_fit_refuses_garbled_data():
+    z_vcp, z_vc = impedances(KNOWN)
+    z_vc[3] = np.nan
+    with pytest.raises(ValueError):
+        loop.fit_filter(FREQ, z_vcp, z_vc)
+    with pytest.raises(ValueError):
+        loop.fit_filter(FREQ[:5], z_vcp[:5], z_vc[:5])
+
+
+MODEL = Loop(icp=4.4e-6, kvco=127e6, n=10, filt=NOMINAL)
+T_EDGES = 30e-9 + np.arange(1500) * 10e-9
+
+
+def test_step_comparison_of_the_model_with_itself_is_zero():
+    err = step.settling(MODEL, T_EDGES - T_EDGES[0], step_s=1e-9, df_hz=-1e6)
+    pct, _ = loop.step_error(T_EDGES, err, MODEL, -1e6)
+    assert pct < 1e-6
+
+
+def test_step_comparison_finds_a_known_bump():
+    t = T_EDGES - T_EDGES[0]
+    bump = 0.3e-9 * np.exp(-((t - 5e-6) / 0.3e-6) ** 2)
+    err = step.settling(MODEL, t, step_s=1e-9, df_hz=-1e6) + bump
+    pct, at = loop.step_error(T_EDGES, err, MODEL, -1e6)
+    assert pct == pytest.approx(30.0, abs=0.2)
+    assert at == pytest.approx(5e-6, abs=20e-9)
+
+
+def test_step_comparison_catches_a_swapped_frequency_sign_and_double_gain():
+    t = T_EDGES - T_EDGES[0]
+    err = step.settling(MODEL, t, step_s=1e-9, df_hz=-1e6)
+    assert loop.step_error(T_EDGES, err, MODEL, +1e6)[0] > 50
+    double = Loop(icp=8.8e-6, kvco=127e6, n=10, filt=NOMINAL)
+    assert loop.step_error(T_EDGES, step.settling(double, t, step_s=1e-9), MODEL, 0.0)[0] > 20
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards", "nostep"])
+def test_step_comparison_refuses_garbled_runs(case):
+    err = step.settling(MODEL, T_EDGES - T_EDGES[0], step_s=1e-9)
+    t = T_EDGES.copy()
+    if case == "short":
+        t, err = t[:5], err[:5]
+    elif case == "nan":
+        err[7] = np.nan
+    elif case == "backwards":
+        t[9] = t[8]
+    else:
+        err[0] = 0.0
+    with pytest.raises(ValueError):
+        loop.step_error(t, err, MODEL, 0.0)
+
+
+def square(f_hz, stop=16e-9, vdd=1.8, start=0.3e-9):
+    t = np.arange(0, stop, 5e-12)
+    return t, vdd * (np.sin(2 * np.pi * f_hz * (t - start)) > 0)
+
+
+@pytest.mark.parametrize("f_hz", [0.6e9, 1.0e9, 1.37e9])
+def test_ring_frequency_of_a_known_clock(f_hz):
+    assert loop.ring_frequency(*square(f_hz), 1.8) == pytest.approx(f_hz, rel=1e-3)
+
+
+def test_ring_frequency_of_too_few_edges_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.ring_frequency(*square(0.3e9), 1.8)
+
+
+def test_a_stopped_ring_fails():
+    t = np.arange(0, 16e-9, 5e-12)
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.ring_frequency(t, np.full_like(t, 1.8), 1.8)
