@@ -46,7 +46,10 @@ def _times(t):
 def _response(num, den, t):
     """Step response of num/den (in p) at times T (s): the impulse response of num/(den p),
     C expm(A SCALE t) B in state space, summed over the poles where they are distinct."""
-    a, b, c, d = signal.tf2ss(num, np.polymul(den, [1.0, 0.0]))
+    den = np.polymul(den, [1.0, 0.0])
+    while num.size > 1 and num[-1] == 0 and den[-1] == 0:        # common factors of p cancel
+        num, den = num[:-1], den[:-1]
+    a, b, c, d = signal.tf2ss(num, den)
     if np.any(np.abs(d) > 0):
         raise ValueError("the step response's transfer is not strictly proper")
     lam, v = linalg.eig(a)
