@@ -337,14 +337,14 @@ def tuning(c, presets, folder):
         freqs = run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
         for slot, f in zip(slots[:7], freqs[:7]):
             scans[T][slot.band] = f
-        add_points(tables[T], slots[7:], freqs[7:])
+        add_points(tables[T], slots[7:], freqs[7:], T)
     picks = choose(tables, scans, presets)
     for T in TEMPS:
         missing = sorted(b for b in needed(T, picks) if b not in tables[T])
         if missing:
             slots, body = tune_pass2(c, T, missing)
             freqs = run_tune(c, T, f"more_{tag(T)}", folder, slots, body, missing[0], VC_GRID[0])
-            add_points(tables[T], slots, freqs)
+            add_points(tables[T], slots, freqs, T)
     picks = choose(tables, scans, presets)
     for T in TEMPS:
         lost = [b for b in needed(T, picks) if b not in tables[T]]
@@ -358,14 +358,20 @@ def needed(T, picks):
     return {b for b in (own - 1, own, own + 1) if 0 <= b <= 63} | {p.band for p in picks.values()}
 
 
-def add_points(table, slots, freqs):
+def add_points(table, slots, freqs, temp):
     points = {}
     for slot, f in zip(slots, freqs):
         points.setdefault(slot.band, {})[slot.vc] = f
     for band, by_vc in points.items():
         if sorted(by_vc) != list(VC_GRID):
             raise SimulationFailed(f"band {band}: vc points {sorted(by_vc)}, expected {VC_GRID}")
-        table[band] = (np.array(VC_GRID), np.array([by_vc[v] for v in VC_GRID]))
+        fs = np.array([by_vc[v] for v in VC_GRID])
+        if np.any(np.diff(fs) <= 0):
+            k = int(np.argmax(np.diff(fs) <= 0))
+            raise SimulationFailed(
+                f"band {band} at {temp:g} C: f falls from {fs[k] / 1e6:.2f} MHz at {VC_GRID[k]} V to {fs[k + 1] / 1e6:.2f} MHz at "
+                f"{VC_GRID[k + 1]} V: a negative Kvco, or windows read before a slow settling ended")
+        table[band] = (np.array(VC_GRID), fs)
 
 
 def tag(T):
