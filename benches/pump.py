@@ -108,23 +108,38 @@ vdd_io vio 0 {c['vdd']}
 """
 
 
+def dut(pfd, cp_out, lpf):
+    """The four cells under test, first in every deck and in this order: a mismatch sample then
+    draws the same value for each device in every deck of the bench."""
+    return (f"* the cells under test first, in the same order in every deck (one mismatch draw a sample)\n"
+            f"xpfd vddp 0 {pfd} order citrell_pfd\n"
+            f"xcp vddc 0 en up upb dn dnb {cp_out} ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp\n"
+            f"xlpf vddc 0 {lpf} vpreset preset_en citrell_lpf\n"
+            "xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias")
+
+
+PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its outputs unused
+PARKED_LPF = "lvcp lvc"                       # filter on its own held node
+
+
 def dc_deck(c, folder, kit, ns):
     vdd = c["vdd"]
     controls = code_levels() | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
-                                "pd": 0, "psel1": 0, "psel0": 1}
+                                "pd": 0, "psel1": 0, "psel0": 1, "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     table = folder / "dc.txt"
     return f"""* pump bench, DC: pump currents against vcp
 {preamble(c, kit)}
+{dut(PARKED_PFD, "vcp", PARKED_LPF)}
+vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
+vlf lvcp 0 0.9
 {drivers}
 * the pump's output held by the bench (the outside world) at the swept voltage
 vcp vcp 0 0.9
-xcp vddc 0 en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 * the bias block's level-shifter input held at the filter's mid value (it sets vtune only)
 vvc vc 0 0.9
-xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 * the bias block's ring-side outputs loaded by estimated gate and wire capacitance
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
@@ -216,18 +231,15 @@ def lock_deck(c, folder, kit, ns):
     meas = "\n".join(meas)
     return f"""* pump bench, transient: PFD, pump and filter in lock, div swept against ref
 {preamble(c, kit)}
+{dut("en ref div up upb dn dnb", "vcpo", "vcp vc")}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 {drivers}
 {clock_front("ref", clock_pwl(vdd, [0.0] * len(delays)))}
 {clock_front("div", clock_pwl(vdd, delays))}
-xpfd vddp 0 en ref div up upb dn dnb order citrell_pfd
-xcp vddc 0 en up upb dn dnb vcpo ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 * ammeter: the pump's current into the filter
 vam vcpo vcp 0
-xlpf vddc 0 vcp vc vpreset preset_en citrell_lpf
-xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 cl_order order 0 5f
@@ -247,7 +259,7 @@ def spo_deck(c, folder, kit, ns):
     """vcp held by the bench; one transient from the operating point at each vcp, then at 0.9 V
     with trim at its two ends."""
     vdd = c["vdd"]
-    controls = code_levels() | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1}
+    controls = code_levels() | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     n = SPO_WARM + SPO_CYCLES
     t_end = rise_time(n)
@@ -265,19 +277,18 @@ def spo_deck(c, folder, kit, ns):
     runs = "\n".join(runs)
     return f"""* pump bench, transient: untrimmed offset against vcp, trim ends
 {preamble(c, kit)}
+{dut("en ref div up upb dn dnb", "vcpo", "vcp vc")}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 {drivers}
 {clock_front("ref", clock_pwl(vdd, [0.0] * (n + 1)))}
 {clock_front("div", clock_pwl(vdd, [0.0] * (n + 1)))}
-xpfd vddp 0 en ref div up upb dn dnb order citrell_pfd
-xcp vddc 0 en up upb dn dnb vcpo ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
-* the pump's output held by the bench through the ammeter (the filter's 236 pF moves < 1 mV a cycle)
+* the pump's output held by the bench through the ammeter (the filter's 236 pF moves < 1 mV a
+* cycle); the filter hangs on the held nodes
 vam vcpo vcp 0
 vcp vcp 0 0.9
 vvc vc 0 0.9
-xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 cl_order order 0 5f
@@ -295,20 +306,22 @@ def start_deck(c, folder, kit, ns):
     """cp_en rises at START_AT with the bias running and vcp held at 0.9 V: UP steered to vcp,
     then DN steered to vcp."""
     vdd = c["vdd"]
-    controls = code_levels() | {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "pd": 0, "psel1": 0, "psel0": 1}
+    controls = code_levels() | {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "pd": 0, "psel1": 0, "psel0": 1,
+                                "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     return f"""* pump bench, transient: the pump's start after cp_en
 {preamble(c, kit)}
+{dut(PARKED_PFD, "vcp", PARKED_LPF)}
+vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
+vlf lvcp 0 0.9
 {drivers}
 * cp_en through a kit inverter: its source falls at START_AT
 v_en s_en 0 pwl(0 {vdd} {START_AT:.4e} {vdd} {START_AT + EDGE:.4e} 0)
 x_en s_en 0 0 vio vio en sky130_fd_sc_hd__inv_1
 vcp vcp 0 0.9
-xcp vddc 0 en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 vvc vc 0 0.9
-xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 {ns}

@@ -222,3 +222,13 @@ def test_nodeset_only_for_nodes_the_bias_cell_has():
     has = ".subckt citrell_bias vdd vss pd\nxmn x vc sn vss nfet\nxr sn snm vss r\n.ends\n"
     assert pump.nodeset(has) == ".nodeset v(xbias.sn)=0.3 v(xbias.snm)=0.2"
     assert pump.nodeset(".subckt citrell_bias vdd vss\nxm a b c d nfet\n.ends\n") == ""
+
+
+def test_every_deck_starts_with_the_same_cells_in_the_same_order(tmp_path):
+    c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    kit = tmp_path / "kit.spice"
+    decks = [make(c, tmp_path, kit, "") for make in (pump.dc_deck, pump.lock_deck, pump.spo_deck, pump.start_deck)]
+    for deck in decks:
+        instances = [line.split()[0] for line in deck.splitlines() if line[:1].lower() == "x"]
+        assert instances[:4] == ["xpfd", "xcp", "xlpf", "xbias"]
+        assert not {"xpfd", "xcp", "xlpf", "xbias"} & set(instances[4:])
