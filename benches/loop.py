@@ -39,7 +39,8 @@ puts in its place, and names the run of each figure:
      error of the preset offset): step_error_pct, the largest difference of the phase-error
      trajectories over the run, as a share of the phase step.
 
-Steps 3 and 4 run side by side (two ngspice processes, one thread each). The whole-transistor
+Steps 3 and 4 run side by side (two ngspice processes, one thread each; CITRELL_LOOP_JOBS=1
+runs them one after the other). The whole-transistor
 settling run is `make loop-full` (benches/loop_full.py); its recorded results are in
 doc/loop-cost.md. Exits non-zero when any simulation or measure fails or calibration fails.
 """
@@ -625,7 +626,7 @@ def main():
     # the settling run's start: the filter DV_START off vc_lock, so the output is DF_START off
     vc_start = fit["vc_lock"] + DF_START / fit["kvco"]
     df = f_of(fit, vc_start) - 1e9
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("CITRELL_LOOP_JOBS", "2"))) as pool:
         settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start)
         tr_job = pool.submit(transistors, c, folder, cal, fit["vc_lock"])
         tr = tr_job.result()
