@@ -471,6 +471,8 @@ def wrong_sign(ends):
 
 
 SAT_BANDS = (0, 63)
+# band 0 runs near 0.6 GHz at ss_hot: 10 periods after 3 ns need 20 ns; 8 ps steps (band 63)
+SAT_RUN = dict(step="8p", stop="24n", settle="3n", periods=10)
 SAT_DEVICES = {"pair": ["xpairp", "xpairn"], "tail": ["xtail"] + [f"xtail{k}" for k in range(6)]}
 
 
@@ -511,8 +513,8 @@ def session_sat(folder):
     for band in SAT_BANDS:
         body += set_band(band) + ["alter vvc dc=0.9"]
         label = name(band, 0.9) + "_q"
-        body += measure(label, dict(LOCAL, step="8p"))
-        body += sat_lines(label, sat_probes(), LOCAL["settle"], LOCAL["stop"])
+        body += measure(label, SAT_RUN)
+        body += sat_lines(label, sat_probes(), SAT_RUN["settle"], SAT_RUN["stop"])
         expect += [label, label + "_sat"]
     body.append("quit")
     _, values = run(deck("\n".join(body)), folder, "ring_sat", expect=expect)

@@ -58,16 +58,17 @@ xmib ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 * nd: internal NMOS bias, Iref/2
 xmnd nd pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* --- tail bias: a replica half stage (load unit, tuning unit, tail switch and unit) held by
-* OTA3 at vdd - V_sw: each tail unit carries V_sw (g_u + g_t), so the tail current follows the
-* tuning conductance and the swing holds as vtune moves the load
-* V_sw = Iref/2 x ~87 k, for a swing >= 0.5 V at ff_cold
-xrs vdd sw vss sky130_fd_pr__res_high_po w=0.35 l=86
+* --- tail bias: a replica half stage (load unit, tuning unit, a unit's share of the pair fully
+* on, tail switch and unit) held by OTA3 at vdd - V_sw: each tail unit carries V_sw (g_u + g_t),
+* so the tail current follows the tuning conductance and the swing holds as vtune moves
+* V_sw = Iref/2 x ~92 k, for a swing >= 0.5 V at ff_cold
+xrs vdd sw vss sky130_fd_pr__res_high_po w=0.35 l=91
 xms sw nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xql vdd q vss sky130_fd_pr__res_high_po w=0.35 l=14
 xqt q vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xqs q pdb qt vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.26 as=0.26 pd=2.38 ps=2.38
-xqn qt nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.30 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xqp q vdd qp vss sky130_fd_pr__nfet_01v8 w=13 l=0.30 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xqs qp pdb qt vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
+xqn qt nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * OTA3: nbias rises while q sits above sw
 xn1 n1 q nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 nbias sw nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -76,7 +77,7 @@ xn4 nbias n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xn5 nt nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcnb nbias vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* --- PTAT core: I_P = VT ln(8)/R1 (Q2 eight times Q1), OTA_P holds qa at qb; ~8.5 uA at tt
+* --- PTAT core: I_P = VT ln(8)/R1 (Q2 eight times Q1), OTA_P holds qa at qb
 xq1 vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2 vss vss qc sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
 xr1 qb qc vss sky130_fd_pr__res_high_po w=0.35 l=4.46
@@ -93,10 +94,11 @@ xp8 pm pm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xp9 pp pm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpp vdd pp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpp pp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* temperature term I_T = 8 I_P - 1.6 Iref, sunk from x: conductance added to every tuning unit,
-* rising with temperature (ring bench: drift of the band of 1 GHz within 2% at tt and ss_hot)
-xmy y pp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xny y nd vss vss sky130_fd_pr__nfet_01v8 w=6.45 l=1 ad=1.87 as=1.87 pd=13.48 ps=13.48
+* temperature term I_T = 6.8 I_P - 1.4 Iref, sunk from x: conductance added to every tuning unit,
+* rising with temperature (ring bench, band of 1 GHz at 0.9 V, -40 against 125 C: 0.32% at tt,
+* 0.04% at ff_cold)
+xmy y pp vdd vdd sky130_fd_pr__pfet_01v8 w=27.2 l=2 ad=7.89 as=7.89 pd=54.98 ps=54.98
+xny y nd vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
 xyd y y vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xyx x y vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -121,7 +123,8 @@ xo4 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xo5 ot nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo6 vtune o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo7 vtune nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Miller compensation, nulling resistor: a vc step settles in ~100 ns with 1-3 pF on vtune
+* Miller compensation, nulling resistor: no limit cycle; a 0.7 V vc step settles within
+* ~150 ns (bias alone, 1 pF on vtune, tt 125 C)
 xcc o2 cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xrz cz vtune vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xcvt vtune vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16

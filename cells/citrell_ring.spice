@@ -10,16 +10,15 @@ xrh top bot vss sky130_fd_pr__res_high_po w=0.35 l=14 m={n}
 .subckt citrell_ring_stage vdd vss ip in op on vtune nbias gen g5 g4 g3 g2 g1 g0 gb5 gb4 gb3
 + gb2 gb1 gb0
 * pair: its gates set most of the node capacitance (no MIM); L 0.30 against flicker.
-* Ring bench, band of 1 GHz at 0.9 V: q_max 0.54 / 0.65 / 0.46 pC, swing 0.55 / 0.57 / 0.52 V
-* (tt / ss_hot / ff_cold)
+* Ring bench, band of 1 GHz at 0.9 V: q_max 0.61 / 0.51 pC, swing 0.55 / 0.53 V (tt / ff_cold)
 xpairp on ip cs vss sky130_fd_pr__nfet_01v8 w=300 l=0.30 ad=87 as=87 pd=600.58 ps=600.58
 xpairn op in cs vss sky130_fd_pr__nfet_01v8 w=300 l=0.30 ad=87 as=87 pd=600.58 ps=600.58
 
-* base: 18 units always on; one tuning PMOS (0.84/0.35 lvt) a load unit, gate at vtune
-xloadp op vdd vss citrell_ring_unit n=18
-xloadn on vdd vss citrell_ring_unit n=18
-xtunep op vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=18
-xtunen on vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=18
+* base: 17 units always on; one tuning PMOS (0.84/0.35 lvt) a load unit, gate at vtune
+xloadp op vdd vss citrell_ring_unit n=17
+xloadn on vdd vss citrell_ring_unit n=17
+xtunep op vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=17
+xtunen on vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=17
 * segment k: 2^k units and their tuning PMOS behind a switch at the vdd end (2.5 um a
 * unit: its capacitance hangs behind the resistor), so the tuning conductance follows the band
 * segment 5: 32 units
@@ -65,23 +64,24 @@ xloadn0 sn0 on vss citrell_ring_unit n=1
 xtunep0 op vtune sp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xtunen0 on vtune sn0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* tails: 3/0.30 a unit at nbias (L against flicker); a switch at each leg's drain, 0.9 um a unit.
-* Least V_DS - V_DSsat of pair and tails over a cycle, band 63 at 0.9 V: 29 mV at tt,
-* -118 mV at ss_hot (the pair enters triode at the bottom of the swing), 95 mV at ff_cold
-xtailsw cs gen t vss sky130_fd_pr__nfet_01v8 w=16.2 l=0.15 ad=4.7 as=4.7 pd=32.98 ps=32.98
-xtail t nbias vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.30 ad=15.66 as=15.66 pd=108.58 ps=108.58
-xtailsw5 cs g5 t5 vss sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 ad=8.352 as=8.352 pd=58.18 ps=58.18
-xtail5 t5 nbias vss vss sky130_fd_pr__nfet_01v8 w=96.0 l=0.3 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xtailsw4 cs g4 t4 vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 ad=4.176 as=4.176 pd=29.38 ps=29.38
-xtail4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=48.0 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xtailsw3 cs g3 t3 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
-xtail3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=24.0 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xtailsw2 cs g2 t2 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
-xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xtailsw1 cs g1 t1 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtailsw0 cs g0 t0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xtail0 t0 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* tails: 6/0.30 a unit at nbias (L against flicker; V_DSsat); a switch at each leg's drain,
+* 1.8 um a unit. Least V_DS - V_DSsat over a cycle, band 63 at 0.9 V: tails +16 mV (ss_hot),
+* pair -22 mV (tt), -56 mV (ss_hot): it leaves saturation at the bottom of the swing; band 0:
+* +163 mV (ss_hot)
+xtailsw cs gen t vss sky130_fd_pr__nfet_01v8 w=30.6 l=0.15 ad=8.87 as=8.87 pd=61.78 ps=61.78
+xtail t nbias vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.30 ad=29.58 as=29.58 pd=204.58 ps=204.58
+xtailsw5 cs g5 t5 vss sky130_fd_pr__nfet_01v8 w=57.6 l=0.15 ad=16.704 as=16.704 pd=115.78 ps=115.78
+xtail5 t5 nbias vss vss sky130_fd_pr__nfet_01v8 w=192.0 l=0.3 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xtailsw4 cs g4 t4 vss sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 ad=8.352 as=8.352 pd=58.18 ps=58.18
+xtail4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=96.0 l=0.3 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xtailsw3 cs g3 t3 vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 ad=4.176 as=4.176 pd=29.38 ps=29.38
+xtail3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=48.0 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtailsw2 cs g2 t2 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xtail2 t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24.0 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtailsw1 cs g1 t1 vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xtail1 t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtailsw0 cs g0 t0 vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
+xtail0 t0 nbias vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 cw_op op vss 15f $ wire ~150 um met2: pair, loads, tuning, next pair, buffer
 cw_on on vss 15f $ wire ~150 um met2
