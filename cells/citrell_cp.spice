@@ -5,7 +5,7 @@
 * vcp by A2. Range: DN = ibias x (10 + icp[2:0]) / (30 - 13 icp3). Trim t = trim[4:0] two's
 * complement: UP = 100 + t units against the 100-unit replica, UP = DN x (1 + t/100).
 * en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
-* dump buffer keep running: the current is within 2% 73 / 103 / 53 ns after en at tt / ss_hot /
+* dump buffer keep running: the current is within 2% 132 / 180 / 95 ns after en at tt / ss_hot /
 * ff_cold (pump bench; the first cut took about 1 us)
 
 * ---- control complements (min inverters)
@@ -79,23 +79,22 @@ xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- replica UP source: 100 units PMOS W0.5/L1 (W/L of the first cut's W1/L2 at a quarter of the
-* gate: the servo's gate node is 4x lighter), switch always on, into rr
-xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=100
+* ---- replica UP source: 100 units PMOS W1/L2 (weak inversion); W0.5/L1 units, a quarter of the
+* gate, left UP 11-28% below DN in five tt mismatch samples (pump bench), out of the trim's range
+xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
 xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drain gates: the main UP source's drains cut off while en is low (no UP current) with the servo
-* and its gate settled; the replica's own always on, matched, so its drop (15 mV at 5.5 uA, tt)
-* cancels
+* and its gate settled; the replica's own always on, matched, so its drop cancels
 xmgu dup enb dum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmgr drp vss drm vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- main UP source: 84 fixed units + trim legs 16 (on while trim4 = 0), 8, 4, 2, 1
-xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=84
-xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=16
-xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=8
-xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=4
-xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=2
-xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=84
+xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * trim gate selects: gt4 = vgp while trim4 = 0; gtk = vgp while trimk = 1; else vdd
@@ -128,11 +127,10 @@ xms7 vgp vcp stp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xms8 stp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms9 sb1 sb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms10 vgp sb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Miller 0.8 pF with a 10 k nulling resistor (above 1/gm of the replica: the zero moves to the
-* left half plane); with it and the lighter gate node the servo settles without ringing
-* (scratch start deck, tt: vgp within 0.1 mV 150 ns after a 25 mV kick)
+* Miller 0.8 pF with a 20 k nulling resistor (above 1/gm of the replica: the zero moves to the
+* left half plane); the first cut's 0.4 pF alone rang for about 0.5 us (scratch start deck, tt)
 xccs vgp ccz sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrcz ccz rr vss sky130_fd_pr__res_high_po w=0.35 l=9.09
+xrcz ccz rr vss sky130_fd_pr__res_high_po w=0.35 l=19.14
 
 * ---- A2, dump buffer: (+) vcp, (-) and out dump; 1 pF on dump holds it through a pulse.
 * Each half's tail (16-28 uA) exceeds the largest pump current (11.6 uA), which the dump node
