@@ -96,6 +96,7 @@ xcpp vdd pp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=
 xpp pp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * temperature term I_T = 6.8 I_P - 1.4 Iref, sunk from x: conductance added to every tuning unit,
 * rising with temperature (ring bench, band of 1 GHz at 0.9 V, -40 against 125 C: 0.32% at tt,
+* 0.27% at ss_hot,
 * 0.04% at ff_cold)
 xmy y pp vdd vdd sky130_fd_pr__pfet_01v8 w=27.2 l=2 ad=7.89 as=7.89 pd=54.98 ps=54.98
 xny y nd vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58

@@ -10,7 +10,8 @@ xrh top bot vss sky130_fd_pr__res_high_po w=0.35 l=14 m={n}
 .subckt citrell_ring_stage vdd vss ip in op on vtune nbias gen g5 g4 g3 g2 g1 g0 gb5 gb4 gb3
 + gb2 gb1 gb0
 * pair: its gates set most of the node capacitance (no MIM); L 0.30 against flicker.
-* Ring bench, band of 1 GHz at 0.9 V: q_max 0.61 / 0.51 pC, swing 0.55 / 0.53 V (tt / ff_cold)
+* Ring bench, band of 1 GHz at 0.9 V: q_max 0.61 / 0.72 / 0.51 pC, swing 0.55 / 0.57 / 0.53 V
+* (tt / ss_hot / ff_cold)
 xpairp on ip cs vss sky130_fd_pr__nfet_01v8 w=300 l=0.30 ad=87 as=87 pd=600.58 ps=600.58
 xpairn op in cs vss sky130_fd_pr__nfet_01v8 w=300 l=0.30 ad=87 as=87 pd=600.58 ps=600.58
 
