@@ -66,7 +66,8 @@ PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads 
 DF_START = -1e6          # settling run: the output starts 1 MHz slow (a band's residual, D15)
 TR_LEAD = 400e-12        # transistor runs: ref leads by 400 ps, so UP must win and vc rise
 TR_CYCLES = 10           # transistor runs: reference cycles with the loop closed
-SETTLE = float(os.environ.get("CITRELL_LOOP_SETTLE_US", "15")) * 1e-6  # settling run before the window (tt: settled at 12.6 us)
+SETTLE_SPAN = (8e-6, 25e-6)   # settling run before the window: 1.15 x the model's time to 50 ps + 1 us,
+                              # within these (ss_hot: the model 74.2 ps at 15 us, the run 76.1 ps)
 WINDOW_CYCLES = 100
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
 TMAX_PHASE = 100e-12     # settling run: no 1 GHz node; the PFD's edges set the steps
@@ -532,13 +533,13 @@ def transistors(c, folder, cal, vc0):
 # ---------------------------------------------------------------------------------------------
 # 4. settling: transistor PFD, pump, filter and bias; the ring and divider as their phase
 
-def settling(c, folder, cal, vc0):
+def settling(c, folder, cal, vc0, settle):
     vdd, fit = c["vdd"], cal["fit"]
     folder.mkdir(parents=True, exist_ok=True)
     t_div0 = 25e-9                                # the phase model's first rising divided edge
     ph0 = 1 - (1e9 * t_div0 / N_RATIO) % 1        # rises where phi/n + ph0 is an integer
     ref_delay = t_div0 - PHASE_STEP - 60e-12      # kit inverter: about 60 ps to its 50% point
-    tstop = t_div0 + SETTLE + WINDOW_CYCLES * T_REF + 2e-9
+    tstop = t_div0 + settle + WINDOW_CYCLES * T_REF + 2e-9
     deck = f"""* Citrell loop bench, step 4: settling run of the composite (transistor PFD, pump, filter,
 * bias; ring, level shifter and divider as their phase, fitted in step 1)
 {header(c, folder, codes(vdd, cal['band'], cal['icp'], cal['trim']), '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
@@ -605,6 +606,16 @@ def step_error(t_ref, err, loop, df_hz):
     return float(100 * diff[worst] / abs(step_s)), float(t[worst])
 
 
+def settle_length(loop, step_s, df_hz, bound=50e-12, span=SETTLE_SPAN):
+    """The settling run's length before its window: 1.15 x the time after which model/step.py's
+    response to the same start stays below BOUND, plus 1 us, clipped to SPAN."""
+    t = np.linspace(0, span[1], 2501)
+    e = step.settling(loop, t, step_s=step_s, df_hz=df_hz)
+    bad = np.flatnonzero(np.abs(e) >= bound)
+    settled = t[bad[-1] + 1] if bad.size and bad[-1] + 1 < t.size else (span[1] if bad.size else 0.0)
+    return float(np.clip(1.15 * settled + 1e-6, *span))
+
+
 def main():
     c = ngspice.corner()
     folder = c["dir"] / "loop"
@@ -626,8 +637,11 @@ def main():
     # the settling run's start: the filter DV_START off vc_lock, so the output is DF_START off
     vc_start = fit["vc_lock"] + DF_START / fit["kvco"]
     df = f_of(fit, vc_start) - 1e9
+    settle = float(os.environ["CITRELL_LOOP_SETTLE_US"]) * 1e-6 if "CITRELL_LOOP_SETTLE_US" in os.environ \
+        else settle_length(loop, PHASE_STEP, df)
+    report({"settle_run_us": settle * 1e6})
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("CITRELL_LOOP_JOBS", "2"))) as pool:
-        settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start)
+        settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start, settle)
         tr_job = pool.submit(transistors, c, folder, cal, fit["vc_lock"])
         tr = tr_job.result()
         report(tr)

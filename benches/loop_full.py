@@ -29,7 +29,7 @@ def main():
     first = loop.divided_edge(c, folder / "probe", cal, vc)
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
     pfd_en_at = first - loop.PHASE_STEP - 3e-9
-    tstop = first + loop.SETTLE + loop.WINDOW_CYCLES * loop.T_REF + 2e-9
+    tstop = first + loop.SETTLE_SPAN[1] + loop.WINDOW_CYCLES * loop.T_REF + 2e-9
     run = folder / "full"
     loop.link_cosim(run)
     start = time.time()

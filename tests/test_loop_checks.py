@@ -247,3 +247,13 @@ def test_a_stopped_ring_fails():
     t = np.arange(0, 16e-9, 5e-12)
     with pytest.raises(ngspice.SimulationFailed):
         loop.ring_frequency(t, np.full_like(t, 1.8), 1.8)
+
+
+def test_settle_length_follows_the_model():
+    t = np.linspace(0, 25e-6, 2501)
+    e = step.settling(MODEL, t, step_s=1e-9, df_hz=-1e6)
+    settled = t[np.flatnonzero(np.abs(e) >= 50e-12)[-1] + 1]
+    assert loop.settle_length(MODEL, 1e-9, -1e6) == pytest.approx(1.15 * settled + 1e-6, abs=20e-9)
+    slow = Loop(icp=1.1e-6, kvco=127e6, n=10, filt=NOMINAL)
+    assert loop.settle_length(slow, 1e-9, -1e6) == 25e-6
+    assert loop.settle_length(MODEL, 1e-13, 0.0) == 8e-6
