@@ -73,12 +73,12 @@ RAMP = 10e-9
 # bench then needs them within WINDOW_FLAT. Settling times from a scratch run at tt (first-cut
 # ring): power-up flat within 0.03% from 57 ns; a band change of 16 units about 5 ns, of 8
 # units over 6 ns, of one unit one cycle; a 0.1 V step of vc 8 ns to 0.1%; 0.6 V about 25 ns.
-T_UP = 60e-9
+T_UP = 300e-9
 SCAN_SETTLE = {2: 12e-9, 3: 9e-9, 4: 5e-9, 5: 3.5e-9, 6: 2.5e-9, 7: 2.5e-9}
 SCAN_WIN = 4e-9
 BAND_SETTLE = 2e-9
-VC_SETTLE = 7e-9
-VC_JUMP_SETTLE = 30e-9
+VC_SETTLE = 40e-9
+VC_JUMP_SETTLE = 200e-9
 SWEEP_WIN = 3.5e-9
 RUN_FLAT = 1e-3
 MAX_MOVES = 12
@@ -252,7 +252,7 @@ def tune_pass1(c, temp, vc_centre):
     band while its frequency is below the count threshold of 1024), then the band nearest
     1.0 GHz and its neighbours over vc."""
     vdd = c["vdd"]
-    t_stop = T_UP + 2e-6       # far beyond the last window; the run ends at the last window
+    t_stop = T_UP + 5e-6       # far beyond the last window; the run ends at the last window
     body = ["let t = 0", "let band = 0", "let fb = 0", "let fb1 = 1e30"]
     slots = []
     for k in range(1, 8):
@@ -281,7 +281,7 @@ def tune_pass1(c, temp, vc_centre):
 
 def tune_pass2(c, temp, bands):
     """From a power-up at (BANDS[0], 0.3 V): BANDS over vc."""
-    t_stop = T_UP + 2e-6
+    t_stop = T_UP + 5e-6
     body, slots = sweep_lines(c["vdd"], 1, [str(b) for b in bands], VC_GRID[0], T_UP, True, t_stop)
     return slots, ["let t = 0"] + body
 

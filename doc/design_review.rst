@@ -1,30 +1,200 @@
-Design review, second round: cases that held
-============================================
+Design review: findings, fixes and their tests
+==============================================
 
-Cases raised by a second reading of the plan and the specification. Each entry says what was
-simulated to show it, what the design does now, and where the case is kept as a row.
+One table for every finding of the design reviews: R1-R14 of "Design review of the architecture,
+round 1", the ratio FIFO case of the second reading (F1), and D1-D15 of "Design review, round 2".
+Severity: **A** stops a row of the specification at some corner; **B** weakens a margin or a
+check; **C** documentation or cost. "Test or run" names the bench, row or test of this project
+that covers the finding, and "state" says whether that test runs in CI today (``make test``) and
+what it shows; nothing here was judged by reading alone.
 
-1. The ratio FIFO between ref and DIV
--------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 4 22 27 20
 
-The plan crossed the ratio word from the reference domain to the divider's through a two-entry
-FIFO with Gray pointers. Two entries cannot carry one word a reference cycle: with synchronised
-full and empty flags the pointer round trip is several cycles, so words are dropped or repeated;
-with free-running pointers the offset after acquisition is whatever history left, and at an
-offset of zero the divider reads the entry being written, with its edges within a few
-nanoseconds of the reference's. Spread off hides it, since every word is 10.
-
-Shown by: the modulator's Icarus bench (tb/citrell_mash_tb.sv) running the FIFO without
-re-centring from every start offset with DIV crossing ref: at offset 0 479 of 1200 words arrive
-wrong and over a thousand reads land within 10 ns of a write.
-
-Fixed: the FIFO is eight entries deep, written every reference cycle and read on every DIV
-rising edge with no handshake; a ``recentre`` pulse (the sequencer's, after lock and before
-spread on) crosses as a toggle and sets the read pointer four to five entries behind the write
-pointer. The bench runs 280 cases over all eight start offsets with DIV from -8 to +8 ns about
-ref, jittered and wandering: after re-centring every word arrives in order, the nearest read
-to a write of its entry being 21.8 ns away.
-
-Kept as the row ``ratio_fifo`` (figure ``mash.fifo_failures``, at most 0) of the project's
-configuration. The sequencer that pulses ``recentre`` is not built yet; its duty is written in
-the RTL's header and the logic stays on the pending list.
+   * - id
+     - failing case
+     - sev
+     - fix
+     - test or run
+     - state
+   * - R1
+     - non-inverting level shifter: Kvco < 0, no lock
+     - A
+     - inverting replica level shifter
+     - ring bench fails if any band's f(1.5 V) <= f(0.3 V); loop row loop_transistor_sign; calibration.kvco_count cal_fail on a non-positive count (tests/test_model_calibration.py)
+     - runs in CI
+   * - R2
+     - one-sided band search misses by up to a step
+     - A
+     - 6-bit bands, 1024-cycle counts, count at b+1, keep the nearer
+     - model/calibration.py band_search (tests with the target across one step); logic cases
+     - model: runs in CI; logic: not built (pending ``logic``)
+   * - R3
+     - load TC mis-taken: +3% drift before the PMOS
+     - A
+     - drift budget 2% at a fixed band and vc; superseded by D1/D2 (one res_high_po family)
+     - ring bench drift_pct, row ring_drift; hold rows
+     - see D1
+   * - R4
+     - beta-multiplier bias: bandwidth 200-500 kHz over corners
+     - A
+     - Iref = k VDD/Rb, one resistor family; two presets, 4096-cycle counts, 4-bit range
+     - rows bandwidth, peaking (model bench, calibration by run temperature grid)
+     - see D10, D12
+   * - R5
+     - extracted ring at 0.45-0.8 of schematic speed misses range_high
+     - A
+     - design for k >= 0.75; band table from the extracted ring
+     - ring bench range rows (schematic with wire loads); the drawn ring's k
+     - schematic only; pending ``ring-layout``
+   * - R6
+     - flicker at L = 0.15 um puts the ring at 9-11.5 ps
+     - A
+     - pairs and tails at L = 0.30 um
+     - row random_jitter with each source's share (model bench)
+     - see D9
+   * - R7
+     - transistor loop settling: 40-90 min a corner
+     - B
+     - cost measured first; composite for settling, full run as a make target
+     - loop bench prints its cost; ``make loop-full`` recorded in doc/loop-cost.md
+     - runs in CI
+   * - R8
+     - ratio word against the divider's edges (+-4 ns)
+     - A
+     - ratio FIFO read on DIV's edge; cells read late in the cycle
+     - mmd bench (row divider_count); mash bench (row ratio_fifo); loop_transistor_count spread on (D4)
+     - runs in CI
+   * - R9
+     - loss of lock unseen; sequencer waits forever
+     - A
+     - slip detector, lock timeout, 3 retries, recovery
+     - logic cases
+     - not built (pending ``logic``)
+   * - R10
+     - profile wraps: N falls to 9.000008
+     - A
+     - saturating down-offset; writes at D = 0
+     - logic cases; model/spread.py profile tests
+     - logic: not built (pending ``logic``)
+   * - R11
+     - spread mode changes leave a spur or a phase step
+     - B
+     - off only at D = 0, accumulators cleared; preload on
+     - mash bench (row mash_bench)
+     - runs in CI
+   * - R12
+     - pump compliance at ss_hot; charge sharing
+     - A
+     - pump specified over vcp 0.3-1.5 V at ss_hot; complementary dump amplifier
+     - pump bench: current error and net charge over vcp at every corner
+     - runs in CI
+   * - R13
+     - trim open loop counts input skew; mismatch unobservable
+     - B
+     - trim in lock from the PFD's order flop
+     - pump bench trim run; row ref_spur_mismatch; logic case (order stuck)
+     - order flop built; trim not built (pending ``logic``)
+   * - R14
+     - hold and Kvco from chords at one temperature
+     - B
+     - model bench: vc in 0.1 V steps at -40, 27, 125 C; local Kvco
+     - model bench (rows hold_vc_low, hold_vc_high)
+     - see the model rows
+   * - F1
+     - two-entry ratio FIFO drops, repeats or tears words (479 of 1200 wrong at offset 0)
+     - A
+     - eight entries, read on every DIV edge, re-centred after lock
+     - mash bench, 280 cases over 8 offsets, DIV -8..+8 ns (row ratio_fifo)
+     - runs in CI: 0 failures
+   * - D1
+     - ring drifts 18-20% at a fixed band and vc over -40..125 C
+     - A
+     - compensation additive in conductance, proportional to the band
+     - ring bench drift_pct (row ring_drift), drift_b0_pct, drift_b63_pct; hold rows
+     - ring bench at 7aca1ab: 0.32 / 0.27 / 0.04 % at tt / ss_hot / ff_cold (band 0: 0.75 / 1.10 / 0.89 %, band 63: 3.5 / 5.6 / 0.11 %); row ring_drift in CI
+   * - D2
+     - res_xhigh_po's TC dropped under the sign-off models
+     - A
+     - loads, Rb and R1 of one res_high_po family
+     - ring bench drift at every corner; cell comments state the simulated TC
+     - no res_xhigh_po in ring, bias or filter (7aca1ab, c4c23d1); R1 24.0 / 28.0 / 20.6 k at tt / ss_hot / ff_cold by op
+   * - D3
+     - loop codes typed by corner
+     - B
+     - loop bench runs on the codes that calibration picks
+     - loop bench prints the calibration's path and codes
+     - loop bench runs calibration.py's band search, Kvco count and pump range on the transistor IP and prints path and codes (tt: band 5, icp 3); trim 0 until the logic's trim exists
+   * - D4
+     - transistor cycles with spread off only
+     - B
+     - ten cycles also with spread on; count equals the co-simulated n
+     - row loop_transistor_count in both modes
+     - loop bench: 0 count errors spread off and on at tt, ss_hot, ff_cold (scratch runs, ss_hot and ff_cold)
+   * - D5
+     - UP/DN pulses 473-612 ps in lock
+     - B
+     - <= 250 ps at ss_hot, gain linear through zero
+     - pump bench pfd_pulse_ps, gain_linearity_pct at every corner
+     - pump bench: 183-188 / 238-239 / 145-153 ps at tt / ss_hot / ff_cold; linearity 9.9 / 9.4 / 14.7 %; rows pfd_pulse, pump_linearity in CI
+   * - D6
+     - two review tables
+     - C
+     - this one table
+     - this file
+     - done
+   * - D7
+     - CI without margin on a loaded machine
+     - B
+     - sweeps in one session; costs recorded; no wall-clock caps below signoff's
+     - bench costs in doc/bench-cost.md; CI time
+     - costs recorded (doc/loop-cost.md, doc/bench-cost.md); ring 11-16, pump 4.4-5.5, loop about 21-24, model about 20 CPU-minutes a corner, on a loaded machine; CI within 200 core-minutes not yet shown (pending model-bench-cost)
+   * - D8
+     - figures and comments no run shows
+     - C
+     - datasheet tables written by a script from signoff's values.csv of a named run
+     - doc/make_tables.py
+     - doc/make_tables.py writes the datasheet's rows table from the CI run's values.csv
+   * - D9
+     - ring RC-limited at 0.29 V: a quarter of the published q_max
+     - A
+     - full switching at 1 GHz (>= 0.5 V), twice the current, no MIM slowing the stage
+     - ring bench swing_min_v, qmax_pc; row random_jitter
+     - ring bench: swing 0.553 / 0.568 / 0.531 V, q_max 0.61 / 0.72 / 0.51 pC, ring 13.7 / 15.0 / 12.7 mW; rows ring_swing, ring_qmax, ring_power in CI; jitter row pending
+   * - D10
+     - temperature compensation that scales Kvco or ignores the band
+     - A
+     - additive in conductance, proportional to the band; Kvco at -40 and 125 C within +-10%
+     - ring bench kvco_cold_hot_ratio; model bench bandwidth over the temperature grid
+     - Kvco at -40 / 125 C ratio 0.916 / 1.012 / 0.843 (tt / ss_hot / ff_cold): ff_cold misses, row ring_kvco_temp pending
+   * - D11
+     - preset tap scales with VDD; shifter slope falls to 60% below 0.6 V
+     - A
+     - preset from a reference that does not scale with VDD; slope within +-20%
+     - ring bench shifter_slope_dev_pct; hold rows
+     - vpreset centre 0.899-0.917 V from a temperature-flat level (PNP core), not VDD; slope deviation 6.6 / 12.0 / 13.1 %, row ring_shifter_slope in CI
+   * - D12
+     - Kvco count on a settling preset (tau 3.2-3.8 us)
+     - B
+     - hold each preset >= 6 tau before a count
+     - model bench bandwidth over calibration-by-run temperatures; logic case
+     - model bench counts Kvco at the presets measured at each temperature after they settle; the logic case is not built
+   * - D13
+     - model bench costing hours a corner
+     - B
+     - one power-up a temperature, kicks in one transient a group; <= 10 min a corner
+     - model bench cost recorded
+     - model bench: one power-up a temperature, kicks in one transient a group; cost about 20 CPU-minutes a corner after its vc windows were lengthened (pending model-bench-cost)
+   * - D14
+     - untrimmed static phase offset moves with vc (10.9 to 36.6 ps)
+     - A
+     - pump bench prints the offset over vcp; trim in lock at the operating vc
+     - pump bench spo_worst_ps, spo_at_0v9_ps; lock rows on calibrated codes with trim
+     - pump bench spo: +57 / -6 / -127 ps at vcp 0.3 / 0.9 / 1.5 V (tt); trim in lock not built (pending pump-offset-vcp, logic)
+   * - D15
+     - settling run stops on an overflow in res_xhigh_po's expression
+     - B
+     - xhigh_po out of the loop's analog path; ladders sized against runaway
+     - loop bench also settles from a frequency error at its start, every corner
+     - loop bench settles from a 1 MHz error and 1 ns at tt, ss_hot, ff_cold (settle_freq_ok 1; row loop_settle_freq in CI)
