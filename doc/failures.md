@@ -114,3 +114,223 @@ otherwise.
   slews from vdd with 1.33 uA into its 0.4 pF Miller capacitor and rings, and the charge a cycle
   swings from -3 to +2.5 fC before it settles. Open: it moves the first microsecond of a lock
   from a disabled pump.
+
+## Re-port (second review): ring and bias
+
+- Tuning barely moved the frequency (band 5, tt: 968-995 MHz over vc 0.3-1.5 V). Cause: with the
+  tail current fixed, a higher load conductance lowered the swing rather than the delay (the
+  stage slews for part of each half period), and at vtune ~0.9 V the tuning PMOS ran saturated
+  over the swing. Fix: the tail current follows the load (replica half stage and OTA3 hold the
+  low level at vdd - V_sw), and OTA2 got a second stage so vtune reaches the gate drive that
+  keeps the tuning PMOS near triode.
+- vtune railed at 0.05 V. Cause: OTA2's output stage used pfet_01v8 (|Vt| ~0.97 V at L 0.5),
+  which could not pull vtune up. Fix: lvt PMOS there and in OTA3's mirror.
+- vtune rang (7.5 mV p-p limit cycle, bias alone, tt -40 C). Cause: the two-stage OTA2 had no
+  compensation. Fix: Miller capacitor with a nulling resistor; 2 pF settled a vc step in
+  ~100 ns, 0.7 pF (kept) faster with some overshoot.
+- Power-up not settled at 120 ns (958 then 964 MHz, tt -40 C). Cause: the PTAT core's output
+  crept for ~500 ns (pp's 0.9 pF against a 10 uA OTA). Fix: smaller cap, 20 uA tail; every bias
+  node within 1 mV by 300 ns at tt -40 C, ss_hot, ff_cold; the bench waits 300 ns.
+- Slope of f against vc 18-28% off its mid value at -40 C (tt, band 6). Cause: at low vc the
+  tuning PMOS's gate drive was small, so over the swing it left triode. Fix: base replica
+  current I_0 2.5 times larger (1.75 Iref), base load 20 -> 18 units to keep the band plan;
+  slope within 4-15% at both ends and every corner after.
+- Kvco readings after vc steps out of order at 125 C (0.8 V read above 0.9 V). Cause: 30 ns
+  after a step of up to 0.7 V the replica loop had not settled. Fix: vc swept upwards in steps
+  of at most 0.3 V, 50 ns hold.
+- vpreset 6% low (0.845 V for 0.9). Cause: OTA_v's gain (~30) loaded by its feedback
+  resistors; also resistors of unequal lengths changed their ratio with temperature (heads
+  carry no TC). Fix: every ratio from equal units; gain set by 9:17 units with the
+  amplifier's own gain counted; 0.899-0.917 V over corners.
+- The bench could not import model.ngspice. Cause: a script benches/model.py beside the bench
+  shadows the namespace package model/ (no __init__.py) when Python puts benches/ first on the
+  path. Fix: the ring bench removes its own folder from sys.path; its test loads it by path.
+- Three signoff sim runs of the ring at once: two refused ("another run is using
+  build/signoff/citrell.sim.ring"). Fix: --out per corner.
+- Session with 'save' of device vectors failed ('v(o1p)[0]' invalid). Cause: save listed only
+  some vectors, and the operating-point check reads node voltages. Fix: 'save all' plus the
+  device vectors.
+- Drift after the tails were widened: 2.56 / 3.05 / 2.93 % (tt / ss_hot / ff_cold, the hot end
+  faster). Cause: with the tails saturated the ring's own slowing with temperature fell, so the
+  temperature term (8 I_P - 1.6 Iref) overcompensated. Fix: 6.8 I_P - 1.4 Iref: 0.32 / 0.23
+  (base 18 units) / 0.04 %.
+- range_low missed at ff_cold (900.37 MHz) after V_sw was raised for swing. Cause: band 0 sped
+  up with the larger tail current. Fix: base load 18 -> 17 units (856.9 MHz).
+- Saturation run failed at ss_hot ('meas tb rise=11 failed'). Cause: band 0 with 17 base
+  units runs below the 0.67 GHz that 10 periods in 15 ns need. Fix: 24 ns runs for those bands.
+- Open: Kvco at -40 against 125 C at ff_cold 100.6 / 119.4 MHz/V (ratio 0.843, row aim
+  0.9-1.1); tt 0.916, ss_hot 1.008 (base 18). Cause not found; the hot end's larger tuning
+  conductance (temperature term) gives the tuning PMOS more gate drive there.
+- Open: the pair leaves saturation at the bottom of the swing at band 63: -22 mV (tt), -56 mV
+  (ss_hot); single-ended swing there exceeds the pair's threshold. A wider pair would cost power
+  at the band of 1 GHz (13.7 mW at tt against 15).
+
+## Re-port: PFD, pump and filter
+
+- UP/DN pulse 473 ps at tt and 612 ps at ss_hot (pump bench, first cut). Cause: a five-stage reset
+  loop (two NAND2, the flop's au and bu nodes, qu with ~20 fF of fan-out), and vcp-side windows
+  that added two more inverter delays to it. Fix: no common reset node; each flop's au falls
+  through NMOS stacks gated by qu and qd in both orders (three-stage loop), keeper and order
+  buffer moved to a light Q copy, vcp-side window nand(bu, d1u): 178 / 183 ps at tt, 230 / 231 ps
+  at ss_hot (scratch PFD deck).
+- Charge against phase with a slope four times the pump current near zero (pump bench, tt, first
+  try of the shorter PFD). Cause: the dump-side window, Q and Q two inverters later intersected,
+  was under 60 ps and its gate never crossed vdd/2: the dump switch stayed half on and the split
+  depended on phase. Fix: the dump switch is off for Q's own window and the vcp switch for one
+  stage more at each end.
+- PFD dead at its operating point (scratch, tt): a three-PMOS precharge stack lost to the au
+  keeper and au sat at 0.63 V. Fix: the qu-gated device on top at 0.84 um, the lower two 1.5 um.
+- Pump start about 1 us after cp_en (first cut). Cause: en cut ibias, so the bias nodes rebuilt
+  from zero (~100 ns) and the servo slewed vgp down from vdd with ~3 uA into ~3.4 pF and rang
+  (its second pole below its unity-gain frequency). Fix: en cuts only the main UP drains (series
+  PMOS, matched by an always-on one in the replica) and the DN output cascode; the servo's gate
+  node 4x lighter (W0.5/L1 units) and a 0.8 pF Miller capacitor with a 10 k nulling resistor:
+  73 ns at tt.
+- A header switch on the main UP sources (scratch start deck, tt) kicked vgp by 66 mV through the
+  sources' gate capacitance at start. Fix: the switch on the drain side.
+- The start current crept by 1-2% for a microsecond with every node settled to 10 uV (scratch
+  start deck, tt). Cause: trap integration of the current; gear agrees with the operating point.
+  Fix: the start run uses gear.
+- Charge of neighbouring 10 ps phase steps scattered by +-0.02 fC at reltol 1e-4 (scratch lock
+  decks, tt). Cause: ngspice's chgtol default 1e-14 C, some 2000 times a picosecond of pump
+  charge. Fix: chgtol 1e-16 on the switching transients (steps then agree to 0.001 fC between
+  20 ps and 10 ps largest steps).
+- The pump bench failed at ss_hot on ".nodeset on non-existent node xbias.sn" after the bias
+  cell changed. Fix: the nodeset is written only for nodes the bias cell has.
+- Untrimmed offset falls with vcp: net charge +0.41 fC a cycle at 0.3 V, -0.05 at 0.9 V, -1.33
+  at 1.5 V (pump bench, tt, before the A2 change). Cause at the top, in part: the dump buffer's
+  NMOS half ran its mirror output with 0.3 V and held dump 33 mV below vcp at 1.5 V, so the UP
+  source node's capacitance shares charge at each switching. Mended in part: that mirror twice
+  as wide (-19 mV). The slope in mid-range is not explained yet.
+- A mismatch sample's lock charge and its offset at 0.9 V disagreed by up to 0.7 fC (pump bench,
+  tt samples 1 and 2). Cause: each deck of the bench instantiated a different set of cells in a
+  different order, so ngspice drew every device's mismatch afresh in each deck: four decks, four
+  samples. Fix: the four cells under test first and in one order in every deck (a parked PFD and
+  a filter on a held node where a deck does not use them); sample 1 then gives -0.001 fC in lock
+  and -0.008 fC at 0.9 V with vcp held.
+- The PFD stuck at ff_cold (pump bench): au reached only 0.67 V against its keeper (L = 1). Fix:
+  keeper back-inverter L = 2, the qu-gated precharge device 1.5 um.
+- UP current 11-28% below DN in five tt mismatch samples (pump bench, DC at 0.9 V), with the
+  trim's two ends on one side of zero in two of them. Cause: the UP source units shrunk from
+  W1/L2 to W0.5/L1 (a quarter of the area; each m-multiplied instance takes one mismatch draw)
+  to lighten the servo's gate node. Fix: back to W1/L2; the servo is compensated instead with a
+  0.8 pF Miller capacitor and a 20 k nulling resistor (start 132 ns at tt, scratch start deck).
+- Open: in tt mismatch sample 8 the lock run's charge (-0.25 fC a cycle, filter at 0.9 V) and the
+  held-vcp run's at 0.9 V (-0.017 fC) disagree, and the lock run's linearity is 34%; the other
+  seven samples agree within ~0.06 fC. Cause not found (pump bench, run s5).
+- Open: tt mismatch sample 3 has UP 17% below DN at 0.9 V; the trim's ends give -0.43 and
+  -0.075 fC a cycle: the +-16% trim does not reach zero there (pump bench, run s5).
+
+## Model
+
+- Test expectation for the filter's resistor noise (tests/test_model_noise.py, first run): the
+  integrated R1 noise on vcp came out 7.03e-10 V^2 against kT (C1 + C2)/(C1 C2) = 7.39e-10 V^2.
+  Cause: the filter has no DC path to ground, so its charge is conserved and equipartition
+  gives kT (1/C2 - 1/(C1 + C2)) on vcp (kT (1/C3 - 1/(C1 + C2 + C3)) on vc with R3, C3), not
+  kT/C. Fix: the test's expectation; the transfer functions were right (they give the
+  constrained figure to 0.2%).
+- MASH in-loop hand figure (tests/test_model_noise.py, first run): -202.75 against -202.90
+  dBc/Hz at 10 kHz. Cause: |H/N| is 1.017 there (the loop's zero), not 1. Fix: the hand figure
+  is taken at 1 kHz, where |H/N| is 1 within 0.01 dB.
+- Sine through the loop (tests/test_model_spread.py, first run): the test's 488 kHz tone lay
+  above the bandwidth (|H/N| 0.36), where the test meant the peaking region. Fix: 91.6 kHz
+  (|H/N| 1.139).
+- Cyclostationary flicker weighting (tests/test_model_noise.py): with K ~ ((1 + cos x)/2)^2 and
+  Gamma = cos, weighting by K/K_max and by sqrt(K/K_max) both give 1/4, so a missing square
+  root passed. Fix: K ~ (1 + cos x)/2, where the two give 2/(3 pi) and 1/4.
+
+## Model bench
+
+- Scan windows unsettled after a large band change (model bench scratch run, tt, 27 C): a jump
+  of 16 band units (32 -> 16) left the ring at 1.4-1.7 GHz and then 0.9-1.25 GHz for about 5 ns,
+  and one of 8 units still moved 4% after 6 ns (nbias and vtune kicked by the tail and load
+  switches), so a 1.5 ns settle read band 16 as 1521 MHz. Fix: the settle grows with the jump
+  of the bisection (12, 9, 5, 3.5, 2.5 ns for 16, 8, 4, 2, 1 units) and every window must be
+  flat (its first and last periods within 0.3%) or the bench fails.
+- A 2.6 ns sweep window held only two rising crossings at 929 MHz (failed measure, tt). Fix:
+  frequency over whole periods between crossings of either direction, windows of 3 ns.
+- ISF pairing check read the start-up's crossings (scratch run, tt): the period taken as the
+  median of all crossings in the record came out tens of ps, from the near-zero wiggles before
+  the ring started, and a 13.8 ps shift failed as "more than a quarter period". Fix: the period
+  from the reference run's rising crossings after the first window starts; kicked crossings
+  paired with reference crossings of the same direction.
+- The kit's res_xhigh_po body is silent in .noise (scratch fixture, tt): a ring load unit gave
+  1.48e-23 A^2/Hz where 4kT/R of its 940 ohm is 1.76e-23 (84%: the xhigh_po part, 16% of the
+  unit, runs as an expression of its own voltage and adds no noise). Fix: the model takes each
+  resistor's thermal noise as 4kT I/V from its bias point, and prints the simulated ratio.
+- Flicker of nfet_01v8 is not 1/f (scratch fixture, tt, W 80 / L 0.30): the density falls about
+  0.85 decade a decade from 1 kHz to 10 MHz. Fix: S_w + K/f is fitted over 0.5-40 MHz, the
+  offsets that the 1-20 MHz jitter sees, and its worst misfit is printed.
+- Fixed settling times failed at -40 C (model bench, tt, first-cut ring): at vc 0.3-0.7 V the
+  ring still moved 0.34% across a window 7 ns after a 0.1 V step (vtune settles more slowly
+  cold). Fix: each window is moved on by its own length until its first and last periods agree
+  within 0.1% (at most 12 times), decided inside the run; the run prints each window's bounds.
+  Measured: at -40 C the windows at vc 0.3-0.7 V needed up to 22 ns.
+- A 3 ns window held only 2.4 periods of the band chosen cold, run at 125 C (about 0.8 GHz):
+  the clock buffer's check failed for want of crossings. Fix: sweep windows of 3.5 ns; the
+  buffer's agreement is checked over one whole period.
+- ISF samples placed by the reference run alone (model bench, tt): the kicked run's phase is
+  ahead of the reference by the sum of the earlier kicks' shifts (up to 0.1 rad, 0.016 of a
+  period after 20 pair kicks), so the last kicks landed elsewhere in the cycle than assumed, and
+  the 1x and 2x kicks of the pair differed by 22% of the peak. Fix: each kick's phase is the
+  reference run's moved on by the shifts before it (then 8%).
+- Kicks on a tail leg's own drain node were not linear (model bench, tt): 6 fC on that small
+  node, 1x and 2x differing by 30% of the peak. Fix: the tail's kicks go from the pair's common
+  source to vss (the legs' noise reaches the pair there through their switches).
+- Tables at 125 C not monotonic on the re-ported ring and bias (model bench at tt and at
+  ss_hot, commit dfd7f21 and later): band 5 at tt read 1073.3 MHz at 1.5 V and 1074.0 MHz at
+  1.4 V, band 4 rose in alternate steps of 15 and 3 MHz. Cause, measured (scratch run at tt,
+  125 C, band 5): the bias block settles slowly there. After a power-up the ring still rose
+  877 -> 940 MHz from 80 to 100 ns; after vc 0.9 -> 0.3 V it dipped to 904 MHz and crept back
+  to 951 MHz over about 200 ns (vtune 0.620 -> 0.583 V, nbias 0.970 -> 0.975 V, a tail of
+  roughly 50 ns). A window 3.5 ns long looks flat on such a tail (0.2 MHz/ns), so the windows
+  were read 5-40 MHz before the end. Not mended: the bench fails there, naming band,
+  temperature and points; waiting out a 50 ns tail at each of 39 points would add about
+  400 s a temperature. The slow mode is the bias block's to settle.
+- The 125 C tuning table of the re-ported ring was non-monotonic (model bench, tt: band 6, 1079.10
+  MHz at 1.4 V, 1076.34 MHz at 1.5 V). Cause: 7 ns windows after each 0.1 V step of vc and a
+  60 ns power-up, against the re-ported bias's vc-to-vtune loop (settling within about 100 ns)
+  and its 300 ns start. Fix: power-up 300 ns, 40 ns a vc step, 200 ns after the jump to the
+  sweep's start; the rerun at tt met every model row, at 20.4 CPU-minutes (was about 9.6
+  estimated).
+
+## Loop bench on calibrated codes
+
+- The transistor run's count check failed: "the output's edges do not span the divided cycles"
+  (scratch run of benches/loop.py, tt, a mismatch-sample header). Cause: the closed run stopped
+  1 ns after the tenth divided edge, and a ring 0.7% slower than its fit put that edge after the
+  last output edge in the record. Fix: the run stops half a reference cycle after it.
+- Ring frequencies differed by 1% between decks of the same ring and bias at the same vc, and the
+  settling run held a 108 ps static phase error (scratch runs, tt). Cause: the scratch header was
+  a mismatch sample (MC_MM_SWITCH=1, seed 1), so each deck drew other device offsets. Fix: the
+  corner's own header (mismatch off); with it the calibrated band runs at 1000.28 MHz in the
+  closed transistor run and the settling run locks at 21 ps.
+- A failed transistor run was reported only when the settling run ended (about 20 minutes
+  later): the two run side by side and the bench waits for both. Not changed: the bench still
+  exits non-zero; the cost falls only on a failing run.
+- The settling run cost 1,261 s at tt (0.74 s a reference cycle, reltol 1e-4, 1,703 cycles),
+  over the 25 CPU-minute budget with the rest of the bench (1,858 s). Tried: step ceiling
+  100 -> 400 ps (7% less: the PFD's and pump's edges set the steps, not the ceiling); reltol
+  3e-4 (15% less; phase errors within 7 ps of reltol 1e-4, lock 21.65 against 20.97 ps): taken;
+  reltol 1e-3 with chgtol 1e-16, abstol 1e-13 ran longer than 3e-4 and was stopped. Also taken:
+  the window from 16 to 15 us after the start (tt settles at 12.6 us), the divider's reset 40 ->
+  12 ns (its words read 10 from 1 ns), a shorter probe run and 16 ns ring runs.
+- The Kvco count's ring run at the low preset stopped at ss_hot with "Error: -2.31962e+155, 2
+  out of range for ^" (scratch run of benches/loop.py with the cells of commit 1aa303e,
+  ss_hot, band 32 at psel 00), after the band search had run. Cause: the kit's res_xhigh_po body
+  expression in the first cut's bias (review D15's failure, met here in the open-loop deck).
+  The bench stopped with the error, as it must. Fix: in the cells, not the bench: the re-ported
+  bias (commit dfd7f21) has no xhigh_po; the run is to be repeated on it.
+- lock_phase missed at ss_hot on the re-ported ring: 76.9 ps peak, 70.8 ps mean over the window
+  at 15-16 us, settle_freq_ok 0 (scratch run of the loop bench at ss_hot, schematic and
+  composite). Cause: the loop is slower there (R1 28.0 k x C1 258 pF = 7.2 us) and the start's
+  1 MHz error leaves a tail through the zero; the phase error was still falling (76.1 ps at
+  15 us; the model from the same figures: 74.2 ps; a fit of the tail: 2.8 ps offset, 6.3 us).
+  Fix: the window starts at 1.15 x the model's time to 50 ps plus 1 us (21.2 us at ss_hot);
+  rerun: settled at 18.3 us, 31.4 ps peak, 30.4 ps mean.
+- loop_transistor_sign missed at ff_cold: vc fell 0.31 mV over the ten cycles (scratch run
+  of the loop bench at ff_cold, schematic). Cause: started at the vc that the calibration
+  fit gives for 1.0 GHz, the closed transistor loop's ring ran at 1011.6 MHz (1.16% fast; tt
+  +0.34%, ss_hot -0.39%), so the divided edge overtook the reference's 400 ps lead within the
+  ten cycles and DN won. The ring in the open-loop calibration deck (preset on) and in the
+  closed deck at the same vc differ; not yet found why. Open.

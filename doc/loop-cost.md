@@ -59,11 +59,11 @@ on the cells of commit 1aa303e (the first-cut ring):
 
 | run | corner | calibration (8 ring runs) | pump, filter | transistors: probe, off, on | settling | total |
 |---|---|---|---|---|---|---|
-| /work/runs/loop/dev/tt3 (reltol 1e-4, window at 16 us, reset at 40 ns, 22 ns ring runs) | tt | 144 | 2 | 104 + 184 + 164 (10.9 s a reference cycle) | 1,261 (1,703 cycles, 0.74 s a cycle) | 1,858 (31 min) |
-| /work/runs/loop/dev/tt4 (reltol 3e-4, window at 15 us, reset at 12 ns, 16 ns ring runs) | tt | 163 | 1 | 49 + 198 + 246 (14 s a reference cycle) | 1,022 (1,603 cycles, 0.64 s a cycle) | 1,699 (28 min) |
+| scratch folder tt3 (reltol 1e-4, window at 16 us, reset at 40 ns, 22 ns ring runs) | tt | 144 | 2 | 104 + 184 + 164 (10.9 s a reference cycle) | 1,261 (1,703 cycles, 0.74 s a cycle) | 1,858 (31 min) |
+| scratch folder tt4 (reltol 3e-4, window at 15 us, reset at 12 ns, 16 ns ring runs) | tt | 163 | 1 | 49 + 198 + 246 (14 s a reference cycle) | 1,022 (1,603 cycles, 0.64 s a cycle) | 1,699 (28 min) |
 | `signoff sim signoff/citrell.toml loop --corner tt`, 17:05: the cells of commit f8b521e (re-ported ring and bias, new PFD and pump) with the ring and bias edits then uncommitted in the tree | tt | 104 | 2 | 38 + 155 + 194 (11 s a reference cycle) | 855 (1,603 cycles, 0.53 s a cycle) | 1,349 (22.5 min; 16 min wall) |
-| scratch run /work/runs/loop/dev/ss_hot_new, 17:20, the cells of that signoff sim run, window at 15 us, one run at a time | ss_hot | 121 | 2 | 30 + 93 + 124 | 804 (1,603 cycles) | 1,177 (19.6 min) |
-| scratch run /work/runs/loop/dev/ff_cold_new, 17:27, the same | ff_cold | 123 | 2 | 46 + 146 + 198 | 895 (1,603 cycles) | 1,412 (23.5 min) |
+| scratch run ss_hot_new, 17:20, the cells of that signoff sim run, window at 15 us, one run at a time | ss_hot | 121 | 2 | 30 + 93 + 124 | 804 (1,603 cycles) | 1,177 (19.6 min) |
+| scratch run ff_cold_new, 17:27, the same | ff_cold | 123 | 2 | 46 + 146 + 198 | 895 (1,603 cycles) | 1,412 (23.5 min) |
 
 Each ring run costs 16-24 s, of which about 6 s is reading the deck and solving the operating
 point (a 1 ns run of the same deck). The settling run's 157 time points a reference cycle are
@@ -107,7 +107,7 @@ At ss_hot the loop is slower (R1 28.0 k, C1 258 pF: the zero's time constant 7.2
 phase error was still falling at 15 us: 76.1 ps there, where the model built from the same
 figures gives 74.2 ps. The window now starts where the model says (1.15 x its time to 50 ps,
 plus 1 us: 21.2 us at ss_hot, 11.4 us at ff_cold). Rerun so at ss_hot (scratch run
-/work/runs/loop/dev/ss_hot_adapt, both runs side by side): settled at 18.3 us, 31.4 ps peak
+scratch folder ss_hot_adapt, both runs side by side): settled at 18.3 us, 31.4 ps peak
 (30.4 ps mean), 1000.00 MHz, settle_freq_ok 1; 1,259 CPU seconds (settling 967 s, 2,224
 cycles). At ff_cold the transistor loop started at
 the fitted vc_lock ran 1.16% fast, so the divided edge overtook the reference within the ten
