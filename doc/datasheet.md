@@ -1,84 +1,131 @@
-# Citrell datasheet (first cut)
+# Citrell datasheet
 
 1.0 GHz spread-spectrum clock generator for a serial-link PHY's transmit clock, SKY130 (sky130A),
 1.8 V +-5%, -40 to 125 C, from a 100 MHz reference. Status: every analog block exists as
-transistors (schematic with junction areas and estimated wire loads); the loop locks at the
-typical corner; the calibration logic, the model, the layout and the flow are not built yet
-(signoff/pending lists what is open). Every figure below names its run and says whether it
-comes from the model, the schematic or an extracted layout; nothing here is extracted yet.
+transistors (schematic with junction areas and estimated wire loads), re-ported to the published
+ring's operating point; the loop locks on the codes that the calibration algorithm picks at
+every corner; the phase-domain model is built from blocks measured at each corner. The
+calibration logic in RTL, the ring layout, the flow and the duty bench are not built
+(signoff/pending lists what is open). Every figure names its run and says whether it comes from
+the model, the schematic or an extracted layout; nothing here is extracted yet.
 
 ## Blocks
 
 | block | cell | what it is |
 |---|---|---|
-| PFD | citrell_pfd | tristate PFD of two resettable set flops with keepers, NAND reset (>= 150 ps), make-before-break output windows for both pump switch pairs, `order` flop (DN sampled at UP's rise) for the trim |
-| charge pump | citrell_cp | current steering with a dump node held at vcp by a complementary-input unity-gain amplifier; cascoded DN mirror; UP a PMOS servoed by a replica to carry DN's current at every vcp; 5-bit signed UP trim (1% steps); 4-bit range Icp = ibias*(10 + icp[2:0])/(30 - 13*icp3), 3.3-10 uA, steps <= x1.10 |
-| filter | citrell_lpf | R1 24 k + C1 230 pF, C2 5.75 pF, R3 40 k + C3 3.3 pF; composite poly resistors, MIM capacitors (C1: 128 units of 29.8 um square, ~114,000 um2, single MIM); preset gates on n1, vcp and vc |
-| bias | citrell_bias | Iref = VDD/(4 R_u) (an OTA holds a resistor of the load family at vdd/2), start-up and power-down; ring tail bias; 10 uA to the pump; inverting replica level shifter (vc 0.3-1.5 V to vtune 1.30-1.07 V at tt); presets 0.75/0.90/1.05 V |
-| ring | citrell_ring | three NMOS pairs (80/0.30 um) with composite-poly loads and tails; band b: load (24 + b) units of 22.6 k and tail (24 + b) x 26.6 uA, so the swing holds at 0.6 V; a triode lvt PMOS (20/0.35 um) across each load from vtune; 141 fF MIM across each stage |
+| PFD | citrell_pfd | tristate PFD of two resettable flops; each flop's precharged node discharged by stacks gated by both outputs (three-stage reset loop, no common reset node); vcp-side windows around a dump-off window; `order` flop (DN sampled at UP's rise) for the trim |
+| charge pump | citrell_cp | current steering with a dump node held at vcp by a complementary-input unity-gain amplifier; cascoded DN mirror; UP a PMOS servoed by a replica to carry DN's current at every vcp; en cuts only the main UP drains and the DN output cascode (start 95-180 ns); 5-bit signed UP trim; 4-bit range Icp = ibias*(10 + icp[2:0])/(30 - 13*icp3), steps <= x1.10 |
+| filter | citrell_lpf | R1 24 k + C1 230 pF, C2 5.75 pF, R3 40 k + C3 3.3 pF; res_high_po resistors at the ring loads' width, MIM capacitors (C1: 128 units); preset gates on n1, vcp and vc |
+| bias | citrell_bias | Iref = (VDD/2)/Rb, Rb of res_high_po; start-up and power-down; replica half stage setting the ring's tail current; native-follower level shifter with a two-stage vtune amplifier; temperature term 6.8 I_P - 1.4 Iref per load unit; vpreset 0.76 / 0.91 / 1.05 V from a temperature-flat PNP level through a buffered ladder |
+| ring | citrell_ring | three NMOS pairs (300/0.30 um) with res_high_po loads (17 base units plus 2^k per band bit) and tails (6/0.30 um a unit) switched together; a triode lvt PMOS (0.84/0.35 um) per load unit from vtune; no MIM |
 | buffer | citrell_buf | NMOS pair with lvt PMOS mirror load, two inverters; self-biased; on stage 1 (divider), stage 2 (output), stage 3 (dummy) |
 | divider | citrell_mmd | three TSPC 2/3 cells with extension, ratio 4..15; ratio word registered on the divided edge (one cycle of latency); output retimed by clk, so its delay does not depend on n |
 | ratio word | rtl/citrell_mash.sv | MASH 1-1-1, 20 bits; spread off: n = 10 constant, accumulators cleared; spread on: third accumulator preloaded at half scale (no phase step); eight-entry ratio FIFO to the DIV domain, re-centred after lock |
+| calibration (model) | model/calibration.py | band search (6-bit binary, 1024-cycle counts, a count at b+1, the nearer kept), Kvco count at two presets (4096 cycles), pump range, trim SAR: the Python reference that the RTL will match cycle by cycle |
 
 ## What changed in the port of the published ring, and why
 
 The published oscillator is a three-stage differential ring of resistor-loaded pairs with tail
 sources, at 1.08 GHz and 11 mW with 601 mV peak-to-peak swing ("Voltage-Controlled Oscillator
 (VCO)", lecture slides, EECS 270C, UC Irvine, slide "ISF Example: 3-Stage Ring Oscillator").
+Citrell keeps its operating point: the stage switches fully at 1 GHz (single-ended swing 0.53-0.57
+V, q_max 0.51-0.72 pC over the three corners; ring bench, schematic, commit 7aca1ab) at 12.7-15.0 mW.
 
-- Tuning: the published ring has a fixed frequency. Citrell tunes it in two ways. Six binary band
-  bits switch load segments and tail legs together, because a resistor-loaded stage's delay is set
-  by its load; switching both keeps the swing. A triode PMOS across each load tunes continuously
-  from vc through the bias block's inverting level shifter.
-- Loads: composite poly (res_high_po in series with res_xhigh_po, 4.8:1 body resistance), chosen
-  so that the kit's temperature coefficients cancel (review R3). See "Known limits" for what the
-  simulator does with them.
-- Length: pairs and tails at L = 0.30 um, twice the minimum, against this kit's flicker noise
-  (review R6); the pairs are 80 um wide.
-- Load capacitance: a 141 fF MIM across each stage sets the band plan's speed, with margin for an
-  extracted ring at 0.8 of the schematic's speed (review R5).
-- Power: 5.6 mW for the ring near 1 GHz at tt (ring bench, schematic), against 11 mW published.
+- Tuning: the published ring has a fixed frequency. Six binary band bits switch load segments
+  (res_high_po units) and tail legs together, because a resistor-loaded stage's delay is set by
+  its load; a triode lvt PMOS across each load unit, split with the band segments, tunes
+  continuously from vc through the bias block's level shifter, so the tuning conductance scales
+  with the band.
+- Tail current: with a fixed tail, more load conductance only shrank the swing (band 5 moved
+  968-995 MHz over vc 0.3-1.5 V, scratch run at tt). A replica half stage and an amplifier now
+  set the tail current so that the low level sits a fixed swing below vdd as vtune moves.
+- Loads, Rb and the filter's R1 and R3 are one res_high_po family: the sign-off models drop
+  res_xhigh_po's temperature coefficient, so no product behaviour rests on it.
+- Temperature: uncompensated, the ring drifts about 17% from -40 to 125 C at tt (about 6.5
+  points from the resistors, the rest from the transistors). A temperature term (6.8 I_P - 1.4
+  Iref, I_P from a PNP delta-Vbe core) is added to the tuning target per load unit, additive in
+  conductance and proportional to the band: 0.32 / 0.27 / 0.04% drift at the band of 1 GHz (tt /
+  ss_hot / ff_cold).
+- Pairs 300/0.30 um: their gates are the node capacitance (the first cut's MIM across each stage
+  is gone) and L = 0.30 um, twice the minimum, holds down flicker.
+- vc preset: from a temperature-flat level off the same PNP core through a buffered ladder of
+  equal units, 0.76 / 0.91 / 1.05 V at tt (the centre 0.899-0.917 V over corners), not a VDD tap.
+- Known departures: the pair leaves saturation at the bottom of the swing at band 63 (-22 mV at
+  tt, -56 mV at ss_hot), and Kvco at -40 C is 0.84 of its 125 C value at ff_cold.
 
-## Figures
+## Rows of the specification and of the project
 
-All from the schematic. "ring bench", "pump bench", "mmd bench", "loop bench" are the benches
-of signoff/citrell.toml; the loop rows come from the CI run `signoff run signoff/citrell.toml` on
-a clean clone (verdict SIGNOFF OPEN), the others from `signoff sim ... BENCH --corner C` runs of
-the same benches.
+Every row at every corner from one CI run (`signoff run signoff/citrell.toml` on a clean clone);
+'configured' means the schematic (transistors with junction areas and estimated wire loads) or,
+for model.* rows, the model built from blocks simulated at that corner. Nothing is extracted yet.
 
-| figure | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|
-| lowest frequency, band 0 at vc 0.3 V (MHz) | 610.2 | 453.7 | 808.4 | ring bench |
-| highest frequency, band 63 at vc 1.5 V (MHz) | 1976 | 1509 | 2580 | ring bench |
-| least band overlap (% of the wider band) | 78.8 | 79.1 | 78.8 | ring bench |
-| band of 1.0 GHz at vc 0.9 V; its frequency (MHz) | 15; 988.1 | 31; 991.2 | 4; 1004.5 | ring bench |
-| Kvco near 1 GHz (MHz/V) | 126.7 | 91.8 | 183.1 | ring bench (local slope at vc 0.9 V) |
-| ring drift, that band, vc 0.9 V, -40 to 125 C (%) | 18.2 | 20.1 | 17.2 | ring bench |
-| ring / bias / three buffers power (mW) | 5.63 / 0.44 / 2.38 | 6.30 / 0.34 / 1.83 | 5.09 / 0.56 / 3.08 | ring bench |
-| pump current at code 0101, UP / DN (uA) | 5.50 / 5.50 | | | pump bench |
-| pump current error over vcp 0.3-1.5 V (%) | 0.36 | | | pump bench |
-| pump charge a cycle, aligned inputs (fC) | +0.039 | | | pump bench (reltol 1e-4) |
-| UP / DN pulse in lock (ps) | 473 / 476 | | | pump bench |
-| divider count errors, 145 word changes, 1.0 and 1.5 GHz | 0 | 0 | 0 | mmd bench |
-| divider delay clk to div (ps); spread over n (ps) | 180; 0.54 | 235; 0.57 | 140; 0.38 | mmd bench |
-| divider power at 1 GHz (mW) | 0.24 | 0.22 | 0.25 | mmd bench |
-| loop power in lock (mW) | 8.88 | 8.87 | 9.21 | loop bench, step 2 (whole transistor loop) |
-| lock phase error, last 100 cycles (ps) | 10.6 | 26.5 | 10.2 | loop bench, settling run of the composite |
-| lock frequency, last 100 cycles (MHz) | 999.998 | 999.998 | 999.999 | same run |
-| vc at lock (V); Kvco there (MHz/V) | 1.000; 129.8 | 1.004; 94.0 | 0.879; 179.4 | loop bench, step 1 (fit) |
+<!-- ROWS_BEGIN -->
+<!-- ROWS_END -->
 
+## Block figures
+
+Schematic figures from the benches of signoff/citrell.toml (`signoff sim signoff/citrell.toml
+BENCH --corner C`), at the commits named.
+
+Ring bench (commit 7aca1ab; tt and ss_hot by signoff sim, ff_cold by the same bench and header
+before the saturation runs were lengthened):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lowest / highest frequency (MHz) | 730 / 2773 | 654 / 2481 | 857 / 3227 |
+| least band overlap (%) | 68.2 | 70.9 | 60.6 |
+| band of 1.0 GHz (its frequency at vc 0.9 V, MHz) | 6 (1005) | 9 (988) | 2 (1001) |
+| Kvco at vc 0.9 V; at -40 / 125 C (MHz/V) | 113; 108 / 118 | 117; 116 / 115 | 100; 101 / 119 |
+| shifter slope deviation over vc 0.3-1.5 V (%) | 6.6 | 12.0 | 13.1 |
+| drift, -40 to 125 C, band of 1 GHz / band 0 / band 63 (%) | 0.32 / 0.75 / 3.5 | 0.27 / 1.10 / 5.6 | 0.04 / 0.89 / 0.11 |
+| single-ended swing (V); q_max (pC) | 0.553; 0.610 | 0.568; 0.718 | 0.531; 0.513 |
+| least saturation margin, band 0 / band 63 (mV) | 288 / -22 | 163 / -56 | 334 / 16 |
+| ring / bias power (mW) | 13.70 / 0.99 | 15.03 / 0.93 | 12.71 / 1.12 |
+
+Pump bench (commit b756208):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| UP / DN pulse in lock (ps) | 183 / 188 | 238 / 239 | 145 / 153 |
+| gain (fC a cycle per ps); linearity over -50..+50 ps (%) | 0.00708; 9.9 | 0.00583; 9.4 | 0.00896; 14.7 |
+| untrimmed static phase offset at vcp 0.9 V; worst over 0.3-1.5 V (ps) | -6.4; -127 | -11.2; -147 | +4.1; -76 |
+| pump start after cp_en (ns) | 132 | 180 | 95 |
+| UP current at code 0101 (uA) | 5.49 | 4.55 | 6.66 |
+| trim ends at 0.9 V (fC a cycle) | -0.237 / +0.138 | -0.309 / +0.167 | -0.147 / +0.212 |
+
+Filter (pump bench's operating point, commit c4c23d1): R1 24.0 / 28.0 / 20.6 k and R3 40.0 /
+46.7 / 34.3 k at tt / ss_hot / ff_cold (res_high_po), C1 230 pF, C2 5.75 pF, C3 3.3 pF (MIM).
+
+Loop bench (commit daccc37; tt by signoff sim, ss_hot and ff_cold by scratch runs of the same
+bench; lock figures from the composite's settling run, count and sign from the whole transistor
+loop, step_error against the model built from the bench's own figures):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| calibrated band, pump code | 5, 3 | 7, 4 | 1, 6 |
+| vc at lock (V); Kvco there (MHz/V); pump current (uA) | 0.778; 109.4; 4.77 | 0.999; 113.5; 4.25 | 1.000; 100.7; 7.10 |
+| lock phase error (ps) / lock frequency (MHz), last 100 cycles | 19.9 / 1000.00 | 31.4 / 1000.00 | 7.8 / 1000.00 (15 us window) |
+| count errors, ten cycles spread off + ten spread on | 0 + 0 | 0 + 0 | 0 + 0 |
+| vc change over ten cycles, ref 400 ps ahead (mV) | +0.44 | +0.60 | -0.31 (misses) |
+| model against transistors, phase-step trajectory (% of the step) | 3.26 | 4.83 | 2.53 |
+| power, loop in lock (mW) | 17.34 | 18.24 | 17.51 |
+
+Model bench (commit d6f1f46, tt; the other corners are in the rows above): hold vc 0.722-0.849 V
+with band 6 chosen at both temperature ends, spread peak 0.513%, worst bandwidth 352 kHz and
+peaking 1.19 dB over calibration at -40 / 27 / 125 C crossed with running at each, Kvco 107.8 /
+120.3 MHz/V at -40 / 125 C, random jitter 2.99 ps rms 1-20 MHz (an estimate from each device
+group's ISF and .noise at eight points of the cycle, spread on; the pump's and bias block's noise
+are not in it yet). ISF rms: pair 0.910, load 0.792, tail 0.589 against the published 1.86 /
+1.72 / 1.00; the model normalises to q_max = C_node x peak-to-peak swing, so the ratios
+(1.15 : 1 : 0.74 here, 1.08 : 1 : 0.58 published) compare, the absolute values do not.
 
 ## Known limits of this cut
 
-- Ring drift at a fixed band and vc = 0.9 V from -40 to 125 C: 18.2% at tt, 20.1% at ss_hot,
-  17.2% at ff_cold (ring bench, schematic), against a budget of 2% (review R3). The pairs'
-  mobility sets most of it; see the failure log. The hold rows that depend on it need the model,
-  which is not built yet.
-- ngspice runs the res_xhigh_po body as a behavioural resistor (its value is an expression of its
-  own voltage) and drops the model's tc1 and tc2, so in simulation the composite load moves
-  +7% from -40 to 125 C instead of cancelling (scratch run, tt).
-- The pump takes about 1 us to start after cp_en rises (its UP servo slews and rings); the
-  loop's first microsecond from a disabled pump carries it (scratch run, tt).
-- The pump leaves under 0.1 fC a cycle at aligned inputs at every corner (nominal), but
-  -0.28 to +0.55 fC over 8 mismatch samples at tt (pump bench): the trim logic that cancels it
-  is not built yet.
+- Kvco at -40 C is 0.84 of its 125 C value at ff_cold (ring bench): the row ring_kvco_temp
+  is pending.
+- The pair leaves saturation at the bottom of the swing at band 63 (-22 mV tt, -56 mV ss_hot).
+- At ff_cold the closed transistor loop's ring runs 1.16% faster than the calibration's fit at
+  the same vc, so the ten-cycle sign check misses there (pending).
+- The untrimmed static phase offset moves with vcp (+57 ps at 0.3 V, -127 ps at 1.5 V at tt);
+  the trim in lock, which the logic will run, cancels it at the operating vc only.
+- The calibration logic (RTL), the ring layout, the flow and the duty bench are not built.
