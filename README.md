@@ -18,34 +18,37 @@ at 1.8 V +-5% from -40 to 125 C.
 
 ## Results
 
-Figures from the schematic (transistors with junction areas and estimated wire loads) unless
-the row says otherwise; the loop rows are from the CI run (`make test`: `signoff run
-signoff/citrell.toml` on a clean clone, verdict SIGNOFF OPEN, every failing row in
-signoff/pending); nothing is extracted yet (the ring is not drawn). "tt" is the typical
-corner (tt, 1.8 V, 27 C). Each names the bench that made it (`signoff sim signoff/citrell.toml
-BENCH --corner tt`, or `make test`'s `signoff run`).
+Figures from the schematic (transistors with junction areas and estimated wire loads) or from
+the model built from blocks simulated at the corner, as each row says; nothing is extracted yet
+(the ring is not drawn). tt is tt, 1.8 V, 27 C; ss_hot ss, 1.71 V, 125 C, res and cap high;
+ff_cold ff, 1.89 V, -40 C, res and cap low. The datasheet (doc/datasheet.md) holds every row at
+every corner from the CI run, written by doc/make_tables.py, and the block figures by run.
 
-| figure | value | limit | run |
+| figure | tt (ss_hot, ff_cold) | limit | run |
 |---|---|---|---|
-| lock phase error, last 100 reference cycles, tt (ss_hot, ff_cold) | 10.6 ps (26.5, 10.2) | <= 50 ps | loop bench, settling run of the composite: transistor PFD, pump, filter and bias, the ring and divider as their phase fitted at the corner; schematic |
-| lock frequency, last 100 reference cycles, tt (ss_hot, ff_cold) | 999.998 MHz (999.998, 999.999) | 999.9-1000.1 | same run |
-| ten reference cycles on transistors, started in lock, tt (ss_hot, ff_cold) | count 10 in every cycle; vc +0.50 mV (+0.45, +0.69) with ref 400 ps ahead (right sign) | 0 wrong counts; > 0.1 mV | loop bench, step 2, whole transistor loop with the co-simulated modulator; schematic |
-| power, loop in lock, tt | 8.88 mW | <= 40 mW | loop bench, step 2; schematic |
-| ring near 1 GHz, tt | band 15: 987 MHz at vc 0.9 V; vc at lock 1.00 V, Kvco there 130 MHz/V | | loop bench, step 1 (fit); schematic |
-| lowest / highest ring frequency, tt | 610 / 1976 MHz | <= 900 / >= 1100 | ring bench; schematic |
-| least band overlap, tt | 78.8% | >= 20% | ring bench; schematic |
-| ring drift, band near 1 GHz, vc 0.9 V, -40 to 125 C, tt | 18.2% | budget 2% (review R3) | ring bench; schematic; open |
-| divider counts, n changing every cycle over 4..15 | 0 errors in 145 cycles, at 1.0 and 1.5 GHz, tt, ss_hot, ff_cold | 0 | mmd bench; schematic |
-| pump current error over vcp 0.3-1.5 V, tt | 0.36% | < 2% | pump bench; schematic |
-| pump net charge a cycle, aligned inputs, tt | +0.039 fC | | pump bench; schematic |
-| modulator mean ratio over 2^16 cycles | within 4.7e-5 | 1e-4 | mash bench (Icarus, RTL) |
+| lock phase error, last 100 reference cycles | 19.9 ps (31.4, 7.8) | <= 50 ps | loop bench, composite settling run on the calibrated codes (tt by signoff sim at daccc37; ss_hot, ff_cold scratch runs of the same bench); schematic |
+| lock frequency | 1000.00 MHz at each | 999.9-1000.1 | same runs |
+| calibrated band, pump code | 5, 3 (7, 4; 1, 6) | | loop bench, model/calibration.py on the transistor IP |
+| ten transistor cycles spread off and ten spread on: count errors | 0 (0, 0) | 0 | loop bench, whole transistor loop with the co-simulated modulator |
+| model against transistors on a 1 ns phase step | 3.26% (4.83, 2.53) | <= 20% | loop bench |
+| power, loop in lock | 17.3 mW | <= 40 mW | loop bench, tt |
+| ring range, band 0 at 0.3 V / band 63 at 1.5 V | 730 / 2773 MHz (654 / 2481, 857 / 3227) | <= 900 / >= 1100 | ring bench at 7aca1ab |
+| ring drift, band of 1 GHz, vc 0.9 V, -40 to 125 C | 0.32% (0.27, 0.04) | <= 2% | ring bench |
+| ring swing, single-ended; q_max | 0.553 V, 0.61 pC | >= 0.5 V | ring bench |
+| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.722-0.849 V | 0.3-1.5 V | model bench at d6f1f46, tt (model) |
+| peak spread | 0.513% | 0.45-0.55% | model bench, tt (model) |
+| bandwidth, peaking (worst over calibration and run temperatures) | 352 kHz, 1.19 dB | 210-390 kHz, <= 2 dB | model bench, tt (model) |
+| random jitter 1-20 MHz, spread on | 2.99 ps (an estimate from ISF and .noise) | <= 12 ps | model bench, tt (model) |
+| UP/DN pulse in lock | 188 ps (239, 153) | <= 250 ps | pump bench at b756208 |
+| divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
+| modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
 
-Not built yet, and listed in signoff/pending with their rows: the calibration logic (sequencer,
-band search, Kvco count, trim, lock detection, registers, profile), the phase-domain model
-(bandwidth, peaking, spread, hold, jitter, agreement), the ring layout, the logic's flow, the
-planted faults and the duty bench. The whole transistor loop settling from 1 ns takes hours a
-corner; its recorded runs are in doc/loop-cost.md.
+Open (signoff/pending): the calibration logic in RTL and its bench, the reference spur (needs
+the trim logic), the ring layout, the logic's flow, the planted faults, the duty bench; Kvco over
+temperature at ff_cold, the pair's saturation at band 63, and the transistor sign check at
+ff_cold. The whole transistor loop settling from 1 ns takes hours a corner; its recorded runs are
+in doc/loop-cost.md.
 
 ## Tools
 
@@ -61,11 +64,14 @@ NumPy, SciPy, matplotlib and pytest (`.ci/run` installs the Python packages).
     make loop     # the main job: the transistor loop at typical; prints the lock figures and
                   # writes doc/plots/lock_transient.png
     make test     # the tests: measurement code, the logic's bench, signoff run on signoff/*.toml
+    make crossings  # ring, pump and divider benches at four corner crossings, outside CI
+                    # (doc/crossings.md)
 
 ## Layout
 
 cells/ (one hand-written subcircuit a block; cells/citrell.spice joins them; cells/behavioural/
-the behavioural stand-ins with the same ports), benches/ (ring, pump, mmd, loop), rtl/ and tb/
-(the logic and its bench), model/ (the ngspice runner and the lock measurement), signoff/ (the
+the behavioural stand-ins with the same ports), benches/ (ring, pump, mmd, model, loop; the
+corner crossings), rtl/ and tb/ (the logic and its bench), model/ (the ngspice runner, block
+measurements, the loop, step, spread, hold, noise and calibration models), signoff/ (the
 configuration, the locked limits copy, the pending list), doc/ (datasheet, failures, review table,
 plots), tests/ (cases, fixtures, faults).
