@@ -1,9 +1,10 @@
 """Make the documentation's plots from a bench run (small PNGs, committed with this generator).
 
-    python3 doc/plots/make_plots.py ring RUN_FOLDER   # ring tuning curves, from RUN_FOLDER/tuning.csv
-    python3 doc/plots/make_plots.py lock RUN_FOLDER   # lock transient, from RUN_FOLDER/loop/wave.txt
+    python3 doc/plots/make_plots.py ring RUN_FOLDER [RUN_NAME]  # ring tuning curves, RUN_FOLDER/tuning.csv
+    python3 doc/plots/make_plots.py lock RUN_FOLDER [RUN_NAME]  # lock transient, the settling run's waves
 
-RUN_FOLDER is the bench's run folder under build/signoff/ (it names the run in the plot's title).
+RUN_FOLDER is the bench's run folder under build/signoff/; RUN_NAME (default: the folder) names
+the run in the plot's title.
 Each plot says that it comes from the schematic (transistors with estimated wire loads).
 """
 import pathlib
@@ -21,7 +22,7 @@ from model import lock, ngspice  # noqa: E402
 HERE = pathlib.Path(__file__).resolve().parent
 
 
-def ring(run):
+def ring(run, label):
     rows = np.genfromtxt(run / "tuning.csv", delimiter=",", names=True)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
     names = rows.dtype.names
@@ -31,21 +32,22 @@ def ring(run):
     ax.axhspan(900, 1100, color="C1", alpha=0.15, label="0.9-1.1 GHz")
     ax.set_xlabel("vc (V)")
     ax.set_ylabel("ring frequency (MHz)")
-    ax.set_title(f"Ring tuning, every band, from its ends at vc 0.3 and 1.5 V (schematic)\nrun: ring bench, {run}", fontsize=8)
+    ax.set_title(f"Ring tuning, every band, from its ends at vc 0.3 and 1.5 V (schematic)\nrun: ring bench, {label}", fontsize=8)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(HERE / "ring_tuning.png")
 
 
-def lock_transient(run):
+def lock_transient(run, label):
     """The settling run's phase error and vc: the loop bench's composite (loop/settle.txt), or the
     whole-transistor run (loop_full/wave.txt) when RUN is a loop_full run."""
     if (run / "loop_full/wave.txt").exists():
         waves = ngspice.read_table(run / "loop_full/wave.txt", ["ref", "div", "out", "vc"])
         what, name = "whole loop on transistors (make loop-full)", "lock_transient_full.png"
     else:
-        waves = ngspice.read_table(run / "loop/settle.txt", ["ref", "div", "vc"])
+        settle = next(p for p in (run / "loop/settle/settle.txt", run / "loop/settle.txt") if p.exists())
+        waves = ngspice.read_table(settle, ["ref", "div", "vc"])
         what, name = "composite: transistor PFD, pump, filter, bias; ring and divider as their phase", "lock_transient.png"
     vdd = float(np.max(waves["ref"][1]))
     ref = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
@@ -64,11 +66,12 @@ def lock_transient(run):
     b.set_ylabel("vc (V)")
     b.set_xlabel("time (us)")
     b.grid(alpha=0.3)
-    a.set_title(f"Lock from a 1 ns phase error, spread off, schematic\n{what}\nrun: loop bench, {run}", fontsize=7)
+    a.set_title(f"Lock from a 1 ns phase error (the composite also starts 1 MHz off), spread off, schematic\n{what}\nrun: loop bench, {label}", fontsize=7)
     fig.tight_layout()
     fig.savefig(HERE / name)
 
 
 if __name__ == "__main__":
     kind, folder = sys.argv[1], pathlib.Path(sys.argv[2])
-    {"ring": ring, "lock": lock_transient}[kind](folder)
+    label = sys.argv[3] if len(sys.argv) > 3 else str(folder)
+    {"ring": ring, "lock": lock_transient}[kind](folder, label)
