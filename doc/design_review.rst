@@ -131,7 +131,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - ten cycles also with spread on; count equals the co-simulated n
      - row loop_transistor_count in both modes
-     - loop bench: 0 count errors spread off and on at tt, ss_hot, ff_cold (scratch runs, ss_hot and ff_cold)
+     - loop bench in the CI run of d6f1f46: 0 count errors spread off and on at tt, ss_hot, ff_cold
    * - D5
      - UP/DN pulses 473-612 ps in lock
      - B
@@ -149,7 +149,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - sweeps in one session; costs recorded; no wall-clock caps below signoff's
      - bench costs in doc/bench-cost.md; CI time
-     - costs recorded (doc/loop-cost.md, doc/bench-cost.md); ring 11-16, pump 4.4-5.5, loop about 21-24, model about 20 CPU-minutes a corner, on a loaded machine; CI within 200 core-minutes not yet shown (pending model-bench-cost)
+     - costs recorded (doc/loop-cost.md, doc/bench-cost.md); the CI run of d6f1f46 took 246 CPU-minutes and 37.5 minutes wall on 8 cores: over both aims (pending ci-cost)
    * - D8
      - figures and comments no run shows
      - C
