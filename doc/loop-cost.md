@@ -118,6 +118,6 @@ preset on, and in the closed deck at the same vc differ by 0.3-1.2%).
 
 | run | commit | corner | settling | result |
 |---|---|---|---|---|
-| `make loop-full`, started 00:27 on the session's machine | 3088d0b (cells as then; the pump's enable still shared with the PFD's; reltol 1e-3) | tt | 9 us from a 1 ns phase error, then 100 cycles | not finished: still running after 2 h 38 min (153 CPU minutes) when this page was written, and stopped with the session; no figure. At the step 2 cost of 10-13 s a reference cycle it needs about 2.5-3.5 hours. |
+| `make loop-full`, started 00:27 on an 8-core machine | 3088d0b (cells as then; the pump's enable still shared with the PFD's; reltol 1e-3) | tt | 9 us from a 1 ns phase error, then 100 cycles | not finished: still running after 2 h 38 min (153 CPU minutes) when this page was written, then stopped unfinished; no figure. At the step 2 cost of 10-13 s a reference cycle it needs about 2.5-3.5 hours. |
 
 A run that ends is added here with its lock figures, pass or fail.
