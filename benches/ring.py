@@ -30,10 +30,7 @@ import sys
 import time
 import pathlib
 
-HERE = pathlib.Path(__file__).resolve().parent
-# the project's root first, and not this folder: a bench script here named like a package of the
-# root (benches/model.py) would shadow it
-sys.path[:] = [str(HERE.parent)] + [p for p in sys.path if pathlib.Path(p or ".").resolve() != HERE]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model.ngspice import SimulationFailed, corner, run  # noqa: E402
 
 BANDS = range(64)
