@@ -1,21 +1,27 @@
 """Pump bench: PFD, charge pump, loop filter and bias block on transistors, from real drivers.
 
-Four ngspice runs on the corner signoff gives (figures from the schematic: transistors with
-junction areas and estimated wire loads):
+Four ngspice runs at a corner, two in a mismatch sample (below), on what signoff gives (figures
+from the schematic: transistors with junction areas and estimated wire loads):
 
   1. DC, one session: the pump's output held by a bench source swept over vcp 0.3-1.5 V, its
      controls (up/upb/dn/dnb, en, trim, icp) driven by kit inverters, ibias from citrell_bias.
      Sweeps with UP steered to vcp (DN to the dump node), then DN steered to vcp, then en low
      with both switches on vcp (leakage).
        icp_up_ua, icp_dn_ua        at vcp 0.9 V
+       cp_mismatch_0v9_pct         (Iup - Idn) / Idn at 0.9 V, signed
        cp_mismatch_worst_pct       worst |Iup - Idn| / Idn(0.9 V) over the sweep
        cp_current_err_worst_pct    worst departure of either current from its 0.9 V value
        cp_off_na                   worst |current| into vcp with en low (both switches on vcp)
   2. Transient in lock: ref and div from two PWL sources (50 ps edges behind 100 ohm, kit
      inverters); PFD into the pump into the filter, filter nodes started at 0.9 V; the pump's
-     current into the filter read through a 0 V ammeter. Aligned edges first, then div moved
-     against ref from -50 to +50 ps in 10 ps steps (positive: div late), two cycles a step.
-       cp_charge_fc                net charge into vcp per reference cycle, aligned (mean of 5)
+     current into the filter read through a 0 V ammeter. The PFD's en rises through a kit
+     inverter at 1 ns, so the run starts from the PFD's reset state (with en high from the
+     start, the operating point left the flops' keeper loops at mid-rail: in tt mismatch sample
+     8 both UP switches off and the servo railed, and the charge a cycle rang for about 150 ns).
+     Aligned edges first, then div moved against ref from -50 to +50 ps in 10 ps steps
+     (positive: div late), two cycles a step.
+       cp_charge_fc                net charge into vcp per reference cycle, aligned (mean of 5,
+                                   which must agree: a run still settling fails)
        pfd_up_width_ps, pfd_dn_width_ps, pfd_min_pulse_ps   UP and DN pulse widths at vdd/2,
                                    each on its vcp-side switch gate (upb low, dn high), aligned
        pfd_pulse_ps                the wider of the two mean widths
@@ -27,16 +33,25 @@ junction areas and estimated wire loads):
                                    block's own is printed apart as bias_power_mw)
   3. Static phase offset against vcp, one session: vcp held by a bench source through the
      ammeter at 0.3 to 1.5 V in 0.1 V steps (alter), aligned edges, a transient from the
-     operating point at each; then trim at its two ends (-16, +15) at 0.9 V.
+     operating point at each (PFD en as in 2; one cycle, then two measured, which must agree);
+     then trim at its two ends (-16, +15) at 0.9 V.
+       q_vcp_lo_fc, q_0v9_fc, q_vcp_hi_fc  untrimmed charge a cycle at 0.3, 0.9 and 1.5 V
        spo_worst_ps, spo_at_0v9_ps the untrimmed offset (charge a cycle / gain), the largest in
                                    magnitude over vcp (printed with its sign), and at 0.9 V
        spo_vcp_lo_ps, spo_vcp_hi_ps at 0.3 and 1.5 V
-       trim_lo_fc, trim_hi_fc      charge a cycle at 0.9 V with trim -16 and +15: the trim can
-                                   cancel a sample's offset where cp_charge lies between them
+       trim_lo_fc, trim_hi_fc      charge a cycle at 0.9 V with trim -16 and +15
+       trim_margin_fc              how far zero lies inside them: negative by the charge that
+                                   the trim cannot reach
   4. Start, one session: cp_en rises through a kit inverter with the bias block running, vcp
      held at 0.9 V, UP steered to vcp, then again with DN steered to vcp.
        cp_start_ns                 the later of the two: from cp_en at vdd/2 until the current
                                    into vcp stays within 2% of its DC value
+
+A mismatch sample ($SIGNOFF_SEED set, the header's title "* tt sample N") runs what mismatch
+bears on (44-45 CPU-seconds a sample against 285 for a corner run, tt, scratch runs): run 1 at 0.3, 0.9 and 1.5 V without the leakage
+sweep (icp_up_ua, icp_dn_ua, cp_mismatch_0v9_pct), and run 3 at 0.3, 0.9 and 1.5 V and the trim
+ends (q_*, trim_*). The pulse, gain, linearity, offset in ps and start figures are corner
+figures: their rows have no samples.
 
 Codes: icp = 0101 (15 of 30 units: 5.0 uA from an exact 10 uA ibias), trim = 00000, psel = 01.
 The switching transients run at reltol 1e-4 and chgtol 1e-16 (the default 1e-14 C is some 2000
@@ -65,7 +80,11 @@ CYCLES = 5            # aligned cycles measured
 PHASES_PS = list(range(-50, 51, 10))
 HOLD = 2              # cycles a phase step; the last one is measured
 SPO_VCP = [round(0.3 + 0.1 * k, 2) for k in range(13)]
-SPO_WARM, SPO_CYCLES = 2, 1
+SPO_WARM, SPO_CYCLES = 1, 2   # a held-vcp run: one cycle to settle, two measured, which must agree
+SAMPLE_VCP = [0.3, 0.9, 1.5]  # a mismatch sample's held-vcp runs (untrimmed)
+SAMPLE_DC_STEP = 0.6          # a mismatch sample's DC points: 0.3, 0.9, 1.5 V
+SETTLE_FC, SETTLE_REL = 0.005, 0.02   # cycles of one run agree within 5 aC + 2% of the largest
+PFD_EN_AT = 1e-9              # the PFD leaves reset (its en rises) before the first ref edge at 5 ns
 START_AT, START_RUN = 20e-9, 600e-9
 START_TOL = 0.02
 TSTEP = "2p 20p"      # print step and largest internal step of the switching transients
@@ -89,6 +108,15 @@ def driven(name, level, vdd):
     """A static control through a kit inverter: the source holds the complement."""
     return (f"v_{name} s_{name} 0 {vdd * (1 - level):.4f}\n"
             f"x_{name} s_{name} 0 0 vio vio {name} sky130_fd_sc_hd__inv_1")
+
+
+def pfd_enable(vdd):
+    """The PFD's en through a kit inverter: low at the operating point (both flops reset, both
+    switches on the dump node), rising at PFD_EN_AT. With en high from the start, the operating
+    point leaves the flops' keeper loops balanced at mid-rail, and a mismatch sample can start
+    with the UP switches both off and the servo railed."""
+    return (f"v_pfd_en s_pfd_en 0 pwl(0 {vdd} {PFD_EN_AT:.4e} {vdd} {PFD_EN_AT + EDGE:.4e} 0)\n"
+            f"x_pfd_en s_pfd_en 0 0 vio vio pfd_en sky130_fd_sc_hd__inv_1")
 
 
 def nodeset(netlist):
@@ -120,14 +148,22 @@ def dut(pfd, cp_out, lpf):
 
 PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its outputs unused
 PARKED_LPF = "lvcp lvc"                       # filter on its own held node
+LIVE_PFD = "pfd_en ref div up upb dn dnb"     # PFD driving the pump, its en from pfd_enable
 
 
-def dc_deck(c, folder, kit, ns):
+def dc_deck(c, folder, kit, ns, step=VCP_STEP, leakage=True):
+    """UP steered to vcp, then DN; then (leakage) en low with both switches on vcp."""
     vdd = c["vdd"]
     controls = code_levels() | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
                                 "pd": 0, "psel1": 0, "psel0": 1, "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     table = folder / "dc.txt"
+    if leakage:
+        leak = "\n".join([f"alter v_en dc={vdd}", "alter v_dn dc=0", f"alter v_dnb dc={vdd}", "alter v_up dc=0",
+                          f"alter v_upb dc={vdd}", f"dc vcp {VCP_LO} {VCP_HI + 1e-6} {step}", "let ioff = i(vcp)",
+                          f"wrdata {table} dc1.iup dc2.idn dc3.ioff"])
+    else:
+        leak = f"wrdata {table} dc1.iup dc2.idn"
     return f"""* pump bench, DC: pump currents against vcp
 {preamble(c, kit)}
 {dut(PARKED_PFD, "vcp", PARKED_LPF)}
@@ -147,22 +183,15 @@ cl_nbias nbias 0 100f
 .options method=trap
 .control
 set num_threads=1
-dc vcp {VCP_LO} {VCP_HI + 1e-6} {VCP_STEP}
+dc vcp {VCP_LO} {VCP_HI + 1e-6} {step}
 let iup = i(vcp)
 alter v_up dc={vdd}
 alter v_upb dc=0
 alter v_dn dc=0
 alter v_dnb dc={vdd}
-dc vcp {VCP_LO} {VCP_HI + 1e-6} {VCP_STEP}
+dc vcp {VCP_LO} {VCP_HI + 1e-6} {step}
 let idn = -i(vcp)
-alter v_en dc={vdd}
-alter v_dn dc=0
-alter v_dnb dc={vdd}
-alter v_up dc=0
-alter v_upb dc={vdd}
-dc vcp {VCP_LO} {VCP_HI + 1e-6} {VCP_STEP}
-let ioff = i(vcp)
-wrdata {table} dc1.iup dc2.idn dc3.ioff
+{leak}
 .endc
 .end
 """
@@ -217,11 +246,12 @@ def lock_deck(c, folder, kit, ns):
     t_end = rise_time(len(delays) - 1)
     a0, _ = cycle_window(aligned[0])
     _, a1 = cycle_window(aligned[-1])
-    meas = [f"meas tran q_net integ i(vam) from={a0:.6e} to={a1:.6e}",
-            f"meas tran i_pfd avg i(vdd_pfd) from={a0:.6e} to={a1:.6e}",
+    meas = [f"meas tran i_pfd avg i(vdd_pfd) from={a0:.6e} to={a1:.6e}",
             f"meas tran i_cp avg i(vdd_cp) from={a0:.6e} to={a1:.6e}",
             f"meas tran i_bias avg i(vdd_b) from={a0:.6e} to={a1:.6e}"]
     for j, k in enumerate(aligned):
+        w0, w1 = cycle_window(k)
+        meas.append(f"meas tran qa{j} integ i(vam) from={w0:.6e} to={w1:.6e}")
         td = rise_time(k) - 1e-9
         meas.append(f"meas tran upw{j} trig v(upb) val={vdd / 2} td={td:.6e} fall=1 targ v(upb) val={vdd / 2} td={td:.6e} rise=1")
         meas.append(f"meas tran dnw{j} trig v(dn) val={vdd / 2} td={td:.6e} rise=1 targ v(dn) val={vdd / 2} td={td:.6e} fall=1")
@@ -231,11 +261,12 @@ def lock_deck(c, folder, kit, ns):
     meas = "\n".join(meas)
     return f"""* pump bench, transient: PFD, pump and filter in lock, div swept against ref
 {preamble(c, kit)}
-{dut("en ref div up upb dn dnb", "vcpo", "vcp vc")}
+{dut(LIVE_PFD, "vcpo", "vcp vc")}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 {drivers}
+{pfd_enable(vdd)}
 {clock_front("ref", clock_pwl(vdd, [0.0] * len(delays)))}
 {clock_front("div", clock_pwl(vdd, delays))}
 * ammeter: the pump's current into the filter
@@ -255,33 +286,45 @@ tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}
 """
 
 
-def spo_deck(c, folder, kit, ns):
-    """vcp held by the bench; one transient from the operating point at each vcp, then at 0.9 V
-    with trim at its two ends."""
+def held_plan(sample):
+    """The held-vcp runs, (name, vcp, trim) each: at a corner the untrimmed sweep over SPO_VCP,
+    then the trim ends at 0.9 V; in a mismatch sample, SAMPLE_VCP and the trim ends."""
+    vcps = SAMPLE_VCP if sample else SPO_VCP
+    return ([(f"v{j}", v, TRIM) for j, v in enumerate(vcps)]
+            + [(f"t{name}", 0.9, t) for name, t in zip(("lo", "hi"), TRIM_ENDS)])
+
+
+def held_measures(plan):
+    """The measure names of a held-vcp deck: q<run><k>, one per measured cycle k."""
+    return [f"q{name}{k}" for name, _, _ in plan for k in range(SPO_CYCLES)]
+
+
+def spo_deck(c, folder, kit, ns, plan=None):
+    """vcp held by the bench; one transient from the operating point for each run of the plan
+    (vcp and trim), SPO_CYCLES cycles measured one by one after SPO_WARM."""
+    plan = held_plan(False) if plan is None else plan
     vdd = c["vdd"]
     controls = code_levels() | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     n = SPO_WARM + SPO_CYCLES
     t_end = rise_time(n)
-    w0, _ = cycle_window(SPO_WARM)
-    _, w1 = cycle_window(n - 1)
     runs = []
-    for j, v in enumerate(SPO_VCP):
-        runs += [f"alter vcp dc={v}", f"tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}",
-                 f"meas tran qv{j} integ i(vam) from={w0:.6e} to={w1:.6e}"]
-    runs.append("alter vcp dc=0.9")
-    for name, t in zip(("lo", "hi"), TRIM_ENDS):
+    for name, v, t in plan:
+        runs.append(f"alter vcp dc={v}")
         runs += [f"alter v_{b} dc={vdd * (1 - lv):.4f}" for b, lv in code_levels(t).items() if b.startswith("trim")]
-        runs += [f"tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}",
-                 f"meas tran qt{name} integ i(vam) from={w0:.6e} to={w1:.6e}"]
+        runs.append(f"tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}")
+        for k in range(SPO_CYCLES):
+            w0, w1 = cycle_window(SPO_WARM + k)
+            runs.append(f"meas tran q{name}{k} integ i(vam) from={w0:.6e} to={w1:.6e}")
     runs = "\n".join(runs)
     return f"""* pump bench, transient: untrimmed offset against vcp, trim ends
 {preamble(c, kit)}
-{dut("en ref div up upb dn dnb", "vcpo", "vcp vc")}
+{dut(LIVE_PFD, "vcpo", "vcp vc")}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 {drivers}
+{pfd_enable(vdd)}
 {clock_front("ref", clock_pwl(vdd, [0.0] * (n + 1)))}
 {clock_front("div", clock_pwl(vdd, [0.0] * (n + 1)))}
 * the pump's output held by the bench through the ammeter (the filter's 236 pF moves < 1 mV a
@@ -407,6 +450,60 @@ def spo_figures(vcp, charges_fc, gain_fc_per_ps):
     return worst, spo[k9[0]], spo[int(np.argmin(v))], spo[int(np.argmax(v))]
 
 
+def settled_charge(charges_fc, what):
+    """The mean charge a cycle over cycles of one run, which must agree within SETTLE_FC plus
+    SETTLE_REL of the largest magnitude: a run still settling from its start fails."""
+    import numpy as np
+    q = np.asarray(charges_fc, dtype=float)
+    if q.size < 2 or not np.all(np.isfinite(q)):
+        raise ngspice.SimulationFailed(f"{what}: fewer than two cycles, or non-finite charge")
+    spread = q.max() - q.min()
+    if spread > SETTLE_FC + SETTLE_REL * max(abs(q)):
+        raise ngspice.SimulationFailed(f"{what}: charge a cycle not settled ({', '.join(f'{x:.4f}' for x in q)} fC)")
+    return float(q.mean())
+
+
+def mismatch_0v9(vcp, iup, idn):
+    """(Iup, Idn at 0.9 V, (Iup - Idn) / Idn in %, signed: negative when UP is the weaker)."""
+    import numpy as np
+    v, up, dn = (np.asarray(x, dtype=float) for x in (vcp, iup, idn))
+    if v.size < 3 or not (v.size == up.size == dn.size) or not np.all(np.isfinite([*v, *up, *dn])):
+        raise ngspice.SimulationFailed("DC points: too few, unequal or non-finite")
+    k9 = np.flatnonzero(abs(v - 0.9) < 1e-6)
+    if k9.size != 1:
+        raise ngspice.SimulationFailed("DC points hold no 0.9 V")
+    up9, dn9 = up[k9[0]], dn[k9[0]]
+    if not (up9 > 0 and dn9 > 0):
+        raise ngspice.SimulationFailed(f"pump currents at 0.9 V have the wrong sign: up {up9:.3e}, dn {dn9:.3e}")
+    return up9, dn9, 100 * (up9 - dn9) / dn9
+
+
+def trim_margin(lo_fc, hi_fc):
+    """How far zero lies inside the charge that the trim's two ends give, in fC: positive when
+    the trim can cancel the offset, negative by the charge that it cannot reach. The low end
+    must give less charge than the high end (UP grows with the trim code)."""
+    import numpy as np
+    if not np.all(np.isfinite([lo_fc, hi_fc])):
+        raise ngspice.SimulationFailed("trim ends: non-finite charge")
+    if not lo_fc < hi_fc:
+        raise ngspice.SimulationFailed(f"trim acts the wrong way: {lo_fc:.4f} fC at its low end, {hi_fc:.4f} at its high end")
+    return min(-lo_fc, hi_fc)
+
+
+def sample_of(seed, title):
+    """The mismatch sample's number, or 0 for a corner run, from $SIGNOFF_SEED and the header's
+    title line ("* tt sample 8"); they must agree."""
+    found = re.search(r"\bsample (\d+)\s*$", title.strip())
+    seed = seed.strip()
+    if seed and not (seed.isdigit() and int(seed) > 0):
+        raise ngspice.SimulationFailed(f"SIGNOFF_SEED {seed!r} is not a number")
+    if not title.startswith("*"):
+        raise ngspice.SimulationFailed(f"header starts with {title[:40]!r}, not a title line")
+    if bool(seed) != bool(found) or (found and int(found[1]) != int(seed)):
+        raise ngspice.SimulationFailed(f"SIGNOFF_SEED {seed!r} and header title {title.strip()!r} disagree on the sample")
+    return int(seed) if seed else 0
+
+
 def settle_time(t, i, t_on, final, tol=START_TOL):
     """Time from t_on until i stays within tol of final to the end of the record. Fails when
     the record does not reach past t_on, is not finite, or ends outside the band."""
@@ -442,42 +539,64 @@ def start_time(sides, vdd):
     return max(settle_time(t, i, edge_time(t, en, vdd / 2), dc) for t, i, en, dc in sides)
 
 
-def main():
-    import numpy as np
-    c = ngspice.corner()
-    folder = pathlib.Path(c["dir"]) / "pump"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = c["netlist"].read_text()
-    for cell in ("citrell_pfd", "citrell_cp", "citrell_lpf", "citrell_bias"):
-        if f".subckt {cell} " not in netlist.lower():
-            raise ngspice.SimulationFailed(f"{cell} is not in the bench netlist {c['netlist']}")
-    kit = ngspice.kit_cells(KIT, folder)
-    ns = nodeset(netlist)
-    vdd = c["vdd"]
+def held_charges(s, plan):
+    """{run name: settled charge a cycle in fC} from a held-vcp deck's measures."""
+    return {name: settled_charge([s[f"q{name}{k}"] * 1e15 for k in range(SPO_CYCLES)], f"held-vcp run {name} ({v} V, trim {t})")
+            for name, v, t in plan}
 
+
+def sample_figures(c, folder, kit, ns):
+    """A mismatch sample: what mismatch bears on, the pump's UP/DN currents at three vcp points
+    and the untrimmed and trim-end charge with vcp held; the pulse, linearity and start runs are
+    corner figures."""
+    ngspice.run(dc_deck(c, folder, kit, ns, step=SAMPLE_DC_STEP, leakage=False), folder, "pump_dc")
+    data = ngspice.read_table(folder / "dc.txt", ["iup", "idn"])
+    vcp, iup = data["iup"]
+    up9, dn9, mismatch9 = mismatch_0v9(vcp, iup, data["idn"][1])
+    plan = held_plan(True)
+    _, s = ngspice.run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
+    q = held_charges(s, plan)
+    return {
+        "icp_up_ua": up9 * 1e6,
+        "icp_dn_ua": dn9 * 1e6,
+        "cp_mismatch_0v9_pct": mismatch9,
+        "q_vcp_lo_fc": q["v0"],
+        "q_0v9_fc": q["v1"],
+        "q_vcp_hi_fc": q["v2"],
+        "trim_lo_fc": q["tlo"],
+        "trim_hi_fc": q["thi"],
+        "trim_margin_fc": trim_margin(q["tlo"], q["thi"]),
+    }
+
+
+def corner_figures(c, folder, kit, ns):
+    import numpy as np
+    vdd = c["vdd"]
     ngspice.run(dc_deck(c, folder, kit, ns), folder, "pump_dc")
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn", "ioff"])
     vcp, iup = data["iup"]
     up9, dn9, mismatch, error = dc_figures(vcp, iup, data["idn"][1])
+    _, _, mismatch9 = mismatch_0v9(vcp, iup, data["idn"][1])
     ioff = data["ioff"][1]
 
     _, m = ngspice.run(lock_deck(c, folder, kit, ns), folder, "pump_tran",
-                       expect=["q_net", "i_pfd", "i_cp", "i_bias"]
+                       expect=["i_pfd", "i_cp", "i_bias"] + [f"qa{k}" for k in range(CYCLES)]
                        + [f"upw{k}" for k in range(CYCLES)] + [f"dnw{k}" for k in range(CYCLES)]
                        + [f"qp{j}" for j in range(len(PHASES_PS))])
     upw = np.array([m[f"upw{k}"] for k in range(CYCLES)])
     dnw = np.array([m[f"dnw{k}"] for k in range(CYCLES)])
     if min(upw.min(), dnw.min()) <= 0 or max(upw.max(), dnw.max()) > T_REF / 2:
         raise ngspice.SimulationFailed(f"implausible pulse widths: up {upw.min():.3e}-{upw.max():.3e}, dn {dnw.min():.3e}-{dnw.max():.3e}")
-    charge = m["q_net"] / CYCLES
+    charge = settled_charge([m[f"qa{k}"] * 1e15 for k in range(CYCLES)], "lock run, aligned cycles")
     qp = [m[f"qp{j}"] * 1e15 for j in range(len(PHASES_PS))]
     gain, linearity = gain_figures(PHASES_PS, qp)
     p_pump = -(m["i_pfd"] + m["i_cp"]) * vdd
     p_bias = -m["i_bias"] * vdd
 
-    _, s = ngspice.run(spo_deck(c, folder, kit, ns), folder, "pump_spo",
-                       expect=[f"qv{j}" for j in range(len(SPO_VCP))] + ["qtlo", "qthi"])
-    qv = [s[f"qv{j}"] / SPO_CYCLES * 1e15 for j in range(len(SPO_VCP))]
+    plan = held_plan(False)
+    _, s = ngspice.run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
+    q = held_charges(s, plan)
+    qv = [q[f"v{j}"] for j in range(len(SPO_VCP))]
     spo_worst, spo9, spo_lo, spo_hi = spo_figures(SPO_VCP, qv, gain)
 
     ngspice.run(start_deck(c, folder, kit, ns), folder, "pump_start")
@@ -487,30 +606,51 @@ def main():
         sides.append((*st["i"], st["en"][1], dc))
     start = start_time(sides, vdd)
 
-    figures = {
+    return {
         "icp_up_ua": up9 * 1e6,
         "icp_dn_ua": dn9 * 1e6,
+        "cp_mismatch_0v9_pct": mismatch9,
         "cp_mismatch_worst_pct": mismatch,
         "cp_current_err_worst_pct": error,
         "cp_off_na": max(abs(ioff)) * 1e9,
-        "cp_charge_fc": charge * 1e15,
+        "cp_charge_fc": charge,
         "pfd_up_width_ps": upw.mean() * 1e12,
         "pfd_dn_width_ps": dnw.mean() * 1e12,
         "pfd_min_pulse_ps": min(upw.min(), dnw.min()) * 1e12,
         "pfd_pulse_ps": max(upw.mean(), dnw.mean()) * 1e12,
         "gain_fc_per_ps": gain,
         "gain_linearity_pct": linearity,
-        "static_phase_ps": charge * 1e15 / gain,
+        "static_phase_ps": charge / gain,
+        "q_vcp_lo_fc": qv[0],
+        "q_0v9_fc": qv[SPO_VCP.index(0.9)],
+        "q_vcp_hi_fc": qv[-1],
         "spo_worst_ps": spo_worst,
         "spo_at_0v9_ps": spo9,
         "spo_vcp_lo_ps": spo_lo,
         "spo_vcp_hi_ps": spo_hi,
-        "trim_lo_fc": s["qtlo"] / SPO_CYCLES * 1e15,
-        "trim_hi_fc": s["qthi"] / SPO_CYCLES * 1e15,
+        "trim_lo_fc": q["tlo"],
+        "trim_hi_fc": q["thi"],
+        "trim_margin_fc": trim_margin(q["tlo"], q["thi"]),
         "cp_start_ns": start * 1e9,
         "pump_power_mw": p_pump * 1e3,
         "bias_power_mw": p_bias * 1e3,
     }
+
+
+def main():
+    import os
+    c = ngspice.corner()
+    folder = pathlib.Path(c["dir"]) / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = c["netlist"].read_text()
+    for cell in ("citrell_pfd", "citrell_cp", "citrell_lpf", "citrell_bias"):
+        if f".subckt {cell} " not in netlist.lower():
+            raise ngspice.SimulationFailed(f"{cell} is not in the bench netlist {c['netlist']}")
+    title = c["header"].read_text().split("\n", 1)[0]
+    sample = sample_of(os.environ.get("SIGNOFF_SEED", ""), title)
+    kit = ngspice.kit_cells(KIT, folder)
+    ns = nodeset(netlist)
+    figures = (sample_figures if sample else corner_figures)(c, folder, kit, ns)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

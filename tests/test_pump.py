@@ -232,3 +232,123 @@ def test_every_deck_starts_with_the_same_cells_in_the_same_order(tmp_path):
         instances = [line.split()[0] for line in deck.splitlines() if line[:1].lower() == "x"]
         assert instances[:4] == ["xpfd", "xcp", "xlpf", "xbias"]
         assert not {"xpfd", "xcp", "xlpf", "xbias"} & set(instances[4:])
+
+
+def test_the_sample_decks_start_with_the_same_cells_too(tmp_path):
+    c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    kit = tmp_path / "kit.spice"
+    decks = [pump.dc_deck(c, tmp_path, kit, "", step=pump.SAMPLE_DC_STEP, leakage=False),
+             pump.spo_deck(c, tmp_path, kit, "", pump.held_plan(True))]
+    for deck in decks:
+        instances = [line.split()[0] for line in deck.splitlines() if line[:1].lower() == "x"]
+        assert instances[:4] == ["xpfd", "xcp", "xlpf", "xbias"]
+
+
+@pytest.mark.parametrize("make", [pump.lock_deck, pump.spo_deck])
+def test_a_live_pfd_starts_in_reset(tmp_path, make):
+    # its en is low at the operating point (the source of the inverter high) and rises before
+    # the first ref edge
+    c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    deck = make(c, tmp_path, tmp_path / "kit.spice", "")
+    pfd = next(line for line in deck.splitlines() if line.startswith("xpfd"))
+    assert pfd.split()[3] == "pfd_en"
+    source = next(line for line in deck.splitlines() if line.startswith("v_pfd_en"))
+    points = np.array(source[source.index("pwl(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    assert points[0, 1] == 1.8 and points[-1, 1] == 0
+    assert points[-1, 0] < pump.rise_time(0)
+    assert "x_pfd_en s_pfd_en 0 0 vio vio pfd_en" in deck
+
+
+# held-vcp runs and a mismatch sample's figures
+
+def test_held_plans():
+    corner, sample = pump.held_plan(False), pump.held_plan(True)
+    assert [v for _, v, t in corner if t == 0] == pump.SPO_VCP
+    assert [v for _, v, t in sample if t == 0] == [0.3, 0.9, 1.5]
+    for plan in (corner, sample):
+        assert [(v, t) for name, v, t in plan if name.startswith("t")] == [(0.9, -16), (0.9, 15)]
+
+
+def test_each_held_run_sets_every_trim_bit_and_measures_its_cycles(tmp_path):
+    c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    plan = pump.held_plan(True)
+    deck = pump.spo_deck(c, tmp_path, tmp_path / "kit.spice", "", plan)
+    runs = deck[deck.index("set num_threads"):].split("alter vcp")[1:]
+    assert len(runs) == len(plan)
+    for (name, v, t), run in zip(plan, runs):
+        assert run.startswith(f" dc={v}")
+        assert sum(f"alter v_trim{b} dc=" in run for b in range(5)) == 5
+        levels = pump.code_levels(t)
+        for b in range(5):
+            assert f"alter v_trim{b} dc={1.8 * (1 - levels[f'trim{b}']):.4f}" in run
+    measured = [line.split()[2] for line in deck.splitlines() if line.startswith("meas tran q")]
+    assert measured == pump.held_measures(plan)
+
+
+def test_settled_cycles_give_their_mean():
+    assert pump.settled_charge([-0.069, -0.0695, -0.0692], "x") == pytest.approx(-0.06923, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_run_still_ringing_fails_in_either_order(order):
+    # a start still ringing (a sample whose PFD began at mid-rail: -0.14, then -0.18 fC)
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settled_charge([-0.1417, -0.1813][::order], "x")
+
+
+def test_settling_tolerance_grows_with_the_charge():
+    assert pump.settled_charge([-1.00, -1.02], "x") == pytest.approx(-1.01)   # 2% of 1 fC + 5 aC
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settled_charge([-1.00, -1.04], "x")
+
+
+@pytest.mark.parametrize("q", [[0.1], [0.1, np.nan], []])
+def test_one_cycle_or_garbled_charge_fails(q):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.settled_charge(q, "x")
+
+
+DC3 = np.array([0.3, 0.9, 1.5])
+
+
+@pytest.mark.parametrize("up, dn, pct", [(5.052e-6, 6.096e-6, -17.126), (6.298e-6, 5.727e-6, 9.970)])
+def test_mismatch_at_0v9_with_its_sign(up, dn, pct):
+    up9, dn9, mismatch = pump.mismatch_0v9(DC3, np.array([1e-6, up, 9e-6]), np.array([2e-6, dn, 8e-6]))
+    assert (up9, dn9) == (up, dn)
+    assert mismatch == pytest.approx(pct, abs=1e-3)
+
+
+def test_mismatch_without_a_0v9_point_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.mismatch_0v9(DC3 + 0.05, np.full(3, 5e-6), np.full(3, 5e-6))
+
+
+@pytest.mark.parametrize("up, dn", [(-5e-6, 5e-6), (5e-6, np.nan), (5e-6, -5e-6)])
+def test_mismatch_of_wrong_sign_or_garbled_currents_fails(up, dn):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.mismatch_0v9(DC3, np.array([5e-6, up, 5e-6]), np.array([5e-6, dn, 5e-6]))
+
+
+@pytest.mark.parametrize("lo, hi, margin", [(-0.1, 0.25, 0.1), (-0.3, 0.05, 0.05),
+                                            (-0.43, -0.075, -0.075), (0.1, 0.3, -0.1)])
+def test_trim_margin(lo, hi, margin):
+    assert pump.trim_margin(lo, hi) == pytest.approx(margin)
+
+
+@pytest.mark.parametrize("lo, hi", [(0.25, -0.1), (0.1, 0.1), (np.nan, 0.1), (-0.1, np.inf)])
+def test_trim_acting_the_wrong_way_or_garbled_fails(lo, hi):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.trim_margin(lo, hi)
+
+
+@pytest.mark.parametrize("seed, title, sample", [("", "* tt", 0), ("8", "* tt sample 8", 8),
+                                                 ("30001", "* tt vdd=1.7 sample 30001", 30001)])
+def test_sample_read_from_seed_and_title(seed, title, sample):
+    assert pump.sample_of(seed, title) == sample
+
+
+@pytest.mark.parametrize("seed, title", [("8", "* tt"), ("", "* tt sample 8"), ("3", "* tt sample 8"),
+                                         ("x", "* tt sample 8"), ("0", "* tt sample 0"), ("8", ".param a=1")])
+def test_seed_and_title_that_disagree_or_are_garbled_fail(seed, title):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.sample_of(seed, title)
