@@ -6,10 +6,12 @@ corner (measured: doc/loop-cost.md), so this bench runs the composite that the s
 puts in its place, and names the run of each figure:
 
   1. calibration (schematic): the whole IP open loop (PFD off, pump on, filter preset on, the
-     divider at n = 10), one short transient for each band that model/calibration.py's band
+     divider at n = 10), one 65 ns transient for each band that model/calibration.py's band
      search visits, with vc at the centre preset that the bias cell's psel gives; the count of DIV
      edges in 1024 reference cycles is the ring's frequency times 1024 T_ref / N, rounded
-     down. On the chosen band, the Kvco count at the low and high presets (4096 cycles), then
+     down. The frequency is read over 55-65 ns, once the bias's vtune loop has settled from the
+     kick of the ring's start (a ring that still moves by more than RING_DRIFT_MAX from 40-50 ns
+     fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco count at the low and high presets (4096 cycles), then
      the pump range code for that Kvco. Trim stays 0: the trim in lock is the logic's next
      step. f(vc) through the three presets' measured vc as a quadratic gives the locked
      control voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
@@ -21,8 +23,9 @@ puts in its place, and names the run of each figure:
      changing from cycle to cycle; its ten cycles start SPREAD_SKIP cycles later, past the
      modulator's first words of 10). Every analog block as transistors (cells/citrell.spice),
      the reference through a kit inverter; the filter preset to vc_lock, the pump enabled from
-     the start and the PFD 3 ns before the first compared edge, the reference TR_LEAD ahead of
-     the divided edge, ten reference cycles with the loop closed. Each divided cycle's count of
+     the start and the PFD 3 ns before the first compared edge (the first divided edge after
+     TR_FIRST, once the ring's start has settled, found by an open probe run), the reference
+     TR_LEAD ahead of the divided edge, ten reference cycles with the loop closed. Each divided cycle's count of
      output edges must equal the word at the divider's pins at the edge that starts it:
      tr_count_errors over both runs; tr_dvc_mv (the change of vc, positive when the correction
      has the right sign, since ref leads), tr_fout_mhz and power_mw from the spread-off run.
@@ -39,7 +42,8 @@ puts in its place, and names the run of each figure:
      error of the preset offset): step_error_pct, the largest difference of the phase-error
      trajectories over the run, as a share of the phase step.
 
-Steps 3 and 4 run side by side (two ngspice processes, one thread each; CITRELL_LOOP_JOBS=1
+Ring, transistor and settling runs use KLU (ff_cold, the settling run's first 1.5 us: phase
+errors within 2 ps of the default solver's, 35% less CPU). Steps 3 and 4 run side by side (two ngspice processes, one thread each; CITRELL_LOOP_JOBS=1
 runs them one after the other). The whole-transistor
 settling run is `make loop-full` (benches/loop_full.py); its recorded results are in
 doc/loop-cost.md. Exits non-zero when any simulation or measure fails or calibration fails.
@@ -48,6 +52,7 @@ import concurrent.futures
 import math
 import os
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -80,9 +85,15 @@ SPREAD_SKIP = 4          # spread on: the ten cycles start this many after the f
 # The bias cell's preset select (cells/citrell_bias.spice): psel1 psel0, and the nominal voltage
 # that the logic's Kvco count divides by.
 PSEL = {"lo": ((0, 0), 0.75), "centre": ((0, 1), 0.90), "hi": ((1, 0), 1.05)}
-RING_STOP = 16e-9        # ring transient
-RING_SETTLED = 5e-9      # frequency from clk_out's edges after this (tt, band 16: 5-16 ns and 20-40 ns agree to 0.003%)
+# The ring's start kicks the bias's vtune loop, which rings back over 45-60 ns (ff_cold band 2:
+# vtune +28 mV at 7-12 ns, the ring 1.1% slow; ss_hot band 9 still 0.09% slow at 50 ns). Every
+# ring frequency is read after it, and every closed transistor run compares edges after it.
+RING_STOP = 65e-9        # ring transient
+RING_SETTLED = 55e-9     # frequency from clk_out's edges after this (within 0.03% of 80 ns, three corners)
+RING_EARLY = (40e-9, 50e-9)   # an earlier window: the ring's drift from it to the last
+RING_DRIFT_MAX = 0.25    # % between the two windows, else the ring has not settled (start window: 1.1%)
 RING_EDGES_MIN = 6
+TR_FIRST = RING_SETTLED  # transistor runs: the first compared divided edge comes after the ring's start has settled
 FILTER_F = (3e3, 30e6)   # AC span of the filter fit
 
 
@@ -132,6 +143,18 @@ def report(figures):
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
 
 
+ANALYSIS_TIME = re.compile(rf"(?m)^Total analysis time \(seconds\) = ({ngspice.NUMBER})\s*$")
+
+
+def analysis_cpu_s(log):
+    """The CPU seconds of a run's analyses, as `rusage time` prints them (the deck's reading and
+    the model setup not included); a log without the line fails."""
+    found = ANALYSIS_TIME.findall(log)
+    if not found:
+        raise ngspice.SimulationFailed("no 'Total analysis time' in the run's log (rusage time)")
+    return float(found[-1])
+
+
 # ---------------------------------------------------------------------------------------------
 # 1. calibration on the transistor ring
 
@@ -150,6 +173,8 @@ class Ring:
     def __init__(self, c, folder):
         self.c, self.folder = c, pathlib.Path(folder)
         self.runs = {}
+        self.drifts = []
+        self.cpu_s = 0.0
 
     def deck(self, band, preset):
         vdd = self.c["vdd"]
@@ -170,10 +195,11 @@ cload clk_out 0 20f   $ the PHY's clock input and its route
 .ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd - 0.6}
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran {TSTEP:.3e} {RING_STOP:.3e} 0 {TSTEP:.3e}
-meas tran vc_v avg v(vc) from=2n to={RING_STOP:.3e}
-meas tran vpre_v avg v(xdut.vpreset) from=2n to={RING_STOP:.3e}
+meas tran vc_v avg v(vc) from={RING_SETTLED:.3e} to={RING_STOP:.3e}
+meas tran vpre_v avg v(xdut.vpreset) from={RING_SETTLED:.3e} to={RING_STOP:.3e}
+rusage time
 set numdgt=15
 wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
 .endc
@@ -186,12 +212,15 @@ wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
         if key not in self.runs:
             start = time.process_time()
             name = self.name(band, preset)
-            _, v = ngspice.run(self.deck(band, preset), self.folder, name, expect=["vc_v", "vpre_v"])
+            log, v = ngspice.run(self.deck(band, preset), self.folder, name, expect=["vc_v", "vpre_v"])
+            self.cpu_s += analysis_cpu_s(log)
             if abs(v["vc_v"] - v["vpre_v"]) > 5e-3 or not 0.3 <= v["vc_v"] <= 1.5:
                 raise ngspice.SimulationFailed(f"band {band}, preset {preset}: vc {v['vc_v']:.4f} V against vpreset {v['vpre_v']:.4f} V")
-            f = ring_frequency(*ngspice.read_table(self.folder / f"{name}.txt", ["out"])["out"], self.c["vdd"])
+            f, drift = settled_frequency(*ngspice.read_table(self.folder / f"{name}.txt", ["out"])["out"], self.c["vdd"])
             self.runs[key] = (f, v["vc_v"])
-            print(f"ring band {band} preset {preset}: {f / 1e6:.3f} MHz at vc {v['vc_v']:.4f} V (schematic)", flush=True)
+            self.drifts.append(drift)
+            print(f"ring band {band} preset {preset}: {f / 1e6:.3f} MHz at vc {v['vc_v']:.4f} V, "
+                  f"{drift:+.3f}% from {RING_EARLY[0] * 1e9:g}-{RING_EARLY[1] * 1e9:g} ns (schematic)", flush=True)
         return self.runs[key]
 
     @staticmethod
@@ -202,17 +231,28 @@ wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
         return count_of(self.measure(band, preset)[0], cycles)
 
 
-def ring_frequency(t, v, vdd, settled=RING_SETTLED, least=RING_EDGES_MIN):
-    """Mean frequency of clk_out from its rising edges after SETTLED: (edges - 1) over the time
-    from the first to the last; fewer than LEAST edges fail."""
+def ring_frequency(t, v, vdd, settled=RING_SETTLED, least=RING_EDGES_MIN, until=math.inf):
+    """Mean frequency of clk_out from its rising edges from SETTLED to UNTIL: (edges - 1) over
+    the time from the first to the last; fewer than LEAST edges fail."""
     try:
         edges = lock.rising_edges(t, v, vdd / 2, "clk_out")
     except ValueError as error:
         raise ngspice.SimulationFailed(f"the ring does not run: {error}") from error
-    edges = edges[edges >= settled]
+    edges = edges[(edges >= settled) & (edges <= until)]
     if edges.size < least:
-        raise ngspice.SimulationFailed(f"{edges.size} rising edges of clk_out after {settled * 1e9:g} ns, fewer than {least}")
+        raise ngspice.SimulationFailed(f"{edges.size} rising edges of clk_out from {settled * 1e9:g} ns, fewer than {least}")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def settled_frequency(t, v, vdd, settled=RING_SETTLED, early=RING_EARLY, most=RING_DRIFT_MAX):
+    """(frequency after SETTLED, its drift in % from the EARLY window): a ring whose frequency
+    still moves by more than MOST % between the two windows has not settled, and fails."""
+    f = ring_frequency(t, v, vdd, settled)
+    drift = 100 * (f / ring_frequency(t, v, vdd, early[0], until=early[1]) - 1)
+    if not abs(drift) <= most:
+        raise ngspice.SimulationFailed(f"the ring has not settled: {drift:+.3f}% from {early[0] * 1e9:g}-{early[1] * 1e9:g} ns "
+                                       f"to after {settled * 1e9:g} ns, more than {most}%")
+    return f, drift
 
 
 def fit_quadratic(vcs, freqs):
@@ -265,6 +305,8 @@ def calibrate(c, folder):
         "cal_kvco_count_hi": kvco.counts[1],
         "cal_kvco_mhz_per_v": kvco.kvco_hz_per_v / 1e6,
         "ring_runs": len(ring.runs),
+        "ring_settle_drift_pct": max(ring.drifts, key=abs),
+        "ring_cpu_s": ring.cpu_s,
         "vpreset_lo_v": points[0][1],
         "vpreset_centre_v": points[1][1],
         "vpreset_hi_v": points[2][1],
@@ -402,12 +444,13 @@ cload clk_out 0 20f   $ the PHY's clock input and its route
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 save v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0) i(vdd_ip)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 set numdgt=15
 wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0)
 meas tran i_ip avg i(vdd_ip) from={max(tstop - window * T_REF, 0):.6e} to={tstop:.6e}
+rusage time
 .endc
 .end
 """
@@ -424,20 +467,22 @@ def link_cosim(folder):
     link.symlink_to(ROOT / "build/cosim/citrell_mash.vvp")
 
 
-def divided_edge(c, folder, cal, vc0):
-    """Open loop from the preset: the time of the third divided edge after the divider's reset,
-    the first one the closed runs compare (the runs are the same up to the pump's start; with
-    spread on the first words are 10 too)."""
+def divided_edge(c, folder, cal, vc0, after=TR_FIRST):
+    """Open loop from the preset: the time of the first divided edge after AFTER (the ring and
+    the bias settled from the ring's start), the first one the closed runs compare (the runs are
+    the same up to the PFD's start; with spread on the first words are 10 too)."""
     vdd = c["vdd"]
     link_cosim(folder)
-    probe = T_RSTB + 3 * T_REF                    # the third edge comes about 24 ns after the reset
-    ngspice.run(transistor_deck(c, folder, cal, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
+    probe = after + T_REF + 2e-9                  # one divided cycle, and a ring a few % slow
+    log, _ = ngspice.run(transistor_deck(c, folder, cal, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
     waves = ngspice.read_table(folder / "wave.txt", WAVES)
     edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
-    edges = edges[edges > T_RSTB]
-    if len(edges) < 3:
-        raise ngspice.SimulationFailed(f"the transistor divider gave {len(edges)} edges after reset")
-    return edges[2]
+    if np.sum(edges > T_RSTB) < 3:
+        raise ngspice.SimulationFailed(f"the transistor divider gave {np.sum(edges > T_RSTB)} edges after reset")
+    edges = edges[edges >= after]
+    if len(edges) < 1:
+        raise ngspice.SimulationFailed(f"no divided edge from {after * 1e9:g} to {probe * 1e9:g} ns in the open transistor run")
+    return edges[0], analysis_cpu_s(log)
 
 
 def words_at(times, bit_waves, vdd):
@@ -491,7 +536,7 @@ def transistor_run(c, folder, cal, vc0, first, spread, skip=0):
     start_at = first + skip * T_REF
     tstop = start_at + (TR_CYCLES + 0.5) * T_REF     # half a cycle spare: the ring may run a few % off
     start = time.time()
-    _, values = ngspice.run(transistor_deck(c, folder, cal, vc0, pfd_en_at, ref_delay, tstop, spread), folder, "closed", expect=["i_ip"])
+    log, values = ngspice.run(transistor_deck(c, folder, cal, vc0, pfd_en_at, ref_delay, tstop, spread), folder, "closed", expect=["i_ip"])
     wall = time.time() - start
     waves = ngspice.read_table(folder / "wave.txt", WAVES)
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
@@ -502,13 +547,13 @@ def transistor_run(c, folder, cal, vc0, first, spread, skip=0):
     words = words_at(edges - WORD_SAMPLE, [waves[b] for b in ("n3", "n2", "n1", "n0")], vdd)
     r = transistor_checks(div, out, waves["vc"], start_at, ratios=words)
     r |= {"words": words, "power_mw": -values["i_ip"] * vdd * 1e3, "sim_ns": tstop * 1e9,
-          "wall_s_per_ref_cycle": wall / (tstop / T_REF)}
+          "wall_s_per_ref_cycle": wall / (tstop / T_REF), "cpu_s": analysis_cpu_s(log)}
     return r
 
 
 def transistors(c, folder, cal, vc0):
     """The spread-off and spread-on runs (the probe for the first compared edge first)."""
-    first = divided_edge(c, folder / "tr_probe", cal, vc0)
+    first, probe_cpu = divided_edge(c, folder / "tr_probe", cal, vc0)
     off = transistor_run(c, folder / "tr_off", cal, vc0, first, spread=False)
     on = transistor_run(c, folder / "tr_on", cal, vc0, first, spread=True, skip=SPREAD_SKIP)
     for name, r in (("off", off), ("on", on)):
@@ -527,6 +572,10 @@ def transistors(c, folder, cal, vc0):
         "power_mw": off["power_mw"],
         "tr_sim_ns": off["sim_ns"],
         "tr_wall_s_per_ref_cycle": max(off["wall_s_per_ref_cycle"], on["wall_s_per_ref_cycle"]),
+        "tr_first_edge_ns": first * 1e9,
+        "tr_probe_cpu_s": probe_cpu,
+        "tr_off_cpu_s": off["cpu_s"],
+        "tr_on_cpu_s": on["cpu_s"],
     }
 
 
@@ -558,16 +607,17 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 .ic v(vcp)={vc0:.5f} v(xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f} v(xvco.th)=0
 .control
 set num_threads=1
-option method=trap reltol=3e-4
+option method=trap reltol=3e-4 klu
 save v(refc) v(div) v(vc)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX_PHASE:.3e}
 set numdgt=15
 wrdata {folder}/settle.txt v(refc) v(div) v(vc)
+rusage time
 .endc
 .end
 """
     start = time.time()
-    ngspice.run(deck, folder, "settle", minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
+    log, _ = ngspice.run(deck, folder, "settle", minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
     wall = time.time() - start
     waves = ngspice.read_table(folder / "settle.txt", ["ref", "div", "vc"])
     t_end = waves["ref"][0][-1]
@@ -578,7 +628,8 @@ wrdata {folder}/settle.txt v(refc) v(div) v(vc)
     ref_edges = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
     div_edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
     t_ref, err = lock.phase_errors(ref_edges[ref_edges >= begin], div_edges[div_edges >= begin], T_REF, (begin, t_end))
-    result |= {"wall": wall, "cycles": tstop / T_REF, "sim_us": tstop * 1e6, "t_ref": t_ref, "err": err}
+    result |= {"wall": wall, "cycles": tstop / T_REF, "sim_us": tstop * 1e6, "t_ref": t_ref, "err": err,
+               "cpu_s": analysis_cpu_s(log)}
     return result
 
 
@@ -658,6 +709,8 @@ def main():
         "settle_sim_us": s["sim_us"],
         "settle_wall_s_per_ref_cycle": s["wall"] / s["cycles"],
         "settle_wall_s": s["wall"],
+        "settle_cpu_s": s["cpu_s"],
+        "settle_cpu_s_per_ref_cycle": s["cpu_s"] / s["cycles"],
         "lock_run_composite": 1,
     })
     pct, at = step_error(s["t_ref"], s["err"], loop, df)

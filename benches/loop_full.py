@@ -7,7 +7,8 @@ specification's composite (benches/loop.py) and this run's results are recorded 
 doc/loop-cost.md, failures too. Same deck and codes as the loop bench's transistor runs: the
 calibration's band, Kvco count and pump range on the transistor ring (trim 0), the divided edges
 found open loop, then the closed loop from the filter preset at the locked voltage with the
-reference 1 ns ahead, run until it has settled and for 100 more reference cycles. Figures are
+reference 1 ns ahead of the first divided edge after the ring's start has settled (loop.TR_FIRST),
+run until it has settled and for 100 more reference cycles. Figures are
 from the schematic.
 """
 import pathlib
@@ -26,7 +27,7 @@ def main():
     vdd = c["vdd"]
     cal = loop.calibrate(c, folder / "ring")
     vc = cal["fit"]["vc_lock"]
-    first = loop.divided_edge(c, folder / "probe", cal, vc)
+    first, _ = loop.divided_edge(c, folder / "probe", cal, vc)
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
     pfd_en_at = first - loop.PHASE_STEP - 3e-9
     tstop = first + loop.SETTLE_SPAN[1] + loop.WINDOW_CYCLES * loop.T_REF + 2e-9

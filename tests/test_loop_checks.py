@@ -228,9 +228,14 @@ def test_step_comparison_refuses_garbled_runs(case):
         loop.step_error(t, err, MODEL, 0.0)
 
 
-def square(f_hz, stop=16e-9, vdd=1.8, start=0.3e-9):
+def square(f_hz, stop=loop.RING_STOP, vdd=1.8, start=0.3e-9, late_hz=None, change=52e-9, smooth=False):
+    """A clock at F_HZ, or at F_HZ up to CHANGE and LATE_HZ after it (continuous phase); SMOOTH:
+    a sine, whose crossings the linear interpolation places to well under a picosecond."""
     t = np.arange(0, stop, 5e-12)
-    return t, vdd * (np.sin(2 * np.pi * f_hz * (t - start)) > 0)
+    late_hz = f_hz if late_hz is None else late_hz
+    phase = f_hz * (t - start) + (late_hz - f_hz) * np.clip(t - change, 0, None)
+    wave = np.sin(2 * np.pi * phase)
+    return t, vdd * (0.5 + 0.5 * wave if smooth else wave > 0)
 
 
 @pytest.mark.parametrize("f_hz", [0.6e9, 1.0e9, 1.37e9])
@@ -244,7 +249,7 @@ def test_ring_frequency_of_too_few_edges_fails():
 
 
 def test_a_stopped_ring_fails():
-    t = np.arange(0, 16e-9, 5e-12)
+    t = np.arange(0, loop.RING_STOP, 5e-12)
     with pytest.raises(ngspice.SimulationFailed):
         loop.ring_frequency(t, np.full_like(t, 1.8), 1.8)
 
@@ -257,3 +262,39 @@ def test_settle_length_follows_the_model():
     slow = Loop(icp=1.1e-6, kvco=127e6, n=10, filt=NOMINAL)
     assert loop.settle_length(slow, 1e-9, -1e6) == 25e-6
     assert loop.settle_length(MODEL, 1e-13, 0.0) == 8e-6
+
+
+def test_settled_ring_reads_its_late_frequency_and_no_drift():
+    f, drift = loop.settled_frequency(*square(1.0e9, smooth=True), 1.8)
+    assert f == pytest.approx(1.0e9, rel=1e-4)
+    assert abs(drift) < 0.005
+
+
+@pytest.mark.parametrize("late_hz, sign", [(1.002e9, 1), (0.998e9, -1)])
+def test_settle_drift_has_the_sign_of_the_change(late_hz, sign):
+    f, drift = loop.settled_frequency(*square(1.0e9, late_hz=late_hz, smooth=True), 1.8)
+    assert f == pytest.approx(late_hz, rel=1e-4)               # the late window, not the early one
+    assert drift == pytest.approx(sign * 0.2, abs=0.005)
+
+
+@pytest.mark.parametrize("late_hz", [1.011e9, 0.989e9])
+def test_a_ring_still_moving_fails(late_hz):
+    """The calibration's old 5-16 ns window read the ff_cold ring 1.1% slow."""
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.settled_frequency(*square(1.0e9, late_hz=late_hz, smooth=True), 1.8)
+
+
+def test_a_run_too_short_for_the_settled_window_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.settled_frequency(*square(1.0e9, stop=50e-9), 1.8)
+
+
+def test_analysis_time_read_from_the_log_last_one_wins():
+    log = "Total analysis time (seconds) = 1.5\nother = 2\nTotal analysis time (seconds) = 12.25\n"
+    assert loop.analysis_cpu_s(log) == 12.25
+
+
+@pytest.mark.parametrize("log", ["", "Total analysis time (seconds) = \n", "Total elapsed time (seconds) = 3.0\n"])
+def test_a_log_without_the_analysis_time_fails(log):
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.analysis_cpu_s(log)
