@@ -8,17 +8,21 @@ Runs, all with one thread:
             DN currents into vcp held at 0.9 V at its 16 range codes, at -40, 27 and 125 C.
   filter    .ac of citrell_lpf at the three temperatures: R1, C1, C2, R3, C3 fitted to Z(vcp)
             and Z(vc) (model/measure.py).
-  tune_T    one power-up a temperature of the ring with its bias and three buffers. Static band
-            bits and vc through 1 k are altered between windows (the run pauses, alters and
-            resumes): first the bands that the band search visits at the centre preset (a
-            bisection on the frequency measured in the run, so that every band that
-            calibration.band_search asks for is counted), then the band nearest 1.0 GHz and its
-            neighbours at vc 0.3-1.5 V in 0.1 V steps. Frequency over whole periods between
-            zero crossings of stage 2's differential output in each window; each window must be
-            flat (first and last periods within WINDOW_FLAT) and the clock buffer's output must
-            agree within 1%.
-  more_T    a second power-up at T for the bands chosen at the other temperatures (hold,
-            bandwidth) that T's table lacks.
+  tune_T    one transient a temperature of the ring with its bias and three buffers, from its
+            operating point at band 32 and the centre preset. Static band bits and vc through
+            1 k are altered between windows (the run pauses, alters and resumes): first the
+            bands that the band search visits at the centre preset (a bisection on the frequency
+            measured in the run, so that every band that calibration.band_search asks for is
+            counted), then the band nearest 1.0 GHz and its neighbours at the vc of VC_CORE,
+            vc outer and rising (a vc step settles in about 40 ns, a band change of one unit in
+            a few, with a tail of about 20 ns): the neighbours soon after their band changes, for
+            plots only; the band nearest 1.0 GHz last, its table read by the figures.
+            Frequency over whole periods between zero crossings of stage 2's differential output
+            in each window; each window must be flat (first and last periods within
+            WINDOW_FLAT) and the clock buffer's output must agree within 1%.
+  moreN_T   a further transient at T for the points that a figure reads and T's table lacks
+            (bands chosen at other temperatures, vc beyond VC_CORE: needed_points), until none
+            is lacking.
   isf_*     at the corner's temperature, on the band chosen there at the vc of 1.0 GHz: an
             unkicked reference run and one run a device group of stage 2 (pair, load, tail:
             found by their connections in the ring's stage subcircuit), each with KICKS charge
@@ -38,7 +42,10 @@ estimate (noise.py: ring groups through E, filter resistors and the modulator th
 the pump's and the bias block's noise are not in it).
 
 Prints hold_vc_min_v, hold_vc_max_v, spread_peak_pct, bw_khz, peaking_db, rj_ps, isf_rms_pair,
-isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporting figures.
+isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporting figures;
+writes tuning_T.csv (band, vc, frequency at every measured point, a file a temperature) and
+pn_sources.csv (each source's phase noise at the output and the total, 10 kHz-100 MHz) in its
+run folder, for doc/plots/make_plots.py.
 Exits non-zero when a simulation or a measurement fails.
 """
 import math
@@ -57,6 +64,10 @@ from model.ngspice import SimulationFailed  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 125.0)
 VC_GRID = tuple(round(0.3 + 0.1 * k, 1) for k in range(13))
+# The first pass sweeps VC_CORE: the presets (0.75-1.05 V) and the vc of 995-1000 MHz at every
+# corner so far (0.72-0.94 V) with the points around them that the local slope reads; any point
+# a figure reads beyond it is swept in a further run.
+VC_CORE = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 PSEL = {"lo": (0, 0), "centre": (0, 1), "hi": (1, 0)}     # (psel1, psel0): 0.75, 0.90, 1.05 V nominal
 NOMINAL = {"lo": 0.75, "centre": 0.9, "hi": 1.05}
 F_TARGET = 1.0e9
@@ -65,20 +76,28 @@ N_RATIO = calibration.N_RATIO
 FREF = calibration.FREF
 F_THRESH = (1024 + 1) * N_RATIO * FREF / calibration.BAND_CYCLES   # count <= 1024 below this
 
-# Transients: trap, 20 ps steps (50 a cycle at 1 GHz).
+# Transients: trap, 20 ps steps (50 a cycle at 1 GHz), each from the operating point at its first
+# band and vc. Each window starts a settling time after its change and is moved on by its own
+# length while its first and last periods differ by more than RUN_FLAT (at most MAX_MOVES times);
+# the bench then needs them within WINDOW_FLAT. Settling, period by period, in scratch runs at tt
+# (schematic, -40 and 125 C) and in the tuning runs of the CI run of d6f1f46:
+#   from the operating point     within 0.05% after 30-45 ns (band 32, band 6)
+#   a band change of one unit    within 0.05% in 2-8 ns (longest at -40 C), then a tail of
+#                                0.05-0.1% over about 20 ns (vtune's load changes with the band)
+#   a 0.1 V step of vc           rings with the bias's vc-to-vtune loop, period about 20 ns:
+#                                0.1-0.5% off at 20 ns, 0.03-0.09% at 40 ns, 0.01-0.035% at
+#                                50 ns, 0.01% at 60 ns (-40 and 125 C)
+#   a 0.4 V jump of vc           within 0.06% at 60 ns, 0.03% at 80 ns; 0.6 V: 0.03% at 70-78 ns
+# So read (band 6 at tt), the table lies within 0.012% of runs held 160 ns at one band and vc
+# (-40, 27, 125 C: seven points); reading 6 ns after a band change it lay 0.065-0.10% off.
 TSTEP = 20e-12
-RAMP = 10e-9
-# Each window starts a settling time after its change and is moved on by its own length while
-# its first and last periods differ by more than RUN_FLAT (at most MAX_MOVES times); the
-# bench then needs them within WINDOW_FLAT. Settling times from a scratch run at tt (first-cut
-# ring): power-up flat within 0.03% from 57 ns; a band change of 16 units about 5 ns, of 8
-# units over 6 ns, of one unit one cycle; a 0.1 V step of vc 8 ns to 0.1%; 0.6 V about 25 ns.
-T_UP = 300e-9
+START_SETTLE = 40e-9
 SCAN_SETTLE = {2: 12e-9, 3: 9e-9, 4: 5e-9, 5: 3.5e-9, 6: 2.5e-9, 7: 2.5e-9}
 SCAN_WIN = 4e-9
-BAND_SETTLE = 2e-9
-VC_SETTLE = 40e-9
-VC_JUMP_SETTLE = 200e-9
+BAND_SETTLE = 6e-9      # a neighbour band's window (plots only)
+NEAR_SETTLE = 25e-9     # a band whose table the figures read
+VC_SETTLE = 40e-9       # a step of 0.1 V
+VC_JUMP_SETTLE = 200e-9  # more for each volt beyond 0.1 V
 SWEEP_WIN = 3.5e-9
 RUN_FLAT = 1e-3
 MAX_MOVES = 12
@@ -95,8 +114,8 @@ KICK_Q = 6e-15
 KICK_SPACING = 4e-9
 KICK_SETTLE = 1.5e-9
 KICK_GUARD = 0.2e-9
-# The kicks start once the power-up is flat.
-T_KICK = T_UP
+# The kicks start once the run is flat (from the operating point: within 0.05% after 45 ns).
+T_KICK = 60e-9
 KICK_EDGE, KICK_FLAT = 5e-12, 10e-12
 LINEAR = 0.20           # the two sizes' Gamma agree within 20% of the group's peak
 CYCLE_POINTS = 8
@@ -104,6 +123,7 @@ NOISE_BAND = (0.5e6, 40e6)   # the jitter band's offsets (1-20 MHz) with a margi
 NOISE_FIT = 0.15
 IDLE = 1e-3             # a device under this share of its group's largest current is off
 GROUPS = ("pair", "load", "tail")
+PN_POINTS = 241         # offsets 10 kHz-100 MHz, 60 a decade
 K_BOLTZMANN = 1.380649e-23
 
 
@@ -116,11 +136,11 @@ def fixture(c, temp, band, vc, extra=(), save=()):
         f"* citrell model bench: ring + bias + three buffers ({c['name']}, {temp:g} C)",
         f".include {c['header']}",
         f".include {c['netlist']}",
-        "* supplies and enable ramp from zero: a power-up",
-        f"vring vdd_r 0 pwl(0 0 {RAMP:.3e} {vdd})",
-        f"vbias vdd_b 0 pwl(0 0 {RAMP:.3e} {vdd})",
-        f"vbuf vdd_f 0 pwl(0 0 {RAMP:.3e} {vdd})",
-        f"ven en_s 0 pwl(0 0 {RAMP:.3e} {vdd})",
+        "* supplies and enable at vdd: the run starts from its operating point",
+        f"vring vdd_r 0 dc {vdd}",
+        f"vbias vdd_b 0 dc {vdd}",
+        f"vbuf vdd_f 0 dc {vdd}",
+        f"ven en_s 0 dc {vdd}",
         "ren en_s en 1k",
         "vpd pd 0 0",
         "* vc and band bits: static levels through 1 k, altered between windows",
@@ -144,8 +164,9 @@ def fixture(c, temp, band, vc, extra=(), save=()):
         "cdiv div_clk 0 10f",
         "cout clk_out 0 20f",
         "cdum dummy 0 5f",
-        "* start-up kicks from outside (a simulated ring is exactly balanced)",
-        "ikick o1p 0 pulse(0 300u 30n 20p 20p 0.3n 30n 2)",
+        "* a start-up kick from outside (a simulated ring is exactly balanced)",
+        "ikick o1p 0 pulse(0 300u 1n 20p 20p 0.3n 30n 1)",
+        bias_nodesets(pathlib.Path(c["netlist"]).read_text()),
         *extra,
         ".save " + " ".join(["v(o2p)", "v(o2n)", "v(clk_out)", *save]),
     ]
@@ -170,9 +191,10 @@ def control(c, temp, body, table, vectors):
 
 class Slot:
     """One window: its vc, its band (known, or printed by the run where the run chose it), the
-    whole periods it must hold, and its bounds (printed by the run)."""
-    def __init__(self, vc, band=None, periods=PERIODS):
-        self.vc, self.band, self.periods = vc, band, periods
+    whole periods it must hold, its bounds (printed by the run), and whether it is a
+    neighbour's, read soon after a band change (plots only, no figure)."""
+    def __init__(self, vc, band=None, periods=PERIODS, neighbour=False):
+        self.vc, self.band, self.periods, self.neighbour = vc, band, periods, neighbour
         self.window = None
 
 
@@ -205,7 +227,7 @@ def window_lines(k, settle, win, first, t_stop):
         f"let ta = t + {settle:.4e}",
         f"let tb = ta + {win:.4e}",
         "stop when time = $&tb",
-        f"tran {TSTEP:.3e} {t_stop:.6e} uic" if first else "resume",
+        f"tran {TSTEP:.3e} {t_stop:.6e}" if first else "resume",
         *FLAT_LINES,
         "let moves = 0",
         f"while flat > {RUN_FLAT} and moves < {MAX_MOVES}",
@@ -224,35 +246,49 @@ def window_lines(k, settle, win, first, t_stop):
     ]
 
 
-def sweep_lines(vdd, k0, bands, start_vc, first_settle, first, t_stop):
-    """Serpentine over VC_GRID for each band of BANDS (control expressions), windows from K0."""
+def vc_settle(step):
+    """Settling time after a vc step of STEP volts (and at least a band change's)."""
+    if step < 0.02:
+        return BAND_SETTLE
+    return VC_SETTLE + VC_JUMP_SETTLE * max(0.0, step - 0.1)
+
+
+def visits(vcs, bands, settles):
+    """(vc, band, settle after a band change) in the order run: vc outer and rising (its
+    settling is slow, and a table read after steps of one size and sign carries one settling
+    error, which its slope does not see), BANDS inner in one order at every vc, each with its
+    settle (so each band is read at one time after the vc step and after its band change)."""
+    return [(vc, b, w) for vc in vcs for b, w in zip(bands, settles)]
+
+
+def sweep_lines(vdd, k0, plan, vc_now, band_now, first_settle, first, t_stop):
+    """Windows from K0 at the (vc, band) of PLAN (bands as control expressions or codes), from a
+    run at VC_NOW and BAND_NOW; the first window waits FIRST_SETTLE, or more where its change
+    needs it."""
     body, slots = [], []
-    vc_now = start_vc
-    for i, band in enumerate(bands):
-        grid = VC_GRID if i % 2 == 0 else VC_GRID[::-1]
-        for j, vc in enumerate(grid):
-            k = k0 + len(slots)
-            if not slots:
-                settle = first_settle
-            elif j == 0:
-                settle = BAND_SETTLE if vc == vc_now else VC_SETTLE
-            else:
-                settle = VC_SETTLE
-            if j == 0:
-                body += [f"let sb = {band}"] + set_band_lines(vdd, "sb")
-            body += [f"alter vvc dc = {vc}"] + window_lines(k, settle, SWEEP_WIN, first and not slots, t_stop)
-            body += [f"echo slotband {k} $&sb"]
-            slots.append(Slot(vc))
-            vc_now = vc
+    for vc, band, band_settle in plan:
+        k = k0 + len(slots)
+        settle = 0.0 if slots else first_settle
+        body.append(f"let sb = {band}")
+        if band != band_now:
+            body += set_band_lines(vdd, "sb")
+            settle = max(settle, band_settle)
+        if vc != vc_now:
+            body.append(f"alter vvc dc = {vc}")
+            settle = max(settle, vc_settle(abs(vc - vc_now)))
+        body += window_lines(k, settle, SWEEP_WIN, first and not slots, t_stop)
+        body += [f"echo slotband {k} $&sb"]
+        slots.append(Slot(vc, band if isinstance(band, int) else None, neighbour=band_settle < NEAR_SETTLE))
+        vc_now, band_now = vc, band
     return body, slots
 
 
 def tune_pass1(c, temp, vc_centre):
-    """From a power-up at band 32: the bisection at the centre preset (the run keeps a trial
-    band while its frequency is below the count threshold of 1024), then the band nearest
-    1.0 GHz and its neighbours over vc."""
+    """From the operating point at band 32 and the centre preset: the bisection there (the run
+    keeps a trial band while its frequency is below the count threshold of 1024), then the band
+    nearest 1.0 GHz and its neighbours over VC_CORE."""
     vdd = c["vdd"]
-    t_stop = T_UP + 5e-6       # far beyond the last window; the run ends at the last window
+    t_stop = 20e-6       # far beyond the last window; the run ends at the last window
     body = ["let t = 0", "let band = 0", "let fb = 0", "let fb1 = 1e30"]
     slots = []
     for k in range(1, 8):
@@ -263,27 +299,37 @@ def tune_pass1(c, temp, vc_centre):
             body += ["let x7 = band", "if acc6 = 1", "let x7 = band + 1", "end",
                      "if x7 > 63", "let x7 = 63", "end"] + set_band_lines(vdd, "x7")
             var = "x7"
-        settle = T_UP if k == 1 else SCAN_SETTLE[k]
+        settle = START_SETTLE if k == 1 else SCAN_SETTLE[k]
         body += window_lines(k, settle, SCAN_WIN, k == 1, t_stop)
         body += [f"let f{k} = f", f"let b{k} = {var}", f"echo slotband {k} $&{var}"]
         if k <= 6:
             body += [f"let acc{k} = 0", f"if f{k} < {F_THRESH:.10e}", f"let band = trial{k}",
                      f"let acc{k} = 1", "end"]
         slots.append(Slot(vc_centre, periods=1))
-    for k in range(1, 8):
+    # the nearer of band and band + 1 by their first counts, a tie to band, as
+    # calibration.band_search chooses
+    for k in range(7, 0, -1):
         body += [f"if b{k} = band", f"let fb = f{k}", "end", f"if b{k} = band + 1", f"let fb1 = f{k}", "end"]
-    body += ["let near = band", f"if abs(fb1 - {F_TARGET:.6e}) < abs(fb - {F_TARGET:.6e})",
+    per_count = N_RATIO * FREF / calibration.BAND_CYCLES
+    body += [f"let cb = floor(fb / {per_count:.10e})", f"let cb1 = floor(fb1 / {per_count:.10e})",
+             "let near = band", f"if abs(cb1 - {round(F_TARGET / per_count)}) < abs(cb - {round(F_TARGET / per_count)})",
              "let near = band + 1", "end", "let s0 = near - 1", "if s0 < 0", "let s0 = 0", "end",
              "if s0 > 61", "let s0 = 61", "end"]
-    more, sweep = sweep_lines(vdd, 8, ["s0", "s0 + 1", "s0 + 2"], vc_centre, VC_JUMP_SETTLE, False, t_stop)
+    # the band nearest 1.0 GHz last at each vc, NEAR_SETTLE after its band change; its
+    # neighbours soon after theirs, for plots
+    plan = visits(VC_CORE, ["s0", "s0 + 2", "s0 + 1"], [BAND_SETTLE, BAND_SETTLE, NEAR_SETTLE])
+    more, sweep = sweep_lines(vdd, 8, plan, vc_centre, "x7", VC_SETTLE, False, t_stop)
     return slots + sweep, body + more
 
 
-def tune_pass2(c, temp, bands):
-    """From a power-up at (BANDS[0], 0.3 V): BANDS over vc."""
-    t_stop = T_UP + 5e-6
-    body, slots = sweep_lines(c["vdd"], 1, [str(b) for b in bands], VC_GRID[0], T_UP, True, t_stop)
-    return slots, ["let t = 0"] + body
+def tune_more(c, temp, missing):
+    """From the operating point at the first (vc, band): MISSING {band: [vc, ...]}, vc rising."""
+    vcs = sorted({v for vs in missing.values() for v in vs})
+    bands = sorted(missing)
+    plan = [v for v in visits(vcs, bands, [NEAR_SETTLE] * len(bands)) if v[0] in missing[v[1]]]
+    t_stop = 20e-6
+    body, slots = sweep_lines(c["vdd"], 1, plan, plan[0][0], plan[0][1], START_SETTLE, True, t_stop)
+    return slots, ["let t = 0"] + body, plan[0][:2]
 
 
 def run_tune(c, temp, name, folder, slots, body, band0, vc0):
@@ -328,50 +374,100 @@ def tune_windows(c, name, folder, slots, log, values):
 
 
 def tuning(c, presets, folder):
-    """Tables {T: {band: (vc, f)}}, scan frequencies {T: {band: f}}, band results {T: BandResult}."""
-    tables = {T: {} for T in TEMPS}
+    """Tables {T: {band: (vc, f)}}, scan frequencies {T: {band: f}}, band results {T: BandResult},
+    and the number of further runs. A further run at T sweeps every point that a figure reads
+    and T's table lacks (needed_points); the picks and needs are then taken again."""
+    points = {T: {} for T in TEMPS}
     scans = {T: {} for T in TEMPS}
+    neighbours = {T: {} for T in TEMPS}
     for T in TEMPS:
         vc_centre = presets[T]["centre"]
         slots, body = tune_pass1(c, T, vc_centre)
         freqs = run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
+        # a band counted twice keeps its first count: the run's bisection took its path on it
         for slot, f in zip(slots[:7], freqs[:7]):
-            scans[T][slot.band] = f
-        add_points(tables[T], slots[7:], freqs[7:], T)
-    picks = choose(tables, scans, presets)
-    for T in TEMPS:
-        missing = sorted(b for b in needed(T, picks) if b not in tables[T])
-        if missing:
-            slots, body = tune_pass2(c, T, missing)
-            freqs = run_tune(c, T, f"more_{tag(T)}", folder, slots, body, missing[0], VC_GRID[0])
-            add_points(tables[T], slots, freqs, T)
-    picks = choose(tables, scans, presets)
-    for T in TEMPS:
-        lost = [b for b in needed(T, picks) if b not in tables[T]]
-        if lost:
-            raise SimulationFailed(f"bands {lost} are needed at {T:g} C but were not swept")
-    return tables, scans, picks
+            scans[T].setdefault(slot.band, f)
+        for slot, f in zip(slots[7:], freqs[7:]):
+            add_points(neighbours[T] if slot.neighbour else points[T], [slot], [f])
+    tables = {T: table_of(points[T], T) for T in TEMPS}
+    runs = 0
+    for _ in range(len(VC_GRID)):
+        picks = choose(tables, scans, presets)
+        missing = {T: needed_points(tables, picks, presets, T) for T in TEMPS}
+        if not any(missing.values()):
+            return tables, scans, picks, points, neighbours, runs
+        for T in TEMPS:
+            if missing[T]:
+                runs += 1
+                slots, body, (vc0, band0) = tune_more(c, T, missing[T])
+                freqs = run_tune(c, T, f"more{runs}_{tag(T)}", folder, slots, body, band0, vc0)
+                add_points(points[T], slots, freqs)
+                tables[T] = table_of(points[T], T)
+    raise SimulationFailed(f"tables still lack points after {runs} further runs: {missing}")
 
 
-def needed(T, picks):
-    own = picks[T].band
-    return {b for b in (own - 1, own, own + 1) if 0 <= b <= 63} | {p.band for p in picks.values()}
+def needed_points(tables, picks, presets, T):
+    """{band: [vc, ...]}: the points of VC_GRID that the figures read at T and T's table lacks.
+    Bands: those chosen at any temperature (hold, loop, drift). On each, the three points of
+    the local slope around the vc of 995 and 1000 MHz at T (on the table so far; beyond it,
+    along its end slope), and the two around each preset at T and the centre preset at 27 C
+    (Kvco count, drift); a band with no table yet gets VC_CORE as well. A table stays
+    contiguous."""
+    out = {}
+    for band in sorted({p.band for p in picks.values()}):
+        at_presets = [presets[T][k] for k in ("lo", "centre", "hi")] + [presets[27.0]["centre"]]
+        span = measure.grid_span(at_presets, VC_GRID, 2)
+        have = tables[T].get(band)
+        if have is None:
+            span += list(VC_CORE)
+            have_vcs = []
+        else:
+            span += measure.grid_span([hold.vc_for(have, f)[0] for f in hold.TARGETS], VC_GRID, 3)
+            have_vcs = [round(float(v), 1) for v in have[0]]
+        lo, hi = min(span + have_vcs), max(span + have_vcs)
+        lack = [v for v in VC_GRID if lo <= v <= hi and v not in have_vcs]
+        if lack:
+            out[band] = lack
+    return out
 
 
-def add_points(table, slots, freqs, temp):
-    points = {}
+def add_points(points, slots, freqs):
+    """Each window's frequency into POINTS {band: {vc: f}}; a point is never measured twice."""
     for slot, f in zip(slots, freqs):
-        points.setdefault(slot.band, {})[slot.vc] = f
-    for band, by_vc in points.items():
-        if sorted(by_vc) != list(VC_GRID):
-            raise SimulationFailed(f"band {band}: vc points {sorted(by_vc)}, expected {VC_GRID}")
-        fs = np.array([by_vc[v] for v in VC_GRID])
+        by_vc = points.setdefault(slot.band, {})
+        if slot.vc in by_vc:
+            raise SimulationFailed(f"band {slot.band} at vc {slot.vc} V swept twice")
+        by_vc[slot.vc] = f
+
+
+def table_of(points, temp):
+    """{band: (vc, f)} from POINTS, each band's vc contiguous on VC_GRID and its f rising."""
+    table = {}
+    for band, by_vc in sorted(points.items()):
+        vcs = sorted(by_vc)
+        grid = [v for v in VC_GRID if vcs[0] <= v <= vcs[-1]]
+        if vcs != grid:
+            raise SimulationFailed(f"band {band} at {temp:g} C: vc points {vcs} are not contiguous on {VC_GRID}")
+        fs = np.array([by_vc[v] for v in vcs])
         if np.any(np.diff(fs) <= 0):
             k = int(np.argmax(np.diff(fs) <= 0))
             raise SimulationFailed(
-                f"band {band} at {temp:g} C: f falls from {fs[k] / 1e6:.2f} MHz at {VC_GRID[k]} V to {fs[k + 1] / 1e6:.2f} MHz at "
-                f"{VC_GRID[k + 1]} V: a negative Kvco, or windows read before a slow settling ended")
-        table[band] = (np.array(VC_GRID), fs)
+                f"band {band} at {temp:g} C: f falls from {fs[k] / 1e6:.2f} MHz at {vcs[k]} V to {fs[k + 1] / 1e6:.2f} MHz at "
+                f"{vcs[k + 1]} V: a negative Kvco, or windows read before a slow settling ended")
+        table[band] = (np.array(vcs), fs)
+    return table
+
+
+def write_tables(folder, points, neighbours, scans, presets):
+    """tuning_T.csv a temperature: band, vc_v, f_hz at each measured point, and its kind: scan
+    (the band search's, at the centre preset), table (what the figures read) or neighbour
+    (read soon after a band change, for plots)."""
+    for T in TEMPS:
+        rows = [(b, presets[T]["centre"], f, "scan") for b, f in sorted(scans[T].items())]
+        for kind, found in (("table", points[T]), ("neighbour", neighbours[T])):
+            rows += [(b, v, f, kind) for b, by_vc in sorted(found.items()) for v, f in sorted(by_vc.items())]
+        text = "band,vc_v,f_hz,kind\n" + "".join(f"{b},{v:.4f},{f:.1f},{k}\n" for b, v, f, k in rows)
+        (pathlib.Path(folder) / f"tuning_{tag(T)}.csv").write_text(text)
 
 
 def tag(T):
@@ -631,7 +727,7 @@ def isf_session(c, band, vc, f0, groups, node, folder):
         vectors = ["v(o2p)-v(o2n)", "v(o2p)"] + ([] if group else save)
         deck = fixture(c, T, band, vc, extra, [] if group else save) + "\n" + "\n".join([
             ".control", "set num_threads=1", "option method=trap", f"option temp={T}",
-            f"tran {TSTEP:.3e} {t_stop:.6e} uic", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"])
+            f"tran {TSTEP:.3e} {t_stop:.6e}", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"])
         ngspice.run(deck, folder, name)
         cols = ["d", "o2p"] + ([] if group else probe)
         runs[group] = ngspice.read_table(pathlib.Path(folder) / f"{name}.txt", cols)
@@ -647,14 +743,17 @@ def isf_session(c, band, vc, f0, groups, node, folder):
     for group in GROUPS:
         t, d = runs[group]["d"]
         try:
+            delays, _ = measure.kick_delays(t, d, t_ref, d_ref, times, KICK_SETTLE, KICK_GUARD)
             dphi, _ = measure.kick_shifts(t, d, t_ref, d_ref, times, KICK_SETTLE, KICK_GUARD)
         except MeasureError as error:
             raise SimulationFailed(f"ISF of the {group}: {error}") from error
         out[group] = dphi
         if group == "load":
+            # the node's capacitance over the cycle: the single-size kicks, one a twentieth of it
             tk, vk = runs[group]["o2p"]
             tr, vr = runs[None]["o2p"]
-            q_all["c_node"] = measure.node_capacitance(tk, vk, tr, vr, times[0], KICK_EDGE + KICK_FLAT, KICK_Q)
+            q_all["c_node"] = measure.node_capacitance(tk, vk, tr, vr, times[:KICKS], KICK_EDGE + KICK_FLAT,
+                                                       KICK_Q, delays[:KICKS])
             q_all["swing"] = measure.swing(tr, vr, t0, t_stop, "o2p")
     out.update(q_all)
     return out
@@ -846,7 +945,7 @@ def jitter(c, cases, isf_fig, noise_data):
         raise SimulationFailed(f"corner temperature {T:g} C is not one of {TEMPS}")
     lp = cases[(T, T, F_TARGET)][0]
     phases, sw, kf, _, _ = noise_data
-    f = np.logspace(5.5, 7.7, 120)
+    f = np.logspace(4, 8, PN_POINTS)
     counts = {"pair": 6, "load": 6, "tail": 3}   # 3 stages x 2 sides; one tail a stage
     levels = {}
     for g in GROUPS:
@@ -856,7 +955,17 @@ def jitter(c, cases, isf_fig, noise_data):
     levels["r1"] = noise.resistor_in_loop(lp, f, "r1", T)
     levels["r3"] = noise.resistor_in_loop(lp, f, "r3", T)
     levels["mash"] = noise.mash_in_loop(lp, f)
-    return noise.budget(f, levels)
+    return noise.budget(f, levels), f, levels
+
+
+def write_noise(folder, f, levels, total):
+    """pn_sources.csv: offset_hz, each source's phase noise at the output (dBc/Hz) and the
+    total, the curves that rj_ps integrates over 1-20 MHz."""
+    names = list(levels)
+    rows = [",".join(["offset_hz", *names, "total"])]
+    for i, fi in enumerate(f):
+        rows.append(",".join([f"{fi:.6e}", *(f"{levels[n][i]:.3f}" for n in names), f"{total[i]:.3f}"]))
+    (pathlib.Path(folder) / "pn_sources.csv").write_text("\n".join(rows) + "\n")
 
 
 def main():
@@ -872,7 +981,8 @@ def main():
 
     presets, icp = dc_session(c, folder)
     filters = filter_session(c, folder)
-    tables, scans, picks = tuning(c, presets, folder)
+    tables, scans, picks, points, neighbours, more_runs = tuning(c, presets, folder)
+    write_tables(folder, points, neighbours, scans, presets)
     low, high, beyond = hold_figures(tables, picks, presets)
     cases, loop_beyond, codes, kvco_counts = loop_grid(tables, picks, presets, icp, filters)
     bw_key, bw = measure.worst_bandwidth({k: v[1] for k, v in cases.items()})
@@ -889,7 +999,8 @@ def main():
     isf = isf_session(c, band, vc_op, f_op, groups, node, folder)
     isf_fig = isf_figures(isf)
     noise_data = noise_session(c, isf, groups, node, folder)
-    rj = jitter(c, cases, isf_fig, noise_data)
+    rj, f_pn, levels = jitter(c, cases, isf_fig, noise_data)
+    write_noise(folder, f_pn, levels, rj.l_total)
 
     kv_cold = operating(tables, picks[-40.0].band, -40.0, F_TARGET)[1]
     kv_hot = operating(tables, picks[125.0].band, 125.0, F_TARGET)[1]
@@ -960,6 +1071,9 @@ def main():
     print(f"noise_fit_worst_pct = {100 * noise_data[3]:.2f}")
     if noise_data[4]:
         print(f"res_noise_sim_ratio = {float(np.median(noise_data[4])):.4f}")
+    print(f"tune_more_runs = {more_runs}")
+    for Tx in TEMPS:
+        print(f"tune_points_{tag(Tx)} = {sum(len(v) for v in points[Tx].values())}")
     print(f"isf_band = {band}")
     print(f"isf_vc_v = {vc_op:.4f}")
     import resource

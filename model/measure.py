@@ -12,7 +12,13 @@ kicked run whose crossings cannot be paired with the reference run's.
     kick phase shift     d_k = mean(t_kicked - t_ref) over the crossings (either direction) in
                          the window after kick k;
                          dphi_k = -2 pi f0 (d_k - d_k-1), positive when crossings come early
+    node capacitance     C = mean over kicks of dq / dv, dv the kicked node's step over the kick
+                         against the reference read d_k-1 earlier
     local gain           slope of the parabola through the three table points nearest vc
+                         (the nearest and one each side)
+    grid span            the grid points that those two read for a set of vc: at each, the
+                         parabola's three or the interpolation's two (below, above; on a point,
+                         it and the one below), the end's at an end; least to greatest
     filter               R1, C1, C2, R3, C3 fitted to Z(vcp) and Z(vc) of an .ac of the cell
     device noise         S(f) = S_w + K / f, least squares over the .noise points
 """
@@ -119,13 +125,12 @@ def delay_in_window(kicked, ref, start, stop, period):
     return float(np.mean(d))
 
 
-def kick_shifts(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
-    """Lasting phase shift (rad) of each kick at the times KICKS (rising): the kicked run's
-    delay against the reference run, averaged over the crossings (either direction) in
-    [kick + SETTLE, next kick - GUARD] (the last window ends GUARD before the record does),
-    minus the same before the kick (the window before the first kick ends GUARD before it and
-    starts SETTLE before that). Positive when the kicked run's crossings come early.
-    Returns (dphi, f0)."""
+def kick_delays(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
+    """The kicked run's delay (s) against the reference run, averaged over the crossings (either
+    direction) in the window before the first kick (ending GUARD before it, starting SETTLE
+    before that) and in [kick + SETTLE, next kick - GUARD] after each kick (the last window ends
+    GUARD before the record does): len(KICKS) + 1 delays, positive when the kicked run is late.
+    Returns (delays, period)."""
     kicks = np.asarray(kicks, dtype=float)
     if kicks.ndim != 1 or kicks.size < 1 or np.any(np.diff(kicks) <= 0) or not np.all(np.isfinite(kicks)):
         raise MeasureError("kicks: a rising sequence of times")
@@ -140,9 +145,16 @@ def kick_shifts(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
     if first < max(t[0], t_ref[0]) or np.any(ends - kicks <= settle + guard):
         raise MeasureError("kicks: no room for the windows (settle and guard)")
     before = delay_in_window(kicked, ref, first, kicks[0] - guard, period)
-    delays = [delay_in_window(kicked, ref, k + settle, e - guard, period) for k, e in zip(kicks, ends)]
-    d = np.diff(np.concatenate(([before], delays)))
-    return -2 * math.pi * d / period, 1 / period
+    after = [delay_in_window(kicked, ref, k + settle, e - guard, period) for k, e in zip(kicks, ends)]
+    return np.array([before, *after]), period
+
+
+def kick_shifts(t, v, t_ref, v_ref, kicks, settle, guard, level=0.0):
+    """Lasting phase shift (rad) of each kick at the times KICKS (rising): the change of the
+    kicked run's delay against the reference run across each kick (kick_delays), as a phase.
+    Positive when the kicked run's crossings come early. Returns (dphi, f0)."""
+    delays, period = kick_delays(t, v, t_ref, v_ref, kicks, settle, guard, level)
+    return -2 * math.pi * np.diff(delays) / period, 1 / period
 
 
 def cycle_phase(times, rising):
@@ -158,15 +170,34 @@ def cycle_phase(times, rising):
     return (times - rising[k]) / (rising[k + 1] - rising[k])
 
 
-def node_capacitance(t, v, t_ref, v_ref, t_kick, width, dq):
-    """C = dq / dv: the kicked node's step against the reference run at the kick's end."""
+def node_capacitance(t, v, t_ref, v_ref, kicks, width, dq, delays=None):
+    """C = dq / dv averaged over the kicks KICKS (times, rising; DQ a kick, or one a kick): dv the
+    kicked node's step over each kick, from its start to WIDTH after, against the reference run
+    read DELAYS earlier (the kicked run's delay before each kick; default none), so that the
+    node's charge a kick lands on the same point of its cycle in both runs. Kicks spread over
+    the cycle give its mean capacitance (a node's capacitance moves with its voltage)."""
     t, v = signal(t, v, "kicked node")
     t_ref, v_ref = signal(t_ref, v_ref, "reference node")
-    at = t_kick + width
-    dv = float(np.interp(at, t, v) - np.interp(at, t_ref, v_ref))
-    if dv == 0 or not math.isfinite(dv) or math.copysign(1, dv) != math.copysign(1, dq):
-        raise MeasureError(f"kick of {dq:g} C moved the node by {dv:g} V")
-    return dq / dv
+    try:
+        kicks = np.atleast_1d(np.asarray(kicks, dtype=float))
+        dq = np.broadcast_to(np.asarray(dq, dtype=float), kicks.shape)
+        delays = np.zeros_like(kicks) if delays is None else np.asarray(delays, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"node capacitance: kicks, charges and delays must match ({error})") from error
+    if kicks.ndim != 1 or kicks.size < 1 or delays.shape != kicks.shape \
+            or not (np.all(np.isfinite(kicks)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(dq))):
+        raise MeasureError("node capacitance: kicks, charges and delays must match and be finite")
+    if width <= 0 or np.any(kicks - np.abs(delays) < max(t[0], t_ref[0])) \
+            or np.any(kicks + width + np.abs(delays) > min(t[-1], t_ref[-1])):
+        raise MeasureError("node capacitance: a kick outside the records")
+    caps = []
+    for at, q, d in zip(kicks, dq, delays):
+        step = (np.interp(at + width, t, v) - np.interp(at + width - d, t_ref, v_ref)) \
+            - (np.interp(at, t, v) - np.interp(at - d, t_ref, v_ref))
+        if step == 0 or q == 0 or math.copysign(1, step) != math.copysign(1, q):
+            raise MeasureError(f"kick of {q:g} C at {at * 1e9:.3f} ns moved the node by {step:g} V")
+        caps.append(q / step)
+    return float(np.mean(caps))
 
 
 def swing(t, v, start, stop, name="node"):
@@ -179,7 +210,9 @@ def swing(t, v, start, stop, name="node"):
 
 
 def slope_at(vcs, fs, vc):
-    """df/dvc at VC from the parabola through the three table points nearest it."""
+    """df/dvc at VC from the parabola through the three table points nearest it (the nearest
+    and one each side; the end's three at an end): VC lies in the middle interval of the three,
+    where the parabola's slope takes the least of the points' own errors."""
     vcs = np.asarray(vcs, dtype=float)
     fs = np.asarray(fs, dtype=float)
     if vcs.ndim != 1 or vcs.size != fs.size or vcs.size < 3:
@@ -188,9 +221,35 @@ def slope_at(vcs, fs, vc):
         raise MeasureError("slope: garbled table")
     if not vcs[0] <= vc <= vcs[-1]:
         raise MeasureError(f"slope: vc {vc:g} V outside the table's {vcs[0]:g}-{vcs[-1]:g} V")
-    i = int(np.clip(np.searchsorted(vcs, vc) - 1, 0, vcs.size - 3))
+    i = int(np.clip(np.argmin(np.abs(vcs - vc)) - 1, 0, vcs.size - 3))
     a, b, _ = np.polyfit(vcs[i:i + 3], fs[i:i + 3], 2)
     return float(2 * a * vc + b)
+
+
+def grid_span(values, grid, reach=3):
+    """The points of GRID (rising) that slope_at (REACH 3) or linear interpolation (REACH 2)
+    reads at VALUES: for a value v, the parabola's three (the grid point nearest v and one each
+    side) or the interpolation's two (the point below v and the one above; v on a point: the one
+    below and v); the grid's first or last REACH points at its ends (a value beyond the grid
+    reads its end points); the whole span from the least of those points to the greatest, as
+    a list."""
+    if reach not in (2, 3):
+        raise MeasureError(f"grid span: reach {reach!r} is 2 (interpolation) or 3 (parabola)")
+    grid = np.asarray(grid, dtype=float)
+    if grid.ndim != 1 or grid.size < reach or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+        raise MeasureError(f"grid span: need a rising grid of {reach} points or more")
+    try:
+        values = np.atleast_1d(np.asarray(values, dtype=float))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"grid span: values not numbers ({error})") from error
+    if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):
+        raise MeasureError("grid span: need finite values")
+    if reach == 3:
+        nearest = np.argmin(np.abs(grid[None, :] - values[:, None]), axis=1)
+        i = np.clip(nearest - 1, 0, grid.size - 3)
+    else:
+        i = np.clip(np.searchsorted(grid, values) - 1, 0, grid.size - 2)
+    return [float(g) for g in grid[int(i.min()):int(i.max()) + reach]]
 
 
 def worst_bandwidth(cases, centre=300e3):

@@ -151,9 +151,47 @@ def test_node_capacitance_known_answer():
     t = np.linspace(0, 1e-9, 1001)
     v_ref = np.zeros_like(t)
     v = np.where(t >= 0.5e-9, 1e-3, 0.0)   # 0.2 fC on 0.2 pF: 1 mV
-    assert measure.node_capacitance(t, v, t, v_ref, 0.49e-9, 0.02e-9, 0.2e-15) == pytest.approx(0.2e-12)
+    assert measure.node_capacitance(t, v, t, v_ref, [0.49e-9], 0.02e-9, 0.2e-15) == pytest.approx(0.2e-12)
     with pytest.raises(MeasureError):
-        measure.node_capacitance(t, -v, t, v_ref, 0.49e-9, 0.02e-9, 0.2e-15)
+        measure.node_capacitance(t, -v, t, v_ref, [0.49e-9], 0.02e-9, 0.2e-15)
+
+
+def test_node_capacitance_over_a_cycle_on_a_delayed_run():
+    # a swinging node; the kicked run lags the reference by 40 ps before its kicks, which put
+    # 1 mV (0.2 pF) and 0.5 mV (0.4 pF) on it: the mean of 0.2 and 0.4 pF
+    t = np.arange(0, 10e-9, 1e-12)
+    swing = lambda x: 0.3 * np.sin(2 * np.pi * 1e9 * x)
+    v_ref = swing(t)
+    v = swing(t - 40e-12) + 1e-3 * (t >= 2.5e-9) + 0.5e-3 * (t >= 5.5e-9)
+    kicks, delays = [2.49e-9, 5.49e-9], [40e-12, 40e-12]
+    c = measure.node_capacitance(t, v, t, v_ref, kicks, 0.02e-9, 0.2e-15, delays)
+    assert c == pytest.approx(0.3e-12, rel=1e-3)
+    # read without the delay, the slope of the swing spoils the steps
+    assert abs(measure.node_capacitance(t, v, t, v_ref, kicks, 0.02e-9, 0.2e-15) / 0.3e-12 - 1) > 0.02
+
+
+def test_node_capacitance_fails_on_garbled_input():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t >= 0.5e-9, 1e-3, 0.0)
+    z = np.zeros_like(t)
+    for kicks, delays in (([], None), ([0.49e-9], [0, 0]), ([float("nan")], None), ([1.5e-9], None)):
+        with pytest.raises(MeasureError):
+            measure.node_capacitance(t, v, t, z, kicks, 0.02e-9, 0.2e-15, delays)
+    with pytest.raises(MeasureError):
+        measure.node_capacitance(t, z, t, z, [0.49e-9], 0.02e-9, 0.2e-15)     # no step
+    with pytest.raises(MeasureError):
+        measure.node_capacitance(t[:1], v[:1], t, z, [0.49e-9], 0.02e-9, 0.2e-15)
+
+
+def test_kick_delays_known_answer():
+    # the kicked run is early by 0.05 / (2 pi f) after the first kick, then 0.03 rad less so
+    f = 1e9
+    t, v = shifted_record(f, [0.05, -0.02], [10e-9, 18e-9], 26e-9)
+    t_ref, v_ref = sine(f, 0, 26e-9, step=5e-12)
+    delays, period = measure.kick_delays(t, v, t_ref, v_ref, [10e-9, 18e-9], settle=2e-9, guard=1e-9)
+    unit = 1 / (2 * np.pi * f)
+    assert period == pytest.approx(1 / f, rel=1e-4)
+    assert delays == pytest.approx([0.0, -0.05 * unit, -0.03 * unit], abs=0.3e-12)
 
 
 # --- table slope, worsts, law
@@ -167,6 +205,17 @@ def test_slope_known_answer_on_a_parabola():
         measure.slope_at(vc, f, 1.6)
     with pytest.raises(MeasureError):
         measure.slope_at(vc[:2], f[:2], 0.35)
+
+
+def test_slope_takes_the_three_nearest_points():
+    # a wrong point two above vc (or two below) must not enter the slope; one beside it must
+    vc = np.round(np.arange(0.3, 1.51, 0.1), 1)
+    f = 1e9 + 120e6 * (vc - 0.9)
+    bad = f + np.where(vc == 1.0, 5e6, 0.0)
+    assert measure.slope_at(vc, bad, 0.81) == pytest.approx(120e6, rel=1e-9)
+    assert measure.slope_at(vc, bad, 1.19) == pytest.approx(120e6, rel=1e-9)
+    assert measure.slope_at(vc, bad, 0.89) != pytest.approx(120e6, rel=1e-3)
+    assert measure.slope_at(vc, bad, 1.11) != pytest.approx(120e6, rel=1e-3)
 
 
 def test_worst_bandwidth_both_orders():
@@ -267,3 +316,50 @@ def test_white_flicker_fails_on_garbled_or_other_shapes():
 def test_swing_known_answer():
     t, v = sine(1e9, 0, 10e-9)
     assert measure.swing(t, 0.3 * v, 1e-9, 9e-9) == pytest.approx(0.6, rel=5e-3)
+
+
+# --- the grid points that the figures read
+
+GRID = tuple(round(0.3 + 0.1 * k, 1) for k in range(13))
+
+
+def test_grid_span_known_answers():
+    assert measure.grid_span([0.72], GRID) == [0.6, 0.7, 0.8]
+    assert measure.grid_span([0.78], GRID) == [0.7, 0.8, 0.9]
+    assert measure.grid_span([0.72], GRID, 2) == [0.7, 0.8]
+    # on a point: the parabola takes one each side, the interpolation the point below and it
+    assert measure.grid_span([0.9], GRID) == [0.8, 0.9, 1.0]
+    assert measure.grid_span([0.9], GRID, 2) == [0.8, 0.9]
+    # a span of several values, in either order
+    assert measure.grid_span([0.755, 1.047], GRID, 2) == [0.7, 0.8, 0.9, 1.0, 1.1]
+    assert measure.grid_span([1.047, 0.755], GRID, 2) == [0.7, 0.8, 0.9, 1.0, 1.1]
+    assert measure.grid_span([0.97, 0.72], GRID) == [0.6, 0.7, 0.8, 0.9, 1.0, 1.1]
+
+
+def test_grid_span_at_and_beyond_the_ends():
+    assert measure.grid_span([0.2], GRID) == [0.3, 0.4, 0.5]
+    assert measure.grid_span([0.31], GRID) == [0.3, 0.4, 0.5]
+    assert measure.grid_span([0.31], GRID, 2) == [0.3, 0.4]
+    assert measure.grid_span([1.45], GRID) == [1.3, 1.4, 1.5]
+    assert measure.grid_span([1.6], GRID, 2) == [1.4, 1.5]
+
+
+def test_grid_span_holds_the_points_that_slope_at_reads():
+    vcs = np.array(GRID)
+    fs = 1e9 + 1e8 * (vcs - 0.9) + 3e7 * (vcs - 0.9) ** 2 + 2e7 * (vcs - 0.9) ** 3
+    for vc in (0.3, 0.41, 0.72, 0.9, 1.05, 1.44, 1.5):
+        span = measure.grid_span([vc], GRID)
+        inside = (vcs >= span[0] - 1e-9) & (vcs <= span[-1] + 1e-9)
+        # the slope on the span alone equals the slope on the whole grid
+        assert measure.slope_at(vcs[inside], fs[inside], vc) == pytest.approx(measure.slope_at(vcs, fs, vc), rel=1e-9)
+
+
+def test_grid_span_fails_on_garbled_input():
+    for values in ([], [float("nan")], ["x"], None, [[0.5, 0.6]]):
+        with pytest.raises(MeasureError):
+            measure.grid_span(values, GRID)
+    for grid in ((0.3, 0.4), (0.3, 0.5, 0.4), (0.3, float("nan"), 0.5)):
+        with pytest.raises(MeasureError):
+            measure.grid_span([0.4], grid)
+    with pytest.raises(MeasureError):
+        measure.grid_span([0.4], GRID, 4)
