@@ -99,6 +99,9 @@ NEAR_SETTLE = 25e-9     # a band whose table the figures read
 VC_SETTLE = 40e-9       # a step of 0.1 V
 VC_JUMP_SETTLE = 200e-9  # more for each volt beyond 0.1 V
 SWEEP_WIN = 3.5e-9
+# The first pass reads a table's point this long after its vc step (two neighbours between):
+# a further run waits as long after each vc step and after its start.
+TABLE_SETTLE = VC_SETTLE + 2 * SWEEP_WIN + BAND_SETTLE + NEAR_SETTLE
 RUN_FLAT = 1e-3
 MAX_MOVES = 12
 WINDOW_FLAT = 3e-3
@@ -276,6 +279,8 @@ def sweep_lines(vdd, k0, plan, vc_now, band_now, first_settle, first, t_stop):
         if vc != vc_now:
             body.append(f"alter vvc dc = {vc}")
             settle = max(settle, vc_settle(abs(vc - vc_now)))
+            if band_settle >= NEAR_SETTLE:
+                settle = max(settle, TABLE_SETTLE)
         body += window_lines(k, settle, SWEEP_WIN, first and not slots, t_stop)
         body += [f"echo slotband {k} $&sb"]
         slots.append(Slot(vc, band if isinstance(band, int) else None, neighbour=band_settle < NEAR_SETTLE))
@@ -328,7 +333,8 @@ def tune_more(c, temp, missing):
     bands = sorted(missing)
     plan = [v for v in visits(vcs, bands, [NEAR_SETTLE] * len(bands)) if v[0] in missing[v[1]]]
     t_stop = 20e-6
-    body, slots = sweep_lines(c["vdd"], 1, plan, plan[0][0], plan[0][1], START_SETTLE, True, t_stop)
+    body, slots = sweep_lines(c["vdd"], 1, plan, plan[0][0], plan[0][1], max(START_SETTLE, TABLE_SETTLE), True,
+                              t_stop)
     return slots, ["let t = 0"] + body, plan[0][:2]
 
 
