@@ -13,10 +13,11 @@ Runs, all with one thread:
             1 k are altered between windows (the run pauses, alters and resumes): first the
             bands that the band search visits at the centre preset (a bisection on the frequency
             measured in the run, so that every band that calibration.band_search asks for is
-            counted), then the band nearest 1.0 GHz and its neighbours at the vc of VC_CORE,
-            vc outer and rising (a vc step settles in about 40 ns, a band change of one unit in
-            a few, with a tail of about 20 ns): the neighbours soon after their band changes, for
-            plots only; the band nearest 1.0 GHz last, its table read by the figures.
+            counted; a band within 3% of 1.0 GHz read again 25 ns on), then the band nearest
+            1.0 GHz and its neighbours at the vc of VC_CORE, vc outer and rising (a vc step
+            settles in about 40 ns, a band change of one unit in a few, with a tail of about
+            20 ns): the neighbours soon after their band changes, for plots only; the band
+            nearest 1.0 GHz last, its table read by the figures.
             Frequency over whole periods between zero crossings of stage 2's differential output
             in each window; each window must be flat (first and last periods within
             WINDOW_FLAT) and the clock buffer's output must agree within 1%.
@@ -94,6 +95,7 @@ TSTEP = 20e-12
 START_SETTLE = 40e-9
 SCAN_SETTLE = {2: 12e-9, 3: 9e-9, 4: 5e-9, 5: 3.5e-9, 6: 2.5e-9, 7: 2.5e-9}
 SCAN_WIN = 4e-9
+SCAN_NEAR = 0.03        # a scan window this near 1.0 GHz is read again (band-change tail: about a count)
 BAND_SETTLE = 6e-9      # a neighbour band's window (plots only)
 NEAR_SETTLE = 25e-9     # a band whose table the figures read
 VC_SETTLE = 40e-9       # a step of 0.1 V
@@ -306,6 +308,9 @@ def tune_pass1(c, temp, vc_centre):
             var = "x7"
         settle = START_SETTLE if k == 1 else SCAN_SETTLE[k]
         body += window_lines(k, settle, SCAN_WIN, k == 1, t_stop)
+        # a band within SCAN_NEAR of 1.0 GHz is read again NEAR_SETTLE on: its count decides
+        body += [f"if abs(f - {F_TARGET:.6e}) < {SCAN_NEAR * F_TARGET:.6e}",
+                 *window_lines(k, NEAR_SETTLE, SCAN_WIN, False, t_stop), "end"]
         body += [f"let f{k} = f", f"let b{k} = {var}", f"echo slotband {k} $&{var}"]
         if k <= 6:
             body += [f"let acc{k} = 0", f"if f{k} < {F_THRESH:.10e}", f"let band = trial{k}",
