@@ -11,8 +11,8 @@ puts in its place, and names the run of each figure:
      edges in 1024 reference cycles is the ring's frequency times 1024 T_ref / N, rounded
      down. The frequency is read over 55-65 ns, once the bias's vtune loop has settled from the
      kick of the ring's start (a ring that still moves by more than RING_DRIFT_MAX from 40-50 ns
-     fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco count at the low and high presets (4096 cycles), then
-     the pump range code for that Kvco. Trim stays 0: the trim in lock is the logic's next
+     fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco
+     count at the low and high presets (4096 cycles), then the pump range code for that Kvco. Trim stays 0: the trim in lock is the logic's next
      step. f(vc) through the three presets' measured vc as a quadratic gives the locked
      control voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
   2. the pump's current at the chosen code with vcp at vc_lock (operating points of the
@@ -25,9 +25,10 @@ puts in its place, and names the run of each figure:
      the reference through a kit inverter; the filter preset to vc_lock, the pump enabled from
      the start and the PFD 3 ns before the first compared edge (the first divided edge after
      TR_FIRST, once the ring's start has settled, found by an open probe run), the reference
-     TR_LEAD ahead of the divided edge, ten reference cycles with the loop closed. Each divided cycle's count of
-     output edges must equal the word at the divider's pins at the edge that starts it:
-     tr_count_errors over both runs; tr_dvc_mv (the change of vc, positive when the correction
+     TR_LEAD ahead of the divided edge, ten reference cycles with the loop closed. Each divided
+     cycle's count of output edges must equal the word at the divider's pins at the edge that starts it:
+     tr_count_errors over both runs; tr_words_excursion_on, the spread-on words' walk against
+     the modulator's ratio (printed, no row); tr_dvc_mv (the change of vc, positive when the correction
      has the right sign, since ref leads), tr_fout_mhz and power_mw from the spread-off run.
   4. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level
      shifter and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, f(vc) of
@@ -43,8 +44,9 @@ puts in its place, and names the run of each figure:
      trajectories over the run, as a share of the phase step.
 
 Ring, transistor and settling runs use KLU (ff_cold, the settling run's first 1.5 us: phase
-errors within 2 ps of the default solver's, 35% less CPU). Steps 3 and 4 run side by side (two ngspice processes, one thread each; CITRELL_LOOP_JOBS=1
-runs them one after the other). The whole-transistor
+errors within 2 ps of the default solver's, 35% less CPU). Steps 3 and 4 run side by side (two
+ngspice processes, one thread each; CITRELL_LOOP_JOBS=1 runs them one after the other). The
+whole-transistor
 settling run is `make loop-full` (benches/loop_full.py); its recorded results are in
 doc/loop-cost.md. Exits non-zero when any simulation or measure fails or calibration fails.
 """
@@ -81,6 +83,7 @@ COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of 
 WORD_SAMPLE = 1e-9       # a cycle's word is read at the divider's pins this long before its edge
 SPREAD_SKIP = 4          # spread on: the ten cycles start this many after the first compared edge;
                          # the modulator's first words are 10 by design (tt: 10 10 10 10 9 12 ...)
+SPREAD_RATIO = 9.975     # the co-simulated modulator's fixed ratio with spread on (tb/citrell_mash_cosim.sv)
 
 # The bias cell's preset select (cells/citrell_bias.spice): psel1 psel0, and the nominal voltage
 # that the logic's Kvco count divides by.
@@ -499,6 +502,16 @@ def words_at(times, bit_waves, vdd):
     return words
 
 
+def words_excursion(words, ratio=SPREAD_RATIO):
+    """The largest |running sum of (word - RATIO)| over WORDS, in VCO periods: the divider's phase
+    walk against a steady ratio. A MASH 1-1-1 read in order keeps it under about 4 (the
+    difference of two shaped sums, each under 2); dropped or repeated words walk away."""
+    words = np.asarray(words, dtype=float)
+    if words.ndim != 1 or words.size == 0 or not np.all(np.isfinite(words)):
+        raise ValueError("words: a non-empty list of numbers")
+    return float(np.max(np.abs(np.cumsum(words - ratio))))
+
+
 def transistor_checks(div, out, vc, first, cycles=TR_CYCLES, ratios=None):
     """The transistor run's figures from its rising edges (s) and vc = (t, v): the count of output
     edges in each of CYCLES divided cycles from the divided edge nearest FIRST, how many differ
@@ -566,6 +579,7 @@ def transistors(c, folder, cal, vc0):
         "tr_count_errors_off": off["tr_count_errors"],
         "tr_count_errors_on": on["tr_count_errors"],
         "tr_word_changes_on": int(np.sum(np.diff(on["words"]) != 0)),
+        "tr_words_excursion_on": words_excursion(on["words"]),
         "tr_dvc_mv": off["tr_dvc_mv"],
         "tr_dvc_on_mv": on["tr_dvc_mv"],
         "tr_fout_mhz": off["tr_fout_mhz"],

@@ -298,3 +298,29 @@ def test_analysis_time_read_from_the_log_last_one_wins():
 def test_a_log_without_the_analysis_time_fails(log):
     with pytest.raises(ngspice.SimulationFailed):
         loop.analysis_cpu_s(log)
+
+
+# the co-simulated modulator at 9.975 read in order (digital scratch run, DIV every 10 ns), and
+# the words that the divider read in the loop's spread-on transistor run at ff_cold (CI run)
+CLEAN_WORDS = [9, 12, 8, 11, 10, 10, 9, 11, 10, 9, 11, 10, 9, 11, 9, 11, 9, 10, 12, 7, 12, 9, 11]
+TORN_WORDS = [9, 8, 11, 10, 9, 9, 8, 11, 10, 9, 10, 11, 9]
+
+
+def test_words_read_in_order_stay_near_the_ratio():
+    assert loop.words_excursion(CLEAN_WORDS) < 2.5
+
+
+def test_torn_words_walk_away():
+    assert loop.words_excursion(TORN_WORDS) > 4
+
+
+def test_excursion_of_a_known_walk_either_sign():
+    assert loop.words_excursion([10, 10, 10, 10], ratio=9.5) == pytest.approx(2.0)
+    assert loop.words_excursion([9, 9, 9, 9], ratio=9.5) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("bad", [[], [10, float("nan")]])
+def test_excursion_of_no_words_fails(bad):
+    with pytest.raises(ValueError):
+        loop.words_excursion(bad)
+

@@ -31,25 +31,28 @@ transistor runs use ngspice's default (1e-3) with trap and a 20 ps step ceiling.
 ## The loop bench (CI): the specification's composite, on calibrated codes
 
 1. Calibration (schematic): the whole IP open loop (PFD off, pump on, filter preset on, divider
-   at n = 10), one 22 ns transient for each band that model/calibration.py's band search visits
+   at n = 10), one 65 ns transient for each band that model/calibration.py's band search visits
    at the centre preset, then the low and high presets on the chosen band: the band, the Kvco
    count, the pump range code; trim 0 (the trim in lock is the logic's next step). f(vc)
-   through the three presets gives vc at lock and the local Kvco.
+   through the three presets gives vc at lock and the local Kvco. Each ring is read over
+   55-65 ns, after the kick that its start gives the bias's vtune loop has died out (below);
+   a run that still moves by more than 0.25% from 40-50 ns fails.
 2. The pump's UP and DN currents at the code (operating points) and the filter's R1, C1, C2, R3,
    C3 fitted to its AC impedance at vc_lock.
 3. Transistors alone, started in lock (schematic), spread off and spread on: ten reference
-   cycles each; every divided cycle's count of output edges against the co-simulated word at
+   cycles each, from the first divided edge after 55 ns (the ring's start settled); every divided cycle's count of output edges against the co-simulated word at
    the divider's pins; the change of vc (the correction's sign), the output frequency and the
    power from the spread-off run.
 4. Settling (composite): transistor PFD, pump, filter and bias; the ring, level shifter and
    divider as their phase (cells/behavioural/citrell_vcodiv_b.spice) with f(vc) from step 1; the
    filter preset 1 MHz of output below vc_lock and the specification's 1 ns phase error;
-   lock_phase_ps and lock_freq_mhz over the last 100 reference cycles. It runs at reltol 1e-4:
-   at the default 1e-3 the pump's charge a cycle against phase is a staircase that stalls the
-   loop (doc/failures.md).
+   lock_phase_ps and lock_freq_mhz over the last 100 reference cycles. It runs at reltol 3e-4
+   (1e-4 before): at the default 1e-3 the pump's charge a cycle against phase is a staircase
+   that stalls the loop (doc/failures.md).
 5. The model (model/step.py) from steps 1 and 2, started as step 4: step_error_pct.
 
-Steps 3 and 4 run side by side, one ngspice process each.
+Steps 3 and 4 run side by side, one ngspice process each. Ring, transistor and settling runs
+use the KLU solver.
 
 ### Cost a corner (CPU seconds; one thread a run)
 
@@ -64,9 +67,18 @@ on the cells of commit 1aa303e (the first-cut ring):
 | `signoff sim signoff/citrell.toml loop --corner tt`, 17:05: the cells of commit f8b521e (re-ported ring and bias, new PFD and pump) with the ring and bias edits then uncommitted in the tree | tt | 104 | 2 | 38 + 155 + 194 (11 s a reference cycle) | 855 (1,603 cycles, 0.53 s a cycle) | 1,349 (22.5 min; 16 min wall) |
 | scratch run ss_hot_new, 17:20, the cells of that signoff sim run, window at 15 us, one run at a time | ss_hot | 121 | 2 | 30 + 93 + 124 | 804 (1,603 cycles) | 1,177 (19.6 min) |
 | scratch run ff_cold_new, 17:27, the same | ff_cold | 123 | 2 | 46 + 146 + 198 | 895 (1,603 cycles) | 1,412 (23.5 min) |
+| `signoff sim ... loop --corner tt`, 20:55, commit b710925's bench without its CPU figures (65 ns ring runs read at 55-65 ns, transistor edges from 56 ns, KLU), cells of commit 052fd8c | tt | about 230 (not printed) | 2 | not printed (7.5 s a reference cycle, wall) | 709 wall (1,688 cycles, 0.42 s a cycle) | 1,304 (21.7 min; 16.3 min wall) |
+| the same bench with its CPU figures (commit b710925), 21:24 | ff_cold | 189 | 2 | 39 + 116 + 125 | 537 (1,266 cycles, 0.424 s a cycle) | 1,023 (17.1 min; 12.4 min wall) |
+| the same, 21:41 | ss_hot | 165 | 2 | 28 + 67 + 79 | 824 (2,213 cycles, 0.372 s a cycle) | 1,179 (19.7 min; 16.8 min wall) |
+| the same with tr_words_excursion_on, 22:00 (same figures as the 20:55 run) | tt | 183 | 2 | 43 + 84 + 111 | 641 (1,688 cycles, 0.379 s a cycle) | 1,081 (18.0 min; 14.0 min wall) |
 
-Each ring run costs 16-24 s, of which about 6 s is reading the deck and solving the operating
-point (a 1 ns run of the same deck). The settling run's 157 time points a reference cycle are
+Columns of the last four rows are the analyses' CPU seconds as ngspice's `rusage time` prints
+them (ring_cpu_s, tr_probe/off/on_cpu_s, settle_cpu_s); the total is the bench's loop_cpu_s
+(every child process and the bench itself), which also holds reading each deck and the models
+(about 5 s a run, 12 runs).
+
+Each 16 ns ring run cost 16-24 s, of which about 6 s is reading the deck and solving the
+operating point (a 1 ns run of the same deck); a 65 ns run with KLU costs 20-24 s of analysis. The settling run's 157 time points a reference cycle are
 set by the PFD's and pump's edges: a step ceiling of 400 ps in place of 100 ps saved 7% over
 its first 200 cycles.
 
@@ -89,7 +101,8 @@ counts); pump 4.775 uA; filter 24.01 k, 230.2 pF, 5.77 pF, 40.00 k, 3.31 pF; mod
 12 8 10 10 9 11), vc +0.44 mV, 1003.36 MHz, 17.34 mW; settling from the output 1.0 MHz slow and
 1 ns: settled at 11.7 us, 19.9 ps peak (16.8 ps mean), 1000.00 MHz; step_error_pct 3.26 (at
 1.62 us). The transistor loop started at the fitted vc_lock ran 0.34% fast: the fit through
-the three presets misses the closed loop's ring by that much.
+the three presets missed the closed loop's ring by that much (the ring read during its own
+start: see "The ring's start window").
 
 The same cells at ss_hot and ff_cold (scratch runs above; schematic, composite and model as at
 tt):
@@ -111,8 +124,81 @@ scratch folder ss_hot_adapt, both runs side by side): settled at 18.3 us, 31.4 p
 (30.4 ps mean), 1000.00 MHz, settle_freq_ok 1; 1,259 CPU seconds (settling 967 s, 2,224
 cycles). At ff_cold the transistor loop started at
 the fitted vc_lock ran 1.16% fast, so the divided edge overtook the reference within the ten
-cycles and vc fell: loop_transistor_sign misses there (open: the ring in the calibration deck,
-preset on, and in the closed deck at the same vc differ by 0.3-1.2%).
+cycles and vc fell: loop_transistor_sign missed there. Cause and fix: next section.
+
+### Where the CPU goes now, and what was tried
+
+The aim is at most 15 CPU-minutes a corner; the runs above take 17.1 (ff_cold), 19.7 (ss_hot)
+and 18.0 (tt) minutes; the same tt run cost 21.7 minutes at 20:55 with more simulations
+sharing the machine, so these figures move by about 20% with its load. The settling run is half to 70% of it: its length is the rows' need (1.15 x the
+model's time to 50 ps plus the 100-cycle window: 11.6 / 15.9 / 21.1 us at ff_cold / tt /
+ss_hot, where the composite settled at 8.3 / 12.5 / 18.6 us), and each reference cycle costs
+0.37-0.42 CPU-s. Scratch runs of the ff_cold settling deck over its first 1.5 us (150 cycles,
+two at a time): trap, reltol 3e-4, 100 ps ceiling 110 s (24,488 time points, 4.7 Newton
+iterations a point); KLU 71.5 s with phase errors within 2 ps (taken); gear 118 s; trtol 20
+86 s but 45 ps off; ceiling 1 ns 112 s (fewer points, more rejected); KLU with 200 / 300 ps
+ceilings 81 / 89 s, 14 / 23 ps off; bypass = 1 63 s but 71 ps off; tstep 100 ps no change.
+About 100 of the 165 points a cycle sit at the PFD's and pump's edges (the reference's rising
+and falling edges), 65 at the 100 ps ceiling. Ending the run once the last 100 cycles are
+within 50 ps would save 11-19% of it, but would put the lock window at the settling bound
+(lock_phase near 50 ps), so it was not done. The 65 ns ring runs (needed for a settled
+reading) cost about 110 s a corner more than the 16 ns ones; a band switch on a running ring
+settles in 35-40 ns (scratch run sw, tt), so one continuous run for the band search would win
+back about 50 s. Merging the spread-off and spread-on transistor runs into one would save one
+start (about 40 s). Neither was built.
+
+## The ring's start window (the ff_cold sign case)
+
+The calibration read each ring over 5-16 ns of its run; the closed transistor runs compared
+edges from about 40 ns to 140 ns. Three attempts (schematic, the CI decks of commit d6f1f46's
+cells at ff_cold unless said; scratch runs of this page's folder h3):
+
+1. (recorded before) the two decks at the same band and vc differ by 0.3-1.2%; not found why.
+2. The closed deck held open (PFD never enabled) at vc_lock 1.015 V, 80 ns (expA): 1000.04 MHz
+   over 5-16 ns, 1011.4 MHz after 45 ns. The same with the divider held in reset (expB):
+   1011.35 MHz. Ring loads, buffers, supplies, vpreset, enables, temperature and the step
+   ceiling are the same in both decks; what differs is the time of reading. vtune is at its
+   operating point (0.8734 V) at t = 0, dips to 0.826 V as the ring starts, overshoots to
+   0.900 V at 7-12 ns and rings back (period about 16 ns) to 0.8735 V by about 45 ns.
+3. The calibration deck (band 2, centre preset) run to 70 ns (calA): 990.9 MHz over 5-16 ns
+   (vtune 0.919 V), 1000.5 MHz after 45 ns (vtune 0.891 V, its operating point); started
+   0.1 V apart instead of 0.6 V (calB): half the swing, the same settling time. At tt (band 6)
+   the settled ring is 0.33% above its 5-16 ns reading and at ss_hot (band 9) 0.45% below
+   (cal_tt, cal_ss_hot, 80 ns), as the closed decks' +0.34% and -0.39%.
+
+So the benches differed, not the circuit: the calibration read the ring during the kick that
+its own start gives the bias's vtune loop (the tuning PMOS's mean gate charge differs between a
+still ring and a running one), where the product's counts last 10 us on a running ring. The
+ring runs now last 65 ns and read 55-65 ns (within 0.03% of their 80 ns value at all three
+corners), a run that moves more than 0.25% from 40-50 ns fails, and the closed runs compare
+from the first divided edge after 55 ns. Circuit note for the bias: at ff_cold the vtune loop
+rings for about 45 ns after the ring starts (+-28 mV); at ss_hot it does not overshoot but is
+0.09% of ring frequency short at 50 ns. A band switch on a running ring (tt, 32 to 16 to 8,
+scratch run sw) settles in about 35-40 ns.
+
+### Figures after the fix (signoff sim runs of the cost table's last three rows)
+
+Schematic; the lock and settling figures from the composite; step_error_pct from the composite
+and the model.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, icp; path (band:count) | 6, 4; 32:1867 16:1380 8:1102 4:955 6:1029 5:991 6:1029 | 10, 4; 32:1649 16:1217 8:977 12:1099 10:1038 9:1008 10:1038 | 2, 5; 32:2190 16:1625 8:1293 4:1116 2:1024 3:1069 3:1069 |
+| vc at lock (V); Kvco there (MHz/V); from the counts | 0.853; 110.5; 107.4 | 0.759; 115.6; 108.2 | 0.901; 100.0; 97.7 |
+| ring drift, 40-50 ns to 55-65 ns, worst of 8 runs (%) | -0.060 | +0.149 | +0.064 |
+| model bandwidth (kHz); peaking (dB) | 338; 1.12 | 338; 1.14 | 337; 1.28 |
+| transistor runs: count errors; vc change, spread off (mV); output (MHz); power (mW) | 0; +0.66; 1000.38; 17.31 | 0; +0.42; 1000.31; 18.22 | 0; +1.16; 1000.03; 17.30 |
+| spread on: vc change (mV); words' walk from 9.975 (VCO periods) | -4.12; 2.25 | -3.25; 1.23 | -18.98; 7.75 |
+| settling: lock_phase (ps), mean; lock_freq (MHz); settled at (us); settle_freq_ok | 26.7, 23.0; 1000.01; 12.45; 1 | 32.0, 30.5; 1000.00; 18.57; 1 | 13.4, 10.5; 1000.01; 8.32; 1 |
+| step_error_pct (at us) | 2.02 (0.71) | 1.79 (0.53) | 3.55 (1.24) |
+
+The words' walk at ss_hot and ff_cold is computed from the printed words (those runs predate
+the figure). At ff_cold the spread-on words walk 7.75 VCO periods from the modulator's ratio
+in ten cycles, where a MASH 1-1-1 read in order stays under about 4; the count check is not
+touched by it (each count equals the word at the pins), but vc falls 19 mV there. A digital
+replay of the same run's reference and divided edges through the same modulator build gives a
+clean sequence; a scratch rerun of the ff_cold spread-on run with the FIFO re-centred before
+spread on (on_ff) still walked 6.8. Cause not found.
 
 ## Recorded whole-transistor runs (make loop-full)
 
