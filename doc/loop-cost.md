@@ -151,7 +151,7 @@ start (about 40 s). Neither was built.
 
 The calibration read each ring over 5-16 ns of its run; the closed transistor runs compared
 edges from about 40 ns to 140 ns. Three attempts (schematic, the CI decks of commit d6f1f46's
-cells at ff_cold unless said; scratch runs of this page's folder h3):
+cells at ff_cold unless said; scratch runs, named by their folders):
 
 1. (recorded before) the two decks at the same band and vc differ by 0.3-1.2%; not found why.
 2. The closed deck held open (PFD never enabled) at vc_lock 1.015 V, 80 ns (expA): 1000.04 MHz
