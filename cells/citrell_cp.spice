@@ -5,7 +5,7 @@
 * vcp by A2. Range: DN = ibias x (10 + icp[2:0]) / (30 - 13 icp3). Trim t = trim[4:0] two's
 * complement: UP = 100 + t units against the 100-unit replica, UP = DN x (1 + t/100).
 * en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
-* dump buffer keep running: the current is within 2% 132 / 180 / 95 ns after en at tt / ss_hot /
+* dump buffer keep running: the current is within 2% 127 / 176 / 91 ns after en at tt / ss_hot /
 * ff_cold (pump bench; the first cut took about 1 us)
 
 * ---- control complements (min inverters)
@@ -119,8 +119,11 @@ xmt0u gt0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xms1 sa1 rr stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 vgp vcp stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms3 stn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xms4 sa1 sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms5 vgp sa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt mirror, so the input pair keeps its drain headroom to vcp 1.5 V at ss, 1.71 V, -40 C: with
+* pfet_01v8 sa1 sat at 0.57 V and UP rose to 13.9 uA at 1.5 V; lvt: sa1 1.03 V, UP within 0.7%
+* of DN over 0.3-1.5 V (crossing ss_cold, DC)
+xms4 sa1 sa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms5 vgp sa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS half (works up to ~1.1 V at 1.71 V), tail 1:1 of vbp
 xms6 sb1 rr stp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms7 vgp vcp stp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
