@@ -426,7 +426,9 @@ v_spread spreadin 0 {vdd if spread else 0}
 * the ratio word: citrell_mash in Icarus (d_cosim), bits through kit buffers to the divider; the
 * divider stays in reset until the logic's first words are out (T_RSTB)
 aref [refc div lrstb spreadin lowin] [d_ref d_div d_rstb d_spread d_recentre] a2d
-.model a2d adc_bridge(in_low={vdd * 0.45:.3f} in_high={vdd * 0.55:.3f} rise_delay=1e-12 fall_delay=1e-12)
+* one threshold: between in_low and in_high the bridge gives X, and Icarus takes 0-X and X-1
+* as two rising edges, so the modulator and the ratio FIFO stepped twice on some edges
+.model a2d adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)
 amash [d_ref d_div d_rstb d_spread d_recentre] [d_n3 d_n2 d_n1 d_n0] mash
 .model mash d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=100p
 ad2a [d_n3 d_n2 d_n1 d_n0] [an3 an2 an1 an0] d2a

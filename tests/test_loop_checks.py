@@ -324,3 +324,13 @@ def test_excursion_of_no_words_fails(bad):
     with pytest.raises(ValueError):
         loop.words_excursion(bad)
 
+
+
+def test_logic_inputs_cross_one_threshold(tmp_path):
+    """A band between in_low and in_high gives X on ref and DIV edges, which Icarus counts as two
+    rising edges (the spread-on words walked 7.75 VCO periods at ff_cold)."""
+    import re
+    deck = loop.transistor_deck({"vdd": 1.8, "header": "h", "netlist": "n"}, tmp_path,
+                                {"band": 6, "icp": 4, "trim": 0}, 0.9, 50e-9, 1e-9, 150e-9, spread=True)
+    low, high = re.search(r"adc_bridge\(in_low=([0-9.]+) in_high=([0-9.]+)", deck).groups()
+    assert float(low) == float(high) == pytest.approx(0.9)

@@ -188,17 +188,28 @@ and the model.
 | ring drift, 40-50 ns to 55-65 ns, worst of 8 runs (%) | -0.060 | +0.149 | +0.064 |
 | model bandwidth (kHz); peaking (dB) | 338; 1.12 | 338; 1.14 | 337; 1.28 |
 | transistor runs: count errors; vc change, spread off (mV); output (MHz); power (mW) | 0; +0.66; 1000.38; 17.31 | 0; +0.42; 1000.31; 18.22 | 0; +1.16; 1000.03; 17.30 |
-| spread on: vc change (mV); words' walk from 9.975 (VCO periods) | -4.12; 2.25 | -3.25; 1.23 | -18.98; 7.75 |
+| spread on, before the one-threshold fix: vc change (mV); words' walk from 9.975 (VCO periods) | -4.12; 2.25 | -3.25; 1.23 | -18.98; 7.75 |
 | settling: lock_phase (ps), mean; lock_freq (MHz); settled at (us); settle_freq_ok | 26.7, 23.0; 1000.01; 12.45; 1 | 32.0, 30.5; 1000.00; 18.57; 1 | 13.4, 10.5; 1000.01; 8.32; 1 |
 | step_error_pct (at us) | 2.02 (0.71) | 1.79 (0.53) | 3.55 (1.24) |
 
 The words' walk at ss_hot and ff_cold is computed from the printed words (those runs predate
-the figure). At ff_cold the spread-on words walk 7.75 VCO periods from the modulator's ratio
-in ten cycles, where a MASH 1-1-1 read in order stays under about 4; the count check is not
-touched by it (each count equals the word at the pins), but vc falls 19 mV there. A digital
-replay of the same run's reference and divided edges through the same modulator build gives a
-clean sequence; a scratch rerun of the ff_cold spread-on run with the FIFO re-centred before
-spread on (on_ff) still walked 6.8. Cause not found.
+the figure). At ff_cold the spread-on words walked 7.75 VCO periods from the modulator's ratio
+in ten cycles, where a MASH 1-1-1 read in order stays under about 4, and vc fell 19 mV. A
+rerun with the FIFO re-centred before spread on (scratch run on_ff) still walked 6.8. Replays
+of that run's reference and divided waveforms into the same modulator build, logic alone
+(scratch folder cos): with the deck's bridge (in_low 0.45 vdd, in_high 0.55 vdd) the words are
+torn; with ideal edges and one threshold they are the clean sequence 9 12 8 11 10 10 9 11 10 9
+11; the run's own waveforms with one threshold give the clean sequence too. Cause: between
+in_low and in_high the bridge gives X, and Icarus takes 0-X and X-1 as two rising edges, so
+the modulator and the FIFO stepped twice on the edges where a time point fell inside the band.
+Fix: one threshold at vdd/2. Spread-on runs with it (scratch folder on2, schematic; the spread-off
+runs are untouched, their words are all 10):
+
+| corner | words (= counts) | walk (VCO periods) | vc change (mV) | analysis CPU-s |
+|---|---|---|---|---|
+| tt | 12 8 11 10 10 9 11 10 9 11 | 2.03 | +0.33 | 129 |
+| ss_hot | 12 8 11 10 10 9 11 10 9 11 | 2.03 | +0.24 | 109 |
+| ff_cold | 12 8 11 10 10 9 11 10 9 11 | 2.03 | +0.56 | 147 |
 
 ## Recorded whole-transistor runs (make loop-full)
 
