@@ -10,7 +10,7 @@ xrh top bot vss sky130_fd_pr__res_high_po w=0.35 l=14 m={n}
 .subckt citrell_ring_stage vdd vss ip in op on vtune nbias gen g5 g4 g3 g2 g1 g0 gb5 gb4 gb3
 + gb2 gb1 gb0
 * pair: its gates set most of the node capacitance (no MIM); L 0.30 against flicker.
-* Ring bench, band of 1 GHz at 0.9 V: q_max 0.61 / 0.72 / 0.51 pC, swing 0.55 / 0.57 / 0.53 V
+* Ring bench, band of 1 GHz at 0.9 V: q_max 0.60 / 0.71 / 0.51 pC, swing 0.55 / 0.57 / 0.53 V
 * (tt / ss_hot / ff_cold)
 xpairp on ip cs vss sky130_fd_pr__nfet_01v8 w=300 l=0.30 ad=87 as=87 pd=600.58 ps=600.58
 xpairn op in cs vss sky130_fd_pr__nfet_01v8 w=300 l=0.30 ad=87 as=87 pd=600.58 ps=600.58
@@ -66,15 +66,18 @@ xtunep0 op vtune sp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0
 xtunen0 on vtune sn0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * tails: 6/0.30 a unit at nbias (L against flicker; V_DSsat); a switch at each leg's drain,
-* 1.8 um a unit. Least V_DS - V_DSsat over a cycle, band 63 at 0.9 V: tails +16 mV (ss_hot),
-* pair -22 mV (tt), -56 mV (ss_hot): it leaves saturation at the bottom of the swing; band 0:
-* +163 mV (ss_hot)
+* 1.8 um a unit. Segments 4 and 5 at 5/6 of a unit each: at band 63 the stage nears the
+* replica's DC swing (0.87 V at ss_hot with full legs), above the pair's V_th, and the pair
+* left saturation at the bottom of it (-22 / -56 mV at tt / ss_hot); 5/6 keeps each band step
+* positive (3/4 on segment 5 alone left band 32 3.2 MHz below band 31 at ff_cold).
+* Ring bench, least V_DS - V_DSsat of pair and tails over a cycle, band 63 at 0.9 V:
+* +59 / +15 / +107 mV (tt / ss_hot / ff_cold); band 0: +289 / +163 / +335 mV
 xtailsw cs gen t vss sky130_fd_pr__nfet_01v8 w=30.6 l=0.15 ad=8.87 as=8.87 pd=61.78 ps=61.78
 xtail t nbias vss vss sky130_fd_pr__nfet_01v8 w=102 l=0.30 ad=29.58 as=29.58 pd=204.58 ps=204.58
-xtailsw5 cs g5 t5 vss sky130_fd_pr__nfet_01v8 w=57.6 l=0.15 ad=16.704 as=16.704 pd=115.78 ps=115.78
-xtail5 t5 nbias vss vss sky130_fd_pr__nfet_01v8 w=192.0 l=0.3 ad=55.68 as=55.68 pd=384.58 ps=384.58
-xtailsw4 cs g4 t4 vss sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 ad=8.352 as=8.352 pd=58.18 ps=58.18
-xtail4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=96.0 l=0.3 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xtailsw5 cs g5 t5 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xtail5 t5 nbias vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xtailsw4 cs g4 t4 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xtail4 t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xtailsw3 cs g3 t3 vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.15 ad=4.176 as=4.176 pd=29.38 ps=29.38
 xtail3 t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=48.0 l=0.3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xtailsw2 cs g2 t2 vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
