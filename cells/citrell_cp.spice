@@ -141,10 +141,13 @@ xrcz ccz rr vss sky130_fd_pr__res_high_po w=0.35 l=19.14
 xma1 aa1 vcp atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 dump dump atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 atn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
-* NMOS half's mirror twice the first cut's width: its output device keeps 0.3 V at vcp 1.5 V, and
-* dump - vcp there went from -33 to -19 mV (DC, both switches on dump, tt)
-xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
-xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8
+* NMOS half's mirror lvt, so the input pair keeps its drain headroom to vcp 1.5 V at ss, 1.71 V,
+* -40 C: held-vcp charge a cycle at 1.5 V -5.08 fC with pfet_01v8 W8/L1, -0.60 with lvt W16/L2
+* (crossing ss_cold). L = 2: lvt at L = 1 moved the charge at 0.9 V by +0.10 to +0.33 fC over
+* the corners, at L = 2 by +0.01 to +0.20. Untrimmed offset at tt +56 / +2 / -35 ps at vcp
+* 0.3 / 0.9 / 1.5 V (was +56 / -6 / -128; pump bench)
+xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
+xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
 xma6 ab1 vcp atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma7 dump dump atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma8 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
