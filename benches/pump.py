@@ -48,7 +48,7 @@ from the schematic: transistors with junction areas and estimated wire loads):
                                    into vcp stays within 2% of its DC value
 
 A mismatch sample ($SIGNOFF_SEED set, the header's title "* tt sample N") runs what mismatch
-bears on, 44-54 CPU-seconds a sample against 236-285 for a corner run (tt, scratch runs): run 1
+bears on, 44-58 CPU-seconds a sample against 236-285 for a corner run (tt, scratch runs): run 1
 at 0.3, 0.9 and 1.5 V without the leakage sweep (icp_up_ua, icp_dn_ua, cp_mismatch_0v9_pct),
 and run 3 at 0.3, 0.9 and 1.5 V and the trim ends (q_*, trim_*). The pulse, gain, linearity,
 offset in ps and start figures are corner figures: their rows have no samples.
