@@ -215,9 +215,10 @@ otherwise.
   W1/L2 to W0.5/L1 (a quarter of the area; each m-multiplied instance takes one mismatch draw)
   to lighten the servo's gate node. Fix: back to W1/L2; the servo is compensated instead with a
   0.8 pF Miller capacitor and a 20 k nulling resistor (start 132 ns at tt, scratch start deck).
-- Open: in tt mismatch sample 8 the lock run's charge (-0.25 fC a cycle, filter at 0.9 V) and the
+- Found later (next section): in tt mismatch sample 8 the lock run's charge (-0.25 fC a cycle, filter at 0.9 V) and the
   held-vcp run's at 0.9 V (-0.017 fC) disagree, and the lock run's linearity is 34%; the other
-  seven samples agree within ~0.06 fC. Cause not found (pump bench, run s5).
+  seven samples agree within ~0.06 fC (pump bench, run s5); the cause, the PFD's start state, is in
+  the section on mismatch samples below.
 - Open: tt mismatch sample 3 has UP 17% below DN at 0.9 V; the trim's ends give -0.43 and
   -0.075 fC a cycle: the +-16% trim does not reach zero there (pump bench, run s5).
 
@@ -334,3 +335,138 @@ otherwise.
   +0.34%, ss_hot -0.39%), so the divided edge overtook the reference's 400 ps lead within the
   ten cycles and DN won. The ring in the open-loop calibration deck (preset on) and in the
   closed deck at the same vc differ; not yet found why. Open.
+
+## PFD and pump: mismatch samples and the crossings
+
+- In tt mismatch sample 8 the lock run's aligned charge (-0.25 fC a cycle) and the held-vcp run's
+  at 0.9 V (-0.019 fC) disagreed, and the lock run's linearity read 34% (pump bench, CI run of
+  d6f1f46 and scratch rerun b_s8). Cause: the bench held the PFD's en high from the operating
+  point on; with ref and div low, the operating point leaves both flops' keeper loops balanced at
+  mid-rail (qu, qd, bu, bd 0.84-0.91 V, in the nominal tt run too). In sample 8 it put both DN
+  switches on and the UP switches off (dn 1.80 V, up 1.49 V), the dump node at 0.04 V and the
+  servo's replica node at 0.05 V; the first cycle then carried about +3 fC and the charge a cycle
+  rang for about 150 ns, so the lock run's aligned cycles (40-90 ns) and each held-vcp run's third
+  cycle read different points of the ringing (scratch 30-cycle lock deck). Fix: the bench starts
+  the PFD in reset, its en rising through a kit inverter at 1 ns, before the first ref edge; the
+  measured cycles of a run must agree (5 aC + 2%) or the bench fails. Sample 8 then gives -0.069
+  fC a cycle in lock and with vcp held at 0.9 V, steady from the second cycle (scratch decks
+  inv8b, 12 cycles each, tt).
+- Scratch decks run without the bench's .spiceinit (no ngbehavior=hsa) drew another sample 8: a
+  lock deck settled to +0.013 fC where the bench's held-vcp run gave -0.069 fC (scratch inv8,
+  inv8b). Fix: the bench's .spiceinit copied into every scratch folder; the same decks then agree
+  with the bench.
+- A mismatch sample ran the whole corner bench (about 5 CPU-minutes, 8 samples about 40 of CI's
+  246 CPU-minutes) for a row whose figure it does not print yet. Fix: a sample runs only what
+  mismatch bears on (three DC points, five held-vcp runs): 44-45 CPU-seconds a sample at tt.
+- tt mismatch sample 3 (UP 17.1% below DN at 0.9 V): the trim's ends give -0.442 and -0.090 fC a
+  cycle, so the +-16% trim misses zero by 0.090 fC (pump bench, run n_s3, pump cell before the
+  mends). With both mends (the lvt devices draw another sample 3): UP 17.1% below DN, ends -0.377
+  and -0.012 fC, short by 0.012 fC; sample 5 (UP 16.8% below) reached by 0.009 fC (runs a3_s*).
+  Open.
+- The pump's UP current ran away above vcp 1.3-1.4 V at ss, 1.71 V, -40 C and 27 C (crossings
+  ss_cold and ss_rc_low, DC): 13.9 uA at 1.5 V against DN's 5.37 (ss_cold), 11.5 against 6.13
+  (ss_rc_low); the held-vcp charge a cycle read +1.63 fC at 1.4 V (ss_cold). Cause: the servo
+  A1's NMOS half loads its input pair with a pfet_01v8 mirror whose diode sat at 0.57 V there
+  (Vsg 1.14 V cold), so above vcp ~ 0.57 V + Vt the input device went into triode and the half
+  lost its gain; the PMOS half has no headroom that high. The replica node left vcp (+273 mV at
+  1.4 V) and vgp fell. Fix: lvt PMOS for that mirror (xms4, xms5): the diode at 1.03 V, UP within
+  0.7% of DN over 0.3-1.5 V at ss_cold (DC).
+- With A1 mended, the held-vcp charge a cycle at ss, 1.71 V fell steeply at the top: -0.53 /
+  -1.84 / -5.08 fC at 1.3 / 1.4 / 1.5 V at -40 C (-654 ps; crossing ss_cold), -0.44 / -0.97 /
+  -3.00 fC at 27 C (-368 ps; crossing ss_rc_low); before the A1 mend, with UP running away,
+  ss_cold read -0.52 / +1.63 / -0.50 fC. Cause: the dump buffer A2's NMOS half has the same
+  pfet_01v8 mirror and loses its gain there too: the dump node stood up to 158 mV below vcp at
+  1.5 V (DC, DN steered to dump), and each switching shares the UP drain node's charge with vcp.
+  First attempt, lvt W8/L1 for A2's mirror (xma4, xma5): -0.55 / -0.85 fC at 1.4 / 1.5 V at
+  ss_cold, but the charge at 0.9 V moved by +0.10 fC at tt, +0.15 at ss_hot, +0.11 at ff_cold and
+  +0.33 at ff_hot_lowv, so the trim's low end no longer reached zero at crossing ff_rc_high
+  (+0.029 fC, no mismatch) nor in one of 8 tt samples (scratch runs m2_*, z_*); likely A2's
+  systematic offset, its mirror diode far from its output's Vsd (not measured apart). Fix: lvt
+  W16/L2: -0.60 / -0.53 fC at 1.5 V at ss_cold / ss_rc_low; the charge at 0.9 V moves by +0.01 to
+  +0.20 fC over the corners and crossings, and the untrimmed offset at tt is +56 / +2 / -35 ps at
+  0.3 / 0.9 / 1.5 V (was +56 / -6 / -128); thinnest trim reach +0.044 fC at ff_rc_high (pump
+  bench, runs a3_*, w_*).
+- Open: A2 leaves the dump node 155-197 mV below vcp at 0.6-0.7 V at ss_cold while it carries a
+  full pump current (DC, UP on vcp, DN on dump, A1 mended, A2 as before its mend; 46 mV at 0.3 V, 45-55 mV at
+  0.8-1.3 V): neither half has headroom in mid-range at 1.71 V and -40 C (the NMOS half's tail
+  drain at 0-5 mV). In lock A2 carries only Iup - Idn; the held-vcp charge shows no step there.
+- Open: with cp_en low, 342 nA leaks into vcp at 0.3 V at ff, 1.71 V, 125 C (crossing
+  ff_hot_lowv, DC; 37 nA at 1.5 V; 8.8 nA at ss_hot), on the UP side (its sign): likely the off
+  UP drain switch xmgu, W10/L0.15 (not isolated). It matters only while the pump is disabled; no row judges it.
+
+## Model bench: cost and accuracy
+
+- Model bench cost 1344.6 CPU s at tt (CI run of d6f1f46) against its 10-minute aim. Cause: each
+  temperature's run spent 39 windows x 43.5 ns on vc steps of 0.1 V (40 ns settling each, bands
+  outer), 200 ns after the jump to a sweep's start and a 300 ns power-up, and each of the four
+  ISF runs another 300 ns power-up. Fix: every run starts from its operating point (flat within
+  0.05% after 30-45 ns, scratch runs at -40 and 125 C), vc outer and rising with the bands inner,
+  and vc swept over 0.6-1.1 V only (the presets and the vc of 995-1000 MHz at every corner, with
+  the points around them that the slope reads); a further run sweeps any point a figure reads
+  beyond it. 430 / 465 / 455 CPU s at tt / ss_hot / ff_cold (doc/bench-cost.md).
+- Capacitance of the kicked node read at one kick (model bench, tt): the first kick's place in
+  the cycle depends on when the run starts, and the node's capacitance moves over the cycle from
+  678 to 1042 fF (load run, tt), so C_node read 912 fF in the CI run and 683 fF once the run
+  started from its operating point, and q_max and the three isf_rms moved with it by 25% (rj_ps
+  does not depend on it). Fix: C_node is the mean over the 20 single-size kicks, each step read
+  against the reference run at the kicked run's own delay (802-817 fF at tt).
+- Local Kvco taken at the end of its parabola (model bench, tt): slope_at took the point below vc
+  and two above, so for vc just above a point the slope came from the parabola's end, where an
+  error of 5e-4 in one point moves it by 10%; the loop case calibrated at 27 C, run at 27 C,
+  995 MHz read 90.4 MHz/V in one run and 102.7 in the CI run, and bw_min 256 against 293 kHz.
+  Fix: the three points nearest vc (as its docstring said), vc in the middle interval.
+- Steps of both signs in one table (model bench, tt, first reordering): points after a down-step
+  and after an up-step carry settling errors of opposite sign (0.03-0.09% at 40 ns), so band 6's
+  table at 27 C zigzagged (steps of 9.8, 11.9, 10.2, 12.2, 10.7 MHz a 0.1 V). Fix: vc rising in
+  0.1 V steps, bands in one order at every vc, so a band's points share one error that its slope
+  does not see.
+- Band changes leave a tail (model bench, tt): band 6, read 6 ns after the change from band 7, sat
+  0.10% high at 27 C and 0.065% low at -40 C against long runs from the operating point (hold
+  max 9 mV low). Cause: the band bits switch tuning PMOS segments on vtune, whose bias loop
+  settles over about 20 ns more. Fix: the band whose table the figures read is read 25 ns after
+  its band change, last at each vc; its neighbours, read 6 ns after theirs, feed plots only.
+- First sweep window after the scan read 5.9e-4 high (model bench, tt, -40 C): it waited 6 ns
+  after the scan's last band change while the scan's large changes still rang. Fix: the first
+  sweep point follows a vc jump with its own settling (80 ns for 0.3 V).
+- Scan readings about a count apart (model bench, ff_cold and tt): read 2.5-12 ns after large band
+  changes, band 2 at ff_cold, -40 C counted under the 1024 threshold in its trial window and over
+  it (1002.04 MHz) when read again as band + 1's neighbour; Python's band search, on the last
+  reading, then asked for band 1, which only the old neighbour table held, and the bench failed.
+  At tt, 27 C band 6 read 1003.75 and 1004.94 MHz in one run. Fix: Python takes each band's first
+  count, as the run's bisection does; the run picks the band nearest 1.0 GHz by counts, a tie to
+  the lower, as calibration.band_search (at ss_hot, 125 C it had picked band 9 by frequency where
+  the counts pick 10, and a further run was needed); a scan band within 3% of 1.0 GHz is read
+  again 25 ns on.
+- KLU tried on the tuning runs (scratch, tt, 27 C): 84.6 against 87 CPU s, frequencies within
+  0.005%: not taken (the ring fixture is too small for it to pay).
+
+## Ring: saturation at band 63, Kvco over temperature, the crossings
+
+- The pair left saturation at band 63 (ring bench, tt -22 mV, ss_hot -56 mV; crossings
+  ff_hot_lowv -48, ff_rc_high -35 mV). Cause: the node capacitance is mostly the fixed pair, so
+  at band 63 the stage nears the replica's DC swing (0.87 V at ss_hot) and the on device's
+  drain falls below its gate by more than its V_th (0.70 V with body effect) minus V_DSsat.
+  A wider pair did not help (-57 mV: the swing there stays), a shorter pair at equal area
+  (0.20 um) cost the band of 1 GHz's swing (0.593 -> 0.530 V at ss_hot). Fix: segments 4 and 5's
+  tail legs at 5/6 of a unit: +59 / +15 / +107 mV (tt / ss_hot / ff_cold), every crossing
+  positive, bands below 16 unchanged (bd204f2).
+- Segment 5's tail leg alone at 3/4 made band 32 slower than band 31 (ring bench, ff_cold,
+  step_min -3.19 MHz). Cause: the leg's missing current cost more frequency than its one added
+  load unit gave. Fix: the deficit split over segments 4 and 5 (5/6 each): steps 12.9-20.0 MHz.
+- Kvco at -40 C short of Kvco at 125 C (ring bench, ff_cold 0.843, tt 0.916). Cause, measured
+  (ff_cold, band 2, forced vtune and nbias in turn): cold the tuning PMOS (V_SG 0.98 V) nears
+  saturation at the bottom of the 0.535 V swing and the ring's frequency follows the tail
+  current more; the conductance path gives 58 MHz/V cold against 98 hot. Tried: longer tuning
+  PMOS (worse, 0.52), the replica's V_x raised 1.4-1.5x with its currents (ratio 0.94-0.96 at
+  ff_cold, but drift 2.3-3.2% until the temperature term is retuned, and then q_max at ff_cold
+  0.498 pC against 0.5 and a vtune loop that rang until its nulling resistor was made 4x).
+  Not mended (pending ring_kvco_temp).
+- The ring bench's temperature run stopped with 'Timestep too small' (trial bias, ss_hot,
+  -40 C, at the end of the 1 ns vc edge 0.9 -> 0.3 V). Cause: where the PWL edges fall; the
+  committed cells stop at the same instant with the same edge times, and a 0.3 ps shift of
+  that one point runs through. Fix not made (proposed: edges off the step grid or one logged
+  rerun with the edges shifted); the committed state's own edge times pass at every corner
+  and crossing run here.
+- ss_rc_low (crossing): vtune reaches 0 V at 125 C above vc ~1.2 V (0.095 V at 0.9 V; DC, bias
+  alone), shifter slope 67.5%, Kvco ratio 1.18. Cause: low sheet resistance asks the tuning
+  PMOS for more conductance than slow PMOS at 125 C and 1.71 V gives. Not mended.
