@@ -71,8 +71,11 @@ on the cells of commit 1aa303e (the first-cut ring):
 | the same bench with its CPU figures (commit b710925), 21:24 | ff_cold | 189 | 2 | 39 + 116 + 125 | 537 (1,266 cycles, 0.424 s a cycle) | 1,023 (17.1 min; 12.4 min wall) |
 | the same, 21:41 | ss_hot | 165 | 2 | 28 + 67 + 79 | 824 (2,213 cycles, 0.372 s a cycle) | 1,179 (19.7 min; 16.8 min wall) |
 | the same with tr_words_excursion_on, 22:00 (same figures as the 20:55 run) | tt | 183 | 2 | 43 + 84 + 111 | 641 (1,688 cycles, 0.379 s a cycle) | 1,081 (18.0 min; 14.0 min wall) |
+| commit d94f55f (one-threshold bridge) with the pump of commit b7d3a15, 22:30, three corners one after the other | ff_cold | 229 | 2 | 56 + 141 + 154 | 618 (1,266 cycles, 0.488 s a cycle) | 1,214 (20.2 min; 14.4 min wall) |
+| the same, 22:45 | ss_hot | 219 | 2 | 35 + 78 + 114 | 866 (2,213 cycles, 0.391 s a cycle) | 1,336 (22.3 min; 18.4 min wall) |
+| the same, 23:03 | tt | 187 | 2 | 39 + 89 + 108 | 702 (1,688 cycles, 0.416 s a cycle) | 1,146 (19.1 min; 15.1 min wall) |
 
-Columns of the last four rows are the analyses' CPU seconds as ngspice's `rusage time` prints
+Columns of the rows from 21:24 on are the analyses' CPU seconds as ngspice's `rusage time` prints
 them (ring_cpu_s, tr_probe/off/on_cpu_s, settle_cpu_s); the total is the bench's loop_cpu_s
 (every child process and the bench itself), which also holds reading each deck and the models
 (about 5 s a run, 12 runs).
@@ -128,9 +131,9 @@ cycles and vc fell: loop_transistor_sign missed there. Cause and fix: next secti
 
 ### Where the CPU goes now, and what was tried
 
-The aim is at most 15 CPU-minutes a corner; the runs above take 17.1 (ff_cold), 19.7 (ss_hot)
-and 18.0 (tt) minutes; the same tt run cost 21.7 minutes at 20:55 with more simulations
-sharing the machine, so these figures move by about 20% with its load. The settling run is half to 70% of it: its length is the rows' need (1.15 x the
+The aim is at most 15 CPU-minutes a corner; the runs above take 17.1-20.2 (ff_cold),
+19.7-22.3 (ss_hot) and 18.0-21.7 (tt) minutes: the same work costs up to about 20% more when
+more simulations share the machine (the ring runs of the two ff_cold runs: 189 and 229 CPU-s). The settling run is half to 70% of it: its length is the rows' need (1.15 x the
 model's time to 50 ps plus the 100-cycle window: 11.6 / 15.9 / 21.1 us at ff_cold / tt /
 ss_hot, where the composite settled at 8.3 / 12.5 / 18.6 us), and each reference cycle costs
 0.37-0.42 CPU-s. Scratch runs of the ff_cold settling deck over its first 1.5 us (150 cycles,
@@ -176,10 +179,13 @@ rings for about 45 ns after the ring starts (+-28 mV); at ss_hot it does not ove
 0.09% of ring frequency short at 50 ns. A band switch on a running ring (tt, 32 to 16 to 8,
 scratch run sw) settles in about 35-40 ns.
 
-### Figures after the fix (signoff sim runs of the cost table's last three rows)
+### Figures after the fix (signoff sim runs of 22:00 at tt, 21:41 at ss_hot, 21:24 at ff_cold)
 
 Schematic; the lock and settling figures from the composite; step_error_pct from the composite
-and the model.
+and the model. The runs of commit d94f55f (22:30-23:03, with the pump of commit b7d3a15)
+give the same figures within 0.3%, apart from the spread-on ones (the table after this one):
+ff_cold sign +1.16 mV, lock_phase 13.4 ps, step_error_pct 3.54; ss_hot +0.42 mV, 32.0 ps,
+1.78; tt +0.66 mV, 26.6 ps, 2.01.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
