@@ -185,7 +185,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - one power-up a temperature, kicks in one transient a group; <= 10 min a corner
      - model bench cost recorded
-     - model bench: one power-up a temperature, kicks in one transient a group; cost about 20 CPU-minutes a corner after its vc windows were lengthened (pending model-bench-cost)
+     - model bench: one run a temperature from its operating point (vc rising over 0.6-1.1 V, the bands near 1 GHz stepped inside it, a further run for any point a figure reads beyond), kicks in one transient a group; 7.2-8.5 CPU-minutes a corner (signoff sim at tt, ss_hot, ff_cold; doc/bench-cost.md), short enough for fault-circuit-1's rerun at every corner
    * - D14
      - untrimmed static phase offset moves with vc (10.9 to 36.6 ps)
      - A

@@ -334,7 +334,7 @@ otherwise.
   fit gives for 1.0 GHz, the closed transistor loop's ring ran at 1011.6 MHz (1.16% fast; tt
   +0.34%, ss_hot -0.39%), so the divided edge overtook the reference's 400 ps lead within the
   ten cycles and DN won. The ring in the open-loop calibration deck (preset on) and in the
-  closed deck at the same vc differ; not yet found why. Open.
+  closed deck at the same vc differ; found in the next section (the ring's start window).
 
 ## PFD and pump: mismatch samples and the crossings
 
@@ -470,3 +470,50 @@ otherwise.
 - ss_rc_low (crossing): vtune reaches 0 V at 125 C above vc ~1.2 V (0.095 V at 0.9 V; DC, bias
   alone), shifter slope 67.5%, Kvco ratio 1.18. Cause: low sheet resistance asks the tuning
   PMOS for more conductance than slow PMOS at 125 C and 1.71 V gives. Not mended.
+
+## Loop bench: the ring's start window, the bridge, the cost
+
+- loop_transistor_sign missed at ff_cold (vc -0.32 mV; the closed transistor ring 1.16% fast
+  against the calibration's fit). Attempt 2 (scratch runs h3/expA, h3/expB of the CI decks,
+  ff_cold, schematic): the closed deck held open (PFD never enabled) at vc_lock 1.015 V reads
+  1000.04 MHz over 5-16 ns and 1011.4 MHz after 45 ns; with the divider held in reset the same
+  (1011.35 MHz): neither the loop nor the divider makes the difference, time does. vtune sits
+  at its operating point (0.8734 V) at t = 0, dips to 0.826 V in the first ns as the ring
+  starts, overshoots to 0.900 V at 7-12 ns and rings back (period about 16 ns) to 0.8735 V by
+  about 45 ns. Attempt 3 (scratch runs h3/calA, calB, cal_tt, cal_ss_hot: the calibration deck
+  run to 70-80 ns): band 2 at the centre preset reads 990.9 MHz over 5-16 ns (vtune 0.919 V)
+  and 1000.5 MHz after 45 ns (vtune 0.891 V = its operating point); at tt band 6 reads +0.33%
+  settled against its 5-16 ns window and at ss_hot band 9 -0.45% (the closed decks' offsets
+  were +0.34% and -0.39%). A gentler start (.ic 0.1 V apart, calB) halves the swing but not the
+  time. Cause: a difference of the benches, not of the circuit: the calibration read the ring
+  during the kick that its own start gives the bias's vtune loop (the average gate charge of
+  the tuning PMOS differs between a still and a running ring), while the closed runs compared
+  edges later. Fix: every ring run reads 55-65 ns and fails if it moved more than 0.25% from
+  40-50 ns; the closed runs compare from the first divided edge after 55 ns. Rerun at tt
+  (signoff sim): the closed ring at the fitted vc_lock runs 1000.38 MHz (was 1003.25).
+  Circuit note: the vtune loop is underdamped at ff_cold (-40 C): the ring's start rings it
+  +-28 mV for about 45 ns; at ss_hot it settles without overshoot but slowly (0.09% of ring
+  frequency still to go at 50 ns).
+- Settling-run cost (scratch runs h3/prof/s0-s8, the ff_cold CI settling deck cut to 1.5 us,
+  two at a time): trap, reltol 3e-4, 100 ps ceiling: 110 s (24,488 points, 4.7 Newton
+  iterations a point). gear 118 s; trtol 20: 86 s but phase errors 45 ps off; ceiling 1 ns:
+  112 s (fewer points, more rejected); bypass=1: 63 s but 71 ps off; KLU: 71.5 s, within 2 ps:
+  taken; KLU with 200 / 300 ps ceilings: 81 / 89 s, 14 / 23 ps off; tstep 100 ps: no change.
+  About 100 of the 165 points a reference cycle sit at the PFD's and pump's edges (rising and
+  falling reference edges), 65 at the 100 ps ceiling.
+- The spread-on transistor run's words walked at ff_cold: 9 8 10 9 10 8 10 9 10 9 against the
+  modulator's 9.975, a running sum 7.75 VCO periods off (tt 2.3, ss_hot 1.2; a MASH 1-1-1 read
+  in order stays under about 4), and vc fell 19 mV over the ten cycles (signoff sim, ff_cold,
+  schematic). Tried: the ratio FIFO re-centred before spread on (scratch run on_ff, 167 CPU-s):
+  still 6.8. Replays into the modulator alone (scratch folder cos): ideal edges at the run's
+  edge times and one threshold give the clean 9 12 8 11 10 10 9 11 ...; the run's own ref and
+  DIV waveforms through the deck's bridge (in_low 0.45 vdd, in_high 0.55 vdd) give torn words,
+  and with one threshold the clean ones. Cause: between in_low and in_high the bridge gives X,
+  and Icarus takes 0-X and X-1 as two rising edges, so the modulator and the FIFO stepped twice
+  wherever a time point fell inside the band (more often at the fast corner). Fix: one
+  threshold at vdd/2 (commit d94f55f); spread-on reruns (scratch folder on2, schematic): words
+  12 8 11 10 10 9 11 10 9 11 at all three corners, walk 2.03, vc +0.33 / +0.24 / +0.56 mV at
+  tt / ss_hot / ff_cold. The count row was not touched (each count equals the word at the pins).
+- Cost: the loop bench at 17.1-20.2 / 19.7-22.3 / 18.0-21.7 CPU-min (ff_cold / ss_hot / tt, by machine load) against the aim
+  of 15: the settling run's length is what the rows need and costs 0.37-0.42 CPU-s a reference
+  cycle after KLU; the honest 65 ns ring runs added about 110 s a corner. Open.
