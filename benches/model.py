@@ -47,9 +47,11 @@ isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporti
 writes tuning_T.csv (band, vc, frequency at every measured point, a file a temperature) and
 pn_sources.csv (each source's phase noise at the output and the total, 10 kHz-100 MHz) in its
 run folder, for doc/plots/make_plots.py.
-The three temperatures' first tuning runs, and the four ISF runs, go side by side (ngspice
-processes of one thread each, CITRELL_MODEL_JOBS of them, 4 by default; 1 runs them one after
-the other): the same decks, so the same figures, in less wall time.
+The three temperatures' first tuning runs, and the four ISF runs, may go side by side
+(CITRELL_MODEL_JOBS ngspice processes of one thread each; 1, the default, runs them one after the
+other): the same decks, so the same figures. Under signoff, with 4, the whole of CI took 29.1
+minutes wall but 200 CPU-minutes against 176 with 1, every bench's CPU time 13-18% higher
+with the machine's cores oversubscribed.
 Exits non-zero when a simulation or a measurement fails.
 """
 import concurrent.futures
@@ -392,7 +394,7 @@ def tune_windows(c, name, folder, slots, log, values):
 def side_by_side(job, items):
     """JOB(item) for each item, as ngspice processes side by side (CITRELL_MODEL_JOBS of them, one
     thread each; 1 runs them one after the other), results in ITEMS' order; any failure raises."""
-    jobs = max(1, int(os.environ.get("CITRELL_MODEL_JOBS", "4")))
+    jobs = max(1, int(os.environ.get("CITRELL_MODEL_JOBS", "1")))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(job, items))
 
