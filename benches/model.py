@@ -47,16 +47,9 @@ isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporti
 writes tuning_T.csv (band, vc, frequency at every measured point, a file a temperature) and
 pn_sources.csv (each source's phase noise at the output and the total, 10 kHz-100 MHz) in its
 run folder, for doc/plots/make_plots.py.
-The three temperatures' first tuning runs, and the four ISF runs, may go side by side
-(CITRELL_MODEL_JOBS ngspice processes of one thread each; 1, the default, runs them one after the
-other): the same decks, so the same figures. Under signoff, with 4, the whole of CI took 29.1
-minutes wall but 200 CPU-minutes against 176 with 1, every bench's CPU time 13-18% higher
-with the machine's cores oversubscribed.
 Exits non-zero when a simulation or a measurement fails.
 """
-import concurrent.futures
 import math
-import os
 import pathlib
 import re
 import sys
@@ -391,14 +384,6 @@ def tune_windows(c, name, folder, slots, log, values):
     return freqs
 
 
-def side_by_side(job, items):
-    """JOB(item) for each item, as ngspice processes side by side (CITRELL_MODEL_JOBS of them, one
-    thread each; 1 runs them one after the other), results in ITEMS' order; any failure raises."""
-    jobs = max(1, int(os.environ.get("CITRELL_MODEL_JOBS", "1")))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(job, items))
-
-
 def tuning(c, presets, folder):
     """Tables {T: {band: (vc, f)}}, scan frequencies {T: {band: f}}, band results {T: BandResult},
     and the number of further runs. A further run at T sweeps every point that a figure reads
@@ -406,12 +391,10 @@ def tuning(c, presets, folder):
     points = {T: {} for T in TEMPS}
     scans = {T: {} for T in TEMPS}
     neighbours = {T: {} for T in TEMPS}
-    def first_pass(T):
+    for T in TEMPS:
         vc_centre = presets[T]["centre"]
         slots, body = tune_pass1(c, T, vc_centre)
-        return slots, run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
-
-    for T, (slots, freqs) in zip(TEMPS, side_by_side(first_pass, TEMPS)):
+        freqs = run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
         # a band counted twice keeps its first count: the run's bisection took its path on it
         for slot, f in zip(slots[:7], freqs[:7]):
             scans[T].setdefault(slot.band, f)
@@ -747,8 +730,8 @@ def isf_session(c, band, vc, f0, groups, node, folder):
     kicks = kick_nodes(groups, node)
     probe = sorted({node(n) for g in GROUPS for d in groups[g] for n in d["nodes"]} - {"0", "vdd_r", "o2p", "o2n"})
     save = [f"v({n})" for n in probe]
-
-    def kick_run(group):
+    runs = {}
+    for group in (None, *GROUPS):
         name = f"isf_{group or 'ref'}"
         extra = [] if group is None else [f"* charge kicks across the {group} of stage 2",
                                            f"ikicks {kicks[group][0]} {kicks[group][1]} {kick_pwl(times, sizes)}"]
@@ -758,9 +741,7 @@ def isf_session(c, band, vc, f0, groups, node, folder):
             f"tran {TSTEP:.3e} {t_stop:.6e}", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"])
         ngspice.run(deck, folder, name)
         cols = ["d", "o2p"] + ([] if group else probe)
-        return ngspice.read_table(pathlib.Path(folder) / f"{name}.txt", cols)
-
-    runs = dict(zip((None, *GROUPS), side_by_side(kick_run, (None, *GROUPS))))
+        runs[group] = ngspice.read_table(pathlib.Path(folder) / f"{name}.txt", cols)
     t_ref, d_ref = runs[None]["d"]
     f_meas = measure.window_frequency(t_ref, d_ref, t0, t_stop - period, PERIODS)
     rising = measure.crossings(t_ref, d_ref)

@@ -53,9 +53,6 @@ def kit_cells(names, folder):
     return path
 
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
-
-
 def run(deck, folder, name, minutes=30, expect=()):
     """Run DECK (text) in FOLDER as NAME.sp; return (log text, {measure: value}).
 
@@ -66,9 +63,7 @@ def run(deck, folder, name, minutes=30, expect=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    init = folder / ".spiceinit"
-    if not init.exists() or init.read_text() != SPICEINIT:
-        init.write_text(SPICEINIT)  # once a folder: runs side by side read it whole
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:

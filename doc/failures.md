@@ -517,3 +517,13 @@ otherwise.
 - Cost: the loop bench at 17.1-20.2 / 19.7-22.3 / 18.0-21.7 CPU-min (ff_cold / ss_hot / tt, by machine load) against the aim
   of 15: the settling run's length is what the rows need and costs 0.37-0.42 CPU-s a reference
   cycle after KLU; the honest 65 ns ring runs added about 110 s a corner. Open.
+
+## CI: wall time against CPU time
+
+- The whole of CI took 31.1 minutes wall against the 30-minute aim (clean clone of c6efbf5, 176
+  CPU-minutes); fault-circuit-1's three model-bench reruns took 8.0 of them after the spec check.
+  Tried: the model bench's three first tuning runs and four ISF runs side by side (commit f516fc3;
+  signoff sim at tt 2.97 minutes wall, figures identical). The whole of CI then took 29.1 minutes
+  but 200 CPU-minutes: every bench's CPU time rose 13-18%, the unchanged ring bench's too, with
+  more ngspice processes than cores. Cause: oversubscribed cores cost CPU time, which is CI's
+  budget. Fix: none yet; the bench is back to one run after another (pending ci-wall).
