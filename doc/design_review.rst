@@ -149,7 +149,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - sweeps in one session; costs recorded; no wall-clock caps below signoff's
      - bench costs in doc/bench-cost.md; CI time
-     - costs recorded (doc/loop-cost.md, doc/bench-cost.md); the CI run of d6f1f46 took 246 CPU-minutes and 37.5 minutes wall on 8 cores: over both aims (pending ci-cost)
+     - costs recorded (doc/loop-cost.md, doc/bench-cost.md); the CI run of c6efbf5 took 176 CPU-minutes (within 200) and 31.1 minutes wall on 8 idle cores, over the 30-minute aim (pending ci-wall)
    * - D8
      - figures and comments no run shows
      - C
@@ -161,13 +161,13 @@ what it shows; nothing here was judged by reading alone.
      - A
      - full switching at 1 GHz (>= 0.5 V), twice the current, no MIM slowing the stage
      - ring bench swing_min_v, qmax_pc; row random_jitter
-     - ring bench: swing 0.553 / 0.568 / 0.531 V, q_max 0.61 / 0.72 / 0.51 pC, ring 13.7 / 15.0 / 12.7 mW; rows ring_swing, ring_qmax, ring_power in CI; jitter row pending
+     - ring bench in the CI run of c6efbf5 (schematic): swing 0.551 / 0.566 / 0.530 V, q_max 0.60 / 0.71 / 0.51 pC, ring 13.7 / 15.0 / 12.7 mW; rows ring_swing, ring_qmax, ring_power; random_jitter 3.04 ps at tt (model bench, model)
    * - D10
      - temperature compensation that scales Kvco or ignores the band
      - A
      - additive in conductance, proportional to the band; Kvco at -40 and 125 C within +-10%
      - ring bench kvco_cold_hot_ratio; model bench bandwidth over the temperature grid
-     - Kvco at -40 / 125 C ratio 0.916 / 1.012 / 0.843 (tt / ss_hot / ff_cold): ff_cold misses, row ring_kvco_temp pending
+     - ring bench in the CI run of c6efbf5 (schematic): Kvco at -40 / 125 C ratio 0.912 / 1.012 / 0.840 (tt / ss_hot / ff_cold): ff_cold misses after three recorded attempts (doc/failures.md), row ring_kvco_temp pending
    * - D11
      - preset tap scales with VDD; shifter slope falls to 60% below 0.6 V
      - A
@@ -185,13 +185,13 @@ what it shows; nothing here was judged by reading alone.
      - B
      - one power-up a temperature, kicks in one transient a group; <= 10 min a corner
      - model bench cost recorded
-     - model bench: one run a temperature from its operating point (vc rising over 0.6-1.1 V, the bands near 1 GHz stepped inside it, a further run for any point a figure reads beyond), kicks in one transient a group; 7.2-8.5 CPU-minutes a corner (signoff sim at tt, ss_hot, ff_cold; doc/bench-cost.md), short enough for fault-circuit-1's rerun at every corner
+     - model bench: one run a temperature from its operating point (vc rising over 0.6-1.1 V, the bands near 1 GHz stepped inside it, a further run for any point a figure reads beyond), kicks in one transient a group; 7.4-7.6 CPU-minutes a corner in the CI run of c6efbf5 (doc/bench-cost.md), short enough for fault-circuit-1's rerun at every corner
    * - D14
      - untrimmed static phase offset moves with vc (10.9 to 36.6 ps)
      - A
      - pump bench prints the offset over vcp; trim in lock at the operating vc
      - pump bench spo_worst_ps, spo_at_0v9_ps; lock rows on calibrated codes with trim
-     - pump bench spo: +57 / -6 / -127 ps at vcp 0.3 / 0.9 / 1.5 V (tt); trim in lock not built (pending pump-offset-vcp, logic)
+     - pump bench in the CI run of c6efbf5 (schematic): offset +56 / +2 / -35 ps at vcp 0.3 / 0.9 / 1.5 V (tt); trim in lock not built (pending pump-offset-vcp, logic)
    * - D15
      - settling run stops on an overflow in res_xhigh_po's expression
      - B
