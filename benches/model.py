@@ -47,6 +47,9 @@ isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporti
 writes tuning_T.csv (band, vc, frequency at every measured point, a file a temperature) and
 pn_sources.csv (each source's phase noise at the output and the total, 10 kHz-100 MHz) in its
 run folder, for doc/plots/make_plots.py.
+The three temperatures' first tuning runs, and the four ISF runs, go side by side on the cores
+that sat idle just before them (model/ngspice.py side_by_side), else one after the other: the
+same decks either way, so the same figures.
 Exits non-zero when a simulation or a measurement fails.
 """
 import math
@@ -391,10 +394,12 @@ def tuning(c, presets, folder):
     points = {T: {} for T in TEMPS}
     scans = {T: {} for T in TEMPS}
     neighbours = {T: {} for T in TEMPS}
-    for T in TEMPS:
+    def first_pass(T):
         vc_centre = presets[T]["centre"]
         slots, body = tune_pass1(c, T, vc_centre)
-        freqs = run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
+        return slots, run_tune(c, T, f"tune_{tag(T)}", folder, slots, body, 32, vc_centre)
+
+    for T, (slots, freqs) in zip(TEMPS, ngspice.side_by_side(first_pass, TEMPS)):
         # a band counted twice keeps its first count: the run's bisection took its path on it
         for slot, f in zip(slots[:7], freqs[:7]):
             scans[T].setdefault(slot.band, f)
@@ -730,8 +735,8 @@ def isf_session(c, band, vc, f0, groups, node, folder):
     kicks = kick_nodes(groups, node)
     probe = sorted({node(n) for g in GROUPS for d in groups[g] for n in d["nodes"]} - {"0", "vdd_r", "o2p", "o2n"})
     save = [f"v({n})" for n in probe]
-    runs = {}
-    for group in (None, *GROUPS):
+
+    def kick_run(group):
         name = f"isf_{group or 'ref'}"
         extra = [] if group is None else [f"* charge kicks across the {group} of stage 2",
                                            f"ikicks {kicks[group][0]} {kicks[group][1]} {kick_pwl(times, sizes)}"]
@@ -741,7 +746,9 @@ def isf_session(c, band, vc, f0, groups, node, folder):
             f"tran {TSTEP:.3e} {t_stop:.6e}", f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"])
         ngspice.run(deck, folder, name)
         cols = ["d", "o2p"] + ([] if group else probe)
-        runs[group] = ngspice.read_table(pathlib.Path(folder) / f"{name}.txt", cols)
+        return ngspice.read_table(pathlib.Path(folder) / f"{name}.txt", cols)
+
+    runs = dict(zip((None, *GROUPS), ngspice.side_by_side(kick_run, (None, *GROUPS))))
     t_ref, d_ref = runs[None]["d"]
     f_meas = measure.window_frequency(t_ref, d_ref, t0, t_stop - period, PERIODS)
     rising = measure.crossings(t_ref, d_ref)

@@ -8,10 +8,12 @@ The corner comes from signoff: $SIGNOFF_HEADER (models, temperature, seed, .para
 $SIGNOFF_NETLIST (the leaf cells of the bench). The joining netlist cells/citrell.spice is
 included by the decks that need it. Each deck runs with one thread.
 """
+import concurrent.futures
 import os
 import pathlib
 import re
 import subprocess
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -53,6 +55,51 @@ def kit_cells(names, folder):
     return path
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+STAT = pathlib.Path("/proc/stat")
+
+
+def cpu_times(stat=STAT):
+    """(idle, total) jiffies of the machine from the 'cpu' line of /proc/stat; idle counts
+    iowait too."""
+    try:
+        line = pathlib.Path(stat).read_text().split("\n", 1)[0].split()
+        if line[0] != "cpu" or len(line) < 6:
+            raise ValueError(line[:2])
+        ticks = [int(x) for x in line[1:]]
+    except (OSError, ValueError, IndexError) as error:
+        raise SimulationFailed(f"cannot read the machine's CPU times from {stat}: {error}") from error
+    return ticks[3] + ticks[4], sum(ticks[:8])
+
+
+def idle_cores(sample_s=1.0, read=cpu_times, cores=None):
+    """How many of the machine's cores sat idle over SAMPLE_S seconds (rounded down)."""
+    cores = cores or os.cpu_count() or 1
+    idle0, total0 = read()
+    time.sleep(sample_s)
+    idle1, total1 = read()
+    if total1 <= total0:
+        return 0
+    return int(cores * (idle1 - idle0) / (total1 - total0))
+
+
+def side_by_side(job, items, idle=None):
+    """JOB(item) for each of ITEMS, results in their order; any failure raises once all have
+    ended. The runs go side by side only on cores that sat idle just before (a loaded machine runs
+    them one after the other), so they never oversubscribe the cores that CI's CPU budget counts."""
+    items = list(items)
+    if not items:
+        return []
+    free = idle_cores() if idle is None else idle
+    jobs = max(1, min(len(items), free))
+    if jobs == 1:
+        return [job(item) for item in items]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(job, item) for item in items]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
 def run(deck, folder, name, minutes=30, expect=()):
     """Run DECK (text) in FOLDER as NAME.sp; return (log text, {measure: value}).
 
@@ -63,7 +110,11 @@ def run(deck, folder, name, minutes=30, expect=()):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    init = folder / ".spiceinit"
+    if not init.exists() or init.read_text() != SPICEINIT:
+        part = folder / f".spiceinit.{name}"
+        part.write_text(SPICEINIT)
+        part.replace(init)  # whole or not at all: runs side by side read it
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:

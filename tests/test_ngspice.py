@@ -62,3 +62,56 @@ def test_corner_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationFailed):
         ngspice.corner()
+
+
+STAT_LINE = "cpu  100 0 50 800 50 0 0 0 0 0\ncpu0 1 2 3 4 5 6 7 8\n"
+
+
+def test_cpu_times_known_answer(tmp_path):
+    path = tmp_path / "stat"
+    path.write_text(STAT_LINE)
+    assert ngspice.cpu_times(path) == (850, 1000)
+
+
+@pytest.mark.parametrize("text", [None, "", "intr 1 2 3\n", "cpu 1 2 x 4 5 6\n"])
+def test_cpu_times_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "stat"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.cpu_times(path)
+
+
+@pytest.mark.parametrize("idle_share, cores, expected", [(0.75, 8, 6), (0.1, 8, 0), (1.0, 2, 2), (0.49, 2, 0)])
+def test_idle_cores_from_two_readings(idle_share, cores, expected):
+    readings = iter([(0, 0), (round(1000 * idle_share), 1000)])
+    assert ngspice.idle_cores(0, lambda: next(readings), cores) == expected
+
+
+def test_side_by_side_keeps_order_and_runs_alone_on_a_busy_machine():
+    import threading
+    seen = []
+
+    def job(x):
+        seen.append(threading.current_thread().name)
+        return 2 * x
+
+    assert ngspice.side_by_side(job, [3, 1, 2], idle=0) == [6, 2, 4]
+    assert set(seen) == {threading.main_thread().name}
+    seen.clear()
+    assert ngspice.side_by_side(job, [3, 1, 2], idle=8) == [6, 2, 4]
+    assert threading.main_thread().name not in seen
+
+
+def test_side_by_side_raises_a_failed_run_after_all_end():
+    done = []
+
+    def job(x):
+        if x == 1:
+            raise ngspice.SimulationFailed("run 1 failed")
+        done.append(x)
+        return x
+
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.side_by_side(job, [0, 1, 2], idle=3)
+    assert sorted(done) == [0, 2]
