@@ -3,9 +3,13 @@ SHELL := bash
 PY    ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim rtl-test pytest test signoff loop plots clean crossings
+.PHONY: all deps cosim rtl-test pytest test signoff loop plots clean crossings
 
-all: cosim
+all: deps cosim
+
+# The Python packages that the benches, the model and the tests import (pip, for this python3).
+deps:
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The logic: its Icarus bench, synthesis check, lint, and the d_cosim build that the loop bench
 # reads (cosim: build/cosim/citrell_mash.vvp).
