@@ -2,7 +2,8 @@ Design review: findings, fixes and their tests
 ==============================================
 
 One table for every finding of the design reviews: R1-R14 of "Design review of the architecture,
-round 1", the ratio FIFO case of the second reading (F1), and D1-D15 of "Design review, round 2".
+round 1", the ratio FIFO case of the second reading (F1), D1-D15 of "Design review, round 2",
+and E1-E12 of "Design review, round 3: the re-ported ring, the model and the plan for the logic".
 Severity: **A** stops a row of the specification at some corner; **B** weakens a margin or a
 check; **C** documentation or cost. "Test or run" names the bench, row or test of this project
 that covers the finding, and "state" says whether that test runs in CI today (``make test``) and
@@ -198,3 +199,27 @@ what it shows; nothing here was judged by reading alone.
      - xhigh_po out of the loop's analog path; ladders sized against runaway
      - loop bench also settles from a frequency error at its start, every corner
      - loop bench settles from a 1 MHz error and 1 ns at tt, ss_hot, ff_cold (settle_freq_ok 1; row loop_settle_freq in CI)
+   * - E6
+     - the band search's first trial (band 32 at the preset) counts 1.61-2.14 GHz, where the divider was run to 1.5 GHz only; 2190 overflows an 11-bit counter
+     - A
+     - mmd bench at the fastest frequency the search can visit at each corner; a 12-bit saturating counter
+     - mmd bench at those frequencies; a logic-bench case with counts above 2047
+     - not built: the logic and its bench (pending ``logic``)
+   * - E7
+     - the band search's miss bound, half the visited step, can never fire (a dead band bit gives band 8 at +79 counts without cal_fail)
+     - B
+     - a fixed bound from the band table: half the widest step plus 2 counts
+     - logic-bench case with a dead band bit, against model/calibration.py
+     - not built: the logic and its bench (pending ``logic``)
+   * - E8
+     - a drawn ring at k = 0.75 of the schematic's speed takes 19 mW (k = 0.45: the loop 37-42.5 mW)
+     - B
+     - a wiring budget of about 0.1 pF on each 1.1 pF stage node (k >= 0.9); k measured before the layout key goes in
+     - the extracted ring's ring bench and the loop's power
+     - not built: the ring layout (pending ``ring-layout``)
+   * - E9
+     - CI's budget once everything is built: at least 250 CPU-minutes (125 minutes on two cores)
+     - B
+     - the drawn ring's configuration runs only band 63 at 1.5 V and band 0 at 0.3 V; the trim from the pump bench's held-vcp runs; faults aimed at short benches
+     - CI's CPU and wall time in every landing's record; bench costs in doc/bench-cost.md
+     - the layout, trim and later faults are not built; their cost is recorded when they land
