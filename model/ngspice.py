@@ -131,7 +131,7 @@ def run(deck, folder, name, minutes=30, expect=()):
     return log, values
 
 
-ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*\bfailed\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*|.*non-existent node.*)$")
+ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*\bfailed\b.*|.*\baborted\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*|.*non-existent node.*)$")
 HARMLESS = re.compile(r"(?i)(warning: (?!.*non-existent node).*|.*no compatibility mode selected.*)")
 
 

@@ -23,6 +23,7 @@ def test_measures_ignores_words():
     "Warning : IC on non-existent node - xdut.vc, ignored",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
     "Error: singular matrix:  check node x",
+    "1 noise simulation(s) aborted",
 ])
 def test_check_refuses_a_failed_run(line):
     with pytest.raises(ngspice.SimulationFailed):
