@@ -53,6 +53,11 @@ at 0.3, 0.9 and 1.5 V without the leakage sweep (icp_up_ua, icp_dn_ua, cp_mismat
 and run 3 at 0.3, 0.9 and 1.5 V and the trim ends (q_*, trim_*). The pulse, gain, linearity,
 offset in ps and start figures are corner figures: their rows have no samples.
 
+near_lock_gain (for the model and loop benches) runs a short lock deck at a given pump code,
+four aligned cycles, two more measured, then div at -10, 0 and +10 ps for two cycles each, and a
+DC point at vcp 0.9 V. It returns the charge per second of phase error near lock, the pump's DC
+current (Iup + Idn) / 2 and their ratio: 1.290 at tt on the cells of 1fe4012 (35 CPU-s, scratch).
+
 Codes: icp = 0101 (15 of 30 units: 5.0 uA from an exact 10 uA ibias), trim = 00000, psel = 01.
 The switching transients run at reltol 1e-4 and chgtol 1e-16 (the default 1e-14 C is some 2000
 times the charge of one picosecond of pump current): at the default reltol the charge a cycle
@@ -79,6 +84,8 @@ SKIP = 4              # aligned cycles for the PFD to leave its start state
 CYCLES = 5            # aligned cycles measured
 PHASES_PS = list(range(-50, 51, 10))
 HOLD = 2              # cycles a phase step; the last one is measured
+NEAR_PS = [-10, 0, 10]  # the short lock run's phases
+NEAR_CYCLES = 2         # its aligned cycles measured, which must agree
 SPO_VCP = [round(0.3 + 0.1 * k, 2) for k in range(13)]
 SPO_WARM, SPO_CYCLES = 1, 2   # a held-vcp run: one cycle to settle, two measured, which must agree
 SAMPLE_VCP = [0.3, 0.9, 1.5]  # a mismatch sample's held-vcp runs (untrimmed)
@@ -98,8 +105,8 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def code_levels(trim=TRIM):
-    levels = {f"icp{3 - k}": b for k, b in enumerate(bits(ICP, 4))}
+def code_levels(trim=TRIM, icp=ICP):
+    levels = {f"icp{3 - k}": b for k, b in enumerate(bits(icp, 4))}
     levels |= {f"trim{4 - k}": b for k, b in enumerate(bits(trim & 31, 5))}
     return levels
 
@@ -151,16 +158,17 @@ PARKED_LPF = "lvcp lvc"                       # filter on its own held node
 LIVE_PFD = "pfd_en ref div up upb dn dnb"     # PFD driving the pump, its en from pfd_enable
 
 
-def dc_deck(c, folder, kit, ns, step=VCP_STEP, leakage=True):
-    """UP steered to vcp, then DN; then (leakage) en low with both switches on vcp."""
+def dc_deck(c, folder, kit, ns, step=VCP_STEP, leakage=True, icp=ICP, span=(VCP_LO, VCP_HI), table="dc.txt"):
+    """UP steered to vcp, then DN, over vcp SPAN; then (leakage) en low with both switches on vcp."""
     vdd = c["vdd"]
-    controls = code_levels() | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
+    lo, hi = span
+    controls = code_levels(icp=icp) | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
                                 "pd": 0, "psel1": 0, "psel0": 1, "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
-    table = folder / "dc.txt"
+    table = folder / table
     if leakage:
         leak = "\n".join([f"alter v_en dc={vdd}", "alter v_dn dc=0", f"alter v_dnb dc={vdd}", "alter v_up dc=0",
-                          f"alter v_upb dc={vdd}", f"dc vcp {VCP_LO} {VCP_HI + 1e-6} {step}", "let ioff = i(vcp)",
+                          f"alter v_upb dc={vdd}", f"dc vcp {lo} {hi + 1e-6} {step}", "let ioff = i(vcp)",
                           f"wrdata {table} dc1.iup dc2.idn dc3.ioff"])
     else:
         leak = f"wrdata {table} dc1.iup dc2.idn"
@@ -183,13 +191,13 @@ cl_nbias nbias 0 100f
 .options method=trap
 .control
 set num_threads=1
-dc vcp {VCP_LO} {VCP_HI + 1e-6} {step}
+dc vcp {lo} {hi + 1e-6} {step}
 let iup = i(vcp)
 alter v_up dc={vdd}
 alter v_upb dc=0
 alter v_dn dc=0
 alter v_dnb dc={vdd}
-dc vcp {VCP_LO} {VCP_HI + 1e-6} {step}
+dc vcp {lo} {hi + 1e-6} {step}
 let idn = -i(vcp)
 {leak}
 .endc
@@ -212,13 +220,13 @@ def rise_time(k, delay=0.0):
     return T_REF / 2 + k * T_REF + delay
 
 
-def lock_plan():
+def lock_plan(phases=PHASES_PS, cycles=CYCLES):
     """Per-cycle div delays of the lock run and the cycles measured: (delays, aligned cycle
     indices, {phase_ps: cycle index})."""
-    delays = [0.0] * (SKIP + CYCLES)
-    aligned = list(range(SKIP, SKIP + CYCLES))
+    delays = [0.0] * (SKIP + cycles)
+    aligned = list(range(SKIP, SKIP + cycles))
     at_phase = {}
-    for p in PHASES_PS:
+    for p in phases:
         delays += [p * 1e-12] * HOLD
         at_phase[p] = len(delays) - 1
     delays += [0.0]
@@ -238,11 +246,11 @@ def clock_front(name, pwl):
             f"x{name}2 {name}mid 0 0 vio vio {name} sky130_fd_sc_hd__inv_2")
 
 
-def lock_deck(c, folder, kit, ns):
+def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES):
     vdd = c["vdd"]
-    controls = code_levels() | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
+    controls = code_levels(icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
-    delays, aligned, at_phase = lock_plan()
+    delays, aligned, at_phase = lock_plan(phases, cycles)
     t_end = rise_time(len(delays) - 1)
     a0, _ = cycle_window(aligned[0])
     _, a1 = cycle_window(aligned[-1])
@@ -255,7 +263,7 @@ def lock_deck(c, folder, kit, ns):
         td = rise_time(k) - 1e-9
         meas.append(f"meas tran upw{j} trig v(upb) val={vdd / 2} td={td:.6e} fall=1 targ v(upb) val={vdd / 2} td={td:.6e} rise=1")
         meas.append(f"meas tran dnw{j} trig v(dn) val={vdd / 2} td={td:.6e} rise=1 targ v(dn) val={vdd / 2} td={td:.6e} fall=1")
-    for j, p in enumerate(PHASES_PS):
+    for j, p in enumerate(phases):
         w0, w1 = cycle_window(at_phase[p])
         meas.append(f"meas tran qp{j} integ i(vam) from={w0:.6e} to={w1:.6e}")
     meas = "\n".join(meas)
@@ -488,6 +496,42 @@ def trim_margin(lo_fc, hi_fc):
     if not lo_fc < hi_fc:
         raise ngspice.SimulationFailed(f"trim acts the wrong way: {lo_fc:.4f} fC at its low end, {hi_fc:.4f} at its high end")
     return min(-lo_fc, hi_fc)
+
+
+def near_figures(phases_ps, charges_fc, iup, idn):
+    """{gain_a, dc_a, ratio}: the charge per second of phase error near lock (A, the
+    least-squares slope of the charge a cycle over phases within +-20 ps that straddle zero),
+    the pump's DC current (Iup + Idn) / 2, and the first over the second."""
+    import numpy as np
+    p, q = np.asarray(phases_ps, dtype=float), np.asarray(charges_fc, dtype=float)
+    if p.size < 2 or p.size != q.size or not np.all(np.isfinite([*p, *q, iup, idn])):
+        raise ngspice.SimulationFailed("near-lock run: too few, unequal or non-finite points")
+    if np.any(np.diff(p) <= 0) or p[0] >= 0 or p[-1] <= 0 or max(abs(p)) > 20 + 1e-9:
+        raise ngspice.SimulationFailed(f"near-lock phases must rise across zero within +-20 ps, got {p[0]:.1f}..{p[-1]:.1f}")
+    if not (iup > 0 and idn > 0):
+        raise ngspice.SimulationFailed(f"pump currents at 0.9 V have the wrong sign: up {iup:.3e}, dn {idn:.3e}")
+    gain = np.polyfit(p, q, 1)[0] * 1e-3
+    if not gain > 0:
+        raise ngspice.SimulationFailed(f"charge does not rise with phase near lock: {gain:.3e} A")
+    dc = (iup + idn) / 2
+    return {"gain_a": float(gain), "dc_a": float(dc), "ratio": float(gain / dc)}
+
+
+def near_lock_gain(c, folder, kit, ns, icp=ICP, name="pump_near"):
+    """The pump's gain near lock at code ICP: a lock run with div at -10, 0 and +10 ps after
+    aligned cycles, and a DC point at vcp 0.9 V. Returns near_figures' dict (A, A, ratio)."""
+    folder = pathlib.Path(folder)
+    ngspice.run(dc_deck(c, folder, kit, ns, step=0.1, leakage=False, icp=icp, span=(0.9, 0.9),
+                        table=f"{name}_dc.txt"), folder, f"{name}_dc")
+    data = ngspice.read_table(folder / f"{name}_dc.txt", ["iup", "idn"])
+    vcp, iup = data["iup"]
+    idn = data["idn"][1]
+    if vcp.size != 1 or abs(vcp[0] - 0.9) > 1e-6:
+        raise ngspice.SimulationFailed(f"near-lock DC point: {vcp.size} points, not one at 0.9 V")
+    _, m = ngspice.run(lock_deck(c, folder, kit, ns, icp=icp, phases=NEAR_PS, cycles=NEAR_CYCLES), folder, name,
+                       expect=[f"qa{k}" for k in range(NEAR_CYCLES)] + [f"qp{j}" for j in range(len(NEAR_PS))])
+    settled_charge([m[f"qa{k}"] * 1e15 for k in range(NEAR_CYCLES)], "near-lock run, aligned cycles")
+    return near_figures(NEAR_PS, [m[f"qp{j}"] * 1e15 for j in range(len(NEAR_PS))], iup[0], idn[0])
 
 
 def sample_of(seed, title):

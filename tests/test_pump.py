@@ -352,3 +352,52 @@ def test_sample_read_from_seed_and_title(seed, title, sample):
 def test_seed_and_title_that_disagree_or_are_garbled_fail(seed, title):
     with pytest.raises(ngspice.SimulationFailed):
         pump.sample_of(seed, title)
+
+
+# gain near lock
+
+NEAR = np.array(pump.NEAR_PS, dtype=float)
+
+
+@pytest.mark.parametrize("up, dn, slope, ratio", [(5.4e-6, 5.6e-6, G, 1.0), (5.6e-6, 5.4e-6, 1.3 * G, 1.3)])
+def test_near_lock_gain_against_the_mean_dc_current(up, dn, slope, ratio):
+    r = pump.near_figures(NEAR, slope * NEAR - 0.07, up, dn)
+    assert r["gain_a"] == pytest.approx(slope * 1e-3)
+    assert r["dc_a"] == pytest.approx(5.5e-6)
+    assert r["ratio"] == pytest.approx(ratio)
+
+
+def test_near_lock_gain_is_the_least_squares_slope():
+    # 0 / +0.06 / +0.11 fC at -10 / 0 / +10 ps: slope 0.0055 fC/ps, 5.5 uA
+    r = pump.near_figures([-10, 0, 10], [0.0, 0.06, 0.11], 5.5e-6, 5.5e-6)
+    assert r["gain_a"] == pytest.approx(5.5e-6)
+    assert r["ratio"] == pytest.approx(1.0)
+
+
+def test_near_lock_charge_falling_with_phase_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.near_figures(NEAR, -G * NEAR, 5e-6, 5e-6)
+
+
+@pytest.mark.parametrize("phases", [[-30, 0, 30], [10, 0, -10], [0, 10, 20], [-20, -10], [5]])
+def test_near_lock_phases_far_from_lock_out_of_order_or_one_sided_fail(phases):
+    p = np.array(phases, dtype=float)
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.near_figures(p, G * p, 5e-6, 5e-6)
+
+
+@pytest.mark.parametrize("q, up, dn", [([0.0, np.nan, 0.1], 5e-6, 5e-6), ([0.0, 0.05], 5e-6, 5e-6),
+                                       ([0.0, 0.05, 0.1], -5e-6, 5e-6), ([0.0, 0.05, 0.1], 5e-6, np.nan)])
+def test_near_lock_garbled_or_wrong_sign_input_fails(q, up, dn):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.near_figures(NEAR, q, up, dn)
+
+
+def test_the_near_lock_deck_runs_at_the_given_code(tmp_path):
+    c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    deck = pump.lock_deck(c, tmp_path, tmp_path / "kit.spice", "", icp=0b1010, phases=pump.NEAR_PS,
+                          cycles=pump.NEAR_CYCLES)
+    for b, level in zip((3, 2, 1, 0), (1, 0, 1, 0)):
+        assert f"v_icp{b} s_icp{b} 0 {1.8 * (1 - level):.4f}" in deck
+    assert sum(line.startswith("meas tran qp") for line in deck.splitlines()) == len(pump.NEAR_PS)
+    assert sum(line.startswith("meas tran qa") for line in deck.splitlines()) == pump.NEAR_CYCLES
