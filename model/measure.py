@@ -12,8 +12,9 @@ kicked run whose crossings cannot be paired with the reference run's.
     kick phase shift     d_k = mean(t_kicked - t_ref) over the crossings (either direction) in
                          the window after kick k;
                          dphi_k = -2 pi f0 (d_k - d_k-1), positive when crossings come early
-    node capacitance     C = mean over kicks of dq / dv, dv the kicked node's step over the kick
-                         against the reference read d_k-1 earlier
+    node capacitance     C = mean over kicks of dq / dv, dv the kicked node's step from a margin
+                         before the kick to a margin after its end, against the reference read
+                         d_k-1 earlier
     local gain           slope of the parabola through the three table points nearest vc
                          (the nearest and one each side)
     grid span            the grid points that those two read for a set of vc: at each, the
@@ -21,8 +22,13 @@ kicked run whose crossings cannot be paired with the reference run's.
                          it and the one below), the end's at an end; least to greatest
     filter               R1, C1, C2, R3, C3 fitted to Z(vcp) and Z(vc) of an .ac of the cell
     device noise         S(f) = S_w + K / f, least squares over the .noise points
+    sensitivity          df/dx = (f(x + h) - f(x - h)) / 2h, the two halves within a share
+                         of the whole change (linear over the steps)
+    noise by group       each element's .noise contribution (V^2/Hz at the output) summed by
+                         group; the elements must add up to the output's total
 """
 import math
+import re
 
 import numpy as np
 
@@ -170,10 +176,11 @@ def cycle_phase(times, rising):
     return (times - rising[k]) / (rising[k + 1] - rising[k])
 
 
-def node_capacitance(t, v, t_ref, v_ref, kicks, width, dq, delays=None):
-    """C = dq / dv averaged over the kicks KICKS (times, rising; DQ a kick, or one a kick): dv the
-    kicked node's step over each kick, from its start to WIDTH after, against the reference run
-    read DELAYS earlier (the kicked run's delay before each kick; default none), so that the
+def node_capacitance(t, v, t_ref, v_ref, kicks, duration, dq, delays=None, margin=None):
+    """C = dq / dv averaged over the kicks KICKS (start times, rising; DQ a kick, or one a kick):
+    dv the kicked node's step from MARGIN before each kick's start to MARGIN after its end
+    (DURATION after its start; MARGIN a quarter of DURATION by default), against the reference
+    run read DELAYS earlier (the kicked run's delay before each kick; default none), so that the
     node's charge a kick lands on the same point of its cycle in both runs. Kicks spread over
     the cycle give its mean capacitance (a node's capacitance moves with its voltage)."""
     t, v = signal(t, v, "kicked node")
@@ -182,20 +189,23 @@ def node_capacitance(t, v, t_ref, v_ref, kicks, width, dq, delays=None):
         kicks = np.atleast_1d(np.asarray(kicks, dtype=float))
         dq = np.broadcast_to(np.asarray(dq, dtype=float), kicks.shape)
         delays = np.zeros_like(kicks) if delays is None else np.asarray(delays, dtype=float)
+        duration = float(duration)
+        margin = duration / 4 if margin is None else float(margin)
     except (TypeError, ValueError) as error:
         raise MeasureError(f"node capacitance: kicks, charges and delays must match ({error})") from error
     if kicks.ndim != 1 or kicks.size < 1 or delays.shape != kicks.shape \
             or not (np.all(np.isfinite(kicks)) and np.all(np.isfinite(delays)) and np.all(np.isfinite(dq))):
         raise MeasureError("node capacitance: kicks, charges and delays must match and be finite")
-    if width <= 0 or np.any(kicks - np.abs(delays) < max(t[0], t_ref[0])) \
-            or np.any(kicks + width + np.abs(delays) > min(t[-1], t_ref[-1])):
+    if not (math.isfinite(duration) and duration > 0 and math.isfinite(margin) and margin >= 0):
+        raise MeasureError(f"node capacitance: duration {duration!r} and margin {margin!r}")
+    start, end = kicks - margin, kicks + duration + margin
+    if np.any(start - np.abs(delays) < max(t[0], t_ref[0])) or np.any(end + np.abs(delays) > min(t[-1], t_ref[-1])):
         raise MeasureError("node capacitance: a kick outside the records")
     caps = []
-    for at, q, d in zip(kicks, dq, delays):
-        step = (np.interp(at + width, t, v) - np.interp(at + width - d, t_ref, v_ref)) \
-            - (np.interp(at, t, v) - np.interp(at - d, t_ref, v_ref))
+    for a, b, q, d in zip(start, end, dq, delays):
+        step = (np.interp(b, t, v) - np.interp(b - d, t_ref, v_ref)) - (np.interp(a, t, v) - np.interp(a - d, t_ref, v_ref))
         if step == 0 or q == 0 or math.copysign(1, step) != math.copysign(1, q):
-            raise MeasureError(f"kick of {q:g} C at {at * 1e9:.3f} ns moved the node by {step:g} V")
+            raise MeasureError(f"kick of {q:g} C at {(a + margin) * 1e9:.3f} ns moved the node by {step:g} V")
         caps.append(q / step)
     return float(np.mean(caps))
 
@@ -252,15 +262,17 @@ def grid_span(values, grid, reach=3):
     return [float(g) for g in grid[int(i.min()):int(i.max()) + reach]]
 
 
-def worst_bandwidth(cases, centre=300e3):
-    """The case (key, bandwidth) farthest from CENTRE by ratio."""
+def bandwidth_ends(cases):
+    """The lowest and the highest bandwidth of CASES {key: Hz}: ((key, low), (key, high)), each
+    to be judged against its own end of the window."""
     if not cases:
         raise MeasureError("no bandwidth cases")
     for key, bw in cases.items():
         if not (isinstance(bw, (int, float, np.floating)) and math.isfinite(bw) and bw > 0):
             raise MeasureError(f"bandwidth {bw!r} at {key}")
-    key = max(cases, key=lambda k: abs(math.log(cases[k] / centre)))
-    return key, cases[key]
+    low = min(cases, key=cases.get)
+    high = max(cases, key=cases.get)
+    return (low, cases[low]), (high, cases[high])
 
 
 def worst_peaking(cases):
@@ -339,3 +351,97 @@ def white_flicker(f, s, limit=0.05):
     if worst > limit:
         raise MeasureError(f"noise: S_w + K/f leaves {100 * worst:.1f}% (limit {100 * limit:g}%)")
     return sw, k, worst
+
+
+def sensitivity(f_low, f_mid, f_high, step, linear=0.1):
+    """df/dx from frequencies at x - STEP, x and x + STEP: (f_high - f_low) / (2 STEP). Fails
+    where the halves f_high - f_mid and f_mid - f_low differ by more than LINEAR of the whole
+    change (not linear over the steps), or on no change. Returns (slope, miss)."""
+    values = [f_low, f_mid, f_high, step]
+    if any(isinstance(x, bool) or not isinstance(x, (int, float, np.floating)) or not math.isfinite(x) for x in values):
+        raise MeasureError(f"sensitivity: frequencies and step must be finite numbers, got {values!r}")
+    if step <= 0 or min(f_low, f_mid, f_high) <= 0:
+        raise MeasureError(f"sensitivity: step {step!r} and frequencies must be positive")
+    whole = f_high - f_low
+    if whole == 0:
+        raise MeasureError("sensitivity: no change of frequency over the steps")
+    miss = abs((f_high - f_mid) - (f_mid - f_low)) / abs(whole)
+    if miss > linear:
+        raise MeasureError(f"sensitivity: halves {f_mid - f_low:.4g} and {f_high - f_mid:.4g} Hz differ by "
+                           f"{100 * miss:.1f}% of the change (limit {100 * linear:g}%)")
+    return whole / (2 * step), miss
+
+
+def read_raw(path):
+    """An ngspice ASCII rawfile of real vectors (one plot) as {name: array}."""
+    import pathlib
+
+    path = pathlib.Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"missing or empty rawfile {path}")
+    text = path.read_text()
+    head, found, body = text.partition("\nValues:\n")
+    variables = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", head)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", head)
+    flags = re.search(r"(?m)^Flags:\s*(\S+)", head)
+    if not (found and variables and points and "\nVariables:\n" in head):
+        raise MeasureError(f"{path}: not an ASCII rawfile")
+    if not flags or flags[1] != "real":
+        raise MeasureError(f"{path}: only real vectors are read (flags {flags[1] if flags else None})")
+    count, rows = int(variables[1]), int(points[1])
+    listed = head.split("\nVariables:\n", 1)[1].splitlines()
+    if len(listed) < count or count < 2 or rows < 1:
+        raise MeasureError(f"{path}: {len(listed)} variables listed, header says {count}")
+    names = []
+    for k, line in enumerate(listed[:count]):
+        words = line.split()
+        if len(words) < 3 or words[0] != str(k):
+            raise MeasureError(f"{path}: unparsed variable line {line!r}")
+        names.append(words[1])
+    if len(set(names)) != count:
+        raise MeasureError(f"{path}: a vector named twice")
+    try:
+        numbers = np.array(body.split(), dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled values ({error})") from error
+    if numbers.size != rows * (count + 1):
+        raise MeasureError(f"{path}: {numbers.size} numbers for {rows} points of {count} vectors")
+    table = numbers.reshape(rows, count + 1)
+    if np.any(table[:, 0] != np.arange(rows)) or not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: point numbers out of order, or NaN")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def noise_by_group(vectors, group_of, total="onoise_spectrum", prefix="onoise", tolerance=0.01):
+    """Output noise power (V^2/Hz, or the output's unit squared) by group, from the per-element
+    densities of one .noise run (ngspice's noise1 plot with a summary at every point): VECTORS
+    {name: density}, 'frequency' and TOTAL among them. An element's own vector is one that no
+    other vector extends by '.' or '_' (those are its parts: flicker, thermal, ...). GROUP_OF(name)
+    gives the element's group, or None for one outside every group. The elements' powers must add
+    up to TOTAL's within TOLERANCE at every point. Returns (frequency, {group: power}, outside),
+    outside the power of the elements outside every group."""
+    if "frequency" not in vectors or total not in vectors:
+        raise MeasureError(f"noise: no 'frequency' or '{total}' vector")
+    f = np.asarray(vectors["frequency"], dtype=float)
+    whole = np.asarray(vectors[total], dtype=float) ** 2
+    if f.ndim != 1 or f.size < 2 or np.any(f <= 0) or np.any(np.diff(f) <= 0) or whole.shape != f.shape:
+        raise MeasureError("noise: frequencies must be positive and rising, one total a point")
+    names = [n for n in vectors if n.startswith(prefix) and n != total]
+    elements = [n for n in names if not any(m != n and (n.startswith(m + ".") or n.startswith(m + "_")) for m in names)]
+    if not elements:
+        raise MeasureError("noise: no element's contribution in the run (a summary at every point is needed)")
+    groups, outside = {}, np.zeros_like(f)
+    for name in elements:
+        density = np.asarray(vectors[name], dtype=float)
+        if density.shape != f.shape or not np.all(np.isfinite(density)):
+            raise MeasureError(f"noise: {name} garbled")
+        group = group_of(name)
+        if group is None:
+            outside = outside + density**2
+        else:
+            groups[group] = groups.get(group, np.zeros_like(f)) + density**2
+    summed = outside + sum(groups.values(), np.zeros_like(f))
+    if not np.all(whole > 0) or np.max(np.abs(summed / whole - 1)) > tolerance:
+        raise MeasureError(f"noise: the elements add up to {np.max(np.abs(summed / np.where(whole > 0, whole, 1) - 1)) * 100:.2f}% "
+                           f"off the total (limit {100 * tolerance:g}%)")
+    return f, groups, outside

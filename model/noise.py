@@ -18,6 +18,8 @@ In the loop (L is the two-sided phase density; a one-sided density S gives S/2),
     pump current S_cp    L_out = |H|^2 (2 pi / Icp)^2 S_cp / 2     (S_cp averaged over the reference cycle)
     filter resistor R    L_out = |E|^2 |2 pi Kvco / s|^2 |T_R|^2 4 k T R / 2
     voltage at vc S_v    L_out = |E|^2 |2 pi Kvco / s|^2 S_v / 2
+    ring frequency S_f   L_out = |E|^2 S_f / (2 f^2)   (Hz^2/Hz one-sided, e.g. the bias block's
+                         vtune and nbias through the ring's sensitivities, summed in amplitude)
     MASH of order m      L_out = |H/N|^2 (2 pi)^2 / (12 fref) (2 sin(pi f / fref))^(2 (m - 1))
 where T_R is the open-loop transfer from R's series noise voltage to vc.
 
@@ -206,6 +208,15 @@ def vc_in_loop(loop, f, s_v):
     return 10 * np.log10(np.abs(loop.error(s) * TWO_PI * loop.kvco / s) ** 2 * s_v / 2)
 
 
+def frequency_in_loop(loop, f, s_f):
+    """|E|^2 S_f / (2 f^2), for a noise density S_f (Hz^2/Hz) of the ring's frequency."""
+    f, s = _s(f)
+    s_f = _array("s_f", s_f, f.size)
+    if np.any(s_f <= 0):
+        raise ValueError("s_f: densities must be positive")
+    return 10 * np.log10(np.abs(loop.error(s)) ** 2 * s_f / (2 * f**2))
+
+
 def resistor_transfer(filt, f, which):
     """T_R: vc per volt of series noise in R1 ('r1') or R3 ('r3'), pump open (a current source).
 
@@ -306,9 +317,11 @@ def budget(f, levels, f1=1e6, f2=20e6, f0=1e9):
     )
 
 
-def loop_budget(loop, f, ring, pump=None, vc=None, temp_c=27.0, spread_on=True, f1=1e6, f2=20e6, f0=1e9):
+def loop_budget(loop, f, ring, pump=None, vc=None, temp_c=27.0, spread_on=True, f1=1e6, f2=20e6, f0=1e9,
+                frequency=None):
     """The output's budget: RING {name: L_ring} through E, PUMP (S_cp) through H, R1 and R3,
-    VC {name: S_v} at vc, and the modulator while spread is on; each a source of the budget."""
+    VC {name: S_v} at vc, FREQUENCY {name: S_f} of the ring, and the modulator while spread is
+    on; each a source of the budget."""
     if not ring:
         raise ValueError("ring: no oscillator sources")
     levels = {name: ring_in_loop(loop, f, level) for name, level in ring.items()}
@@ -319,6 +332,8 @@ def loop_budget(loop, f, ring, pump=None, vc=None, temp_c=27.0, spread_on=True, 
             levels[which] = resistor_in_loop(loop, f, which, temp_c)
     for name, s_v in (vc or {}).items():
         levels[name] = vc_in_loop(loop, f, s_v)
+    for name, s_f in (frequency or {}).items():
+        levels[name] = frequency_in_loop(loop, f, s_f)
     if spread_on:
         levels["mash"] = mash_in_loop(loop, f)
     return budget(f, levels, f1, f2, f0)

@@ -170,6 +170,24 @@ def test_node_capacitance_over_a_cycle_on_a_delayed_run():
     assert abs(measure.node_capacitance(t, v, t, v_ref, kicks, 0.02e-9, 0.2e-15) / 0.3e-12 - 1) > 0.02
 
 
+def test_node_capacitance_reads_the_whole_kick():
+    # a 5-10-5 ps trapezoid of 6 fC on 0.8 pF: read over the whole kick it gives 0.8 pF; read
+    # over its first 15 ps it sees 5.25 of the 6 fC land (1.14x)
+    t = np.arange(0, 200e-12, 0.5e-12)
+    amp = 6e-15 / 15e-12
+    i = amp * np.interp(t, [50e-12, 55e-12, 65e-12, 70e-12], [0, 1, 1, 0], left=0, right=0)
+    q = np.concatenate(([0.0], np.cumsum((i[1:] + i[:-1]) / 2 * np.diff(t))))
+    v, z = q / 0.8e-12, np.zeros_like(t)
+    assert measure.node_capacitance(t, v, t, z, [50e-12], 20e-12, 6e-15, margin=5e-12) == pytest.approx(0.8e-12, rel=1e-3)
+    assert measure.node_capacitance(t, v, t, z, [50e-12], 20e-12, 6e-15) == pytest.approx(0.8e-12, rel=1e-3)
+    early = measure.node_capacitance(t, v, t, z, [50e-12], 15e-12, 6e-15, margin=0.0)
+    assert early == pytest.approx(0.8e-12 * 6 / 5.25, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.node_capacitance(t, v, t, z, [50e-12], 20e-12, 6e-15, margin=-1e-12)
+    with pytest.raises(MeasureError):
+        measure.node_capacitance(t, v, t, z, [50e-12], 0.0, 6e-15)
+
+
 def test_node_capacitance_fails_on_garbled_input():
     t = np.linspace(0, 1e-9, 1001)
     v = np.where(t >= 0.5e-9, 1e-3, 0.0)
@@ -218,18 +236,17 @@ def test_slope_takes_the_three_nearest_points():
     assert measure.slope_at(vc, bad, 1.11) != pytest.approx(120e6, rel=1e-3)
 
 
-def test_worst_bandwidth_both_orders():
-    a = {("cold", "hot"): 230e3, ("hot", "cold"): 420e3}
-    b = dict(reversed(list(a.items())))
-    assert measure.worst_bandwidth(a) == (("hot", "cold"), 420e3)
-    assert measure.worst_bandwidth(b) == (("hot", "cold"), 420e3)
-    c = {1: 200e3, 2: 390e3}
-    assert measure.worst_bandwidth(c) == (1, 200e3)
-    assert measure.worst_bandwidth(dict(reversed(list(c.items())))) == (1, 200e3)
-    with pytest.raises(MeasureError):
-        measure.worst_bandwidth({1: float("nan")})
-    with pytest.raises(MeasureError):
-        measure.worst_bandwidth({})
+def test_bandwidth_ends_show_both_ends_in_both_orders():
+    # 215 kHz meets its end of the window, 395 kHz misses the other: neither may hide the other
+    a = {("cold", "hot"): 215e3, ("hot", "cold"): 395e3, ("mid", "mid"): 300e3}
+    for cases in (a, dict(reversed(list(a.items())))):
+        low, high = measure.bandwidth_ends(cases)
+        assert low == (("cold", "hot"), 215e3)
+        assert high == (("hot", "cold"), 395e3)
+    assert measure.bandwidth_ends({1: 250e3}) == ((1, 250e3), (1, 250e3))
+    for bad in ({1: float("nan")}, {}, {1: -3e5}, {1: None}):
+        with pytest.raises(MeasureError):
+            measure.bandwidth_ends(bad)
 
 
 def test_worst_peaking_both_orders():
@@ -363,3 +380,105 @@ def test_grid_span_fails_on_garbled_input():
             measure.grid_span([0.4], grid)
     with pytest.raises(MeasureError):
         measure.grid_span([0.4], GRID, 4)
+
+
+# --- sensitivity
+
+def test_sensitivity_known_answer_and_sign():
+    # f = 1 GHz - 454 MHz/V (x - x0) + 2 GHz/V^2 (x - x0)^2 over +-10 mV: the slope is exact
+    f = lambda dx: 1e9 - 454e6 * dx + 2e9 * dx**2
+    slope, miss = measure.sensitivity(f(-0.01), f(0.0), f(0.01), 0.01)
+    assert slope == pytest.approx(-454e6, rel=1e-12)
+    assert miss == pytest.approx(2 * 2e9 * 1e-4 / (2 * 454e6 * 0.01), rel=1e-9)
+    up, _ = measure.sensitivity(f(0.01), f(0.0), f(-0.01), 0.01)
+    assert up == pytest.approx(454e6, rel=1e-12)
+
+
+def test_sensitivity_fails_where_not_linear_or_garbled():
+    with pytest.raises(MeasureError):
+        measure.sensitivity(0.99e9, 1.0e9, 1.0e9, 0.01)            # one half flat
+    with pytest.raises(MeasureError):
+        measure.sensitivity(1e9, 1e9, 1e9, 0.01)                   # no change
+    for bad in ((float("nan"), 1e9, 1.01e9, 0.01), (0.99e9, 1e9, 1.01e9, 0.0), (None, 1e9, 1.01e9, 0.01),
+                (0.99e9, 1e9, 1.01e9, True)):
+        with pytest.raises(MeasureError):
+            measure.sensitivity(*bad)
+
+
+# --- rawfile and noise by group
+
+RAW = """Title: * a test deck
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: {n}
+No. Points: 2
+Variables:
+{variables}
+Values:
+{values}
+"""
+
+
+def write_raw(path, vectors, flags="real", points=2):
+    names = list(vectors)
+    variables = "\n".join(f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names))
+    values = "\n".join(f" {i}\t" + "\n\t".join(f"{vectors[n][i]:.9e}" for n in names) + "\n" for i in range(2))
+    path.write_text(RAW.format(n=len(names), variables=variables, values=values).replace("Flags: real", f"Flags: {flags}")
+                    .replace("No. Points: 2", f"No. Points: {points}"))
+    return path
+
+
+def noise_vectors():
+    # elements a (in group g1, with two parts), b (g2) and c (outside); the total is their power sum
+    a, b, c = np.array([3.0, 1.0]), np.array([4.0, 2.0]), np.array([0.0, 2.0])
+    return {"frequency": np.array([1e6, 1e7]), "inoise_spectrum": np.array([1.0, 1.0]),
+            "onoise.m.xbias.xa.msky": a, "onoise.m.xbias.xa.msky.id": a * 0.6, "onoise.m.xbias.xa.msky.1overf": a * 0.8,
+            "onoise_r.xbias.xb.rbody": b, "onoise_r.xbias.xb.rbody_thermal": b,
+            "onoise_r.rvc": c, "onoise_spectrum": np.sqrt(a**2 + b**2 + c**2)}
+
+
+def group_of(name):
+    return {"xa": "g1", "xb": "g2"}.get(name.split(".xbias.")[1].split(".")[0]) if ".xbias." in name else None
+
+
+def test_read_raw_and_noise_by_group_known_answer(tmp_path):
+    vectors = measure.read_raw(write_raw(tmp_path / "n.raw", noise_vectors()))
+    assert vectors["onoise_r.xbias.xb.rbody"] == pytest.approx([4.0, 2.0])
+    f, groups, outside = measure.noise_by_group(vectors, group_of)
+    assert f == pytest.approx([1e6, 1e7])
+    assert groups["g1"] == pytest.approx([9.0, 1.0]) and groups["g2"] == pytest.approx([16.0, 4.0])
+    assert outside == pytest.approx([0.0, 4.0])
+
+
+def test_noise_by_group_fails_when_the_elements_miss_the_total():
+    vectors = noise_vectors()
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 1.05
+    with pytest.raises(MeasureError):
+        measure.noise_by_group(vectors, group_of)
+    lost = {k: v for k, v in noise_vectors().items() if not k.startswith("onoise.m")}
+    with pytest.raises(MeasureError):
+        measure.noise_by_group(lost, group_of)
+    with pytest.raises(MeasureError):
+        measure.noise_by_group({k: v for k, v in noise_vectors().items() if k != "frequency"}, group_of)
+    parts_only = {k: v for k, v in noise_vectors().items() if k in ("frequency", "onoise_spectrum")}
+    with pytest.raises(MeasureError):
+        measure.noise_by_group(parts_only, group_of)
+
+
+def test_read_raw_fails_on_garbled_files(tmp_path):
+    good = noise_vectors()
+    with pytest.raises(MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+    with pytest.raises(MeasureError):
+        measure.read_raw(write_raw(tmp_path / "c.raw", good, flags="complex"))
+    with pytest.raises(MeasureError):
+        measure.read_raw(write_raw(tmp_path / "p.raw", good, points=3))
+    cut = write_raw(tmp_path / "t.raw", good)
+    cut.write_text(cut.read_text()[:-40])
+    with pytest.raises(MeasureError):
+        measure.read_raw(cut)
+    bad = write_raw(tmp_path / "x.raw", good)
+    bad.write_text(bad.read_text().replace("3.000000000e+00", "3.0e+0x", 1))
+    with pytest.raises(MeasureError):
+        measure.read_raw(bad)

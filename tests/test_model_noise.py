@@ -252,8 +252,8 @@ def test_loop_budget_gathers_every_source():
     loop = Loop(5e-6, 100e6, 10, NOMINAL)
     f = np.logspace(5, 8, 61)
     ring = {"pair": -100 - 20 * np.log10(f / 1e6), "load": -106 - 20 * np.log10(f / 1e6)}
-    result = noise.loop_budget(loop, f, ring, pump=1e-24, vc={"shifter": 1e-16})
-    assert set(result.shares) == {"pair", "load", "pump", "r1", "r3", "shifter", "mash"}
+    result = noise.loop_budget(loop, f, ring, pump=1e-24, vc={"shifter": 1e-16}, frequency={"bias": 1e4})
+    assert set(result.shares) == {"pair", "load", "pump", "r1", "r3", "shifter", "bias", "mash"}
     assert sum(result.shares.values()) == pytest.approx(1)
     assert result.shares["pair"] > result.shares["load"] > 0
     alone = noise.rj_ps(f, noise.ring_in_loop(loop, f, ring["pair"]))
@@ -262,3 +262,19 @@ def test_loop_budget_gathers_every_source():
     assert "mash" not in noise.loop_budget(loop, f, ring, spread_on=False).shares
     with pytest.raises(ValueError):
         noise.loop_budget(loop, f, {})
+
+
+def test_frequency_noise_outside_the_bandwidth_by_hand():
+    # S_f / (2 f^2) = 1e4 / (2 1e14) at 10 MHz: -103.01 dBc/Hz; twice the density, 3.01 dB more
+    loop = Loop(5e-6, 100e6, 10, NOMINAL)
+    one = noise.frequency_in_loop(loop, [10e6, 1e3], [1e4, 1e4])
+    assert one[0] == pytest.approx(-103.01, abs=0.03)
+    assert noise.frequency_in_loop(loop, [10e6], [2e4])[0] - one[0] == pytest.approx(10 * math.log10(2), abs=1e-9)
+    # inside the bandwidth the loop takes it out: 1 kHz lies some 50 dB below the open ring
+    assert one[1] < 10 * math.log10(1e4 / (2 * 1e6)) - 40
+    # a voltage at vc through Kvco is the same thing as its frequency noise
+    assert noise.vc_in_loop(loop, [3e6], [1e-16])[0] == pytest.approx(
+        noise.frequency_in_loop(loop, [3e6], [1e-16 * 1e16])[0], abs=1e-9)
+    for bad in ([0.0, 1e4], [float("nan"), 1e4], None):
+        with pytest.raises(ValueError):
+            noise.frequency_in_loop(loop, [10e6, 1e3], bad)
