@@ -1,11 +1,12 @@
 """Model bench: every block of Citrell measured at the corner signoff gives, then the phase-domain
-model (the architecture, "Verification": model; design review D10-D13). Block figures are
-schematic figures (transistors with junction areas and estimated wire loads); loop figures are
-the model's, from those blocks; the jitter is an estimate from the ISF and .noise.
+model (the architecture, "Verification": model; design review D10-D13, E1-E5). Block figures
+are schematic figures (transistors with junction areas and estimated wire loads); loop figures
+are the model's, from those blocks; the jitter is an estimate from the ISF and .noise.
 
 Runs, all with one thread:
-  dc        operating points: the bias block's presets (psel 00, 01, 10) and the pump's UP and
-            DN currents into vcp held at 0.9 V at its 16 range codes, at -40, 27 and 125 C.
+  dc        operating points: the bias block's presets (psel 00, 01, 10) at -40, 27 and 125 C,
+            and the pump's UP and DN currents into vcp held at 0.9 V at its 16 range codes at
+            the corner's temperature (the cell's law against its currents).
   filter    .ac of citrell_lpf at the three temperatures: R1, C1, C2, R3, C3 fitted to Z(vcp)
             and Z(vc) (model/measure.py).
   tune_T    one transient a temperature of the ring with its bias and three buffers, from its
@@ -24,34 +25,55 @@ Runs, all with one thread:
   moreN_T   a further transient at T for the points that a figure reads and T's table lacks
             (bands chosen at other temperatures, vc beyond VC_CORE: needed_points), until none
             is lacking.
+  dc_codes  the pump's currents at the codes that calibration picks, at the other temperatures.
+  near_N    benches/pump.py's near_lock_gain at each code picked (at the corner's temperature):
+            the charge per second of phase error near lock against the DC current, and the
+            UP and DN pulse widths of its lock run.
   isf_*     at the corner's temperature, on the band chosen there at the vc of 1.0 GHz: an
             unkicked reference run and one run a device group of stage 2 (pair, load, tail:
             found by their connections in the ring's stage subcircuit), each with KICKS charge
             kicks spread over one period, then KICKS_2X at twice the charge (the two sizes must
             agree: linear); each kick's shift is read between kicks against the reference run,
-            its phase from the reference run's own crossings.
+            its phase from the reference run's own crossings; the node capacitance from the
+            load kicks, read over the whole kick and KICK_MARGIN either side.
   noise     .noise at CYCLE_POINTS bias points of the reference run's cycle: every device of a
             group on the kicked side with its terminals held at that point, its current noise
             (white and K/f over the jitter band); resistors as 4kT I/V (the kit's xhigh_po body
             is silent in .noise).
+  sens      the ring and its buffers on the same band, vtune and nbias held by bench sources at
+            their mean levels in the ISF reference run and stepped by +-SENS_STEP one at a
+            time: df/dvtune and df/dnbias, the symmetric slopes.
+  bias_noise  .noise of the ring, buffers and bias block at their operating point on that band
+            and vc, one output kt v(vtune) + kn v(nbias) (Hz/rtHz, the correlation kept), with
+            every element's contribution, summed by the bias cell's sections (its '* ---'
+            headings in cells/citrell_bias.spice; the bench netlist has no comments).
+  pump_noise  .noise of the pump's current into vcp held at that vc, UP and DN both on (the
+            reset pulse), at the code picked there, with the bias block's ibias.
 
 Then the model (model/): hold (hold.py), the loop at every calibration temperature crossed with
 every running temperature (band search and Kvco count at the calibration temperature with the
-preset settled, pump range code, then Icp, the local Kvco at the operating vc on that band and
-the filter at the running temperature: loop.py), spread (spread.py), and the random jitter
-estimate (noise.py: ring groups through E, filter resistors and the modulator through the loop;
-the pump's and the bias block's noise are not in it).
+preset settled, the pump code of the cell's law as the logic picks it, then Icp as the DC
+current at the running temperature times the code's gain near lock over its DC current, the
+local Kvco at the operating vc on that band and the filter at the running temperature: loop.py),
+spread (spread.py), and the random jitter estimate at the corner's temperature (noise.py): the
+ring's device groups through E, the bias block's groups as frequency noise through E, the pump
+through H (its density with both switches on times the pulse's duty, which bounds its flicker
+part from above), the filter resistors and the modulator through the loop.
 
-Prints hold_vc_min_v, hold_vc_max_v, spread_peak_pct, bw_khz, peaking_db, rj_ps, isf_rms_pair,
-isf_rms_load, isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v and supporting figures;
-writes tuning_T.csv (band, vc, frequency at every measured point, a file a temperature) and
-pn_sources.csv (each source's phase noise at the output and the total, 10 kHz-100 MHz) in its
-run folder, for doc/plots/make_plots.py.
+Prints hold_vc_min_v, hold_vc_max_v, spread_peak_pct, bw_khz twice (the lowest case, then the
+highest: each is judged against its end of the window; bw_min_* and bw_max_* name their
+calibration and running temperatures), peaking_db (the largest case), rj_ps (an estimate, with
+each source's share: rj_<source>_ps, rj_share_<source>_pct), isf_rms_pair, isf_rms_load,
+isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v, icp_gain_ratio and supporting figures,
+and each run group's CPU time (cpu_*_s, bench_cpu_s); writes tuning_T.csv (band, vc, frequency
+at every measured point, a file a temperature) and pn_sources.csv (each source's phase noise at
+the output and the total, 10 kHz-100 MHz) in its run folder, for doc/plots/make_plots.py.
 Exits non-zero when a simulation or a measurement fails.
 """
 import math
 import pathlib
 import re
+import resource
 import sys
 import time
 
@@ -122,19 +144,40 @@ KICK_GUARD = 0.2e-9
 # The kicks start once the run is flat (from the operating point: within 0.05% after 45 ns).
 T_KICK = 60e-9
 KICK_EDGE, KICK_FLAT = 5e-12, 10e-12
+KICK_DURATION = 2 * KICK_EDGE + KICK_FLAT
+KICK_MARGIN = KICK_EDGE   # the node's step is read from this long before a kick to this long after it
 LINEAR = 0.20           # the two sizes' Gamma agree within 20% of the group's peak
 CYCLE_POINTS = 8
 NOISE_BAND = (0.5e6, 40e6)   # the jitter band's offsets (1-20 MHz) with a margin
 NOISE_FIT = 0.15
 IDLE = 1e-3             # a device under this share of its group's largest current is off
 GROUPS = ("pair", "load", "tail")
+# Sensitivity: vtune and nbias held at the bias block's levels by bench sources and stepped by
+# SENS_STEP. Scratch run at tt, band 6: the ring settles within 0.01% 4 ns after a vtune step and
+# 6 ns after an nbias step; with the bias block in place a series step rings with its vtune loop
+# (period about 30 ns, 0.1 MHz off after 50 ns), so the block is not in this run. At ss_hot the
+# frequency bends with nbias: +4.0 and +7.0 MHz for the two halves of +-10 mV (27.5% apart), so
+# the steps are 5 mV and the symmetric slope is taken.
+SENS_STEP = 5e-3
+SENS_SETTLE = 8e-9
+SENS_WIN = 10e-9
+SENS_PERIODS = 8
+SENS_FLAT = 3e-4
+SENS_LINEAR = 0.25
+NOISE_GRID = (1e4, 1e8, 20)  # .noise of the bias block and the pump: 10 kHz-100 MHz, 20 a decade
+# the bias cell's section headings: keyword of the lead -> device group (first match)
+BIAS_GROUPS = (("ptat", "ptat"), ("temperature", "temperature"), ("shifter", "level_shifter"),
+               ("tail", "tail_bias"), ("preset", "preset"), ("mirror", "mirrors"), ("start", "start_up"),
+               ("power", "power_down"), ("iref", "reference"), ("reference", "reference"), ("filter", "filters"))
 PN_POINTS = 241         # offsets 10 kHz-100 MHz, 60 a decade
 K_BOLTZMANN = 1.380649e-23
 
 
 # --- the ring fixture (ring + bias + three buffers), as the ring bench builds it
 
-def fixture(c, temp, band, vc, extra=(), save=()):
+def fixture(c, temp, band, vc, extra=(), save=(), drive=None):
+    """The ring with its bias and three buffers; DRIVE (vtune, nbias) puts bench sources on the
+    ring's vtune and nbias in place of the bias block (the sensitivity run)."""
     vdd = c["vdd"]
     bits = [(band >> k) & 1 for k in range(6)]
     lines = [
@@ -149,18 +192,27 @@ def fixture(c, temp, band, vc, extra=(), save=()):
         "ren en_s en 1k",
         "vpd pd 0 0",
         "* vc and band bits: static levels through 1 k, altered between windows",
-        f"vvc vc_s 0 dc {vc}",
+        f"vvc vc_s 0 dc {vc} ac 1",
         "rvc vc_s vc 1k",
         "vps1 ps1 0 0",
         f"vps0 ps0 0 {vdd}",
     ]
     for k in range(5, -1, -1):
         lines += [f"vb{k} b{k}s 0 dc {vdd * bits[k]}", f"rb{k} b{k}s b{k} 1k"]
+    if drive is None:
+        lines += [
+            "xbias vdd_b 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias",
+            "* the pump's input diode takes ibias; the filter's preset gates load vpreset",
+            "xpump ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "cpre vpreset 0 1p",
+        ]
+    else:
+        lines += [
+            "* the bias block's outputs held by bench sources at its levels, stepped between windows",
+            f"vdrt vtune 0 dc {drive[0]:.6f}",
+            f"vdrn nbias 0 dc {drive[1]:.6f}",
+        ]
     lines += [
-        "xbias vdd_b 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias",
-        "* the pump's input diode takes ibias; the filter's preset gates load vpreset",
-        "xpump ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "cpre vpreset 0 1p",
         "xring vdd_r 0 en vtune nbias b5 b4 b3 b2 b1 b0 o1p o1n o2p o2n o3p o3n citrell_ring",
         "xbuf1 vdd_f 0 o1p o1n div_clk citrell_buf",
         "xbuf2 vdd_f 0 o2p o2n clk_out citrell_buf",
@@ -171,10 +223,11 @@ def fixture(c, temp, band, vc, extra=(), save=()):
         "cdum dummy 0 5f",
         "* a start-up kick from outside (a simulated ring is exactly balanced)",
         "ikick o1p 0 pulse(0 300u 1n 20p 20p 0.3n 30n 1)",
-        bias_nodesets(pathlib.Path(c["netlist"]).read_text()),
+        bias_nodesets(pathlib.Path(c["netlist"]).read_text()) if drive is None else "* no bias block",
         *extra,
-        ".save " + " ".join(["v(o2p)", "v(o2n)", "v(clk_out)", *save]),
     ]
+    if save is not None:
+        lines.append(".save " + " ".join(["v(o2p)", "v(o2n)", "v(clk_out)", *save]))
     return "\n".join(lines)
 
 
@@ -224,9 +277,9 @@ FLAT_LINES = [
 ]
 
 
-def window_lines(k, settle, win, first, t_stop):
+def window_lines(k, settle, win, first, t_stop, flat=RUN_FLAT):
     """Control lines: run window K from SETTLE after time t for WIN, then move it on by WIN
-    while its first and last periods differ by more than RUN_FLAT, at most MAX_MOVES times;
+    while its first and last periods differ by more than FLAT, at most MAX_MOVES times;
     print its bounds (wa_K, wb_K) and leave t at its end and f at its last period's frequency."""
     return [
         f"let ta = t + {settle:.4e}",
@@ -235,7 +288,7 @@ def window_lines(k, settle, win, first, t_stop):
         f"tran {TSTEP:.3e} {t_stop:.6e}" if first else "resume",
         *FLAT_LINES,
         "let moves = 0",
-        f"while flat > {RUN_FLAT} and moves < {MAX_MOVES}",
+        f"while flat > {flat} and moves < {MAX_MOVES}",
         f"let ta = ta + {win:.4e}",
         f"let tb = tb + {win:.4e}",
         "stop when time = $&tb",
@@ -507,21 +560,25 @@ def choose(tables, scans, presets):
 
 # --- dc: presets and pump currents
 
-def dc_session(c, folder):
+def dc_session(c, folder, codes, presets=True, name="dc"):
+    """Operating points: the presets at every temperature of TEMPS (PRESETS), and the pump's UP
+    and DN currents into vcp held at 0.9 V at CODES {T: [code, ...]}. Returns ({T: {key: V}},
+    {T: {code: (up, dn)}})."""
     vdd = c["vdd"]
     body = []
     for T in TEMPS:
+        if not presets and not codes.get(T):
+            continue
         body.append(f"option temp={T}")
-        for key, (p1, p0) in PSEL.items():
+        for key, (p1, p0) in (PSEL.items() if presets else ()):
             body += [f"alter vps1 dc={vdd * p1}", f"alter vps0 dc={vdd * p0}", "op",
                      f"let pre_{key}_{tag(T)} = v(vpreset)", f"print pre_{key}_{tag(T)}"]
-        for code in range(16):
+        for code in codes.get(T, ()):
             body += [f"alter vi{k} dc={vdd * ((code >> k) & 1)}" for k in range(4)]
             for side, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
                 body += [f"alter v{n} dc={vdd * lv}" for n, lv in zip(("up", "upb", "dn", "dnb"), levels)]
                 sign = "" if side == "up" else "-"
                 body += ["op", f"let {side}_{code}_{tag(T)} = {sign}i(vcp)", f"print {side}_{code}_{tag(T)}"]
-    controls = ["en", "up", "upb", "dn", "dnb"] + [f"trim{k}" for k in range(5)]
     lines = [
         f"* citrell model bench: presets and pump currents ({c['name']})",
         f".include {c['header']}",
@@ -547,24 +604,22 @@ def dc_session(c, folder):
         bias_nodesets(c["netlist"].read_text()),
         ".control", "set num_threads=1", *body, "quit", ".endc", ".end",
     ]
-    del controls
-    expect = [f"pre_{k}_{tag(T)}" for T in TEMPS for k in PSEL]
-    expect += [f"{s}_{code}_{tag(T)}" for T in TEMPS for code in range(16) for s in ("up", "dn")]
-    _, values = ngspice.run("\n".join(lines), folder, "dc", expect=expect)
-    presets = {T: {k: values[f"pre_{k}_{tag(T)}"] for k in PSEL} for T in TEMPS}
+    expect = [f"pre_{k}_{tag(T)}" for T in TEMPS for k in PSEL] if presets else []
+    expect += [f"{s}_{code}_{tag(T)}" for T in TEMPS for code in codes.get(T, ()) for s in ("up", "dn")]
+    _, values = ngspice.run("\n".join(lines), folder, name, expect=expect)
+    found = {T: {k: values[f"pre_{k}_{tag(T)}"] for k in PSEL} for T in TEMPS} if presets else {}
     icp = {}
     for T in TEMPS:
-        icp[T] = {}
-        for code in range(16):
+        for code in codes.get(T, ()):
             up, dn = values[f"up_{code}_{tag(T)}"], values[f"dn_{code}_{tag(T)}"]
             if not (up > 0 and dn > 0):
                 raise SimulationFailed(f"pump at code {code}, {T:g} C: up {up:.3e} A, dn {dn:.3e} A")
-            icp[T][code] = (up, dn)
-    for T in TEMPS:
-        lo, ce, hi = (presets[T][k] for k in ("lo", "centre", "hi"))
+            icp.setdefault(T, {})[code] = (up, dn)
+    for T in found:
+        lo, ce, hi = (found[T][k] for k in ("lo", "centre", "hi"))
         if not 0.3 < lo < ce < hi < 1.5:
             raise SimulationFailed(f"presets at {T:g} C out of order: {lo:.3f} {ce:.3f} {hi:.3f} V")
-    return presets, icp
+    return found, icp
 
 
 def bias_nodesets(netlist_text):
@@ -763,8 +818,8 @@ def isf_session(c, band, vc, f0, groups, node, folder):
             # the node's capacitance over the cycle: the single-size kicks, one a twentieth of it
             tk, vk = runs[group]["o2p"]
             tr, vr = runs[None]["o2p"]
-            q_all["c_node"] = measure.node_capacitance(tk, vk, tr, vr, times[:KICKS], KICK_EDGE + KICK_FLAT,
-                                                       KICK_Q, delays[:KICKS])
+            q_all["c_node"] = measure.node_capacitance(tk, vk, tr, vr, times[:KICKS], KICK_DURATION, KICK_Q,
+                                                       delays[:KICKS], KICK_MARGIN)
             q_all["swing"] = measure.swing(tr, vr, t0, t_stop, "o2p")
     out.update(q_all)
     return out
@@ -890,6 +945,188 @@ def noise_session(c, isf, groups, node, folder):
     return phases, sw, kf, worst, silent
 
 
+# --- the ring's sensitivity to vtune and nbias
+
+def bias_levels(isf):
+    """The mean of vtune and nbias over the ISF reference run's cycles."""
+    levels = []
+    for name in ("vtune", "nbias"):
+        if name not in isf["ref"]:
+            raise SimulationFailed(f"sensitivity: {name} not saved in the ISF reference run")
+        t, v = isf["ref"][name]
+        inside = t >= isf["t0"]
+        if np.count_nonzero(inside) < 2:
+            raise SimulationFailed(f"sensitivity: no samples of {name} after the first kick's cycle")
+        span = t[inside][-1] - t[inside][0]
+        levels.append(float(np.sum(np.diff(t[inside]) * (v[inside][1:] + v[inside][:-1]) / 2) / span))
+    return tuple(levels)
+
+
+def sens_session(c, band, levels, folder):
+    """The ring's df/dvtune and df/dnbias (Hz/V) at band BAND with vtune and nbias held by bench
+    sources at LEVELS and stepped by +-SENS_STEP one at a time: {name: (slope, linearity miss)}
+    and the frequency at LEVELS."""
+    T = c["temp"]
+    vt, vn = levels
+    plan = [(vt, vn), (vt + SENS_STEP, vn), (vt - SENS_STEP, vn), (vt, vn + SENS_STEP), (vt, vn - SENS_STEP)]
+    t_stop = 2e-6
+    body = ["let t = 0"]
+    for k, (a, b) in enumerate(plan, start=1):
+        if k > 1:
+            body += [f"alter vdrt dc = {a:.6f}", f"alter vdrn dc = {b:.6f}"]
+        body += window_lines(k, START_SETTLE if k == 1 else SENS_SETTLE, SENS_WIN, k == 1, t_stop, SENS_FLAT)
+    deck = fixture(c, T, band, 0.9, drive=levels) + "\n" + control(c, T, body, "sens.txt", ["v(o2p)-v(o2n)"])
+    _, values = ngspice.run(deck, folder, "sens", expect=[f"w{e}_{k}" for k in range(1, len(plan) + 1) for e in "ab"])
+    t, d = ngspice.read_table(pathlib.Path(folder) / "sens.txt", ["d"])["d"]
+    freqs = []
+    for k in range(1, len(plan) + 1):
+        a, b = values[f"wa_{k}"], values[f"wb_{k}"]
+        try:
+            freqs.append(measure.window_frequency(t, d, a, b, SENS_PERIODS, 0.0, f"sensitivity window {k}"))
+            flat = measure.window_flatness(t, d, a, b)
+        except MeasureError as error:
+            raise SimulationFailed(str(error)) from error
+        if flat > 2 * SENS_FLAT:
+            raise SimulationFailed(f"sensitivity window {k}: first and last periods differ by {100 * flat:.3f}% "
+                                   f"(not settled)")
+    out = {}
+    try:
+        out["vtune"] = measure.sensitivity(freqs[2], freqs[0], freqs[1], SENS_STEP, SENS_LINEAR)
+        out["nbias"] = measure.sensitivity(freqs[4], freqs[0], freqs[3], SENS_STEP, SENS_LINEAR)
+    except MeasureError as error:
+        raise SimulationFailed(str(error)) from error
+    return out, freqs[0]
+
+
+# --- the bias block's noise into the ring, and the pump's
+
+def bias_sections(netlist_text, source_text):
+    """{instance: group} of citrell_bias's devices: each instance under its section heading
+    ('* --- heading') in the cell's source SOURCE_TEXT (the bench netlist carries no comments),
+    named by BIAS_GROUPS (the first keyword found in the heading's lead, before any ':' or ','),
+    else by the lead's first three words. Every device of the bench netlist's citrell_bias must
+    be in the source."""
+    def body(text, where):
+        found = re.search(r"(?ims)^\.subckt\s+citrell_bias\s.*?^\.ends", re.sub(r"\n\+", " ", text))
+        if not found:
+            raise SimulationFailed(f"citrell_bias is not in {where}")
+        return found[0].splitlines()[1:]
+
+    def instance(line):
+        words = line.split()
+        return words[0].lower() if words and words[0][0].lower() in "xmrqdc" else None
+
+    group, out = "other", {}
+    for line in body(source_text, "the cell's source"):
+        heading = re.match(r"\*\s*---\s*(.*)", line.strip())
+        if heading:
+            lead = re.split(r"[:,]", heading[1], maxsplit=1)[0].lower()
+            group = next((name for key, name in BIAS_GROUPS if key in lead), None) \
+                or "_".join(re.findall(r"[a-z0-9]+", lead)[:3]) or "other"
+        elif instance(line):
+            out[instance(line)] = group
+    used = [instance(line) for line in body(netlist_text, "the bench netlist") if instance(line)]
+    lost = sorted(set(used) - set(out))
+    if not used or lost:
+        raise SimulationFailed(f"citrell_bias: devices {lost[:5]} of the bench netlist are not in the cell's source")
+    return out
+
+
+def bias_noise_session(c, band, vc, sens, sections, folder):
+    """.noise of the ring's frequency through vtune and nbias at band BAND and vc VC (the ring
+    and its buffers loading the bias block at their operating point): one output, e1 and e2
+    summing kt v(vtune) + kn v(nbias), so that S_f keeps the two's correlation. Returns
+    (frequency, {group: S_f (Hz^2/Hz)}, outside: the power of the devices outside the block)."""
+    T = c["temp"]
+    kt, kn = sens["vtune"][0], sens["nbias"][0]
+    extra = ["* the ring's frequency noise: vtune and nbias through their measured sensitivities",
+             f"efvt fpart 0 vtune 0 {kt:.6e}", f"efnb fsum fpart nbias 0 {kn:.6e}"]
+    lo, hi, per_decade = NOISE_GRID
+    deck = fixture(c, T, band, vc, extra, save=None) + "\n" + "\n".join([
+        ".control", "set num_threads=1", f"option temp={T}",
+        f"noise v(fsum) vvc dec {per_decade} {lo:g} {hi:g} 1", "setplot noise1", "set filetype=ascii",
+        "write bias_noise.raw", "quit", ".endc", ".end"])
+    ngspice.run(deck, folder, "bias_noise")
+
+    def group_of(name):
+        found = re.search(r"\.xbias\.([^.]+)", name)
+        if not found:
+            return None
+        if found[1] not in sections:
+            raise MeasureError(f"bias noise: {name} is no device of citrell_bias")
+        return sections[found[1]]
+
+    try:
+        return measure.noise_by_group(measure.read_raw(pathlib.Path(folder) / "bias_noise.raw"), group_of)
+    except MeasureError as error:
+        raise SimulationFailed(str(error)) from error
+
+
+def pump_noise_session(c, code, vcp, folder):
+    """.noise of the pump's current into vcp held at VCP with UP and DN both on (the PFD's reset
+    pulse), at code CODE with the bias block's ibias: (frequency, S_i in A^2/Hz)."""
+    vdd = c["vdd"]
+    levels = {"en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
+    levels |= {f"trim{k}": 0 for k in range(5)} | {f"icp{k}": (code >> k) & 1 for k in range(4)}
+    lo, hi, per_decade = NOISE_GRID
+    lines = [
+        f"* citrell model bench: pump noise with UP and DN on ({c['name']})",
+        f".include {c['header']}",
+        f".include {c['netlist']}",
+        f"vdd_cp vddc 0 {vdd}",
+        f"vdd_b vddb 0 {vdd}",
+        "* static controls through 1 k, as from logic",
+        *[f"v{n} {n}_s 0 {vdd * v}\nr{n} {n}_s {n} 1k" for n, v in levels.items()],
+        "vpd pd 0 0", "vps1 ps1 0 0", f"vps0 ps0 0 {vdd}",
+        "* the pump's output held by the bench; hcp reads its current as a voltage (1 V/A)",
+        f"vcp vcp 0 dc {vcp:.6f}",
+        "hcp nzcp 0 vcp 1",
+        "xcp vddc 0 en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp",
+        f"vvc vc 0 dc {vcp:.6f} ac 1",
+        "xbias vddb 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias",
+        "cl_vtune vtune 0 100f",
+        "cl_nbias nbias 0 100f",
+        "cl_pre vpreset 0 30f",
+        bias_nodesets(c["netlist"].read_text()),
+        ".control", "set num_threads=1", f"option temp={c['temp']}",
+        f"noise v(nzcp) vvc dec {per_decade} {lo:g} {hi:g}", "setplot noise1",
+        "wrdata pump_noise.txt onoise_spectrum", "quit", ".endc", ".end",
+    ]
+    ngspice.run("\n".join(lines), folder, "pump_noise")
+    f, density = ngspice.read_table(pathlib.Path(folder) / "pump_noise.txt", ["s"])["s"]
+    if f.size < 2 or not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise SimulationFailed("pump noise: garbled or empty density")
+    return f, density**2
+
+
+def on_grid(f, fn, s, name):
+    """S on the offsets F, log-log between the .noise points FN (which must span F)."""
+    if fn[0] > f[0] * (1 + 1e-9) or fn[-1] < f[-1] * (1 - 1e-9) or np.any(s <= 0):
+        raise SimulationFailed(f"{name}: .noise points {fn[0]:g}-{fn[-1]:g} Hz do not span {f[0]:g}-{f[-1]:g} Hz, "
+                               f"or a density is not positive")
+    return np.exp(np.interp(np.log(f), np.log(fn), np.log(s)))
+
+
+def pump_gains(c, codes, folder):
+    """pump.near_lock_gain at each code of CODES at the corner's temperature, with its lock run's
+    UP and DN pulse widths: {code: (dict, pulse s)}."""
+    from benches import pump
+
+    kit = ngspice.kit_cells(pump.KIT, folder)
+    ns = pump.nodeset(c["netlist"].read_text())
+    out = {}
+    for code in sorted(set(codes)):
+        name = f"near_{code}"
+        gain = pump.near_lock_gain(c, folder, kit, ns, icp=code, name=name)
+        log = (pathlib.Path(folder) / f"{name}.log").read_text()
+        values = ngspice.measures(log)
+        widths = {side: [values.get(f"{side}w{j}") for j in range(pump.NEAR_CYCLES)] for side in ("up", "dn")}
+        if any(w is None or not 0 < w < pump.T_REF for ws in widths.values() for w in ws):
+            raise SimulationFailed(f"near-lock run at code {code}: UP and DN widths {widths} not all read")
+        out[code] = (gain, max(float(np.mean(ws)) for ws in widths.values()))
+    return out
+
+
 # --- the model
 
 def hold_figures(tables, picks, presets):
@@ -908,9 +1145,11 @@ def hold_figures(tables, picks, presets):
     return low, high, beyond
 
 
-def icp_at(icp, T, code):
+def icp_at(icp, T, code, gains=None):
+    """The pump's DC current (Iup + Idn) / 2 at T and CODE; with GAINS {code: (near-lock figures,
+    pulse)}, times the code's gain near lock over its DC current (the loop's small-signal Icp)."""
     up, dn = icp[T][code]
-    return (up + dn) / 2
+    return (up + dn) / 2 * (1.0 if gains is None else gains[code][0]["ratio"])
 
 
 def operating(tables, band, T, f_target):
@@ -922,9 +1161,11 @@ def operating(tables, band, T, f_target):
     return vc, measure.slope_at(vcs, fs, at), side
 
 
-def loop_grid(tables, picks, presets, icp, filters):
-    """Every calibration temperature crossed with every running temperature, at 1000 and 995 MHz."""
-    cases, beyond, codes, kvco_counts = {}, [], {}, {}
+def pump_codes(tables, picks, presets):
+    """At each calibration temperature: the Kvco count on the band chosen there (presets as
+    measured there) and the pump code of the cell's law for it (calibration.pump_range's
+    default), as the logic picks it. Returns ({T: code}, {T: Kvco})."""
+    codes, kvco_counts = {}, {}
     for Tc in TEMPS:
         band = picks[Tc].band
         actual = {NOMINAL["lo"]: presets[Tc]["lo"], NOMINAL["hi"]: presets[Tc]["hi"]}
@@ -935,22 +1176,31 @@ def loop_grid(tables, picks, presets, icp, filters):
         k = calibration.kvco_count(count_at_vc, NOMINAL["lo"], NOMINAL["hi"])
         if k.cal_fail:
             raise SimulationFailed(f"Kvco count fails at {Tc:g} C on band {band}: counts {k.counts}")
-        code = calibration.pump_range(k.kvco_hz_per_v, icp_of_code=lambda cd, Tc=Tc: icp_at(icp, Tc, cd))
-        codes[Tc], kvco_counts[Tc] = code, k.kvco_hz_per_v
+        codes[Tc], kvco_counts[Tc] = calibration.pump_range(k.kvco_hz_per_v), k.kvco_hz_per_v
+    return codes, kvco_counts
+
+
+def loop_grid(tables, picks, codes, icp, gains, filters):
+    """Every calibration temperature crossed with every running temperature, at 1000 and 995 MHz:
+    {(Tc, Tr, f): (loop, bandwidth, peaking, vc, Kvco)} and the cases beyond a table."""
+    cases, beyond = {}, []
+    for Tc in TEMPS:
+        band = picks[Tc].band
         for Tr in TEMPS:
             for f_op in (F_TARGET, F_SPREAD_LOW):
                 vc, kv, side = operating(tables, band, Tr, f_op)
                 if side:
                     beyond.append((Tc, Tr, f_op, side))
-                lp = Loop(icp_at(icp, Tr, code), kv, f_op / FREF, filters[Tr][0])
+                lp = Loop(icp_at(icp, Tr, codes[Tc], gains), kv, f_op / FREF, filters[Tr][0])
                 cases[(Tc, Tr, f_op)] = (lp, lp.bandwidth_hz(), lp.peaking_db(), vc, kv)
-    return cases, beyond, codes, kvco_counts
+    return cases, beyond
 
 
-def jitter(c, cases, isf_fig, noise_data):
+def jitter(c, cases, isf_fig, noise_data, bias_noise, pump_noise):
     """Random jitter 1-20 MHz, spread on, at the corner's temperature calibrated there: the ring's
-    device groups (ISF and .noise, cyclostationary) through E, R1 and R3 through the loop, and
-    the modulator through H/N."""
+    device groups (ISF and .noise, cyclostationary) through E, the bias block's groups as the
+    ring's frequency noise through E, the pump (UP and DN on, times the pulse's duty) through H,
+    R1 and R3 through the loop, and the modulator through H/N."""
     T = c["temp"]
     if T not in TEMPS:
         raise SimulationFailed(f"corner temperature {T:g} C is not one of {TEMPS}")
@@ -963,6 +1213,13 @@ def jitter(c, cases, isf_fig, noise_data):
         isf_g = isf_fig[g][0]
         l_ring = noise.source_noise(f, isf_g, isf_fig["q_max"], sw[g], kf[g], phases, counts[g])
         levels[f"ring_{g}"] = noise.ring_in_loop(lp, f, l_ring)
+    fn, by_group, _ = bias_noise
+    for g, s_f in sorted(by_group.items()):
+        if np.all(s_f == 0):
+            continue
+        levels[f"bias_{g}"] = noise.frequency_in_loop(lp, f, on_grid(f, fn, s_f, f"bias noise, {g}"))
+    fp, s_on, duty = pump_noise
+    levels["pump"] = noise.pump_in_loop(lp, f, on_grid(f, fp, s_on * duty, "pump noise"))
     levels["r1"] = noise.resistor_in_loop(lp, f, "r1", T)
     levels["r3"] = noise.resistor_in_loop(lp, f, "r3", T)
     levels["mash"] = noise.mash_in_loop(lp, f)
@@ -979,65 +1236,128 @@ def write_noise(folder, f, levels, total):
     (pathlib.Path(folder) / "pn_sources.csv").write_text("\n".join(rows) + "\n")
 
 
+def cpu_s():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     start = time.time()
+    cost = {}
     c = ngspice.corner()
     folder = c["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = c["netlist"].read_text()
-    for cell in ("citrell_ring", "citrell_bias", "citrell_buf", "citrell_cp", "citrell_lpf"):
+    for cell in ("citrell_ring", "citrell_bias", "citrell_buf", "citrell_cp", "citrell_lpf", "citrell_pfd"):
         if f".subckt {cell} " not in netlist.lower():
             raise SimulationFailed(f"{cell} is not in the bench netlist {c['netlist']}")
     stage, groups, node = stage_groups(netlist)
+    sections = bias_sections(netlist, (ngspice.ROOT / "cells" / "citrell_bias.spice").read_text())
+    T = c["temp"]
+    if T not in TEMPS:
+        raise SimulationFailed(f"corner temperature {T:g} C is not one of {TEMPS}")
 
-    presets, icp = dc_session(c, folder)
+    # blocks: presets, pump codes at the corner's temperature, filter, tuning
+    mark = cpu_s()
+    presets, icp = dc_session(c, folder, {T: range(16)})
     filters = filter_session(c, folder)
+    cost["dc_filter"] = cpu_s() - mark
+    mark = cpu_s()
     tables, scans, picks, points, neighbours, more_runs = tuning(c, presets, folder)
+    cost["tuning"] = cpu_s() - mark
     write_tables(folder, points, neighbours, scans, presets)
     low, high, beyond = hold_figures(tables, picks, presets)
-    cases, loop_beyond, codes, kvco_counts = loop_grid(tables, picks, presets, icp, filters)
-    bw_key, bw = measure.worst_bandwidth({k: v[1] for k, v in cases.items()})
+
+    # the law's codes, their DC currents at every running temperature and gain near lock
+    codes, kvco_counts = pump_codes(tables, picks, presets)
+    mark = cpu_s()
+    more = {Tr: sorted(set(codes.values()) - set(icp.get(Tr, {}))) for Tr in TEMPS}
+    if any(more.values()):
+        _, more_icp = dc_session(c, folder, more, presets=False, name="dc_codes")
+        for Tr, found in more_icp.items():
+            icp.setdefault(Tr, {}).update(found)
+    gains = pump_gains(c, codes.values(), folder)
+    cost["pump"] = cpu_s() - mark
+
+    # the loop at every calibration and running temperature, both spread ends
+    cases, loop_beyond = loop_grid(tables, picks, codes, icp, gains, filters)
+    (bw_lo_key, bw_lo), (bw_hi_key, bw_hi) = measure.bandwidth_ends({k: v[1] for k, v in cases.items()})
     pk_key, pk = measure.worst_peaking({k: v[2] for k, v in cases.items()})
     spreads = {k: spread.spread_peak_pct(v[0]) for k, v in cases.items() if k[2] == F_TARGET}
     sp_key = max(spreads, key=lambda k: abs(spreads[k] - 0.5))
 
-    T = c["temp"]
+    # ISF and device noise on the band chosen at the corner's temperature, at 1.0 GHz
     band = picks[T].band
     vc_op, kv_op, side = operating(tables, band, T, F_TARGET)
     if side:
         raise SimulationFailed(f"1.0 GHz lies {side} band {band}'s table at {T:g} C: no ISF operating point")
     f_op = float(np.interp(vc_op, *tables[T][band]))
+    mark = cpu_s()
     isf = isf_session(c, band, vc_op, f_op, groups, node, folder)
     isf_fig = isf_figures(isf)
+    cost["isf"] = cpu_s() - mark
+    mark = cpu_s()
     noise_data = noise_session(c, isf, groups, node, folder)
-    rj, f_pn, levels = jitter(c, cases, isf_fig, noise_data)
+    cost["device_noise"] = cpu_s() - mark
+
+    # the bias block's noise through the ring's sensitivities, and the pump's
+    mark = cpu_s()
+    levels_op = bias_levels(isf)
+    sens, f_sens = sens_session(c, band, levels_op, folder)
+    cost["sensitivity"] = cpu_s() - mark
+    mark = cpu_s()
+    bias_noise = bias_noise_session(c, band, vc_op, sens, sections, folder)
+    code = codes[T]
+    fp, s_on = pump_noise_session(c, code, vc_op, folder)
+    pulse = gains[code][1]
+    duty = pulse / (1 / FREF)
+    cost["bias_pump_noise"] = cpu_s() - mark
+    rj, f_pn, levels = jitter(c, cases, isf_fig, noise_data, bias_noise, (fp, s_on, duty))
     write_noise(folder, f_pn, levels, rj.l_total)
 
     kv_cold = operating(tables, picks[-40.0].band, -40.0, F_TARGET)[1]
     kv_hot = operating(tables, picks[125.0].band, 125.0, F_TARGET)[1]
 
-    out = {
-        "hold_vc_min_v": low.vc_min_v,
-        "hold_vc_max_v": high.vc_max_v,
-        "spread_peak_pct": spreads[sp_key],
-        "bw_khz": bw / 1e3,
-        "peaking_db": pk,
-        "rj_ps": rj.rj_ps,
-        "isf_rms_pair": isf_fig["pair"][0].gamma_rms,
-        "isf_rms_load": isf_fig["load"][0].gamma_rms,
-        "isf_rms_tail": isf_fig["tail"][0].gamma_rms,
-        "kvco_cold_mhz_per_v": kv_cold / 1e6,
-        "kvco_hot_mhz_per_v": kv_hot / 1e6,
-    }
-    for name, value in out.items():
+    # figures that rows read: bw_khz twice, its lowest and its highest case
+    out = [
+        ("hold_vc_min_v", low.vc_min_v),
+        ("hold_vc_max_v", high.vc_max_v),
+        ("spread_peak_pct", spreads[sp_key]),
+        ("bw_khz", bw_lo / 1e3),
+        ("bw_khz", bw_hi / 1e3),
+        ("peaking_db", pk),
+        ("rj_ps", rj.rj_ps),
+        ("isf_rms_pair", isf_fig["pair"][0].gamma_rms),
+        ("isf_rms_load", isf_fig["load"][0].gamma_rms),
+        ("isf_rms_tail", isf_fig["tail"][0].gamma_rms),
+        ("kvco_cold_mhz_per_v", kv_cold / 1e6),
+        ("kvco_hot_mhz_per_v", kv_hot / 1e6),
+    ]
+    for name, value in out:
         if not math.isfinite(value):
             raise SimulationFailed(f"{name} is not finite")
         print(f"{name} = {value:.4f}")
+    print("rj_ps is an estimate (the model's phase noise from the ISF and .noise of the blocks; "
+          "ngspice has no periodic noise analysis), judged at tt")
+
     # supporting figures
+    print(f"bw_min_khz = {bw_lo / 1e3:.2f}")
+    print(f"bw_min_cal_c = {bw_lo_key[0]:g}")
+    print(f"bw_min_run_c = {bw_lo_key[1]:g}")
+    print(f"bw_min_f_mhz = {bw_lo_key[2] / 1e6:g}")
+    print(f"bw_max_khz = {bw_hi / 1e3:.2f}")
+    print(f"bw_max_cal_c = {bw_hi_key[0]:g}")
+    print(f"bw_max_run_c = {bw_hi_key[1]:g}")
+    print(f"bw_max_f_mhz = {bw_hi_key[2] / 1e6:g}")
+    print(f"peaking_worst_cal_c = {pk_key[0]:g}")
+    print(f"peaking_worst_run_c = {pk_key[1]:g}")
+    print(f"phase_margin_min_deg = {min(v[0].phase_margin_deg() for v in cases.values()):.2f}")
     for Tx in TEMPS:
         print(f"band_{tag(Tx)} = {picks[Tx].band}")
         print(f"icp_code_{tag(Tx)} = {codes[Tx]}")
         print(f"kvco_count_{tag(Tx)}_mhz_per_v = {kvco_counts[Tx] / 1e6:.3f}")
+        print(f"icp_dc_{tag(Tx)}_ua = {icp_at(icp, Tx, codes[Tx]) * 1e6:.4f}")
+        print(f"gain_law_ratio_{tag(Tx)} = {icp_at(icp, Tx, codes[Tx], gains) * kvco_counts[Tx] / calibration.GAIN_TARGET:.4f}")
         for key in ("lo", "centre", "hi"):
             print(f"preset_{key}_{tag(Tx)}_v = {presets[Tx][key]:.4f}")
         r1, c1, c2, r3, c3 = (getattr(filters[Tx][0], a) for a in ("r1", "c1", "c2", "r3", "c3"))
@@ -1047,19 +1367,16 @@ def main():
         print(f"filter_{tag(Tx)}_r3_kohm = {r3 / 1e3:.3f}")
         print(f"filter_{tag(Tx)}_c3_pf = {c3 * 1e12:.3f}")
         print(f"filter_{tag(Tx)}_fit_pct = {100 * filters[Tx][1]:.3f}")
-        law_err, ibias = measure.law_error({cd: icp_at(icp, Tx, cd) for cd in range(16)}, calibration.pump_law)
-        print(f"icp_law_err_{tag(Tx)}_pct = {100 * law_err:.3f}")
-        print(f"icp_scale_{tag(Tx)} = {ibias:.4f}")
-        mism = max(abs(icp[Tx][cd][0] / icp[Tx][cd][1] - 1) for cd in range(16))
-        print(f"icp_mismatch_{tag(Tx)}_pct = {100 * mism:.3f}")
-    print(f"icp_code5_27_ua = {icp_at(icp, 27.0, 5) * 1e6:.4f}")
-    bws = [v[1] for v in cases.values()]
-    print(f"bw_min_khz = {min(bws) / 1e3:.2f}")
-    print(f"bw_max_khz = {max(bws) / 1e3:.2f}")
-    print(f"bw_worst_cal_c = {bw_key[0]:g}")
-    print(f"bw_worst_run_c = {bw_key[1]:g}")
-    print(f"peaking_worst_cal_c = {pk_key[0]:g}")
-    print(f"peaking_worst_run_c = {pk_key[1]:g}")
+    law_err, ibias = measure.law_error({cd: icp_at(icp, T, cd) for cd in range(16)}, calibration.pump_law)
+    print(f"icp_law_err_{tag(T)}_pct = {100 * law_err:.3f}")
+    print(f"icp_scale_{tag(T)} = {ibias:.4f}")
+    mism = max(abs(icp[T][cd][0] / icp[T][cd][1] - 1) for cd in range(16))
+    print(f"icp_mismatch_{tag(T)}_pct = {100 * mism:.3f}")
+    print(f"icp_gain_ratio = {gains[code][0]['ratio']:.4f}")
+    for cd, (g, width) in sorted(gains.items()):
+        print(f"icp_gain_code{cd}_ua = {g['gain_a'] * 1e6:.4f}")
+        print(f"icp_gain_ratio_code{cd} = {g['ratio']:.4f}")
+        print(f"pfd_pulse_code{cd}_ps = {width * 1e12:.1f}")
     print(f"loop_cases_beyond_table = {len(loop_beyond)}")
     print(f"hold_cases_beyond_table = {len(beyond)}")
     print(f"hold_min_band = {low.at_min[0]}")
@@ -1076,6 +1393,21 @@ def main():
     for g in GROUPS:
         print(f"isf_dc_{g} = {isf_fig[g][0].gamma_dc:.4f}")
         print(f"isf_linear_miss_{g}_pct = {100 * isf_fig[g][1]:.2f}")
+    print(f"ring_vtune_v = {levels_op[0]:.4f}")
+    print(f"ring_nbias_v = {levels_op[1]:.4f}")
+    print(f"ring_f_held_mhz = {f_sens / 1e6:.3f}")
+    for name, (slope, miss) in sens.items():
+        print(f"ring_k_{name}_mhz_per_v = {slope / 1e6:.2f}")
+        print(f"ring_k_{name}_linear_miss_pct = {100 * miss:.2f}")
+    fn, by_group, outside = bias_noise
+    s_total = sum(by_group.values())
+    for at, label in ((1e6, "1mhz"), (10e6, "10mhz")):
+        i = int(np.argmin(np.abs(np.log(fn / at))))
+        print(f"bias_sf_{label}_hz_per_rthz = {math.sqrt(s_total[i]):.2f}")
+    i = int(np.argmin(np.abs(np.log(fn / 1e6))))
+    print(f"bias_noise_outside_pct = {100 * outside[i] / (outside[i] + s_total[i]):.4f}")
+    print(f"pump_noise_on_1mhz_pa_per_rthz = {math.sqrt(float(np.interp(1e6, fp, s_on))) * 1e12:.3f}")
+    print(f"pump_noise_duty = {duty:.5f}")
     for name, ps in rj.rj_by_source.items():
         print(f"rj_{name}_ps = {ps:.3f}")
         print(f"rj_share_{name}_pct = {100 * rj.shares[name]:.2f}")
@@ -1087,9 +1419,9 @@ def main():
         print(f"tune_points_{tag(Tx)} = {sum(len(v) for v in points[Tx].values())}")
     print(f"isf_band = {band}")
     print(f"isf_vc_v = {vc_op:.4f}")
-    import resource
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    for name, used in cost.items():
+        print(f"cpu_{name}_s = {used:.1f}")
+    print(f"bench_cpu_s = {cpu_s():.1f}")
     print(f"bench_minutes = {(time.time() - start) / 60:.2f}")
     return 0
 

@@ -140,11 +140,20 @@ def noise_plot(run, label):
     keep = (f >= 1e4 * (1 - 1e-9)) & (f <= 1e8 * (1 + 1e-9))
     if f[keep].size < 2:
         raise SystemExit(f"{path}: no offsets in 10 kHz-100 MHz")
+    # the bias block's device groups as one curve, with its largest group dashed beside it
+    curves = {n: rows[n][keep] for n in names if not n.startswith("bias_")}
+    bias = [n for n in names if n.startswith("bias_")]
+    if bias:
+        powers = {n: 10 ** (rows[n][keep] / 10) for n in bias}
+        curves["bias block"] = 10 * np.log10(sum(powers.values()))
+        largest = max(bias, key=lambda n: float(np.sum(powers[n])))
+        curves[f"{largest} (largest bias group)"] = rows[largest][keep]
+    curves["total"] = curves.pop("total")
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
-    for i, name in enumerate(names):
+    for i, (name, level) in enumerate(curves.items()):
         total = name == "total"
-        ax.semilogx(f[keep], rows[name][keep], lw=1.6 if total else 0.9, color="k" if total else f"C{i}",
-                    label=name)
+        ax.semilogx(f[keep], level, lw=1.6 if total else 0.9, color="k" if total else f"C{i % 10}",
+                    ls="--" if "largest" in name else "-", label=name)
     ax.axvspan(1e6, 20e6, color="C7", alpha=0.15, label="1-20 MHz (rj_ps)")
     ax.set_xlim(1e4, 1e8)
     # the modulator's noise falls to nothing at the reference's 100 MHz: the scale follows the total
