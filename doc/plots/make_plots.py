@@ -149,10 +149,12 @@ def noise_plot(run, label):
         largest = max(bias, key=lambda n: float(np.sum(powers[n])))
         curves[f"{largest} (largest bias group)"] = rows[largest][keep]
     curves["total"] = curves.pop("total")
+    # C7 (grey) is the jitter band's shading
+    colours = [f"C{k}" for k in (0, 1, 2, 3, 4, 5, 6, 8, 9)]
     fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
     for i, (name, level) in enumerate(curves.items()):
         total = name == "total"
-        ax.semilogx(f[keep], level, lw=1.6 if total else 0.9, color="k" if total else f"C{i % 10}",
+        ax.semilogx(f[keep], level, lw=1.6 if total else 0.9, color="k" if total else colours[i % len(colours)],
                     ls="--" if "largest" in name else "-", label=name)
     ax.axvspan(1e6, 20e6, color="C7", alpha=0.15, label="1-20 MHz (rj_ps)")
     ax.set_xlim(1e4, 1e8)
