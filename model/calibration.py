@@ -32,7 +32,12 @@ KVCO_CYCLES = 4096
 N_RATIO = 10
 FREF = 100e6
 IBIAS = 10e-6            # the pump's reference current (bias cell)
-GAIN_TARGET = 5e-6 * 100e6
+# Centred on the model bench's cases at tt, ss_hot and ff_cold (calibration at -40 / 27 / 125 C
+# crossed with running there, 1000 and 995 MHz, the pump's gain near lock 1.32-1.35x its DC
+# current): with an exact code their lowest and highest bandwidth are 234.3 and 357.8 kHz at
+# 300 (ratio 1.527), centred on sqrt(231 x 354.5) = 286 kHz at 297. The law's lowest code gives
+# more than that at every corner (3.33 uA x 95-114 MHz/V), so the code is 0 there.
+GAIN_TARGET = 2.97e-6 * 100e6
 
 
 @dataclass

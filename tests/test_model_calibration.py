@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.calibration import band_search, kvco_count, pump_law, pump_range, trim_sar
+from model.calibration import GAIN_TARGET, band_search, kvco_count, pump_law, pump_range, trim_sar
 
 STEP_MHZ = 17.0           # band step of the synthetic table
 COUNT_PER_HZ = 1024 / 1e9
@@ -113,11 +113,15 @@ def test_pump_law_of_the_cell():
     assert max(b / a for a, b in zip(steps, steps[1:])) <= 1.1
 
 
-@pytest.mark.parametrize("kvco, code", [(100e6, 0b0101), (50e6, 15), (200e6, 0), (150e6, 0)])
+@pytest.mark.parametrize("kvco, code", [(60e6, 0b0101), (30e6, 15), (80e6, 1), (100e6, 0), (200e6, 0)])
 def test_pump_range_picks_the_nearest_code(kvco, code):
+    # the default target is 2.97 uA x 100 MHz/V: 60 MHz/V wants 4.95 uA (code 0101), 80 MHz/V
+    # 3.71 uA (3.667 at code 1 against 4.0 at code 2), 100 MHz/V 2.97 uA (below code 0's 3.33)
+    assert GAIN_TARGET == pytest.approx(297)
     assert pump_range(kvco) == code
-    g = [abs(math.log(pump_law(c) * kvco / 500)) for c in range(16)]
+    g = [abs(math.log(pump_law(c) * kvco / GAIN_TARGET)) for c in range(16)]
     assert g[code] == min(g)
+    assert pump_range(kvco / 2, target=GAIN_TARGET / 2) == code
 
 
 def test_pump_range_tie_goes_to_smaller_current_in_both_orders():
