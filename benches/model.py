@@ -69,6 +69,11 @@ and each run group's CPU time (cpu_*_s, bench_cpu_s); writes tuning_T.csv (band,
 at every measured point, a file a temperature) and pn_sources.csv (each source's phase noise at
 the output and the total, 10 kHz-100 MHz) in its run folder, for doc/plots/make_plots.py.
 Exits non-zero when a simulation or a measurement fails.
+
+CPU time (signoff sim at tt / ss_hot / ff_cold beside other simulations, load about 5-6): 513 /
+537 / 513 s, of which tuning 341 / 345 / 338, ISF 107 / 115 / 111, the near-lock run 34 / 41 / 34
+(one code picked), sensitivity 11 / 19 / 12, .noise of the bias block and the pump 2-3, dc and
+filter 8-13. Each further code that calibration picks adds a near-lock run (35-50 s).
 """
 import math
 import pathlib
