@@ -2,25 +2,27 @@
 and loaded by three citrell_buf (divider, clock output, dummy), as in the product.
 
 Session 1 runs all 64 bands at vc = 0.3 V and 1.5 V in one ngspice session (alter on the band
-and vc sources), 50 steps a cycle of the band below's fastest. Session 2 takes the band nearest
-1.0 GHz at vc = 0.9 V and runs it at 0.8, 0.9 and 1.0 V (local Kvco, power), once more with 20 fF
-on every output (node charge) and for its swing. Session 3 powers the ring up from zero at -40
-and 125 C, one transient a temperature: that band at 0.9 V (start-up, drift), then vc stepped
-over 0.3-1.5 V inside the same run (the shifter's slope, Kvco at each end), then bands 0 and 63
-at 0.9 V (their drift). Session 4 runs bands 0 and 63 at 0.9 V and reads the least V_DS - V_DSsat
-of stage 2's pair and tail devices over the cycle. Frequency comes from interpolated zero
-crossings of the differential stage-2 output (the clock buffer's input). Figures are schematic
-figures at the corner signoff hands over.
+and vc sources), 50 steps a cycle of the band below at the same vc, with margin. Session 2 takes
+the band nearest 1.0 GHz at vc = 0.9 V and runs it at 0.8, 0.9 and 1.0 V (local Kvco, power,
+swing), and once more at 0.9 V with 20 fF on every output (node charge). Session 3 powers the
+ring up from zero at -40, 27 and 125 C, one transient a temperature: that band at 0.9 V
+(start-up, drift); at -40 and 125 C, vc stepped over 0.3-1.5 V inside the same run (the
+shifter's slope, and Kvco from 0.8 and 1.0 V, each read after a 150 ns hold); then bands 0 and
+63 at 0.9 V (their drift). Session 4 runs bands 0 and 63 at 0.9 V and reads the least V_DS -
+V_DSsat of stage 2's pair and tail devices over the cycle. Frequency comes from interpolated
+zero crossings of the differential stage-2 output (the clock buffer's input). Figures are
+schematic figures at the corner signoff hands over.
 
 Operating points are checked (key nodes within the rails at t = 0: an op outside them fails the
 bench); the temperature runs start from zero supply (the start silicon has).
 
-Prints fmin_mhz, fmax_mhz, overlap_min_pct, band_1ghz, kvco_mhz_per_v, drift_pct (magnitude, %
-of the band of 1 GHz at 0.9 V, -40 against 125 C), drift_b0_pct, drift_b63_pct, swing_min_v,
-kvco_cold_hot_ratio, shifter_slope_dev_pct, sat_margin_min_mv, qmax_pc, ring_power_mw and the
-supporting figures; writes $SIGNOFF_DIR/tuning.csv (band, vc_v, f_mhz). Exits non-zero if any
-simulation or measure fails, if the ring fails to start from zero supply at either temperature
-end, or if any band's f(1.5 V) <= f(0.3 V) (review R1: the tuning sign).
+Prints fmin_mhz, fmax_mhz, overlap_min_pct, band_1ghz, kvco_mhz_per_v, drift_pct (the largest
+minus the smallest frequency over -40, 27 and 125 C, % of the band of 1 GHz at 0.9 V),
+drift_b0_pct, drift_b63_pct, swing_min_v, kvco_cold_hot_ratio (with the vc points and holds it
+used), shifter_slope_dev_pct, sat_margin_min_mv, qmax_pc, ring_power_mw and the supporting
+figures; writes $SIGNOFF_DIR/tuning.csv (band, vc_v, f_mhz). Exits non-zero if any simulation or
+measure fails, if the ring fails to start from zero supply at any of the three temperatures, or
+if any band's f(1.5 V) <= f(0.3 V) (review R1: the tuning sign).
 """
 import csv
 import math
@@ -36,16 +38,17 @@ from model.ngspice import SimulationFailed, corner, run  # noqa: E402
 BANDS = range(64)
 VC_ENDS = (0.3, 1.5)
 VC_LOCAL = (0.8, 0.9, 1.0)
-TEMPS = (-40.0, 125.0)
+TEMPS = (-40.0, 27.0, 125.0)
 TARGET_MHZ = 1000.0
-# Transients. The band ends: 3 periods after 3 ns of start-up; each run's length is set from the
-# lowest frequency already measured below it (the band under it, or the same band at 0.3 V), so
-# the window always holds the periods, and its step from the fastest (STEPS_A_CYCLE). The chosen
-# band (Kvco, power, node charge): 10 periods, 12 ps steps.
-ENDS = dict(step="tstep", stop="tstop", settle="3n", periods=3)
+# Transients. The band ends: 3 periods after 2.5 ns of start-up; each run's length is set from
+# the lowest frequency already measured below it (the band under it, or the same band at 0.3 V),
+# so the window always holds the periods, and its step from the band under it at the same vc
+# (STEPS_A_CYCLE). The chosen band (Kvco, power, node charge): 10 periods, 12 ps steps.
+ENDS = dict(step="tstep", stop="tstop", settle="2.5n", periods=3)
+ENDS_WINDOW = 4.4  # periods of the slowest guess after the settle: the first rise and 3 more
 PROBE_F = 20e-15  # added on every output for the node charge
 LOCAL = dict(step="12p", stop="18n", settle="3n", periods=10)
-F_FLOOR_GHZ = 0.4  # the first run's window: 3 ns + 4.5 periods at 400 MHz
+F_FLOOR_GHZ = 0.4  # the first run's window: 2.5 ns + ENDS_WINDOW periods at 400 MHz
 AGREE = 0.01  # the clock buffer's output must give the same frequency (one oscillation mode)
 # Power-up runs (drift, start-up): every supply, the enable, the band bits and vc ramp from 0 V
 # in RAMP; kicks of the start-up source at 30 and 60 ns stand in for noise (a simulated ring is
@@ -228,13 +231,15 @@ def set_band(band):
 
 
 def window(f_ghz_vector):
-    """Control line: tstop for 4.5 periods, after the settling time, of the frequency (GHz)
-    held in F_GHZ_VECTOR, less 10%."""
-    return f"let tstop = 3e-9 + 4.5/({f_ghz_vector}*0.9e9)"
+    """Control line: tstop for ENDS_WINDOW periods, after the settling time, of the frequency
+    (GHz) held in F_GHZ_VECTOR."""
+    return f"let tstop = {ENDS['settle'][:-1]}e-9 + {ENDS_WINDOW}/({f_ghz_vector}*1e9)"
 
 
 F_FIRST_GHZ = 1.2  # the step of the first run: band 0 runs below this at every corner
-STEP_AHEAD = 1.15  # the next band runs at most this much faster than the last one at 1.5 V
+# The next band runs at most this much faster than the last one at the same vc (1.046-1.053
+# over the three corners), so a run takes 51-53 steps a cycle.
+STEP_AHEAD = 1.07
 STEPS_A_CYCLE = 50
 
 
@@ -244,48 +249,49 @@ def step_line(f_ghz_vector):
 
 
 def session_ends(folder):
-    body = ["let vdd = " + str(corner()["vdd"]), f"let flow = {F_FLOOR_GHZ}", f"let fhigh = {F_FIRST_GHZ}"]
+    body = ["let vdd = " + str(corner()["vdd"]), f"let flow = {F_FLOOR_GHZ}"]
+    body += [f"let fstep{round(vc * 10)} = {F_FIRST_GHZ}" for vc in VC_ENDS]
     expect = []
     for band in BANDS:
         body += set_band(band)
         for vc in VC_ENDS:
             body.append(f"alter vvc dc={vc}")
             body.append(window("flow"))
-            body.append(step_line("fhigh"))
+            body.append(step_line(f"fstep{round(vc * 10)}"))
             body += measure(name(band, vc), ENDS)
             expect += [name(band, vc), name(band, vc) + "_buf"]
+            body.append(f"let fstep{round(vc * 10)} = {name(band, vc)}/1000*{STEP_AHEAD}")
             if vc == VC_ENDS[0]:
                 body.append(f"let flow = {name(band, vc)}/1000")
-            else:
-                body.append(f"let fhigh = {name(band, vc)}/1000*{STEP_AHEAD}")
     body.append("quit")
-    _, values = run(deck("\n".join(body)), folder, "ring_ends", minutes=25, expect=expect)
+    _, values = run(deck("\n".join(body)), folder, "ring_ends", expect=expect)
     op_sane(values, [label for label in expect if not label.endswith("_buf")], corner()["vdd"])
     one_mode(values, expect)
     return {(band, vc): values[name(band, vc)] for band in BANDS for vc in VC_ENDS}
 
 
 def session_local(folder, bands):
-    """Each candidate band at 0.9 V; the chosen one later at 0.8/1.0 V and both temperatures."""
+    """Each candidate band at 0.9 V alone; the chosen one (BANDS of one) at VC_LOCAL, with the
+    node charge and the swing."""
     body = ["let vdd = " + str(corner()["vdd"])]
     expect = []
     for band in bands:
         body += set_band(band)
-        for vc in VC_LOCAL:
+        for vc in VC_LOCAL if len(bands) == 1 else (0.9,):
             body.append(f"alter vvc dc={vc}")
             body += measure(name(band, vc), LOCAL, power=(vc == 0.9))
             expect += [name(band, vc), name(band, vc) + "_buf"]
-    if len(bands) == 1:  # the chosen band: the node charge (probe caps) and the swing at 0.9 V
+            if vc == 0.9 and len(bands) == 1:
+                body += [f"meas tran swhi max v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
+                         f"meas tran swlo min v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
+                         f"let {name(band, 0.9)}_sw = swhi - swlo", f"print {name(band, 0.9)}_sw"]
+                expect += [name(band, 0.9) + "_sw"]
+    if len(bands) == 1:  # the chosen band: the node charge (probe caps), last
         band = bands[0]
         body.append("alter vvc dc=0.9")
         body += [f"alter cq{k} {PROBE_F}" for k in range(1, 7)]
         body += measure(name(band, 0.9) + "_c", LOCAL)
-        body += [f"alter cq{k} 1e-18" for k in range(1, 7)]
-        body += measure(name(band, 0.9) + "_s", LOCAL)
-        body += [f"meas tran swhi max v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
-                 f"meas tran swlo min v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
-                 f"let {name(band, 0.9)}_sw = swhi - swlo", f"print {name(band, 0.9)}_sw"]
-        expect += [name(band, 0.9) + "_c", name(band, 0.9) + "_s", name(band, 0.9) + "_sw"]
+        expect += [name(band, 0.9) + "_c"]
     body.append("quit")
     _, values = run(deck("\n".join(body)), folder, "ring_local", expect=expect + ["ring_power_mw"])
     op_sane(values, [label for label in expect if not label.endswith(("_buf", "_sw"))], corner()["vdd"])
@@ -294,44 +300,57 @@ def session_local(folder, bands):
 
 
 # One power-up a temperature: the chosen band at vc 0.9 V (two windows: settled, then the drift
-# figure), then vc stepped over 0.3-1.5 V (the shifter's slope, Kvco at 0.8/1.0 V), then bands 0
-# and 63 at 0.9 V (their drift). Each step holds STEP_HOLD before a window of POWERUP periods.
+# figure), then at the ends of the range vc stepped over 0.3-1.5 V (the shifter's slope, Kvco at
+# 0.8 / 1.0 V), then bands 0 and 63 at 0.9 V (their drift). Each step holds before a window of
+# POWERUP periods: KVCO_HOLD at the Kvco points, STEP_HOLD elsewhere.
+SWEEP_TEMPS = (-40.0, 125.0)
 SWEEP_VC = (0.3, 0.6, 0.8, 1.0, 1.2, 1.5)
+KVCO_VC = (0.8, 1.0)
 STEP_HOLD = 50e-9
-TEMP_STEP = "16p"
+EDGE = 1e-9
+# 50 ns after a 0.2 V step the replica loop still moves the ring: with 300 um pairs the Kvco
+# ratio at tt read 0.912 there and 0.928 after 150 ns.
+KVCO_HOLD = 150e-9
+TEMP_STEP = "20p"
+SLOW = 0.7  # a window holds POWERUP + 1 periods of a ring at this share of the guess
+SLOW_BAND0 = 0.4
 
 
-def temp_plan(band, f_guess_mhz):
-    """The power-up run's steps: [(label tag, band, vc, start of its window)], and its stop time.
-    Windows are sized for a ring 30% slower than F_GUESS_MHZ (band 0 for 2.5x slower)."""
-    period = 1 / (0.7 * f_guess_mhz * 1e6)
+def temp_plan(band, f_guess_mhz, sweep=True):
+    """The power-up run's steps: [(label tag, band, vc, start of its window, hold before it)],
+    and its stop time; SWEEP adds the vc steps. Windows are sized for a ring at SLOW of
+    F_GUESS_MHZ (band 0 at SLOW_BAND0)."""
+    period = 1 / (SLOW * f_guess_mhz * 1e6)
     steps, t = [], POWERUP_T0
-    steps.append(("a", band, 0.9, t))
-    t += (POWERUP + 1) * period
-    steps.append(("m", band, 0.9, t))
-    t += (POWERUP + 1) * period
-    for vc in SWEEP_VC:
-        t += STEP_HOLD
-        steps.append((f"v{round(vc * 100)}", band, vc, t))
-        t += (POWERUP + 1) * period
-    for other in (0, 63):
-        t += STEP_HOLD
-        steps.append((f"b{other}", other, 0.9, t))
-        t += (POWERUP + 1) * period * (2.5 if other == 0 else 1)
+
+    def step(tag, step_band, vc, hold, slow=SLOW):
+        nonlocal t
+        t += EDGE + hold if hold else 0.0
+        steps.append((tag, step_band, vc, t, hold))
+        t += (POWERUP + 1) * period * SLOW / slow
+
+    step("a", band, 0.9, 0.0)
+    step("m", band, 0.9, 0.0)
+    if sweep:
+        for vc in SWEEP_VC:
+            step(f"v{round(vc * 100)}", band, vc, KVCO_HOLD if vc in KVCO_VC else STEP_HOLD)
+    step("b0", 0, 0.9, STEP_HOLD, SLOW_BAND0)
+    step("b63", 63, 0.9, STEP_HOLD)
     return steps, t
 
 
 def pwl_sources(steps, vdd):
-    """PWL texts for vc and the six band bits following STEPS (each value from STEP_HOLD before
-    its window; the first from the ramp)."""
+    """PWL texts for vc and the six band bits following STEPS: each value reached its step's hold
+    before its window, by an edge of EDGE after the previous window (the first from the ramp)."""
     def pwl(values):
         points = [(0.0, 0.0), (float(RAMP[:-1]) * 1e-9, values[0])]
-        for (_, _, _, t), value, previous in zip(steps[1:], values[1:], values[:-1]):
+        for (_, _, _, t, hold), value, previous in zip(steps[1:], values[1:], values[:-1]):
             if value != previous:
-                points += [(t - STEP_HOLD, previous), (t - STEP_HOLD + 1e-9, value)]
-        return "pwl(" + " ".join(f"{time:.4g} {value:.4g}" for time, value in points) + ")"
-    vc = pwl([vc for _, _, vc, _ in steps])
-    bits = {k: pwl([vdd if (b >> k) & 1 else 0.0 for _, b, _, _ in steps]) for k in range(6)}
+                points += [(t - hold - EDGE, previous), (t - hold, value)]
+        # times to 0.1 ps, where four digits moved an edge by up to 0.5 ns
+        return "pwl(" + " ".join(f"{time * 1e12:.1f}p {value:.4g}" for time, value in points) + ")"
+    vc = pwl([vc for _, _, vc, _, _ in steps])
+    bits = {k: pwl([vdd if (b >> k) & 1 else 0.0 for _, b, _, _, _ in steps]) for k in range(6)}
     return vc, bits
 
 
@@ -341,7 +360,7 @@ def measure_windows(label, steps):
     o2p over that window as LABEL_sw."""
     level = corner()["vdd"] / 2
     lines = ["let d = v(o2p) - v(o2n)"]
-    for tag, _, _, t in steps:
+    for tag, _, _, t, _ in steps:
         lines += [f"meas tran ta_{tag} when d=0 rise=1 td={t:.5g}",
                   f"meas tran tb_{tag} when d=0 rise={1 + POWERUP} td={t:.5g}",
                   f"let {label}_{tag} = {POWERUP}/(tb_{tag} - ta_{tag})/1e6"]
@@ -367,13 +386,13 @@ def settled(values, labels):
 
 
 def session_temp(folder, band, f_guess_mhz):
-    """Each temperature end: one power-up from zero (the start-up proof), then the steps of
-    temp_plan. Returns {temp: {tag: MHz, 'sw': V}}."""
+    """Each temperature: one power-up from zero (the start-up proof), then the steps of
+    temp_plan, with the vc sweep at SWEEP_TEMPS. Returns {temp: {tag: MHz, 'sw': V}}."""
     vdd = corner()["vdd"]
-    steps, stop = temp_plan(band, f_guess_mhz)
-    vc_pwl, bit_pwl = pwl_sources(steps, vdd)
     result = {}
     for temp in TEMPS:
+        steps, stop = temp_plan(band, f_guess_mhz, sweep=temp in SWEEP_TEMPS)
+        vc_pwl, bit_pwl = pwl_sources(steps, vdd)
         label = name(band, 0.9, temp)
         body = ["let vdd = " + str(vdd), f"option temp={temp}", f"tran {TEMP_STEP} {stop:.5g} uic"]
         body += measure_windows(label, steps) + ["quit"]
@@ -468,8 +487,10 @@ def wrong_sign(ends):
 
 
 SAT_BANDS = (0, 63)
-# band 0 runs near 0.6 GHz at ss_hot: 10 periods after 3 ns need 20 ns; 8 ps steps (band 63)
-SAT_RUN = dict(step="8p", stop="24n", settle="3n", periods=10)
+# band 0 runs near 0.6 GHz at ss_hot (10 periods after 3 ns need 20 ns) and below 1 GHz at
+# ff_cold; band 63 above 2.3 GHz at 0.9 V at every corner and up to 3.1 GHz
+SAT_RUNS = {0: dict(step="16p", stop="24n", settle="3n", periods=10),
+            63: dict(step="8p", stop="12n", settle="3n", periods=10)}
 SAT_DEVICES = {"pair": ["xpairp", "xpairn"], "tail": ["xtail"] + [f"xtail{k}" for k in range(6)]}
 
 
@@ -510,8 +531,8 @@ def session_sat(folder):
     for band in SAT_BANDS:
         body += set_band(band) + ["alter vvc dc=0.9"]
         label = name(band, 0.9) + "_q"
-        body += measure(label, SAT_RUN)
-        body += sat_lines(label, sat_probes(), SAT_RUN["settle"], SAT_RUN["stop"])
+        body += measure(label, SAT_RUNS[band])
+        body += sat_lines(label, sat_probes(), SAT_RUNS[band]["settle"], SAT_RUNS[band]["stop"])
         expect += [label, label + "_sat"]
     body.append("quit")
     _, values = run(deck("\n".join(body)), folder, "ring_sat", expect=expect)
@@ -521,11 +542,18 @@ def session_sat(folder):
     return dict(zip(SAT_BANDS, margins))
 
 
-def drift(cold, hot, ref):
-    """Drift magnitude, % of REF, between the two ends' frequencies."""
-    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in (cold, hot, ref)):
-        raise SimulationFailed(f"drift: garbled input {(cold, hot, ref)!r}")
-    return 100 * abs(hot - cold) / ref
+def drift(by_temp, ref=None):
+    """Drift, % of REF (default: the mean), as the largest minus the smallest of BY_TEMP's
+    frequencies (temperature -> MHz). Every temperature of TEMPS must be there, each frequency
+    finite and positive; anything else fails."""
+    if not isinstance(by_temp, dict) or sorted(by_temp) != sorted(TEMPS):
+        raise SimulationFailed(f"drift: need {TEMPS} C, have {by_temp!r}")
+    values = list(by_temp.values())
+    if ref is None and all(isinstance(v, (int, float)) for v in values):
+        ref = sum(values) / len(values)
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values + [ref]):
+        raise SimulationFailed(f"drift: garbled input {by_temp!r}, reference {ref!r}")
+    return 100 * (max(values) - min(values)) / ref
 
 
 def main():
@@ -554,18 +582,20 @@ def main():
         writer.writerows(sorted(rows))
 
     f09 = local[name(band, 0.9)]
-    cold, hot = temps[TEMPS[0]], temps[TEMPS[1]]
+    cold, hot = SWEEP_TEMPS
     kvco = (local[name(band, 1.0)] - local[name(band, 0.8)]) / 0.2
-    kvco_end = {t: (temps[t]["v100"] - temps[t]["v80"]) / 0.2 for t in TEMPS}
+    low, high = KVCO_VC
+    kvco_end = {t: (temps[t][f"v{round(high * 100)}"] - temps[t][f"v{round(low * 100)}"]) / (high - low)
+                for t in SWEEP_TEMPS}
     if not all(k > 0 for k in kvco_end.values()):
         raise SimulationFailed(f"Kvco at the temperature ends not positive: {kvco_end}")
-    sweep = {t: {0.3: temps[t]["v30"], 0.6: temps[t]["v60"], 0.9: temps[t]["m"], 1.2: temps[t]["v120"],
-                 1.5: temps[t]["v150"], 0.8: temps[t]["v80"], 1.0: temps[t]["v100"]} for t in TEMPS}
-    slope_dev = max(slope_deviation(sweep[t]) for t in TEMPS)
-    f_c = local[name(band, 0.9) + "_s"]
+    sweep = {t: {vc: temps[t][f"v{round(vc * 100)}"] for vc in SWEEP_VC} | {0.9: temps[t]["m"]}
+             for t in SWEEP_TEMPS}
+    slope_dev = max(slope_deviation(sweep[t]) for t in SWEEP_TEMPS)
+    f_c = local[name(band, 0.9)]
     f_p = local[name(band, 0.9) + "_c"]
     qmax = node_charge(1e-6 / f_c, 1e-6 / f_p, PROBE_F, local[name(band, 0.9) + "_sw"])
-    swing_min = min(local[name(band, 0.9) + "_sw"], cold["sw"], hot["sw"])
+    swing_min = min([local[name(band, 0.9) + "_sw"]] + [temps[t]["sw"] for t in TEMPS])
 
     print(f"fmin_mhz = {min(v for pair in ends.values() for v in pair):.2f}")
     print(f"fmax_mhz = {max(v for pair in ends.values() for v in pair):.2f}")
@@ -573,16 +603,20 @@ def main():
     print(f"band_1ghz = {band}")
     print(f"f_band_1ghz_mhz = {f09:.2f}")
     print(f"kvco_mhz_per_v = {kvco:.2f}")
-    print(f"kvco_cold_mhz_per_v = {kvco_end[TEMPS[0]]:.2f}")
-    print(f"kvco_hot_mhz_per_v = {kvco_end[TEMPS[1]]:.2f}")
-    print(f"kvco_cold_hot_ratio = {kvco_end[TEMPS[0]] / kvco_end[TEMPS[1]]:.3f}")
+    print(f"kvco_cold_mhz_per_v = {kvco_end[cold]:.2f}")
+    print(f"kvco_hot_mhz_per_v = {kvco_end[hot]:.2f}")
+    print(f"kvco_cold_hot_ratio = {kvco_end[cold] / kvco_end[hot]:.3f}")
+    print(f"kvco_vc_low_v = {low}")
+    print(f"kvco_vc_high_v = {high}")
+    print(f"kvco_hold_ns = {KVCO_HOLD * 1e9:.0f}")
+    print(f"sweep_hold_ns = {STEP_HOLD * 1e9:.0f}")
     print(f"shifter_slope_dev_pct = {slope_dev:.2f}")
     print(f"band_mid_pct = {100 * (f09 - ends[band][0]) / (ends[band][1] - ends[band][0]):.2f}")
-    print(f"drift_pct = {drift(cold['m'], hot['m'], f09):.3f}")
-    print(f"drift_b0_pct = {drift(cold['b0'], hot['b0'], (cold['b0'] + hot['b0']) / 2):.3f}")
-    print(f"drift_b63_pct = {drift(cold['b63'], hot['b63'], (cold['b63'] + hot['b63']) / 2):.3f}")
-    print(f"f_cold_mhz = {cold['m']:.2f}")
-    print(f"f_hot_mhz = {hot['m']:.2f}")
+    print(f"drift_pct = {drift({t: temps[t]['m'] for t in TEMPS}, f09):.3f}")
+    print(f"drift_b0_pct = {drift({t: temps[t]['b0'] for t in TEMPS}):.3f}")
+    print(f"drift_b63_pct = {drift({t: temps[t]['b63'] for t in TEMPS}):.3f}")
+    for t, word in zip(TEMPS, ("cold", "room", "hot")):
+        print(f"f_{word}_mhz = {temps[t]['m']:.2f}")
     print(f"swing_min_v = {swing_min:.4f}")
     print(f"qmax_pc = {qmax:.4f}")
     print(f"sat_margin_min_mv = {min(sat.values()):.1f}")

@@ -2,6 +2,7 @@
 sign (review R1), one oscillation mode, the run window, the settling check, and the frequency
 measures run by ngspice on signals of known frequency. Known answers are written here."""
 import importlib.util
+import itertools
 import math
 import pathlib
 import shutil
@@ -107,8 +108,10 @@ def test_window_known_answer():
     line = ring.window("flow")
     assert line.startswith("let tstop = ")
     tstop = eval(line.split("=", 1)[1], {"flow": 1.0})  # the frequency in GHz
-    assert tstop == pytest.approx(3e-9 + 4.5 / 0.9e9)  # 8 ns; 2x or 1/2 of the periods fails
-    assert eval(line.split("=", 1)[1], {"flow": 0.5}) == pytest.approx(3e-9 + 9 / 0.9e9)
+    assert tstop == pytest.approx(2.5e-9 + 4.4e-9)  # 2x or 1/2 of the periods fails
+    assert eval(line.split("=", 1)[1], {"flow": 0.5}) == pytest.approx(2.5e-9 + 8.8e-9)
+    # the first rise after the settle and 3 periods more fit in a ring 1% faster than its guess
+    assert ring.ENDS_WINDOW / 1.01 > 1 + ring.ENDS["periods"]
 
 
 def test_settled_passes_equal_windows():
@@ -210,19 +213,70 @@ def test_temp_plan_order_and_windows():
     steps, stop = ring.temp_plan(15, 1000.0)
     tags = [tag for tag, *_ in steps]
     assert tags == ["a", "m", "v30", "v60", "v80", "v100", "v120", "v150", "b0", "b63"]
-    starts = [t for *_, t in steps]
+    starts = [t for _, _, _, t, _ in steps]
     assert starts == sorted(starts) and stop > starts[-1]
-    period = 1 / (0.7 * 1000e6)
-    # each window holds POWERUP periods of a ring 30% slow; band 0's 2.5 times that
+    period = 1 / (ring.SLOW * 1000e6)
+    # each window holds POWERUP + 1 periods of a slow ring
+    assert starts[0] == pytest.approx(ring.POWERUP_T0)
     assert starts[1] - starts[0] == pytest.approx((ring.POWERUP + 1) * period)
     assert stop - starts[-1] == pytest.approx((ring.POWERUP + 1) * period)
-    assert [b for _, b, _, _ in steps][-2:] == [0, 63]
-    assert [vc for _, _, vc, _ in steps][2:8] == [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
+    assert [b for _, b, _, _, _ in steps][-2:] == [0, 63]
+    assert [vc for _, _, vc, _, _ in steps][2:8] == [0.3, 0.6, 0.8, 1.0, 1.2, 1.5]
+
+
+def test_temperatures():
+    # drift over -40, 27 and 125 C; the vc sweep (slope, Kvco ratio) at the two ends only
+    assert ring.TEMPS == (-40.0, 27.0, 125.0)
+    assert ring.SWEEP_TEMPS == (-40.0, 125.0)
+
+
+def test_temp_plan_without_sweep():
+    steps, stop = ring.temp_plan(15, 1000.0, sweep=False)
+    assert [tag for tag, *_ in steps] == ["a", "m", "b0", "b63"]
+    assert [vc for _, _, vc, _, _ in steps] == [0.9] * 4
+    full, full_stop = ring.temp_plan(15, 1000.0)
+    assert stop < full_stop
+
+
+def test_temp_plan_holds():
+    # 150 ns before each Kvco window (0.8 and 1.0 V), 50 ns before every other vc or band step,
+    # after a 1 ns edge at the end of the previous window
+    steps, _ = ring.temp_plan(15, 1000.0)
+    period = 1 / (ring.SLOW * 1000e6)
+    holds = {tag: hold for tag, _, _, _, hold in steps}
+    assert ring.KVCO_HOLD >= 150e-9 and ring.STEP_HOLD == pytest.approx(50e-9)
+    assert holds["v80"] == holds["v100"] == pytest.approx(ring.KVCO_HOLD)
+    for tag in ("v30", "v60", "v120", "v150", "b0", "b63"):
+        assert holds[tag] == pytest.approx(ring.STEP_HOLD), tag
+    assert holds["a"] == holds["m"] == 0.0
+    for (_, _, _, t0, _), (tag, _, _, t1, hold) in zip(steps, steps[1:]):
+        window = (ring.POWERUP + 1) * period * (ring.SLOW / ring.SLOW_BAND0 if tag == "b63" else 1)
+        assert t1 - t0 == pytest.approx(window + (ring.EDGE + hold if hold else 0.0)), tag
+    assert ring.KVCO_VC == (0.8, 1.0)
+    assert set(ring.KVCO_VC) <= set(ring.SWEEP_VC)
+
+
+def test_pwl_holds_before_the_kvco_windows():
+    # the vc edge into 0.8 V and into 1.0 V lies KVCO_HOLD before its window, and vc holds its
+    # value over the whole hold and window
+    steps, _ = ring.temp_plan(15, 1000.0)
+    vc, _ = ring.pwl_sources(steps, 1.8)
+    period = 1 / (ring.SLOW * 1000e6)
+    for tag, _, level, t, hold in steps[2:8]:
+        assert pwl_value(vc, t - hold) == pytest.approx(level, abs=1e-3), tag
+        assert pwl_value(vc, t + (ring.POWERUP + 1) * period - 1e-12) == pytest.approx(level, abs=1e-3), tag
+        assert pwl_value(vc, t - hold - 0.5e-9) != pytest.approx(level), tag
+    starts = {tag: (t, hold) for tag, _, _, t, hold in steps}
+    for tag in ("v80", "v100"):
+        t, hold = starts[tag]
+        assert hold >= 150e-9
+        assert pwl_value(vc, t - 150e-9) == pytest.approx(float(tag[1:]) / 100, abs=1e-3)
+        assert pwl_value(vc, t - 151e-9) != pytest.approx(float(tag[1:]) / 100)
 
 
 def pwl_value(text, t):
     """The value of an ngspice pwl(...) text at time T (linear between points)."""
-    numbers = [float(x) for x in text[4:-1].split()]
+    numbers = [float(x[:-1]) * 1e-12 if x.endswith("p") else float(x) for x in text[4:-1].split()]
     points = list(zip(numbers[::2], numbers[1::2]))
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if t0 <= t <= t1:
@@ -233,7 +287,7 @@ def pwl_value(text, t):
 def test_pwl_sources_follow_the_plan():
     steps, _ = ring.temp_plan(21, 1000.0)  # band 21 = 010101: bits 0, 2, 4 set
     vc, bits = ring.pwl_sources(steps, 1.8)
-    for tag, band, level, t in steps:
+    for tag, band, level, t, _ in steps:
         assert pwl_value(vc, t) == pytest.approx(level), tag
         for k in range(6):
             assert pwl_value(bits[k], t) == pytest.approx(1.8 if (band >> k) & 1 else 0.0), (tag, k)
@@ -289,13 +343,36 @@ def test_node_charge_refuses(args):
         ring.node_charge(*args)
 
 
-def test_drift_known_answer_both_orders():
-    assert ring.drift(1010.0, 990.0, 1000.0) == pytest.approx(2.0)
-    assert ring.drift(990.0, 1010.0, 1000.0) == pytest.approx(2.0)  # a positive magnitude
+@pytest.mark.parametrize("order", list(itertools.permutations((990.0, 1003.0, 1010.0))))
+def test_drift_largest_minus_smallest_in_every_order(order):
+    # 1010 - 990 = 20 MHz of 1000: 2%, wherever the extremes lie; the ends alone would give
+    # 2.0, 1.3 or 0.7%
+    by_temp = dict(zip(ring.TEMPS, order))
+    assert ring.drift(by_temp, 1000.0) == pytest.approx(2.0)
+    assert ring.drift(by_temp) == pytest.approx(100 * 20 / ((990 + 1003 + 1010) / 3))
+
+
+def test_drift_sees_a_bow_at_room_temperature():
+    # equal ends and 27 C 1% high: 1%, where the ends alone give 0
+    assert ring.TEMPS == (-40.0, 27.0, 125.0)
+    assert ring.drift({-40.0: 1000.0, 27.0: 1010.0, 125.0: 1000.0}, 1000.0) == pytest.approx(1.0)
+    assert ring.drift({-40.0: 1000.0, 27.0: 990.0, 125.0: 1000.0}, 1000.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("by_temp, ref", [
+    ({-40.0: 1010.0, 125.0: 990.0}, 1000.0),  # 27 C missing
+    ({-40.0: 1010.0, 27.0: 1000.0, 125.0: 990.0, 80.0: 995.0}, 1000.0),
+    ({-40.0: 1010.0, 0.0: 1000.0, 125.0: 990.0}, 1000.0),
+    ({-40.0: float("nan"), 27.0: 1000.0, 125.0: 990.0}, 1000.0),
+    ({-40.0: 1010.0, 27.0: 0.0, 125.0: 990.0}, 1000.0),
+    ({-40.0: 1010.0, 27.0: "1000", 125.0: 990.0}, 1000.0),
+    ({-40.0: 1010.0, 27.0: 1000.0, 125.0: 990.0}, float("nan")),
+    ({-40.0: 1010.0, 27.0: 1000.0, 125.0: 990.0}, 0.0),
+    ([1010.0, 1000.0, 990.0], 1000.0),
+])
+def test_drift_refuses(by_temp, ref):
     with pytest.raises(SimulationFailed):
-        ring.drift(float("nan"), 990.0, 1000.0)
-    with pytest.raises(SimulationFailed):
-        ring.drift(1010.0, 0.0, 1000.0)
+        ring.drift(by_temp, ref)
 
 
 def test_step_line_known_answer():
@@ -357,3 +434,13 @@ def test_op_sane_passes_within_the_rails_and_fails_missing():
     ring.op_sane({"f_oplo": -0.29, "f_ophi": 2.09}, ["f"], 1.8)
     with pytest.raises(SimulationFailed):
         ring.op_sane({"f_oplo": 0.5}, ["f"], 1.8)
+
+
+def test_sat_runs_hold_their_periods():
+    # 10 periods after the settle and the first rise fit band 0 at 0.6 GHz and band 63 at 2.3 GHz
+    for band, slowest_hz in ((0, 0.6e9), (63, 2.3e9)):
+        run_ = ring.SAT_RUNS[band]
+        settle, stop = (float(run_[key][:-1]) * 1e-9 for key in ("settle", "stop"))
+        need = settle + (1 + run_["periods"]) / slowest_hz
+        assert need < stop < 2 * need
+    assert set(ring.SAT_RUNS) == set(ring.SAT_BANDS)
