@@ -32,25 +32,43 @@ puts in its place, and names the run of each figure:
      has the right sign, since ref leads), tr_fout_mhz and power_mw from the spread-off run.
   4. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level
      shifter and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, f(vc) of
-     step 1); the filter preset DV_START away from vc_lock (a frequency error at the start,
-     review D15) and the reference 1 ns ahead; run to settling plus 100 reference cycles:
-     lock_phase_ps and lock_freq_mhz over the last 100 reference cycles (model/lock.py),
-     settle_ns, settle_freq_ok. At reltol 3e-4: against 1e-4 at tt its phase errors differ by
-     at most 7 ps and it costs 15% less; at the default 1e-3 the pump's charge a cycle against
-     phase is a staircase that stalled the loop (doc/failures.md).
-  5. the model (model/step.py) built from steps 1 and 2 (Kvco at vc_lock, the pump current,
-     the fitted filter), started as the settling run (its first phase error and the frequency
-     error of the preset offset): step_error_pct, the largest difference of the phase-error
-     trajectories over the run, as a share of the phase step.
+     step 1); the filter preset DF_START of output away from vc_lock (a frequency error at the
+     start, review D15) and the reference 1 ns ahead. It runs settle_run_us (1.15 x the time
+     after which the model on the pump's DC current stays within 50 ps, plus 1 us, at least
+     SETTLE_FLOOR; a run that would pass SETTLE_MAX fails), then a 100-cycle lock window, then
+     the small step: from the next reference edge on, ref leads by SMALL_STEP more with no
+     frequency error, and SMALL_CYCLES of its settling. The record ends RECORD_END after a
+     reference edge, so the last compared edge always has its divided edge after it.
+     lock_phase_ps, lock_phase_mean_ps and lock_freq_mhz come from the window before the step
+     (model/lock.py); settle_ns, settle_freq_ok. At reltol 3e-4: against 1e-4 at tt its phase
+     errors differ by at most 7 ps and it costs 15% less; at the default 1e-3 the pump's charge a
+     cycle against phase is a staircase that stalled the loop (doc/failures.md).
+  5. the pump's gain near lock at the calibrated code (benches/pump.py near_lock_gain: the
+     charge a second of phase error over -10..+10 ps), icp_near_lock_ua, and its ratio to the
+     pump's DC current, icp_gain_ratio; then the composite started in lock (the filter at
+     vc_lock, the reference on the divided edge) for OFFSET_CYCLES: static_offset_ps, the mean
+     phase error over its last 100 cycles, and static_offset_drift_ps, that mean less the mean
+     of the 100 cycles before.
+  6. the model (model/step.py) built from steps 1, 2 and 5 (Kvco at vc_lock, the pump's gain
+     near lock, the fitted filter) against the settling run, twice. The 1 ns step with the
+     frequency error, from the run's first phase error to the window's end:
+     step_large_error_pct, the largest difference of the trajectories as a share of the step
+     (step_large_error_dc_pct on the DC current). The small step, from the window on: the
+     model's response about a static offset and a tail on its slowest pole, both fitted:
+     step_small_error_pct, the largest difference after the step as a share of it;
+     step_gain_fit, the multiplier on the DC current that fits the run best, and
+     step_fit_rms_ps, its rms residual. step_error_pct is the worse of the two cases.
 
-Ring, transistor and settling runs use KLU (ff_cold, the settling run's first 1.5 us: phase
-errors within 2 ps of the default solver's, 35% less CPU). Steps 3 and 4 run side by side (two
-ngspice processes, one thread each; CITRELL_LOOP_JOBS=1 runs them one after the other). The
-whole-transistor
-settling run is `make loop-full` (benches/loop_full.py); its recorded results are in
-doc/loop-cost.md. Exits non-zero when any simulation or measure fails or calibration fails.
+Ring, transistor and composite runs use KLU (ff_cold, the settling run's first 1.5 us: phase
+errors within 2 ps of the default solver's, 35% less CPU). The settling run goes side by side
+with the pump near lock, the transistor runs and the run started in lock, which go one after
+the other (two ngspice processes, one thread each; CITRELL_LOOP_JOBS=1 runs everything in
+turn). The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its
+recorded results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails
+or calibration fails.
 """
 import concurrent.futures
+import dataclasses
 import math
 import os
 import pathlib
@@ -63,6 +81,8 @@ import numpy as np
 from scipy import optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import pump  # noqa: E402
 from model import calibration, lock, ngspice, step  # noqa: E402
 from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 
@@ -73,11 +93,17 @@ PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads 
 DF_START = -1e6          # settling run: the output starts 1 MHz slow (a band's residual, D15)
 TR_LEAD = 400e-12        # transistor runs: ref leads by 400 ps, so UP must win and vc rise
 TR_CYCLES = 10           # transistor runs: reference cycles with the loop closed
-SETTLE_SPAN = (8e-6, 25e-6)   # settling run before the window: 1.15 x the model's time to 50 ps + 1 us,
-                              # within these (ss_hot: the model 74.2 ps at 15 us, the run 76.1 ps)
+SETTLE_FLOOR = 8e-6      # settling run before the window: 1.15 x the model's time to 50 ps + 1 us,
+SETTLE_MAX = 60e-6       # at least the floor; a longer one fails (ss_hot: the model 74.2 ps at 15 us, the run 76.1 ps)
 WINDOW_CYCLES = 100
+SMALL_STEP = 30e-12      # after the window: ref leads by 30 ps more, no frequency error
+SMALL_CYCLES = 400       # the small step's settling (about 4 us)
+OFFSET_CYCLES = 250      # the composite started in lock: the static offset over its last WINDOW_CYCLES
+RECORD_END = 12e-9       # a composite record ends this long after a reference edge at the source
+T_DIV0 = 25e-9           # the phase model's first rising divided edge
+INVERTER_DELAY = 60e-12  # kit inverter: about 60 ps to its 50% point
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
-TMAX_PHASE = 100e-12     # settling run: no 1 GHz node; the PFD's edges set the steps
+TMAX_PHASE = 300e-12     # composite: no 1 GHz node; the PFD's and pump's edges set the steps
 T_RSTB = 12e-9           # divider reset released once the words at its pins read 10 (from 1 ns, tt)
 COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of paths in sim_args
 WORD_SAMPLE = 1e-9       # a cycle's word is read at the divider's pins this long before its edge
@@ -596,21 +622,59 @@ def transistors(c, folder, cal, vc0):
 
 
 # ---------------------------------------------------------------------------------------------
-# 4. settling: transistor PFD, pump, filter and bias; the ring and divider as their phase
+# 4. the composite: transistor PFD, pump, filter and bias; the ring and divider as their phase
 
-def settling(c, folder, cal, vc0, settle):
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    """A composite run's reference: EDGES rising edges at the source, T_DIV0 - LEAD - the kit
+    inverter's delay plus k T_REF, those from index STEP_AT on STEP_S earlier (ref leads by
+    STEP_S more). The record ends RECORD_END after the last edge at the source."""
+    lead: float
+    edges: int
+    step_at: int | None = None
+    step_s: float = 0.0
+
+    @property
+    def delay(self):
+        return T_DIV0 - self.lead - INVERTER_DELAY
+
+    def edge(self, k):
+        return self.delay + k * T_REF - (self.step_s if self.step_at is not None and k >= self.step_at else 0.0)
+
+    @property
+    def tstop(self):
+        return self.edge(self.edges - 1) + RECORD_END
+
+
+def settling_plan(settle, lead=PHASE_STEP, window=WINDOW_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
+    """The settling run: SETTLE before a WINDOW-cycle lock window, then the small step at the
+    next reference edge and SMALL cycles of its settling."""
+    step_at = int(math.floor(settle / T_REF)) + window + 1
+    return Plan(lead=lead, edges=step_at + small + 1, step_at=step_at, step_s=step_s)
+
+
+def stepped_reference(vdd, plan):
+    """reference() with the plan's step: two pulse sources in series, the first stopping after
+    STEP_AT pulses where the second, STEP_S earlier in phase, starts."""
+    if plan.step_at is None:
+        return reference(vdd, plan.delay)
+    high = T_REF / 2 - 50e-12
+    return f"""vref refsrc refstep pulse({vdd} 0 {plan.delay:.6e} 50p 50p {high:.6e} {T_REF:.6e} {plan.step_at})
+vrefstep refstep 0 pulse(0 {-vdd} {plan.edge(plan.step_at):.6e} 50p 50p {high:.6e} {T_REF:.6e})
+rref refsrc refin 100
+xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
+"""
+
+
+def composite_deck(c, folder, cal, vc0, plan, tmax=TMAX_PHASE):
     vdd, fit = c["vdd"], cal["fit"]
-    folder.mkdir(parents=True, exist_ok=True)
-    t_div0 = 25e-9                                # the phase model's first rising divided edge
-    ph0 = 1 - (1e9 * t_div0 / N_RATIO) % 1        # rises where phi/n + ph0 is an integer
-    ref_delay = t_div0 - PHASE_STEP - 60e-12      # kit inverter: about 60 ps to its 50% point
-    tstop = t_div0 + settle + WINDOW_CYCLES * T_REF + 2e-9
-    deck = f"""* Citrell loop bench, step 4: settling run of the composite (transistor PFD, pump, filter,
-* bias; ring, level shifter and divider as their phase, fitted in step 1)
+    ph0 = 1 - (1e9 * T_DIV0 / N_RATIO) % 1        # rises where phi/n + ph0 is an integer
+    return f"""* Citrell loop bench, step 4: the composite (transistor PFD, pump, filter, bias; ring, level
+* shifter and divider as their phase, fitted in step 1)
 {header(c, folder, codes(vdd, cal['band'], cal['icp'], cal['trim']), '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
-{reference(vdd, ref_delay)}
+{stepped_reference(vdd, plan)}
 v_cp_en cp_en 0 {vdd}
-{step_source(vdd, 'pfd_en', t_div0 - PHASE_STEP - 3e-9)}
+{step_source(vdd, 'pfd_en', T_DIV0 - plan.lead - 3e-9)}
 xpfd  vdda 0 pfd_en refc div up upb dn dnb order citrell_pfd
 xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
@@ -625,32 +689,74 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 set num_threads=1
 option method=trap reltol=3e-4 klu
 save v(refc) v(div) v(vc)
-tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX_PHASE:.3e}
+tran {TSTEP:.3e} {plan.tstop:.6e} 0 {tmax:.3e}
 set numdgt=15
 wrdata {folder}/settle.txt v(refc) v(div) v(vc)
 rusage time
 .endc
 .end
 """
-    start = time.time()
-    log, _ = ngspice.run(deck, folder, "settle", minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
-    wall = time.time() - start
+
+
+def composite_run(c, folder, cal, vc0, plan):
+    """Run the composite; (reference edges, phase errors) at every compared reference edge from
+    the PFD's start, and the run's CPU seconds. The record must reach the plan's end."""
+    vdd = c["vdd"]
+    folder.mkdir(parents=True, exist_ok=True)
+    log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan), folder, "settle",
+                         minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
     waves = ngspice.read_table(folder / "settle.txt", ["ref", "div", "vc"])
     t_end = waves["ref"][0][-1]
-    if t_end < tstop * (1 - 1e-6):
-        raise ngspice.SimulationFailed(f"the settling run stopped at {t_end * 1e6:.3f} us of {tstop * 1e6:.3f} us")
-    begin = t_div0 - PHASE_STEP - 1e-9
-    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=begin)
+    if t_end < plan.tstop * (1 - 1e-6):
+        raise ngspice.SimulationFailed(f"the composite run stopped at {t_end * 1e6:.3f} us of {plan.tstop * 1e6:.3f} us")
+    begin = T_DIV0 - plan.lead - 1e-9
     ref_edges = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
     div_edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
     t_ref, err = lock.phase_errors(ref_edges[ref_edges >= begin], div_edges[div_edges >= begin], T_REF, (begin, t_end))
-    result |= {"wall": wall, "cycles": tstop / T_REF, "sim_us": tstop * 1e6, "t_ref": t_ref, "err": err,
-               "cpu_s": analysis_cpu_s(log)}
+    expected = sum(plan.edge(k) - T_REF / 2 >= begin for k in range(plan.edges))
+    if t_ref.size != expected:
+        raise ngspice.SimulationFailed(f"{t_ref.size} reference edges compared in the composite run, the plan gives {expected}")
+    return waves, begin, t_ref, err, analysis_cpu_s(log)
+
+
+def settling(c, folder, cal, vc0, settle):
+    """The settling run: lock figures over the window before the small step, and its edges."""
+    vdd = c["vdd"]
+    plan = settling_plan(settle)
+    start = time.time()
+    waves, begin, t_ref, err, cpu = composite_run(c, folder, cal, vc0, plan)
+    wall = time.time() - start
+    stepped = int(np.searchsorted(t_ref, plan.edge(plan.step_at)))
+    if not (stepped < t_ref.size and 0 < t_ref[stepped] - plan.edge(plan.step_at) < 1e-9):
+        raise ngspice.SimulationFailed("the small step's reference edge is not in the settling run's record")
+    stop = plan.edge(plan.step_at) - T_REF / 2
+    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=begin, stop=stop)
+    result |= {"wall": wall, "cycles": plan.tstop / T_REF, "sim_us": plan.tstop * 1e6, "t_ref": t_ref, "err": err,
+               "cpu_s": cpu, "step_at": stepped}
     return result
 
 
+def static_offset(c, folder, cal, vc0, cycles=OFFSET_CYCLES, window=WINDOW_CYCLES):
+    """The composite started in lock (filter at vc_lock, the reference on the divided edge):
+    the mean phase error over its last WINDOW cycles and how far that is from the mean of the
+    WINDOW cycles before them."""
+    plan = Plan(lead=0.0, edges=cycles + 1)
+    _, _, t_ref, err, cpu = composite_run(c, folder, cal, vc0, plan)
+    return offset_figures(err, window) | {"offset_cpu_s": cpu, "offset_sim_us": plan.tstop * 1e6}
+
+
+def offset_figures(err, window=WINDOW_CYCLES):
+    err = np.asarray(err, dtype=float)
+    if err.ndim != 1 or err.size < 2 * window + 1 or not np.all(np.isfinite(err)):
+        raise ValueError(f"static offset: {err.size} phase errors, at least {2 * window + 1} finite ones needed")
+    last, before = err[-window - 1:], err[-2 * window - 1:-window - 1]
+    return {"static_offset_ps": float(np.mean(last) * 1e12),
+            "static_offset_drift_ps": float((np.mean(last) - np.mean(before)) * 1e12),
+            "static_offset_peak_ps": float(np.max(np.abs(last)) * 1e12)}
+
+
 # ---------------------------------------------------------------------------------------------
-# 5. the model against the settling run
+# 5. the model against the composite
 
 def step_error(t_ref, err, loop, df_hz):
     """The largest difference (% of the first error, the phase step) between a run's phase errors
@@ -673,14 +779,59 @@ def step_error(t_ref, err, loop, df_hz):
     return float(100 * diff[worst] / abs(step_s)), float(t[worst])
 
 
-def settle_length(loop, step_s, df_hz, bound=50e-12, span=SETTLE_SPAN):
-    """The settling run's length before its window: 1.15 x the time after which model/step.py's
-    response to the same start stays below BOUND, plus 1 us, clipped to SPAN."""
-    t = np.linspace(0, span[1], 2501)
+def small_step_error(t_ref, err, step_at, loop, loop_dc, window=WINDOW_CYCLES, step_s=SMALL_STEP):
+    """The small step against the model, from the settling run's edges: the WINDOW cycles before
+    edge STEP_AT and every edge after it. Returns (the largest difference after the step in %
+    of STEP_S with LOOP's Icp, the Icp multiplier on LOOP_DC's that fits the run best, the
+    rms residual at that fit in s, the static offset that LOOP's fit finds in s)."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if not (window <= step_at < t_ref.size - 10):
+        raise ValueError(f"small step: edge {step_at} of {t_ref.size}, with {window} before it and 10 after")
+    t, e = t_ref[step_at - window:], err[step_at - window:]
+    t_step = t_ref[step_at]
+    if not abs((err[step_at] - err[step_at - 1]) - step_s) < 0.5 * abs(step_s):
+        raise ValueError(f"small step: the error moved {(err[step_at] - err[step_at - 1]) * 1e12:+.1f} ps at its edge, "
+                         f"not about {step_s * 1e12:+.0f} ps")
+    fit = step.step_fit(loop, t, e, t_step, step_s)
+    gain = step.fit_gain(loop_dc, t, e, t_step, step_s)
+    best = step.step_fit(dataclasses.replace(loop_dc, icp=loop_dc.icp * gain), t, e, t_step, step_s)
+    return 100 * fit["worst_s"] / abs(step_s), gain, best["rms_s"], fit["offset_s"]
+
+
+def settle_length(loop, step_s, df_hz, bound=50e-12, floor=SETTLE_FLOOR, most=SETTLE_MAX):
+    """The settling run's length before its window, and how it was set: 1.15 x the time after
+    which model/step.py's response to the same start stays below BOUND, plus 1 us, at least
+    FLOOR. A length over MOST fails: the run would cost more than the bench allows."""
+    t = np.linspace(0, most, int(round(most / 10e-9)) + 1)
     e = step.settling(loop, t, step_s=step_s, df_hz=df_hz)
     bad = np.flatnonzero(np.abs(e) >= bound)
-    settled = t[bad[-1] + 1] if bad.size and bad[-1] + 1 < t.size else (span[1] if bad.size else 0.0)
-    return float(np.clip(1.15 * settled + 1e-6, *span))
+    if bad.size and bad[-1] == t.size - 1:
+        raise ngspice.SimulationFailed(f"the model is still {abs(e[-1]) * 1e12:.0f} ps off at {most * 1e6:g} us: "
+                                       f"the settling run would pass the bench's {most * 1e6:g} us")
+    settled = float(t[bad[-1] + 1]) if bad.size else 0.0
+    length = 1.15 * settled + 1e-6
+    if length > most:
+        raise ngspice.SimulationFailed(f"the settling run needs {length * 1e6:.2f} us (the model settles at {settled * 1e6:.2f} us), "
+                                       f"over the bench's {most * 1e6:g} us")
+    if length < floor:
+        return floor, f"the floor of {floor * 1e6:g} us (the model settles at {settled * 1e6:.2f} us)"
+    return length, f"1.15 x the model's {settled * 1e6:.2f} us to {bound * 1e12:g} ps, plus 1 us"
+
+
+def near_lock(c, folder, cal):
+    """The pump's gain near lock at the calibrated code (benches/pump.py)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = ngspice.kit_cells(pump.KIT, folder)
+    return pump.near_lock_gain(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"])
+
+
+def second_thread(c, folder, cal, vc_lock):
+    """What runs beside the settling run, one after the other: the pump near lock, the transistor
+    runs, the composite started in lock."""
+    gain = near_lock(c, folder / "near", cal)
+    report(transistors(c, folder, cal, vc_lock))
+    return gain, static_offset(c, folder / "offset", cal, vc_lock)
 
 
 def main():
@@ -698,21 +849,30 @@ def main():
     report({"icp_up_ua": i_up * 1e6, "icp_dn_ua": i_dn * 1e6, "filter_r1_kohm": filt.r1 / 1e3, "filter_c1_pf": filt.c1 * 1e12,
             "filter_c2_pf": filt.c2 * 1e12, "filter_r3_kohm": filt.r3 / 1e3, "filter_c3_pf": filt.c3 * 1e12,
             "filter_fit_log_error": filt_err, "calibration_wall_s": time.time() - wall0})
-    loop = Loop(icp=icp, kvco=fit["kvco"], n=N_RATIO, filt=filt)
-    report({"model_bandwidth_khz": loop.bandwidth_hz() / 1e3, "model_peaking_db": loop.peaking_db()})
 
-    # the settling run's start: the filter DV_START off vc_lock, so the output is DF_START off
+    # The 1 ns step is large-signal, where the pump's charge a cycle follows its DC current
+    # (review E3: chord 1.005x), so the settling run's length comes from the model on the DC current.
+    loop_dc = Loop(icp=icp, kvco=fit["kvco"], n=N_RATIO, filt=filt)
     vc_start = fit["vc_lock"] + DF_START / fit["kvco"]
     df = f_of(fit, vc_start) - 1e9
-    settle = float(os.environ["CITRELL_LOOP_SETTLE_US"]) * 1e-6 if "CITRELL_LOOP_SETTLE_US" in os.environ \
-        else settle_length(loop, PHASE_STEP, df)
+    if "CITRELL_LOOP_SETTLE_US" in os.environ:
+        settle, how = float(os.environ["CITRELL_LOOP_SETTLE_US"]) * 1e-6, "CITRELL_LOOP_SETTLE_US"
+    else:
+        settle, how = settle_length(loop_dc, PHASE_STEP, df)
+    print(f"settling run: {settle * 1e6:.3f} us before its window, set by {how}", flush=True)
     report({"settle_run_us": settle * 1e6})
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("CITRELL_LOOP_JOBS", "2"))) as pool:
         settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start, settle)
-        tr_job = pool.submit(transistors, c, folder, cal, fit["vc_lock"])
-        tr = tr_job.result()
-        report(tr)
+        other_job = pool.submit(second_thread, c, folder, cal, fit["vc_lock"])
+        gain, offset = other_job.result()
         s = settle_job.result()
+
+    loop = Loop(icp=gain["gain_a"], kvco=fit["kvco"], n=N_RATIO, filt=filt)
+    report({"icp_near_lock_ua": gain["gain_a"] * 1e6, "icp_near_dc_ua": gain["dc_a"] * 1e6, "icp_gain_ratio": gain["ratio"],
+            "model_bandwidth_khz": loop.bandwidth_hz() / 1e3, "model_peaking_db": loop.peaking_db(),
+            "model_bandwidth_dc_khz": loop_dc.bandwidth_hz() / 1e3})
+    report(offset)
     settled = s["settle_at_ns"] < s["window_start_ns"]
     report({
         "lock_phase_ps": s["lock_phase_ps"],
@@ -729,8 +889,15 @@ def main():
         "settle_cpu_s_per_ref_cycle": s["cpu_s"] / s["cycles"],
         "lock_run_composite": 1,
     })
-    pct, at = step_error(s["t_ref"], s["err"], loop, df)
-    report({"step_error_pct": pct, "step_error_at_us": at * 1e6, "step_first_error_ps": s["err"][0] * 1e12})
+
+    before = slice(0, s["step_at"])
+    large, at = step_error(s["t_ref"][before], s["err"][before], loop, df)
+    large_dc, _ = step_error(s["t_ref"][before], s["err"][before], loop_dc, df)
+    small, gain_fit, rms, offset_fit = small_step_error(s["t_ref"], s["err"], s["step_at"], loop, loop_dc)
+    report({"step_error_pct": max(large, small), "step_large_error_pct": large, "step_large_error_at_us": at * 1e6,
+            "step_large_error_dc_pct": large_dc, "step_first_error_ps": s["err"][0] * 1e12,
+            "step_small_error_pct": small, "step_gain_fit": gain_fit, "step_fit_rms_ps": rms * 1e12,
+            "step_fit_offset_ps": offset_fit * 1e12})
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     mine = resource.getrusage(resource.RUSAGE_SELF)
     report({"loop_cpu_s": used.ru_utime + used.ru_stime + mine.ru_utime + mine.ru_stime})

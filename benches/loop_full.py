@@ -8,9 +8,10 @@ doc/loop-cost.md, failures too. Same deck and codes as the loop bench's transist
 calibration's band, Kvco count and pump range on the transistor ring (trim 0), the divided edges
 found open loop, then the closed loop from the filter preset at the locked voltage with the
 reference 1 ns ahead of the first divided edge after the ring's start has settled (loop.TR_FIRST),
-run until it has settled and for 100 more reference cycles. Figures are
-from the schematic.
+run for 25 us and 100 more reference cycles, the record ending 12 ns after a reference edge.
+Figures are from the schematic.
 """
+import math
 import pathlib
 import sys
 import time
@@ -18,6 +19,8 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loop  # noqa: E402
 from loop import lock, ngspice  # noqa: E402
+
+SETTLE = 25e-6           # before the window (the composite settled by 18.6 us at ss_hot)
 
 
 def main():
@@ -30,7 +33,8 @@ def main():
     first, _ = loop.divided_edge(c, folder / "probe", cal, vc)
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
     pfd_en_at = first - loop.PHASE_STEP - 3e-9
-    tstop = first + loop.SETTLE_SPAN[1] + loop.WINDOW_CYCLES * loop.T_REF + 2e-9
+    edges = math.ceil((first + SETTLE + loop.WINDOW_CYCLES * loop.T_REF - ref_delay) / loop.T_REF)
+    tstop = ref_delay + edges * loop.T_REF + loop.RECORD_END
     run = folder / "full"
     loop.link_cosim(run)
     start = time.time()

@@ -96,10 +96,12 @@ def phase_errors(ref_edges, div_edges, period, div_span):
     return ref, nearest - ref
 
 
-def measure(ref, div, out, threshold, cycles=CYCLES, start=None, bound_ps=BOUND_PS):
+def measure(ref, div, out, threshold, cycles=CYCLES, start=None, bound_ps=BOUND_PS, stop=None):
     """Lock figures from REF, DIV and OUT, each a (time, voltage) pair; see the module's text.
 
-    START (s), when given, drops every edge before it (the run's start-up). Returns a dict:
+    START (s), when given, drops every edge before it (the run's start-up). STOP (s), when
+    given, ends the window at the last reference edge before it; the divided and output edges
+    after it stay, so that the last reference edge still has its pair. Returns a dict:
     lock_phase_ps, lock_phase_worst_ps, mean_phase_ps, lock_freq_mhz, div_freq_mhz, settle_ns,
     settle_at_ns (math.inf for both when the last compared edge is still outside BOUND),
     window_start_ns, window_end_ns, compared (the number of reference edges compared).
@@ -119,6 +121,8 @@ def measure(ref, div, out, threshold, cycles=CYCLES, start=None, bound_ps=BOUND_
         signals[name] = (t, edges)
     ref_edges, div_edges, out_edges = (signals[name][1] for name in ("ref", "div", "out"))
     period = float(np.median(np.diff(ref_edges)))
+    if stop is not None:
+        ref_edges = ref_edges[ref_edges < stop]
     div_t = signals["div"][0]
     div_span = (max(div_t[0], start if start is not None else div_t[0]), div_t[-1])
     t_ref, err = phase_errors(ref_edges, div_edges, period, div_span)

@@ -14,8 +14,11 @@ df = f(vc_lock + dv) - f(vc_lock): shifting the states by dv leaves only the VCO
 The rational forms are inverted in state space (scipy.signal.tf2ss, a matrix exponential) with s scaled by the loop's crossover region
 (1e6 rad/s), so that the coefficients stay near unity.
 """
+import math
+from dataclasses import replace
+
 import numpy as np
-from scipy import linalg, signal
+from scipy import linalg, optimize, signal
 
 SCALE = 1e6     # rad/s: s = SCALE * p
 
@@ -76,3 +79,61 @@ def freq_step(loop, df_hz, t):
 def settling(loop, t, step_s=0.0, df_hz=0.0):
     """Phase error (s) at T for a reference phase step and an output frequency error together."""
     return phase_error_step(loop, step_s, t) + freq_step(loop, df_hz, t)
+
+
+def slowest_pole(loop):
+    """The closed loop's slowest pole (1/s, positive): the real one near the filter's zero, on
+    which the tail of a settling decays."""
+    _, den = _polynomials(loop)
+    poles = np.roots(den) * SCALE
+    real = poles[np.abs(poles.imag) <= 1e-6 * np.abs(poles)].real
+    if real.size == 0 or np.any(real >= 0):
+        raise ValueError(f"no stable real closed-loop pole: {poles}")
+    return float(-real.max())
+
+
+def step_fit(loop, t, err, t_step, step_s):
+    """A run's phase errors ERR (s) at reference edges T (s) around a reference phase step of
+    STEP_S (s) at the edge T_STEP, against LOOP's response to that step:
+
+        err = offset + tail exp(-p (t - t_step)) + [t >= t_step] step_s E(t - t_step)
+
+    offset (the static offset) and tail (what is left of an earlier settling, on the loop's
+    slowest pole p) by least squares. Returns {offset_s, tail_s, residual_s (at every edge),
+    rms_s and worst_s (over the edges from T_STEP on)}."""
+    t = np.asarray(t, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if t.ndim != 1 or t.shape != err.shape or t.size < 20:
+        raise ValueError(f"step fit: {t.size} edges, at least 20 needed with one error each")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(err))) or np.any(np.diff(t) <= 0):
+        raise ValueError("step fit: times must increase and every value be finite")
+    after = t >= t_step
+    if after.sum() < 10 or (~after).sum() < 10:
+        raise ValueError(f"step fit: {(~after).sum()} edges before the step and {after.sum()} after it, at least 10 each")
+    if not (math.isfinite(step_s) and abs(step_s) > 0):
+        raise ValueError(f"step fit: step of {step_s!r} s")
+    since = t - t_step
+    response = np.zeros_like(t)
+    response[after] = phase_error_step(loop, step_s, since[after])
+    basis = np.column_stack([np.ones_like(t), np.exp(-slowest_pole(loop) * since)])
+    coef, *_ = np.linalg.lstsq(basis, err - response, rcond=None)
+    residual = err - response - basis @ coef
+    return {"offset_s": float(coef[0]), "tail_s": float(coef[1]), "residual_s": residual,
+            "rms_s": float(np.sqrt(np.mean(residual[after] ** 2))),
+            "worst_s": float(np.max(np.abs(residual[after])))}
+
+
+def fit_gain(loop, t, err, t_step, step_s, bounds=(0.25, 4.0)):
+    """The multiplier of LOOP's Icp whose step_fit leaves the least rms residual after the
+    step, searched within BOUNDS; one at a bound fails (the run does not follow the model's
+    shape)."""
+    def rms(log_gain):
+        return step_fit(replace(loop, icp=loop.icp * math.exp(log_gain)), t, err, t_step, step_s)["rms_s"]
+
+    lo, hi = (math.log(b) for b in bounds)
+    grid = np.linspace(lo, hi, 41)
+    best = int(np.argmin([rms(x) for x in grid]))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"step fit: the best Icp multiplier lies at the bound {math.exp(grid[best]):.3g}")
+    found = optimize.minimize_scalar(rms, bracket=(grid[best - 1], grid[best], grid[best + 1]), tol=1e-6)
+    return float(math.exp(found.x))

@@ -172,6 +172,60 @@ def test_output_not_spanning_window_fails():
         lock.measure(ref, div, (t, v), TH)
 
 
+def composite_record(errors, end_after):
+    """(ref, div) as the composite writes them: div edge k at ref edge k + ERRORS[k], the
+    divided clock running on past the last reference edge, the record ending END_AFTER after
+    that edge."""
+    errors = np.asarray(errors, dtype=float)
+    ref_edges = 7e-9 + T_REF * np.arange(errors.size)
+    div_edges = np.concatenate([ref_edges + errors, [ref_edges[-1] + errors[-1] + T_REF]])
+    t = np.arange(0.0, ref_edges[-1] + end_after, DT)
+    return (t, clock(t, ref_edges, T_REF / 2)), (t, clock(t, div_edges, T_REF / 2))
+
+
+@pytest.mark.parametrize("last", [-12.8e-12, 12.8e-12])
+def test_a_record_ending_12_ns_after_a_reference_edge_measures_either_sign(last):
+    """The settling run that locked on band 7 failed with the divided edge 12.8 ps early and
+    the record ending 9.5 ns after the last compared reference edge."""
+    errors = np.full(120, 5e-12)
+    errors[-1] = last
+    ref, div = composite_record(errors, 12e-9)
+    r = lock.measure(ref, div, div, TH)
+    assert r["lock_phase_worst_ps"] == pytest.approx(last * 1e12, abs=0.01)
+    assert r["window_end_ns"] == pytest.approx((7e-9 + 119 * T_REF) * 1e9, abs=1e-6)
+    assert r["lock_freq_mhz"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_a_record_ending_before_the_next_divided_edge_fails():
+    errors = np.full(120, 5e-12)
+    errors[-1] = -12.8e-12
+    ref, div = composite_record(errors, 9.5e-9)
+    with pytest.raises(ValueError, match="span"):
+        lock.measure(ref, div, div, TH)
+
+
+def test_stop_ends_the_window_before_a_step():
+    """A 30 ps step from edge 150 on: the window before it sees none of the step, and the last
+    reference edge before the stop keeps its divided edge."""
+    errors = np.full(200, -9e-12)
+    errors[60:150] = np.linspace(12e-12, -9e-12, 90)
+    errors[150:] += 30e-12
+    ref, div = composite_record(errors, 12e-9)
+    stop = 7e-9 + 150 * T_REF - T_REF / 2
+    r = lock.measure(ref, div, div, TH, stop=stop)
+    assert r["window_end_ns"] == pytest.approx((7e-9 + 149 * T_REF) * 1e9, abs=1e-6)
+    assert r["window_start_ns"] == pytest.approx((7e-9 + 49 * T_REF) * 1e9, abs=1e-6)
+    assert r["lock_phase_ps"] == pytest.approx(12.0, abs=0.01)
+    assert r["mean_phase_ps"] < 5
+    assert lock.measure(ref, div, div, TH)["lock_phase_ps"] == pytest.approx(21.0, abs=0.01)
+
+
+def test_stop_before_enough_cycles_fails():
+    ref, div = composite_record(np.zeros(200), 12e-9)
+    with pytest.raises(ValueError, match="fewer"):
+        lock.measure(ref, div, div, TH, stop=7e-9 + 80 * T_REF)
+
+
 def write_wrdata(path, ref, div, out):
     np.savetxt(path, np.column_stack([ref[0], ref[1], div[0], div[1], out[0], out[1]]), fmt="%.15e")
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from model import ngspice, step  # noqa: E402
+from model import lock, ngspice, step  # noqa: E402
 
 sys.path.append(str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
@@ -258,10 +258,114 @@ def test_settle_length_follows_the_model():
     t = np.linspace(0, 25e-6, 2501)
     e = step.settling(MODEL, t, step_s=1e-9, df_hz=-1e6)
     settled = t[np.flatnonzero(np.abs(e) >= 50e-12)[-1] + 1]
-    assert loop.settle_length(MODEL, 1e-9, -1e6) == pytest.approx(1.15 * settled + 1e-6, abs=20e-9)
+    length, how = loop.settle_length(MODEL, 1e-9, -1e6)
+    assert length == pytest.approx(1.15 * settled + 1e-6, abs=20e-9)
+    assert "1.15 x" in how
+
+
+def test_a_slow_loop_is_lengthened_past_25_us_not_clipped():
+    """The run of a loop that settles late gets its whole length (it was clipped to 25 us)."""
     slow = Loop(icp=1.1e-6, kvco=127e6, n=10, filt=NOMINAL)
-    assert loop.settle_length(slow, 1e-9, -1e6) == 25e-6
-    assert loop.settle_length(MODEL, 1e-13, 0.0) == 8e-6
+    t = np.linspace(0, 60e-6, 6001)
+    e = step.settling(slow, t, step_s=1e-9, df_hz=-1e6)
+    settled = t[np.flatnonzero(np.abs(e) >= 50e-12)[-1] + 1]
+    length, _ = loop.settle_length(slow, 1e-9, -1e6)
+    assert length > 25e-6
+    assert length == pytest.approx(1.15 * settled + 1e-6, abs=20e-9)
+
+
+def test_a_loop_too_slow_for_the_bench_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.settle_length(Loop(icp=0.5e-6, kvco=127e6, n=10, filt=NOMINAL), 1e-9, -1e6)
+
+
+def test_a_small_start_takes_the_floor_and_says_so():
+    length, how = loop.settle_length(MODEL, 1e-13, 0.0)
+    assert length == loop.SETTLE_FLOOR
+    assert "floor" in how
+
+
+def test_plan_steps_the_reference_and_ends_after_an_edge():
+    plan = loop.settling_plan(15.858e-6)
+    assert plan.step_at == 1585 + loop.WINDOW_CYCLES + 1
+    assert plan.edges == plan.step_at + loop.SMALL_CYCLES + 1
+    assert plan.edge(plan.step_at - 1) - plan.edge(plan.step_at - 2) == pytest.approx(loop.T_REF, abs=1e-15)
+    assert plan.edge(plan.step_at) - plan.edge(plan.step_at - 1) == pytest.approx(loop.T_REF - 30e-12, abs=1e-15)
+    assert plan.edge(plan.step_at + 1) - plan.edge(plan.step_at) == pytest.approx(loop.T_REF, abs=1e-15)
+    assert plan.tstop - plan.edge(plan.edges - 1) == pytest.approx(12e-9, abs=1e-15)
+    assert plan.edge(0) == pytest.approx(loop.T_DIV0 - 1e-9 - loop.INVERTER_DELAY)
+
+
+def test_stepped_reference_in_ngspice(tmp_path):
+    """The two pulse sources in series give the plan's edges: the step's edge 30 ps early, every
+    later one too, and no edge lost or added."""
+    plan = loop.Plan(lead=1e-9, edges=8, step_at=4, step_s=30e-12)
+    lines = [line for line in loop.stepped_reference(1.8, plan).splitlines() if line.startswith("v")]
+    assert len(lines) == 2
+    deck = "\n".join(["* stepped reference", *lines, "rload refsrc 0 1k",
+                      ".control", "tran 1p 110n", "set numdgt=15", f"wrdata {tmp_path}/r.txt v(refsrc)", ".endc", ".end", ""])
+    ngspice.run(deck, tmp_path, "r")
+    t, v = ngspice.read_table(tmp_path / "r.txt", ["r"])["r"]
+    falling = lock.rising_edges(t, 1.8 - v, 0.9, "ref")     # the source is inverted: its falls are ref's rises
+    expected = np.array([plan.edge(k) for k in range(9)]) + 25e-12
+    assert falling.size == 9
+    assert np.allclose(falling, expected, atol=0.2e-12)
+
+
+def step_run(gain, step_s=30e-12, offset=-9e-12, tail=20e-12, noise=0.2e-12, window=100, after=400):
+    """Phase errors of a loop whose Icp is GAIN x MODEL's: WINDOW edges of a settling tail on
+    the slowest pole, then the small step at edge WINDOW."""
+    true = Loop(icp=MODEL.icp * gain, kvco=MODEL.kvco, n=10, filt=NOMINAL)
+    t = 20e-6 + np.arange(window + after + 1) * 10e-9
+    t_step = t[window]
+    since = t - t_step
+    e = offset + tail * np.exp(-step.slowest_pole(true) * since)
+    e[window:] += step.phase_error_step(true, step_s, since[window:])
+    return t, e + np.random.default_rng(3).normal(0, noise, t.size)
+
+
+@pytest.mark.parametrize("gain", [0.8, 1.3])
+def test_small_step_finds_the_gain_either_way(gain):
+    t, e = step_run(gain)
+    nominal = Loop(icp=MODEL.icp * gain, kvco=MODEL.kvco, n=10, filt=NOMINAL)
+    pct, fitted, rms, offset = loop.small_step_error(t, e, 100, nominal, MODEL)
+    assert fitted == pytest.approx(gain, rel=0.02)
+    assert pct < 4
+    assert rms == pytest.approx(0.2e-12, rel=0.2)
+    assert offset == pytest.approx(-9e-12, abs=0.3e-12)
+
+
+def test_small_step_against_the_wrong_gain_shows():
+    t, e = step_run(1.3)
+    assert loop.small_step_error(t, e, 100, MODEL, MODEL)[0] > 10
+
+
+@pytest.mark.parametrize("case", ["wrong sign", "no step", "too late", "nan"])
+def test_small_step_refuses_a_run_without_its_step(case):
+    t, e = step_run(1.3, step_s=-30e-12 if case == "wrong sign" else 30e-12)
+    at = 100
+    if case == "no step":
+        e[100:] -= 30e-12
+    elif case == "too late":
+        at = t.size - 5
+    elif case == "nan":
+        e[200] = np.nan
+    with pytest.raises(ValueError):
+        loop.small_step_error(t, e, at, MODEL, MODEL)
+
+
+def test_static_offset_of_a_known_run():
+    err = np.concatenate([np.linspace(0, -9e-12, 50), np.full(150, -9.5e-12), np.full(101, -10e-12)])
+    r = loop.offset_figures(err)
+    assert r["static_offset_ps"] == pytest.approx(-10.0)
+    assert r["static_offset_drift_ps"] == pytest.approx(-0.5)
+    assert r["static_offset_peak_ps"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("err", [np.full(150, -1e-11), np.array([np.nan] * 301)])
+def test_static_offset_of_a_short_or_garbled_run_fails(err):
+    with pytest.raises(ValueError):
+        loop.offset_figures(err)
 
 
 def test_settled_ring_reads_its_late_frequency_and_no_drift():

@@ -5,6 +5,7 @@ import pytest
 from scipy import linalg
 
 from model.loop import NOMINAL, Filter, Loop
+from model import step as step_module
 from model.step import freq_step, phase_error_step, settling
 
 ICP, KVCO, N, C1 = 5e-6, 100e6, 10, 230e-12
@@ -94,3 +95,69 @@ def test_unsorted_times_keep_their_places():
 def test_bad_times_fail(t):
     with pytest.raises(ValueError):
         phase_error_step(Loop(ICP, KVCO, N, NOMINAL), 1e-9, t)
+
+
+def test_slowest_pole_of_an_overdamped_second_order_loop():
+    loop, wn, zeta = second_order(60e3)
+    assert zeta > 1
+    assert step_module.slowest_pole(loop) == pytest.approx(wn * (zeta - math.sqrt(zeta**2 - 1)), rel=1e-6)
+
+
+def test_an_underdamped_second_order_loop_has_no_real_pole():
+    with pytest.raises(ValueError):
+        step_module.slowest_pole(second_order(5e3)[0])
+
+
+def test_slowest_pole_of_the_third_order_loop_is_its_smallest_real_root():
+    loop = Loop(ICP, KVCO, N, NOMINAL)
+    t = np.array([30e-6, 40e-6])
+    e = phase_error_step(loop, 1e-9, t)
+    assert math.log(e[0] / e[1]) / 10e-6 == pytest.approx(step_module.slowest_pole(loop), rel=1e-3)
+
+
+def small_step_run(gain, offset=-9e-12, tail=15e-12, step_s=30e-12):
+    true = Loop(ICP * gain, KVCO, N, NOMINAL)
+    t = np.arange(501) * 10e-9
+    t_step = t[100]
+    since = t - t_step
+    e = offset + tail * np.exp(-step_module.slowest_pole(true) * since)
+    e[100:] += phase_error_step(true, step_s, since[100:])
+    return t, e, t_step
+
+
+def test_step_fit_recovers_offset_and_tail():
+    t, e, t_step = small_step_run(1.0)
+    fit = step_module.step_fit(Loop(ICP, KVCO, N, NOMINAL), t, e, t_step, 30e-12)
+    assert fit["offset_s"] == pytest.approx(-9e-12, abs=1e-15)
+    assert fit["tail_s"] == pytest.approx(15e-12, abs=1e-15)
+    assert fit["worst_s"] < 1e-16
+
+
+def test_step_fit_of_a_step_of_the_wrong_sign_shows():
+    t, e, t_step = small_step_run(1.0, step_s=-30e-12)
+    assert step_module.step_fit(Loop(ICP, KVCO, N, NOMINAL), t, e, t_step, 30e-12)["worst_s"] > 30e-12
+
+
+@pytest.mark.parametrize("gain", [0.7, 1.3, 2.0])
+def test_fit_gain_finds_a_known_multiplier(gain):
+    t, e, t_step = small_step_run(gain)
+    assert step_module.fit_gain(Loop(ICP, KVCO, N, NOMINAL), t, e, t_step, 30e-12) == pytest.approx(gain, rel=1e-3)
+
+
+def test_fit_gain_at_its_bound_fails():
+    t, e, t_step = small_step_run(6.0)
+    with pytest.raises(ValueError):
+        step_module.fit_gain(Loop(ICP, KVCO, N, NOMINAL), t, e, t_step, 30e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "no edges before"])
+def test_step_fit_refuses_bad_runs(case):
+    t, e, t_step = small_step_run(1.0)
+    if case == "short":
+        t, e = t[95:110], e[95:110]
+    elif case == "nan":
+        e[300] = np.nan
+    else:
+        t_step = t[3]
+    with pytest.raises(ValueError):
+        step_module.step_fit(Loop(ICP, KVCO, N, NOMINAL), t, e, t_step, 30e-12)
