@@ -98,12 +98,13 @@ SETTLE_MAX = 60e-6       # at least the floor; a longer one fails (ss_hot: the m
 WINDOW_CYCLES = 100
 SMALL_STEP = 30e-12      # after the window: ref leads by 30 ps more, no frequency error
 SMALL_CYCLES = 400       # the small step's settling (about 4 us)
-OFFSET_CYCLES = 250      # the composite started in lock: the static offset over its last WINDOW_CYCLES
+OFFSET_CYCLES = 200      # the composite started in lock, for the static offset
 RECORD_END = 12e-9       # a composite record ends this long after a reference edge at the source
 T_DIV0 = 25e-9           # the phase model's first rising divided edge
 INVERTER_DELAY = 60e-12  # kit inverter: about 60 ps to its 50% point
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
 TMAX_PHASE = 300e-12     # composite: no 1 GHz node; the PFD's and pump's edges set the steps
+GUARD_BOUND = 300e-12    # the divided edge's step guard stays on until the model is within this
 T_RSTB = 12e-9           # divider reset released once the words at its pins read 10 (from 1 ns, tt)
 COSIM = "mash.vvp"       # a link in the run folder: ngspice lowers the case of paths in sim_args
 WORD_SAMPLE = 1e-9       # a cycle's word is read at the divider's pins this long before its edge
@@ -173,6 +174,16 @@ def report(figures):
 
 
 ANALYSIS_TIME = re.compile(rf"(?m)^Total analysis time \(seconds\) = ({ngspice.NUMBER})\s*$")
+ITERATIONS = re.compile(rf"(?m)^Transient iterations = ({ngspice.NUMBER})\s*$")
+
+
+def transient_iterations(log):
+    """Newton iterations of a run's transient as `rusage all` prints them: a cost that does not
+    move with the machine's load. A log without the line fails."""
+    found = ITERATIONS.findall(log)
+    if not found:
+        raise ngspice.SimulationFailed("no 'Transient iterations' in the run's log (rusage all)")
+    return int(float(found[-1]))
 
 
 def analysis_cpu_s(log):
@@ -628,11 +639,13 @@ def transistors(c, folder, cal, vc0):
 class Plan:
     """A composite run's reference: EDGES rising edges at the source, T_DIV0 - LEAD - the kit
     inverter's delay plus k T_REF, those from index STEP_AT on STEP_S earlier (ref leads by
-    STEP_S more). The record ends RECORD_END after the last edge at the source."""
+    STEP_S more). The record ends RECORD_END after the last edge at the source. The phase
+    model's step guard stays on for GUARD after T_DIV0."""
     lead: float
     edges: int
     step_at: int | None = None
     step_s: float = 0.0
+    guard: float = 0.0
 
     @property
     def delay(self):
@@ -646,11 +659,11 @@ class Plan:
         return self.edge(self.edges - 1) + RECORD_END
 
 
-def settling_plan(settle, lead=PHASE_STEP, window=WINDOW_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
+def settling_plan(settle, guard=0.0, lead=PHASE_STEP, window=WINDOW_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
     """The settling run: SETTLE before a WINDOW-cycle lock window, then the small step at the
     next reference edge and SMALL cycles of its settling."""
     step_at = int(math.floor(settle / T_REF)) + window + 1
-    return Plan(lead=lead, edges=step_at + small + 1, step_at=step_at, step_s=step_s)
+    return Plan(lead=lead, edges=step_at + small + 1, step_at=step_at, step_s=step_s, guard=guard)
 
 
 def stepped_reference(vdd, plan):
@@ -680,6 +693,7 @@ xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 ic
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
 xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 xvco  vdda 0 vc div citrell_vcodiv_b f0={fit['f0']:.6e} k1={fit['k1']:.6e} k2={fit['k2']:.6e} vmid=0.9 n={N_RATIO} ph0={ph0:.6f}
++ guard_until={T_DIV0 + plan.guard:.6e}
 cdiv  div 0 5f        $ the divider-to-PFD route
 ctune vtune 0 30f     $ the three triode PMOS gates of the ring and the route
 cnb   nbias 0 200f    $ the ring's tail gates and the route
@@ -692,7 +706,7 @@ save v(refc) v(div) v(vc)
 tran {TSTEP:.3e} {plan.tstop:.6e} 0 {tmax:.3e}
 set numdgt=15
 wrdata {folder}/settle.txt v(refc) v(div) v(vc)
-rusage time
+rusage all
 .endc
 .end
 """
@@ -716,15 +730,15 @@ def composite_run(c, folder, cal, vc0, plan):
     expected = sum(plan.edge(k) - T_REF / 2 >= begin for k in range(plan.edges))
     if t_ref.size != expected:
         raise ngspice.SimulationFailed(f"{t_ref.size} reference edges compared in the composite run, the plan gives {expected}")
-    return waves, begin, t_ref, err, analysis_cpu_s(log)
+    return waves, begin, t_ref, err, {"cpu_s": analysis_cpu_s(log), "iterations": transient_iterations(log)}
 
 
-def settling(c, folder, cal, vc0, settle):
+def settling(c, folder, cal, vc0, settle, guard):
     """The settling run: lock figures over the window before the small step, and its edges."""
     vdd = c["vdd"]
-    plan = settling_plan(settle)
+    plan = settling_plan(settle, guard)
     start = time.time()
-    waves, begin, t_ref, err, cpu = composite_run(c, folder, cal, vc0, plan)
+    waves, begin, t_ref, err, cost = composite_run(c, folder, cal, vc0, plan)
     wall = time.time() - start
     stepped = int(np.searchsorted(t_ref, plan.edge(plan.step_at)))
     if not (stepped < t_ref.size and 0 < t_ref[stepped] - plan.edge(plan.step_at) < 1e-9):
@@ -732,27 +746,28 @@ def settling(c, folder, cal, vc0, settle):
     stop = plan.edge(plan.step_at) - T_REF / 2
     result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=begin, stop=stop)
     result |= {"wall": wall, "cycles": plan.tstop / T_REF, "sim_us": plan.tstop * 1e6, "t_ref": t_ref, "err": err,
-               "cpu_s": cpu, "step_at": stepped}
+               "cpu_s": cost["cpu_s"], "iterations": cost["iterations"], "step_at": stepped}
     return result
 
 
-def static_offset(c, folder, cal, vc0, cycles=OFFSET_CYCLES, window=WINDOW_CYCLES):
+def static_offset(c, folder, cal, vc0, cycles=OFFSET_CYCLES):
     """The composite started in lock (filter at vc_lock, the reference on the divided edge):
-    the mean phase error over its last WINDOW cycles and how far that is from the mean of the
-    WINDOW cycles before them."""
+    its reference edges and phase errors."""
     plan = Plan(lead=0.0, edges=cycles + 1)
-    _, _, t_ref, err, cpu = composite_run(c, folder, cal, vc0, plan)
-    return offset_figures(err, window) | {"offset_cpu_s": cpu, "offset_sim_us": plan.tstop * 1e6}
+    _, _, t_ref, err, cost = composite_run(c, folder, cal, vc0, plan)
+    return {"t_ref": t_ref, "err": err, "sim_us": plan.tstop * 1e6} | cost
 
 
-def offset_figures(err, window=WINDOW_CYCLES):
+def offset_figures(t_ref, err, loop, window=WINDOW_CYCLES):
+    """static_offset_ps, where LOOP's response to the offset comes to rest (model/step.py
+    offset_fit), its rms residual, and the mean phase error over the last WINDOW cycles, which
+    still holds part of the slow tail."""
     err = np.asarray(err, dtype=float)
-    if err.ndim != 1 or err.size < 2 * window + 1 or not np.all(np.isfinite(err)):
-        raise ValueError(f"static offset: {err.size} phase errors, at least {2 * window + 1} finite ones needed")
-    last, before = err[-window - 1:], err[-2 * window - 1:-window - 1]
-    return {"static_offset_ps": float(np.mean(last) * 1e12),
-            "static_offset_drift_ps": float((np.mean(last) - np.mean(before)) * 1e12),
-            "static_offset_peak_ps": float(np.max(np.abs(last)) * 1e12)}
+    if err.size < window + 1 or not np.all(np.isfinite(err)):
+        raise ValueError(f"static offset: {err.size} phase errors, at least {window + 1} finite ones needed")
+    fit = step.offset_fit(loop, t_ref, err)
+    return {"static_offset_ps": fit["final_s"] * 1e12, "static_offset_fit_rms_ps": fit["rms_s"] * 1e12,
+            "static_offset_mean_ps": float(np.mean(err[-window - 1:]) * 1e12)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -799,17 +814,23 @@ def small_step_error(t_ref, err, step_at, loop, loop_dc, window=WINDOW_CYCLES, s
     return 100 * fit["worst_s"] / abs(step_s), gain, best["rms_s"], fit["offset_s"]
 
 
-def settle_length(loop, step_s, df_hz, bound=50e-12, floor=SETTLE_FLOOR, most=SETTLE_MAX):
-    """The settling run's length before its window, and how it was set: 1.15 x the time after
-    which model/step.py's response to the same start stays below BOUND, plus 1 us, at least
-    FLOOR. A length over MOST fails: the run would cost more than the bench allows."""
+def model_within(loop, step_s, df_hz, bound, most=SETTLE_MAX):
+    """The time after which model/step.py's response to the settling run's start stays below
+    BOUND; one past MOST fails: the settling run would pass the bench's length."""
     t = np.linspace(0, most, int(round(most / 10e-9)) + 1)
     e = step.settling(loop, t, step_s=step_s, df_hz=df_hz)
     bad = np.flatnonzero(np.abs(e) >= bound)
     if bad.size and bad[-1] == t.size - 1:
         raise ngspice.SimulationFailed(f"the model is still {abs(e[-1]) * 1e12:.0f} ps off at {most * 1e6:g} us: "
                                        f"the settling run would pass the bench's {most * 1e6:g} us")
-    settled = float(t[bad[-1] + 1]) if bad.size else 0.0
+    return float(t[bad[-1] + 1]) if bad.size else 0.0
+
+
+def settle_length(loop, step_s, df_hz, bound=50e-12, floor=SETTLE_FLOOR, most=SETTLE_MAX):
+    """The settling run's length before its window, and how it was set: 1.15 x the time after
+    which model/step.py's response to the same start stays below BOUND, plus 1 us, at least
+    FLOOR. A length over MOST fails: the run would cost more than the bench allows."""
+    settled = model_within(loop, step_s, df_hz, bound, most)
     length = 1.15 * settled + 1e-6
     if length > most:
         raise ngspice.SimulationFailed(f"the settling run needs {length * 1e6:.2f} us (the model settles at {settled * 1e6:.2f} us), "
@@ -859,11 +880,13 @@ def main():
         settle, how = float(os.environ["CITRELL_LOOP_SETTLE_US"]) * 1e-6, "CITRELL_LOOP_SETTLE_US"
     else:
         settle, how = settle_length(loop_dc, PHASE_STEP, df)
-    print(f"settling run: {settle * 1e6:.3f} us before its window, set by {how}", flush=True)
-    report({"settle_run_us": settle * 1e6})
+    guard = model_within(loop_dc, PHASE_STEP, df, GUARD_BOUND)
+    print(f"settling run: {settle * 1e6:.3f} us before its window, set by {how}; the divided edge's step guard "
+          f"for the first {guard * 1e6:.3f} us (the model within {GUARD_BOUND * 1e12:g} ps)", flush=True)
+    report({"settle_run_us": settle * 1e6, "settle_guard_us": guard * 1e6})
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("CITRELL_LOOP_JOBS", "2"))) as pool:
-        settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start, settle)
+        settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start, settle, guard)
         other_job = pool.submit(second_thread, c, folder, cal, fit["vc_lock"])
         gain, offset = other_job.result()
         s = settle_job.result()
@@ -872,7 +895,8 @@ def main():
     report({"icp_near_lock_ua": gain["gain_a"] * 1e6, "icp_near_dc_ua": gain["dc_a"] * 1e6, "icp_gain_ratio": gain["ratio"],
             "model_bandwidth_khz": loop.bandwidth_hz() / 1e3, "model_peaking_db": loop.peaking_db(),
             "model_bandwidth_dc_khz": loop_dc.bandwidth_hz() / 1e3})
-    report(offset)
+    report(offset_figures(offset["t_ref"], offset["err"], loop) | {"offset_cpu_s": offset["cpu_s"], "offset_sim_us": offset["sim_us"],
+                                                                      "offset_iterations": offset["iterations"]})
     settled = s["settle_at_ns"] < s["window_start_ns"]
     report({
         "lock_phase_ps": s["lock_phase_ps"],
@@ -887,6 +911,7 @@ def main():
         "settle_wall_s": s["wall"],
         "settle_cpu_s": s["cpu_s"],
         "settle_cpu_s_per_ref_cycle": s["cpu_s"] / s["cycles"],
+        "settle_iterations": s["iterations"],
         "lock_run_composite": 1,
     })
 

@@ -137,3 +137,24 @@ def fit_gain(loop, t, err, t_step, step_s, bounds=(0.25, 4.0)):
         raise ValueError(f"step fit: the best Icp multiplier lies at the bound {math.exp(grid[best]):.3g}")
     found = optimize.minimize_scalar(rms, bracket=(grid[best - 1], grid[best], grid[best + 1]), tol=1e-6)
     return float(math.exp(found.x))
+
+
+def offset_fit(loop, t, err):
+    """A run started in lock, its phase errors ERR (s) at reference edges T (s): the pump's
+    offset acts on the loop as a reference phase step, so
+
+        err = final + (start - final) E(t - t[0]),
+
+    E the error response to a unit step. final (the static offset) and start by least squares;
+    returns {final_s, start_s, rms_s}."""
+    t = np.asarray(t, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if t.ndim != 1 or t.shape != err.shape or t.size < 20:
+        raise ValueError(f"offset fit: {t.size} edges, at least 20 needed with one error each")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(err))) or np.any(np.diff(t) <= 0):
+        raise ValueError("offset fit: times must increase and every value be finite")
+    unit = phase_error_step(loop, 1.0, t - t[0])
+    basis = np.column_stack([1 - unit, unit])
+    (final, start), *_ = np.linalg.lstsq(basis, err, rcond=None)
+    residual = err - basis @ np.array([final, start])
+    return {"final_s": float(final), "start_s": float(start), "rms_s": float(np.sqrt(np.mean(residual**2)))}

@@ -354,18 +354,25 @@ def test_small_step_refuses_a_run_without_its_step(case):
         loop.small_step_error(t, e, at, MODEL, MODEL)
 
 
-def test_static_offset_of_a_known_run():
-    err = np.concatenate([np.linspace(0, -9e-12, 50), np.full(150, -9.5e-12), np.full(101, -10e-12)])
-    r = loop.offset_figures(err)
-    assert r["static_offset_ps"] == pytest.approx(-10.0)
-    assert r["static_offset_drift_ps"] == pytest.approx(-0.5)
-    assert r["static_offset_peak_ps"] == pytest.approx(10.0)
+def offset_run(final, start=1e-12, gain=1.0, edges=201):
+    true = Loop(icp=MODEL.icp * gain, kvco=MODEL.kvco, n=10, filt=NOMINAL)
+    t = 30e-9 + np.arange(edges) * 10e-9
+    return t, final + (start - final) * step.phase_error_step(true, 1.0, t - t[0])
 
 
-@pytest.mark.parametrize("err", [np.full(150, -1e-11), np.array([np.nan] * 301)])
+@pytest.mark.parametrize("final", [-37.5e-12, 12e-12])
+def test_static_offset_where_the_run_comes_to_rest(final):
+    t, err = offset_run(final)
+    r = loop.offset_figures(t, err, MODEL)
+    assert r["static_offset_ps"] == pytest.approx(final * 1e12, abs=0.01)
+    assert r["static_offset_fit_rms_ps"] < 0.01
+    assert r["static_offset_mean_ps"] == pytest.approx(np.mean(err[-101:]) * 1e12)
+
+
+@pytest.mark.parametrize("err", [np.full(60, -1e-11), np.array([np.nan] * 201)])
 def test_static_offset_of_a_short_or_garbled_run_fails(err):
     with pytest.raises(ValueError):
-        loop.offset_figures(err)
+        loop.offset_figures(30e-9 + np.arange(err.size) * 10e-9, err, MODEL)
 
 
 def test_settled_ring_reads_its_late_frequency_and_no_drift():
@@ -438,3 +445,48 @@ def test_logic_inputs_cross_one_threshold(tmp_path):
                                 {"band": 6, "icp": 4, "trim": 0}, 0.9, 50e-9, 1e-9, 150e-9, spread=True)
     low, high = re.search(r"adc_bridge\(in_low=([0-9.]+) in_high=([0-9.]+)", deck).groups()
     assert float(low) == float(high) == pytest.approx(0.9)
+
+
+def test_behavioural_divider_and_its_step_guard_in_ngspice(tmp_path):
+    """The phase model at a fixed vc 0.1 V above vmid: divided edges n / f(vc) apart, the step
+    guard's bump centred on each edge, its width the given sigma, and gone after guard_until."""
+    f_vc = 1.0e9 + 1.2e8 * 0.1 + 3e7 * 0.01
+    deck = f"""* behavioural divider
+.include {loop.ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'}
+vdd vdd 0 1.8
+vc vc 0 1.0
+xvco vdd 0 vc div citrell_vcodiv_b f0=1e9 k1=1.2e8 k2=3e7 vmid=0.9 n=10 ph0=0.5
+xoff vdd 0 vc other citrell_vcodiv_b f0=1e9 k1=1.2e8 k2=3e7 vmid=0.9 n=10 ph0=0.5 guard_until=50n
+cdiv div 0 5f
+.control
+option method=trap reltol=3e-4
+tran 1p 200n 0 20p
+set numdgt=15
+wrdata {tmp_path}/v.txt v(div) v(xvco.guard) v(xoff.guard)
+.endc
+.end
+"""
+    ngspice.run(deck, tmp_path, "v")
+    table = ngspice.read_table(tmp_path / "v.txt", ["div", "guard", "off"])
+    edges = lock.rising_edges(*table["div"], 0.9, "div")
+    assert np.allclose(np.diff(edges), 10 / f_vc, atol=0.5e-12)
+    t, g = table["guard"]
+    for edge in edges:
+        near = np.abs(t - edge) < 1e-9
+        centre = np.trapezoid(t[near] * g[near], t[near]) / np.trapezoid(g[near], t[near])
+        assert abs(centre - edge) < 2e-12                        # the bump sits on the edge, within the RC of rout
+        assert np.interp(edge + 100e-12, t, g) == pytest.approx(np.exp(-1), abs=0.02)     # 1/e at sigma
+    assert np.max(g[np.abs(((t - edges[0]) + 5e-9) % (10 / f_vc) - 5e-9) > 1e-9]) < 1e-6
+    t, g = table["off"]
+    assert np.max(g[t < 15e-9]) > 0.97 and np.max(g[t > 150e-9]) < 1e-4      # guard_until 50 ns
+
+
+def test_transient_iterations_read_from_the_log():
+    log = "Transient iterations = 127570\nTransient timepoints = 32385\nTransient iterations = 131076\n"
+    assert loop.transient_iterations(log) == 131076
+
+
+@pytest.mark.parametrize("log", ["", "Total iterations = 128254\n", "Transient iterations = \n"])
+def test_a_log_without_transient_iterations_fails(log):
+    with pytest.raises(ngspice.SimulationFailed):
+        loop.transient_iterations(log)

@@ -161,3 +161,28 @@ def test_step_fit_refuses_bad_runs(case):
         t_step = t[3]
     with pytest.raises(ValueError):
         step_module.step_fit(Loop(ICP, KVCO, N, NOMINAL), t, e, t_step, 30e-12)
+
+
+@pytest.mark.parametrize("final, gain", [(-15e-12, 1.0), (8e-12, 1.3)])
+def test_offset_fit_finds_where_a_run_comes_to_rest(final, gain):
+    loop = Loop(ICP * gain, KVCO, N, NOMINAL)
+    t = 24e-9 + np.arange(201) * 10e-9
+    err = final + (0.5e-12 - final) * phase_error_step(loop, 1.0, t - t[0])
+    fit = step_module.offset_fit(loop, t, err)
+    assert fit["final_s"] == pytest.approx(final, abs=1e-15)
+    assert fit["start_s"] == pytest.approx(0.5e-12, abs=1e-15)
+    assert abs(step_module.offset_fit(Loop(ICP * gain * 2, KVCO, N, NOMINAL), t, err)["final_s"] - final) > 0.5e-12
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "backwards"])
+def test_offset_fit_refuses_bad_runs(case):
+    t = np.arange(201) * 10e-9
+    err = np.full(201, -1e-11)
+    if case == "short":
+        t, err = t[:10], err[:10]
+    elif case == "nan":
+        err[3] = np.nan
+    else:
+        t[7] = t[6]
+    with pytest.raises(ValueError):
+        step_module.offset_fit(Loop(ICP, KVCO, N, NOMINAL), t, err)

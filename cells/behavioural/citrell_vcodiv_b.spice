@@ -11,10 +11,19 @@
 *            phase (spread off: n constant), through the divider's output resistance rout
 * Ports: vdd vss vc div. Its rising edge has a 10-90% time of about 70 ps at 100 MHz (w).
 .subckt citrell_vcodiv_b vdd vss vc div f0=1e9 k1=1e8 k2=0 vmid=0.9 fcar=1e9 n=10 ph0=0.5
-+ w=0.02 rout=100
++ w=0.02 rout=100 sigma=100p guard_until=1
 .param cth=1n
 Bth vss th I={cth*(f0 - fcar + k1*(V(vc,vss)-vmid) + k2*(V(vc,vss)-vmid)*(V(vc,vss)-vmid))}
 Cth th vss {cth} ic=0
 Bdiv dsrc vss V={0.5*V(vdd,vss)*(1+tanh(sin(2*pi*((fcar*time+V(th,vss))/n+ph0))/w))}
 Rout dsrc div {rout}
+
+* step guard
+* A 1 V bump at each divided edge (1/e at sigma from it) until guard_until, on a capacitor of
+* its own that nothing else sees. Its truncation error makes the solver step finely at the
+* divided edge wherever that falls. With a 300 ps ceiling and no guard, a divided edge far from
+* the reference's (whose breakpoints give fine steps) landed on coarse steps and moved the
+* 1 ns step's trajectory by up to 25 ps (tt); near lock the reference's breakpoints cover it.
+Bguard guard vss V={0.5*(1-tanh((time-guard_until)/20n))*exp(-(1-cos(2*pi*((fcar*time+V(th,vss))/n+ph0)))/(2*pi*pi*(sigma*fcar/n)*(sigma*fcar/n)))}
+Cguard guard vss 10p
 .ends citrell_vcodiv_b
