@@ -42,13 +42,17 @@ puts in its place, and names the run of each figure:
      lock_phase_ps, lock_phase_mean_ps and lock_freq_mhz come from the window before the step
      (model/lock.py); settle_ns, settle_freq_ok. At reltol 3e-4: against 1e-4 at tt its phase
      errors differ by at most 7 ps and it costs 15% less; at the default 1e-3 the pump's charge a
-     cycle against phase is a staircase that stalled the loop (doc/failures.md).
+     cycle against phase is a staircase that stalled the loop (doc/failures.md). The largest
+     step is TMAX_PHASE: the PFD's and pump's edges set the steps, and the reference's
+     breakpoints cover the divided edge near lock; while the model's error is over GUARD_BOUND
+     (settle_guard_us) the phase model's step guard covers it (doc/loop-cost.md).
   5. the pump's gain near lock at the calibrated code (benches/pump.py near_lock_gain: the
      charge a second of phase error over -10..+10 ps), icp_near_lock_ua, and its ratio to the
      pump's DC current, icp_gain_ratio; then the composite started in lock (the filter at
-     vc_lock, the reference on the divided edge) for OFFSET_CYCLES: static_offset_ps, the mean
-     phase error over its last 100 cycles, and static_offset_drift_ps, that mean less the mean
-     of the 100 cycles before.
+     vc_lock, the reference on the divided edge) for OFFSET_CYCLES: static_offset_ps, where the
+     model's response to the pump's offset (a reference step for the loop), fitted to the run,
+     comes to rest, with its rms residual; static_offset_mean_ps, the mean over the last 100
+     cycles, which still holds part of the response's slow tail.
   6. the model (model/step.py) built from steps 1, 2 and 5 (Kvco at vc_lock, the pump's gain
      near lock, the fitted filter) against the settling run, twice. The 1 ns step with the
      frequency error, from the run's first phase error to the window's end:
@@ -57,7 +61,8 @@ puts in its place, and names the run of each figure:
      model's response about a static offset and a tail on its slowest pole, both fitted:
      step_small_error_pct, the largest difference after the step as a share of it;
      step_gain_fit, the multiplier on the DC current that fits the run best, and
-     step_fit_rms_ps, its rms residual. step_error_pct is the worse of the two cases.
+     step_fit_rms_ps, its rms residual; step_fit_offset_ps, the offset of the model's fit.
+     step_error_pct is the worse of the two cases.
 
 Ring, transistor and composite runs use KLU (ff_cold, the settling run's first 1.5 us: phase
 errors within 2 ps of the default solver's, 35% less CPU). The settling run goes side by side

@@ -53,7 +53,9 @@ transistor runs use ngspice's default (1e-3) with trap and a 20 ps step ceiling.
    that set it, and a run that would need more than 60 us fails. Every composite record ends
    12 ns after a reference edge, so the last compared edge has its divided edge inside the
    record. The run is at reltol 3e-4 (1e-4 before): at the default 1e-3 the pump's charge a
-   cycle against phase is a staircase that stalls the loop (doc/failures.md).
+   cycle against phase is a staircase that stalls the loop (doc/failures.md). Its largest step
+   is 300 ps, with the phase model's step guard on the divided edge while the model's error is
+   over 300 ps (below).
 5. The pump's gain near lock at the calibrated code (the pump bench's near_lock_gain), then a
    composite run started in lock (200 cycles) for the static offset: the model's response to
    the pump's offset fitted to it gives static_offset_ps, where the run comes to rest.
@@ -85,11 +87,25 @@ on the cells of commit 1aa303e (the first-cut ring):
 | commit d94f55f (one-threshold bridge) with the pump of commit b7d3a15, 22:30, three corners one after the other | ff_cold | 229 | 2 | 56 + 141 + 154 | 618 (1,266 cycles, 0.488 s a cycle) | 1,214 (20.2 min; 14.4 min wall) |
 | the same, 22:45 | ss_hot | 219 | 2 | 35 + 78 + 114 | 866 (2,213 cycles, 0.391 s a cycle) | 1,336 (22.3 min; 18.4 min wall) |
 | the same, 23:03 | tt | 187 | 2 | 39 + 89 + 108 | 702 (1,688 cycles, 0.416 s a cycle) | 1,146 (19.1 min; 15.1 min wall) |
+| commit 1fe4012, the next day at 06:00, with five other benches' runs going | tt | 223 | 2 | 54 + 150 + 219 | 859 (1,688 cycles, 0.509 s a cycle) | 1,415 (23.6 min; 19.1 min wall) |
+| commit c97be1c (small step, run started in lock, near-lock pump run; 300 ps ceiling), 06:39 | tt | 238 | 2 | 41 + 112 + 145 | 651 (2,090 cycles, 0.311 s a cycle) + 66 started in lock (254 cycles) | 1,312 (21.9 min; 15.1 min wall) |
+| commit c3badbe (the step guard), 07:09 | tt | 198 | 2 | 37 + 111 + 155 | 758 (2,090 cycles, 0.363 s a cycle) + 67 (204 cycles) | 1,378 (23.0 min; 16.2 min wall) |
+| the same, 07:27 | ss_hot | 217 | 2 | 41 + 109 + 118 | 839 (2,618 cycles, 0.321 s a cycle) + 54 (204 cycles) | 1,442 (24.0 min; 18.0 min wall) |
+| the same, 07:45 | ff_cold | 267 | 2 | 57 + 115 + 124 | 556 (1,669 cycles, 0.333 s a cycle) + 59 (204 cycles) | 1,243 (20.7 min; 18.5 min wall) |
+| the same, 08:08 (the command started 08:04), with two other benches' runs going | tt | 165 | 2 | 31 + 75 + 91 | 585 (2,090 cycles, 0.280 s a cycle; 1,005,936 Newton iterations) + 48 (204 cycles, 83,456) | 1,045 (17.4 min; 12.8 min wall) |
 
 Columns of the rows from 21:24 on are the analyses' CPU seconds as ngspice's `rusage time` prints
-them (ring_cpu_s, tr_probe/off/on_cpu_s, settle_cpu_s); the total is the bench's loop_cpu_s
-(every child process and the bench itself), which also holds reading each deck and the models
-(about 5 s a run, 12 runs).
+them (ring_cpu_s, tr_probe/off/on_cpu_s, settle_cpu_s, offset_cpu_s); the total is the bench's
+loop_cpu_s (every child process and the bench itself), which also holds reading each deck and
+the models (about 5 s a run, 12 to 15 runs) and, from commit c97be1c, the pump's near-lock run
+(about 35 s). The ring runs do the same work in every row from 21:24 on, so they show the
+machine's load: against the run of 06:00 they took 11% less CPU at 07:09 and 26% less at
+08:08. Wall times run from the command's start to its end, except at 08:08: from the run's
+header, since signoff sim spent 5 minutes before it that time. Counted in Newton iterations, which the
+load does not move, the settling run with the small step (1,005,936 at tt) does about the work
+that the settling run alone did before (scratch runs of its deck: about 710 iterations a cycle
+while the error is large and 560 near lock at the 100 ps ceiling, so about 1.0 million for
+1,688 cycles); the run started in lock and the near-lock pump run add about 8% to the bench.
 
 Each 16 ns ring run cost 16-24 s, of which about 6 s is reading the deck and solving the
 operating point (a 1 ns run of the same deck); a 65 ns run with KLU costs 20-24 s of analysis. The settling run's 157 time points a reference cycle are
@@ -160,6 +176,71 @@ reading) cost about 110 s a corner more than the 16 ns ones; a band switch on a 
 settles in 35-40 ns (scratch run sw, tt), so one continuous run for the band search would win
 back about 50 s. Merging the spread-off and spread-on transistor runs into one would save one
 start (about 40 s). Neither was built.
+
+### The composite's step ceiling and its step guard
+
+The small step and the run started in lock add about 600 reference cycles of the composite to a
+corner, so its cost a cycle was measured first. Scratch runs of the tt settling deck started in
+lock (band 6, 300 cycles, reltol 3e-4, two at a time; Newton iterations, which do not move with
+the machine's load):
+
+| run (scratch folder prof) | Newton iterations | accepted / rejected points | static offset, mean of the last 100 cycles (ps) |
+|---|---|---|---|
+| 100 ps ceiling (as the bench was), base | 169,024 | 43,037 / 5,054 | -9.5 |
+| 300 ps, t300p | 123,210 | 26,102 / 5,178 | -10.3 |
+| 500 ps, t500p | 121,936 | 24,251 / 6,909 | -9.8 |
+| 1 ns, tmax1n | 127,570 | 24,062 / 8,323 | -9.5 |
+| 1 ns with bypass=1, byp1n | 129,553 (load time halved) | 24,388 / 8,301 | -3.7 |
+| 300 ps with itl4 = 30, or abstol 1e-10 | 123,210 / 121,721 | the same | -10.3 |
+
+With a 100 ps ceiling about 65 of the 143 points a cycle sat at the ceiling between edges; the
+rest are the reference's rising edge with the PFD's pulses and the pump (about 35 points over
+the first 550 ps, at 15-25 ps), its falling edge (about 20), and the 4 pulse corners, after
+each of which ngspice starts again at a tenth of the previous step. Near lock the divided edge
+falls inside the reference's fine steps.
+
+While the error is large it does not. Over the first 2 us of the tt settling deck (scratch
+folder tr, the 1 ns step's worst difference from the model on the DC current lies there), the
+figure read 3.75 / 4.14 / 4.58 / 5.00% at ceilings of 50 / 100 / 200 / 300 ps (Newton
+iterations 183,646 / 141,871 / 131,550 / 135,161), the trajectories up to 25 ps apart: a
+coarse step that lands on the divided edge moves the pump's pulse. The phase model now puts a
+1 V bump on a capacitor of its own at each divided edge (1/e at 100 ps from it), whose
+truncation error makes the solver step finely there: 3.73% at 300 ps with 127,444 iterations
+(tr/sen300); a damped 850 MHz sine on a spare capacitor held the steps near 100 ps instead, at
+4.06% and 163,705 iterations (tr/g300). Left on in lock the bump moved the static offset by
+2.1 ps (prof/lsen300: -11.7 ps), so it stays on only while the model's error is over 300 ps
+(4.5 us at tt) and fades over 20 ns.
+
+The static offset itself is not converged at the bench's tolerances: the same 300 cycles give
+-13.9 ps at reltol 1e-4 (206k iterations), -14.7 at 3e-4 with chgtol 1e-15 and a 300 ps
+ceiling (205k), -15.4 at 3e-4 with chgtol 1e-16 (344k) and -15.6 at 1e-4 with chgtol 1e-16
+(501k). lock_phase holds the same bias. The bench keeps reltol 3e-4 and the default chgtol, so
+that its figures stay as they were; chgtol 1e-15 with the 300 ps ceiling would cost about
+what the composite cost before the ceiling was raised.
+
+### Figures with the small step (signoff sim of commit c3badbe: 07:27 ss_hot, 07:45 ff_cold, 08:08 tt)
+
+Schematic; the lock, settling, offset and small-step figures from the composite; the step
+figures from the composite and the model; icp_gain_ratio from the pump's near-lock run.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, icp; settle_run_us; settle_guard_us | 6, 4; 15.86; 4.51 | 10, 4; 21.14; 5.99 | 2, 5; 11.65; 3.35 |
+| lock_phase_ps, mean; lock_freq_mhz; settle_freq_ok | 14.50, 12.15; 1000.00; 1 | 20.92, 18.52; 1000.00; 1 | 5.01, 2.95; 1000.00; 1 |
+| static_offset_ps (fit rms); mean of the last 100 cycles | -8.63 (0.72); -9.42 | -3.87 (0.48); -3.94 | -10.29 (0.54); -11.74 |
+| icp_gain_ratio; model bandwidth near lock / on DC (kHz) | 1.292; 432 / 338 | 1.324; 426 / 336 | 1.336; 454 / 336 |
+| step_large_error_pct; on the DC current | 22.78; 3.76 | 28.97; 3.07 | 22.20; 4.96 |
+| step_small_error_pct; step_gain_fit; fit rms (ps) | 9.62; 1.236; 0.58 | 16.40; 1.130; 1.26 | 11.04; 1.251; 0.71 |
+| step_error_pct (model_agreement) | 22.78 (missed) | 28.97 (missed) | 22.20 (missed) |
+| transistor runs: count errors; tr_dvc_mv; power_mw | 0; +0.70; 17.32 | 0; +0.44; 18.21 | 0; +1.22; 17.32 |
+| settle_cpu_s (cycles); offset_cpu_s; loop_cpu_s; wall | 585 (2,090); 48; 1,045; 12.8 min | 839 (2,618); 54; 1,442; 18.0 min | 556 (1,669); 59; 1,243; 18.5 min |
+
+The model with the pump's gain near lock misses the 1 ns step at every corner, where the model
+on the DC current meets it (3-5%): the pump's charge a cycle is not linear in phase (third
+review E3), so model_agreement now shows what the 1 ns step alone could not. The small step
+starts from the window's error (means of +3 to +19 ps, the settling tail on the static offset),
+so it spans about 3 to 50 ps, where the pump's gain lies between its DC current and its gain within 10 ps of lock:
+the run fits 1.13-1.25 times the DC current against 1.29-1.34 near lock.
 
 ## The ring's start window (the ff_cold sign case)
 
