@@ -51,7 +51,7 @@ def run(case, folder, tstop=None):
     tstop = tstop or length
     folder = pathlib.Path(folder) / case
     start = time.time()
-    ngspice.run(deck(tphase, df, tstop), folder, "behavioural_loop", minutes=30)
+    ngspice.run(deck(tphase, df, tstop), folder, "behavioural_loop")
     wall = time.time() - start
     ref, div, out = lock.read_wrdata(folder / "behavioural_loop.dat")
     r = lock.measure(ref, div, out, VDD / 2)

@@ -722,8 +722,7 @@ def composite_run(c, folder, cal, vc0, plan):
     the PFD's start, and the run's CPU seconds. The record must reach the plan's end."""
     vdd = c["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
-    log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan), folder, "settle",
-                         minutes=int(os.environ.get("CITRELL_LOOP_MINUTES", "50")))
+    log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan), folder, "settle")
     waves = ngspice.read_table(folder / "settle.txt", ["ref", "div", "vc"])
     t_end = waves["ref"][0][-1]
     if t_end < plan.tstop * (1 - 1e-6):

@@ -39,7 +39,7 @@ def main():
     loop.link_cosim(run)
     start = time.time()
     deck = loop.transistor_deck(c, run, cal, vc, pfd_en_at, ref_delay, tstop, window=loop.WINDOW_CYCLES)
-    _, values = ngspice.run(deck, run, "full", minutes=600, expect=["i_ip"])
+    _, values = ngspice.run(deck, run, "full", expect=["i_ip"])
     wall = time.time() - start
     waves = ngspice.read_table(run / "wave.txt", loop.WAVES)
     r = lock.measure(waves["ref"], waves["div"], waves["out"], vdd / 2, cycles=loop.WINDOW_CYCLES, start=pfd_en_at)

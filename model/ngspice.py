@@ -100,11 +100,12 @@ def side_by_side(job, items, idle=None):
     return [future.result() for future in futures]
 
 
-def run(deck, folder, name, minutes=30, expect=()):
+def run(deck, folder, name, expect=()):
     """Run DECK (text) in FOLDER as NAME.sp; return (log text, {measure: value}).
 
     EXPECT names measures that must be present in the result. Any ngspice error or failed
-    measure raises SimulationFailed.
+    measure raises SimulationFailed. A run is never stopped by wall clock: signoff's own limit
+    on the bench is the only one.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -115,10 +116,7 @@ def run(deck, folder, name, minutes=30, expect=()):
         part = folder / f".spiceinit.{name}"
         part.write_text(SPICEINIT)
         part.replace(init)  # whole or not at all: runs side by side read it
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationFailed(f"{path} ran past {minutes} minutes") from error
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     check(log, path)
