@@ -26,6 +26,8 @@ from the schematic: transistors with junction areas and estimated wire loads):
                                    each on its vcp-side switch gate (upb low, dn high), aligned
        pfd_pulse_ps                the wider of the two mean widths
        gain_fc_per_ps              slope of charge a cycle against phase, fit over -10..+10 ps
+       gain_near_ua, gain_ratio    that slope as a current, and over the DC current
+                                   (Iup + Idn) / 2 at 0.9 V of run 1 (how it was found is printed)
        gain_linearity_pct          largest departure of the slope between neighbouring steps
                                    over -50..+50 ps from its mean (a dead zone shows here)
        static_phase_ps             cp_charge_fc / gain (positive: ref must lag div)
@@ -56,7 +58,9 @@ offset in ps and start figures are corner figures: their rows have no samples.
 near_lock_gain (for the model and loop benches) runs a short lock deck at a given pump code,
 four aligned cycles, two more measured, then div at -10, 0 and +10 ps for two cycles each, and a
 DC point at vcp 0.9 V. It returns the charge per second of phase error near lock, the pump's DC
-current (Iup + Idn) / 2 and their ratio: 1.290 at tt on the cells of 1fe4012 (35 CPU-s, scratch).
+current (Iup + Idn) / 2 and their ratio: 1.290 at tt on the first cut's cells (35 CPU-s,
+scratch), 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold on the current ones (the pump bench's
+gain_ratio, signoff sim).
 
 Codes: icp = 0101 (15 of 30 units: 5.0 uA from an exact 10 uA ibias), trim = 00000, psel = 01.
 The switching transients run at reltol 1e-4 and chgtol 1e-16 (the default 1e-14 C is some 2000
@@ -65,7 +69,7 @@ against phase is a staircase with +-0.1 fC jumps, and at the default chgtol neig
 steps scatter by +-0.02 fC (scratch lock decks, tt); 20 ps and 10 ps largest steps agree to
 0.001 fC. The start run uses gear: under trap its current creeps by 1-2% with every node
 settled. The reference-spur figure waits for the trim logic and is not printed here.
-Exits non-zero when any simulation or measure fails.
+Exits non-zero when any simulation or measure fails, and when a run found no operating point.
 """
 import pathlib
 import re
@@ -99,6 +103,16 @@ KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 # Starts for the bias block's level-shifter chain: from an all-zero guess Newton's first steps
 # can overflow a resistor body expression there. Applied only to nodes the bias cell has.
 NODESETS = {"sn": 0.3, "snm": 0.2, "snn": 0.1}
+
+
+def run(deck, folder, name, expect=()):
+    """ngspice.run, and a failure when the operating point was not found: after gmin and source
+    stepping fail, ngspice takes the end of a transient ramp as the operating point and goes on
+    without an error (a lock deck then started with vcp at 0 V and its .ic ignored)."""
+    log, values = ngspice.run(deck, folder, name, expect=expect)
+    if re.search(r"(?im)^\s*warning: source stepping failed", log):
+        raise ngspice.SimulationFailed(f"{pathlib.Path(folder) / name}.sp: no operating point (source stepping failed)")
+    return log, values
 
 
 def bits(value, width):
@@ -521,14 +535,14 @@ def near_lock_gain(c, folder, kit, ns, icp=ICP, name="pump_near"):
     """The pump's gain near lock at code ICP: a lock run with div at -10, 0 and +10 ps after
     aligned cycles, and a DC point at vcp 0.9 V. Returns near_figures' dict (A, A, ratio)."""
     folder = pathlib.Path(folder)
-    ngspice.run(dc_deck(c, folder, kit, ns, step=0.1, leakage=False, icp=icp, span=(0.9, 0.9),
+    run(dc_deck(c, folder, kit, ns, step=0.1, leakage=False, icp=icp, span=(0.9, 0.9),
                         table=f"{name}_dc.txt"), folder, f"{name}_dc")
     data = ngspice.read_table(folder / f"{name}_dc.txt", ["iup", "idn"])
     vcp, iup = data["iup"]
     idn = data["idn"][1]
     if vcp.size != 1 or abs(vcp[0] - 0.9) > 1e-6:
         raise ngspice.SimulationFailed(f"near-lock DC point: {vcp.size} points, not one at 0.9 V")
-    _, m = ngspice.run(lock_deck(c, folder, kit, ns, icp=icp, phases=NEAR_PS, cycles=NEAR_CYCLES), folder, name,
+    _, m = run(lock_deck(c, folder, kit, ns, icp=icp, phases=NEAR_PS, cycles=NEAR_CYCLES), folder, name,
                        expect=[f"qa{k}" for k in range(NEAR_CYCLES)] + [f"qp{j}" for j in range(len(NEAR_PS))])
     settled_charge([m[f"qa{k}"] * 1e15 for k in range(NEAR_CYCLES)], "near-lock run, aligned cycles")
     return near_figures(NEAR_PS, [m[f"qp{j}"] * 1e15 for j in range(len(NEAR_PS))], iup[0], idn[0])
@@ -593,12 +607,12 @@ def sample_figures(c, folder, kit, ns):
     """A mismatch sample: what mismatch bears on, the pump's UP/DN currents at three vcp points
     and the untrimmed and trim-end charge with vcp held; the pulse, linearity and start runs are
     corner figures."""
-    ngspice.run(dc_deck(c, folder, kit, ns, step=SAMPLE_DC_STEP, leakage=False), folder, "pump_dc")
+    run(dc_deck(c, folder, kit, ns, step=SAMPLE_DC_STEP, leakage=False), folder, "pump_dc")
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn"])
     vcp, iup = data["iup"]
     up9, dn9, mismatch9 = mismatch_0v9(vcp, iup, data["idn"][1])
     plan = held_plan(True)
-    _, s = ngspice.run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
+    _, s = run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
     q = held_charges(s, plan)
     return {
         "icp_up_ua": up9 * 1e6,
@@ -616,14 +630,14 @@ def sample_figures(c, folder, kit, ns):
 def corner_figures(c, folder, kit, ns):
     import numpy as np
     vdd = c["vdd"]
-    ngspice.run(dc_deck(c, folder, kit, ns), folder, "pump_dc")
+    run(dc_deck(c, folder, kit, ns), folder, "pump_dc")
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn", "ioff"])
     vcp, iup = data["iup"]
     up9, dn9, mismatch, error = dc_figures(vcp, iup, data["idn"][1])
     _, _, mismatch9 = mismatch_0v9(vcp, iup, data["idn"][1])
     ioff = data["ioff"][1]
 
-    _, m = ngspice.run(lock_deck(c, folder, kit, ns), folder, "pump_tran",
+    _, m = run(lock_deck(c, folder, kit, ns), folder, "pump_tran",
                        expect=["i_pfd", "i_cp", "i_bias"] + [f"qa{k}" for k in range(CYCLES)]
                        + [f"upw{k}" for k in range(CYCLES)] + [f"dnw{k}" for k in range(CYCLES)]
                        + [f"qp{j}" for j in range(len(PHASES_PS))])
@@ -634,16 +648,21 @@ def corner_figures(c, folder, kit, ns):
     charge = settled_charge([m[f"qa{k}"] * 1e15 for k in range(CYCLES)], "lock run, aligned cycles")
     qp = [m[f"qp{j}"] * 1e15 for j in range(len(PHASES_PS))]
     gain, linearity = gain_figures(PHASES_PS, qp)
+    near = [j for j, ph in enumerate(PHASES_PS) if abs(ph) <= 10]
+    near_lock = near_figures([PHASES_PS[j] for j in near], [qp[j] for j in near], up9, dn9)
+    print(f"gain_ratio: least-squares slope of the lock run's charge a cycle at div "
+          f"{', '.join(f'{PHASES_PS[j]:+d}' for j in near)} ps, {near_lock['gain_a'] * 1e6:.4f} uA, over "
+          f"(Iup + Idn) / 2 at vcp 0.9 V from the DC run, {near_lock['dc_a'] * 1e6:.4f} uA")
     p_pump = -(m["i_pfd"] + m["i_cp"]) * vdd
     p_bias = -m["i_bias"] * vdd
 
     plan = held_plan(False)
-    _, s = ngspice.run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
+    _, s = run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
     q = held_charges(s, plan)
     qv = [q[f"v{j}"] for j in range(len(SPO_VCP))]
     spo_worst, spo9, spo_lo, spo_hi = spo_figures(SPO_VCP, qv, gain)
 
-    ngspice.run(start_deck(c, folder, kit, ns), folder, "pump_start")
+    run(start_deck(c, folder, kit, ns), folder, "pump_start")
     sides = []
     for side, dc in (("up", up9), ("dn", dn9)):
         st = ngspice.read_table(folder / f"start_{side}.txt", ["i", "en"])
@@ -664,6 +683,8 @@ def corner_figures(c, folder, kit, ns):
         "pfd_pulse_ps": max(upw.mean(), dnw.mean()) * 1e12,
         "gain_fc_per_ps": gain,
         "gain_linearity_pct": linearity,
+        "gain_near_ua": near_lock["gain_a"] * 1e6,
+        "gain_ratio": near_lock["ratio"],
         "static_phase_ps": charge / gain,
         "q_vcp_lo_fc": qv[0],
         "q_0v9_fc": qv[SPO_VCP.index(0.9)],

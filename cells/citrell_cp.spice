@@ -5,7 +5,7 @@
 * vcp by A2. Range: DN = ibias x (10 + icp[2:0]) / (30 - 13 icp3). Trim t = trim[4:0] two's
 * complement: UP = 100 + t units against the 100-unit replica, UP = DN x (1 + t/100).
 * en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
-* dump buffer keep running: the current is within 2% 127 / 176 / 91 ns after en at tt / ss_hot /
+* dump buffer keep running: the current is within 2% 127 / 175 / 91 ns after en at tt / ss_hot /
 * ff_cold (pump bench; the first cut took about 1 us)
 
 * ---- control complements (min inverters)
@@ -67,22 +67,24 @@ xmdn ddn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmdn0 ddn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn1 ddn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xmdn2 ddn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmdnc cdn vcnd ddn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsdn vcp dn cdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdnb dump dnb cdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode and switches at half the first cut's width; with the PFD's common window end the
+* charge per ps near lock is 1.07-1.09x the DC current (first cut 1.29-1.34x; pump bench)
+xmdnc cdn vcnd ddn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsdn vcp dn cdn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmsdnb dump dnb cdn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- replica of the DN sink, switch always on, into node rr
 xmrn drn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
 xmrn0 drn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrn1 drn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- replica UP source: 100 units PMOS W1/L2 (weak inversion); W0.5/L1 units, a quarter of the
 * gate, left UP 11-28% below DN in five tt mismatch samples (pump bench), out of the trim's range
 xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
-xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drain gates: the main UP source's drains cut off while en is low (no UP current) with the servo
 * and its gate settled; the replica's own always on, matched, so its drop cancels
@@ -95,8 +97,8 @@ xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim gate selects: gt4 = vgp while trim4 = 0; gtk = vgp while trimk = 1; else vdd
 xmt4n gt4 t4b vgp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmt4p gt4 trim4 vgp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
