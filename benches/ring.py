@@ -139,12 +139,16 @@ def guesses(vdd):
     nodeset there gave a start inconsistent with zero supply and a time step too small at
     ff, -40 C)."""
     return f"""* first guesses for the operating point (typical values): the kit's xhigh_po expression
-* overflows on wild Newton trials, and ngspice reports that as an error
+* overflows on wild Newton trials, and ngspice reports that as an error; with the reference
+* divider's sw and r off their guesses and no guess for the fast-start latch, each operating
+* point took about 2,600 iterations of gmin stepping (44 with these; ring_ends deck, tt)
 .nodeset v(o2p)={vdd - 0.3:.3f} v(o2n)={vdd - 0.3:.3f} v(o3p)={vdd - 0.3:.3f} v(o3n)={vdd - 0.3:.3f}
 .nodeset v(xbias.pg)=0.43 v(xbias.nd)=0.79 v(nbias)=0.9 v(ibias)=0.79 v(xbias.rb)={vdd / 2:.3f}
-.nodeset v(vtune)=0.6 v(xbias.x)={vdd - 0.345:.3f} v(xbias.r)={vdd - 0.345:.3f}
-.nodeset v(xbias.sv)=0.8 v(xbias.at)=0.18 v(xbias.q)={vdd - 0.65:.3f} v(xbias.sw)={vdd - 0.65:.3f}
-.nodeset v(xbias.a1)=0.64 v(xbias.o1)={vdd - 0.55:.3f} v(xbias.o2)={vdd - 0.6:.3f} v(xbias.ot)=0.67
+.nodeset v(vtune)=0.78 v(xbias.x)={0.842 * vdd:.3f} v(xbias.r)={0.842 * vdd:.3f} v(xbias.rtap)={0.842 * vdd:.3f}
+.nodeset v(xbias.sv)=0.28 v(xbias.at)=0.18 v(xbias.q)={0.458 * vdd:.3f} v(xbias.sw)={0.458 * vdd:.3f}
+.nodeset v(xbias.a1)=0.64 v(xbias.o1)={vdd - 0.68:.3f} v(xbias.o2)={vdd - 0.75:.3f} v(xbias.ot)=0.74
+.nodeset v(xbias.top)={vdd:.3f} v(xbias.tm)={vdd:.3f} v(xbias.tc)={vdd:.3f} v(xbias.fast)=0 v(xbias.fastb)={vdd:.3f}
+.nodeset v(xbias.y)=0.85 v(xbias.yf)=0.85 v(xbias.ndq)=0.79 v(xbias.qt)=0.63 v(xbias.qp)=0.77
 {ring_nodesets(vdd)}"""
 
 

@@ -52,30 +52,50 @@ xp2 nd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xp3 nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4 vtune pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* fast start: fast stays high for several us after power-up or pd and shorts the filter
+* resistors below, so that the filtered lines settle with the rest of the block
+xtc tc pg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtc2 tm pg tc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two L 8 in series: L 20 fails the ss models' checks
+xtk vss tm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sets the hold with xtc
+xtr tm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtf tm fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ latches tm high once fast falls
+xt1 fast tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long: tm ramps slowly through the threshold
+xt2 fast tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3 fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt4 fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * --- mirrors from pg (PMOS W=4/L=1 = Iref)
 * ibias: Iref/2 into the pump's NMOS diode
 xmib ibias pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * nd: internal NMOS bias, Iref/2
 xmnd nd pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ndq: nd filtered for the tail of OTA3 (5 M x ~1.1 pF), whose current noise lands on nbias
+xrnq nd ndq vss sky130_fd_pr__res_high_po w=0.35 l=5077
+xsnq nd fast ndq vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnqp nd fastb ndq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcnq vss ndq vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * --- tail bias: a replica half stage (load unit, tuning unit, a unit's share of the pair fully
 * on, tail switch and unit) held by OTA3 at vdd - V_sw: each tail unit carries V_sw (g_u + g_t),
 * so the tail current follows the tuning conductance and the swing holds as vtune moves
-* V_sw = Iref/2 x ~92 k, for a swing >= 0.5 V at ff_cold
-xrs vdd sw vss sky130_fd_pr__res_high_po w=0.35 l=91
-xms sw nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xql vdd q vss sky130_fd_pr__res_high_po w=0.35 l=14
 xqt q vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xqp q vdd qp vss sky130_fd_pr__nfet_01v8 w=13 l=0.30 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xqs qp pdb qt vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xqn qt nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the tail unit as four 0.30 um devices in series, each 4.75x wide: the short-channel law of the
+* ring's 6/0.30 tails (a 24 um stack carries 0.843x a unit's current at the unit's V_GS at tt,
+* hence 28.5), with 16x the gate area against flicker
+xqn1 qt nbias qn1 vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=58.58 ps=58.58
+xqn2 qn1 nbias qn2 vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=58.58 ps=58.58
+xqn3 qn2 nbias qn3 vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=58.58 ps=58.58
+xqn4 qn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=58.58 ps=58.58
 * OTA3: nbias rises while q sits above sw
 xn1 n1 q nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn2 nbias sw nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn4 nbias n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn5 nt nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnb nbias vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn5 nt ndq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnb vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * --- PTAT core: I_P = VT ln(8)/R1 (Q2 eight times Q1), OTA_P holds qa at qb
 xq1 vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -94,38 +114,52 @@ xp8 pm pm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xp9 pp pm vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcpp vdd pp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpp pp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* temperature term I_T = 6.8 I_P - 1.4 Iref, sunk from x: conductance added to every tuning unit,
-* rising with temperature (ring bench, band of 1 GHz at 0.9 V, -40 against 125 C: 0.32% at tt,
-* 0.27% at ss_hot,
-* 0.04% at ff_cold)
-xmy y pp vdd vdd sky130_fd_pr__pfet_01v8 w=27.2 l=2 ad=7.89 as=7.89 pd=54.98 ps=54.98
+* temperature term I_T = 7.5 I_P - 1.4 Iref, sunk from x: conductance added to every tuning unit,
+* rising with temperature. The difference carries the PTAT core's noise times 7.5, so its mirror
+* gate yf is filtered (5 M x ~0.5 pF) and only xyx's own noise reaches x.
+xmy y pp vdd vdd sky130_fd_pr__pfet_01v8 w=29.92 l=2 ad=8.68 as=8.68 pd=60.42 ps=60.42
 xny y nd vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
-xyd y y vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xyx x y vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xyd y y vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xyx x yf vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 4 against flicker; L 8 slowed y at power-up
+xryf y yf vss sky130_fd_pr__res_high_po w=0.35 l=5077
+xsyf y fast yf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsyfp y fastb yf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcyf vss yf vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * --- replica level shifter
-* r: Vx = I_x R_u below vdd (~0.29 V, mid-swing of the ring's tuning PMOS)
-xrx vdd r vss sky130_fd_pr__res_high_po w=0.35 l=14
-xmx r nd vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.96 as=0.96 pd=7.18 ps=7.18
+* reference divider from vdd: r at 0.158 vdd below vdd (~0.28 V, mid-swing of the ring's tuning
+* PMOS), sw at 0.542 vdd below vdd for the tail replica. Ratios of one family replace the first
+* cut's mirrored currents into resistors, whose thermal and flicker noise set most of vtune's.
+xdrs top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdra top rtap vss sky130_fd_pr__res_high_po w=0.35 l=27.5
+xdrb rtap sw vss sky130_fd_pr__res_high_po w=0.35 l=69.2
+xdrc sw vss vss sky130_fd_pr__res_high_po w=0.35 l=82.6
+* r filtered (5 M x ~1.9 pF); the cap to vdd keeps the replica's V_sd on vdd
+xrrf rtap r vss sky130_fd_pr__res_high_po w=0.35 l=5077
+xsrf rtap fastb r vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrf r vdd r r sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ accumulation: 1.74 pF at V_gb 0.28 V
 * native follower into R_v: I_v = (vc - Vgs)/R_v, sunk from x; native so that it conducts
 * at vc 0.3 V, its source ~0.2 V below vc at 1.5 V, where x leaves it in saturation
 xmv x vc sv vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * R_v ~27 k: Kvco ~100 MHz/V at 1 GHz
 xrv sv vss vss sky130_fd_pr__res_high_po w=0.35 l=26
-* base conductance I_0 = 1.75 Iref: keeps the tuning PMOS near triode at vc 0.3 V (slope)
-xm0 x nd vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* base conductance I_0 = V_x / R_0 (~40 uA, as 1.75 Iref was): keeps the tuning PMOS near triode at
+* vc 0.3 V (slope); a resistor of the family carries no flicker
+xr0 x vss vss sky130_fd_pr__res_high_po w=0.35 l=37.4
 * replica: four of the ring's tuning units at Vsd = Vx
 xrep x vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4
-* OTA2: holds x at r by vtune; two stages, so that vtune reaches down to ~0.2 V
-xo1 o1 r ot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo2 o2 x ot vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xo4 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* OTA2: holds x at r by vtune; two stages, so that vtune reaches down to ~0.2 V. Its input noise
+* reaches vtune about 1.5x (the replica's g_ds over its g_m), so the pair has 4x the first cut's
+* gate area. A 48/2 pair at twice the current cut the noise further, but its gate capacitance and
+* Miller cap slowed the vc steps of the ring bench's sweep.
+xo1 o1 r ot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo2 o2 x ot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xo4 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo5 ot nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo6 vtune o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo7 vtune nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Miller compensation, nulling resistor: no limit cycle; a 0.7 V vc step settles within
-* ~150 ns (bias alone, 1 pF on vtune, tt 125 C)
+* Miller compensation, nulling resistor
 xcc o2 cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xrz cz vtune vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xcvt vtune vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -205,7 +239,7 @@ xgu4 gu4 gu3 vss citrell_bias_unit
 xgu3 gu3 gu2 vss citrell_bias_unit
 xgu2 gu2 gu1 vss citrell_bias_unit
 xgu1 gu1 vss vss citrell_bias_unit
-xcvp vpreset vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcvp vss vpreset vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * --- estimated wiring
 cw_pg pg vss 8f $ wire ~80 um met1 to seven mirror gates
@@ -222,6 +256,17 @@ cw_su su vss 1f $ wire ~10 um met1
 cw_x x vss 2f $ wire ~20 um met1
 cw_sv sv vss 1f $ wire ~10 um met1
 cw_r r vss 2f $ wire ~20 um met1
+cw_rtap rtap vss 2f $ wire ~20 um met1
+cw_yf yf vss 2f $ wire ~20 um met1
+cw_tm tm vss 1f $ wire ~10 um met1
+cw_fast fast vss 2f $ wire ~20 um met1
+cw_fastb fastb vss 2f $ wire ~20 um met1
+cw_tc tc vss 1f $ wire ~10 um met1
+cw_ndq ndq vss 3f $ wire ~30 um met1
+cw_top top vss 1f $ wire ~10 um met1
+cw_qn1 qn1 vss 1f $ wire ~10 um met1
+cw_qn2 qn2 vss 1f $ wire ~10 um met1
+cw_qn3 qn3 vss 1f $ wire ~10 um met1
 cw_o1 o1 vss 1f $ wire ~10 um met1
 cw_o2 o2 vss 1f $ wire ~10 um met1
 cw_ot ot vss 1f $ wire ~10 um met1
