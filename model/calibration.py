@@ -32,12 +32,14 @@ KVCO_CYCLES = 4096
 N_RATIO = 10
 FREF = 100e6
 IBIAS = 10e-6            # the pump's reference current (bias cell)
-# Centred on the model bench's cases at tt, ss_hot and ff_cold (calibration at -40 / 27 / 125 C
-# crossed with running there, 1000 and 995 MHz, the pump's gain near lock 1.32-1.35x its DC
-# current): with an exact code their lowest and highest bandwidth are 234.3 and 357.8 kHz at
-# 300 (ratio 1.527), centred on sqrt(231 x 354.5) = 286 kHz at 297. The law's lowest code gives
-# more than that at every corner (3.33 uA x 95-114 MHz/V), so the code is 0 there.
-GAIN_TARGET = 2.97e-6 * 100e6
+# Set on the model bench's cases at tt, ss_hot and ff_cold (calibration at -40 / 27 / 125 C
+# crossed with running there, 1000 and 995 MHz, the pump's gain near lock 1.06-1.09x its DC
+# current). Kvco counts 91.1-110.7 MHz/V; the law's codes change at Icp 3.496 / 3.830 / 4.163 uA
+# (codes 0/1, 1/2, 2/3), so every target in 372.7-379.4 gives the same codes: 1 at tt, 0-1 at
+# ss_hot, 1-2 at ff_cold. At 297 (code 0 everywhere) the bandwidth spans 216-275 kHz, at 380
+# (ff_cold calibrated at 125 C takes code 3) 237-358 kHz, against the 231-354.5 kHz of the
+# row's window with 10% margin (model bench, signoff sim at each target).
+GAIN_TARGET = 3.76e-6 * 100e6
 
 
 @dataclass

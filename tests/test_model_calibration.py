@@ -113,11 +113,14 @@ def test_pump_law_of_the_cell():
     assert max(b / a for a, b in zip(steps, steps[1:])) <= 1.1
 
 
-@pytest.mark.parametrize("kvco, code", [(60e6, 0b0101), (30e6, 15), (80e6, 1), (100e6, 0), (200e6, 0)])
+@pytest.mark.parametrize("kvco, code", [(60e6, 0b1001), (30e6, 15), (80e6, 0b0100), (100e6, 1), (92e6, 2),
+                                        (120e6, 0), (200e6, 0)])
 def test_pump_range_picks_the_nearest_code(kvco, code):
-    # the default target is 2.97 uA x 100 MHz/V: 60 MHz/V wants 4.95 uA (code 0101), 80 MHz/V
-    # 3.71 uA (3.667 at code 1 against 4.0 at code 2), 100 MHz/V 2.97 uA (below code 0's 3.33)
-    assert GAIN_TARGET == pytest.approx(297)
+    # the default target is 3.76 uA x 100 MHz/V: 60 MHz/V wants 6.27 uA (6.47 at code 1001
+    # against 5.67 at 0111 and 5.88 at 1000), 80 MHz/V 4.70 uA (4.67 at code 0100), 100 MHz/V
+    # 3.76 uA (3.667 at code 1), 92 MHz/V 4.09 uA (4.0 at code 2), 120 MHz/V 3.13 uA (below
+    # code 0's 3.33)
+    assert GAIN_TARGET == pytest.approx(376)
     assert pump_range(kvco) == code
     g = [abs(math.log(pump_law(c) * kvco / GAIN_TARGET)) for c in range(16)]
     assert g[code] == min(g)
