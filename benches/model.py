@@ -231,7 +231,7 @@ def fixture(c, temp, band, vc, extra=(), save=(), drive=None):
         "cdum dummy 0 5f",
         "* a start-up kick from outside (a simulated ring is exactly balanced)",
         "ikick o1p 0 pulse(0 300u 1n 20p 20p 0.3n 30n 1)",
-        bias_nodesets(pathlib.Path(c["netlist"]).read_text()) if drive is None else "* no bias block",
+        bias_nodesets(pathlib.Path(c["netlist"]).read_text(), c["vdd"]) if drive is None else "* no bias block",
         *extra,
     ]
     if save is not None:
@@ -611,7 +611,7 @@ def dc_session(c, folder, codes, presets=True, name="dc"):
         "cl_nbias nbias 0 100f",
         "* the filter's three preset gates on vpreset (off: gate and junction load only)",
         "cl_pre vpreset 0 30f",
-        bias_nodesets(c["netlist"].read_text()),
+        bias_nodesets(c["netlist"].read_text(), c["vdd"]),
         ".control", "set num_threads=1", *body, "quit", ".endc", ".end",
     ]
     expect = [f"pre_{k}_{tag(T)}" for T in TEMPS for k in PSEL] if presets else []
@@ -632,14 +632,19 @@ def dc_session(c, folder, codes, presets=True, name="dc"):
     return found, icp
 
 
-def bias_nodesets(netlist_text):
-    """First guesses for the bias block's level-shifter chain where the block has those nodes
-    (from an all-zero guess Newton's first steps overflowed the xhigh_po body expression there,
-    pump bench)."""
+def bias_nodesets(netlist_text, vdd=1.8):
+    """First guesses for the bias block's nodes that the block has (from an all-zero guess
+    Newton's first steps overflowed the xhigh_po body expression in the level-shifter chain,
+    pump bench; with no guess for the reference divider and the fast-start latch each operating
+    point of an ISF run took true gmin stepping, 72 against 41 s a run with these, tt, scratch)."""
     body = re.search(r"(?ims)^\.subckt\s+citrell_bias\s.*?^\.ends", netlist_text)
-    guesses = {"sn": 0.3, "snm": 0.2, "snn": 0.1}
+    guesses = {"sn": 0.3, "snm": 0.2, "snn": 0.1,
+               "x": 0.842 * vdd, "r": 0.842 * vdd, "rtap": 0.842 * vdd, "top": vdd,
+               "q": 0.458 * vdd, "sw": 0.458 * vdd, "tm": vdd, "tc": vdd, "fast": 0.0, "fastb": vdd,
+               "y": 0.85, "yf": 0.85, "ndq": 0.79, "nd": 0.79, "qt": 0.63, "qp": 0.77,
+               "o1": vdd - 0.68, "o2": vdd - 0.75, "ot": 0.74}
     have = [n for n in guesses if body and re.search(rf"(?m)\s{n}(\s|$)", body[0])]
-    return ".nodeset " + " ".join(f"v(xbias.{n})={guesses[n]}" for n in have) if have else "* no first guesses"
+    return ".nodeset " + " ".join(f"v(xbias.{n})={guesses[n]:.3f}" for n in have) if have else "* no first guesses"
 
 
 # --- the filter from its .ac
@@ -1099,7 +1104,7 @@ def pump_noise_session(c, code, vcp, folder):
         "cl_vtune vtune 0 100f",
         "cl_nbias nbias 0 100f",
         "cl_pre vpreset 0 30f",
-        bias_nodesets(c["netlist"].read_text()),
+        bias_nodesets(c["netlist"].read_text(), c["vdd"]),
         ".control", "set num_threads=1", f"option temp={c['temp']}",
         f"noise v(nzcp) vvc dec {per_decade} {lo:g} {hi:g}", "setplot noise1",
         "wrdata pump_noise.txt onoise_spectrum", "quit", ".endc", ".end",

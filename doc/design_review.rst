@@ -199,6 +199,36 @@ what it shows; nothing here was judged by reading alone.
      - xhigh_po out of the loop's analog path; ladders sized against runaway
      - loop bench also settles from a frequency error at its start, every corner
      - loop bench settles from a 1 MHz error and 1 ns at tt, ss_hot, ff_cold (settle_freq_ok 1; row loop_settle_freq in CI)
+   * - E1
+     - the jitter estimate leaves out the bias block: vtune and nbias put 38.6 ps into the ring over 1-20 MHz at tt (the PTAT mirror's flicker times the temperature term's 6.8), against the 3.04 ps printed
+     - A
+     - the bias block's .noise at the lock point, with the ring's sensitivity to vtune and nbias from the same bench, in the estimate at every corner; the block mended (references from a divider of one resistor family, 5 M filters with a fast start, the temperature term's mirror gate filtered, long devices where flicker enters)
+     - row random_jitter (model bench rj_ps at tt, each source's share printed at every corner)
+     - runs in CI: rj_ps 6.14 / 9.09 / 5.42 ps at tt / ss_hot / ff_cold, the bias block 5.38 / 8.71 / 4.15 of it (38.7 / 48.2 / 33.9 before the mend; model bench, signoff sim on f769a20); the block's 5 ps budget missed by 0.38 ps (pending bias-noise-budget)
+   * - E2
+     - the model bench picks the pump code from each code's measured current, where the logic holds only the cell's law; the gain target sat 13-15% high
+     - A
+     - the code by calibration.pump_range's law from the Kvco count, as the logic will; the gain target set on the bench's cases (3.76 uA x 100 MHz/V)
+     - rows bandwidth (lowest and highest case) and peaking on the law's codes, calibration at -40 / 27 / 125 C crossed with running there, both spread ends
+     - runs in CI: codes 1/1/1, 0/1/1, 2/1/2 (calibrated at -40 / 27 / 125 C); bandwidth 259.2-294.0 / 249.7-286.9 / 237.2-331.1 kHz, peaking 1.29 / 1.17 / 1.57 dB at tt / ss_hot / ff_cold, inside 231-354.5 kHz (model bench, signoff sim on f769a20)
+   * - E3
+     - the loop's gain near lock is 1.27-1.35x the pump's DC current (the PFD's reset comes sooner at small separations; the pump's current not settled within the pulse)
+     - A
+     - PFD whose two flops reset from delayed copies of their outputs and whose vcp-side windows close at one edge; pump cascode and switches at half width; the model takes the gain near lock
+     - row pump_gain_ratio (0.9-1.1); the loop bench's 30 ps step with model_agreement the worse of the two steps
+     - runs in CI: pump bench gain_ratio 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold (1.29-1.34 before); {{E3}}
+   * - E4
+     - the worst bandwidth picked by ratio hides a case over 390 kHz behind one under 300
+     - B
+     - the lowest and the highest case printed, each judged against its end of the window
+     - tests/test_measure.py test_bandwidth_ends_show_both_ends_in_both_orders; row bandwidth, both ends
+     - runs in CI
+   * - E5
+     - node capacitance read over 15 ps of a 20 ps kick: q_max and the ISF figures about 20% high
+     - B
+     - read over the whole kick and 5 ps either side
+     - tests/test_measure.py test_node_capacitance_reads_the_whole_kick; tests/test_model_bench.py test_node_capacitance_on_the_bench_kick
+     - runs in CI: C_node 847 fF against 802 at tt (model bench)
    * - E6
      - the band search's first trial (band 32 at the preset) counts 1.61-2.14 GHz, where the divider was run to 1.5 GHz only; 2190 overflows an 11-bit counter
      - A
@@ -223,3 +253,21 @@ what it shows; nothing here was judged by reading alone.
      - the drawn ring's configuration runs only band 63 at 1.5 V and band 0 at 0.3 V; the trim from the pump bench's held-vcp runs; faults aimed at short benches
      - CI's CPU and wall time in every landing's record; bench costs in doc/bench-cost.md
      - the layout, trim and later faults are not built; their cost is recorded when they land
+   * - E10
+     - the bias cell's xcnb and xcvp hold nbias and vpreset with a drain junction (12.7 fF for 1.56 pF); the spur rows' pending reasons named the trim RTL; lock_freq cannot fail while lock_phase holds
+     - C
+     - xcnb and xcvp as gate capacitors; the spur's pending reasons name the pump bench's trim and ripple FFT; lock_freq kept as a row and read as a consequence of lock_phase (with the error within 50 ps at both ends of the window the frequency is within 0.1 MHz)
+     - model bench (the bias's .noise with the gate capacitors); signoff/pending; rows lock_phase and lock_freq
+     - runs in CI; the spur is not built (pending ref_spur, ref_spur_mismatch)
+   * - E11
+     - the loop bench fails on a run that locked when its record ends before the next divided edge; the settling length clipped at 25 us without a word; the static offset hidden in the settling tail
+     - B
+     - every record ends 12 ns after a reference edge; a clipped length fails or is lengthened; the static offset from a 200-cycle run started in lock, printed at every corner
+     - tests/test_lock.py test_a_record_ending_12_ns_after_a_reference_edge_measures_either_sign; tests/test_loop_checks.py test_a_slow_loop_is_lengthened_past_25_us_not_clipped and test_static_offset_where_the_run_comes_to_rest; loop bench static_offset_ps
+     - runs in CI: {{E11}}
+   * - E12
+     - the ring's switch nets carry no wire and a single stripe's drain area; drift read at -40 and 125 C only; Kvco ratio read 50 ns after each vc step
+     - B
+     - wire loads and fingered drain areas on sp, sn and t (pairs at 320 um); drift as the largest minus the smallest over -40, 27 and 125 C; Kvco read after 150 ns
+     - ring bench: rows ring_drift, ring_qmax, ring_kvco_temp
+     - runs in CI: drift 0.71 / 1.09 / 0.55%, q_max 0.621 / 0.726 / 0.516 pC, Kvco ratio 0.930 / 1.011 / 0.838 (pending ring_kvco_temp at ff_cold; ring bench, signoff sim on 32bef9d)

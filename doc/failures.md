@@ -527,3 +527,45 @@ otherwise.
   but 200 CPU-minutes: every bench's CPU time rose 13-18%, the unchanged ring bench's too, with
   more ngspice processes than cores. Cause: oversubscribed cores cost CPU time, which is CI's
   budget. Fix: none yet; the bench is back to one run after another (pending ci-wall).
+
+## Third review: the bias block's noise, the pump's gain near lock, the gain target
+
+- The random jitter left out the bias block (third review E1): with the block's .noise at the lock
+  point and the ring's measured sensitivity to vtune and nbias in the model bench, rj_ps read
+  38.7 / 48.2 / 33.9 ps at tt / ss_hot / ff_cold against the row's 12 (80% of it at tt the PTAT
+  section: the temperature term I_T = 6.8 I_P - 1.4 Iref carries the PTAT mirror's flicker times
+  6.8). Cause: mirrored currents into resistors set the replica's references, and every static
+  gate line carried its mirror's noise unfiltered. Fix (32bef9d): the replica's references from a
+  divider of one resistor family off vdd; r, the OTA3 tail's gate and the temperature term's
+  mirror gate behind 5 M of res_high_po and gate capacitance, shorted by a fast-start latch; the
+  tail replica as four long-gate devices in series; OTA2's pair 16/1; the base conductance a
+  resistor. rj_ps 6.14 / 9.09 / 5.42 ps (signoff sim, gain target 380), the bias block 5.38 /
+  8.71 / 4.15 of it. Tried in the block's own runs: L 20 on the latch's charging PMOS fails the
+  ss models' parameter checks (two L 8 in series taken); L 8 on the temperature mirror slowed y
+  at power-up (L 4 taken); a 48/2 OTA2 pair at twice the current cut the level shifter's noise
+  further but slowed the vc steps of the ring bench's sweep. The block's 5 ps budget at tt is
+  missed by 0.38 ps (pending bias-noise-budget).
+- The ring bench timed out on the mended bias (signoff sim, all three corners at once beside six
+  model runs, 30 minutes). Two causes: the bench's first guesses for the bias's replica nodes
+  (sw, r) were the first cut's, and the fast-start latch had none, so each operating point took
+  about 2,600 iterations of gmin stepping (44 with new guesses at tt, about 1,100 at ff_cold, where
+  dynamic gmin stepping still runs; ring_ends deck, scratch);
+  and the machine was loaded past its cores (a power-up run of the same deck takes 121 s on the
+  new bias and 124 s on the old one when two run alone, scratch). Fix: the guesses follow the
+  new nodes; the benches were rerun three at a time.
+- The loop's gain near lock was 1.29-1.34x the pump's DC current (third review E3; pump bench
+  near_lock_gain at code 0101). Fix (6e7b984): both flops reset from delayed copies of their
+  outputs, every vcp-side window closes at one edge from au, the pump's cascode and switches at
+  half width: gain_ratio 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold, pfd_pulse 181.6 /
+  246.6 / 141.1 ps (signoff sim). The untrimmed charge over the 8 tt mismatch samples now spreads
+  -0.170 to +0.330 fC (was -0.188 to +0.163): two samples lie outside the +-16% trim (pending
+  pump-mismatch).
+- A lock deck of the pump bench started with vcp at 0 V and its .ic ignored: after gmin and
+  source stepping failed, ngspice took the end of a transient ramp as the operating point and
+  went on without an error (scratch runs on a trial PFD). Fix: the pump bench fails a run whose
+  log says source stepping failed.
+- The gain target was set for the first cut's gain near lock (297, code 0 everywhere): on the
+  new pump the bandwidth spanned 216-275 kHz, below the 231 kHz of the row's window with 10%
+  margin at ff_cold (model bench, signoff sim). At 380 ff_cold calibrated at 125 C takes code 3
+  and reaches 358 kHz. Fix: 376, inside the 372.7-379.4 over which every corner's codes are the
+  same.
