@@ -216,7 +216,7 @@ what it shows; nothing here was judged by reading alone.
      - A
      - PFD whose two flops reset from delayed copies of their outputs and whose vcp-side windows close at one edge; pump cascode and switches at half width; the model takes the gain near lock
      - row pump_gain_ratio (0.9-1.1); the loop bench's 30 ps step with model_agreement the worse of the two steps
-     - runs in CI: pump bench gain_ratio 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold (1.29-1.34 before); {{E3}}
+     - runs in CI: pump bench gain_ratio 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold (1.29-1.34 before); model_agreement 6.82 / 9.36 / 4.95% (1 ns step 3.63 / 5.75 / 2.42%, 30 ps step 6.82 / 9.36 / 4.95%, gain that fits it 1.078 / 1.094 / 1.116; loop bench, signoff sim on f769a20; 22.8 / 29.0 / 22.2% on the first cut's pump)
    * - E4
      - the worst bandwidth picked by ratio hides a case over 390 kHz behind one under 300
      - B
@@ -264,7 +264,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - every record ends 12 ns after a reference edge; a clipped length fails or is lengthened; the static offset from a 200-cycle run started in lock, printed at every corner
      - tests/test_lock.py test_a_record_ending_12_ns_after_a_reference_edge_measures_either_sign; tests/test_loop_checks.py test_a_slow_loop_is_lengthened_past_25_us_not_clipped and test_static_offset_where_the_run_comes_to_rest; loop bench static_offset_ps
-     - runs in CI: {{E11}}
+     - runs in CI: static offset -15.6 / -15.8 / -12.6 ps, lock_phase 6.9 / 9.5 / 7.5 ps, settling run 16.95 / 22.79 / 12.18 us by its rule (loop bench, signoff sim on f769a20)
    * - E12
      - the ring's switch nets carry no wire and a single stripe's drain area; drift read at -40 and 125 C only; Kvco ratio read 50 ns after each vc step
      - B

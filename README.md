@@ -26,29 +26,29 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 
 | figure | tt (ss_hot, ff_cold) | limit | run |
 |---|---|---|---|
-| lock phase error, last 100 reference cycles | 14.0 ps (21.8, 5.0) | <= 50 ps | loop bench in the CI run of c6efbf5, composite settling run on the calibrated codes, started 1 ns and 1 MHz off; schematic |
+| lock phase error, last 100 reference cycles | 6.9 ps (9.5, 7.5) | <= 50 ps | loop bench, signoff sim on f769a20 at each corner, composite settling run on the calibrated codes, started 1 ns and 1 MHz off; schematic |
 | lock frequency | 1000.00 MHz at each | 999.9-1000.1 | same run |
-| calibrated band, pump code | 6, 4 (10, 4; 2, 5) | | loop bench, model/calibration.py on the transistor IP |
-| ten transistor cycles spread off and ten spread on: count errors; vc change with ref 400 ps ahead | 0 (0, 0); +0.70 mV (+0.44, +1.22) | 0; >= 0.1 mV | loop bench in the CI run, whole transistor loop with the co-simulated modulator |
-| model against transistors on the settling run's step | 4.1% (3.6, 5.2) | <= 20% | loop bench in the CI run |
-| power, loop in lock | 17.3 mW | <= 40 mW | loop bench in the CI run, tt |
-| ring range, band 0 at 0.3 V / band 63 at 1.5 V | 730 / 2803 MHz (654 / 2510, 856 / 3259) | <= 900 / >= 1100 | ring bench in the CI run |
-| ring drift, band of 1 GHz, vc 0.9 V, -40 to 125 C | 0.35% (0.19, 0.06) | <= 2% | ring bench |
-| ring swing, single-ended; q_max | 0.551 V, 0.60 pC (0.566, 0.71; 0.530, 0.51) | >= 0.5 V, >= 0.5 pC | ring bench |
-| Kvco at -40 over Kvco at 125 C | 0.912 (1.012, 0.840: misses at ff_cold) | 0.9-1.1 | ring bench |
-| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.725-0.855 V (0.713-0.813, 0.864-0.949) | 0.3-1.5 V | model bench in the CI run of c6efbf5 (model) |
-| peak spread | 0.513% (0.512, 0.515) | 0.45-0.55% | same (model) |
-| bandwidth, peaking (worst over calibration and run temperatures) | 340 kHz, 1.19 dB (361, 1.24; 221, 1.64) | 210-390 kHz, <= 2 dB | same (model) |
-| random jitter 1-20 MHz, spread on | 3.04 ps (an estimate from ISF and .noise: ring tail 46%, pair 38%, load 15%; the pump's and bias block's noise not in it yet) | <= 12 ps | same, tt (model) |
-| UP/DN pulse in lock | 188 ps (239, 153) | <= 250 ps | pump bench in the CI run |
+| calibrated band, pump code | 7, 1 (11, 1; 3, 3) | | loop bench, model/calibration.py on the transistor IP |
+| ten transistor cycles spread off and ten spread on: count errors; vc change with ref 400 ps ahead | 0 (0, 0); +0.53 mV (+0.36, +1.02) | 0; >= 0.1 mV | loop bench, whole transistor loop with the co-simulated modulator |
+| model against transistors, the worse of the 1 ns and 30 ps steps | 6.8% (9.4, 4.9) | <= 20% | loop bench (model Icp the pump's gain near lock) |
+| power, loop in lock | 18.0 mW | <= 40 mW | loop bench, tt |
+| ring range, band 0 at 0.3 V / band 63 at 1.5 V | 700 / 2742 MHz (629 / 2454, 822 / 3189) | <= 900 / >= 1100 | ring bench, signoff sim on 32bef9d at each corner |
+| ring drift, band of 1 GHz, vc 0.9 V, over -40, 27 and 125 C | 0.71% (1.09, 0.55) | <= 2% | ring bench |
+| ring swing, single-ended; q_max | 0.553 V, 0.62 pC (0.556, 0.73; 0.544, 0.52) | >= 0.5 V, >= 0.5 pC | ring bench |
+| Kvco at -40 over Kvco at 125 C | 0.930 (1.011, 0.838: misses at ff_cold) | 0.9-1.1 | ring bench |
+| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.792-0.905 V (0.771-0.935, 0.836-0.938) | 0.3-1.5 V | model bench, signoff sim on f769a20 at each corner (model) |
+| peak spread | 0.514% (0.514, 0.515) | 0.45-0.55% | same (model) |
+| bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 259-294 kHz, 1.29 dB (250-287, 1.17; 237-331, 1.57) | 210-390 kHz, <= 2 dB | same (model) |
+| random jitter 1-20 MHz, spread on | 6.14 ps (an estimate from ISF and .noise, every source that moves the ring: bias block 5.38 ps, of it the level shifter 4.38; ring tail 2.00, pair 1.82, load 1.14; pump 0.04) | <= 12 ps | same, tt (model); 9.09 / 5.42 ps at ss_hot / ff_cold |
+| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.078 (1.089, 1.069) | <= 250 ps; 0.9-1.1 | pump bench, signoff sim on 6e7b984 |
 | divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
 | modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
 
-Plots (doc/plots/, from the CI run of c6efbf5 at tt): ring_tuning.png (ring bench, schematic),
-model_tuning.png (tuning near 1 GHz at -40, 27 and 125 C) and model_noise.png (phase noise by
-source) from the model bench (model from schematic blocks), lock_transient.png (loop bench,
-schematic). The blocks at four corner crossings are in doc/crossings.md.
+Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning
+near 1 GHz at -40, 27 and 125 C, model bench) from the CI run of c6efbf5; model_noise.png (phase
+noise by source, model from schematic blocks, signoff sim of the model bench on f769a20);
+lock_transient.png (loop bench, schematic, CI run of c6efbf5). The blocks at four corner crossings are in doc/crossings.md.
 
 Open (signoff/pending): the calibration logic in RTL and its bench, the reference spur (needs
 the trim logic), the ring layout, the logic's flow, three of the four planted faults, the duty

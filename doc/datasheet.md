@@ -180,12 +180,27 @@ cells). The bias block's own budget is 5 ps at tt (pending bias-noise-budget). I
 published 1.86 / 1.72 / 1.00: the model normalises to q_max = C_node x peak-to-peak swing, so the
 ratios (1.18 : 1 : 0.76 at tt, 1.08 : 1 : 0.58 published) compare, the absolute values do not.
 
-LOOP_TABLE
+Loop bench (lock figures from the composite's settling run on the calibrated codes, started
+1 ns and 1 MHz off; count and sign from the whole transistor loop; model agreement against the
+model built from the bench's own figures with Icp the pump's gain near lock, the worse of the
+settling run's 1 ns step and a 30 ps step after its window):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| calibrated band, pump code; Kvco count (MHz/V) | 7, 1; 102.5 | 11, 1; 105.8 | 3, 3; 88.7 |
+| vc at lock (V); pump current (uA); gain near lock over DC | 0.911; 3.97; 1.074 | 0.816; 3.29; 1.094 | 0.881; 5.61; 1.058 |
+| lock phase error, peak (ps), last 100 cycles; static offset from a run started in lock (ps) | 6.9; -15.6 | 9.5; -15.8 | 7.5; -12.6 |
+| count errors, ten cycles spread off + ten spread on | 0 + 0 | 0 + 0 | 0 + 0 |
+| vc change over ten cycles, ref 400 ps ahead, spread off (mV) | +0.53 | +0.36 | +1.02 |
+| model against transistors: 1 ns step / 30 ps step (% of the step); gain that fits the 30 ps step | 3.63 / 6.82; 1.078 | 5.75 / 9.36; 1.094 | 2.42 / 4.95; 1.116 |
+| settling run before its window (us) | 16.95 | 22.79 | 12.18 |
+| power, loop in lock (mW) | 18.00 | 18.64 | 18.16 |
 
 Plots (doc/plots/): ring_tuning.png (every band, ring bench, schematic, CI run of c6efbf5);
 model_tuning.png (the bands near 1 GHz at -40, 27 and 125 C, model bench, CI run of c6efbf5);
 model_noise.png (phase noise by source at tt, model from schematic blocks, signoff sim of the
-model bench on f769a20); lock_transient.png (loop bench, schematic, CI run of c6efbf5).
+model bench on f769a20); lock_transient.png (loop bench, schematic, CI run of c6efbf5, on the
+cells before this round).
 
 ## Known limits of this cut
 

@@ -569,3 +569,10 @@ otherwise.
   margin at ff_cold (model bench, signoff sim). At 380 ff_cold calibrated at 125 C takes code 3
   and reaches 358 kHz. Fix: 376, inside the 372.7-379.4 over which every corner's codes are the
   same.
+- The loop bench's cost rose: loop_cpu_s 3620 / 3705 / 3417 at tt / ss_hot / ff_cold (signoff sim
+  on f769a20, the three beside the model bench and the CI run, load 6-10 on 8 cores) against
+  1045-1442 before; the settling run 0.92 / 0.91 CPU-s a reference cycle at tt / ff_cold against
+  0.37-0.42. A 0.6 us piece of the tt settling deck (scratch, three runs at once): 76.9 s on this
+  round's cells, 69.4 s with the first bias, 66.1 s with the first PFD and pump: the cells account
+  for about 1.2x of it, the machine's load for the rest. Open: the settling run's cost against
+  CI's budget.
