@@ -7,8 +7,11 @@ idle core. The whole CI run's time is in the closing record of each landing.
 | bench | CPU minutes a corner | runs a CI (corners + samples) | where measured |
 |---|---|---|---|
 | ring | 11.8 / 10.6 / 14.2 (tt / ss_hot / ff_cold); at ss_hot: band ends 255 s, the two 0.9 V sessions 53 s, the two temperature runs 149 + 144 s, saturation 15 s; 12-13.5 at each of the four crossings | 3 | signoff sim of the ring bench with citrell_ring of bd204f2 |
+| ring, this round (bias of 32bef9d) | over 30 minutes wall at each corner with three rings beside six model runs (load 7-9; signoff stopped them); three rings alone (load 3): ring_ends 14 minutes wall at tt | 3 | signoff sim, scratch folders; the whole CI run gives the cost on an even load |
 | pump | 3.9-4.6 at tt (236-273 CPU-s); a mismatch sample 0.75-1.0 (44-58 CPU-s: DC at three vcp and five held-vcp runs only); 4.3-4.9 at each crossing | 3 + 8 samples at tt | signoff sim of the pump bench, commits 5438d90 and 7f482a9 |
 | mmd | about 5 | 3 | mmd bench at the four crossings (doc/crossings.md) |
 | loop | 19.1 / 22.3 / 20.2 (tt / ss_hot / ff_cold; 17.1-18.0 on a less loaded machine); the settling run 620-870 CPU-s of it, the 65 ns ring runs 187-229 | 3 | signoff sim of the loop bench, commit d94f55f; doc/loop-cost.md |
+| loop, this round (cells of f769a20) | 60.3 / 61.7 / 57.0 (3620 / 3705 / 3417 CPU-s, load 6-10); the settling run 2020 / 2457 / 1560 CPU-s (0.92 / 0.91 CPU-s a reference cycle at tt / ff_cold) | 3 | signoff sim of the loop bench on f769a20 |
 | model | 7.2-7.8 / 7.7-7.8 / 7.6-8.5 (tt / ss_hot / ff_cold, two runs each of one bench, the CPU time rising with the machine's load; 22.4 / 22.3 / 21.0 in the CI run of d6f1f46); at tt each temperature's tuning run 97-107 s, the four ISF runs 22-24 s each, dc and filter 30 s, noise 5 s; a further tuning run (a band or vc that the first pass lacks; none at these corners) about 66 s for six points (scratch run, ss_hot, 125 C) | 3, and 3 for fault-circuit-1; its first tuning runs and ISF runs side by side were tried (commit f516fc3; tt: 2.97 minutes wall for 7.9 CPU-minutes, figures as in the CI run of c6efbf5), but in the whole of CI that raised every bench's CPU time by 13-18% (200 CPU-minutes against 176), so they run one after another, as in c6efbf5 | signoff sim of the model bench at each corner (load 5-7 on 8 cores), commits daa4d43 and b84af13 |
+| model, this round (cells of f769a20) | 18.0 / 19.5 / 18.9 (1081 / 1169 / 1137 CPU-s at tt / ss_hot / ff_cold, load 6-10); tuning 625-678 s, ISF 235-243 s, pump near-lock runs 99-191 s; with the bias first guesses of 69eaf89 1441 s at tt under load 9-11 | 3, and 3 for fault-circuit-1 | signoff sim of the model bench on f769a20 and 69eaf89 |
 | mash | under 1 | 1 | mash bench |
