@@ -67,9 +67,10 @@ puts in its place, and names the run of each figure:
 Ring, transistor and composite runs use KLU (ff_cold, the settling run's first 1.5 us: phase
 errors within 2 ps of the default solver's, 35% less CPU). The settling run goes side by side
 with the pump near lock, the transistor runs and the run started in lock, which go one after
-the other (two ngspice processes, one thread each; CITRELL_LOOP_JOBS=1 runs everything in
-turn). The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its
-recorded results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails
+the other (two ngspice processes, one thread each), when two of the bench's cores sat idle just
+before (model/ngspice.py idle_cores), else everything runs in turn (CITRELL_LOOP_JOBS=N sets
+it). The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its recorded
+results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails
 or calibration fails.
 """
 import concurrent.futures
@@ -889,7 +890,8 @@ def main():
           f"for the first {guard * 1e6:.3f} us (the model within {GUARD_BOUND * 1e12:g} ps)", flush=True)
     report({"settle_run_us": settle * 1e6, "settle_guard_us": guard * 1e6})
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("CITRELL_LOOP_JOBS", "2"))) as pool:
+    jobs = int(os.environ.get("CITRELL_LOOP_JOBS", "0")) or max(1, min(2, ngspice.idle_cores()))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start, settle, guard)
         other_job = pool.submit(second_thread, c, folder, cal, fit["vc_lock"])
         gain, offset = other_job.result()

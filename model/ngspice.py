@@ -59,22 +59,37 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 STAT = pathlib.Path("/proc/stat")
 
 
-def cpu_times(stat=STAT):
-    """(idle, total) jiffies of the machine from the 'cpu' line of /proc/stat; idle counts
-    iowait too."""
+def allowed_cpus():
+    """The cores this process may run on (its affinity; CI may hand a bench fewer than the machine has)."""
+    return sorted(os.sched_getaffinity(0))
+
+
+def cpu_times(stat=STAT, cpus=None):
+    """(idle, total) jiffies summed over the 'cpuN' lines of /proc/stat for N in CPUS (the
+    allowed cores by default); idle counts iowait too."""
+    cpus = allowed_cpus() if cpus is None else list(cpus)
     try:
-        line = pathlib.Path(stat).read_text().split("\n", 1)[0].split()
-        if line[0] != "cpu" or len(line) < 6:
-            raise ValueError(line[:2])
-        ticks = [int(x) for x in line[1:]]
-    except (OSError, ValueError, IndexError) as error:
-        raise SimulationFailed(f"cannot read the machine's CPU times from {stat}: {error}") from error
-    return ticks[3] + ticks[4], sum(ticks[:8])
+        lines = {}
+        for line in pathlib.Path(stat).read_text().splitlines():
+            words = line.split()
+            if words and re.fullmatch(r"cpu\d+", words[0]):
+                lines[int(words[0][3:])] = words
+        idle = total = 0
+        for n in cpus:
+            words = lines[n]
+            if len(words) < 9:
+                raise ValueError(words[:2])
+            ticks = [int(x) for x in words[1:9]]
+            idle += ticks[3] + ticks[4]
+            total += sum(ticks)
+    except (OSError, ValueError, IndexError, KeyError) as error:
+        raise SimulationFailed(f"cannot read the CPU times of cores {cpus} from {stat}: {error}") from error
+    return idle, total
 
 
 def idle_cores(sample_s=1.0, read=cpu_times, cores=None):
-    """How many of the machine's cores sat idle over SAMPLE_S seconds (rounded down)."""
-    cores = cores or os.cpu_count() or 1
+    """How many of the allowed cores sat idle over SAMPLE_S seconds (rounded down)."""
+    cores = cores or len(allowed_cpus()) or 1
     idle0, total0 = read()
     time.sleep(sample_s)
     idle1, total1 = read()

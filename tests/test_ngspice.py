@@ -65,22 +65,34 @@ def test_corner_outside_signoff_fails(monkeypatch):
         ngspice.corner()
 
 
-STAT_LINE = "cpu  100 0 50 800 50 0 0 0 0 0\ncpu0 1 2 3 4 5 6 7 8\n"
+STAT_LINE = ("cpu  101 2 53 804 55 6 7 8 0 0\n"
+             "cpu0 100 0 50 800 50 0 0 0 0 0\n"
+             "cpu1 1 2 3 4 5 6 7 8 0 0\n")
 
 
 def test_cpu_times_known_answer(tmp_path):
     path = tmp_path / "stat"
     path.write_text(STAT_LINE)
-    assert ngspice.cpu_times(path) == (850, 1000)
+    assert ngspice.cpu_times(path, [0]) == (850, 1000)
+    assert ngspice.cpu_times(path, [1]) == (9, 36)
+    assert ngspice.cpu_times(path, [0, 1]) == (859, 1036)
 
 
-@pytest.mark.parametrize("text", [None, "", "intr 1 2 3\n", "cpu 1 2 x 4 5 6\n"])
+def test_cpu_times_counts_only_the_allowed_cores(tmp_path):
+    path = tmp_path / "stat"
+    path.write_text(STAT_LINE)
+    assert ngspice.cpu_times(path, [1, 0]) == ngspice.cpu_times(path, [0, 1])
+    with pytest.raises(ngspice.SimulationFailed):
+        ngspice.cpu_times(path, [2])
+
+
+@pytest.mark.parametrize("text", [None, "", "intr 1 2 3\n", "cpu0 1 2 x 4 5 6 7 8\n", "cpu0 1 2 3 4\n"])
 def test_cpu_times_missing_or_garbled_fails(tmp_path, text):
     path = tmp_path / "stat"
     if text is not None:
         path.write_text(text)
     with pytest.raises(ngspice.SimulationFailed):
-        ngspice.cpu_times(path)
+        ngspice.cpu_times(path, [0])
 
 
 @pytest.mark.parametrize("idle_share, cores, expected", [(0.75, 8, 6), (0.1, 8, 0), (1.0, 2, 2), (0.49, 2, 0)])
