@@ -1,0 +1,310 @@
+`timescale 1ns / 1ps
+// Calibration and run sequencer.
+module citrell_seq #(
+    parameter int BIAS_SETTLE   = 2000,  // ref cycles after the bias's pd pulse
+    parameter int PD_PULSE      = 16,    // ref cycles of pd high
+    parameter int LOCK_WINDOWS  = 32,    // windows of 1024 cycles allowed for lock
+    parameter int RETRIES       = 3,     // recalibrations before cal_fail
+    parameter int QUIET_CYCLES  = 256    // cycles of pfd_busy low before spread on
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+
+    // CONTROLS
+    input  logic        cal_enable,
+    input  logic        spread_enable,
+    input  logic        band_override,
+    input  logic        icp_override,
+    input  logic        trim_override,
+    input  logic        recalibrate,
+    input  logic        pfd_busy,
+
+    // ENGINES
+    output logic        band_search,     // one-cycle starts
+    output logic        band_kvco,
+    output logic        band_cancel,
+    input  logic        band_done,
+    input  logic        band_fail,
+    input  logic [7:0]  band_reason,
+    input  logic [12:0] kvco_lo,
+    input  logic [12:0] kvco_hi,
+    output logic        trim_start,
+    output logic        trim_cancel,
+    output logic        trim_clear,
+    input  logic        trim_done,
+    input  logic        locked,
+    input  logic        div_dead,
+    output logic        lock_enable,
+    output logic        div_watch,
+    output logic        spread_request,
+    output logic        spread_cancel,
+    input  logic        spread_on,
+
+    // ANALOG AND RATIO
+    output logic [3:0]  icp_code,
+    output logic        preset_en,
+    output logic        pd,
+    output logic        cp_en,
+    output logic        pfd_en,
+    output logic        div_rstb,
+    output logic        recentre,
+
+    // STATUS
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        lost,            // one cycle per lost lock
+    output logic [3:0]  state_code,
+    output logic [2:0]  retries,
+    output logic [7:0]  reason
+);
+
+`include "citrell_pump_range.svh"
+
+  localparam logic [15:0] SETTLE_LAST  = 16'(BIAS_SETTLE - 1);
+  localparam logic [15:0] PD_LAST      = 16'(PD_PULSE - 1);
+  localparam logic [15:0] LOCK_LAST    = 16'(LOCK_WINDOWS * 1024 - 1);
+  localparam logic [2:0]  RETRY_LIMIT  = 3'(RETRIES);
+  localparam logic [8:0]  QUIET_LAST   = 9'(QUIET_CYCLES - 1);
+
+  localparam logic [7:0]  FAIL_LOCK    = 8'd6;
+  localparam logic [7:0]  FAIL_NO_DIV  = 8'd7;
+
+  typedef enum logic [3:0] {
+    IDLE        = 4'd0,
+    POWER_DOWN  = 4'd1,
+    BIAS_WAIT   = 4'd2,
+    BAND_SEARCH = 4'd3,
+    KVCO_COUNT  = 4'd4,
+    PUMP_RANGE  = 4'd5,
+    LOCK_WAIT   = 4'd6,
+    TRIM        = 4'd7,
+    RECENTRE    = 4'd8,
+    SPREAD_WAIT = 4'd9,
+    RUN         = 4'd10,
+    SPREAD_STOP = 4'd11,
+    FAILED      = 4'd12
+  } state_t;
+
+  state_t      state;
+  logic [15:0] timer;
+  logic [8:0]  quiet;
+  logic [1:0]  busy_s;
+  logic        enable_q;
+  logic        in_lock;
+  logic        released;
+  logic [12:0] kvco_difference;
+
+  // ---------------------------------------------------------------- PFD BUSY SYNCHRONISER
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) busy_s <= 2'b00;
+    else        busy_s <= {busy_s[0], pfd_busy};
+
+  assign kvco_difference = kvco_hi - kvco_lo;
+
+  assign in_lock  = (state == TRIM) || (state == RECENTRE) || (state == SPREAD_WAIT) ||
+                    (state == RUN) || (state == SPREAD_STOP);
+  assign released = (state == LOCK_WAIT) || in_lock;
+
+  // ---------------------------------------------------------------- STATE MACHINE
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      state        <= IDLE;
+      timer        <= '0;
+      quiet        <= '0;
+      enable_q     <= 1'b0;
+      band_search  <= 1'b0;
+      band_kvco    <= 1'b0;
+      band_cancel   <= 1'b0;
+      trim_start   <= 1'b0;
+      trim_cancel   <= 1'b0;
+      trim_clear   <= 1'b0;
+      spread_cancel <= 1'b0;
+      recentre     <= 1'b0;
+      icp_code     <= 4'd1;
+      cal_fail     <= 1'b0;
+      lost         <= 1'b0;
+      retries      <= '0;
+      reason       <= '0;
+    end else begin
+      enable_q     <= cal_enable;
+      band_search  <= 1'b0;
+      band_kvco    <= 1'b0;
+      band_cancel   <= 1'b0;
+      trim_start   <= 1'b0;
+      trim_cancel   <= 1'b0;
+      trim_clear   <= 1'b0;
+      spread_cancel <= 1'b0;
+      recentre     <= 1'b0;
+      lost         <= 1'b0;
+
+      if (!cal_enable) begin
+        state        <= IDLE;
+        band_cancel   <= 1'b1;
+        trim_cancel   <= 1'b1;
+        spread_cancel <= 1'b1;
+      end else if (recalibrate || !enable_q) begin
+        // Start from the pd pulse with a clean record
+        state        <= POWER_DOWN;
+        timer        <= PD_LAST;
+        cal_fail     <= 1'b0;
+        retries      <= '0;
+        reason       <= '0;
+        band_cancel   <= 1'b1;
+        trim_clear   <= 1'b1;
+        spread_cancel <= 1'b1;
+      end else if (in_lock && !locked) begin
+        // Lost lock: spread off at once and recalibrate
+        state        <= POWER_DOWN;
+        timer        <= PD_LAST;
+        lost         <= 1'b1;
+        retries      <= '0;
+        trim_clear   <= 1'b1;
+        spread_cancel <= 1'b1;
+      end else if (div_watch && div_dead) begin
+        // No DIV edge over a window: re-arm the bias
+        band_cancel   <= 1'b1;
+        trim_clear   <= 1'b1;
+        spread_cancel <= 1'b1;
+        if (retries == RETRY_LIMIT) begin
+          state    <= FAILED;
+          cal_fail <= 1'b1;
+          reason   <= FAIL_NO_DIV;
+        end else begin
+          state   <= POWER_DOWN;
+          timer   <= PD_LAST;
+          retries <= retries + 3'd1;
+        end
+      end else begin
+        case (state)
+          IDLE: ;
+
+          POWER_DOWN:
+            if (timer != 0) timer <= timer - 16'd1;
+            else begin
+              state <= BIAS_WAIT;
+              timer <= SETTLE_LAST;
+            end
+
+          BIAS_WAIT:
+            if (timer != 0) timer <= timer - 16'd1;
+            else if (!band_override) begin
+              state       <= BAND_SEARCH;
+              band_search <= 1'b1;
+            end else if (!icp_override) begin
+              state     <= KVCO_COUNT;
+              band_kvco <= 1'b1;
+            end else begin
+              state <= LOCK_WAIT;
+              timer <= LOCK_LAST;
+            end
+
+          BAND_SEARCH:
+            if (band_done) begin
+              if (band_fail) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+                reason   <= band_reason;
+              end else if (!icp_override) begin
+                state     <= KVCO_COUNT;
+                band_kvco <= 1'b1;
+              end else begin
+                state <= LOCK_WAIT;
+                timer <= LOCK_LAST;
+              end
+            end
+
+          KVCO_COUNT:
+            if (band_done) begin
+              if (band_fail) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+                reason   <= band_reason;
+              end else begin
+                state <= PUMP_RANGE;
+              end
+            end
+
+          PUMP_RANGE: begin
+            icp_code <= pump_range_code(kvco_difference);
+            state    <= LOCK_WAIT;
+            timer    <= LOCK_LAST;
+          end
+
+          LOCK_WAIT:
+            if (locked) begin
+              if (trim_override) begin
+                state <= RECENTRE;
+              end else begin
+                state      <= TRIM;
+                trim_start <= 1'b1;
+              end
+            end else if (timer != 0) begin
+              timer <= timer - 16'd1;
+            end else if (retries == RETRY_LIMIT) begin
+              state    <= FAILED;
+              cal_fail <= 1'b1;
+              reason   <= FAIL_LOCK;
+            end else begin
+              state   <= POWER_DOWN;
+              timer   <= PD_LAST;
+              retries <= retries + 3'd1;
+            end
+
+          TRIM:
+            if (trim_done) state <= RECENTRE;
+
+          // The FIFO is re-centred only while spread is off
+          RECENTRE: begin
+            recentre <= 1'b1;
+            quiet    <= '0;
+            state    <= SPREAD_WAIT;
+          end
+
+          SPREAD_WAIT:
+            if (busy_s[1]) quiet <= '0;
+            else if (quiet != QUIET_LAST) quiet <= quiet + 9'd1;
+            else if (spread_enable) state <= RUN;
+
+          RUN:
+            if (!spread_enable) state <= SPREAD_STOP;
+
+          // Spread ends at D = 0, then the FIFO is re-centred for the next start
+          SPREAD_STOP:
+            if (!spread_on) state <= RECENTRE;
+
+          FAILED: ;
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+
+  // ---------------------------------------------------------------- OUTPUTS
+  logic divider_on;
+
+  assign divider_on     = (state != IDLE) && (state != POWER_DOWN) && (state != BIAS_WAIT);
+  assign div_watch      = divider_on && (state != FAILED);
+  assign lock_enable    = released;
+  assign spread_request = (state == RUN);
+  assign state_code     = state;
+
+  // Decoded from the state and registered, so that no analog control glitches
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      pd        <= 1'b0;
+      preset_en <= 1'b1;
+      cp_en     <= 1'b0;
+      pfd_en    <= 1'b0;
+      div_rstb  <= 1'b0;
+      cal_done  <= 1'b0;
+    end else begin
+      pd        <= (state == POWER_DOWN);
+      preset_en <= !released;
+      cp_en     <= released;
+      pfd_en    <= released;
+      div_rstb  <= divider_on;
+      cal_done  <= (state == RECENTRE) || (state == SPREAD_WAIT) || (state == RUN) ||
+                   (state == SPREAD_STOP);
+    end
+
+endmodule
