@@ -71,14 +71,15 @@ module citrell_regs (
 
   assign wsigned = wdata;
 
-  always_comb begin
-    band_value   = (wdata > 16'd63) ? 6'd63 : wdata[5:0];
-    icp_value    = (wdata > 16'd15) ? 4'd15 : wdata[3:0];
-    trim_value   = (wsigned < -16'sd16) ? 5'b10000 :
-                   (wsigned > 16'sd15)  ? 5'b01111 : wdata[4:0];
-    n_int_value  = (wdata < 16'd4) ? 4'd4 : (wdata > 16'd15) ? 4'd15 : wdata[3:0];
-    step_value   = (wdata < 16'd1) ? 10'd1 : (wdata > 16'd1023) ? 10'd1023 : wdata[9:0];
-    depth_value  = (wdata > DEPTH_MAX) ? DEPTH_MAX : wdata;
+  assign band_value  = (wdata > 16'd63) ? 6'd63 : wdata[5:0];
+  assign icp_value   = (wdata > 16'd15) ? 4'd15 : wdata[3:0];
+  assign trim_value  = (wsigned < -16'sd16) ? 5'b10000 :
+                       (wsigned > 16'sd15)  ? 5'b01111 : wdata[4:0];
+  assign n_int_value = (wdata < 16'd4) ? 4'd4 : (wdata > 16'd15) ? 4'd15 : wdata[3:0];
+  assign step_value  = (wdata < 16'd1) ? 10'd1 : (wdata > 16'd1023) ? 10'd1023 : wdata[9:0];
+  assign depth_value = (wdata > DEPTH_MAX) ? DEPTH_MAX : wdata;
+
+  always_comb
     case (addr)
       A_BAND:  out_of_range = wdata > 16'd63;
       A_ICP:   out_of_range = wdata > 16'd15;
@@ -88,7 +89,6 @@ module citrell_regs (
       A_DEPTH: out_of_range = wdata > DEPTH_MAX;
       default: out_of_range = 1'b0;
     endcase
-  end
 
   // ---------------------------------------------------------------- WRITES
   logic clamped;

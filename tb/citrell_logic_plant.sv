@@ -23,23 +23,35 @@ module citrell_logic_plant (
   int  lock_delay     = 2000;    // ref cycles from release to lock
   bit  dead           = 1'b0;    // no divider output
   bit  slip_now       = 1'b0;    // drop lock while set
+  bit  no_lock        = 1'b0;    // never lock
+  int  gap_at         = 64;      // bands from here up are gap_mhz faster
+  real gap_mhz        = 0.0;
+  int  drop_band      = -1;      // this band is drop_mhz slower
+  real drop_mhz       = 0.0;
 
   real vc;
-  bit  in_lock;
+  bit  in_lock = 1'b0;
   int  released_cycles;
 
   function automatic real freq_at(input real v);
-    return f0_mhz + step_mhz * band + kvco_mhz_per_v * (v - 0.9);
+    return f0_mhz + step_mhz * band + kvco_mhz_per_v * (v - 0.9) + (band >= gap_at ? gap_mhz : 0.0) -
+           (band == drop_band ? drop_mhz : 0.0);
+  endfunction
+
+  function automatic bit reachable();
+    real a, b;
+    a = freq_at(0.3);
+    b = freq_at(1.5);
+    return (a <= 1000.0 && b >= 1000.0) || (a >= 1000.0 && b <= 1000.0);
   endfunction
 
   // Released but not locked: acquiring near 1000 MHz, or stuck at a rail
   function automatic real unlocked_freq();
-    if (freq_at(1.5) < 1000.0) return freq_at(1.5);
-    if (freq_at(0.3) > 1000.0) return freq_at(0.3);
-    return 990.0;
+    if (reachable()) return 990.0;
+    return freq_at(1.5);
   endfunction
 
-  always_comb
+  always @*
     case (psel)
       2'b00:   vc = 0.75;
       2'b10:   vc = 1.05;
@@ -51,8 +63,8 @@ module citrell_logic_plant (
     else if (released_cycles < 1000000) released_cycles <= released_cycles + 1;
   end
 
-  always_comb
-    in_lock = (released_cycles > lock_delay) && freq_at(0.3) <= 1000.0 && freq_at(1.5) >= 1000.0;
+  always @(posedge ref_clk)
+    in_lock <= (released_cycles > lock_delay) && !no_lock && reachable();
 
   // DIV: free-running at f / 10 open loop, on the reference's edges plus 1 ns in lock
   initial begin
