@@ -11,8 +11,9 @@ Band search (6 bits, counts of DIV edges over 1024 reference cycles at the centr
     (always a new count, though its trial may have been counted), and the nearer of the two
     to the target is kept (a tie keeps b).
     cal_fail: the search rails (b = 63 still slow, b = 0 still fast); the count does not rise
-    from b to b + 1 (review R1); the kept band misses by more than widest_step/2 + 2 counts
-    (widest_step in counts; by default the step measured from b to b + 1).
+    from b to b + 1 (review R1); the kept band misses the target by more than MISS_LIMIT counts,
+    a fixed bound from the band table (half the widest step + 2 counts). A bound from the step
+    between the visited bands can never fire, since the nearer band is always within half of it.
 Kvco count (two presets, CYCLES reference cycles each, counts of DIV edges):
     Kvco = (c_hi - c_lo) * N * fref / CYCLES / (v_hi - v_lo);  cal_fail if c_hi - c_lo <= 0.
 Pump range (4 bits): the code whose Icp(code) * Kvco is nearest the target by ratio,
@@ -40,6 +41,10 @@ IBIAS = 10e-6            # the pump's reference current (bias cell)
 # (ff_cold calibrated at 125 C takes code 3) 237-358 kHz, against the 231-354.5 kHz of the
 # row's window with 10% margin (model bench, signoff sim at each target).
 GAIN_TARGET = 3.76e-6 * 100e6
+# Band search miss bound in counts of 1024 cycles, the logic's MISS_LIMIT: half a 76-count step
+# + 2. The tt ring table's widest step at vc 0.9 V is 37 counts (band 1 to 2, 36.2 MHz), so the
+# bound holds for rings up to 2.05 times that fast.
+MISS_LIMIT = 40
 
 
 @dataclass
@@ -65,7 +70,7 @@ def _count(count_at, band, path):
     return value
 
 
-def band_search(count_at, bits=BAND_BITS, target=1024, widest_step=None):
+def band_search(count_at, bits=BAND_BITS, target=1024, miss_limit=MISS_LIMIT):
     """Binary search over BITS band bits on COUNT_AT(band) -> int; see the module's text."""
     top = (1 << bits) - 1
     path = []
@@ -87,9 +92,8 @@ def band_search(count_at, bits=BAND_BITS, target=1024, widest_step=None):
     if c_next <= c_b:
         return BandResult(band, path, True, f"count does not rise from band {band} ({c_b}) to {band + 1} ({c_next})")
     chosen, count = (band, c_b) if abs(c_b - target) <= abs(c_next - target) else (band + 1, c_next)
-    step = c_next - c_b if widest_step is None else widest_step
-    if abs(count - target) > step / 2 + 2:
-        return BandResult(chosen, path, True, f"band {chosen} misses by {count - target} counts (limit {step / 2 + 2:g})")
+    if abs(count - target) > miss_limit:
+        return BandResult(chosen, path, True, f"band {chosen} misses by {count - target} counts (limit {miss_limit:g})")
     return BandResult(chosen, path)
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.calibration import GAIN_TARGET, band_search, kvco_count, pump_law, pump_range, trim_sar
+from model.calibration import GAIN_TARGET, MISS_LIMIT, band_search, kvco_count, pump_law, pump_range, trim_sar
 
 STEP_MHZ = 17.0           # band step of the synthetic table
 COUNT_PER_HZ = 1024 / 1e9
@@ -62,8 +62,29 @@ def test_recount_not_above_the_band_fails():
 def test_non_monotone_table_misses():
     # a dip: band 32 (the first trial) runs 150 MHz slow, so the search goes up past the target
     line = table(1000 - 31.5 * 30.0, step=30.0)
-    r = band_search(lambda b: line(b) - (150 if b == 32 else 0), widest_step=30)
+    r = band_search(lambda b: line(b) - (150 if b == 32 else 0), miss_limit=30 / 2 + 2)
     assert r.cal_fail and "misses" in r.reason
+
+
+def test_dead_band_bit_misses_against_the_fixed_bound():
+    # band bit 2 has no effect: bands 12..15 run as 8..11, and the target sits at band 13.4
+    line = table(1000 - 13.4 * STEP_MHZ)
+    dead = lambda b: line(b & ~4)
+    r = band_search(dead, miss_limit=STEP_MHZ / 2 + 2)
+    assert r.cal_fail and "misses" in r.reason
+    assert [b for b, _ in r.path][-1] == 16
+    # the step between the visited bands 15 and 16 is 5 steps wide, so half of it never fires
+    assert abs(dead(r.band) - 1024) <= (dead(16) - dead(15)) / 2
+    assert not band_search(line, miss_limit=STEP_MHZ / 2 + 2).cal_fail
+
+
+def test_miss_limit_is_the_logic_bound():
+    assert MISS_LIMIT == 40
+    # band 3 of a 100 MHz-step table at 39.5 and at 44 counts above the target
+    near = band_search(table(1000 - 3 * 100.0 + 39.5 / 1.024, step=100.0))
+    assert near.band == 3 and not near.cal_fail and near.path[-1][1] == 1024 + 39
+    far = band_search(table(1000 - 3 * 100.0 + 44 / 1.024, step=100.0))
+    assert far.band == 3 and far.cal_fail and "misses" in far.reason
 
 
 def test_falling_table_fails():
@@ -71,10 +92,11 @@ def test_falling_table_fails():
     assert r.cal_fail
 
 
-def test_wide_residual_fails_against_widest_step():
-    r = band_search(table(1000 - 30.5 * 40.0, step=40.0), widest_step=17)
+def test_wide_residual_fails_against_the_bound():
+    r = band_search(table(1000 - 30.5 * 40.0, step=40.0), miss_limit=17 / 2 + 2)
     assert r.cal_fail and "misses" in r.reason
     assert not band_search(table(1000 - 30.5 * 40.0, step=40.0)).cal_fail
+    assert band_search(table(1000 - 3.5 * 100.0, step=100.0)).cal_fail
 
 
 @pytest.mark.parametrize("bad", [None, 3.5, -1, True])
