@@ -3,7 +3,7 @@
 module citrell_band #(
     parameter int PRESET_HOLD = 2560,   // ref cycles a preset is held before its count
     parameter int MISS_LIMIT  = 40,     // largest miss of the kept band, in counts
-    parameter int COUNT_GAP   = 8       // ref cycles from a band change to its count
+    parameter int COUNT_GAP   = 16      // ref cycles from a band change to its count
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,          // ref domain, already synchronised

@@ -282,6 +282,7 @@ module citrell_seq #(
   // ---------------------------------------------------------------- OUTPUTS
   logic divider_on;
 
+  // The divider runs from the band search on, since every count needs its edges.
   assign divider_on     = (state != IDLE) && (state != POWER_DOWN) && (state != BIAS_WAIT);
   assign div_watch      = divider_on && (state != FAILED);
   assign lock_enable    = released;

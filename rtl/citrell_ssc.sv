@@ -4,7 +4,7 @@ module citrell_ssc (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        request,        // spread wanted
-    input  logic        cancel,          // off at once, whatever D
+    input  logic        cancel,         // off at once, whatever D
     input  logic [9:0]  step,
     input  logic [15:0] depth,
     input  logic [3:0]  n_int_set,      // ratio with spread off
@@ -17,8 +17,8 @@ module citrell_ssc (
   localparam logic [3:0]  NINT_SSC  = 4'd9;
 
   // ---------------------------------------------------------------- PROFILE
-  logic [15:0] offset;                  // D, saturating, 0..depth
-  logic        deepening;                 // D growing, the output frequency falling
+  logic [15:0] offset;      // D, saturating, 0..depth
+  logic        deepening;   // D growing, the output frequency falling
   logic [9:0]  step_q;
   logic [15:0] depth_q;
   logic [9:0]  step_now;
