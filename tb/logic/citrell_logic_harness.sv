@@ -6,7 +6,7 @@ module citrell_logic_harness;
   localparam int TIME_BITS = 14;     // ps after the strobe
 
   logic         ref_clk = 1'b0;
-  logic         rstb = 1'b0;
+  logic         rstb;                // unknown until the bench drives it, so that its fall resets
   logic         div_clk = 1'b0;
   logic [3:0]   addr = 4'd0;
   logic [15:0]  wdata = 16'd0;

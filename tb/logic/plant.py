@@ -175,15 +175,15 @@ class Plant:
         self.frequency = 0.0
         self.guessed_ratios = 0   # second DIV edges in one cycle whose ratio was taken as n's last value
         self.strobe = 0
+        self.order_stuck = None   # a PFD order flop stuck at 0 or 1
 
     @property
     def vc(self):
         return self.nodes[2]
 
-    def loop(self, icp_code, n=CAL_RATIO):
-        """model.loop's Loop at the ring's local Kvco and the pump's current at ICP_CODE."""
-        band_kvco = self.kvco(self.last_band if hasattr(self, "last_band") else 0)
-        return Loop(icp=pump_law(icp_code) * self.icp_gain, kvco=band_kvco, n=n, filt=self.filt)
+    def loop(self, band, icp_code, n=CAL_RATIO):
+        """model.loop's Loop at the band's Kvco (chord over the vc range) and the pump's current."""
+        return Loop(icp=pump_law(icp_code) * self.icp_gain, kvco=self.kvco(band), n=n, filt=self.filt)
 
     def kvco(self, band):
         return (self.ring.frequency(band, VC_RANGE[1]) - self.ring.frequency(band, VC_RANGE[0])) / (
@@ -196,7 +196,6 @@ class Plant:
     # ------------------------------------------------------------------ ONE CYCLE
     def step(self, c):
         t0 = self.t
-        self.last_band = c.band
 
         # bias: pd holds the ring off, and it starts bias_start after pd falls
         if c.pd:
@@ -219,7 +218,15 @@ class Plant:
 
     def _divider(self, c, f):
         events, rises = [], []
-        ratio_now = c.n if c.div_rstb else CAL_RATIO
+        ratio_now = c.n
+        if not c.div_rstb:
+            # the divider is held: a DIV cycle starts afresh at release
+            if self.level:
+                events.append((0, 0))
+            self.level = 0
+            self.phase = 0.0
+            self.modulus = CAL_RATIO
+            return events, rises
         if f <= 0:
             return events, rises
         per_ps = f * 1e-12
@@ -289,6 +296,8 @@ class Plant:
             if self.up and self.dn and self.reset_at is None:
                 self.reset_at = now + self.reset_pulse_ps
         self.busy = busy
+        if self.order_stuck is not None:
+            self.order = self.order_stuck
         if closed:
             i_dn = pump_law(c.icp) * self.icp_gain
             i_up = i_dn * (1 + c.trim / 100 + self.mismatch)

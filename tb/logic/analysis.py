@@ -1,0 +1,147 @@
+import math
+
+from model import calibration
+
+BIAS_SETTLE = 2000
+PRESET_HOLD = 2560
+COUNT_GAP = 16           # ref cycles from a band change to its count
+SHORT = calibration.BAND_CYCLES
+LONG = calibration.KVCO_CYCLES
+SYNC = 3                 # a DIV count read at edge e holds the DIV edges before edge e - 3
+TRIM_SETTLE = 128        # cycles from a trim trial to its first vote
+VOTES = 256
+TRIAL = TRIM_SETTLE + 1 + VOTES - 1
+ORDER_LAG = 2            # a vote at edge v reads the order flop through two flops: the plant's cycle v - 2
+BAND_LAG = 1             # the band output is registered once more than the search's own band
+REASONS = {"slow": 1, "fast": 2, "does not rise": 3, "misses": 4}
+FAIL_KVCO, FAIL_LOCK, FAIL_NO_DIV = 5, 6, 7
+
+
+class TraceError(Exception):
+    """The logic's outputs do not show the step that the analysis looks for."""
+
+
+def changes(trace, name, start=0, end=None):
+    """[(START, value there)] and then (cycle, value) at each change of NAME before END; TRACE is
+    a list of (cycle, controls), one entry a change of any output."""
+    out = []
+    for cycle, c in trace:
+        if end is not None and cycle >= end:
+            break
+        value = getattr(c, name)
+        if cycle <= start:
+            out = [(start, value)]
+        elif not out or value != out[-1][1]:
+            out.append((cycle, value))
+    return out
+
+
+def value_at(trace, name, cycle):
+    value = None
+    for at, c in trace:
+        if at > cycle:
+            break
+        value = getattr(c, name)
+    return value
+
+
+def band_windows(trace, attempt):
+    """Count windows (first, last) of the band search started by the pd pulse at cycle ATTEMPT:
+    the first window closes one cycle before the first band change after the preset hold, each
+    later one opens COUNT_GAP cycles after the previous closed. Eight windows at most."""
+    pd_fall = next((cycle for cycle, value in changes(trace, "pd", attempt) if value == 0 and cycle > attempt), None)
+    if pd_fall is None:
+        raise TraceError(f"no pd pulse ends after cycle {attempt}")
+    earliest = pd_fall + BIAS_SETTLE + PRESET_HOLD + SHORT - 8
+    first = next((cycle for cycle, _ in changes(trace, "band", earliest)[1:]), None)
+    if first is None:
+        raise TraceError(f"the band does not change after cycle {earliest}")
+    close = first - BAND_LAG
+    windows = [(close - SHORT, close)]
+    for _ in range(7):
+        open_ = windows[-1][1] + COUNT_GAP
+        windows.append((open_, open_ + SHORT))
+    return pd_fall, windows
+
+
+def kvco_windows(trace, after):
+    """(lo window, hi window, psel changes seen) of the Kvco count that starts after cycle AFTER."""
+    seen = changes(trace, "psel", after)
+    to_lo = next((cycle for cycle, value in seen if value == 0 and cycle > after), None)
+    if to_lo is None:
+        raise TraceError(f"psel never selects the low preset after cycle {after}")
+    lo = (to_lo + PRESET_HOLD, to_lo + PRESET_HOLD + LONG)
+    hi = (lo[1] + PRESET_HOLD, lo[1] + PRESET_HOLD + LONG)
+    return lo, hi, seen
+
+
+def window_count(plant, window, rise_ps):
+    """DIV edges that the logic's count over WINDOW holds, from the plant's own edges."""
+    first, last = window
+    return plant.count_rises(rise_ps(first - SYNC), rise_ps(last - SYNC))
+
+
+def reason_code(text):
+    for key, code in REASONS.items():
+        if key in text:
+            return code
+    raise ValueError(f"no reason code for {text!r}")
+
+
+def held_cycles(trace, window, tau_s, period_s=10e-9):
+    """Cycles from the last change of preset_en or psel before the window's first counted edge,
+    and the cycles that six time constants of the preset path take."""
+    start = window[0] - SYNC
+    last = 0
+    for name in ("preset_en", "psel"):
+        for cycle, _ in changes(trace, name, 0, start + 1):
+            last = max(last, cycle)
+    return start - last, math.ceil(6 * tau_s / period_s)
+
+
+def trim_trials(offset_pct, bits=5, votes=256):
+    """calibration.trim_sar on a loop whose static phase offset has the sign of t/100 + OFFSET_PCT
+    / 100 (order 1 while UP is too strong): (result, the trims tried in order)."""
+    asked = []
+
+    def order_at(trim):
+        if not asked or asked[-1] != trim:
+            asked.append(trim)
+        return trim + offset_pct > 0
+
+    return calibration.trim_sar(order_at, bits=bits, votes=votes), asked
+
+
+def trim_votes(trace, after):
+    """(trial trims seen, [(first, last) cycles of the plant's order bits each trial votes on])
+    for the trim that starts after cycle AFTER. The first trial (trim 0) is seen by the first
+    change of the trim output, one cycle after its decision."""
+    seen = changes(trace, "trim", after)
+    if len(seen) < 2:
+        raise TraceError(f"the trim output does not change after cycle {after}")
+    start = seen[1][0] - 1 - TRIAL
+    trials = [seen[0][1]] + [value for _, value in seen[1:]]
+    windows = []
+    for k in range(len(trials)):
+        first_vote = start + k * TRIAL + TRIM_SETTLE + 1
+        windows.append((first_vote - ORDER_LAG, first_vote - ORDER_LAG + VOTES))
+    return trials, windows
+
+
+def trim_against_model(order_log, trials, windows, bits=5):
+    """calibration.trim_sar on the plant's order bits in the logic's vote windows: (result, the
+    trials it asked for, mismatches between them and TRIALS)."""
+    asked, stream = [], []
+
+    def order_at(trim):
+        if not stream:
+            asked.append(trim)
+            k = len(asked) - 1
+            if k >= len(windows):
+                raise TraceError(f"the model asks for trial {k + 1}; the logic ran {len(windows)}")
+            first, last = windows[k]
+            stream.extend(order_log[first:last])
+        return stream.pop(0)
+
+    result = calibration.trim_sar(order_at, bits=bits, votes=VOTES)
+    return result, asked

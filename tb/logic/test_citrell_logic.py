@@ -1,0 +1,513 @@
+import math
+import os
+import pathlib
+import sys
+
+import cocotb
+
+ROOT = pathlib.Path(os.environ.get("CITRELL_ROOT", pathlib.Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb/logic"))
+
+import analysis  # noqa: E402
+from bench import Bench, rise_ps  # noqa: E402
+from model import calibration  # noqa: E402
+from plant import VC_RANGE, Plant, Ring, RingTable  # noqa: E402
+
+TABLE = RingTable.read(ROOT / "tests/cases/ring_tuning_tt.csv")
+MISMATCH = 0.043                 # the pump's UP over DN, less one, before trim
+CAL_CYCLES = 60_000              # pd pulse to lock, trim and spread, with margin
+TRIANGLE = 2 * 1587
+
+# REGISTER MAP
+CTRL, BAND_SET, ICP_SET, TRIM_SET, N_INT, STEP, DEPTH = range(7)
+STATUS, RESULT, COUNT, KVCO_LO, KVCO_HI, RESULT_TRIM, FLAGS = range(7, 14)
+RESETS = {CTRL: 0x0003, BAND_SET: 32, ICP_SET: 1, TRIM_SET: 0, N_INT: 10, STEP: 33, DEPTH: 52371}
+OUTPUT_RESETS = {"band": 32, "icp": 1, "trim": 0, "preset_en": 1, "psel": 1, "pd": 0, "cp_en": 0,
+                 "pfd_en": 0, "div_rstb": 0, "cal_done": 0, "cal_fail": 0, "locked": 0,
+                 "spread_on": 0, "trim_flag": 0}
+
+
+def signed5(value):
+    value &= 0x1F
+    return value - 32 if value & 0x10 else value
+
+
+def ended(b):
+    return b.now.cal_fail or (b.now.cal_done and b.now.locked)
+
+
+def spreading(b):
+    return b.now.cal_fail or b.now.spread_on
+
+
+async def start(dut, case, ring, **plant):
+    plant.setdefault("mismatch", MISMATCH)
+    b = Bench(dut, Plant(ring, **plant), case)
+    vc_log = []
+    order_log = []
+    b.hooks.append(lambda bench: (vc_log.append(bench.plant.vc), order_log.append(bench.plant.order)))
+    b.vc_log = vc_log
+    b.order_log = order_log
+    await b.reset()
+    return b
+
+
+def last_pd_pulse(b, before=None):
+    pulses = [cycle for cycle, value in analysis.changes(b.trace, "pd", 0, before) if value == 1 and cycle > 0]
+    return pulses[-1] if pulses else None
+
+
+async def check_calibration(b, attempt, expect_fail_reason=None):
+    """Compares the calibration started by the pd pulse at ATTEMPT with model/calibration.py on
+    the plant's own DIV edges in the logic's count windows: band path, chosen band, counts,
+    Kvco counts, pump code and cal_fail with its reason. Returns the model's band result."""
+    trace, plant = b.trace, b.plant
+    try:
+        pd_fall, windows = analysis.band_windows(trace, attempt)
+    except analysis.TraceError as error:
+        b.check(False, f"band search not seen: {error}")
+        return None
+    used = []
+
+    def count_at(band):
+        k = len(used)
+        window = windows[k]
+        seen = analysis.value_at(trace, "band", window[0] + analysis.BAND_LAG + 1)
+        b.check(seen == band, f"trial {k}: logic counts band {seen}, model band {band}")
+        count = analysis.window_count(plant, window, rise_ps)
+        used.append((band, count, window))
+        return count
+
+    result = calibration.band_search(count_at)
+    b.log_path = [(band, count) for band, count, _ in used]
+    b.dut._log.info("%s: band path %s -> band %d%s", b.case, b.log_path, result.band,
+                    f" ({result.reason})" if result.cal_fail else "")
+
+    # preset held at least six time constants before each count (review D12)
+    for band, _, window in used:
+        held, needed = analysis.held_cycles(trace, window, plant.tau)
+        b.check(held >= needed, f"band {band}: preset held {held} cycles before its count, {needed} needed")
+
+    last_close = used[-1][2][1]
+    chosen_seen = analysis.value_at(trace, "band", last_close + analysis.BAND_LAG + 2)
+    if result.cal_fail:
+        reason = analysis.reason_code(result.reason)
+        await b.run(50)
+        b.check(b.now.cal_fail == 1, f"model: {result.reason}; logic shows no cal_fail")
+        flags = await b.read(FLAGS)
+        b.check(flags >> 8 == reason, f"cal_fail reason {flags >> 8}, model {reason} ({result.reason})")
+        if expect_fail_reason is not None:
+            b.check(reason == expect_fail_reason, f"model's reason {reason}, case wants {expect_fail_reason}")
+        return result
+    if expect_fail_reason is not None:
+        b.check(False, f"model calibrates band {result.band}; case wants cal_fail {expect_fail_reason}")
+    b.check(chosen_seen == result.band, f"chosen band {chosen_seen}, model {result.band}")
+
+    # Kvco count and pump code
+    try:
+        lo, hi, psel_seen = analysis.kvco_windows(trace, last_close)
+    except analysis.TraceError as error:
+        b.check(False, f"Kvco count not seen: {error}")
+        return result
+    to_hi = next((cycle for cycle, value in psel_seen if value == 2), None)
+    back = next((cycle for cycle, value in psel_seen if value == 1 and to_hi and cycle > to_hi), None)
+    b.check(to_hi == lo[1], f"high preset at cycle {to_hi}, the low count closes at {lo[1]}")
+    b.check(back == hi[1], f"centre preset at cycle {back}, the high count closes at {hi[1]}")
+    counts = {}
+
+    def count_at_vc(v, cycles):
+        window = lo if v == 0.75 else hi
+        held, needed = analysis.held_cycles(trace, window, plant.tau)
+        b.check(held >= needed, f"preset {v} V held {held} cycles before its count, {needed} needed")
+        settled = abs(b.vc_log[window[0] - analysis.SYNC] - v)
+        b.check(settled <= 0.3 * math.exp(-6), f"vc {settled * 1e3:.2f} mV from the {v} V preset at its count")
+        counts[v] = analysis.window_count(plant, window, rise_ps)
+        return counts[v]
+
+    kvco = calibration.kvco_count(count_at_vc)
+    registers = {}
+    for name, addr in (("count", COUNT), ("lo", KVCO_LO), ("hi", KVCO_HI), ("result", RESULT)):
+        registers[name] = await b.read(addr)
+    chosen_count = [count for band, count, _ in used if band == result.band][-1]
+    b.check(registers["count"] == chosen_count, f"result_count {registers['count']}, plant {chosen_count}")
+    b.check(registers["lo"] == counts[0.75], f"kvco_lo {registers['lo']}, plant {counts[0.75]}")
+    b.check(registers["hi"] == counts[1.05], f"kvco_hi {registers['hi']}, plant {counts[1.05]}")
+    b.check((registers["result"] & 0x3F) == result.band, f"result_band {registers['result'] & 0x3F}, model {result.band}")
+    if kvco.cal_fail:
+        await b.run(50)
+        b.check(b.now.cal_fail == 1, "model: Kvco count does not rise; logic shows no cal_fail")
+        flags = await b.read(FLAGS)
+        b.check(flags >> 8 == analysis.FAIL_KVCO, f"cal_fail reason {flags >> 8}, model {analysis.FAIL_KVCO}")
+        if expect_fail_reason is None:
+            b.check(False, "Kvco count failed")
+        result.kvco_failed = True
+        return result
+    code = calibration.pump_range(kvco.kvco_hz_per_v)
+    b.check((registers["result"] >> 8) & 0xF == code, f"pump code {(registers['result'] >> 8) & 0xF}, model {code}")
+    b.check(b.now.icp == code, f"icp output {b.now.icp}, model {code}")
+    b.dut._log.info("%s: Kvco counts %s (%.1f MHz/V), pump code %d", b.case, counts, kvco.kvco_hz_per_v / 1e6, code)
+    return result
+
+
+def check_trim(b, after, offset_pct, expect_flag=False):
+    """The trims tried and kept against calibration.trim_sar on the plant's own order bits in
+    the logic's vote windows, and the result within one step of the static offset's trim."""
+    try:
+        trials, windows = analysis.trim_votes(b.trace, after)
+        result, asked = analysis.trim_against_model(b.order_log, trials, windows)
+    except analysis.TraceError as error:
+        b.check(False, f"trim not seen: {error}")
+        return
+    b.check(asked == trials[:len(asked)], f"trims tried {trials}, model {asked}")
+    b.check(b.now.trim == result, f"trim {b.now.trim}, model {result}")
+    ideal, _ = analysis.trim_trials(offset_pct)
+    b.check(abs(b.now.trim - ideal) <= 1, f"trim {b.now.trim}, static offset's trim {ideal}")
+    b.check(b.now.trim_flag == int(expect_flag), f"trim_flag {b.now.trim_flag}, expected {int(expect_flag)}")
+    b.dut._log.info("%s: trims %s -> %d (static offset's %d)", b.case, trials, b.now.trim, ideal)
+
+
+async def full_start(dut, case, ring, settle=TRIANGLE, **plant):
+    """Cold start to spread on; checks against the model and a triangle in lock."""
+    b = await start(dut, case, ring, **plant)
+    done = await b.run(CAL_CYCLES, until=spreading)
+    attempt = last_pd_pulse(b)
+    b.check(attempt is not None, "no pd pulse at start-up")
+    result = await check_calibration(b, attempt or 0)
+    return b, done, result
+
+
+async def cold_start(dut, speed):
+    case = f"cold_start_{speed:.2f}".replace(".", "p")
+    ring = Ring(TABLE, speed=speed)
+    reachable = not calibration.band_search(lambda band: ring.count(band, 0.9, 1024)).cal_fail
+    b, done, result = await full_start(dut, case, ring)
+    if not reachable:
+        b.check(b.now.cal_fail == 1, "an unreachable ring did not end in cal_fail")
+        b.finish("cal_fail as the model")
+        return
+    b.check(done and b.now.spread_on == 1, f"spread not on after {b.cycle} cycles (cal_done {b.now.cal_done}, "
+                                            f"cal_fail {b.now.cal_fail}, locked {b.now.locked})")
+    b.check(b.now.cal_done == 1 and b.now.locked == 1, "not calibrated and locked")
+    release = analysis.changes(b.trace, "preset_en", 0)
+    released = [cycle for cycle, value in release if value == 0]
+    check_trim(b, released[-1] if released else 0, MISMATCH * 100)
+    mark = b.cycle
+    await b.run(TRIANGLE + 200)
+    locked = [v for _, v in analysis.changes(b.trace, "locked", mark)]
+    b.check(locked == [1], f"lock not held over a triangle of spread: {locked}")
+    vc = b.vc_log[mark:]
+    b.check(VC_RANGE[0] < min(vc) and max(vc) < VC_RANGE[1], f"vc {min(vc):.3f}..{max(vc):.3f} V at a rail")
+    b.check(b.plant.guessed_ratios == 0, f"{b.plant.guessed_ratios} DIV cycles with a guessed ratio")
+    b.finish(f"band {result.band if result else '-'}, trim {b.now.trim}, vc {min(vc):.3f}..{max(vc):.3f} V")
+
+
+# ---------------------------------------------------------------------- COLD STARTS
+@cocotb.test()
+async def cold_start_0p45(dut):
+    await cold_start(dut, 0.45)
+
+
+@cocotb.test()
+async def cold_start_0p75(dut):
+    await cold_start(dut, 0.75)
+
+
+@cocotb.test()
+async def cold_start_1p00(dut):
+    await cold_start(dut, 1.0)
+
+
+@cocotb.test()
+async def cold_start_1p30(dut):
+    await cold_start(dut, 1.3)
+
+
+# ---------------------------------------------------------------------- BAND SEARCH
+@cocotb.test()
+async def target_within_step(dut):
+    """The target at several places within one 17 MHz band step (review R2)."""
+    b = None
+    for place in (0.05, 0.3, 0.49, 0.51, 0.7, 0.95):
+        ring = Ring(RingTable.synthetic(1e9 - (21 + place) * 17e6, 17e6, 100e6))
+        if b is None:
+            b = await start(dut, "target_within_step", ring)
+        else:
+            b.plant.ring = ring
+            await b.write(CTRL, 0x0003 | 1 << 5)
+        mark = b.cycle
+        await b.run(20_000, until=lambda x: x.now.cal_fail or (x.now.psel == 2 and x.cycle > mark + 5000))
+        attempt = last_pd_pulse(b)
+        result = calibration.band_search(lambda band: ring.count(band, 0.9, 1024))
+        want = 21 if place < 0.5 else 22
+        b.check(result.band == want and not result.cal_fail, f"place {place}: model band {result.band}, nearer {want}")
+        await b.run(LONG_WAIT)
+        await check_calibration(b, attempt)
+    b.finish("6 places")
+
+
+LONG_WAIT = 2 * (2560 + 4096) + 100
+
+
+@cocotb.test()
+async def ring_too_slow(dut):
+    b, _, _ = await full_start(dut, "ring_too_slow", Ring(TABLE, speed=0.35))
+    b.check(b.now.cal_fail == 1, "no cal_fail")
+    b.finish("cal_fail, rail slow")
+
+
+@cocotb.test()
+async def ring_too_fast(dut):
+    b, _, _ = await full_start(dut, "ring_too_fast", Ring(TABLE, speed=1.45))
+    b.check(b.now.cal_fail == 1, "no cal_fail")
+    b.finish("cal_fail, rail fast")
+
+
+@cocotb.test()
+async def negative_kvco(dut):
+    """Frequency falling with vc (review R1): the Kvco count does not rise."""
+    ring = Ring(RingTable.synthetic(1e9 - 30.4 * 17e6, 17e6, -90e6))
+    b = await start(dut, "negative_kvco", ring)
+    await b.run(CAL_CYCLES, until=ended)
+    result = await check_calibration(b, last_pd_pulse(b) or 0, expect_fail_reason=analysis.FAIL_KVCO)
+    b.check(b.now.cal_fail == 1, "no cal_fail")
+    b.check(result is not None and getattr(result, "kvco_failed", False), "model's Kvco count did not fail")
+    b.finish("cal_fail, Kvco")
+
+
+@cocotb.test()
+async def dead_band_bit(dut):
+    """Band bit 2 has no effect, target in its hole (review E7)."""
+    ring = Ring(TABLE, speed=1.04, dead_bits=4)
+    b = await start(dut, "dead_band_bit", ring)
+    await b.run(CAL_CYCLES, until=ended)
+    result = await check_calibration(b, last_pd_pulse(b) or 0, expect_fail_reason=4)
+    b.check(b.now.cal_fail == 1, "no cal_fail")
+    b.finish(result.reason if result else "")
+
+
+@cocotb.test()
+async def counts_above_2047(dut):
+    """First trials above 2047 counts (review E6): band 32 counts 2369 at speed 1.3 of the table,
+    and past 4095 on a table whose upper half runs at 4.5-5 GHz: the counter saturates and the
+    search still finds the band."""
+    b, done, result = await full_start(dut, "counts_above_2047", Ring(TABLE, speed=1.3))
+    first = b.log_path[0] if getattr(b, "log_path", None) else (None, 0)
+    b.check(first[1] > 2047, f"first trial counts {first[1]}")
+    b.check(done and b.now.spread_on == 1 and result is not None and not result.cal_fail, "no spread after lock")
+
+    low = RingTable.synthetic(1e9 - 6.3 * 35e6, 35e6, 110e6)
+    points = low.points[:16] + [[(v, f * 4.5 / 1.0) for v, f in [(0.3, 1e9 + 30e6 * b_), (1.5, 1.1e9 + 30e6 * b_)]]
+                                for b_ in range(16, 64)]
+    b.plant.ring = Ring(RingTable(points))
+    await b.write(CTRL, 0x0003 | 1 << 5)
+    await b.run(CAL_CYCLES, until=lambda x: x.now.cal_fail or (x.now.spread_on and x.cycle > b.cycle))
+    attempt = last_pd_pulse(b)
+    result = await check_calibration(b, attempt)
+    path = b.log_path
+    b.check(path[0][1] > 4095, f"first trial counts {path[0][1]}, meant past 4095")
+    b.check(result is not None and not result.cal_fail and result.band == 6, f"band {result.band if result else '-'}")
+    b.finish(f"first trials {first[1]} and {path[0][1]} counts")
+
+
+# ---------------------------------------------------------------------- LOCK
+@cocotb.test()
+async def lock_timeout(dut):
+    """A dead pump: the loop never locks; three retries, then cal_fail (review R9)."""
+    b = await start(dut, "lock_timeout", Ring(TABLE), icp_gain=0.0)
+    finished = await b.run(5 * (CAL_CYCLES + 32 * 1024), until=lambda x: x.now.cal_fail)
+    b.check(finished and b.now.cal_fail == 1, "no cal_fail")
+    pulses = [c for c, v in analysis.changes(b.trace, "pd", 0) if v == 1 and c > 0]
+    b.check(len(pulses) == 4, f"{len(pulses)} calibrations, 4 wanted")
+    flags = await b.read(FLAGS)
+    b.check((flags >> 1) & 7 == 3, f"retries {(flags >> 1) & 7}")
+    b.check(flags >> 8 == analysis.FAIL_LOCK, f"reason {flags >> 8}")
+    b.finish(f"{len(pulses)} calibrations, reason {flags >> 8}")
+
+
+@cocotb.test()
+async def slip_during_spread(dut):
+    """The ring slows 4% with spread on: a slip, lost, spread off, n = 10, a new calibration."""
+    b, done, _ = await full_start(dut, "slip_during_spread", Ring(TABLE))
+    b.check(done and b.now.spread_on, "spread not on")
+    await b.run(1000)
+    b.plant.ring.speed = 0.96
+    mark = b.cycle
+    await b.run(20_000, until=lambda x: x.now.locked == 0)
+    lost_at = b.cycle
+    b.check(b.now.locked == 0, "locked held with the ring 4% slow")
+    await b.run(3)
+    b.check(b.now.spread_on == 0, "spread still on after lost")
+    status = await b.read(STATUS)
+    b.check(status >> 5 & 1 == 1, f"status lost bit not set ({status:#06x})")
+    status = await b.read(STATUS)
+    b.check(status >> 5 & 1 == 0, "lost bit not cleared by its read")
+    ratios = set()
+    b.hooks.append(lambda x: ratios.add(x.now.n) if x.now.div_rstb and not x.now.spread_on and x.cycle > lost_at + 64 else None)
+    recovered = await b.run(2 * CAL_CYCLES, until=lambda x: x.now.spread_on == 1)
+    b.hooks.pop()
+    b.check(ratios <= {10}, f"n took {sorted(ratios)} between lost and spread on")
+    b.check(recovered and b.now.locked, "no recovery to lock and spread")
+    attempt = last_pd_pulse(b)
+    b.check(attempt is not None and attempt > mark, "no recalibration after lost")
+    if attempt is not None and attempt > mark:
+        await check_calibration(b, attempt)
+    b.finish(f"lost at {lost_at - mark} cycles, recalibrated to band {b.now.band}")
+
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    """Calibrated at -40 C, then a ramp to 125 C in lock with spread on."""
+    ring = Ring(TABLE, temperature=-40.0)
+    b, done, _ = await full_start(dut, "temperature_ramp", ring)
+    b.check(done and b.now.spread_on, "spread not on")
+    cycles = 60_000
+    mark = b.cycle
+
+    def heat(x):
+        x.plant.ring.temperature = -40.0 + 165.0 * min(1.0, (x.cycle - mark) / cycles)
+
+    b.hooks.append(heat)
+    await b.run(cycles + 2000)
+    b.hooks.pop()
+    locked = [v for _, v in analysis.changes(b.trace, "locked", mark)]
+    b.check(locked == [1], f"lock lost during the ramp: {locked}")
+    vc = b.vc_log[mark:]
+    b.check(VC_RANGE[0] < min(vc) and max(vc) < VC_RANGE[1], f"vc {min(vc):.3f}..{max(vc):.3f} V")
+    b.finish(f"vc {vc[0]:.3f} -> {vc[-1]:.3f} V")
+
+
+# ---------------------------------------------------------------------- SPREAD AND REGISTERS
+def profile(dut):
+    return dut.dut.u_ssc.offset
+
+
+@cocotb.test()
+async def spread_writes(dut):
+    """Step and depth written mid-triangle take effect at D = 0; out-of-range writes clamp and
+    flag, never wrap (review R10)."""
+    b, done, _ = await full_start(dut, "spread_writes", Ring(TABLE))
+    b.check(done and b.now.spread_on, "spread not on")
+    offsets = []
+    handle = profile(dut)
+    b.hooks.append(lambda x: offsets.append(handle.value.to_unsigned()))
+    await b.run(800)                                  # mid-way down the first triangle
+    mark = len(offsets)
+    await b.write(STEP, 50)
+    await b.write(DEPTH, 30000)
+    await b.run(2 * TRIANGLE + 400)
+    seq = offsets[mark:]
+    zero = next((i for i, d in enumerate(seq) if d == 0), None)
+    b.check(zero is not None, "D never returned to 0")
+    if zero is not None:
+        before = [y - x for x, y in zip(seq[:zero], seq[1:zero]) if y != x]
+        after = seq[zero:]
+        b.check(max(seq[:zero] + [0]) <= 52371 and all(abs(d) == 33 or d in (0,) or abs(d) < 33 for d in before),
+                f"old triangle's steps {sorted(set(before))}")
+        b.check(max(after) == 30000, f"new depth {max(after)}, 30000 written")
+        steps = {abs(y - x) for x, y in zip(after, after[1:]) if y != x}
+        b.check(max(steps) == 50, f"new steps {sorted(steps)}")
+    for addr, value, want in ((STEP, 0, 1), (STEP, 5000, 1023), (DEPTH, 60000, 52371), (BAND_SET, 100, 63),
+                              (ICP_SET, 99, 15), (TRIM_SET, -100, -16), (TRIM_SET, 300, 15), (N_INT, 2, 4),
+                              (N_INT, 20, 15), (TRIM_SET, 0x8000, -16)):
+        await b.write(addr, value)
+        read = await b.read(addr)
+        got = signed5(read) if addr == TRIM_SET else read
+        b.check(got == want, f"register {addr} written {value}: reads {got}, {want} wanted")
+        flags = await b.read(FLAGS)
+        b.check(flags & 1 == 1, f"register {addr} written {value}: no clamp flag")
+        flags = await b.read(FLAGS)
+        b.check(flags & 1 == 0, f"register {addr}: clamp flag not cleared by its read")
+    b.hooks.pop()
+    b.check(max(offsets) <= 52371, f"D reached {max(offsets)}")
+    b.finish(f"D max {max(offsets)}")
+
+
+@cocotb.test()
+async def spread_on_off(dut):
+    """Spread off mid-triangle ends at D = 0, then n is 10 on every cycle (review R11); back on."""
+    b, done, _ = await full_start(dut, "spread_on_off", Ring(TABLE))
+    b.check(done and b.now.spread_on, "spread not on")
+    await b.run(700)
+    await b.write(CTRL, 0x0001)
+    handle = profile(dut)
+    off_at = None
+    ratios = set()
+
+    def watch(x):
+        nonlocal off_at
+        if off_at is None and not x.now.spread_on:
+            off_at = x.cycle
+            x.check(handle.value.to_unsigned() == 0, "spread off with D not 0")
+        if off_at is not None and x.cycle > off_at + 16:
+            ratios.add(x.now.n)
+
+    b.hooks.append(watch)
+    await b.run(TRIANGLE + 4000)
+    b.hooks.pop()
+    b.check(off_at is not None, "spread never went off")
+    b.check(ratios == {10}, f"n took {sorted(ratios)} with spread off")
+    b.check(b.now.locked == 1, "lock lost with spread off")
+    await b.write(CTRL, 0x0003)
+    back = await b.run(2000, until=lambda x: x.now.spread_on == 1)
+    b.check(back, "spread not back on")
+    await b.run(TRIANGLE)
+    b.check(b.now.locked == 1 and [v for _, v in analysis.changes(b.trace, "locked", off_at or 0)] == [1],
+            "lock lost across spread off and on")
+    b.finish("n 10 with spread off")
+
+
+@cocotb.test()
+async def order_stuck(dut):
+    """The PFD's order flop stuck at 1: the trim runs to -16 and is flagged (review R13)."""
+    b = await start(dut, "order_stuck", Ring(TABLE))
+    b.plant.order_stuck = 1
+    done = await b.run(CAL_CYCLES, until=spreading)
+    b.check(done and b.now.cal_done == 1, "calibration did not end")
+    released = [c for c, v in analysis.changes(b.trace, "preset_en", 0) if v == 0]
+    want, asked = analysis.trim_trials(100.0)
+    tried = [v for _, v in analysis.changes(b.trace, "trim", released[-1] if released else 0)]
+    b.check(b.now.trim == want == -16, f"trim {b.now.trim}, model {want}")
+    b.check(b.now.trim_flag == 1, "trim_flag not set")
+    result_trim = await b.read(RESULT_TRIM)
+    b.check(signed5(result_trim) == -16, f"result_trim {signed5(result_trim)}")
+    b.finish(f"trims {tried}")
+
+
+@cocotb.test()
+async def reset_mid_calibration(dut):
+    """Reset asserted mid band search and mid Kvco count: every output at its reset value."""
+    b = await start(dut, "reset_mid_calibration", Ring(TABLE))
+    for when in (2000 + 2560 + 3000, 2000 + 2560 + 8 * 1040 + 3000):
+        await b.run(when)
+        dut.rstb.value = 0
+        await b.step()
+        await b.step()
+        for name, value in OUTPUT_RESETS.items():
+            b.check(getattr(b.now, name) == value, f"reset at {when}: {name} = {getattr(b.now, name)}, {value} wanted")
+        await b.run(4)
+        dut.rstb.value = 1
+    done = await b.run(CAL_CYCLES, until=spreading)
+    b.check(done and b.now.spread_on == 1, "no calibration after the resets")
+    await check_calibration(b, last_pd_pulse(b) or 0)
+    b.finish("outputs at reset values")
+
+
+@cocotb.test()
+async def register_resets(dut):
+    """Reset values of the register map, read back through the port."""
+    b = await start(dut, "register_resets", Ring(TABLE))
+    dut.rstb.value = 0
+    for addr, want in RESETS.items():
+        value = await b.read(addr)
+        b.check(value == want, f"register {addr} reads {value:#06x} in reset, {want:#06x} wanted")
+    dut.rstb.value = 1
+    await b.run(4)
+    for addr, want in RESETS.items():
+        value = await b.read(addr)
+        b.check(value == want, f"register {addr} reads {value:#06x} after reset, {want:#06x} wanted")
+    status = await b.read(STATUS)
+    b.check(status & 0x3F == 0, f"status {status:#06x} after reset")
+    flags = await b.read(FLAGS)
+    b.check(flags == 0, f"flags {flags:#06x} after reset")
+    b.finish("map reset values")
