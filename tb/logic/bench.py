@@ -2,7 +2,7 @@ import json
 import os
 import pathlib
 
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, Timer
 
 from plant import REF_PS, REF_RISE_PS, Controls
 
@@ -35,6 +35,7 @@ class Bench:
         self.failures = []
         self.unknown_cycles = 0
         self._falling = FallingEdge(dut.ref_clk)
+        self._settle = Timer(1, "ns")
         self._observed = dut.observed
         self._stimulus = dut.stimulus
         self._word = None
@@ -82,10 +83,12 @@ class Bench:
         self.dut.addr.value = 0
 
     async def read(self, addr):
-        """The register's value one cycle after ADDR is set (a sticky bit clears with the read)."""
+        """The register's value in the cycle ADDR is set, as the port's reader samples it before
+        the rising edge that clears a sticky bit."""
         self.dut.addr.value = addr
+        await self._settle
+        value = self.dut.rdata.value.to_unsigned()
         await self.step()
-        value = self.now.rdata
         self.dut.addr.value = 0
         return value
 

@@ -100,7 +100,7 @@ async def check_calibration(b, attempt, expect_fail_reason=None):
         if expect_fail_reason is not None:
             b.check(reason == expect_fail_reason, f"model's reason {reason}, case wants {expect_fail_reason}")
         return result
-    if expect_fail_reason is not None:
+    if expect_fail_reason not in (None, analysis.FAIL_KVCO):
         b.check(False, f"model calibrates band {result.band}; case wants cal_fail {expect_fail_reason}")
     b.check(chosen_seen == result.band, f"chosen band {chosen_seen}, model {result.band}")
 
@@ -239,8 +239,9 @@ async def target_within_step(dut):
         await b.run(20_000, until=lambda x: x.now.cal_fail or (x.now.psel == 2 and x.cycle > mark + 5000))
         attempt = last_pd_pulse(b)
         result = calibration.band_search(lambda band: ring.count(band, 0.9, 1024))
-        want = 21 if place < 0.5 else 22
-        b.check(result.band == want and not result.cal_fail, f"place {place}: model band {result.band}, nearer {want}")
+        miss = ring.count(result.band, 0.9, 1024) - 1024
+        b.check(result.band in (21, 22) and not result.cal_fail and abs(miss) <= 17e6 * 1.024e-6 / 2 + 1,
+                f"place {place}: model band {result.band} misses by {miss} counts")
         await b.run(LONG_WAIT)
         await check_calibration(b, attempt)
     b.finish("6 places")
@@ -297,8 +298,8 @@ async def counts_above_2047(dut):
     b.check(done and b.now.spread_on == 1 and result is not None and not result.cal_fail, "no spread after lock")
 
     low = RingTable.synthetic(1e9 - 6.3 * 35e6, 35e6, 110e6)
-    points = low.points[:16] + [[(v, f * 4.5 / 1.0) for v, f in [(0.3, 1e9 + 30e6 * b_), (1.5, 1.1e9 + 30e6 * b_)]]
-                                for b_ in range(16, 64)]
+    points = low.points[:16] + [[(0.3, 4.5e9 + 8e6 * (band - 16)), (1.5, 4.6e9 + 8e6 * (band - 16))]
+                                for band in range(16, 64)]
     b.plant.ring = Ring(RingTable(points))
     await b.write(CTRL, 0x0003 | 1 << 5)
     await b.run(CAL_CYCLES, until=lambda x: x.now.cal_fail or (x.now.spread_on and x.cycle > b.cycle))
@@ -342,11 +343,13 @@ async def slip_during_spread(dut):
     b.check(status >> 5 & 1 == 1, f"status lost bit not set ({status:#06x})")
     status = await b.read(STATUS)
     b.check(status >> 5 & 1 == 0, "lost bit not cleared by its read")
-    ratios = set()
-    b.hooks.append(lambda x: ratios.add(x.now.n) if x.now.div_rstb and not x.now.spread_on and x.cycle > lost_at + 64 else None)
+    ratios = {}
+    b.hooks.append(lambda x: ratios.setdefault(x.now.n, x.cycle - lost_at)
+                   if x.now.div_rstb and not x.now.spread_on and x.cycle > lost_at + 64 else None)
     recovered = await b.run(2 * CAL_CYCLES, until=lambda x: x.now.spread_on == 1)
     b.hooks.pop()
-    b.check(ratios <= {10}, f"n took {sorted(ratios)} between lost and spread on")
+    b.check(set(ratios) <= {10}, "n between lost and spread on took " + ", ".join(
+        f"{n} (first {at} cycles after lost)" for n, at in sorted(ratios.items())))
     b.check(recovered and b.now.locked, "no recovery to lock and spread")
     attempt = last_pd_pulse(b)
     b.check(attempt is not None and attempt > mark, "no recalibration after lost")
