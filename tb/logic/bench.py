@@ -111,34 +111,3 @@ class Bench:
         with open(path, "a") as handle:
             handle.write(json.dumps(record) + "\n")
         assert not self.failures, f"{len(self.failures)} failed checks: {self.failures[:3]}"
-
-    # ------------------------------------------------------------------ TRACE
-    def values(self, name, start=0, end=None):
-        """(cycle, value) of output NAME at each change from cycle START on."""
-        out, last = [], object()
-        for cycle, c in self.trace:
-            if end is not None and cycle >= end:
-                break
-            value = getattr(c, name)
-            if value != last:
-                if cycle >= start:
-                    out.append((cycle, value))
-                last = value
-        return out
-
-    def first(self, name, value, start=0):
-        """First cycle from START on where output NAME equals VALUE, or None."""
-        if self.value_at(name, start) == value:
-            return start
-        for cycle, c in self.trace:
-            if cycle > start and getattr(c, name) == value:
-                return cycle
-        return None
-
-    def value_at(self, name, cycle):
-        value = None
-        for at, c in self.trace:
-            if at > cycle:
-                break
-            value = getattr(c, name)
-        return value

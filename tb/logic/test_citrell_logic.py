@@ -18,6 +18,7 @@ TABLE = RingTable.read(ROOT / "tests/cases/ring_tuning_tt.csv")
 MISMATCH = 0.043                 # the pump's UP over DN, less one, before trim
 CAL_CYCLES = 60_000              # pd pulse to lock, trim and spread, with margin
 TRIANGLE = 2 * 1587
+LONG_WAIT = 2 * (2560 + 4096) + 100   # both Kvco counts with their holds
 
 # REGISTER MAP
 CTRL, BAND_SET, ICP_SET, TRIM_SET, N_INT, STEP, DEPTH = range(7)
@@ -199,7 +200,9 @@ async def cold_start(dut, speed):
     vc = b.vc_log[mark:]
     b.check(VC_RANGE[0] < min(vc) and max(vc) < VC_RANGE[1], f"vc {min(vc):.3f}..{max(vc):.3f} V at a rail")
     b.check(b.plant.guessed_ratios == 0, f"{b.plant.guessed_ratios} DIV cycles with a guessed ratio")
-    b.finish(f"band {result.band if result else '-'}, trim {b.now.trim}, vc {min(vc):.3f}..{max(vc):.3f} V")
+    bandwidth = b.plant.loop(b.now.band, b.now.icp).bandwidth_hz()
+    b.finish(f"band {b.now.band}, icp {b.now.icp}, trim {b.now.trim}, vc {min(vc):.3f}..{max(vc):.3f} V, "
+             f"loop {bandwidth / 1e3:.0f} kHz on the band's chord Kvco")
 
 
 # ---------------------------------------------------------------------- COLD STARTS
@@ -246,8 +249,6 @@ async def target_within_step(dut):
         await check_calibration(b, attempt)
     b.finish("6 places")
 
-
-LONG_WAIT = 2 * (2560 + 4096) + 100
 
 
 @cocotb.test()
