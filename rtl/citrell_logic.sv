@@ -158,8 +158,13 @@ module citrell_logic #(
 
   assign spread_on = spread_en;
 
+  // The divider's reset also clears the ratio FIFO, so a recalibration after a lost lock
+  // starts on words of 10 rather than the spread words left in it.
+  logic mash_rstb;
+  assign mash_rstb = rstb & div_rstb;
+
   citrell_mash u_mash (
-    .ref_clk(ref_clk), .rstb(rstb), .n_int(n_int), .frac(frac), .spread_en(spread_en),
+    .ref_clk(ref_clk), .rstb(mash_rstb), .n_int(n_int), .frac(frac), .spread_en(spread_en),
     .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n)
   );
 
