@@ -29,8 +29,8 @@ what it shows; nothing here was judged by reading alone.
      - one-sided band search misses by up to a step
      - A
      - 6-bit bands, 1024-cycle counts, count at b+1, keep the nearer
-     - model/calibration.py band_search (tests with the target across one step); logic cases
-     - model: runs in CI; logic: not built (pending ``logic``)
+     - model/calibration.py band_search (tests with the target across one step); logic bench case target_within_step (six places in one step, RTL against calibration.py)
+     - runs in CI (logic bench: pass)
    * - R3
      - load TC mis-taken: +3% drift before the PMOS
      - A
@@ -71,19 +71,19 @@ what it shows; nothing here was judged by reading alone.
      - loss of lock unseen; sequencer waits forever
      - A
      - slip detector, lock timeout, 3 retries, recovery
-     - logic cases
-     - not built (pending ``logic``)
+     - logic bench cases lock_timeout (three retries, then cal_fail), slip_during_spread (lost, spread off, n = 10, recalibration), temperature_ramp (-40 to 125 C, lock held)
+     - runs in CI (logic bench: pass)
    * - R10
      - profile wraps: N falls to 9.000008
      - A
      - saturating down-offset; writes at D = 0
-     - logic cases; model/spread.py profile tests
-     - logic: not built (pending ``logic``)
+     - logic bench case spread_writes (writes of step and depth mid-triangle take effect at D = 0; out-of-range writes clamped and flagged); model/spread.py profile tests
+     - runs in CI (logic bench: pass)
    * - R11
      - spread mode changes leave a spur or a phase step
      - B
      - off only at D = 0, accumulators cleared; preload on
-     - mash bench (row mash_bench)
+     - mash bench (row mash_bench); logic bench case spread_on_off (n = 10 on every cycle after off)
      - runs in CI
    * - R12
      - pump compliance at ss_hot; charge sharing
@@ -95,8 +95,8 @@ what it shows; nothing here was judged by reading alone.
      - trim open loop counts input skew; mismatch unobservable
      - B
      - trim in lock from the PFD's order flop
-     - pump bench trim run; row ref_spur_mismatch; logic case (order stuck)
-     - order flop built; trim not built (pending ``logic``)
+     - logic bench case order_stuck (trim_flag); pump bench trim run and row ref_spur_mismatch
+     - logic: runs in CI (pass); the trim on the transistor pump is not built (pending ``logic-pump-trim``)
    * - R14
      - hold and Kvco from chords at one temperature
      - B
@@ -179,8 +179,8 @@ what it shows; nothing here was judged by reading alone.
      - Kvco count on a settling preset (tau 3.2-3.8 us)
      - B
      - hold each preset >= 6 tau before a count
-     - model bench bandwidth over calibration-by-run temperatures; logic case
-     - model bench counts Kvco at the presets measured at each temperature after they settle; the logic case is not built
+     - model bench bandwidth over calibration-by-run temperatures; logic bench: in every calibration each preset is held at least 6 tau of the plant's preset RC (3.5 us) before its count
+     - runs in CI (logic bench: pass; the logic holds 2560 cycles)
    * - D13
      - model bench costing hours a corner
      - B
@@ -233,14 +233,14 @@ what it shows; nothing here was judged by reading alone.
      - the band search's first trial (band 32 at the preset) counts 1.61-2.14 GHz, where the divider was run to 1.5 GHz only; 2190 overflows an 11-bit counter
      - A
      - mmd bench at the fastest frequency the search can visit at each corner; a 12-bit saturating counter
-     - mmd bench at those frequencies; a logic-bench case with counts above 2047
-     - not built: the logic and its bench (pending ``logic``)
+     - mmd bench at those frequencies; logic bench case counts_above_2047 (first trials 2370 and 4790 counts, the search still finds its band)
+     - runs in CI (logic bench: pass)
    * - E7
      - the band search's miss bound, half the visited step, can never fire (a dead band bit gives band 8 at +79 counts without cal_fail)
      - B
      - a fixed bound from the band table: half the widest step plus 2 counts
-     - logic-bench case with a dead band bit, against model/calibration.py
-     - not built: the logic and its bench (pending ``logic``)
+     - logic bench case dead_band_bit (band 8 at +81 counts: cal_fail), RTL and model/calibration.py with the same bound of 40 counts
+     - runs in CI (logic bench: pass)
    * - E8
      - a drawn ring at k = 0.75 of the schematic's speed takes 19 mW (k = 0.45: the loop 37-42.5 mW)
      - B
