@@ -21,7 +21,61 @@ the model, the schematic or an extracted layout; nothing here is extracted yet.
 | buffer | citrell_buf | NMOS pair with lvt PMOS mirror load, two inverters; self-biased; on stage 1 (divider), stage 2 (output), stage 3 (dummy) |
 | divider | citrell_mmd | three TSPC 2/3 cells with extension, ratio 4..15; ratio word registered on the divided edge (one cycle of latency); output retimed by clk, so its delay does not depend on n |
 | ratio word | rtl/citrell_mash.sv | MASH 1-1-1, 20 bits; spread off: n = 10 constant, accumulators cleared; spread on: third accumulator preloaded at half scale (no phase step); eight-entry ratio FIFO to the DIV domain, re-centred after lock |
-| calibration (model) | model/calibration.py | band search (6-bit binary, 1024-cycle counts, a count at b+1, the nearer kept), Kvco count at two presets (4096 cycles), pump range, trim SAR: the Python reference that the RTL will match cycle by cycle |
+| calibration logic | rtl/citrell_logic.sv | sequencer, band search and DIV-edge counter, Kvco count, pump range, trim, lock detector, register port, spread profile and the ratio modulator; clocked from the reference, except the DIV-edge counter and the FIFO's read side |
+| calibration (model) | model/calibration.py | band search, Kvco count, pump range and trim SAR in Python; the logic bench shows the RTL equal to it cycle by cycle |
+
+## Calibration and control logic
+
+After reset the logic calibrates the loop without help. We hold each preset for 2560 reference
+cycles before its count, which is over six time constants of a 3.5 us preset path.
+
+| state (status[11:8]) | what happens | reference cycles |
+|---|---|---|
+| 1 POWER_DOWN, 2 BIAS_WAIT | pd pulse re-arms the bias start-up, then the bias settles | 16 + 2000 |
+| 3 BAND_SEARCH | centre preset; 6-bit binary search on 1024-cycle DIV counts (a trial kept while its count is at most 1024), then a count at b+1 and the nearer band kept | 2560 + 7-8 counts of about 1043 |
+| 4 KVCO_COUNT | low and high presets, 4096 cycles each | 2 x (2560 + 4096) |
+| 5 PUMP_RANGE | the pump code from the count difference by the pump cell's law, against the gain target 376 (3.76 uA x 100 MHz/V) | 1 |
+| 6 LOCK_WAIT | filter released, pump and PFD on; locked after 4096 cycles with no slip; timeout 32 windows of 1024, three retries | from 4096 |
+| 7 TRIM | SAR over trim[4:0] from its top bit, each decision the majority of `order` over 256 cycles after 128 cycles of settling | 5 x 384 |
+| 8 RECENTRE, 9 SPREAD_WAIT | the ratio FIFO re-centred; spread waits for 256 cycles with UP and DN low at ref + 2.5 ns | from 256 |
+| 10 RUN, 11 SPREAD_STOP | spread on; it turns off only at D = 0 | |
+| 12 FAILED | cal_fail, with its reason in flags[15:8] | |
+
+In the logic bench's cold start on the tt ring table (case cold_start_1p00) the logic reaches
+spread on 35,585 reference cycles (356 us) after reset. A slip (the running difference of
+reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to 10 and
+starts a new calibration.
+
+| cal_fail reason (flags[15:8]) | cause |
+|---|---|
+| 1 | band 63 still slow |
+| 2 | band 0 still fast |
+| 3 | the count does not rise from b to b+1 |
+| 4 | the kept band misses 1024 by more than 40 counts |
+| 5 | the Kvco count difference is not positive |
+| 6 | no lock after three retries |
+| 7 | no DIV edge after three retries |
+
+Registers (addr[3:0], wdata[15:0], we for one reference cycle, rdata combinational). A write out
+of range is clamped and sets flags bit 0; it never wraps. Reading status or flags (a cycle with
+addr on it and we low) clears its sticky bit.
+
+| addr | name | bits | reset | access |
+|---|---|---|---|---|
+| 0 | ctrl | 0 cal_enable, 1 spread_enable, 2 band_override, 3 icp_override, 4 trim_override, 5 recalibrate (write 1) | 0x0003 | rw |
+| 1 | band_set | 5:0 | 32 | rw, 0..63 |
+| 2 | icp_set | 3:0 | 1 | rw, 0..15 |
+| 3 | trim_set | 4:0, signed | 0 | rw, -16..15 |
+| 4 | n_int | 3:0 | 10 | rw, 4..15; does not move n yet (pending) |
+| 5 | ssc_step | 15:0 | 33 | rw, 1..1023, taken at D = 0 |
+| 6 | ssc_depth | 15:0 | 52371 | rw, 0..52371, taken at D = 0 |
+| 7 | status | 0 cal_done, 1 cal_fail, 2 locked, 3 spread_on, 4 trim_flag, 5 lost (sticky), 11:8 state | | ro |
+| 8 | result_band | 5:0 band, 11:8 pump code | | ro |
+| 9 | result_count | 11:0 count of the chosen band | | ro |
+| 10 | kvco_lo | 12:0 count at the low preset | | ro |
+| 11 | kvco_hi | 12:0 count at the high preset | | ro |
+| 12 | result_trim | 4:0 | | ro |
+| 13 | flags | 0 clamped write (sticky), 3:1 retries, 15:8 cal_fail reason | | ro |
 
 ## What changed in the port of the published ring, and why
 
@@ -213,4 +267,5 @@ cells before this round).
   mismatch samples lie outside the trim's range.
 - At the crossing ss_rc_low the tuning ran out of gate drive at 125 C above vc ~1 V
   (doc/crossings.md, on the cells before this round's bias, PFD and pump).
-- The calibration logic (RTL), the ring layout, the flow and the duty bench are not built.
+- The ring layout, the flow and the duty bench are not built. The trim has run on the logic
+  bench's plant only, not yet on the transistor pump, and the reference spur is not measured.
