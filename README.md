@@ -44,15 +44,17 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 | divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
 | modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
+| calibration logic around the model: failed checks over 18 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench (cocotb on Icarus, RTL against model/calibration.py cycle by cycle), signoff sim on the merge of the logic |
+| calibration time, reset to spread on | 35,585 reference cycles (356 us) | | logic bench, cold start on the tt ring table |
 
 Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning
 near 1 GHz at -40, 27 and 125 C, model bench) from the CI run of c6efbf5; model_noise.png (phase
 noise by source, model from schematic blocks, signoff sim of the model bench on f769a20);
 lock_transient.png (loop bench, schematic, CI run of c6efbf5). The blocks at four corner crossings are in doc/crossings.md.
 
-Open (signoff/pending): the calibration logic in RTL and its bench, the reference spur (needs
-the trim logic), the ring layout, the logic's flow, three of the four planted faults, the duty
-bench; Kvco over temperature at ff_cold (three attempts recorded in doc/failures.md); what the
+Open (signoff/pending): the reference spur (the trim on the transistor pump in lock), the ring
+layout, the logic's flow, two of the four planted faults, the duty bench, CI's CPU time (221
+core-minutes on two cores against 200); Kvco over temperature at ff_cold (three attempts recorded in doc/failures.md); what the
 crossings found. The whole transistor loop settling from 1 ns takes hours a corner; its recorded
 runs are in doc/loop-cost.md.
 
@@ -62,8 +64,9 @@ The project needs `signoff`, this machine's sign-off command: `signoff run signo
 judges every row of the specification at the typical, slow and fast corners. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing
 stands in signoff/pending with its reason. It also needs ngspice 45 (with XSPICE d_cosim and
-Icarus's ivlng), Icarus Verilog 13, Yosys, the sky130A kit under $PDK_ROOT, and Python 3 with
-NumPy, SciPy, matplotlib and pytest (`.ci/run` installs the Python packages).
+Icarus's ivlng), Icarus Verilog 13, Yosys with read_slang, Verilator 5, the sky130A kit under
+$PDK_ROOT, and Python 3 with NumPy, SciPy, matplotlib, pytest and cocotb (`make deps`, which
+every make target runs first, installs the Python packages).
 
 ## Commands
 
