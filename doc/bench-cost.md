@@ -6,6 +6,7 @@ idle core. The whole CI run's time is in the closing record of each landing.
 
 | bench | CPU minutes a corner | runs a CI (corners + samples) | where measured |
 |---|---|---|---|
+| all of CI, eight cores | 261 CPU-minutes (15521 s user, 134 s system), 43.5 minutes wall; signoff's spec check 1934 s, its two faults 575 s | 1 | .ci/run on a clean clone of 0518235 (the logic and its bench included), empty HOME, the 8-core machine otherwise idle |
 | all of CI, two cores | 221 CPU-minutes (12950 s user, 332 s system), 117.9 minutes wall; signoff's spec check 5838 s wall, its fault reruns 1177 s | 1 | .ci/run on a clean clone of f86fe6f, empty HOME, held to two cores of the 8-core machine with taskset |
 | loop, two cores | 23.6 / 25.4 / 23.6 (1438 / 1526 / 1414 CPU-s at tt / ss_hot / ff_cold); settling run 870 / 1023 / 802 | 3 | the same CI run |
 | model, two cores | 9.9 / 9.7 / 9.9 (593 / 582 / 593 CPU-s); tuning 371 / 348 / 326 | 3, and 3 for fault-circuit-1 | the same CI run |
