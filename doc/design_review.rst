@@ -126,7 +126,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - loop bench runs on the codes that calibration picks
      - loop bench prints the calibration's path and codes
-     - loop bench runs calibration.py's band search, Kvco count and pump range on the transistor IP and prints path and codes (tt: band 5, icp 3); trim 0 until the logic's trim exists
+     - loop bench runs calibration.py's band search, Kvco count and pump range on the transistor IP and prints path and codes (CI run of 0518235, schematic: tt band 7, icp 1); the logic bench shows the RTL equal to calibration.py cycle by cycle; trim 0 until the trim runs on the transistor pump (pending ``logic-pump-trim``)
    * - D4
      - transistor cycles with spread off only
      - B
@@ -192,7 +192,7 @@ what it shows; nothing here was judged by reading alone.
      - A
      - pump bench prints the offset over vcp; trim in lock at the operating vc
      - pump bench spo_worst_ps, spo_at_0v9_ps; lock rows on calibrated codes with trim
-     - pump bench in the CI run of c6efbf5 (schematic): offset +56 / +2 / -35 ps at vcp 0.3 / 0.9 / 1.5 V (tt); trim in lock not built (pending pump-offset-vcp, logic)
+     - pump bench in the CI run of c6efbf5 (schematic): offset +56 / +2 / -35 ps at vcp 0.3 / 0.9 / 1.5 V (tt); trim in lock not built on the transistor pump (pending pump-offset-vcp, logic-pump-trim)
    * - D15
      - settling run stops on an overflow in res_xhigh_po's expression
      - B
@@ -252,7 +252,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - the drawn ring's configuration runs only band 63 at 1.5 V and band 0 at 0.3 V; the trim from the pump bench's held-vcp runs; faults aimed at short benches
      - CI's CPU and wall time in every landing's record; bench costs in doc/bench-cost.md
-     - the layout, trim and later faults are not built; their cost is recorded when they land
+     - CI run of 0518235 on eight cores: 261 CPU-minutes, 43.5 minutes wall; of f86fe6f on two cores: 221 CPU-minutes, 117.9 minutes wall, over the 200 (pending ci-wall); the layout, the trim on the transistor pump and the later faults are not built
    * - E10
      - the bias cell's xcnb and xcvp hold nbias and vpreset with a drain junction (12.7 fF for 1.56 pF); the spur rows' pending reasons named the trim RTL; lock_freq cannot fail while lock_phase holds
      - C

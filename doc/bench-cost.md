@@ -14,7 +14,7 @@ idle core. The whole CI run's time is in the closing record of each landing.
 | pump, two cores | 7.1 / 5.7 / 6.8 (wall of a one-thread run); a mismatch sample 1.2-1.4 | 3 + 8 samples at tt | the same CI run |
 | mmd, two cores | 5.4 / 5.0 / 5.5 (wall of a one-thread run) | 3 | the same CI run |
 | idle machine, one bench at a time | loop 21.3, model 8.0, ring 10.3, pump with its 8 samples 16.6, mmd 5.2 (tt) | | signoff sim at tt on f86fe6f's cells, the 8-core machine idle but for these runs |
-| logic | 1.9 (112 CPU-s, 18 cases and the reset bench) | 1, and 1 for fault-logic | signoff sim of the logic bench on the merge of the logic |
+| logic | 1.9 (112 CPU-s, 18 cases and the reset bench) | 1, and 1 for fault-logic | signoff sim of the logic bench on 44b471e |
 | ring | 11.8 / 10.6 / 14.2 (tt / ss_hot / ff_cold); at ss_hot: band ends 255 s, the two 0.9 V sessions 53 s, the two temperature runs 149 + 144 s, saturation 15 s; 12-13.5 at each of the four crossings | 3 | signoff sim of the ring bench with citrell_ring of bd204f2 |
 | ring, this round (bias of 32bef9d) | over 30 minutes wall at each corner with three rings beside six model runs (load 7-9; signoff stopped them); three rings alone (load 3): ring_ends 14 minutes wall at tt | 3 | signoff sim, scratch folders; the whole CI run gives the cost on an even load |
 | pump | 3.9-4.6 at tt (236-273 CPU-s); a mismatch sample 0.75-1.0 (44-58 CPU-s: DC at three vcp and five held-vcp runs only); 4.3-4.9 at each crossing | 3 + 8 samples at tt | signoff sim of the pump bench, commits 5438d90 and 7f482a9 |

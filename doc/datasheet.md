@@ -41,7 +41,8 @@ cycles before its count, which is over six time constants of a 3.5 us preset pat
 | 10 RUN, 11 SPREAD_STOP | spread on; it turns off only at D = 0 | |
 | 12 FAILED | cal_fail, with its reason in flags[15:8] | |
 
-In the logic bench's cold start on the tt ring table (case cold_start_1p00) the logic reaches
+In the logic bench's cold start on the tt ring table (case cold_start_1p00, CI run of 0518235,
+the RTL in Icarus around the cycle-level plant) the logic reaches
 spread on 35,585 reference cycles (356 us) after reset. A slip (the running difference of
 reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to 10 and
 starts a new calibration.

@@ -576,3 +576,23 @@ otherwise.
   round's cells, 69.4 s with the first bias, 66.1 s with the first PFD and pump: the cells account
   for about 1.2x of it, the machine's load for the rest. Open: the settling run's cost against
   CI's budget.
+
+## Calibration logic
+
+- After a lost lock the divider restarted on stale ratio words: the logic bench's slip case read
+  n = 11 about 2000 cycles after lost, where the logic must give 10. Cause: the sequencer turns
+  spread off and holds the divider in reset at once, so the ratio FIFO still held spread words
+  and, with no DIV edges, nothing read them out before the band search restarted the divider.
+  Fix (44b471e): the divider's reset also resets citrell_mash, whose DIV side then gives 10 until
+  DIV edges return. The slip case passes (logic bench, 18 of 18 cases, CI run of 0518235).
+- The n_int register cannot move n: citrell_mash holds n = 10 with spread off and clamps N_int to
+  7..11 with spread on. Open (pending logic-n-register).
+
+## CI on two cores
+
+- .ci/run held to two cores took 221 CPU-minutes and 117.9 minutes wall (clean clone of f86fe6f),
+  over the 200 CPU-minutes of CI's budget and near its 120 minutes. The bench costs on an idle
+  machine (loop 21.3, model 8.0, ring 10.3 CPU-minutes at tt) rise 12-23% beside a second run.
+  Tried: KLU in the ring, model, pump and divider decks (no gain on a loaded machine); in the
+  loop's settling run a 600 ps step ceiling (2% fewer CPU-s) and trtol 14 (25% fewer, but 13.5 ps
+  off the 30 ps step's trajectory); none taken. Open (pending ci-wall).
