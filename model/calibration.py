@@ -42,8 +42,8 @@ IBIAS = 10e-6            # the pump's reference current (bias cell)
 # row's window with 10% margin (model bench, signoff sim at each target).
 GAIN_TARGET = 3.76e-6 * 100e6
 # Band search miss bound in counts of 1024 cycles, the logic's MISS_LIMIT: half a 76-count step
-# + 2. The tt ring table's widest step at vc 0.9 V is 37 counts (band 1 to 2, 36.2 MHz), so the
-# bound holds for rings up to 2.05 times that fast.
+# + 2. The tt ring table's widest step is band 1 to 2, 34.6 MHz at vc 0.3 V and 37.9 at 1.5 V
+# (about 37 counts at 0.9 V between them), so the bound holds for rings up to 2.05 times that fast.
 MISS_LIMIT = 40
 
 
