@@ -48,9 +48,6 @@ RELEASE_PERIODS = 11.5   # rstb's source rises this many clk periods (+100 ps) a
 EDGE = 80e-12           # word and reset source edges, 0 to 100%
 AFTER_DIV = 20e-12      # a word change starts this long after the div edge it follows
 R_SOURCE = 400.0        # CML source resistance, each side
-# largest step a clk period: 60 at 1.0 GHz (delays to 0.2 ps); the 1.5 GHz run is the count's
-# speed margin, at 30
-STEPS_A_PERIOD = {F_MAIN: 60, F_MAX: 30}
 KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_4"]
 
 
@@ -128,7 +125,7 @@ def deck(c, folder, f_clk, words, change_times, tstop, driver="buf"):
     lines += [
         f"vrstb srstb 0 PWL(0 0 {release(period):.4e} 0 {release(period) + EDGE:.4e} {vdd})",
         "xbr srstb 0 0 vdda vdda rstb sky130_fd_sc_hd__buf_2",
-        f".tran 1p {tstop:.6e} 0 {period / STEPS_A_PERIOD[f_clk]:.4e}",
+        f".tran 1p {tstop:.6e} 0 {period / 60:.4e}",
         ".options method=trap",
         ".control",
         "set num_threads=1",
