@@ -142,7 +142,7 @@ class Plant:
     REF_RISE_PS into it. Times are integer ps from the start of the simulation."""
 
     def __init__(self, ring, tau=3.5e-6, mismatch=0.0, icp_gain=1.0, reset_pulse_ps=180,
-                 bias_start_ps=1_000_000, bias_stuck=False, filt=NOMINAL, start_ps=REF_PS):
+                 bias_start_ps=1_000_000, bias_stuck=False, dead_pulses=0, filt=NOMINAL, start_ps=REF_PS):
         self.ring = ring
         self.tau = tau
         self.mismatch = mismatch
@@ -161,7 +161,8 @@ class Plant:
         self.step_matrix = expm(a * REF_PS * 1e-12).tolist()
         self.nodes = [PRESET_V[1]] * 3
 
-        self.bias_ready_ps = math.inf if bias_stuck else bias_start_ps
+        self.bias_ready_ps = math.inf if bias_stuck or dead_pulses else bias_start_ps
+        self.dead_pulses = dead_pulses    # pd pulses that leave the bias stuck
         self.pd_was = 0
         self.phase = 0.0          # ring cycles since the last DIV rise
         self.modulus = CAL_RATIO
@@ -200,6 +201,8 @@ class Plant:
         # bias: pd holds the ring off, and it starts bias_start after pd falls
         if c.pd:
             self.bias_ready_ps = math.inf
+        elif self.pd_was and self.dead_pulses:
+            self.dead_pulses -= 1
         elif self.pd_was:
             self.bias_ready_ps = t0 + self.bias_start_ps
         self.pd_was = c.pd

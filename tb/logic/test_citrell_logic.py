@@ -328,6 +328,25 @@ async def lock_timeout(dut):
 
 
 @cocotb.test()
+async def dead_ring(dut):
+    """The bias stays stuck through the start's pd pulse: no DIV edge in a window, pd again, then
+    the ring starts and the calibration ends as a cold start."""
+    ring = Ring(TABLE)
+    b = await start(dut, "dead_ring", ring, dead_pulses=1)
+    done = await b.run(2 * CAL_CYCLES, until=spreading)
+    pulses = [c for c, v in analysis.changes(b.trace, "pd", 0) if v == 1 and c > 0]
+    b.check(len(pulses) == 2, f"{len(pulses)} pd pulses, 2 wanted (the start's and the dead window's)")
+    b.check(done and b.now.spread_on == 1 and b.now.cal_done == 1, "not calibrated with spread on")
+    flags = await b.read(FLAGS)
+    b.check((flags >> 1) & 7 == 1, f"retries {(flags >> 1) & 7}, 1 wanted")
+    if pulses:
+        await check_calibration(b, pulses[-1])
+    want = calibration.band_search(lambda band: ring.count(band, 0.9, 1024)).band
+    b.check(b.now.band == want, f"band {b.now.band}, the model's {want}")
+    b.finish(f"pd pulses at cycles {' '.join(map(str, pulses))}, band {b.now.band}, retries {(flags >> 1) & 7}")
+
+
+@cocotb.test()
 async def slip_during_spread(dut):
     """The ring slows 4% with spread on: a slip, lost, spread off, n = 10, a new calibration."""
     b, done, _ = await full_start(dut, "slip_during_spread", Ring(TABLE))

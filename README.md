@@ -44,7 +44,7 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 | divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
 | modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
-| calibration logic around the model: failed checks over 18 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of 0518235: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
+| calibration logic around the model: failed checks over 19 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of 0518235: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
 | calibration time, reset to spread on | 35,585 reference cycles (356 us) | | same run, case cold_start_1p00 (RTL around the plant) |
 
 Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning

@@ -45,7 +45,10 @@ In the logic bench's cold start on the tt ring table (case cold_start_1p00, CI r
 the RTL in Icarus around the cycle-level plant) the logic reaches
 spread on 35,585 reference cycles (356 us) after reset. A slip (the running difference of
 reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to 10 and
-starts a new calibration.
+starts a new calibration. A window with no DIV edge (a ring that did not start) pulses pd again
+and counts a retry; in the logic bench's dead_ring case the bias stays stuck through the first
+pulse, and the second one starts the ring and the calibration ends as a cold start (band 7 on the
+tt table, one retry).
 
 | cal_fail reason (flags[15:8]) | cause |
 |---|---|
