@@ -144,6 +144,95 @@ def run(deck, folder, name, expect=()):
     return log, values
 
 
+class Session:
+    """One ngspice run driven command by command through a pipe (ngspice -p), for a bench whose
+    next step depends on what the run has measured so far: a search inside one transient (stop,
+    alter, resume) whose decisions Python takes. Each answer is checked as a batch run's log is
+    (an error, a failed measure or an aborted run raises SimulationFailed), and so is a run that
+    ends before it answers. The whole exchange goes to NAME.log in FOLDER.
+
+        with Session(deck, folder, "trim") as run:
+            values = run.send(["stop when time = 12n", "tran 2p 100n"], expect=["q0"])
+    """
+
+    def __init__(self, deck, folder, name):
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.path = folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log_path = folder / f"{name}.log"
+        init = folder / ".spiceinit"
+        if not init.exists() or init.read_text() != SPICEINIT:
+            part = folder / f".spiceinit.{name}"
+            part.write_text(SPICEINIT)
+            part.replace(init)
+        self.answers = []
+        self.steps = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.send(["set noaskquit"])
+
+    def send(self, lines, expect=()):
+        """Send LINES (control commands), wait for their answer; return {measure: value} printed
+        in it. EXPECT names values that the answer must hold."""
+        self.steps += 1
+        marker = f"pipe step {self.steps} answered"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*lines, f"echo {marker}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError) as error:
+            self._save()
+            raise SimulationFailed(f"{self.path}: ngspice no longer reads its commands ({error}); see {self.log_path}") from error
+        answer = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.answers.append("".join(answer))
+                self._save()
+                raise SimulationFailed(f"{self.path}: ngspice ended before answering step {self.steps}; see {self.log_path}")
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        text = "".join(answer)
+        self.answers.append(text)
+        self._save()
+        check(text, self.path)
+        values = measures(text)
+        lost = [key for key in expect if key.lower() not in values]
+        if lost:
+            raise SimulationFailed(f"{self.path}: no value for {', '.join(lost)} at step {self.steps}")
+        return values
+
+    def _save(self):
+        self.log_path.write_text("".join(self.answers))
+
+    def close(self):
+        """Quit and wait for ngspice; a non-zero exit fails."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+        rest = self.process.communicate()[0]
+        self.answers.append(rest or "")
+        self._save()
+        if self.process.returncode != 0:
+            raise SimulationFailed(f"ngspice exited {self.process.returncode} on {self.path}; see {self.log_path}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.communicate()
+            self._save()
+        return False
+
+
 ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*\bfailed\b.*|.*\baborted\b.*|.*timestep too small.*|.*singular matrix.*|.*no such vector.*|.*non-existent node.*)$")
 HARMLESS = re.compile(r"(?i)(warning: (?!.*non-existent node).*|.*no compatibility mode selected.*)")
 

@@ -1,5 +1,6 @@
 """Short tests of model/ngspice.py: reading figures from a log, refusing a failed run, and reading
-vector files. Known-answer text is written here; no simulator runs."""
+vector files. Known-answer text is written here; ngspice runs only for the pipe session, on a
+deck of two elements."""
 import numpy as np
 import pytest
 
@@ -128,3 +129,40 @@ def test_side_by_side_raises_a_failed_run_after_all_end():
     with pytest.raises(ngspice.SimulationFailed):
         ngspice.side_by_side(job, [0, 1, 2], idle=3)
     assert sorted(done) == [0, 2]
+
+
+# the pipe session
+
+RC = """* pipe session test: 1 V step through 1 k into 1 pF
+v1 a 0 pulse(0 1 1n 1p 1p 100n 200n)
+r1 a b 1k
+c1 b 0 1p
+.options method=trap
+.end
+"""
+
+
+def test_session_answers_each_step_and_resumes_after_an_alter(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as run:
+        v = run.send(["stop when time = 3n", "tran 1p 20n 0 10p", "meas tran vb find v(b) at=3n"], expect=["vb"])
+        assert v["vb"] == pytest.approx(1 - np.exp(-2), abs=2e-3)
+        run.send(["alter @v1[pulse] = [ 0 2 1n 1p 1p 100n 200n ]"])
+        v = run.send(["stop when time = 12n", "resume", "meas tran vb2 find v(b) at=12n"], expect=["vb2"])
+        assert v["vb2"] == pytest.approx(2.0, abs=2e-3)
+    assert "stop when time = 3n" in (tmp_path / "rc.log").read_text()
+
+
+def test_session_refuses_a_failed_measure_and_a_missing_value(tmp_path):
+    with ngspice.Session(RC, tmp_path, "rc") as run:
+        run.send(["stop when time = 3n", "tran 1p 20n 0 10p"])
+        with pytest.raises(ngspice.SimulationFailed):
+            run.send(["meas tran vx when v(b)=5 rise=1"])
+        with pytest.raises(ngspice.SimulationFailed):
+            run.send(["let x = 1"], expect=["x"])
+
+
+def test_session_that_ends_before_its_answer_fails(tmp_path):
+    run = ngspice.Session(RC, tmp_path, "rc")
+    with pytest.raises(ngspice.SimulationFailed):
+        run.send(["quit"])
+    run.process.wait()
