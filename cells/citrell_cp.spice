@@ -3,7 +3,8 @@
 * so that a replica (same legs, same switches) into a replica DN sink sits at vcp (compliance
 * 0.3-1.5 V at 1.71 V, design review R12); UP and DN steer between vcp and a dump node held at
 * vcp by A2. Range: DN = ibias x (10 + icp[2:0]) / (30 - 13 icp3). Trim t = trim[4:0] two's
-* complement: UP = 100 + t units against the 100-unit replica, UP = DN x (1 + t/100).
+* complement: UP = 100 + 2t units against the 100-unit replica, UP = DN x (1 + 2t/100), -32% to
+* +30% in steps of 2% (trim 0 is 100 units, as before the range was widened).
 * en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
 * dump buffer keep running: the current is within 2% 127 / 175 / 91 ns after en at tt / ss_hot /
 * ff_cold (pump bench; the first cut took about 1 us)
@@ -90,13 +91,15 @@ xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * and its gate settled; the replica's own always on, matched, so its drop cancels
 xmgu dup enb dum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmgr drp vss drm vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ---- main UP source: 84 fixed units + trim legs 16 (on while trim4 = 0), 8, 4, 2, 1
-xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=84
-xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ---- main UP source: 68 fixed units + trim legs 32 (on while trim4 = 0), 16, 8, 4, 2, each
+* leg of the replica's unit. The first cut's +-16% (legs 16..1) missed zero in two of eight tt
+* mismatch samples (pump bench)
+xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 $ 100 - 32
+xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ sign leg, 32%
+xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 16%
+xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 8%
+xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4%
+xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ LSB 2%, two units
 xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim gate selects: gt4 = vgp while trim4 = 0; gtk = vgp while trimk = 1; else vdd
@@ -186,11 +189,11 @@ cw_drn drn vss 2f $ wire ~20 um met1
 cw_crn crn vss 1f $ wire ~10 um met1
 cw_rr rr vss 3f $ wire ~30 um met1
 cw_drp drp vss 3f $ wire ~30 um met1 along the replica row
-cw_dup dup vss 3f $ wire ~30 um met1 along the UP row
-cw_gt4 gt4 vss 2f $ wire ~20 um met1
-cw_gt3 gt3 vss 1f $ wire ~10 um met1
+cw_dup dup vss 3.5f $ wire ~35 um met1 along the UP row (130 units)
+cw_gt4 gt4 vss 4f $ wire ~40 um met1
+cw_gt3 gt3 vss 2f $ wire ~20 um met1
 cw_gt2 gt2 vss 1f $ wire ~10 um met1
-cw_gt1 gt1 vss 0.5f $ wire ~5 um met1
+cw_gt1 gt1 vss 1f $ wire ~10 um met1
 cw_gt0 gt0 vss 0.5f $ wire ~5 um met1
 cw_vgp vgp vss 8f $ wire ~80 um met1 over both PMOS rows
 cw_vcp vcp vss 5f $ wire ~50 um met2 to the filter

@@ -19,10 +19,11 @@ Kvco count (two presets, CYCLES reference cycles each, counts of DIV edges):
 Pump range (4 bits): the code whose Icp(code) * Kvco is nearest the target by ratio,
     |ln(Icp Kvco / target)|; a tie goes to the smaller current.
     Default law, the pump cell's: Icp = ibias * (10 + c[2:0]) / (30 - 13 c[3]).
-Trim (signed 5 bits, -16..15, UP = DN (1 + t/100)): SAR on the offset code t + 16 from its top
-    bit; each decision takes `votes` reference cycles of the PFD's order flop (1: DN was
-    already high at UP's rise, so UP is too strong); a trial is kept unless more than half
-    of its votes are 1. The result is the largest trim at which UP is not yet too strong.
+Trim (signed 5 bits, -16..15, UP = DN (1 + TRIM_STEP t), -32% to +30%): SAR on the offset
+    code t + 16 from its top bit; each decision takes `votes` reference cycles of the PFD's
+    order output (1: div's edge came first in lock, so UP is too strong); a trial is kept
+    unless more than half of its votes are 1. The result is the largest trim at which UP is
+    not yet too strong.
 """
 import math
 from dataclasses import dataclass, field
@@ -33,6 +34,7 @@ KVCO_CYCLES = 4096
 N_RATIO = 10
 FREF = 100e6
 IBIAS = 10e-6            # the pump's reference current (bias cell)
+TRIM_STEP = 0.02         # UP's share a trim code (the pump cell's legs of 2 units in 100)
 # Set on the model bench's cases at tt, ss_hot and ff_cold (calibration at -40 / 27 / 125 C
 # crossed with running there, 1000 and 995 MHz, the pump's gain near lock 1.06-1.09x its DC
 # current). Kvco counts 91.1-110.7 MHz/V; the law's codes change at Icp 3.496 / 3.830 / 4.163 uA

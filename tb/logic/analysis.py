@@ -100,14 +100,14 @@ def held_cycles(trace, window, tau_s, period_s=10e-9):
 
 
 def trim_trials(offset_pct, bits=5, votes=256):
-    """calibration.trim_sar on a loop whose static phase offset has the sign of t/100 + OFFSET_PCT
-    / 100 (order 1 while UP is too strong): (result, the trims tried in order)."""
+    """calibration.trim_sar on a loop whose static phase offset has the sign of TRIM_STEP t +
+    OFFSET_PCT / 100 (order 1 while UP is too strong): (result, the trims tried in order)."""
     asked = []
 
     def order_at(trim):
         if not asked or asked[-1] != trim:
             asked.append(trim)
-        return trim + offset_pct > 0
+        return 100 * calibration.TRIM_STEP * trim + offset_pct > 0
 
     return calibration.trim_sar(order_at, bits=bits, votes=votes), asked
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.linalg import expm
 
-from model.calibration import pump_law
+from model.calibration import TRIM_STEP, pump_law
 from model.loop import NOMINAL, Loop
 
 REF_PS = 10_000              # reference period
@@ -300,7 +300,7 @@ class Plant:
             self.order = self.order_stuck
         if closed:
             i_dn = pump_law(c.icp) * self.icp_gain
-            i_up = i_dn * (1 + c.trim / 100 + self.mismatch)
+            i_up = i_dn * (1 + TRIM_STEP * c.trim + self.mismatch)
             self.charge = (i_up * up_ps - i_dn * dn_ps) * 1e-12
         else:
             self.charge = 0.0
