@@ -183,9 +183,12 @@ K_BOLTZMANN = 1.380649e-23
 
 # --- the ring fixture (ring + bias + three buffers), as the ring bench builds it
 
-def fixture(c, temp, band, vc, extra=(), save=(), drive=None):
+def fixture(c, temp, band, vc, extra=(), save=(), drive=None, first=None):
     """The ring with its bias and three buffers; DRIVE (vtune, nbias) puts bench sources on the
-    ring's vtune and nbias in place of the bias block (the sensitivity run)."""
+    ring's vtune and nbias in place of the bias block (the sensitivity run). FIRST (lines) in
+    place of the bias block's line: another bench's bias instance (xbias on vc, vtune, nbias,
+    ibias and vpreset; its supply and preset select its own), placed where its mismatch draw
+    is the same as in that bench's other decks."""
     vdd = c["vdd"]
     bits = [(band >> k) & 1 for k in range(6)]
     lines = [
@@ -209,7 +212,7 @@ def fixture(c, temp, band, vc, extra=(), save=(), drive=None):
         lines += [f"vb{k} b{k}s 0 dc {vdd * bits[k]}", f"rb{k} b{k}s b{k} 1k"]
     if drive is None:
         lines += [
-            "xbias vdd_b 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias",
+            *(first if first is not None else ["xbias vdd_b 0 pd vc ps1 ps0 vtune nbias ibias vpreset citrell_bias"]),
             "* the pump's input diode takes ibias; the filter's preset gates load vpreset",
             "xpump ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             "cpre vpreset 0 1p",

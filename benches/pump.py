@@ -1,6 +1,7 @@
-"""Pump bench: PFD, charge pump, loop filter and bias block on transistors, from real drivers.
+"""Pump bench: PFD, charge pump, loop filter and bias block on transistors, from real drivers;
+the trim in lock, the reference spur with the ring's gain.
 
-Four ngspice runs at a corner, two in a mismatch sample (below), on what signoff gives (figures
+Six ngspice runs at a corner, four in a mismatch sample (below), on what signoff gives (figures
 from the schematic: transistors with junction areas and estimated wire loads):
 
   1. DC, one session: the pump's output held by a bench source swept over vcp 0.3-1.5 V, its
@@ -34,7 +35,7 @@ from the schematic: transistors with junction areas and estimated wire loads):
        pump_power_mw               PFD + pump supply power over the aligned cycles (the bias
                                    block's own is printed apart as bias_power_mw)
   3. Static phase offset against vcp, one session: vcp held by a bench source through the
-     ammeter at 0.3 to 1.5 V in 0.1 V steps (alter), aligned edges, a transient from the
+     ammeter at 0.3 to 1.5 V in 0.2 V steps (alter), aligned edges, a transient from the
      operating point at each (PFD en as in 2; one cycle, then two measured, which must agree);
      then trim at its two ends (-16, +15) at 0.9 V.
        q_vcp_lo_fc, q_0v9_fc, q_vcp_hi_fc  untrimmed charge a cycle at 0.3, 0.9 and 1.5 V
@@ -48,35 +49,94 @@ from the schematic: transistors with junction areas and estimated wire loads):
      held at 0.9 V, UP steered to vcp, then again with DN steered to vcp.
        cp_start_ns                 the later of the two: from cp_en at vdd/2 until the current
                                    into vcp stays within 2% of its DC value
+  5. Trim in lock and ripple, one session driven cycle by cycle through a pipe (model/ngspice.py
+     Session; trim_in_lock): the deck of 2 with ref and div from PULSE sources whose delay the
+     session moves between cycles, vcp and vc held at 0.9 V (the centre preset; the band search
+     leaves vc within about +-0.11 V of it) through 1 ohm, pump code ICP. citrell_trim's
+     algorithm, model/calibration.py's trim_sar (the RTL's SAR: majority of `order` over 256
+     cycles a decision), asks for the order bit at each trial code; the bench starts a transient
+     from the operating point at that code (a trim step inside a running transient settles in
+     more than 60 ns) and moves div to the code's lock point, where the pump's net charge a
+     cycle is zero (the loop's static offset at that code): a Newton step on the charge a cycle
+     with the measured slope, until the charge is within LOCK_TOL_PS of it. There the order bit
+     is read: which side of the order circuit's own threshold the lock point lies. With no noise
+     in a transient the bit is the same in every settled cycle, so one cycle's bit stands for
+     the 256 votes. A code whose lock point is not reached in LOCK_CYCLES cycles, order bits that
+     do not follow the lock points, or a first trial that is not trim 0, fail the run. The final
+     code is then run at aligned edges, and locked again within FINAL_TOL_PS; the filter is let
+     go (the hold resistors to 1 Tohm) and RIPPLE_WARM + RIPPLE_CYCLES cycles run at that lock
+     point, each of whose charge must stay within LOCK_TOL_PS (in lock). A plain line gives the
+     path (trial codes and bits).
+       trim_code, trim_at_end      the SAR's result; 1 where every bit was the same (the SAR ended
+                                   at a range end without reaching the order's threshold)
+       q_trimmed_fc                charge a cycle at the final code, aligned edges
+       spo_trimmed_ps              the static offset at the final code: the skew of ref behind
+                                   div at the PFD's pins at its lock point (positive: ref must lag
+                                   div; the bench drivers' own mismatch left out)
+       vc_ripple_mv                amplitude at 100 MHz of vc over the last RIPPLE_CYCLES cycles,
+                                   linear trend removed (ripple_amplitudes); vc_ripple_2x_mv and
+                                   vc_ripple_3x_mv at 200 and 300 MHz
+       vtune_ripple_mv, nbias_ripple_mv  the same at 100 MHz on the ring's own inputs
+  6. The ring's gain, one session through a pipe (ring_gain): the ring, citrell_bias and three
+     citrell_buf as the model bench's fixture (its window lines and settling), vc through 1 k
+     from a bench source set to the centre preset read at the operating point, band bits
+     altered between windows. calibration.band_search asks for counts at the centre preset
+     (the ring's frequency over the whole periods of a window, as the DIV edges 1024 reference
+     cycles would count); a plain line gives its path. On the band found, vc at 0.8 and 1.0 V.
+       band_1ghz, kvco_mhz_per_v   the band and its chord slope over 0.8-1.0 V (the slope at 0.9
+                                   V of a quadratic f(vc))
+       ref_spur_dbc                20 log10(Kvco a1 / (2 fref)), a1 = vc_ripple_mv: narrowband FM,
+                                   each sideband Kvco a1 / (2 fref) of the carrier (spur_dbc)
+
+The spur counts the vc path only: Kvco is the ring's DC gain through the level shifter, which
+at 100 MHz passes less than at DC, so it bounds the ripple that reaches vtune from vc from
+above. Ripple that reaches the ring's vtune and nbias by other paths (ibias, the supplies) is
+not in it: vtune_ripple_mv and nbias_ripple_mv show the former here, with the ring's inputs
+loaded by 100 fF each in place of the ring.
 
 A mismatch sample ($SIGNOFF_SEED set, the header's title "* tt sample N") runs what mismatch
-bears on, 44-58 CPU-seconds a sample against 236-285 for a corner run (tt, scratch runs): run 1
-at 0.3, 0.9 and 1.5 V without the leakage sweep (icp_up_ua, icp_dn_ua, cp_mismatch_0v9_pct),
-and run 3 at 0.3, 0.9 and 1.5 V and the trim ends (q_*, trim_*). The pulse, gain, linearity,
-offset in ps and start figures are corner figures: their rows have no samples.
+bears on: run 1 at 0.3, 0.9 and 1.5 V without the leakage sweep (icp_up_ua, icp_dn_ua,
+cp_mismatch_0v9_pct), run 3 at 0.3 and 1.5 V (q_vcp_lo_fc, q_vcp_hi_fc; q_0v9_fc is the trim
+search's first trial, trim 0 at aligned edges, its two cycles agreeing as a held run's), runs 5
+and 6. It has no trim-end runs: the trim in lock shows whether the trim reaches the order's
+threshold (trim_at_end). The pulse, gain, linearity, offset in ps and start figures are corner
+figures: their rows have no samples. Every deck of a run places the bias block first and then
+the PFD, pump and filter in the same order, so a sample draws the same value for each device
+in every deck (the ring's deck has the bias block alone of the four). The kit draws one
+unit's mismatch for a device of m units (its mult parameter stays 1 unless given), so the
+pump's arrays (m = 10 to 100) vary as single units would: a pfet of 100 units W 1 L 2 varied 6%
+rms in current over twelve draws, 0.4% with mult = 100 (scratch), so the samples' UP/DN
+mismatch is about ten times that of the arrays as drawn.
+
+CPU seconds (this process's ngspice children, printed as cpu_<run>_s and bench_cpu_s): see
+the table at the end of this text.
 
 near_lock_gain (for the model and loop benches) runs a short lock deck at a given pump code,
 four aligned cycles, two more measured, then div at -10, 0 and +10 ps for two cycles each, and a
 DC point at vcp 0.9 V. It returns the charge per second of phase error near lock, the pump's DC
 current (Iup + Idn) / 2 and their ratio: 1.290 at tt on the first cut's cells (35 CPU-s,
-scratch), 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold on the current ones (the pump bench's
-gain_ratio, signoff sim).
+scratch), 1.078 / 1.089 / 1.069 at tt / ss_hot / ff_cold on the PFD and pump of 6e7b984 (the
+pump bench's gain_ratio, signoff sim). trim_in_lock (for the loop bench) runs 5 at a given pump
+code and vcp, without the ripple run.
 
 Codes: icp = 0101 (15 of 30 units: 5.0 uA from an exact 10 uA ibias), trim = 00000, psel = 01.
 The switching transients run at reltol 1e-4 and chgtol 1e-16 (the default 1e-14 C is some 2000
 times the charge of one picosecond of pump current): at the default reltol the charge a cycle
 against phase is a staircase with +-0.1 fC jumps, and at the default chgtol neighbouring 10 ps
 steps scatter by +-0.02 fC (scratch lock decks, tt); 20 ps and 10 ps largest steps agree to
-0.001 fC. The start run uses gear: under trap its current creeps by 1-2% with every node
-settled. The reference-spur figure waits for the trim logic and is not printed here.
+0.001 fC. Run 5 takes 100 ps as its largest step: against 20 ps the charge a cycle moved by
+0.0007 fC or less at -20, 0 and +20 ps, and vc's ripple at 100-300 MHz by under 1% (tt and tt
+sample 2, scratch); at reltol 1e-5 vc's ripple moved by under 1% too. The
+start run uses gear: under trap its current creeps by 1-2% with every node settled.
 Exits non-zero when any simulation or measure fails, and when a run found no operating point.
 """
 import pathlib
 import re
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from model import ngspice  # noqa: E402
+from model import calibration, measure, ngspice  # noqa: E402
 
 T_REF = 10e-9
 EDGE = 50e-12
@@ -90,9 +150,9 @@ PHASES_PS = list(range(-50, 51, 10))
 HOLD = 2              # cycles a phase step; the last one is measured
 NEAR_PS = [-10, 0, 10]  # the short lock run's phases
 NEAR_CYCLES = 2         # its aligned cycles measured, which must agree
-SPO_VCP = [round(0.3 + 0.1 * k, 2) for k in range(13)]
+SPO_VCP = [round(0.3 + 0.2 * k, 2) for k in range(7)]
 SPO_WARM, SPO_CYCLES = 1, 2   # a held-vcp run: one cycle to settle, two measured, which must agree
-SAMPLE_VCP = [0.3, 0.9, 1.5]  # a mismatch sample's held-vcp runs (untrimmed)
+SAMPLE_VCP = [0.3, 1.5]       # a mismatch sample's held-vcp runs (untrimmed; 0.9 V from the trim search)
 SAMPLE_DC_STEP = 0.6          # a mismatch sample's DC points: 0.3, 0.9, 1.5 V
 SETTLE_FC, SETTLE_REL = 0.005, 0.02   # cycles of one run agree within 5 aC + 2% of the largest
 PFD_EN_AT = 1e-9              # the PFD leaves reset (its en rises) before the first ref edge at 5 ns
@@ -100,6 +160,23 @@ START_AT, START_RUN = 20e-9, 600e-9
 START_TOL = 0.02
 TSTEP = "2p 20p"      # print step and largest internal step of the switching transients
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+# trim in lock and ripple (one session)
+LOCK_TOL_PS = 1.0         # a trial code's lock point: |charge a cycle| at most this many ps of the slope
+FINAL_TOL_PS = 0.1        # the final code's (its offset and the ripple run)
+LOCK_CYCLES = 5           # cycles a code may take to reach its lock point
+LOCK_REACH_PS = 500       # a lock point beyond this from aligned edges fails
+PHASE_PER_CODE_PS = -4.0  # first guess of the lock point's move a trim code (3.8-4.1 ps at tt, scratch)
+ORDER_READ = 3e-9         # order read this long after the cycle's reference edge at the source
+ORDER_CLEAR = 0.1         # an order read farther than this share of vdd from both rails is printed
+SESSION_STEP = "10p 100p" # print step and largest internal step of the session's transients
+SESSION_STOP = 1e-6       # their end time: stops end every cycle long before it
+HOLD_OHMS, FREE_OHMS = 1.0, 1e12
+RIPPLE_WARM, RIPPLE_CYCLES = 1, 2
+RIPPLE_HARMONICS = (1, 2, 3)   # x fref, printed for vc
+# the ring's gain
+KVCO_VC = (0.8, 1.0)      # its chord: the slope at 0.9 V of a quadratic f(vc)
+KVCO_SETTLE = 60e-9       # at least, after each vc step (the model bench's rule asks 40 ns a 0.1 V step, 60 for 0.2 V)
+KVCO_WIN = 8e-9
 # Starts for the bias block's level-shifter chain: from an all-zero guess Newton's first steps
 # can overflow a resistor body expression there. Applied only to nodes the bias cell has.
 NODESETS = {"sn": 0.3, "snm": 0.2, "snn": 0.1}
@@ -157,14 +234,18 @@ vdd_io vio 0 {c['vdd']}
 """
 
 
+BIAS = "xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias"
+
+
 def dut(pfd, cp_out, lpf):
     """The four cells under test, first in every deck and in this order: a mismatch sample then
-    draws the same value for each device in every deck of the bench."""
+    draws the same value for each device in every deck of the bench. The bias block leads, so
+    the ring's deck, which has it alone of the four, draws it alike too."""
     return (f"* the cells under test first, in the same order in every deck (one mismatch draw a sample)\n"
+            f"{BIAS}\n"
             f"xpfd vddp 0 {pfd} order citrell_pfd\n"
             f"xcp vddc 0 en up upb dn dnb {cp_out} ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp\n"
-            f"xlpf vddc 0 {lpf} vpreset preset_en citrell_lpf\n"
-            "xbias vddb 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias")
+            f"xlpf vddc 0 {lpf} vpreset preset_en citrell_lpf")
 
 
 PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its outputs unused
@@ -310,10 +391,11 @@ tran {TSTEP.split()[0]} {t_end:.6e} 0 {TSTEP.split()[1]}
 
 def held_plan(sample):
     """The held-vcp runs, (name, vcp, trim) each: at a corner the untrimmed sweep over SPO_VCP,
-    then the trim ends at 0.9 V; in a mismatch sample, SAMPLE_VCP and the trim ends."""
+    then the trim ends at 0.9 V; in a mismatch sample SAMPLE_VCP only (the trim in lock shows
+    whether the trim reaches the lock point's threshold)."""
     vcps = SAMPLE_VCP if sample else SPO_VCP
-    return ([(f"v{j}", v, TRIM) for j, v in enumerate(vcps)]
-            + [(f"t{name}", 0.9, t) for name, t in zip(("lo", "hi"), TRIM_ENDS)])
+    ends = [] if sample else [(f"t{name}", 0.9, t) for name, t in zip(("lo", "hi"), TRIM_ENDS)]
+    return [(f"v{j}", v, TRIM) for j, v in enumerate(vcps)] + ends
 
 
 def held_measures(plan):
@@ -548,6 +630,430 @@ def near_lock_gain(c, folder, kit, ns, icp=ICP, name="pump_near"):
     return near_figures(NEAR_PS, [m[f"qp{j}"] * 1e15 for j in range(len(NEAR_PS))], iup[0], idn[0])
 
 
+# ---- TRIM IN LOCK AND RIPPLE: ONE SESSION
+
+def clock_pulse(vdd, delay):
+    """PULSE of a bench clock source: rising edges at T/2 + k T + DELAY (s), as clock_pwl's."""
+    return f"pulse(0 {vdd} {T_REF / 2 + delay:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
+
+
+def session_deck(c, kit, ns, icp=ICP, vcp=0.9):
+    """PFD, pump and filter from real drivers, ref and div from PULSE sources whose delay the
+    session moves between cycles; vcp and vc held through HOLD_OHMS by the bench (released for
+    the ripple run); the pump's current into vcp through an ammeter."""
+    vdd = c["vdd"]
+    controls = code_levels(icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
+    drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
+    return f"""* pump bench, trim in lock and ripple: div's delay and the trim moved inside one session
+{preamble(c, kit)}
+{dut(LIVE_PFD, "vcpo", "vcp vc")}
+vdd_pfd vddp 0 {vdd}
+vdd_cp vddc 0 {vdd}
+vdd_b vddb 0 {vdd}
+{drivers}
+{pfd_enable(vdd)}
+{clock_front("ref", clock_pulse(vdd, 0.0))}
+{clock_front("div", clock_pulse(vdd, 0.0))}
+* ammeter: the pump's current into the filter
+vam vcpo vcp 0
+* the filter's outer nodes held at vcp by the bench through {HOLD_OHMS:g} ohm; released to
+* {FREE_OHMS:g} ohm for the ripple run
+vhold vhold 0 {vcp}
+rhold_vcp vhold vcp {HOLD_OHMS:g}
+rhold_vc vhold vc {HOLD_OHMS:g}
+cl_vtune vtune 0 100f
+cl_nbias nbias 0 100f
+cl_order order 0 5f
+{ns}
+.save i(vam) v(order) v(vcp) v(vc) v(vtune) v(nbias) v(ref) v(div)
+.options method=trap reltol=1e-4 chgtol=1e-16
+.end
+"""
+
+
+class LockRun:
+    """session_deck's ngspice session, a reference cycle at a time. Each transient starts from
+    the operating point at its trim and held vcp; div's delay is set before each cycle, at the
+    start of its window (3 ns before the reference edge, where div is low at either delay).
+    A phase step settles within its first cycle; a trim step inside a running transient does
+    not (the servo's gate: the charge a cycle was still 0.17 fC off 60 ns after trim 0 to +8,
+    tt, scratch), so every trim starts a transient of its own."""
+
+    def __init__(self, session, vdd):
+        self.session, self.vdd = session, vdd
+        self.trim = None
+        self.index = 0        # the next cycle of the running transient
+        self.delay_ps = None
+        self.count = 0
+        self.released = False
+
+    def start(self, trim, vcp):
+        """A new transient at TRIM with vcp held at VCP; the next cycle is its first."""
+        lines = ["delete all", f"alter vhold dc={vcp}", f"alter rhold_vcp = {HOLD_OHMS:g}", f"alter rhold_vc = {HOLD_OHMS:g}"]
+        lines += [f"alter v_{b} dc={self.vdd * (1 - lv):.4f}" for b, lv in code_levels(trim).items() if b.startswith("trim")]
+        self.session.send(lines)
+        self.trim, self.index, self.delay_ps, self.released = trim, 0, None, False
+
+    def cycle(self, delay_ps):
+        """The next cycle with div DELAY_PS late against ref (negative: div leads): (charge into
+        vcp over the cycle in fC, the order output's voltage ORDER_READ after the edge)."""
+        if self.trim is None:
+            raise ngspice.SimulationFailed("lock run: a cycle asked for before any transient was started")
+        k = self.index
+        w0, w1 = cycle_window(k)
+        self.count += 1
+        n = self.count
+        lines = []
+        if delay_ps != self.delay_ps:
+            lines.append(f"alter @vdiv[pulse] = [ 0 {self.vdd} {T_REF / 2 + delay_ps * 1e-12:.6e} {EDGE:.3e} {EDGE:.3e} "
+                         f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]")
+        step, largest = SESSION_STEP.split()
+        lines += [f"stop when time = {w1:.6e}",
+                  f"tran {step} {SESSION_STOP:.3e} 0 {largest}" if k == 0 else "resume",
+                  f"meas tran q_{n} integ i(vam) from={w0:.6e} to={w1:.6e}",
+                  f"meas tran order_{n} find v(order) at={rise_time(k) + ORDER_READ:.6e}"]
+        values = self.session.send(lines, expect=[f"q_{n}", f"order_{n}"])
+        self.index, self.delay_ps = k + 1, delay_ps
+        return values[f"q_{n}"] * 1e15, values[f"order_{n}"]
+
+    def skew_ps(self):
+        """Time from div's rising edge to ref's at the PFD's pins (vdd/2) in the last cycle run, ps:
+        positive where ref lags div. The bench's drivers' own mismatch is left out of it."""
+        k = self.index - 1
+        w0, w1 = cycle_window(k)
+        n = self.count
+        v = self.session.send([f"meas tran edge_ref_{n} when v(ref)={self.vdd / 2} rise=1 from={w0:.6e} to={w1:.6e}",
+                               f"meas tran edge_div_{n} when v(div)={self.vdd / 2} rise=1 from={w0:.6e} to={w1:.6e}"],
+                              expect=[f"edge_ref_{n}", f"edge_div_{n}"])
+        return (v[f"edge_ref_{n}"] - v[f"edge_div_{n}"]) * 1e12
+
+    def release(self):
+        """The filter's outer nodes let go: vcp and vc follow the pump from here."""
+        self.session.send([f"alter rhold_vcp = {FREE_OHMS:g}", f"alter rhold_vc = {FREE_OHMS:g}"])
+        self.released = True
+
+    def record(self, path):
+        """vc, vtune, nbias and vcp of the running transient to PATH (wrdata)."""
+        self.session.send([f"wrdata {path} v(vc) v(vtune) v(nbias) v(vcp)"])
+
+
+def next_delay(points, gain_fc_per_ps):
+    """(next div delay in ps, slope used in fC/ps) toward the lock point of one code from its
+    cycles so far, POINTS [(delay ps, charge fC)]: a Newton step on the charge a cycle, with the
+    slope of the last two cycles where their delays differ by 0.2 ps or more and the slope lies
+    within 0.5-2x GAIN, else GAIN. The charge rises with the delay (div later: UP wider)."""
+    import math
+    if not points or not all(math.isfinite(x) for pair in points for x in pair):
+        raise ngspice.SimulationFailed(f"lock step: no or non-finite cycles {points}")
+    if not (math.isfinite(gain_fc_per_ps) and gain_fc_per_ps > 0):
+        raise ngspice.SimulationFailed(f"lock step: gain {gain_fc_per_ps} fC/ps is not positive")
+    slope = gain_fc_per_ps
+    if len(points) >= 2:
+        (p0, q0), (p1, q1) = points[-2:]
+        if abs(p1 - p0) >= 0.2:
+            secant = (q1 - q0) / (p1 - p0)
+            if 0.5 * gain_fc_per_ps <= secant <= 2 * gain_fc_per_ps:
+                slope = secant
+    p, q = points[-1]
+    return p - q / slope, slope
+
+
+def predicted_delay(locked, trim):
+    """First guess of TRIM's lock point (div delay, ps) from the codes already locked, LOCKED
+    {trim: delay}: a line through the two nearest, or from the one along PHASE_PER_CODE_PS;
+    aligned edges before any."""
+    if not locked:
+        return 0.0
+    near = sorted(locked, key=lambda t: (abs(t - trim), t))[:2]
+    if len(near) == 1:
+        return locked[near[0]] + PHASE_PER_CODE_PS * (trim - near[0])
+    (t0, t1) = near
+    return locked[t0] + (locked[t1] - locked[t0]) * (trim - t0) / (t1 - t0)
+
+
+class TrimSearch:
+    """calibration.trim_sar's ORDER_AT(trim) on the transistor PFD in lock: at each trial code the
+    div delay is moved to the code's lock point (the charge a cycle within LOCK_TOL_PS of the
+    slope) and the order output read there. In a transient there is no noise, so every settled
+    cycle at a lock point gives the same bit: one cycle's bit stands for the RTL's 256 votes
+    (cached, so the SAR's votes all read it). A threshold of the order circuit within LOCK_TOL_PS
+    of a lock point can read either way, as it would for the RTL's majority under jitter. The
+    first cycle of a transient counts: its charge lay within 0.0022 fC (0.4 ps of phase) of the
+    next cycle's at the same delay (tt and tt sample 2, scratch). The first trial starts with two
+    cycles at aligned edges (the untrimmed charge, which must agree as a held-vcp run's). A code
+    whose lock point is not reached in LOCK_CYCLES cycles fails the run."""
+
+    def __init__(self, run, vcp, gain_fc_per_ps):
+        self.run, self.vcp, self.gain = run, vcp, gain_fc_per_ps
+        self.codes = {}       # trim -> {"bit", "delay_ps", "order_v", "cycles", "first"}
+        self.tried = []
+
+    def order_at(self, trim):
+        if trim not in self.codes:
+            self.codes[trim] = self.lock(trim, first=() if self.codes else (0.0, 0.0))
+            self.tried.append(trim)
+        return self.codes[trim]["bit"]
+
+    def lock(self, trim, first=(), tol_ps=LOCK_TOL_PS):
+        """Lock point of TRIM within TOL_PS: {"bit", "delay_ps", "order_v", "cycles", "first",
+        "charge_fc"}. FIRST: delays run first (their charges in "first"); the search then starts
+        from this code's last lock point, else a Newton step from the cycles of FIRST, else a
+        guess from the codes locked so far."""
+        if self.run.trim != trim:
+            self.run.start(trim, self.vcp)
+        early = [(d, self.run.cycle(d)[0]) for d in first]
+        locked = {t: v["delay_ps"] for t, v in self.codes.items()}
+        if trim in locked:
+            delay = locked[trim]
+        elif early:
+            delay = next_delay(early, self.gain)[0]
+        else:
+            delay = predicted_delay(locked, trim)
+        points = []
+        for _ in range(LOCK_CYCLES):
+            if abs(delay) > LOCK_REACH_PS:
+                raise ngspice.SimulationFailed(f"trim {trim}: the lock point lies beyond {LOCK_REACH_PS} ps "
+                                               f"(next delay {delay:+.1f} ps after {points})")
+            charge, volts = self.run.cycle(delay)
+            points.append((delay, charge))
+            if abs(charge) <= tol_ps * self.gain:
+                return {"bit": int(volts > self.run.vdd / 2), "delay_ps": delay, "order_v": volts,
+                        "cycles": points, "first": [q for _, q in early], "charge_fc": charge}
+            delay, self.gain = next_delay(points, self.gain)
+        raise ngspice.SimulationFailed(f"trim {trim}: lock point not reached in {LOCK_CYCLES} cycles: "
+                                       + ", ".join(f"{d:+.2f} ps {q:+.4f} fC" for d, q in points))
+
+
+def order_follows_lock(codes):
+    """The order bits must follow the lock points: no code whose bit is 1 (div first) may lock
+    with div later by more than 2 LOCK_TOL_PS than a code whose bit is 0 (each lock point is
+    known within LOCK_TOL_PS). CODES {trim: {"bit", "delay_ps"}}."""
+    ones = [v["delay_ps"] for v in codes.values() if v["bit"] == 1]
+    zeros = [v["delay_ps"] for v in codes.values() if v["bit"] == 0]
+    if ones and zeros and max(ones) > min(zeros) + 2 * LOCK_TOL_PS:
+        raise ngspice.SimulationFailed("the order output does not follow the lock point: "
+                                       + ", ".join(f"trim {t:+d} at {v['delay_ps']:+.2f} ps reads {v['bit']}"
+                                                   for t, v in sorted(codes.items())))
+
+
+def trim_in_lock(c, folder, kit, ns, icp=ICP, vcp=0.9, gain_fc_per_ps=None, ripple=False, name="pump_trim"):
+    """citrell_trim's algorithm (calibration.trim_sar) on the transistor PFD's order output in
+    lock with vcp held at VCP, pump code ICP. GAIN_FC_PER_PS: the first slope of the lock search
+    (default: the cell's law at ICP from a 10 uA ibias); the search takes the measured slope
+    from its second cycle on. The final code is locked again within FINAL_TOL_PS after a cycle
+    at aligned edges. Returns {"trim", "path" [(trial, bit)], "at_end" (the bit never changed:
+    the SAR ended at a range end), "q_untrimmed_fc" (trim 0 at aligned edges, the mean of the
+    first trial's two aligned cycles, which must agree), "q_trimmed_fc" (the final code at
+    aligned edges), "spo_trimmed_ps" (the final code's lock point as the skew of ref behind div
+    at the PFD's pins, positive where ref must lag div: the bench's drivers' own mismatch left
+    out), "delay_trimmed_ps" (at the bench's sources), "codes", "cycles", "unclean" (order reads
+    away from the rails)} and, with RIPPLE, "ripple": the free filter's record (t, vc, vtune,
+    nbias, vcp), its window (whole cycles, each in lock) and the charges of its cycles."""
+    import numpy as np
+    folder = pathlib.Path(folder)
+    gain = gain_fc_per_ps if gain_fc_per_ps is not None else calibration.pump_law(icp) * 1e3
+    with ngspice.Session(session_deck(c, kit, ns, icp, vcp), folder, name) as session:
+        lock = LockRun(session, c["vdd"])
+        search = TrimSearch(lock, vcp, gain)
+        final = calibration.trim_sar(search.order_at)
+        path = [(t, search.codes[t]["bit"]) for t in search.tried]
+        order_follows_lock(search.codes)
+        if path[0][0] != 0:
+            raise ngspice.SimulationFailed(f"trim search: its first trial is trim {path[0][0]}, not 0")
+        untrimmed = settled_charge(search.codes[0]["first"], "trim 0 at aligned edges")
+        settled = search.lock(final, first=(0.0,), tol_ps=FINAL_TOL_PS)
+        skew = lock.skew_ps()
+        out = {"trim": final, "path": path, "at_end": int(len({b for _, b in path}) == 1),
+               "q_untrimmed_fc": untrimmed, "q_trimmed_fc": settled["first"][0],
+               "spo_trimmed_ps": skew, "delay_trimmed_ps": settled["delay_ps"], "codes": search.codes,
+               "cycles": lock.count,
+               "unclean": [(t, v["order_v"]) for t, v in search.codes.items()
+                           if min(v["order_v"], c["vdd"] - v["order_v"]) > ORDER_CLEAR * c["vdd"]]}
+        if ripple:
+            lock.release()
+            charges = [lock.cycle(settled["delay_ps"])[0] for _ in range(RIPPLE_WARM + RIPPLE_CYCLES)]
+            if any(abs(q) > LOCK_TOL_PS * search.gain for q in charges):
+                raise ngspice.SimulationFailed(f"ripple run: the free filter left lock (charge a cycle {charges} fC)")
+            last = lock.index - 1
+            window = (cycle_window(last - RIPPLE_CYCLES + 1)[0], cycle_window(last)[1])
+            lock.record(folder / f"{name}_ripple.txt")
+            table = ngspice.read_table(folder / f"{name}_ripple.txt", ["vc", "vtune", "nbias", "vcp"])
+            t = table["vc"][0]
+            if not all(np.array_equal(table[k][0], t) for k in table):
+                raise ngspice.SimulationFailed("ripple record: its columns do not share one time axis")
+            out["ripple"] = {"t": t, **{k: table[k][1] for k in table}, "window": window, "charges": charges}
+    return out
+
+
+def ripple_amplitudes(t, v, start, stop, freqs):
+    """Amplitude (peak, V) of each of FREQS (Hz) in V(T) over [START, STOP], after removing a
+    straight line: (2 / T) |integral of (v - line) exp(-j 2 pi f t) dt|, by the trapezoid rule
+    on the simulator's own (uneven) time points, the window's ends interpolated. The line's
+    slope is the least-squares slope of the means over each period of the lowest frequency, its
+    level the window's mean;
+    which no harmonic of it moves (a least-squares line through the points would take part of
+    the fundamental: a sine over whole periods is not orthogonal to time). The window must hold
+    two or more periods of the lowest frequency and whole periods of every frequency, and the
+    record must cover it."""
+    import numpy as np
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 20 or t.size != v.size or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ngspice.SimulationFailed("ripple record: too few, unequal or non-finite points")
+    if np.any(np.diff(t) < 0):
+        raise ngspice.SimulationFailed("ripple record: time runs backwards")
+    if not (stop > start and t[0] <= start and t[-1] >= stop):
+        raise ngspice.SimulationFailed(f"ripple record {t[0]:.4e}-{t[-1]:.4e} s does not cover {start:.4e}-{stop:.4e} s")
+    span = stop - start
+    freqs = list(freqs)
+    for f in freqs:
+        if not (f > 0 and abs(span * f - round(span * f)) < 1e-6 and round(span * f) >= 1):
+            raise ngspice.SimulationFailed(f"ripple window of {span:.4e} s holds no whole number of periods of {f:g} Hz")
+    periods = round(span * min(freqs))
+    if periods < 2:
+        raise ngspice.SimulationFailed(f"ripple window holds {periods} period of {min(freqs):g} Hz, fewer than two")
+    edges = start + np.arange(periods + 1) * span / periods
+    inside = (t > start) & (t < stop)
+    tw = np.unique(np.concatenate([edges, t[inside]]))
+    vw = np.interp(tw, t, v)
+    if tw.size < 20:
+        raise ngspice.SimulationFailed(f"ripple window holds {tw.size} points")
+    h = np.diff(tw)
+    means = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        k = (tw >= a) & (tw <= b)
+        means.append(np.trapezoid(vw[k], tw[k]) / (b - a))
+    slope = np.polyfit((edges[:-1] + edges[1:]) / 2 - start, means, 1)[0]
+    weight = np.zeros_like(tw)
+    weight[:-1] += h / 2
+    weight[1:] += h / 2
+    x = tw - start
+    rest = vw - slope * x
+    rest = rest - np.sum(weight * rest) / span   # the mean too: the rule is not exact on a constant
+    return [float(2 / span * abs(np.sum(weight * rest * np.exp(-2j * np.pi * f * x)))) for f in freqs]
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, fref=calibration.FREF):
+    """Reference spur in dBc from vc ripple of amplitude RIPPLE_V at FREF through KVCO (narrowband
+    FM: each sideband beta / 2 = Kvco a1 / (2 fref) of the carrier)."""
+    import math
+    values = (kvco_hz_per_v, ripple_v, fref)
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in values):
+        raise ngspice.SimulationFailed(f"spur: Kvco {kvco_hz_per_v!r} Hz/V, ripple {ripple_v!r} V, fref {fref!r} Hz must be positive")
+    return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * fref))
+
+
+# ---- THE RING'S GAIN: BAND OF 1 GHZ AND KVCO AT VC 0.9 V
+
+def model_bench():
+    """benches/model.py as a module (its ring fixture and window control lines)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", pathlib.Path(__file__).resolve().parent / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ring_deck(c):
+    """The ring, citrell_bias and three citrell_buf: the model bench's fixture at band 32 and vc
+    0.9 V, its bias block in this bench's place and form (first, so drawn as in this bench's
+    other decks)."""
+    vdd = c["vdd"]
+    first = ["* the bias block first, as in this bench's other decks (one mismatch draw a sample)", BIAS,
+             f"vdd_bias vddb 0 {vdd}", "v_psel1 psel1 0 0", f"v_psel0 psel0 0 {vdd}"]
+    bench = model_bench()
+    return bench, bench.fixture(c, c["temp"], 32, 0.9, save=("v(vpreset)",), first=first) + "\n.end\n"
+
+
+class RingRun:
+    """ring_deck's session, window by window with the model bench's window lines (each moved on
+    while its first and last periods differ by more than RUN_FLAT); the frequency over the whole
+    periods of stage 2's differential output in each window."""
+
+    def __init__(self, session, bench, vdd):
+        self.session, self.bench, self.vdd = session, bench, vdd
+        self.k = 0
+        self.band = 32
+
+    def window(self, settle, win, first=False):
+        b = self.bench
+        self.k += 1
+        k = self.k
+        v = self.session.send(b.window_lines(k, settle, win, first, SESSION_STOP) + ["print flat", "print f"],
+                              expect=[f"wa_{k}", f"wb_{k}", "flat", "f"])
+        a, z, f_last = v[f"wa_{k}"], v[f"wb_{k}"], v["f"]
+        if not (f_last > 0 and z > a):
+            raise ngspice.SimulationFailed(f"ring window {k}: frequency {f_last} Hz over {a:.4e}-{z:.4e} s")
+        if v["flat"] > b.WINDOW_FLAT:
+            raise ngspice.SimulationFailed(f"ring window {k} (band {self.band}): first and last periods differ by "
+                                           f"{100 * v['flat']:.2f}% (not settled)")
+        periods = int((z - a) * f_last) - 1
+        if periods < 2:
+            raise ngspice.SimulationFailed(f"ring window {k}: {periods} whole periods")
+        w = self.session.send([f"meas tran xa_{k} when d=0 cross=1 from={a:.6e} to={z:.6e}",
+                               f"meas tran xb_{k} when d=0 cross={2 * periods + 1} from={a:.6e} to={z:.6e}"],
+                              expect=[f"xa_{k}", f"xb_{k}"])
+        return periods / (w[f"xb_{k}"] - w[f"xa_{k}"])
+
+    def set_band(self, band):
+        self.session.send(self.bench.set_band_lines(self.vdd, str(band)))
+        self.band = band
+
+    def set_vc(self, vc):
+        self.session.send([f"alter vvc dc = {vc}"])
+
+
+def ring_gain(c, folder, name="pump_ring"):
+    """The band of 1.0 GHz by calibration.band_search on counts from the ring's frequency at the
+    centre preset (its voltage from the operating point), each read in a window after its band
+    change with the model bench's scan settling (the first from the operating point); then on
+    that band vc at KVCO_VC, each read KVCO_SETTLE or more after its step. The model bench reads
+    a scan window near 1.0 GHz again 25 ns on (a band change's tail moves a count by about
+    one); this bench does not: where two bands lie within a count of equally near, it may
+    take the other, whose slope differs by about 3% (108 / 111 / 114 MHz/V over 0.3-1.5 V at
+    bands 6 / 7 / 8, the ring bench's tt table). Returns {"band", "path", "preset_v",
+    "kvco_hz_per_v", "f_lo", "f_hi"}."""
+    bench, deck = ring_deck(c)
+    with ngspice.Session(deck, folder, name) as session:
+        v = session.send(["op", "let preset = v(vpreset)", "print preset"], expect=["preset"])
+        preset = v["preset"]
+        if not 0.75 < preset < 1.05:
+            raise ngspice.SimulationFailed(f"centre preset {preset:.4f} V outside the presets' span")
+        session.send([f"alter vvc dc = {preset:.6f}", "setplot const", "let t = 0"])
+        ring = RingRun(session, bench, c["vdd"])
+        calls = []
+
+        def count_at(band):
+            calls.append(band)
+            if len(calls) == 1:
+                if band != 32:
+                    raise ngspice.SimulationFailed(f"the band search starts at band {band}, the fixture at 32")
+                f = ring.window(bench.START_SETTLE, bench.SCAN_WIN, first=True)
+            else:
+                if band != ring.band:
+                    ring.set_band(band)
+                f = ring.window(bench.SCAN_SETTLE.get(len(calls), bench.SCAN_SETTLE[7]), bench.SCAN_WIN)
+            return measure.count(f, calibration.BAND_CYCLES, calibration.N_RATIO, calibration.FREF)
+
+        found = calibration.band_search(count_at)
+        if found.cal_fail:
+            raise ngspice.SimulationFailed(f"band search fails: {found.reason} (path {found.path})")
+        freqs = []
+        before = preset
+        for vc in KVCO_VC:
+            settle = bench.vc_settle(abs(vc - before))
+            before = vc
+            if found.band != ring.band:
+                ring.set_band(found.band)
+                settle = max(settle, bench.NEAR_SETTLE)
+            ring.set_vc(vc)
+            freqs.append(ring.window(max(settle, KVCO_SETTLE), KVCO_WIN))
+    kvco = (freqs[1] - freqs[0]) / (KVCO_VC[1] - KVCO_VC[0])
+    if not kvco > 0:
+        raise ngspice.SimulationFailed(f"the ring's frequency does not rise with vc on band {found.band}: {freqs} Hz at {KVCO_VC} V")
+    return {"band": found.band, "path": found.path, "preset_v": preset, "kvco_hz_per_v": kvco,
+            "f_lo": freqs[0], "f_hi": freqs[1]}
+
+
 def sample_of(seed, title):
     """The mismatch sample's number, or 0 for a corner run, from $SIGNOFF_SEED and the header's
     title line ("* tt sample 8"); they must agree."""
@@ -603,44 +1109,96 @@ def held_charges(s, plan):
             for name, v, t in plan}
 
 
-def sample_figures(c, folder, kit, ns):
-    """A mismatch sample: what mismatch bears on, the pump's UP/DN currents at three vcp points
-    and the untrimmed and trim-end charge with vcp held; the pulse, linearity and start runs are
-    corner figures."""
+def cpu_s():
+    """CPU seconds of this process's finished children (every ngspice run and session)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def lock_figures(c, folder, kit, ns, gain_fc_per_ps, cost):
+    """The trim in lock, the ripple with the filter free at its lock point, the ring's gain and
+    the spur; their lines printed, their figures returned."""
+    mark = cpu_s()
+    trim = trim_in_lock(c, folder, kit, ns, gain_fc_per_ps=gain_fc_per_ps, ripple=True)
+    cost["trim"] = cpu_s() - mark
+    print("trim path (trial: order bit, 1 = div's flop first, UP too strong): "
+          + " ".join(f"{t:+d}:{b}" for t, b in trim["path"]) + f", final {trim['trim']:+d}"
+          + f", {trim['cycles']} cycles in lock", flush=True)
+    for t, volts in trim["unclean"]:
+        print(f"trim {t:+d}: order read {volts:.3f} V, away from both rails", flush=True)
+    rec = trim["ripple"]
+    fref = calibration.FREF
+    harmonics = [k * fref for k in RIPPLE_HARMONICS]
+    vc = ripple_amplitudes(rec["t"], rec["vc"], *rec["window"], harmonics)
+    vtune = ripple_amplitudes(rec["t"], rec["vtune"], *rec["window"], [fref])[0]
+    nbias = ripple_amplitudes(rec["t"], rec["nbias"], *rec["window"], [fref])[0]
+    mark = cpu_s()
+    ring = ring_gain(c, folder)
+    cost["ring"] = cpu_s() - mark
+    print("band search path (band:count, 1024 cycles at the centre preset "
+          f"{ring['preset_v']:.4f} V): " + " ".join(f"{b}:{n}" for b, n in ring["path"]), flush=True)
+    figures = {
+        "trim_code": trim["trim"],
+        "trim_at_end": trim["at_end"],
+        "q_trimmed_fc": trim["q_trimmed_fc"],
+        "spo_trimmed_ps": trim["spo_trimmed_ps"],
+        "vc_ripple_mv": vc[0] * 1e3,
+    }
+    figures |= {f"vc_ripple_{k}x_mv": a * 1e3 for k, a in zip(RIPPLE_HARMONICS[1:], vc[1:])}
+    figures |= {
+        "vtune_ripple_mv": vtune * 1e3,
+        "nbias_ripple_mv": nbias * 1e3,
+        "band_1ghz": ring["band"],
+        "kvco_mhz_per_v": ring["kvco_hz_per_v"] / 1e6,
+        "ref_spur_dbc": spur_dbc(ring["kvco_hz_per_v"], vc[0], fref),
+    }
+    return trim, figures
+
+
+def sample_figures(c, folder, kit, ns, cost):
+    """A mismatch sample: what mismatch bears on, the pump's UP/DN currents at three vcp points,
+    the untrimmed charge with vcp held there, the trim in lock, the ripple, the ring's gain and
+    the spur; the pulse, linearity and start runs are corner figures."""
+    mark = cpu_s()
     run(dc_deck(c, folder, kit, ns, step=SAMPLE_DC_STEP, leakage=False), folder, "pump_dc")
+    cost["dc"] = cpu_s() - mark
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn"])
     vcp, iup = data["iup"]
     up9, dn9, mismatch9 = mismatch_0v9(vcp, iup, data["idn"][1])
     plan = held_plan(True)
+    mark = cpu_s()
     _, s = run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
+    cost["held"] = cpu_s() - mark
     q = held_charges(s, plan)
+    trim, lock = lock_figures(c, folder, kit, ns, (up9 + dn9) / 2 * 1e3, cost)
     return {
         "icp_up_ua": up9 * 1e6,
         "icp_dn_ua": dn9 * 1e6,
         "cp_mismatch_0v9_pct": mismatch9,
         "q_vcp_lo_fc": q["v0"],
-        "q_0v9_fc": q["v1"],
-        "q_vcp_hi_fc": q["v2"],
-        "trim_lo_fc": q["tlo"],
-        "trim_hi_fc": q["thi"],
-        "trim_margin_fc": trim_margin(q["tlo"], q["thi"]),
-    }
+        "q_0v9_fc": trim["q_untrimmed_fc"],
+        "q_vcp_hi_fc": q["v1"],
+    } | lock
 
 
-def corner_figures(c, folder, kit, ns):
+def corner_figures(c, folder, kit, ns, cost):
     import numpy as np
     vdd = c["vdd"]
+    mark = cpu_s()
     run(dc_deck(c, folder, kit, ns), folder, "pump_dc")
+    cost["dc"] = cpu_s() - mark
     data = ngspice.read_table(folder / "dc.txt", ["iup", "idn", "ioff"])
     vcp, iup = data["iup"]
     up9, dn9, mismatch, error = dc_figures(vcp, iup, data["idn"][1])
     _, _, mismatch9 = mismatch_0v9(vcp, iup, data["idn"][1])
     ioff = data["ioff"][1]
 
+    mark = cpu_s()
     _, m = run(lock_deck(c, folder, kit, ns), folder, "pump_tran",
                        expect=["i_pfd", "i_cp", "i_bias"] + [f"qa{k}" for k in range(CYCLES)]
                        + [f"upw{k}" for k in range(CYCLES)] + [f"dnw{k}" for k in range(CYCLES)]
                        + [f"qp{j}" for j in range(len(PHASES_PS))])
+    cost["phase"] = cpu_s() - mark
     upw = np.array([m[f"upw{k}"] for k in range(CYCLES)])
     dnw = np.array([m[f"dnw{k}"] for k in range(CYCLES)])
     if min(upw.min(), dnw.min()) <= 0 or max(upw.max(), dnw.max()) > T_REF / 2:
@@ -657,18 +1215,23 @@ def corner_figures(c, folder, kit, ns):
     p_bias = -m["i_bias"] * vdd
 
     plan = held_plan(False)
+    mark = cpu_s()
     _, s = run(spo_deck(c, folder, kit, ns, plan), folder, "pump_spo", expect=held_measures(plan))
+    cost["held"] = cpu_s() - mark
     q = held_charges(s, plan)
     qv = [q[f"v{j}"] for j in range(len(SPO_VCP))]
     spo_worst, spo9, spo_lo, spo_hi = spo_figures(SPO_VCP, qv, gain)
 
+    mark = cpu_s()
     run(start_deck(c, folder, kit, ns), folder, "pump_start")
+    cost["start"] = cpu_s() - mark
     sides = []
     for side, dc in (("up", up9), ("dn", dn9)):
         st = ngspice.read_table(folder / f"start_{side}.txt", ["i", "en"])
         sides.append((*st["i"], st["en"][1], dc))
     start = start_time(sides, vdd)
 
+    _, lock = lock_figures(c, folder, kit, ns, gain, cost)
     return {
         "icp_up_ua": up9 * 1e6,
         "icp_dn_ua": dn9 * 1e6,
@@ -699,7 +1262,7 @@ def corner_figures(c, folder, kit, ns):
         "cp_start_ns": start * 1e9,
         "pump_power_mw": p_pump * 1e3,
         "bias_power_mw": p_bias * 1e3,
-    }
+    } | lock
 
 
 def main():
@@ -708,16 +1271,20 @@ def main():
     folder = pathlib.Path(c["dir"]) / "pump"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = c["netlist"].read_text()
-    for cell in ("citrell_pfd", "citrell_cp", "citrell_lpf", "citrell_bias"):
+    for cell in ("citrell_pfd", "citrell_cp", "citrell_lpf", "citrell_bias", "citrell_ring", "citrell_buf"):
         if f".subckt {cell} " not in netlist.lower():
             raise ngspice.SimulationFailed(f"{cell} is not in the bench netlist {c['netlist']}")
     title = c["header"].read_text().split("\n", 1)[0]
     sample = sample_of(os.environ.get("SIGNOFF_SEED", ""), title)
     kit = ngspice.kit_cells(KIT, folder)
     ns = nodeset(netlist)
-    figures = (sample_figures if sample else corner_figures)(c, folder, kit, ns)
+    cost = {}
+    figures = (sample_figures if sample else corner_figures)(c, folder, kit, ns, cost)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    for name, value in cost.items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    print(f"bench_cpu_s = {cpu_s():.1f}")
 
 
 if __name__ == "__main__":

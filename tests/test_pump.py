@@ -97,14 +97,14 @@ def test_garbled_charge_fails():
 # static phase offset against vcp
 
 def test_flat_offset():
-    worst, at9, lo, hi = pump.spo_figures(SPO_VCP, np.full(13, 0.11), G)
+    worst, at9, lo, hi = pump.spo_figures(SPO_VCP, np.full(7, 0.11), G)
     assert worst == pytest.approx(20) and at9 == pytest.approx(20)
     assert lo == pytest.approx(20) and hi == pytest.approx(20)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_is_the_largest_magnitude_with_its_sign(order):
-    q = np.zeros(13)
+    q = np.zeros(7)
     q[0], q[-1] = (-0.33, 0.22)[::order]
     worst, _, lo, hi = pump.spo_figures(SPO_VCP, q, G)
     assert worst == pytest.approx(-60)
@@ -119,17 +119,17 @@ def test_offset_at_0v9_is_read_at_0v9():
 
 def test_offset_without_a_0v9_point_fails():
     with pytest.raises(ngspice.SimulationFailed):
-        pump.spo_figures(SPO_VCP + 0.05, np.zeros(13), G)
+        pump.spo_figures(SPO_VCP + 0.05, np.zeros(7), G)
 
 
 @pytest.mark.parametrize("gain", [0, -G, np.nan])
 def test_offset_with_no_positive_gain_fails(gain):
     with pytest.raises(ngspice.SimulationFailed):
-        pump.spo_figures(SPO_VCP, np.zeros(13), gain)
+        pump.spo_figures(SPO_VCP, np.zeros(7), gain)
 
 
 def test_garbled_offset_fails():
-    q = np.zeros(13)
+    q = np.zeros(7)
     q[5] = np.inf
     with pytest.raises(ngspice.SimulationFailed):
         pump.spo_figures(SPO_VCP, q, G)
@@ -224,14 +224,30 @@ def test_nodeset_only_for_nodes_the_bias_cell_has():
     assert pump.nodeset(".subckt citrell_bias vdd vss\nxm a b c d nfet\n.ends\n") == ""
 
 
+CELLS = ["xbias", "xpfd", "xcp", "xlpf"]
+
+
 def test_every_deck_starts_with_the_same_cells_in_the_same_order(tmp_path):
     c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
     kit = tmp_path / "kit.spice"
     decks = [make(c, tmp_path, kit, "") for make in (pump.dc_deck, pump.lock_deck, pump.spo_deck, pump.start_deck)]
+    decks.append(pump.session_deck(c, kit, ""))
     for deck in decks:
         instances = [line.split()[0] for line in deck.splitlines() if line[:1].lower() == "x"]
-        assert instances[:4] == ["xpfd", "xcp", "xlpf", "xbias"]
-        assert not {"xpfd", "xcp", "xlpf", "xbias"} & set(instances[4:])
+        assert instances[:4] == CELLS
+        assert not set(CELLS) & set(instances[4:])
+
+
+def test_the_ring_deck_draws_the_bias_block_first_and_alone_of_the_four(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt citrell_bias vdd vss pd vc psel1 psel0 vtune nbias ibias vpreset\nxm a b c d nfet\n.ends\n")
+    c = {"vdd": 1.8, "temp": 27.0, "name": "tt", "header": tmp_path / "h.spice", "netlist": netlist}
+    _, deck = pump.ring_deck(c)
+    instances = [line.split() for line in deck.splitlines() if line[:1].lower() == "x"]
+    assert " ".join(instances[0]) == pump.BIAS
+    assert not {"xpfd", "xcp", "xlpf"} & {words[0] for words in instances}
+    assert {"xring", "xbuf1", "xbuf2", "xbuf3"} <= {words[0] for words in instances}
+    assert ".save v(o2p) v(o2n) v(clk_out) v(vpreset)" in deck
 
 
 def test_the_sample_decks_start_with_the_same_cells_too(tmp_path):
@@ -241,10 +257,10 @@ def test_the_sample_decks_start_with_the_same_cells_too(tmp_path):
              pump.spo_deck(c, tmp_path, kit, "", pump.held_plan(True))]
     for deck in decks:
         instances = [line.split()[0] for line in deck.splitlines() if line[:1].lower() == "x"]
-        assert instances[:4] == ["xpfd", "xcp", "xlpf", "xbias"]
+        assert instances[:4] == CELLS
 
 
-@pytest.mark.parametrize("make", [pump.lock_deck, pump.spo_deck])
+@pytest.mark.parametrize("make", [pump.lock_deck, pump.spo_deck, lambda c, folder, kit, ns: pump.session_deck(c, kit, ns)])
 def test_a_live_pfd_starts_in_reset(tmp_path, make):
     # its en is low at the operating point (the source of the inverter high) and rises before
     # the first ref edge
@@ -263,10 +279,10 @@ def test_a_live_pfd_starts_in_reset(tmp_path, make):
 
 def test_held_plans():
     corner, sample = pump.held_plan(False), pump.held_plan(True)
-    assert [v for _, v, t in corner if t == 0] == pump.SPO_VCP
-    assert [v for _, v, t in sample if t == 0] == [0.3, 0.9, 1.5]
-    for plan in (corner, sample):
-        assert [(v, t) for name, v, t in plan if name.startswith("t")] == [(0.9, -16), (0.9, 15)]
+    assert [v for _, v, t in corner if t == 0] == pump.SPO_VCP == [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
+    assert [(v, t) for name, v, t in corner if name.startswith("t")] == [(0.9, -16), (0.9, 15)]
+    # a sample: no trim ends (the trim in lock shows the reach), 0.9 V from the trim search
+    assert sample == [("v0", 0.3, 0), ("v1", 1.5, 0)]
 
 
 def test_each_held_run_sets_every_trim_bit_and_measures_its_cycles(tmp_path):
@@ -401,3 +417,192 @@ def test_the_near_lock_deck_runs_at_the_given_code(tmp_path):
         assert f"v_icp{b} s_icp{b} 0 {1.8 * (1 - level):.4f}" in deck
     assert sum(line.startswith("meas tran qp") for line in deck.splitlines()) == len(pump.NEAR_PS)
     assert sum(line.startswith("meas tran qa") for line in deck.splitlines()) == pump.NEAR_CYCLES
+
+
+# the trim in lock: lock step, first guess, the search against the SAR
+
+def test_newton_step_with_the_right_slope_lands_on_the_lock_point():
+    # q = G (d - 12.5): from aligned edges one step reaches +12.5 ps (div late)
+    delay, slope = pump.next_delay([(0.0, -12.5 * G)], G)
+    assert delay == pytest.approx(12.5) and slope == G
+
+
+def test_the_secant_of_two_cycles_corrects_a_wrong_slope():
+    # the first step with twice the slope goes half way; the secant then lands exactly
+    first, _ = pump.next_delay([(0.0, 10 * G)], 2 * G)
+    assert first == pytest.approx(-5.0)
+    delay, slope = pump.next_delay([(0.0, 10 * G), (first, G * (first + 10))], 2 * G)
+    assert delay == pytest.approx(-10.0) and slope == pytest.approx(G)
+
+
+@pytest.mark.parametrize("points", [[(0.0, 0.05), (0.1, 0.06)], [(0.0, 0.05), (5.0, 0.05 - 5 * G)]])
+def test_a_secant_from_cycles_too_close_or_of_the_wrong_sign_is_not_taken(points):
+    # 0.1 ps apart, or a charge falling with the delay: the given slope steps instead
+    delay, slope = pump.next_delay(points, G)
+    assert slope == G and delay == pytest.approx(points[-1][0] - points[-1][1] / G)
+
+
+@pytest.mark.parametrize("points, gain", [([], G), ([(0.0, np.nan)], G), ([(0.0, 0.1)], 0.0), ([(0.0, 0.1)], -G)])
+def test_lock_step_on_garbled_cycles_or_no_positive_slope_fails(points, gain):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.next_delay(points, gain)
+
+
+def test_first_guess_of_a_lock_point():
+    assert pump.predicted_delay({}, 0) == 0.0
+    assert pump.predicted_delay({0: -8.0}, -8) == pytest.approx(-8.0 - 8 * pump.PHASE_PER_CODE_PS)
+    # a line through the two nearest codes, inside and beyond them
+    locked = {0: -8.0, -8: 24.0, 8: -50.0}
+    assert pump.predicted_delay(locked, -4) == pytest.approx(8.0)
+    assert pump.predicted_delay(locked, -12) == pytest.approx(40.0)
+
+
+class Plant:
+    """A LockRun stand-in: q = G (delay - lock(trim)), lock(trim) = -4 ps a code from +7 ps at
+    trim 0; the order reads 1 (div first) when the delay is below THRESHOLD ps."""
+
+    def __init__(self, threshold=0.0, lock0=7.0, per_code=-4.0, first_error=0.0):
+        self.threshold, self.lock0, self.per_code, self.first_error = threshold, lock0, per_code, first_error
+        self.vdd, self.trim, self.index, self.count = 1.8, None, 0, 0
+        self.starts = []
+
+    def start(self, trim, vcp):
+        self.trim, self.index = trim, 0
+        self.starts.append(trim)
+
+    def cycle(self, delay):
+        q = G * (delay - (self.lock0 + self.per_code * self.trim)) + (self.first_error if self.index == 0 else 0.0)
+        self.index += 1
+        self.count += 1
+        return q, self.vdd if delay < self.threshold else 0.0
+
+
+@pytest.mark.parametrize("threshold", [-30.0, -1.5, 0.0, 2.5, 45.0])
+def test_the_search_finds_the_code_that_the_sar_finds_on_ideal_bits(threshold):
+    from model import calibration
+    plant = Plant(threshold)
+    search = pump.TrimSearch(plant, 0.9, 1.3 * G)
+    found = calibration.trim_sar(search.order_at)
+    ideal = calibration.trim_sar(lambda t: int(plant.lock0 + plant.per_code * t < threshold))
+    assert found == ideal
+    # each trial code its own transient, its bit read at its lock point
+    assert plant.starts == search.tried and len(search.tried) == 5
+    for t in search.tried:
+        assert search.codes[t]["delay_ps"] == pytest.approx(plant.lock0 + plant.per_code * t, abs=pump.LOCK_TOL_PS)
+
+
+def test_the_first_trial_reads_the_untrimmed_charge_twice_at_aligned_edges():
+    plant = Plant(first_error=0.001)
+    search = pump.TrimSearch(plant, 0.9, G)
+    search.order_at(0)
+    assert search.codes[0]["first"] == pytest.approx([G * (0 - 7.0) + 0.001, G * (0 - 7.0)])
+    assert search.codes[0]["delay_ps"] == pytest.approx(7.0, abs=pump.LOCK_TOL_PS)
+
+
+def test_a_lock_point_not_reached_fails():
+    class Stuck(Plant):
+        def cycle(self, delay):
+            self.index += 1
+            return 0.05, 0.0      # the charge does not move with the delay
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.TrimSearch(Stuck(), 0.9, G).order_at(0)
+
+
+def test_a_lock_point_out_of_reach_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.TrimSearch(Plant(lock0=900.0), 0.9, G).order_at(0)
+
+
+# the ripple's Fourier amplitude and the spur
+
+def uneven_record(start, stop, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2e-12, 100e-12, size=20000)
+    t = start - 1e-9 + np.cumsum(steps)
+    return t[t < stop + 1e-9]
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.1, -2.5])
+def test_ripple_amplitudes_of_a_known_ripple_on_a_drift(phase):
+    start, stop = 52e-9, 82e-9
+    t = uneven_record(start, stop)
+    w = 2 * np.pi * 100e6
+    v = 0.9 + 3e3 * t + 12e-6 * np.cos(w * t + phase) + 6e-6 * np.sin(2 * w * t) - 4e-6 * np.cos(3 * w * t + 0.3)
+    a = pump.ripple_amplitudes(t, v, start, stop, [100e6, 200e6, 300e6])
+    assert a == pytest.approx([12e-6, 6e-6, 4e-6], rel=2e-3)
+
+
+def test_ripple_amplitude_of_a_flat_record_is_nil_and_a_spike_train_is_flat():
+    start, stop = 0.0, 20e-9
+    t = uneven_record(start, stop)
+    assert pump.ripple_amplitudes(t, np.full(t.size, 0.9), start, stop, [100e6])[0] < 1e-12
+    # a narrow pulse of area A each cycle: every harmonic 2 A / T
+    t = np.sort(np.concatenate([t, np.arange(0, 20e-9, 2e-12)]))
+    v = 0.9 + sum(np.exp(-((t - (k + 0.5) * 10e-9) / 20e-12) ** 2) * 1e-3 for k in range(2))
+    area = 1e-3 * 20e-12 * np.sqrt(np.pi)
+    a = pump.ripple_amplitudes(t, v, start, stop, [100e6, 200e6])
+    assert a == pytest.approx([2 * area / 10e-9] * 2, rel=0.02)
+
+
+@pytest.mark.parametrize("start, stop, freqs", [(52e-9, 77e-9, [100e6]), (40e-9, 82e-9, [100e6]),
+                                                (52e-9, 82e-9, [150e6]), (52e-9, 82e-9, [0.0]),
+                                                (52e-9, 62e-9, [100e6])])
+def test_ripple_window_of_no_whole_periods_or_beyond_the_record_fails(start, stop, freqs):
+    t = uneven_record(52e-9, 82e-9)
+    t = t[t >= 51e-9]
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.ripple_amplitudes(t, np.full(t.size, 0.9), start, stop, freqs)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "unequal", "backwards"])
+def test_garbled_ripple_record_fails(bad):
+    t = uneven_record(0.0, 20e-9)
+    v = np.full(t.size, 0.9)
+    if bad == "nan":
+        v[50] = np.nan
+    elif bad == "short":
+        t, v = np.linspace(0, 20e-9, 10), np.full(10, 0.9)
+    elif bad == "unequal":
+        v = v[:-1]
+    else:
+        t = t[::-1]
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.ripple_amplitudes(t, v, 0.0, 20e-9, [100e6])
+
+
+def test_spur_from_the_architecture_budget():
+    # 36 mV of vc ripple at 100 MHz through 100 MHz/V is the -35 dBc of the row (architecture,
+    # Budgets); ten times less is 20 dB lower
+    assert pump.spur_dbc(100e6, 36e-3) == pytest.approx(-34.89, abs=0.01)
+    assert pump.spur_dbc(100e6, 3.6e-3) == pytest.approx(-54.89, abs=0.01)
+    assert pump.spur_dbc(200e6, 36e-3) == pytest.approx(-34.89 + 6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("kvco, ripple", [(0.0, 1e-3), (-1e8, 1e-3), (1e8, 0.0), (1e8, np.nan), (np.inf, 1e-3)])
+def test_spur_of_no_positive_gain_or_ripple_fails(kvco, ripple):
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.spur_dbc(kvco, ripple)
+
+
+def test_the_session_deck_holds_what_the_session_alters(tmp_path):
+    c = {"vdd": 1.8, "header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice"}
+    deck = pump.session_deck(c, tmp_path / "kit.spice", "", vcp=0.75)
+    for b in range(5):
+        assert f"v_trim{b} s_trim{b} 0 " in deck
+    assert "vhold vhold 0 0.75" in deck
+    assert "rhold_vcp vhold vcp 1" in deck and "rhold_vc vhold vc 1" in deck
+    div = next(line for line in deck.splitlines() if line.startswith("vdiv "))
+    assert div == f"vdiv divs 0 {pump.clock_pulse(1.8, 0.0)}"
+    assert ".save i(vam) v(order)" in deck
+
+
+def test_order_bits_that_follow_the_lock_points_pass_in_any_order_of_codes():
+    codes = {0: {"bit": 1, "delay_ps": -8.0}, -8: {"bit": 0, "delay_ps": 24.0}, -4: {"bit": 0, "delay_ps": 8.0},
+             -2: {"bit": 1, "delay_ps": 0.5}, -3: {"bit": 0, "delay_ps": 0.2}}   # a coin toss within the tolerance
+    pump.order_follows_lock(codes)
+    pump.order_follows_lock({0: {"bit": 1, "delay_ps": -8.0}})
+
+
+def test_order_bits_against_the_lock_points_fail():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.order_follows_lock({0: {"bit": 1, "delay_ps": 12.0}, -8: {"bit": 0, "delay_ps": 3.0}})
