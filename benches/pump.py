@@ -901,9 +901,10 @@ def ripple_amplitudes(t, v, start, stop, freqs):
         raise ngspice.SimulationFailed("ripple record: too few, unequal or non-finite points")
     if np.any(np.diff(t) < 0):
         raise ngspice.SimulationFailed("ripple record: time runs backwards")
-    if not (stop > start and t[0] <= start and t[-1] >= stop):
-        raise ngspice.SimulationFailed(f"ripple record {t[0]:.4e}-{t[-1]:.4e} s does not cover {start:.4e}-{stop:.4e} s")
     span = stop - start
+    slack = 1e-6 * span     # the run stops on the window's end, which rounding may leave a femtosecond short
+    if not (stop > start and t[0] <= start + slack and t[-1] >= stop - slack):
+        raise ngspice.SimulationFailed(f"ripple record {t[0]:.4e}-{t[-1]:.4e} s does not cover {start:.4e}-{stop:.4e} s")
     freqs = list(freqs)
     for f in freqs:
         if not (f > 0 and abs(span * f - round(span * f)) < 1e-6 and round(span * f) >= 1):

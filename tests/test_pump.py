@@ -606,3 +606,10 @@ def test_order_bits_that_follow_the_lock_points_pass_in_any_order_of_codes():
 def test_order_bits_against_the_lock_points_fail():
     with pytest.raises(ngspice.SimulationFailed):
         pump.order_follows_lock({0: {"bit": 1, "delay_ps": 12.0}, -8: {"bit": 0, "delay_ps": 3.0}})
+
+
+def test_a_record_that_ends_a_femtosecond_short_of_its_window_still_covers_it():
+    t = uneven_record(52e-9, 82e-9)
+    t = t[t < 82e-9 - 1e-15]
+    t = np.append(t, 82e-9 - 1e-16)
+    assert pump.ripple_amplitudes(t, np.full(t.size, 0.9), 52e-9, 82e-9, [100e6])[0] < 1e-12
