@@ -847,10 +847,10 @@ def settle_length(loop, step_s, df_hz, bound=50e-12, floor=SETTLE_FLOOR, most=SE
 
 
 def near_lock(c, folder, cal):
-    """The pump's gain near lock at the calibrated code (benches/pump.py)."""
+    """The pump's gain near lock at the calibrated code and trim (benches/pump.py)."""
     folder.mkdir(parents=True, exist_ok=True)
     kit = ngspice.kit_cells(pump.KIT, folder)
-    return pump.near_lock_gain(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"])
+    return pump.near_lock_gain(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"], trim=cal["trim"])
 
 
 def children_cpu_s():

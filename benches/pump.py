@@ -253,11 +253,11 @@ PARKED_LPF = "lvcp lvc"                       # filter on its own held node
 LIVE_PFD = "pfd_en ref div up upb dn dnb"     # PFD driving the pump, its en from pfd_enable
 
 
-def dc_deck(c, folder, kit, ns, step=VCP_STEP, leakage=True, icp=ICP, span=(VCP_LO, VCP_HI), table="dc.txt"):
+def dc_deck(c, folder, kit, ns, step=VCP_STEP, leakage=True, icp=ICP, span=(VCP_LO, VCP_HI), table="dc.txt", trim=TRIM):
     """UP steered to vcp, then DN, over vcp SPAN; then (leakage) en low with both switches on vcp."""
     vdd = c["vdd"]
     lo, hi = span
-    controls = code_levels(icp=icp) | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
+    controls = code_levels(trim=trim, icp=icp) | {"en": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1,
                                 "pd": 0, "psel1": 0, "psel0": 1, "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     table = folder / table
@@ -341,9 +341,9 @@ def clock_front(name, pwl):
             f"x{name}2 {name}mid 0 0 vio vio {name} sky130_fd_sc_hd__inv_2")
 
 
-def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES):
+def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES, trim=TRIM):
     vdd = c["vdd"]
-    controls = code_levels(icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
+    controls = code_levels(trim=trim, icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     delays, aligned, at_phase = lock_plan(phases, cycles)
     t_end = rise_time(len(delays) - 1)
@@ -613,18 +613,18 @@ def near_figures(phases_ps, charges_fc, iup, idn):
     return {"gain_a": float(gain), "dc_a": float(dc), "ratio": float(gain / dc)}
 
 
-def near_lock_gain(c, folder, kit, ns, icp=ICP, name="pump_near"):
-    """The pump's gain near lock at code ICP: a lock run with div at -10, 0 and +10 ps after
+def near_lock_gain(c, folder, kit, ns, icp=ICP, name="pump_near", trim=TRIM):
+    """The pump's gain near lock at code ICP and TRIM: a lock run with div at -10, 0 and +10 ps after
     aligned cycles, and a DC point at vcp 0.9 V. Returns near_figures' dict (A, A, ratio)."""
     folder = pathlib.Path(folder)
-    run(dc_deck(c, folder, kit, ns, step=0.1, leakage=False, icp=icp, span=(0.9, 0.9),
+    run(dc_deck(c, folder, kit, ns, step=0.1, leakage=False, icp=icp, trim=trim, span=(0.9, 0.9),
                         table=f"{name}_dc.txt"), folder, f"{name}_dc")
     data = ngspice.read_table(folder / f"{name}_dc.txt", ["iup", "idn"])
     vcp, iup = data["iup"]
     idn = data["idn"][1]
     if vcp.size != 1 or abs(vcp[0] - 0.9) > 1e-6:
         raise ngspice.SimulationFailed(f"near-lock DC point: {vcp.size} points, not one at 0.9 V")
-    _, m = run(lock_deck(c, folder, kit, ns, icp=icp, phases=NEAR_PS, cycles=NEAR_CYCLES), folder, name,
+    _, m = run(lock_deck(c, folder, kit, ns, icp=icp, trim=trim, phases=NEAR_PS, cycles=NEAR_CYCLES), folder, name,
                        expect=[f"qa{k}" for k in range(NEAR_CYCLES)] + [f"qp{j}" for j in range(len(NEAR_PS))])
     settled_charge([m[f"qa{k}"] * 1e15 for k in range(NEAR_CYCLES)], "near-lock run, aligned cycles")
     return near_figures(NEAR_PS, [m[f"qp{j}"] * 1e15 for j in range(len(NEAR_PS))], iup[0], idn[0])
