@@ -12,12 +12,9 @@ puts in its place, and names the run of each figure:
      down. The frequency is read over 55-65 ns, once the bias's vtune loop has settled from the
      kick of the ring's start (a ring that still moves by more than RING_DRIFT_MAX from 40-50 ns
      fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco
-     count at the low and high presets (4096 cycles), then the pump range code for that Kvco. f(vc) through the three presets' measured vc as a quadratic gives the locked
+     count at the low and high presets (4096 cycles), then the pump range code for that Kvco. Trim stays 0: the trim in lock is the logic's next
+     step. f(vc) through the three presets' measured vc as a quadratic gives the locked
      control voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
-     Then the trim in lock at that code with vcp held at vc_lock (benches/pump.py
-     trim_in_lock: calibration.trim_sar on the transistor PFD's order, each trial code at its
-     own lock point), as the logic trims after lock (second review D14): every later step runs
-     on the trimmed code (cal_trim, the path printed).
   2. the pump's current at the chosen code with vcp at vc_lock (operating points of the
      transistor bias and pump), and the filter's R1, C1, C2, R3, C3 as netlisted, fitted to its
      small-signal impedance at vc_lock (AC, 3 kHz-30 MHz).
@@ -343,10 +340,12 @@ def calibrate(c, folder):
     icp = calibration.pump_range(kvco.kvco_hz_per_v)
     points = [ring.measure(band.band, p) for p in ("lo", "centre", "hi")]
     fit = fit_quadratic([p[1] for p in points], [p[0] for p in points])
-    print(f"calibration codes: band {band.band}, icp {icp} ({icp:04b}); the trim follows in lock", flush=True)
+    print(f"calibration codes: band {band.band}, icp {icp} ({icp:04b}), trim 0 "
+          "(trim 0: the trim in lock is the logic's next step)", flush=True)
     report({
         "cal_band": band.band,
         "cal_icp": icp,
+        "cal_trim": 0,
         "cal_band_count": band.path[[b for b, _ in band.path].index(band.band)][1],
         "cal_kvco_count_lo": kvco.counts[0],
         "cal_kvco_count_hi": kvco.counts[1],
@@ -853,26 +852,6 @@ def near_lock(c, folder, cal):
     return pump.near_lock_gain(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"], trim=cal["trim"])
 
 
-def children_cpu_s():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
-def trim_lock(c, folder, cal, vc_lock):
-    """The trim in lock at the calibrated code with vcp held at vc_lock (benches/pump.py
-    trim_in_lock: calibration.trim_sar on the transistor PFD's order), as the logic trims after
-    lock; every later run takes its code."""
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = ngspice.kit_cells(pump.KIT, folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    r = pump.trim_in_lock(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"], vcp=vc_lock)
-    print("trim path (trial:order bit, vcp held at vc_lock): " + " ".join(f"{t}:{b}" for t, b in r["path"]), flush=True)
-    report({"cal_trim": r["trim"], "trim_at_end": r["at_end"], "trim_q_untrimmed_fc": r["q_untrimmed_fc"],
-            "trim_q_trimmed_fc": r["q_trimmed_fc"], "trim_spo_ps": r["spo_trimmed_ps"],
-            "trim_cpu_s": children_cpu_s() - (before.ru_utime + before.ru_stime)})
-    return r["trim"]
-
-
 def second_thread(c, folder, cal, vc_lock):
     """What runs beside the settling run, one after the other: the pump near lock, the transistor
     runs, the composite started in lock."""
@@ -890,7 +869,6 @@ def main():
     wall0 = time.time()
     cal = calibrate(c, folder / "ring")
     fit = cal["fit"]
-    cal["trim"] = trim_lock(c, folder / "trim", cal, fit["vc_lock"])
     i_up, i_dn = pump_current(c, folder / "pump", cal)
     filt, filt_err = filter_values(c, folder / "filter", fit["vc_lock"])
     icp = (i_up + i_dn) / 2
