@@ -596,3 +596,25 @@ otherwise.
   Tried: KLU in the ring, model, pump and divider decks (no gain on a loaded machine); in the
   loop's settling run a 600 ps step ceiling (2% fewer CPU-s) and trtol 14 (25% fewer, but 13.5 ps
   off the 30 ps step's trajectory); none taken. Open (pending ci-wall).
+
+## Trim in lock and the reference spur
+
+- The PFD's order flop read "div first" only once div led ref by its setup time: 72 ps at tt
+  (pump bench, trim search in lock). Cause: the first cut sampled the DN flop's output with a
+  flop clocked by UP's, so the SAR would have left the setup time as the static offset, seven
+  times the architecture's 10 ps. Copies of the two flops' outputs into an arbiter still carried
+  their mismatch (12 ps in tt sample 2). Fix (1f14670): an arbiter on the PFD's own ref and div
+  inputs, its decision held in a latch gated while both inputs are high. Its threshold spreads
+  0.65-0.8 ps rms over twelve mismatch draws of the section (scratch).
+- The +-16% trim did not reach zero charge in tt mismatch samples 2 and 4 (0.122 and 0.030 fC
+  short). Fix (f2c408b): -32..+30% in 2% steps, 68 fixed units and legs of 32, 16, 8, 4 and 2,
+  trim 0 still 100 units, so every bench at trim 0 is unchanged.
+- The lock rows on the trimmed code (second review D14) failed: with the loop bench trimming in
+  lock at its calibrated code, vcp held at vc_lock in the pump bench's session (trim -4 at tt,
+  ss_hot and ff_cold, that session's lock point -1.9 / -4.2 / -1.6 ps), the composite settled to
+  a static offset of +19.2 / +30.3 / +15.0 ps, still on its tail in the lock window, and
+  lock_phase read 40.6 / 55.8 / 32.2 ps, over the 50 ps row at ss_hot; settle_freq_ok 0 there
+  (loop bench, signoff sim on the merge 5aecd03 with the arbiter PFD). The cause is not found;
+  one difference is that the session drives both PFD inputs through kit inverters where the
+  composite's div comes from the phase model. Not mended: the loop bench runs on trim 0 again
+  (pending trim-in-loop).
