@@ -1122,7 +1122,7 @@ def lock_figures(c, folder, kit, ns, gain_fc_per_ps, cost):
     mark = cpu_s()
     trim = trim_in_lock(c, folder, kit, ns, gain_fc_per_ps=gain_fc_per_ps, ripple=True)
     cost["trim"] = cpu_s() - mark
-    print("trim path (trial: order bit, 1 = div's flop first, UP too strong): "
+    print("trim path (trial: order bit, 1 = div's edge first, UP too strong): "
           + " ".join(f"{t:+d}:{b}" for t, b in trim["path"]) + f", final {trim['trim']:+d}"
           + f", {trim['cycles']} cycles in lock", flush=True)
     for t, volts in trim["unclean"]:
