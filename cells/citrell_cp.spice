@@ -6,8 +6,9 @@
 * complement: UP = 100 + 2t units against the 100-unit replica, UP = DN x (1 + 2t/100), -32% to
 * +30% in steps of 2% (trim 0 is 100 units, as before the range was widened).
 * en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
-* dump buffer keep running: the current is within 2% 127 / 175 / 91 ns after en at tt / ss_hot /
-* ff_cold (pump bench; the first cut took about 1 us)
+* dump buffer keep running: the current is within 2% 131 / 185 / 92 ns after en at tt / ss_hot /
+* ff_cold (pump bench; 127 / 175 / 91 with the +-16% trim's 115 UP units; the first cut took
+* about 1 us)
 
 * ---- control complements (min inverters)
 xmi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
