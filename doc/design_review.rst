@@ -192,7 +192,7 @@ what it shows; nothing here was judged by reading alone.
      - A
      - pump bench prints the offset over vcp; trim in lock at the operating vc
      - pump bench spo_worst_ps, spo_at_0v9_ps; lock rows on calibrated codes with trim
-     - pump bench in the CI run of c6efbf5 (schematic): offset +56 / +2 / -35 ps at vcp 0.3 / 0.9 / 1.5 V (tt); trim in lock not built on the transistor pump (pending pump-offset-vcp, logic-pump-trim)
+     - pump bench (signoff sim on 786c320, schematic): untrimmed offset +27 / +8 / -0.7 ps at vcp 0.3 / 0.9 / 1.5 V (tt); the trim in lock at 0.9 V leaves -2.7 / -1.6 / -1.3 ps at tt / ss_hot / ff_cold and -6.5 to +1.9 ps over 24 mismatch samples; the lock rows still run at trim 0: on the trimmed code the loop bench's lock_phase read 40.6 / 55.8 / 32.2 ps (pending pump-offset-vcp, trim-in-loop)
    * - D15
      - settling run stops on an overflow in res_xhigh_po's expression
      - B
@@ -258,7 +258,7 @@ what it shows; nothing here was judged by reading alone.
      - C
      - xcnb and xcvp as gate capacitors; the spur's pending reasons name the pump bench's trim and ripple FFT; lock_freq kept as a row and read as a consequence of lock_phase (with the error within 50 ps at both ends of the window the frequency is within 0.1 MHz)
      - model bench (the bias's .noise with the gate capacitors); signoff/pending; rows lock_phase and lock_freq
-     - runs in CI; the spur is not built (pending ref_spur, ref_spur_mismatch)
+     - runs in CI; the spur from the pump bench's trim in lock and ripple: -163.0 / -164.4 / -163.9 dBc at tt / ss_hot / ff_cold, -166.5 to -161.4 over the samples (signoff sim on 786c320)
    * - E11
      - the loop bench fails on a run that locked when its record ends before the next divided edge; the settling length clipped at 25 us without a word; the static offset hidden in the settling tail
      - B

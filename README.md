@@ -52,8 +52,8 @@ near 1 GHz at -40, 27 and 125 C, model bench) from the CI run of c6efbf5; model_
 noise by source, model from schematic blocks, signoff sim of the model bench on f769a20);
 lock_transient.png (loop bench, schematic, CI run of c6efbf5). The blocks at four corner crossings are in doc/crossings.md.
 
-Open (signoff/pending): the reference spur (the trim on the transistor pump in lock), the ring
-layout, the logic's flow, two of the four planted faults, the duty bench, CI's CPU time (221
+Open (signoff/pending): the lock rows on the trimmed pump code (trim-in-loop), the ring
+layout, the logic's flow, two of the four planted faults, the duty bench, CI's CPU time (226
 core-minutes on two cores against 200); Kvco over temperature at ff_cold (three attempts recorded in doc/failures.md); what the
 crossings found. The whole transistor loop settling from 1 ns takes hours a corner; its recorded
 runs are in doc/loop-cost.md.

@@ -286,4 +286,6 @@ cells before this round).
   (doc/crossings.md, on the cells before this round's bias, PFD and pump).
 - The ring layout, the flow and the duty bench are not built. The trim in lock runs on the
   transistor PFD and pump at vcp 0.9 V in the pump bench; the loop bench's lock rows still run
-  at trim 0.
+  at trim 0. On the code that the same trim picks at the calibrated pump code and vc_lock they
+  read 40.6 / 55.8 / 32.2 ps at tt / ss_hot / ff_cold, over the 50 ps row at ss_hot, for a
+  cause not yet found (pending trim-in-loop).
