@@ -603,8 +603,9 @@ otherwise.
   (pump bench, trim search in lock). Cause: the first cut sampled the DN flop's output with a
   flop clocked by UP's, so the SAR would have left the setup time as the static offset, seven
   times the architecture's 10 ps. Copies of the two flops' outputs into an arbiter still carried
-  their mismatch (12 ps in tt sample 2). Fix (1f14670): an arbiter on the PFD's own ref and div
-  inputs, its decision held in a latch gated while both inputs are high. Its threshold spreads
+  their mismatch (12 ps in tt sample 2). Fix (1f14670): an arbiter on copies of ref and div (4 / 2 um
+  inverters), its decision held in a latch gated while both copies are high. An arbiter on ref and
+  div themselves took the pump's gain near lock from 1.08 to 0.995 of the DC current (kickback). Its threshold spreads
   0.65-0.8 ps rms over twelve mismatch draws of the section (scratch).
 - The +-16% trim did not reach zero charge in tt mismatch samples 2 and 4 (0.122 and 0.030 fC
   short). Fix (f2c408b): -32..+30% in 2% steps, 68 fixed units and legs of 32, 16, 8, 4 and 2,
