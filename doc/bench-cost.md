@@ -6,6 +6,8 @@ idle core. The whole CI run's time is in the closing record of each landing.
 
 | bench | CPU minutes a corner | runs a CI (corners + samples) | where measured |
 |---|---|---|---|
+| all of CI, two cores, fault at tt | 226 CPU-minutes (13463 s user, 110 s system), 122.5 minutes wall; signoff's spec check 6627 s wall, its two faults 633 s (1177 s with fault-circuit-1 at three corners) | 1 | .ci/run on a clean clone of 4d1a150, empty HOME, held to two cores with taskset while the other six cores ran the pump and loop benches (load 6-8): loop 1837 / 1853 / 1693 CPU-s, model 614 / 622 / 632 |
+| pump, with the trim in lock, ripple and ring gain | 7.5 at tt (451 CPU-s: DC 111, lock 116, held 121, start 10, trim and ripple 47, ring 45; 430 before); a sample 2.1 (128 CPU-s against 85) | 3 + 8 samples at tt | pump bench, one bench at a time (load 1-4), commit 786c320 |
 | all of CI, eight cores | 261 CPU-minutes (15521 s user, 134 s system), 43.5 minutes wall; signoff's spec check 1934 s, its two faults 575 s | 1 | .ci/run on a clean clone of 0518235 (the logic and its bench included), empty HOME, the 8-core machine otherwise idle |
 | all of CI, two cores | 221 CPU-minutes (12950 s user, 332 s system), 117.9 minutes wall; signoff's spec check 5838 s wall, its fault reruns 1177 s | 1 | .ci/run on a clean clone of f86fe6f, empty HOME, held to two cores of the 8-core machine with taskset |
 | loop, two cores | 23.6 / 25.4 / 23.6 (1438 / 1526 / 1414 CPU-s at tt / ss_hot / ff_cold); settling run 870 / 1023 / 802 | 3 | the same CI run |
