@@ -12,6 +12,7 @@ garbled file.
 import csv
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -55,7 +56,9 @@ def read_values(path):
                 raise ValueError(f"{path}:{n}: value {line['value']!r} is not a number") from None
             if not math.isfinite(value) or not line["row"] or not line["where"]:
                 raise ValueError(f"{path}:{n}: garbled line {line}")
-            out.append((line["row"], line["where"].split(",")[0].strip(), value, line["netlist"]))
+            # a mismatch sample ("tt sample 3") counts at its corner, the least margin kept
+            where = re.sub(r"\s+sample\s+\d+$", "", line["where"].split(",")[0].strip())
+            out.append((line["row"], where, value, line["netlist"]))
     if not out:
         raise ValueError(f"{path}: no values")
     return out

@@ -70,3 +70,16 @@ def test_missing_file_or_markers_fail(tmp_path):
     bare.write_text("no markers\n")
     with pytest.raises(SystemExit):
         mt.main(["x", str(CASE), "run E", str(bare)])
+
+
+def test_mismatch_samples_count_at_their_corner(tmp_path):
+    for order in (1, -1):
+        rows = ["ref_spur_mismatch,tt sample 1,-161.4,dBc,schematic",
+                "ref_spur_mismatch,tt sample 2,-30.0,dBc,schematic",
+                "ref_spur_mismatch,tt sample 3,-163.7,dBc,schematic"][::order]
+        case = tmp_path / f"s{order}.csv"
+        case.write_text("row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
+        path = sheet(tmp_path)
+        mt.main(["x", str(case), "run C", str(path)])
+        line = line_of(path.read_text(), "ref_spur_mismatch")
+        assert "| -30 |  |  | not met |" in line

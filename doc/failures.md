@@ -619,3 +619,8 @@ otherwise.
   one difference is that the session drives both PFD inputs through kit inverters where the
   composite's div comes from the phase model. Not mended: the loop bench runs on trim 0 again
   (pending trim-in-loop).
+- The arbiter's input copies moved the loop's lock: on trim 0, lock_phase read 24.9 / 33.6 /
+  22.3 ps at tt / ss_hot / ff_cold against 6.9 / 9.5 / 7.5 on the first order flop, the static
+  offset +3.6 / +7.8 / +3.8 ps against -15.6 at tt, and model_agreement 8.0 / 16.2 / 4.1% against
+  6.8 / 9.4 / 4.9 (loop bench, CI run of 78cd34f). The rows are met; the margin at ss_hot shrank.
+  Not yet looked into.
