@@ -252,7 +252,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - the drawn ring's configuration runs only band 63 at 1.5 V and band 0 at 0.3 V; the trim from the pump bench's held-vcp runs; faults aimed at short benches
      - CI's CPU and wall time in every landing's record; bench costs in doc/bench-cost.md
-     - CI run of 0518235 on eight cores: 261 CPU-minutes, 43.5 minutes wall; of f86fe6f on two cores: 221 CPU-minutes, 117.9 minutes wall, over the 200 (pending ci-wall); the layout, the trim on the transistor pump and the later faults are not built
+     - CI run of 78cd34f on eight cores: 230 CPU-minutes, 38.3 minutes wall; of 4d1a150 on two cores (fault-circuit-1 at tt alone): 226 CPU-minutes, 122.5 minutes wall beside other runs, over the 200 (pending ci-wall); the trim runs on the pump bench's held-vcp session; the layout and the later faults are not built
    * - E10
      - the bias cell's xcnb and xcvp hold nbias and vpreset with a drain junction (12.7 fF for 1.56 pF); the spur rows' pending reasons named the trim RTL; lock_freq cannot fail while lock_phase holds
      - C
