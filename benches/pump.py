@@ -348,6 +348,21 @@ def clock_front(name, pwl):
             f"x{name}2 {name}mid 0 0 vio vio {name} sky130_fd_sc_hd__inv_2")
 
 
+def live_front(c, kit, drivers, ref_source, div_source):
+    """The cells with the PFD driving the pump, their supplies, the code drivers, the PFD's
+    enable and the ref and div fronts from the two sources' waveforms."""
+    vdd = c["vdd"]
+    return f"""{preamble(c, kit)}
+{dut(LIVE_PFD, "vcpo", "vcp vc")}
+vdd_pfd vddp 0 {vdd}
+vdd_cp vddc 0 {vdd}
+vdd_b vddb 0 {vdd}
+{drivers}
+{pfd_enable(vdd)}
+{clock_front("ref", ref_source)}
+{clock_front("div", div_source)}"""
+
+
 def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES, trim=TRIM):
     vdd = c["vdd"]
     controls = code_levels(trim=trim, icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
@@ -370,15 +385,7 @@ def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES, trim
         meas.append(f"meas tran qp{j} integ i(vam) from={w0:.6e} to={w1:.6e}")
     meas = "\n".join(meas)
     return f"""* pump bench, transient: PFD, pump and filter in lock, div swept against ref
-{preamble(c, kit)}
-{dut(LIVE_PFD, "vcpo", "vcp vc")}
-vdd_pfd vddp 0 {vdd}
-vdd_cp vddc 0 {vdd}
-vdd_b vddb 0 {vdd}
-{drivers}
-{pfd_enable(vdd)}
-{clock_front("ref", clock_pwl(vdd, [0.0] * len(delays)))}
-{clock_front("div", clock_pwl(vdd, delays))}
+{live_front(c, kit, drivers, clock_pwl(vdd, [0.0] * len(delays)), clock_pwl(vdd, delays))}
 * ammeter: the pump's current into the filter
 vam vcpo vcp 0
 cl_vtune vtune 0 100f
@@ -429,15 +436,7 @@ def spo_deck(c, folder, kit, ns, plan=None):
             runs.append(f"meas tran q{name}{k} integ i(vam) from={w0:.6e} to={w1:.6e}")
     runs = "\n".join(runs)
     return f"""* pump bench, transient: untrimmed offset against vcp, trim ends
-{preamble(c, kit)}
-{dut(LIVE_PFD, "vcpo", "vcp vc")}
-vdd_pfd vddp 0 {vdd}
-vdd_cp vddc 0 {vdd}
-vdd_b vddb 0 {vdd}
-{drivers}
-{pfd_enable(vdd)}
-{clock_front("ref", clock_pwl(vdd, [0.0] * (n + 1)))}
-{clock_front("div", clock_pwl(vdd, [0.0] * (n + 1)))}
+{live_front(c, kit, drivers, clock_pwl(vdd, [0.0] * (n + 1)), clock_pwl(vdd, [0.0] * (n + 1)))}
 * the pump's output held by the bench through the ammeter (the filter's 236 pF moves < 1 mV a
 * cycle); the filter hangs on the held nodes
 vam vcpo vcp 0
@@ -652,15 +651,7 @@ def session_deck(c, kit, ns, icp=ICP, vcp=0.9):
     controls = code_levels(icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     return f"""* pump bench, trim in lock and ripple: div's delay and the trim moved inside one session
-{preamble(c, kit)}
-{dut(LIVE_PFD, "vcpo", "vcp vc")}
-vdd_pfd vddp 0 {vdd}
-vdd_cp vddc 0 {vdd}
-vdd_b vddb 0 {vdd}
-{drivers}
-{pfd_enable(vdd)}
-{clock_front("ref", clock_pulse(vdd, 0.0))}
-{clock_front("div", clock_pulse(vdd, 0.0))}
+{live_front(c, kit, drivers, clock_pulse(vdd, 0.0), clock_pulse(vdd, 0.0))}
 * ammeter: the pump's current into the filter
 vam vcpo vcp 0
 * the filter's outer nodes held at vcp by the bench through {HOLD_OHMS:g} ohm; released to
