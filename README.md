@@ -26,7 +26,7 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 
 | figure | tt (ss_hot, ff_cold) | limit | run |
 |---|---|---|---|
-| lock phase error, last 100 reference cycles | 24.9 ps (33.6, 22.3) | <= 50 ps | loop bench, CI run of 78cd34f at each corner, composite settling run on the calibrated codes, started 1 ns and 1 MHz off; schematic |
+| lock phase error, last 100 reference cycles | 24.9 ps (33.6, 22.3) | <= 50 ps | loop bench, CI run of 646bd9d at each corner, composite settling run on the calibrated codes, started 1 ns and 1 MHz off; schematic |
 | lock frequency | 1000.00 MHz at each | 999.9-1000.1 | same run |
 | calibrated band, pump code | 7, 1 (11, 1; 3, 3) | | loop bench, model/calibration.py on the transistor IP |
 | ten transistor cycles spread off and ten spread on: count errors; vc change with ref 400 ps ahead | 0 (0, 0); +0.47 mV (+0.31, +0.91) | 0; >= 0.1 mV | loop bench, whole transistor loop with the co-simulated modulator |
@@ -40,12 +40,12 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 | peak spread | 0.514% (0.514, 0.515) | 0.45-0.55% | same (model) |
 | bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 259-294 kHz, 1.29 dB (250-287, 1.17; 237-331, 1.57) | 210-390 kHz, <= 2 dB | same (model) |
 | random jitter 1-20 MHz, spread on | 6.14 ps (an estimate from ISF and .noise, every source that moves the ring: bias block 5.38 ps, of it the level shifter 4.38; ring tail 2.00, pair 1.82, load 1.14; pump 0.04) | <= 12 ps | same, tt (model); 9.09 / 5.42 ps at ss_hot / ff_cold |
-| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.082 (1.094, 1.067) | <= 250 ps; 0.9-1.1 | pump bench, CI run of 78cd34f |
-| reference spur after the trim in lock, spread off; over 8 tt samples | -163.0 dBc (-164.4, -163.9); -163.8 to -161.4 dBc | <= -35 dBc | pump bench, CI run of 78cd34f: vc ripple at 100 MHz (10-14 nV) with the ring's Kvco from vc, the vc path only |
+| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.082 (1.094, 1.067) | <= 250 ps; 0.9-1.1 | pump bench, CI run of 646bd9d |
+| reference spur after the trim in lock, spread off; over 8 tt samples | -163.0 dBc (-164.4, -163.9); -163.8 to -161.4 dBc | <= -35 dBc | pump bench, CI run of 646bd9d: vc ripple at 100 MHz (10-14 nV) with the ring's Kvco from vc, the vc path only |
 | divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
 | modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
-| calibration logic around the model: failed checks over 19 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of 78cd34f: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
+| calibration logic around the model: failed checks over 19 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of 646bd9d: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
 | calibration time, reset to spread on | 35,585 reference cycles (356 us) | | same run, case cold_start_1p00 (RTL around the plant) |
 
 Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning
