@@ -612,13 +612,23 @@ otherwise.
   trim 0 still 100 units, so every bench at trim 0 is unchanged.
 - The lock rows on the trimmed code (second review D14) failed: with the loop bench trimming in
   lock at its calibrated code, vcp held at vc_lock in the pump bench's session (trim -4 at tt,
-  ss_hot and ff_cold, that session's lock point -1.9 / -4.2 / -1.6 ps), the composite settled to
-  a static offset of +19.2 / +30.3 / +15.0 ps, still on its tail in the lock window, and
+  ss_hot and ff_cold), the composite settled to a static offset of +19.2 / +30.3 / +15.0 ps and
   lock_phase read 40.6 / 55.8 / 32.2 ps, over the 50 ps row at ss_hot; settle_freq_ok 0 there
-  (loop bench, signoff sim on the merge 5aecd03 with the arbiter PFD). The cause is not found;
-  one difference is that the session drives both PFD inputs through kit inverters where the
-  composite's div comes from the phase model. Not mended: the loop bench runs on trim 0 again
-  (pending trim-in-loop).
+  (loop bench, signoff sim on the merge 5aecd03). That entry first gave the session's lock
+  point as -1.9 / -4.2 / -1.6 ps: the pump bench printed ref's lag behind div and the loop bench
+  div's lag behind ref, so the two had opposite signs; as t_div - t_ref the session's lock
+  point was +1.9 / +4.2 / +1.6 ps. Cause (Design review, round 4, F1 and F2): the two PFD
+  inputs had different edges. The session drove ref and div through two kit inverters each
+  (100 ps 10-90%), the composite's div came from the phase model's stage (70.5 ps; the
+  divider's own output stage gives 66.7 ps), and at tt the charge a cycle crosses zero 12 ps
+  later with div's faster edge while the order arbiter moves only 6.9 ps. So the trim found on
+  equal edges left the loop about 17 ps off, and a trim made on the chip's edges would still
+  leave +10 ps. The composite run started in lock added 3.8 ps from its tolerances (reltol
+  3e-4, default chgtol). On trim 0 the pump's own -12.5 ps and the edge's +12.1 ps happened to
+  cancel. Fix: ref enters the PFD through a copy of the divider's output stage and its load;
+  every bench that drives the PFD takes ref and div from one front; offsets are printed as
+  t_div - t_ref; the run started in lock at reltol 1e-4 and chgtol 1e-16 (the entry on the
+  matched front below gives the runs).
 - The arbiter's input copies moved the loop's lock: on trim 0, lock_phase read 24.9 / 33.6 /
   22.3 ps at tt / ss_hot / ff_cold against 6.9 / 9.5 / 7.5 on the first order flop, the static
   offset +3.6 / +7.8 / +3.8 ps against -15.6 at tt, and model_agreement 8.0 / 16.2 / 4.1% against
