@@ -24,8 +24,14 @@ Trim (signed 5 bits, -16..15, UP = DN (1 + TRIM_STEP t), -32% to +30%): SAR on t
     order output (1: div's edge came first in lock, so UP is too strong); a trial is kept
     unless more than half of its votes are 1. The result is the largest trim at which UP is
     not yet too strong.
+Release (citrell_seq): after the Kvco count the centre preset is held PRESET_HOLD reference
+    cycles (the band search's own hold), then preset_en falls as cp_en rises, on the pump code
+    already applied, and pfd_en rises PUMP_SETTLE cycles later. release_timing() reads both
+    from the RTL, so that a bench starts the loop as the logic releases it.
 """
 import math
+import pathlib
+import re
 from dataclasses import dataclass, field
 
 BAND_BITS = 6
@@ -47,6 +53,7 @@ GAIN_TARGET = 3.76e-6 * 100e6
 # + 2. The tt ring table's widest step is band 1 to 2, 34.6 MHz at vc 0.3 V and 37.9 at 1.5 V
 # (about 37 counts at 0.9 V between them), so the bound holds for rings up to 2.05 times that fast.
 MISS_LIMIT = 40
+RTL = pathlib.Path(__file__).resolve().parent.parent / "rtl"
 
 
 @dataclass
@@ -145,3 +152,19 @@ def trim_sar(order_at, bits=5, votes=256):
         if ones <= votes // 2:
             code = trial
     return code - offset
+
+
+def rtl_parameter(name, module, rtl=RTL):
+    """The default of `parameter int NAME = value` in RTL/MODULE.sv."""
+    path = pathlib.Path(rtl) / f"{module}.sv"
+    pattern = rf"^\s*parameter\s+int\s+{re.escape(name)}\s*=\s*(\d+)\s*(?:,|\)|//|$)"
+    found = re.findall(pattern, path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} defaults of parameter {name}")
+    return int(found[0])
+
+
+def release_timing(rtl=RTL):
+    """(PRESET_HOLD, PUMP_SETTLE) in reference cycles: the centre preset's hold before the loop
+    starts, as citrell_logic gives it to the sequencer, and cp_en to pfd_en in citrell_seq."""
+    return rtl_parameter("PRESET_HOLD", "citrell_logic", rtl), rtl_parameter("PUMP_SETTLE", "citrell_seq", rtl)

@@ -10,7 +10,7 @@ module citrell_logic #(
     input  logic        rstb,
     input  logic        div_clk,
     input  logic        order,       // PFD order flop, asynchronous to ref_clk
-    input  logic        pfd_busy,    // UP or DN still high at ref + 2.5 ns, sampled each cycle
+    input  logic        pfd_busy,    // PFD cell's flop: UP or DN still high at ref + 2.5 ns
 
     // REGISTER PORT
     input  logic [3:0]  addr,
@@ -123,7 +123,7 @@ module citrell_logic #(
   logic spread_request, spread_cancel, recentre;
 
   citrell_seq #(
-    .BIAS_SETTLE(BIAS_SETTLE)
+    .BIAS_SETTLE(BIAS_SETTLE), .PRESET_HOLD(PRESET_HOLD)
   ) u_seq (
     .ref_clk(ref_clk), .rst_n(rst_n),
     .cal_enable(cal_enable), .spread_enable(spread_enable),
@@ -158,8 +158,8 @@ module citrell_logic #(
 
   assign spread_on = spread_en;
 
-  // The divider's reset also clears the ratio FIFO, so a recalibration after a lost lock
-  // starts on words of 10 rather than the spread words left in it.
+  // The divider's reset also clears the ratio FIFO. A lost lock leaves the divider running,
+  // and eight ref cycles after spread falls every entry holds 10, long before the first count.
   logic mash_rstb;
   assign mash_rstb = rstb & div_rstb;
 

@@ -3,6 +3,10 @@
 module citrell_seq #(
     parameter int BIAS_SETTLE   = 2000,  // ref cycles after the bias's pd pulse
     parameter int PD_PULSE      = 16,    // ref cycles of pd high
+    parameter int PRESET_HOLD   = 2560,  // ref cycles of centre preset before the loop starts
+    // The pump_start row allows 200 ns from cp_en, and the pump bench measured 92-185 ns over
+    // tt, ss_hot and ff_cold. 320 ns leaves 1.6 times the row's limit before the PFD starts.
+    parameter int PUMP_SETTLE   = 32,    // ref cycles from cp_en to pfd_en
     parameter int LOCK_WINDOWS  = 32,    // windows of 1024 cycles allowed for lock
     parameter int RETRIES       = 3,     // recalibrations before cal_fail
     parameter int QUIET_CYCLES  = 256    // cycles of pfd_busy low before spread on
@@ -62,6 +66,8 @@ module citrell_seq #(
 
   localparam logic [15:0] SETTLE_LAST  = 16'(BIAS_SETTLE - 1);
   localparam logic [15:0] PD_LAST      = 16'(PD_PULSE - 1);
+  localparam logic [15:0] HOLD_LAST    = 16'(PRESET_HOLD - 1);
+  localparam logic [15:0] PUMP_LAST    = 16'(PUMP_SETTLE - 1);
   localparam logic [15:0] LOCK_LAST    = 16'(LOCK_WINDOWS * 1024 - 1);
   localparam logic [2:0]  RETRY_LIMIT  = 3'(RETRIES);
   localparam logic [8:0]  QUIET_LAST   = 9'(QUIET_CYCLES - 1);
@@ -82,16 +88,20 @@ module citrell_seq #(
     SPREAD_WAIT = 4'd9,
     RUN         = 4'd10,
     SPREAD_STOP = 4'd11,
-    FAILED      = 4'd12
+    FAILED      = 4'd12,
+    CENTRE_HOLD = 4'd13,
+    PUMP_ON     = 4'd14
   } state_t;
 
   state_t      state;
+  state_t      first_step;
   logic [15:0] timer;
   logic [8:0]  quiet;
   logic [1:0]  busy_s;
   logic        enable_q;
   logic        in_lock;
-  logic        released;
+  logic        pump_on;
+  logic        pfd_on;
   logic [12:0] kvco_difference;
 
   // ---------------------------------------------------------------- PFD BUSY SYNCHRONISER
@@ -103,7 +113,14 @@ module citrell_seq #(
 
   assign in_lock  = (state == TRIM) || (state == RECENTRE) || (state == SPREAD_WAIT) ||
                     (state == RUN) || (state == SPREAD_STOP);
-  assign released = (state == LOCK_WAIT) || in_lock;
+  assign pfd_on   = (state == LOCK_WAIT) || in_lock;
+  assign pump_on  = (state == PUMP_ON) || pfd_on;
+
+  // A calibration starts at the first step that no override skips
+  always_comb
+    if (!band_override)     first_step = BAND_SEARCH;
+    else if (!icp_override) first_step = KVCO_COUNT;
+    else                    first_step = CENTRE_HOLD;
 
   // ---------------------------------------------------------------- STATE MACHINE
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -153,9 +170,11 @@ module citrell_seq #(
         trim_clear   <= 1'b1;
         spread_cancel <= 1'b1;
       end else if (in_lock && !locked) begin
-        // Lost lock: spread off at once and recalibrate
-        state        <= POWER_DOWN;
-        timer        <= PD_LAST;
+        // Lost lock: spread off at once and recalibrate with the bias and ring running
+        state        <= first_step;
+        band_search  <= (first_step == BAND_SEARCH);
+        band_kvco    <= (first_step == KVCO_COUNT);
+        timer        <= HOLD_LAST;
         lost         <= 1'b1;
         retries      <= '0;
         trim_clear   <= 1'b1;
@@ -187,15 +206,11 @@ module citrell_seq #(
 
           BIAS_WAIT:
             if (timer != 0) timer <= timer - 16'd1;
-            else if (!band_override) begin
-              state       <= BAND_SEARCH;
-              band_search <= 1'b1;
-            end else if (!icp_override) begin
-              state     <= KVCO_COUNT;
-              band_kvco <= 1'b1;
-            end else begin
-              state <= LOCK_WAIT;
-              timer <= LOCK_LAST;
+            else begin
+              state       <= first_step;
+              band_search <= (first_step == BAND_SEARCH);
+              band_kvco   <= (first_step == KVCO_COUNT);
+              timer       <= HOLD_LAST;
             end
 
           BAND_SEARCH:
@@ -208,8 +223,9 @@ module citrell_seq #(
                 state     <= KVCO_COUNT;
                 band_kvco <= 1'b1;
               end else begin
-                state <= LOCK_WAIT;
-                timer <= LOCK_LAST;
+                // The search held the centre preset throughout, so the pump starts at once
+                state <= PUMP_ON;
+                timer <= PUMP_LAST;
               end
             end
 
@@ -224,11 +240,26 @@ module citrell_seq #(
               end
             end
 
+          // The Kvco count leaves vc at the high preset, so the centre is held again
           PUMP_RANGE: begin
             icp_code <= pump_range_code(kvco_difference);
-            state    <= LOCK_WAIT;
-            timer    <= LOCK_LAST;
+            state    <= CENTRE_HOLD;
+            timer    <= HOLD_LAST;
           end
+
+          CENTRE_HOLD:
+            if (timer != 0) timer <= timer - 16'd1;
+            else begin
+              state <= PUMP_ON;
+              timer <= PUMP_LAST;
+            end
+
+          PUMP_ON:
+            if (timer != 0) timer <= timer - 16'd1;
+            else begin
+              state <= LOCK_WAIT;
+              timer <= LOCK_LAST;
+            end
 
           LOCK_WAIT:
             if (locked) begin
@@ -245,9 +276,12 @@ module citrell_seq #(
               cal_fail <= 1'b1;
               reason   <= FAIL_LOCK;
             end else begin
-              state   <= POWER_DOWN;
-              timer   <= PD_LAST;
-              retries <= retries + 3'd1;
+              // DIV edges are coming, so the retry keeps the bias running
+              state       <= first_step;
+              band_search <= (first_step == BAND_SEARCH);
+              band_kvco   <= (first_step == KVCO_COUNT);
+              timer       <= HOLD_LAST;
+              retries     <= retries + 3'd1;
             end
 
           TRIM:
@@ -285,7 +319,7 @@ module citrell_seq #(
   // The divider runs from the band search on, since every count needs its edges.
   assign divider_on     = (state != IDLE) && (state != POWER_DOWN) && (state != BIAS_WAIT);
   assign div_watch      = divider_on && (state != FAILED);
-  assign lock_enable    = released;
+  assign lock_enable    = pfd_on;
   assign spread_request = (state == RUN);
   assign state_code     = state;
 
@@ -300,9 +334,9 @@ module citrell_seq #(
       cal_done  <= 1'b0;
     end else begin
       pd        <= (state == POWER_DOWN);
-      preset_en <= !released;
-      cp_en     <= released;
-      pfd_en    <= released;
+      preset_en <= !pump_on;
+      cp_en     <= pump_on;
+      pfd_en    <= pfd_on;
       div_rstb  <= divider_on;
       cal_done  <= (state == RECENTRE) || (state == SPREAD_WAIT) || (state == RUN) ||
                    (state == SPREAD_STOP);

@@ -128,8 +128,9 @@ module citrell_logic_tb;
   end
 
   // ---------------------------------------------------------------- CASES
-  int d, dl, dh, lost_seen, pd_pulses;
+  int d, dl, dh, lost_seen, pd_pulses, divider_resets;
   always @(posedge pd) pd_pulses++;
+  always @(negedge div_rstb) divider_resets++;
 
   initial begin
     addr = 4'd0; wdata = 16'd0; we = 1'b0;
@@ -188,8 +189,10 @@ module citrell_logic_tb;
     write(0, 16'h0003);
     wait_spread("spread on again", 5000);
 
-    // Slip in spread: lost, spread off at once, recalibration
+    // Slip in spread: lost, spread off at once, recalibration with bias and divider running
     // A 1% frequency error loses a cycle in 100, so the difference moves by 2 within 300 cycles.
+    pd_pulses = 0;
+    divider_resets = 0;
     plant.slip_now = 1;
     for (int i = 0; i < 300 && locked === 1'b1; i++) @(posedge ref_clk);
     check(locked === 1'b0, "slip: locked still on");
@@ -202,6 +205,9 @@ module citrell_logic_tb;
     check(d[5] == 1'b0, "slip: lost not cleared by the read");
     wait_end(200000);
     check(cal_done === 1'b1, "slip: no recalibration");
+    check(pd_pulses == 0 && divider_resets == 0,
+          $sformatf("slip: %0d pd pulses and %0d divider resets in the recalibration", pd_pulses,
+                    divider_resets));
 
     // Register clamps and flags
     read(13, d);

@@ -2,8 +2,8 @@ import math
 
 from model import calibration
 
-BIAS_SETTLE = 2000
-PRESET_HOLD = 2560
+BIAS_SETTLE = calibration.rtl_parameter("BIAS_SETTLE", "citrell_logic")
+PRESET_HOLD, PUMP_SETTLE = calibration.release_timing()
 COUNT_GAP = 16           # ref cycles from a band change to its count
 SHORT = calibration.BAND_CYCLES
 LONG = calibration.KVCO_CYCLES
@@ -45,14 +45,29 @@ def value_at(trace, name, cycle):
     return value
 
 
-def band_windows(trace, attempt):
-    """Count windows (first, last) of the band search started by the pd pulse at cycle ATTEMPT:
-    the first window closes one cycle before the first band change after the preset hold, each
-    later one opens COUNT_GAP cycles after the previous closed. Eight windows at most."""
+def search_after_pd(trace, attempt):
+    """First cycle of the band search that the pd pulse at cycle ATTEMPT starts: the bias's
+    settling after pd falls."""
     pd_fall = next((cycle for cycle, value in changes(trace, "pd", attempt) if value == 0 and cycle > attempt), None)
     if pd_fall is None:
         raise TraceError(f"no pd pulse ends after cycle {attempt}")
-    earliest = pd_fall + BIAS_SETTLE + PRESET_HOLD + SHORT - 8
+    return pd_fall + BIAS_SETTLE
+
+
+def search_after_release(trace, after):
+    """First cycle of the band search that a lost lock or a lock timeout after cycle AFTER starts
+    with the bias running: the filter's preset taken again."""
+    start = next((cycle for cycle, value in changes(trace, "preset_en", after) if value == 1 and cycle > after), None)
+    if start is None:
+        raise TraceError(f"the preset is not taken again after cycle {after}")
+    return start
+
+
+def band_windows(trace, start):
+    """Count windows (first, last) of the band search that starts near cycle START: the first
+    window closes one cycle before the first band change after the preset hold, each later one
+    opens COUNT_GAP cycles after the previous closed. Eight windows at most."""
+    earliest = start + PRESET_HOLD + SHORT - 8
     first = next((cycle for cycle, _ in changes(trace, "band", earliest)[1:]), None)
     if first is None:
         raise TraceError(f"the band does not change after cycle {earliest}")
@@ -61,7 +76,7 @@ def band_windows(trace, attempt):
     for _ in range(7):
         open_ = windows[-1][1] + COUNT_GAP
         windows.append((open_, open_ + SHORT))
-    return pd_fall, windows
+    return windows
 
 
 def kvco_windows(trace, after):
@@ -73,6 +88,27 @@ def kvco_windows(trace, after):
     lo = (to_lo + PRESET_HOLD, to_lo + PRESET_HOLD + LONG)
     hi = (lo[1] + PRESET_HOLD, lo[1] + PRESET_HOLD + LONG)
     return lo, hi, seen
+
+
+def release(trace, after):
+    """The loop's start after cycle AFTER: {"fall": preset_en's fall, "cp_en", "pfd_en": their
+    rises, "held": cycles of unchanged preset (psel and preset_en) with the bias settled before
+    the fall, "psel": the preset held, "icp_set": icp's last change before cp_en rises,
+    "icp_moves": changes of icp from cp_en's rise to pfd_en's}."""
+    def first(name, value):
+        return next((cycle for cycle, v in changes(trace, name, after) if v == value and cycle > after), None)
+
+    fall, cp_rise, pfd_rise = first("preset_en", 0), first("cp_en", 1), first("pfd_en", 1)
+    if None in (fall, cp_rise, pfd_rise):
+        raise TraceError(f"preset_en falls at {fall}, cp_en rises at {cp_rise}, pfd_en at {pfd_rise} after {after}")
+    last = max(cycle for name in ("preset_en", "psel") for cycle, _ in changes(trace, name, 0, fall))
+    pd_falls = [cycle for cycle, value in changes(trace, "pd", 0, fall) if value == 0 and cycle > 0]
+    if pd_falls:
+        last = max(last, pd_falls[-1] + BIAS_SETTLE)
+    icp = changes(trace, "icp", 0, cp_rise + 1)
+    return {"fall": fall, "cp_en": cp_rise, "pfd_en": pfd_rise, "held": fall - last,
+            "psel": value_at(trace, "psel", fall - 1), "icp_set": icp[-1][0] if len(icp) > 1 else 0,
+            "icp_moves": len(changes(trace, "icp", cp_rise, pfd_rise + 1)) - 1}
 
 
 def window_count(plant, window, rise_ps):

@@ -10,7 +10,7 @@ from model.loop import NOMINAL, Loop
 
 REF_PS = 10_000              # reference period
 REF_RISE_PS = 5_000          # the reference's rising edge inside a plant window
-BUSY_PS = 2_500              # pfd_busy samples UP and DN this long after the reference edge
+BUSY_PS = 2_500              # the PFD's busy flop samples UP and DN this long after the reference edge
 VC_RANGE = (0.3, 1.5)        # the pump's compliance and the ring table's span
 PRESET_V = {0: 0.75, 1: 0.90, 2: 1.05}
 CAL_RATIO = 10
@@ -171,7 +171,7 @@ class Plant:
         self.up = self.dn = False
         self.reset_at = None
         self.order = 0
-        self.busy = 0
+        self.busy = 0             # the busy flop's output, sampled at the last reference edge + BUSY_PS
         self.charge = 0.0
         self.frequency = 0.0
         self.guessed_ratios = 0   # second DIV edges in one cycle whose ratio was taken as n's last value
@@ -210,6 +210,9 @@ class Plant:
         f = self.ring.frequency(c.band, self.nodes[2]) if running else 0.0
         self.frequency = f
 
+        # The busy flop takes its sample after this window's reference edge, so the logic's next
+        # edge is the first to see it.
+        busy = self.busy
         events, rises = self._divider(c, f)
         closed = c.pfd_en and c.cp_en and not c.preset_en
         self._pfd(c, rises, closed)
@@ -217,7 +220,7 @@ class Plant:
 
         self.t = t0 + REF_PS
         self.strobe ^= 1
-        return pack_stimulus(self.order, self.busy, self.strobe, events)
+        return pack_stimulus(self.order, busy, self.strobe, events)
 
     def _divider(self, c, f):
         events, rises = [], []

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tb/logic"))
 import analysis  # noqa: E402
 from bench import Bench, rise_ps  # noqa: E402
 from model import calibration  # noqa: E402
-from plant import VC_RANGE, Plant, Ring, RingTable  # noqa: E402
+from plant import REF_PS, VC_RANGE, Plant, Ring, RingTable  # noqa: E402
 
 TABLE = RingTable.read(ROOT / "tests/cases/ring_tuning_tt.csv")
 MISMATCH = 0.043                 # the pump's UP over DN, less one, before trim
@@ -51,6 +51,7 @@ async def start(dut, case, ring, **plant):
     b.vc_log = vc_log
     b.order_log = order_log
     await b.reset()
+    b.reset_at = b.cycle + 1
     return b
 
 
@@ -59,13 +60,60 @@ def last_pd_pulse(b, before=None):
     return pulses[-1] if pulses else None
 
 
-async def check_calibration(b, attempt, expect_fail_reason=None):
-    """Compares the calibration started by the pd pulse at ATTEMPT with model/calibration.py on
-    the plant's own DIV edges in the logic's count windows: band path, chosen band, counts,
-    Kvco counts, pump code and cal_fail with its reason. Returns the model's band result."""
-    trace, plant = b.trace, b.plant
+def search_after_pd(b, pulse):
+    """The first cycle of the band search that the pd pulse at PULSE starts, None if not seen."""
     try:
-        pd_fall, windows = analysis.band_windows(trace, attempt)
+        return analysis.search_after_pd(b.trace, pulse if pulse is not None else 0)
+    except analysis.TraceError as error:
+        b.check(False, f"band search not seen: {error}")
+        return None
+
+
+def search_after_release(b, after):
+    """The first cycle of the band search that starts with the bias running after AFTER."""
+    try:
+        return analysis.search_after_release(b.trace, after)
+    except analysis.TraceError as error:
+        b.check(False, f"band search not seen: {error}")
+        return None
+
+
+def check_release(b, after, code):
+    """The loop's start after the Kvco count that closed at AFTER (fourth review F6): the centre
+    preset held the preset hold and six time constants, then preset_en low and cp_en high in one
+    cycle on the pump code CODE already applied, then pfd_en PUMP_SETTLE cycles (at least
+    200 ns) after cp_en. Returns the cycles of the release, or None."""
+    try:
+        r = analysis.release(b.trace, after)
+    except analysis.TraceError as error:
+        b.check(False, f"loop start not seen: {error}")
+        return None
+    needed = max(analysis.PRESET_HOLD, math.ceil(6 * b.plant.tau / 10e-9))
+    b.check(r["psel"] == 1, f"preset {r['psel']:02b} held before the loop starts, centre wanted")
+    b.check(r["held"] >= needed, f"centre preset held {r['held']} cycles before the loop starts, {needed} needed")
+    settled = abs(b.vc_log[r["fall"] - 1] - 0.9)
+    b.check(settled <= 0.15 * math.exp(-6), f"vc {settled * 1e3:.2f} mV from the centre preset at release")
+    b.check(r["cp_en"] == r["fall"], f"cp_en rises at {r['cp_en']}, preset_en falls at {r['fall']}")
+    gap = r["pfd_en"] - r["cp_en"]
+    b.check(gap == analysis.PUMP_SETTLE and gap * 10 >= 200,
+            f"pfd_en {gap} cycles after cp_en; PUMP_SETTLE {analysis.PUMP_SETTLE}, at least 20")
+    b.check(r["icp_set"] < r["cp_en"] and r["icp_moves"] == 0,
+            f"icp set at {r['icp_set']}, cp_en at {r['cp_en']}, {r['icp_moves']} changes until pfd_en")
+    icp = analysis.value_at(b.trace, "icp", r["cp_en"])
+    b.check(icp == code, f"icp {icp} at cp_en, model {code}")
+    return r
+
+
+async def check_calibration(b, start, expect_fail_reason=None):
+    """Compares the calibration whose band search starts at cycle START with model/calibration.py
+    on the plant's own DIV edges in the logic's count windows: band path, chosen band, counts,
+    Kvco counts, pump code and cal_fail with its reason, then the loop's start. Returns the
+    model's band result."""
+    trace, plant = b.trace, b.plant
+    if start is None:
+        return None
+    try:
+        windows = analysis.band_windows(trace, start)
     except analysis.TraceError as error:
         b.check(False, f"band search not seen: {error}")
         return None
@@ -148,6 +196,7 @@ async def check_calibration(b, attempt, expect_fail_reason=None):
     b.check((registers["result"] >> 8) & 0xF == code, f"pump code {(registers['result'] >> 8) & 0xF}, model {code}")
     b.check(b.now.icp == code, f"icp output {b.now.icp}, model {code}")
     b.dut._log.info("%s: Kvco counts %s (%.1f MHz/V), pump code %d", b.case, counts, kvco.kvco_hz_per_v / 1e6, code)
+    result.release = check_release(b, hi[1], code)
     return result
 
 
@@ -174,7 +223,7 @@ async def full_start(dut, case, ring, settle=TRIANGLE, **plant):
     done = await b.run(CAL_CYCLES, until=spreading)
     attempt = last_pd_pulse(b)
     b.check(attempt is not None, "no pd pulse at start-up")
-    result = await check_calibration(b, attempt or 0)
+    result = await check_calibration(b, search_after_pd(b, attempt))
     return b, done, result
 
 
@@ -193,6 +242,18 @@ async def cold_start(dut, speed):
     release = analysis.changes(b.trace, "preset_en", 0)
     released = [cycle for cycle, value in release if value == 0]
     check_trim(b, released[-1] if released else 0, MISMATCH * 100)
+
+    # calibration time, and the loop's acquisition from pfd_en
+    spread_at = next((c for c, v in analysis.changes(b.trace, "spread_on", b.reset_at) if v == 1), None)
+    start = getattr(result, "release", None) if result is not None else None
+    timing = "no loop start seen"
+    if spread_at is not None and start is not None:
+        pfd_at = start["pfd_en"]
+        locked_at = next((c for c, v in analysis.changes(b.trace, "locked", pfd_at) if v == 1), None)
+        if locked_at is not None:
+            timing = (f"spread on {spread_at - b.reset_at} cycles ({(spread_at - b.reset_at) / 100:.1f} us) after "
+                      f"reset, locked {locked_at - pfd_at} cycles after pfd_en")
+    b.dut._log.info("%s: %s", case, timing)
     mark = b.cycle
     await b.run(TRIANGLE + 200)
     locked = [v for _, v in analysis.changes(b.trace, "locked", mark)]
@@ -201,7 +262,7 @@ async def cold_start(dut, speed):
     b.check(VC_RANGE[0] < min(vc) and max(vc) < VC_RANGE[1], f"vc {min(vc):.3f}..{max(vc):.3f} V at a rail")
     b.check(b.plant.guessed_ratios == 0, f"{b.plant.guessed_ratios} DIV cycles with a guessed ratio")
     bandwidth = b.plant.loop(b.now.band, b.now.icp).bandwidth_hz()
-    b.finish(f"band {b.now.band}, icp {b.now.icp}, trim {b.now.trim}, vc {min(vc):.3f}..{max(vc):.3f} V, "
+    b.finish(f"{timing}, band {b.now.band}, icp {b.now.icp}, trim {b.now.trim}, vc {min(vc):.3f}..{max(vc):.3f} V, "
              f"loop {bandwidth / 1e3:.0f} kHz on the band's chord Kvco")
 
 
@@ -246,7 +307,7 @@ async def target_within_step(dut):
         b.check(result.band in (21, 22) and not result.cal_fail and abs(miss) <= 17e6 * 1.024e-6 / 2 + 1,
                 f"place {place}: model band {result.band} misses by {miss} counts")
         await b.run(LONG_WAIT)
-        await check_calibration(b, attempt)
+        await check_calibration(b, search_after_pd(b, attempt))
     b.finish("6 places")
 
 
@@ -271,7 +332,7 @@ async def negative_kvco(dut):
     ring = Ring(RingTable.synthetic(1e9 - 30.4 * 17e6, 17e6, -90e6))
     b = await start(dut, "negative_kvco", ring)
     await b.run(CAL_CYCLES, until=ended)
-    result = await check_calibration(b, last_pd_pulse(b) or 0, expect_fail_reason=analysis.FAIL_KVCO)
+    result = await check_calibration(b, search_after_pd(b, last_pd_pulse(b)), expect_fail_reason=analysis.FAIL_KVCO)
     b.check(b.now.cal_fail == 1, "no cal_fail")
     b.check(result is not None and getattr(result, "kvco_failed", False), "model's Kvco count did not fail")
     b.finish("cal_fail, Kvco")
@@ -283,7 +344,7 @@ async def dead_band_bit(dut):
     ring = Ring(TABLE, speed=1.04, dead_bits=4)
     b = await start(dut, "dead_band_bit", ring)
     await b.run(CAL_CYCLES, until=ended)
-    result = await check_calibration(b, last_pd_pulse(b) or 0, expect_fail_reason=4)
+    result = await check_calibration(b, search_after_pd(b, last_pd_pulse(b)), expect_fail_reason=4)
     b.check(b.now.cal_fail == 1, "no cal_fail")
     b.finish(result.reason if result else "")
 
@@ -305,7 +366,7 @@ async def counts_above_2047(dut):
     await b.write(CTRL, 0x0003 | 1 << 5)
     await b.run(CAL_CYCLES, until=lambda x: x.now.cal_fail or (x.now.spread_on and x.cycle > b.cycle))
     attempt = last_pd_pulse(b)
-    result = await check_calibration(b, attempt)
+    result = await check_calibration(b, search_after_pd(b, attempt))
     path = b.log_path
     b.check(path[0][1] > 4095, f"first trial counts {path[0][1]}, meant past 4095")
     b.check(result is not None and not result.cal_fail and result.band == 6, f"band {result.band if result else '-'}")
@@ -315,16 +376,21 @@ async def counts_above_2047(dut):
 # ---------------------------------------------------------------------- LOCK
 @cocotb.test()
 async def lock_timeout(dut):
-    """A dead pump: the loop never locks; three retries, then cal_fail (review R9)."""
+    """A dead pump: the loop never locks; three retries from the band search with the bias
+    running, then cal_fail (review R9)."""
     b = await start(dut, "lock_timeout", Ring(TABLE), icp_gain=0.0)
     finished = await b.run(5 * (CAL_CYCLES + 32 * 1024), until=lambda x: x.now.cal_fail)
     b.check(finished and b.now.cal_fail == 1, "no cal_fail")
     pulses = [c for c, v in analysis.changes(b.trace, "pd", 0) if v == 1 and c > 0]
-    b.check(len(pulses) == 4, f"{len(pulses)} calibrations, 4 wanted")
+    retried = [c for c, v in analysis.changes(b.trace, "preset_en", 0) if v == 1 and c > 0]
+    b.check(len(pulses) == 1, f"{len(pulses)} pd pulses, the start's alone wanted")
+    b.check(len(retried) == 3, f"{1 + len(retried)} calibrations, 4 wanted")
     flags = await b.read(FLAGS)
     b.check((flags >> 1) & 7 == 3, f"retries {(flags >> 1) & 7}")
     b.check(flags >> 8 == analysis.FAIL_LOCK, f"reason {flags >> 8}")
-    b.finish(f"{len(pulses)} calibrations, reason {flags >> 8}")
+    if retried:
+        await check_calibration(b, search_after_release(b, retried[-1] - 1))
+    b.finish(f"{1 + len(retried)} calibrations, {len(pulses)} pd pulse, reason {flags >> 8}")
 
 
 @cocotb.test()
@@ -340,7 +406,7 @@ async def dead_ring(dut):
     flags = await b.read(FLAGS)
     b.check((flags >> 1) & 7 == 1, f"retries {(flags >> 1) & 7}, 1 wanted")
     if pulses:
-        await check_calibration(b, pulses[-1])
+        await check_calibration(b, search_after_pd(b, pulses[-1]))
     want = calibration.band_search(lambda band: ring.count(band, 0.9, 1024)).band
     b.check(b.now.band == want, f"band {b.now.band}, the model's {want}")
     b.finish(f"pd pulses at cycles {' '.join(map(str, pulses))}, band {b.now.band}, retries {(flags >> 1) & 7}")
@@ -371,11 +437,41 @@ async def slip_during_spread(dut):
     b.check(set(ratios) <= {10}, "n between lost and spread on took " + ", ".join(
         f"{n} (first {at} cycles after lost)" for n, at in sorted(ratios.items())))
     b.check(recovered and b.now.locked, "no recovery to lock and spread")
-    attempt = last_pd_pulse(b)
-    b.check(attempt is not None and attempt > mark, "no recalibration after lost")
-    if attempt is not None and attempt > mark:
-        await check_calibration(b, attempt)
-    b.finish(f"lost at {lost_at - mark} cycles, recalibrated to band {b.now.band}")
+
+    # bias, ring and divider kept running (fourth review F5)
+    pd_seen = analysis.changes(b.trace, "pd", mark)
+    b.check(pd_seen == [(mark, 0)], f"pd after the slip: {pd_seen[:4]}")
+    reset_seen = analysis.changes(b.trace, "div_rstb", mark)
+    b.check(reset_seen == [(mark, 1)], f"div_rstb after the slip: {reset_seen[:4]}")
+    rises = [r for r in b.plant.rises if r >= rise_ps(mark)] + [b.plant.t]
+    gap = max(y - x for x, y in zip(rises, rises[1:]))
+    b.check(gap <= 2 * REF_PS, f"DIV edges up to {gap / 1000:.1f} ns apart after the slip, 20 ns at most")
+    await check_calibration(b, search_after_release(b, mark))
+    b.finish(f"lost at {lost_at - mark} cycles, recalibrated to band {b.now.band}, pd low, "
+             f"DIV edges at most {gap / 1000:.1f} ns apart")
+
+
+@cocotb.test()
+async def override_release(dut):
+    """The loop's start with the pump code written: straight after the band search, which held
+    the centre preset throughout; then with band and code written: the centre preset's hold
+    once the bias has settled."""
+    b = await start(dut, "override_release", Ring(TABLE))
+    await b.run(4)                                    # the register port leaves reset
+    detail = []
+    for name, control in (("icp", 1 << 3), ("band and icp", 1 << 2 | 1 << 3)):
+        await b.write(BAND_SET, b.now.band)
+        await b.write(ICP_SET, 3)
+        await b.write(CTRL, 0x0003 | control | 1 << 5)
+        mark = b.cycle
+        done = await b.run(CAL_CYCLES, until=lambda x: x.cycle > mark + 8 and (x.now.cal_fail or x.now.cal_done))
+        b.check(done and b.now.cal_done == 1 and b.now.locked == 1, f"{name} written: not calibrated and locked")
+        counted = [v for _, v in analysis.changes(b.trace, "psel", mark)]
+        b.check(counted == [1], f"{name} written: presets {counted}, the centre alone wanted")
+        r = check_release(b, mark, 3)
+        if r is not None:
+            detail.append(f"{name} written: centre held {r['held']} cycles")
+    b.finish(", ".join(detail))
 
 
 @cocotb.test()
@@ -512,7 +608,7 @@ async def reset_mid_calibration(dut):
         dut.rstb.value = 1
     done = await b.run(CAL_CYCLES, until=spreading)
     b.check(done and b.now.spread_on == 1, "no calibration after the resets")
-    await check_calibration(b, last_pd_pulse(b) or 0)
+    await check_calibration(b, search_after_pd(b, last_pd_pulse(b)))
     b.finish("outputs at reset values")
 
 
