@@ -108,6 +108,16 @@ def test_trim_moves_the_order_and_stuck_order_holds():
     assert plant.order == 1
 
 
+def test_busy_flop_reaches_the_logic_one_cycle_later():
+    # DIV at 50 MHz from the first window: UP is still high 2.5 ns after the first reference edge
+    plant = Plant(Ring(RingTable.synthetic(0.5e9, 0.0, 1e6)), bias_start_ps=0)
+    words = [plant.step(controls(cp_en=0)) for _ in range(2)]
+    assert plant.busy == 1
+    assert [(word >> 1) & 1 for word in words] == [0, 1]
+    words = [plant.step(controls(cp_en=0, pfd_en=0)) for _ in range(2)]
+    assert [(word >> 1) & 1 for word in words] == [1, 0]
+
+
 def test_ring_out_of_range_slips():
     plant = Plant(Ring(RingTable.read(TABLE_PATH), speed=0.8), bias_start_ps=0)
     run(plant, controls(), 20_000)
@@ -172,6 +182,45 @@ def test_held_cycles_counts_from_the_last_preset_change():
     trace = [(0, controls(preset_en=1, psel=1)), (100, controls(preset_en=1, psel=0))]
     held, needed = analysis.held_cycles(trace, (2663, 6759), 3.5e-6)
     assert (held, needed) == (2560, 2100)
+
+
+def release_trace(gap=32, icp_at=2500, fall=2620, psel_at=60, icp=3):
+    """Kvco count ending at PSEL_AT, the centre preset, icp set at ICP_AT, the loop's start at FALL."""
+    cycles = sorted({0, psel_at, icp_at, fall, fall + gap})
+    trace = []
+    for cycle in cycles:
+        trace.append((cycle, controls(psel=1 if cycle >= psel_at else 2, preset_en=int(cycle < fall),
+                                      cp_en=int(cycle >= fall), pfd_en=int(cycle >= fall + gap),
+                                      icp=icp if cycle >= icp_at else 1)))
+    return trace
+
+
+def test_release_reads_the_hold_gap_and_pump_code():
+    r = analysis.release(release_trace(), 10)
+    assert (r["fall"], r["cp_en"], r["pfd_en"], r["held"], r["psel"]) == (2620, 2620, 2652, 2560, 1)
+    assert (r["icp_set"], r["icp_moves"]) == (2500, 0)
+    late = analysis.release(release_trace(icp_at=2630), 10)
+    assert late["icp_moves"] == 1
+    same = analysis.release(release_trace(icp_at=2620), 10)
+    assert same["icp_set"] == same["cp_en"]
+    with pytest.raises(analysis.TraceError):
+        analysis.release(release_trace(), 3000)
+
+
+def test_release_counts_the_hold_from_the_settled_bias():
+    pulse = [(0, controls(preset_en=1, cp_en=0, pfd_en=0)), (5, controls(preset_en=1, cp_en=0, pfd_en=0, pd=1)),
+             (21, controls(preset_en=1, cp_en=0, pfd_en=0))]
+    start = 21 + analysis.BIAS_SETTLE + 2560
+    trace = pulse + [(start, controls(cp_en=1, pfd_en=0)), (start + 32, controls())]
+    assert analysis.release(trace, 0)["held"] == 2560
+    assert analysis.search_after_pd(trace, 5) == 21 + analysis.BIAS_SETTLE
+
+
+def test_search_after_release_finds_the_preset_taken_again():
+    trace = [(0, controls()), (400, controls(preset_en=1, cp_en=0, pfd_en=0))]
+    assert analysis.search_after_release(trace, 100) == 400
+    with pytest.raises(analysis.TraceError):
+        analysis.search_after_release(trace, 400)
 
 
 # RUNNER

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from model.calibration import GAIN_TARGET, MISS_LIMIT, band_search, kvco_count, pump_law, pump_range, trim_sar
+from model.calibration import (GAIN_TARGET, MISS_LIMIT, band_search, kvco_count, pump_law, pump_range,
+                               release_timing, rtl_parameter, trim_sar)
 
 STEP_MHZ = 17.0           # band step of the synthetic table
 COUNT_PER_HZ = 1024 / 1e9
@@ -184,3 +185,29 @@ def test_trim_sar_majority_of_votes():
 def test_trim_sar_rails():
     assert trim_sar(lambda t: False) == 15
     assert trim_sar(lambda t: True) == -16
+
+
+# RELEASE
+def test_rtl_parameter_reads_a_default(tmp_path):
+    (tmp_path / "m.sv").write_text("module m #(\n    parameter int A = 12,   // a\n"
+                                   "    parameter int AB = 7  // b\n) ();\nendmodule\n")
+    assert rtl_parameter("A", "m", tmp_path) == 12
+    assert rtl_parameter("AB", "m", tmp_path) == 7
+
+
+def test_rtl_parameter_refuses_a_missing_or_repeated_default(tmp_path):
+    (tmp_path / "m.sv").write_text("module m #(\n    parameter int B = 2,\n    parameter int B = 3\n) ();\n"
+                                   "endmodule\n")
+    for name in ("C", "B"):
+        with pytest.raises(ValueError):
+            rtl_parameter(name, "m", tmp_path)
+    with pytest.raises(OSError):
+        rtl_parameter("A", "none", tmp_path)
+
+
+def test_release_timing_of_the_rtl():
+    hold, settle = release_timing()
+    # six 3.5 us time constants of the preset path, and the pump's 200 ns start
+    assert hold * 10e-9 >= 6 * 3.5e-6
+    assert settle * 10e-9 >= 200e-9
+    assert hold == rtl_parameter("PRESET_HOLD", "citrell_band")
