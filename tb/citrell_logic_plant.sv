@@ -90,7 +90,8 @@ module citrell_logic_plant (
   // Order flop: 1 when UP is too strong, changing 3 ns after the reference edge
   always @(posedge ref_clk) #3.0 order = in_lock && ($signed(trim) > trim_zero);
 
-  always @(posedge ref_clk) #2.0 pfd_busy = !in_lock;
+  // Busy flop: clocked 2.5 ns after the reference edge
+  always @(posedge ref_clk) #2.5 pfd_busy = !in_lock;
 
   initial begin
     order    = 1'b0;

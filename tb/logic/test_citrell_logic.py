@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "tb/logic"))
 import analysis  # noqa: E402
 from bench import Bench, rise_ps  # noqa: E402
 from model import calibration  # noqa: E402
-from plant import REF_PS, VC_RANGE, Plant, Ring, RingTable  # noqa: E402
+from plant import PRESET_V, REF_PS, VC_RANGE, Plant, Ring, RingTable  # noqa: E402
 
 TABLE = RingTable.read(ROOT / "tests/cases/ring_tuning_tt.csv")
 MISMATCH = 0.043                 # the pump's UP over DN, less one, before trim
@@ -91,7 +91,7 @@ def check_release(b, after, code):
     needed = max(analysis.PRESET_HOLD, math.ceil(6 * b.plant.tau / 10e-9))
     b.check(r["psel"] == 1, f"preset {r['psel']:02b} held before the loop starts, centre wanted")
     b.check(r["held"] >= needed, f"centre preset held {r['held']} cycles before the loop starts, {needed} needed")
-    settled = abs(b.vc_log[r["fall"] - 1] - 0.9)
+    settled = abs(b.vc_log[r["fall"] - 1] - PRESET_V[1])
     b.check(settled <= 0.15 * math.exp(-6), f"vc {settled * 1e3:.2f} mV from the centre preset at release")
     b.check(r["cp_en"] == r["fall"], f"cp_en rises at {r['cp_en']}, preset_en falls at {r['fall']}")
     gap = r["pfd_en"] - r["cp_en"]
@@ -425,6 +425,10 @@ async def slip_during_spread(dut):
     b.check(b.now.locked == 0, "locked held with the ring 4% slow")
     await b.run(3)
     b.check(b.now.spread_on == 0, "spread still on after lost")
+    b.check(b.now.trim == 0, f"trim {b.now.trim} after lost, 0 wanted")
+    mash = dut.dut.u_mash
+    held = [mash.e1.value.to_unsigned(), mash.e2.value.to_unsigned(), mash.e3.value.to_unsigned()]
+    b.check(held == [0, 0, 1 << 19], f"MASH accumulators {held} after lost, cleared wanted")
     status = await b.read(STATUS)
     b.check(status >> 5 & 1 == 1, f"status lost bit not set ({status:#06x})")
     status = await b.read(STATUS)
