@@ -5,7 +5,9 @@ the Icarus reset bench tb/citrell_logic_reset_tb.sv. Works in $SIGNOFF_DIR (else
 Prints:
   failures        failed checks over all cases; a case that crashed or left no record counts one
   reset_unknowns  the reset bench's count of unknown outputs
-  cases, bench_cpu_s, and a line `case NAME: pass|FAIL (detail)` for each case
+  cases, bench_cpu_s, and a line `case NAME: pass|FAIL (detail)` for each case; a cold start's
+                  detail gives the time from reset to spread on, the centre preset's hold and the
+                  cycles from cp_en to pfd_en and from pfd_en to locked
 Exits non-zero when either bench cannot build or run, or prints no figures.
 """
 import json

@@ -252,7 +252,8 @@ async def cold_start(dut, speed):
         locked_at = next((c for c, v in analysis.changes(b.trace, "locked", pfd_at) if v == 1), None)
         if locked_at is not None:
             timing = (f"spread on {spread_at - b.reset_at} cycles ({(spread_at - b.reset_at) / 100:.1f} us) after "
-                      f"reset, locked {locked_at - pfd_at} cycles after pfd_en")
+                      f"reset, centre held {start['held']} cycles, pfd_en {pfd_at - start['cp_en']} after cp_en, "
+                      f"locked {locked_at - pfd_at} cycles after pfd_en")
     b.dut._log.info("%s: %s", case, timing)
     mark = b.cycle
     await b.run(TRIANGLE + 200)
