@@ -35,20 +35,24 @@ cycles before its count, which is over six time constants of a 3.5 us preset pat
 | 3 BAND_SEARCH | centre preset; 6-bit binary search on 1024-cycle DIV counts (a trial kept while its count is at most 1024), then a count at b+1 and the nearer band kept | 2560 + 7-8 counts of about 1043 |
 | 4 KVCO_COUNT | low and high presets, 4096 cycles each | 2 x (2560 + 4096) |
 | 5 PUMP_RANGE | the pump code from the count difference by the pump cell's law, against the gain target 376 (3.76 uA x 100 MHz/V) | 1 |
-| 6 LOCK_WAIT | filter released, pump and PFD on; locked after 4096 cycles with no slip; timeout 32 windows of 1024, three retries | from 4096 |
+| 13 CENTRE_HOLD | the centre preset again, so the loop starts where the band search measured it | 2560 |
+| 14 PUMP_ON | preset_en low and cp_en high in the same cycle, the pump code already applied; pfd_en once the pump has settled (pump_start row: 200 ns) | 32 |
+| 6 LOCK_WAIT | PFD on; locked after 4096 cycles with no slip; timeout 32 windows of 1024, three retries, each from the band search | from 4096 |
 | 7 TRIM | SAR over trim[4:0] from its top bit, each decision the majority of `order` over 256 cycles after 128 cycles of settling | 5 x 384 |
 | 8 RECENTRE, 9 SPREAD_WAIT | the ratio FIFO re-centred; spread waits for 256 cycles with UP and DN low at ref + 2.5 ns | from 256 |
 | 10 RUN, 11 SPREAD_STOP | spread on; it turns off only at D = 0 | |
 | 12 FAILED | cal_fail, with its reason in flags[15:8] | |
 
-In the logic bench's cold start on the tt ring table (case cold_start_1p00, CI run of 0518235,
-the RTL in Icarus around the cycle-level plant) the logic reaches
-spread on 35,585 reference cycles (356 us) after reset. A slip (the running difference of
-reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to 10 and
-starts a new calibration. A window with no DIV edge (a ring that did not start) pulses pd again
-and counts a retry; in the logic bench's dead_ring case the bias stays stuck through the first
-pulse, and the second one starts the ring and the calibration ends as a cold start (band 7 on the
-tt table, one retry).
+In the logic bench's cold start on the tt ring table (cases cold_start_0p45 to cold_start_1p00,
+the RTL in Icarus around the cycle-level plant, signoff sim of the logic bench on 4a560c3) the
+logic reaches spread on 34,028 reference cycles (340 us) after reset, locked 4095 cycles after
+pfd_en; a ring 1.3 times as fast slips once and takes 36,176. A slip (the running difference of
+reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to 10,
+clears the trim and the modulator and calibrates again from the band search, with the bias,
+ring and divider running, so the output clock never stops. A lock timeout retries the same way.
+Only a window with no DIV edge (a ring that did not start) pulses pd again and counts a retry;
+in the logic bench's dead_ring case the bias stays stuck through the first pulse, and the second
+one starts the ring and the calibration ends as a cold start (band 7 on the tt table, one retry).
 
 | cal_fail reason (flags[15:8]) | cause |
 |---|---|
