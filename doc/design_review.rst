@@ -2,8 +2,9 @@ Design review: findings, fixes and their tests
 ==============================================
 
 One table for every finding of the design reviews: R1-R14 of "Design review of the architecture,
-round 1", the ratio FIFO case of the second reading (F1), D1-D15 of "Design review, round 2",
-and E1-E12 of "Design review, round 3: the re-ported ring, the model and the plan for the logic".
+round 1", the ratio FIFO case of its second reading (listed as "F1, round 1"), D1-D15 of
+"Design review, round 2", E1-E12 of "Design review, round 3: the re-ported ring, the model and
+the plan for the logic", and F1-F9 of "Design review, round 4: the loop as the chip runs it".
 Severity: **A** stops a row of the specification at some corner; **B** weakens a margin or a
 check; **C** documentation or cost. "Test or run" names the bench, row or test of this project
 that covers the finding, and "state" says whether that test runs in CI today (``make test``) and
@@ -103,7 +104,7 @@ what it shows; nothing here was judged by reading alone.
      - model bench: vc in 0.1 V steps at -40, 27, 125 C; local Kvco
      - model bench (rows hold_vc_low, hold_vc_high)
      - see the model rows
-   * - F1
+   * - F1, round 1
      - two-entry ratio FIFO drops, repeats or tears words (479 of 1200 wrong at offset 0)
      - A
      - eight entries, read on every DIV edge, re-centred after lock
@@ -271,3 +272,57 @@ what it shows; nothing here was judged by reading alone.
      - wire loads and fingered drain areas on sp, sn and t (pairs at 320 um); drift as the largest minus the smallest over -40, 27 and 125 C; Kvco read after 150 ns
      - ring bench: rows ring_drift, ring_qmax, ring_kvco_temp
      - runs in CI: drift 0.71 / 1.09 / 0.55%, q_max 0.621 / 0.726 / 0.516 pC, Kvco ratio 0.930 / 1.011 / 0.838 (pending ring_kvco_temp at ff_cold; ring bench, signoff sim on 32bef9d)
+   * - F1
+     - the PFD's inputs get different edges (div from the divider's stage 66.7 ps 10-90%, the pump bench's inverters 100 ps): the zero-charge point moves 12 ps and the order arbiter 6.9, so the trimmed loop locked 17 ps off (55.8 ps lock_phase at ss_hot)
+     - A
+     - ref enters the IP through a copy of the divider's output stage and its load inside citrell_pfd; the pump bench's decks and the composite take ref and div from one front (benches/front.py); every offset as t_div - t_ref
+     - pump bench: zero-charge and arbiter flip points with ref driven by 50, 100 and 150 ps edges (row front_match); tests/test_front.py (the front's and the PFD's stages are the divider's); loop rows trim_agreement and static_offset_trimmed
+     - STATE_F1
+   * - F2
+     - the run started in lock is biased by its tolerances (+17.15 ps at reltol 3e-4, +13.37 at reltol 1e-4 and chgtol 1e-16 on trim -4)
+     - B
+     - the run started in lock and the 30 ps step's settling at reltol 1e-4 and chgtol 1e-16, from the predicted lock point
+     - loop bench static_offset_ps with its fit residual and its drift over the last 100 cycles; model_agreement
+     - STATE_F2
+   * - F3
+     - a mismatch sample draws one unit for a whole array (mult stays 1), so the pump samples' UP/DN mismatch is about ten times the arrays'
+     - B
+     - mult equal to m on every arrayed kit device, in the cells and the extracted netlist
+     - a known-answer test (an array of m = 100 against 100 separate devices, sigma within 30% over 12 draws); the pump samples rerun
+     - not built: the bias block's noise round takes mult on the arrays and its test (pending pump-mismatch)
+   * - F4
+     - the lock detector's busy input has no circuit; up and dn leave the top on the pump's switch gates
+     - B
+     - busy sampler in citrell_pfd (minimum inverters on the window nodes into a flop clocked by a delayed copy of ref); one busy port, up and dn off the top
+     - pump bench busy in lock and with div 3 ns late and early (rows busy_in_lock, busy_late, busy_early); row pump_gain_ratio with the sampler on
+     - STATE_F4
+   * - F5
+     - a lost lock powers the ring down (POWER_DOWN, then the 2000-cycle bias wait)
+     - B
+     - a lost lock or a lock timeout goes to the band search with the bias and ring running; pd only after a window with no DIV edge; trim and MASH cleared
+     - logic bench cases slip (pd low and DIV edges throughout) and dead_ring (pd still pulses)
+     - runs in CI (logic bench: 20 cases, 0 failures, signoff sim on 4a560c3)
+   * - F6
+     - the loop is released from the high preset, 14-25 MHz fast, with cp_en and pfd_en in one cycle: 51 slips and 71.9 us at ss_hot in the composite
+     - A
+     - citrell_seq re-applies the centre preset after the Kvco count and holds it 2560 cycles (CENTRE_HOLD); cp_en with preset_en's fall and pfd_en 32 cycles (320 ns) later; the composite's settling run starts as the logic releases the loop
+     - logic bench: the release order and the calibration time; loop bench lock rows from the release at every corner
+     - STATE_F6
+   * - F7
+     - the drawn ring in every bench can break CI's budget (an unmerged extraction about 9x the schematic's instances)
+     - B
+     - the extraction merges parallel devices, capacitance only; one extracted band-63 run's CPU time measured before the layout key goes in
+     - bench costs in doc/bench-cost.md; CI within its budget
+     - not built: the ring layout (pending ring-layout)
+   * - F8
+     - the DIV-domain logic would be timed at 10 ns while the band search runs DIV up to 214 MHz
+     - A
+     - the flow declares DIV at 1.05x the fastest rate the search visits (about 4.45 ns), the Gray-coded count bounded to one reference period, the ratio FIFO's memory-to-n paths false by its pointer separation
+     - the flow bench's slack at that period (rows logic_setup_slack, logic_hold_slack)
+     - not built: the flow (pending flow)
+   * - F9
+     - the bias block's noise swamps the loop in band: 198 ps rms from 10 kHz to 20 MHz at tt, the static references filtered at 16-64 kHz
+     - A
+     - static references filtered with corners well below 1 kHz; the level shifter's flicker cut with larger input devices; the bias block below the loop's other sources from 10 kHz to 20 MHz at tt
+     - model bench rows: the jitter from 10 kHz to 20 MHz at tt (at most 25 ps) and the bias block's share; the phase-noise plot redrawn
+     - not built: the bias block's noise round takes the filtered references and the rows (pending bias-inband-noise)
