@@ -277,13 +277,13 @@ what it shows; nothing here was judged by reading alone.
      - A
      - ref enters the IP through a copy of the divider's output stage and its load inside citrell_pfd; the pump bench's decks and the composite take ref and div from one front (benches/front.py); every offset as t_div - t_ref
      - pump bench: zero-charge and arbiter flip points with ref driven by 50, 100 and 150 ps edges (row front_match); tests/test_front.py (the front's and the PFD's stages are the divider's); loop rows trim_agreement and static_offset_trimmed
-     - STATE_F1
+     - not yet on main: the matched front, busy sampler and release start are being run at every corner
    * - F2
      - the run started in lock is biased by its tolerances (+17.15 ps at reltol 3e-4, +13.37 at reltol 1e-4 and chgtol 1e-16 on trim -4)
      - B
      - the run started in lock and the 30 ps step's settling at reltol 1e-4 and chgtol 1e-16, from the predicted lock point
      - loop bench static_offset_ps with its fit residual and its drift over the last 100 cycles; model_agreement
-     - STATE_F2
+     - not yet on main: the matched front, busy sampler and release start are being run at every corner
    * - F3
      - a mismatch sample draws one unit for a whole array (mult stays 1), so the pump samples' UP/DN mismatch is about ten times the arrays'
      - B
@@ -295,7 +295,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - busy sampler in citrell_pfd (minimum inverters on the window nodes into a flop clocked by a delayed copy of ref); one busy port, up and dn off the top
      - pump bench busy in lock and with div 3 ns late and early (rows busy_in_lock, busy_late, busy_early); row pump_gain_ratio with the sampler on
-     - STATE_F4
+     - not yet on main: the matched front, busy sampler and release start are being run at every corner
    * - F5
      - a lost lock powers the ring down (POWER_DOWN, then the 2000-cycle bias wait)
      - B
@@ -307,7 +307,7 @@ what it shows; nothing here was judged by reading alone.
      - A
      - citrell_seq re-applies the centre preset after the Kvco count and holds it 2560 cycles (CENTRE_HOLD); cp_en with preset_en's fall and pfd_en 32 cycles (320 ns) later; the composite's settling run starts as the logic releases the loop
      - logic bench: the release order and the calibration time; loop bench lock rows from the release at every corner
-     - STATE_F6
+     - not yet on main: the matched front, busy sampler and release start are being run at every corner
    * - F7
      - the drawn ring in every bench can break CI's budget (an unmerged extraction about 9x the schematic's instances)
      - B
