@@ -4,9 +4,9 @@
 1.8 V +-5%, -40 to 125 C, from a 100 MHz reference. Status: every analog block exists as
 transistors (schematic with junction areas and estimated wire loads), re-ported to the published
 ring's operating point; the loop locks on the codes that the calibration algorithm picks at
-every corner; the phase-domain model is built from blocks measured at each corner. The
-calibration logic in RTL, the ring layout, the flow and the duty bench are not built
-(signoff/pending lists what is open). Every figure names its run and says whether it comes from
+every corner; the phase-domain model is built from blocks measured at each corner; the
+calibration logic is RTL, checked against the calibration algorithm cycle by cycle. The ring
+layout, the logic's flow and the duty bench are not built (signoff/pending lists what is open). Every figure names its run and says whether it comes from
 the model, the schematic or an extracted layout; nothing here is extracted yet.
 
 ## Blocks
