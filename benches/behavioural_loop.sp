@@ -44,7 +44,7 @@ Rnbias nbias 0 1meg
 Vref refsrc 0 PULSE(0 {vdd} {tref_delay} 50p 50p 4.95n 10n)
 Rref refsrc ref 100
 
-Xpfd vdd 0 en ref div up upb dn dnb order citrell_pfd_b
+Xpfd vdd 0 en ref div up upb dn dnb order busy citrell_pfd_b
 Xcp vdd 0 en up upb dn dnb vcp ibias trim trim trim trim trim trim trim trim trim citrell_cp_b icp=5u
 Xlpf vdd 0 vcp vc vpreset preset_en citrell_lpf_b
 Xring vdd 0 en vc nbias trim trim trim trim trim trim o1p o1n o2p o2n o3p o3n citrell_ring_b

@@ -236,7 +236,7 @@ v_n1 n1 0 {vdd}
 v_n0 n0 0 0
 xdut vdda 0 refc en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
-+ n3 n2 n1 n0 div clk_out vc up dn order citrell
++ n3 n2 n1 n0 div clk_out vc order busy citrell
 cload clk_out 0 20f   $ the PHY's clock input and its route
 .ic v(xdut.o1p)={vdd} v(xdut.o1n)={vdd - 0.6}
 .control
@@ -483,7 +483,7 @@ xb0 an0 0 0 vio vio n0 sky130_fd_sc_hd__buf_2
 
 xdut vdda 0 refc en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
-+ n3 n2 n1 n0 div clk_out vc up dn order citrell
++ n3 n2 n1 n0 div clk_out vc order busy citrell
 cload clk_out 0 20f   $ the PHY's clock input and its route
 
 * filter preset to the locked voltage (review R7), ring started off balance
@@ -694,7 +694,7 @@ def composite_deck(c, folder, cal, vc0, plan, tmax=TMAX_PHASE):
 {stepped_reference(vdd, plan)}
 v_cp_en cp_en 0 {vdd}
 {step_source(vdd, 'pfd_en', T_DIV0 - plan.lead - 3e-9)}
-xpfd  vdda 0 pfd_en refc div up upb dn dnb order citrell_pfd
+xpfd  vdda 0 pfd_en refc div up upb dn dnb order busy citrell_pfd
 xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
 xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias

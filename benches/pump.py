@@ -250,7 +250,7 @@ def dut(pfd, cp_out, lpf):
     the ring's deck, which has it alone of the four, draws it alike too."""
     return (f"* the cells under test first, in the same order in every deck (one mismatch draw a sample)\n"
             f"{BIAS}\n"
-            f"xpfd vddp 0 {pfd} order citrell_pfd\n"
+            f"xpfd vddp 0 {pfd} order busy citrell_pfd\n"
             f"xcp vddc 0 en up upb dn dnb {cp_out} ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp\n"
             f"xlpf vddc 0 {lpf} vpreset preset_en citrell_lpf")
 

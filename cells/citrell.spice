@@ -10,11 +10,12 @@
 * div     divided clock (to the logic: the ratio FIFO's read clock and the edge counters)
 * clk_out 1.0 GHz CMOS output clock (buffer 2)
 * vc      control voltage (observation)
-* up dn order  PFD outputs, for the lock detector and the pump trim
+* order   PFD's arbiter, for the pump trim
+* busy    a PFD window still open about 2 ns after an input edge, for the lock detector
 .subckt citrell vdd vss ref en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
-+ n3 n2 n1 n0 div clk_out vc up dn order
-xpfd  vdd vss pfd_en ref div up upb dn dnb order citrell_pfd
++ n3 n2 n1 n0 div clk_out vc order busy
+xpfd  vdd vss pfd_en ref div up upb dn dnb order busy citrell_pfd
 xcp   vdd vss cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdd vss vcp vc vpreset preset_en citrell_lpf
 xbias vdd vss pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
@@ -35,4 +36,5 @@ cw_div    div    vss 5f   $ div from the divider to the PFD, ~50 um met1
 cw_clkdiv clk_div vss 3f  $ buffer 1 to the divider clock, ~30 um met1
 cw_dummy  dummy_out vss 1f $ dummy buffer output stub, ~10 um met1
 cw_out    clk_out vss 5f  $ output clock to the pin, ~50 um met2
+cw_busy   busy   vss 5f   $ busy to the logic, ~50 um met1
 .ends citrell

@@ -1,15 +1,40 @@
-.subckt citrell_pfd vdd vss en ref div up upb dn dnb order
+.subckt citrell_pfd vdd vss en ref div up upb dn dnb order busy
 * tristate PFD: two true single-phase set flops; both reset together from delayed copies of
 * their outputs (su, sd), and every vcp-side pulse ends at one edge (e, from au), so the reset
-* delay does not depend on the inputs' separation (third review E3). Pump bench, code 0101:
+* delay does not depend on the inputs' separation (third review E3). ref enters through a copy
+* of the divider's output stage (fourth review F1); busy samples the windows (F4). Pump bench, code 0101:
 * charge per ps near lock over the DC current 1.082 / 1.094 / 1.067 (first cut 1.29-1.34),
 * vcp-side pulse in lock (UP / DN) 182 / 180, 247 / 242, 139 / 141 ps at tt / ss_hot / ff_cold
 
-* ---- ref flop: au precharges while ref is low, bu falls at ref's rise if au is high
+* ---- ref stage: a copy of the divider's output stage and its load (citrell_mmd xd09-xd20), so
+* the flops and the arbiter see on refi the edge that div brings, whatever drives ref
+* rdb: the driver of the divider's db, its clocked NMOS on top; the lower NMOS stands for d0b,
+* high at div's edge; the off PMOS for db's reset device
+xrs1 rdb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrs2 rdb ref rdf vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrs3 rdf vdd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrs4 rdb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dummy of the register clock dk on rdb, and of dk's load: the 16 clocked gates of the ratio register
+xrs5 rdk rdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs6 rdk rdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs7 vss rdk vss vss sky130_fd_pr__nfet_01v8 w=5.84 l=0.15 ad=1.694 as=1.694 pd=12.26 ps=12.26
+xrs8 vdd rdk vdd vdd sky130_fd_pr__pfet_01v8 w=5.68 l=0.15 ad=1.647 as=1.647 pd=11.94 ps=11.94
+* the three inverters to div's pin, the divider's sizes
+xrs9 rdv1 rdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs10 rdv1 rdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrs11 rdv2 rdv1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs12 rdv2 rdv1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs13 refi rdv2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs14 refi rdv2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy of the logic's input on div (a clock buffer's first inverter)
+xrs15 vss refi vss vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xrs16 vdd refi vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
+
+* ---- ref flop: au precharges while refi is low, bu falls at refi's rise if au is high
 * precharge stack: off while en is low or qu is high
 xmu2 xu0 qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmu0 xu enb xu0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmu1 au ref xu vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmu1 au refi xu vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * reset: au falls once su and sd are both high, stacks in both orders
 xmu3a au sd ru1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu3b ru1 su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,8 +44,8 @@ xmu3d ru2 sd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmu3e au enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * bu pull-up from e2 (au, two stages late): bu rises after the output window has closed
 xmu4 bu e2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* set: bu falls at ref's rise while au is high
-xmu5 bu ref yu vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* set: bu falls at refi's rise while au is high
+xmu5 bu refi yu vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmu6 yu au vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * keeper on au: L 2 feedback loses to the set, reset and precharge paths
 xmu7p kau au vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -138,8 +163,8 @@ xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * copies of ref and div, two inverters of 4 / 2 um each: the copy's delay varies 0.36 ps rms
 * over twenty draws of the kit's mismatch (1 / 0.5 then 2 / 1 um: 1.76 ps; the 1 / 0.5 um copies
 * left a 5 ps threshold in tt sample 2; scratch decks)
-xmi1 rc1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi2 rc1 ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi1 rc1 refi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi2 rc1 refi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi3 rc rc1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi4 rc rc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi5 dc1 div vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -187,6 +212,96 @@ xml5 lb1 set vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xml6 orderb order lb1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xml7 orderb set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xml8 orderb order vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- busy: a window still open about 2 ns after ref's edge or after div's, sampled by one flop
+* on each input's delayed copy; a flop on ref alone misses div early by 3 ns, whose DN window
+* closes at ref. The window nodes feed minimum inverters, so the pump's switch gates see no load.
+* Delay from the ref pin to cr 2.16 / 2.87 / 1.58 ns at tt / ss_hot / ff_cold (scratch deck of
+* this cell, 100 ps edges): ss_hot's must stay under the 3 ns test's window, which closes about
+* 3.5 ns after ref there
+xbw1 wub wou vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw2 wub wou vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw3 wdb wod vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw4 wdb wod vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* win = nand(wub, wdb): a window open
+xbw5 win wub vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw6 win wdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw7 win wub winn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw8 winn wdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* refi's delay: two RC sections of 7.2 k and 102 fF (tau about 0.9 ns, settled within a
+* half period), then inverters to the clocks
+xbr1 ar1 refi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbr2 ar1 refi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbr3 ar1 br1 vss sky130_fd_pr__res_high_po w=0.35 l=7
+xbr4 br1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbr5 ar2 br1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbr6 ar2 br1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbr7 ar2 br2 vss sky130_fd_pr__res_high_po w=0.35 l=7
+xbr8 br2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbr9 br3 br2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbr10 br3 br2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbr11 cr br3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbr12 cr br3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbr13 crb cr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbr14 crb cr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* refi's flop: master open while cr is low, slave while high; en low sets the slave to 0
+xfr1 win crb mr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr2 win cr mr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr3 mrb mr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr4 mrb mr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfr5 mrf mrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr6 mrf mrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr7 mrf cr mr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr8 mrf crb mr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr9 mrb cr sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr10 mrb crb sr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr11 qr sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr12 qr sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfr13 srf qr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr14 srf qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr15 srf crb sr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr16 srf cr sr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfr17 sr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* div's delay: the same
+xbv1 av1 div vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbv2 av1 div vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbv3 av1 bv1 vss sky130_fd_pr__res_high_po w=0.35 l=7
+xbv4 bv1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbv5 av2 bv1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbv6 av2 bv1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbv7 av2 bv2 vss sky130_fd_pr__res_high_po w=0.35 l=7
+xbv8 bv2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbv9 bv3 bv2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbv10 bv3 bv2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbv11 cv bv3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbv12 cv bv3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbv13 cvb cv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbv14 cvb cv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* div's flop: master open while cv is low, slave while high; en low sets the slave to 0
+xfv1 win cvb mv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv2 win cv mv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv3 mvb mv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv4 mvb mv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfv5 mvf mvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv6 mvf mvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv7 mvf cv mv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv8 mvf cvb mv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv9 mvb cv sv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv10 mvb cvb sv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv11 qv sv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv12 qv sv vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfv13 svf qv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv14 svf qv vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv15 svf cvb sv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv16 svf cv sv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfv17 sv en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* busy = qr or qv, through a NOR and the output inverter (the route to the logic)
+xbo1 bo1 qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbo2 busyb qv bo1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbo3 busyb qr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbo4 busyb qv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbo5 busy busyb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbo6 busy busyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- estimated wiring
 cw_xu xu vss 0.3f
@@ -250,4 +365,45 @@ cw_lo1 lo1 vss 0.2f
 cw_lb1 lb1 vss 0.2f
 cw_orderb orderb vss 0.5f
 cw_order order vss 10f
+cw_rdb rdb vss 1f
+cw_rdf rdf vss 0.2f
+cw_rdk rdk vss 3f
+cw_rdv1 rdv1 vss 0.3f
+cw_rdv2 rdv2 vss 0.3f
+cw_refi refi vss 1f  $ dummy of the divider's div wire
+cw_refr refi vss 5f  $ dummy of the top's div route
+cw_ref ref vss 1f
+cw_wub wub vss 0.5f
+cw_wdb wdb vss 0.5f
+cw_win win vss 1f
+cw_winn winn vss 0.2f
+cw_ar1 ar1 vss 0.5f
+cw_br1 br1 vss 0.5f
+cw_ar2 ar2 vss 0.5f
+cw_br2 br2 vss 0.5f
+cw_br3 br3 vss 0.3f
+cw_cr cr vss 1f
+cw_crb crb vss 1f
+cw_mr mr vss 0.3f
+cw_mrb mrb vss 0.3f
+cw_mrf mrf vss 0.3f
+cw_sr sr vss 0.3f
+cw_qr qr vss 0.5f
+cw_srf srf vss 0.3f
+cw_av1 av1 vss 0.5f
+cw_bv1 bv1 vss 0.5f
+cw_av2 av2 vss 0.5f
+cw_bv2 bv2 vss 0.5f
+cw_bv3 bv3 vss 0.3f
+cw_cv cv vss 1f
+cw_cvb cvb vss 1f
+cw_mv mv vss 0.3f
+cw_mvb mvb vss 0.3f
+cw_mvf mvf vss 0.3f
+cw_sv sv vss 0.3f
+cw_qv qv vss 0.5f
+cw_svf svf vss 0.3f
+cw_bo1 bo1 vss 0.2f
+cw_busyb busyb vss 0.3f
+cw_busy busy vss 1f
 .ends citrell_pfd

@@ -14,7 +14,7 @@
 * hysteresis (sets above 0.5, clears below 0.2), so a clear always completes.
 * State nodes are 0..1 V on 1 pF (charge well above the solver's chgtol, so its truncation
 * error control sees them); tau is their relaxation time.
-.subckt citrell_pfd_b vdd vss en ref div up upb dn dnb order
+.subckt citrell_pfd_b vdd vss en ref div up upb dn dnb order busy
 + reset_delay=200p tau=3p taus=20p cin=5f
 * input load, about what the transistor cell's first gates present to the driver
 Cref ref vss {cin}
@@ -58,4 +58,6 @@ Bupb upb vss V={V(vdd,vss)*(1-V(qu,vss))}
 Bdn dn vss V={V(vdd,vss)*V(qd,vss)}
 Bdnb dnb vss V={V(vdd,vss)*(1-V(qd,vss))}
 Border order vss V={V(vdd,vss)*V(so,vss)}
+* busy not modelled: held low
+Rbusy busy vss 1k
 .ends citrell_pfd_b
