@@ -143,10 +143,12 @@ import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from benches import front  # noqa: E402
 from model import calibration, measure, ngspice  # noqa: E402
 
 T_REF = 10e-9
-EDGE = 50e-12
+EDGE = 50e-12         # the control sources' edges (en, pfd_en)
+REF_EDGE_PS = front.REF_EDGE_PS
 ICP = 0b0101          # ibias x 15/30 (5.0 uA from 10 uA)
 TRIM = 0
 TRIM_ENDS = (-16, 15)
@@ -175,6 +177,12 @@ LOCK_REACH_PS = 500       # a lock point beyond this from aligned edges fails
 PHASE_PER_CODE_PS = -4.0  # first guess of the lock point's move a trim code (3.8-4.1 ps at tt, scratch)
 ORDER_READ = 3e-9         # order read this long after the cycle's reference edge at the source
 ORDER_CLEAR = 0.1         # an order read farther than this share of vdd from both rails is printed
+BUSY_READ_BEFORE = 0.1e-9 # busy read this long before the end of its cycle's window
+FLIP_STEP_PS, FLIP_TOL_PS = 2.0, 0.1   # the order's flip point: search steps, bisection bracket
+FLIP_CYCLES = 24          # cycles its search may take
+BUSY_OFFSET_PS = 3000     # busy read with div this much late and early (at the sources)
+BUSY_CYCLES = 3           # cycles a busy run, from the operating point; the last one read
+FRONT_CORNERS = ("tt",)   # where the zero-charge and flip points are found against ref's edge
 SESSION_STEP = "10p 100p" # print step and largest internal step of the session's transients
 SESSION_STOP = 1e-6       # their end time: stops end every cycle long before it
 HOLD_OHMS, FREE_OHMS = 1.0, 1e12
@@ -255,7 +263,8 @@ def dut(pfd, cp_out, lpf):
             f"xlpf vddc 0 {lpf} vpreset preset_en citrell_lpf")
 
 
-PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its outputs unused
+PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its inputs grounded, its outputs unused
+FED_PFD = "pfd_en ref div pup pupb pdn pdnb"  # PFD off, its inputs from the front, its outputs unused
 PARKED_LPF = "lvcp lvc"                       # filter on its own held node
 LIVE_PFD = "pfd_en ref div up upb dn dnb"     # PFD driving the pump, its en from pfd_enable
 
@@ -307,15 +316,10 @@ let idn = -i(vcp)
 """
 
 
-def clock_pwl(vdd, delays):
-    """PWL of a bench clock source that feeds two kit inverters: rising edges (at the source)
-    at T/2 + k T + delays[k], falling T/2 later, 50 ps ramps; low before the first edge."""
-    points = [(0.0, 0.0)]
-    for k, d in enumerate(delays):
-        rise = T_REF / 2 + k * T_REF + d
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+def clock_pwl(vdd, delays, edge_ps=REF_EDGE_PS):
+    """PWL of a bench clock source (front.pwl): rising edges crossing vdd/2 at T/2 + k T +
+    delays[k], falling T/2 later, EDGE_PS 10-90% edges; low before the first edge."""
+    return front.pwl(vdd, delays, edge_ps, T_REF)
 
 
 def rise_time(k, delay=0.0):
@@ -341,16 +345,10 @@ def cycle_window(k):
     return start, start + T_REF
 
 
-def clock_front(name, pwl):
-    return (f"v{name} {name}s 0 {pwl}\n"
-            f"r{name} {name}s {name}in 100\n"
-            f"x{name}1 {name}in 0 0 vio vio {name}mid sky130_fd_sc_hd__inv_2\n"
-            f"x{name}2 {name}mid 0 0 vio vio {name} sky130_fd_sc_hd__inv_2")
-
-
-def live_front(c, kit, drivers, ref_source, div_source):
+def live_front(c, kit, drivers, ref_wave, div_wave):
     """The cells with the PFD driving the pump, their supplies, the code drivers, the PFD's
-    enable and the ref and div fronts from the two sources' waveforms."""
+    enable, then the front (benches/front.py): ref from REF_WAVE into the IP's ref pin, div from
+    the divider's stage clocked by DIV_WAVE."""
     vdd = c["vdd"]
     return f"""{preamble(c, kit)}
 {dut(LIVE_PFD, "vcpo", "vcp vc")}
@@ -359,8 +357,7 @@ vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 {drivers}
 {pfd_enable(vdd)}
-{clock_front("ref", ref_source)}
-{clock_front("div", div_source)}"""
+{front.front(vdd, ref_wave, div_wave)}"""
 
 
 def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES, trim=TRIM):
@@ -385,12 +382,13 @@ def lock_deck(c, folder, kit, ns, icp=ICP, phases=PHASES_PS, cycles=CYCLES, trim
         meas.append(f"meas tran qp{j} integ i(vam) from={w0:.6e} to={w1:.6e}")
     meas = "\n".join(meas)
     return f"""* pump bench, transient: PFD, pump and filter in lock, div swept against ref
-{live_front(c, kit, drivers, clock_pwl(vdd, [0.0] * len(delays)), clock_pwl(vdd, delays))}
+{live_front(c, kit, drivers, clock_pwl(vdd, [0.0] * len(delays)), clock_pwl(vdd, delays, front.DIV_CLOCK_EDGE_PS))}
 * ammeter: the pump's current into the filter
 vam vcpo vcp 0
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 cl_order order 0 5f
+cl_busy busy 0 5f
 .ic v(vcp)=0.9 v(vc)=0.9 v(xlpf.n1)=0.9
 {ns}
 .options method=trap reltol=1e-4 chgtol=1e-16
@@ -436,7 +434,7 @@ def spo_deck(c, folder, kit, ns, plan=None):
             runs.append(f"meas tran q{name}{k} integ i(vam) from={w0:.6e} to={w1:.6e}")
     runs = "\n".join(runs)
     return f"""* pump bench, transient: untrimmed offset against vcp, trim ends
-{live_front(c, kit, drivers, clock_pwl(vdd, [0.0] * (n + 1)), clock_pwl(vdd, [0.0] * (n + 1)))}
+{live_front(c, kit, drivers, clock_pwl(vdd, [0.0] * (n + 1)), clock_pwl(vdd, [0.0] * (n + 1), front.DIV_CLOCK_EDGE_PS))}
 * the pump's output held by the bench through the ammeter (the filter's 236 pF moves < 1 mV a
 * cycle); the filter hangs on the held nodes
 vam vcpo vcp 0
@@ -445,6 +443,7 @@ vvc vc 0 0.9
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 cl_order order 0 5f
+cl_busy busy 0 5f
 {ns}
 .options method=trap reltol=1e-4 chgtol=1e-16
 .control
@@ -457,19 +456,20 @@ set num_threads=1
 
 def start_deck(c, folder, kit, ns):
     """cp_en rises at START_AT with the bias running and vcp held at 0.9 V: UP steered to vcp,
-    then DN steered to vcp."""
+    then DN steered to vcp. The PFD is off (en low) with ref and div running from the front."""
     vdd = c["vdd"]
     controls = code_levels() | {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "pd": 0, "psel1": 0, "psel0": 1,
                                 "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     return f"""* pump bench, transient: the pump's start after cp_en
 {preamble(c, kit)}
-{dut(PARKED_PFD, "vcp", PARKED_LPF)}
+{dut(FED_PFD, "vcp", PARKED_LPF)}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 vlf lvcp 0 0.9
 {drivers}
+{front.front(vdd, clock_pwl(vdd, [0.0] * int(START_RUN / T_REF)), clock_pwl(vdd, [0.0] * int(START_RUN / T_REF), front.DIV_CLOCK_EDGE_PS))}
 * cp_en through a kit inverter: its source falls at START_AT
 v_en s_en 0 pwl(0 {vdd} {START_AT:.4e} {vdd} {START_AT + EDGE:.4e} 0)
 x_en s_en 0 0 vio vio en sky130_fd_sc_hd__inv_1
@@ -544,8 +544,9 @@ def gain_figures(phases_ps, charges_fc):
 
 def spo_figures(vcp, charges_fc, gain_fc_per_ps):
     """(worst offset, offset at 0.9 V, at the lowest vcp, at the highest vcp), in ps, from the
-    net charge a cycle at aligned inputs at each vcp. The worst is the largest in magnitude,
-    with its sign (positive: ref must lag div)."""
+    net charge a cycle at aligned inputs at each vcp: -charge / gain, the lock point's t_div -
+    t_ref against aligned edges (positive: div's edge later). The worst is the largest in
+    magnitude, with its sign."""
     import numpy as np
     v, q = np.asarray(vcp, dtype=float), np.asarray(charges_fc, dtype=float)
     if v.size < 3 or v.size != q.size or not np.all(np.isfinite([*v, *q])):
@@ -555,7 +556,7 @@ def spo_figures(vcp, charges_fc, gain_fc_per_ps):
     k9 = np.flatnonzero(abs(v - 0.9) < 1e-6)
     if k9.size != 1:
         raise ngspice.SimulationFailed("offset sweep has no point at 0.9 V")
-    spo = q / gain_fc_per_ps
+    spo = -q / gain_fc_per_ps
     worst = spo[int(np.argmax(abs(spo)))]
     return worst, spo[k9[0]], spo[int(np.argmin(v))], spo[int(np.argmax(v))]
 
@@ -638,9 +639,9 @@ def near_lock_gain(c, folder, kit, ns, icp=ICP, name="pump_near", trim=TRIM):
 
 # ---- TRIM IN LOCK AND RIPPLE: ONE SESSION
 
-def clock_pulse(vdd, delay):
-    """PULSE of a bench clock source: rising edges at T/2 + k T + DELAY (s), as clock_pwl's."""
-    return f"pulse(0 {vdd} {T_REF / 2 + delay:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
+def clock_pulse(vdd, delay, edge_ps=REF_EDGE_PS):
+    """PULSE of a bench clock source (front.pulse): rising edges crossing vdd/2 at T/2 + k T + DELAY (s)."""
+    return front.pulse(vdd, delay, edge_ps, T_REF)
 
 
 def session_deck(c, kit, ns, icp=ICP, vcp=0.9):
@@ -651,7 +652,7 @@ def session_deck(c, kit, ns, icp=ICP, vcp=0.9):
     controls = code_levels(icp=icp) | {"en": 1, "pd": 0, "psel1": 0, "psel0": 1, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     return f"""* pump bench, trim in lock and ripple: div's delay and the trim moved inside one session
-{live_front(c, kit, drivers, clock_pulse(vdd, 0.0), clock_pulse(vdd, 0.0))}
+{live_front(c, kit, drivers, clock_pulse(vdd, 0.0), clock_pulse(vdd, 0.0, front.DIV_CLOCK_EDGE_PS))}
 * ammeter: the pump's current into the filter
 vam vcpo vcp 0
 * the filter's outer nodes held at vcp by the bench through {HOLD_OHMS:g} ohm; released to
@@ -662,8 +663,9 @@ rhold_vc vhold vc {HOLD_OHMS:g}
 cl_vtune vtune 0 100f
 cl_nbias nbias 0 100f
 cl_order order 0 5f
+cl_busy busy 0 5f
 {ns}
-.save i(vam) v(order) v(vcp) v(vc) v(vtune) v(nbias) v(ref) v(div)
+.save i(vam) v(order) v(busy) v(vcp) v(vc) v(vtune) v(nbias) v(ref) v(div) v(xpfd.refi)
 .options method=trap reltol=1e-4 chgtol=1e-16
 .end
 """
@@ -684,6 +686,9 @@ class LockRun:
         self.delay_ps = None
         self.count = 0
         self.released = False
+        self.ref_edge_ps = REF_EDGE_PS   # the edge asked for the next cycles
+        self.ref_source_ps = REF_EDGE_PS # the edge the ref source holds
+        self.busy_v = []                 # busy at the end of each cycle of the running transient
 
     def start(self, trim, vcp):
         """A new transient at TRIM with vcp held at VCP; the next cycle is its first."""
@@ -691,10 +696,12 @@ class LockRun:
         lines += [f"alter v_{b} dc={self.vdd * (1 - lv):.4f}" for b, lv in code_levels(trim).items() if b.startswith("trim")]
         self.session.send(lines)
         self.trim, self.index, self.delay_ps, self.released = trim, 0, None, False
+        self.busy_v = []
 
     def cycle(self, delay_ps):
-        """The next cycle with div DELAY_PS late against ref (negative: div leads): (charge into
-        vcp over the cycle in fC, the order output's voltage ORDER_READ after the edge)."""
+        """The next cycle with div's source DELAY_PS late against ref's (negative: div leads):
+        (charge into vcp over the cycle in fC, the order output's voltage ORDER_READ after the
+        edge). busy's voltage at the cycle's end goes to busy_v."""
         if self.trim is None:
             raise ngspice.SimulationFailed("lock run: a cycle asked for before any transient was started")
         k = self.index
@@ -703,27 +710,32 @@ class LockRun:
         n = self.count
         lines = []
         if delay_ps != self.delay_ps:
-            lines.append(f"alter @vdiv[pulse] = [ 0 {self.vdd} {T_REF / 2 + delay_ps * 1e-12:.6e} {EDGE:.3e} {EDGE:.3e} "
-                         f"{T_REF / 2 - EDGE:.6e} {T_REF:.6e} ]")
+            lines.append(alter_pulse("v_div", front.pulse_values(self.vdd, delay_ps * 1e-12, front.DIV_CLOCK_EDGE_PS, T_REF)))
+        if self.ref_edge_ps != self.ref_source_ps:
+            lines.append(alter_pulse("v_ref", front.pulse_values(self.vdd, 0.0, self.ref_edge_ps, T_REF)))
         step, largest = SESSION_STEP.split()
         lines += [f"stop when time = {w1:.6e}",
                   f"tran {step} {SESSION_STOP:.3e} 0 {largest}" if k == 0 else "resume",
                   f"meas tran q_{n} integ i(vam) from={w0:.6e} to={w1:.6e}",
-                  f"meas tran order_{n} find v(order) at={rise_time(k) + ORDER_READ:.6e}"]
-        values = self.session.send(lines, expect=[f"q_{n}", f"order_{n}"])
-        self.index, self.delay_ps = k + 1, delay_ps
+                  f"meas tran order_{n} find v(order) at={rise_time(k) + ORDER_READ:.6e}",
+                  f"meas tran busy_{n} find v(busy) at={w1 - BUSY_READ_BEFORE:.6e}"]
+        values = self.session.send(lines, expect=[f"q_{n}", f"order_{n}", f"busy_{n}"])
+        self.index, self.delay_ps, self.ref_source_ps = k + 1, delay_ps, self.ref_edge_ps
+        self.busy_v.append(values[f"busy_{n}"])
         return values[f"q_{n}"] * 1e15, values[f"order_{n}"]
 
-    def skew_ps(self):
-        """Time from div's rising edge to ref's at the PFD's pins (vdd/2) in the last cycle run, ps:
-        positive where ref lags div. The bench's drivers' own mismatch is left out of it."""
+    def skews_ps(self):
+        """t_div - t_ref at the PFD's pins (vdd/2) in the last cycle run, and t_div - t_refi (the
+        ref stage's output inside the PFD), ps: positive where div's edge is later."""
         k = self.index - 1
         w0, w1 = cycle_window(k)
         n = self.count
-        v = self.session.send([f"meas tran edge_ref_{n} when v(ref)={self.vdd / 2} rise=1 from={w0:.6e} to={w1:.6e}",
-                               f"meas tran edge_div_{n} when v(div)={self.vdd / 2} rise=1 from={w0:.6e} to={w1:.6e}"],
-                              expect=[f"edge_ref_{n}", f"edge_div_{n}"])
-        return (v[f"edge_ref_{n}"] - v[f"edge_div_{n}"]) * 1e12
+        half = self.vdd / 2
+        v = self.session.send([f"meas tran edge_ref_{n} when v(ref)={half} rise=1 from={w0:.6e} to={w1:.6e}",
+                               f"meas tran edge_refi_{n} when v(xpfd.refi)={half} rise=1 from={w0:.6e} to={w1:.6e}",
+                               f"meas tran edge_div_{n} when v(div)={half} rise=1 from={w0:.6e} to={w1:.6e}"],
+                              expect=[f"edge_ref_{n}", f"edge_refi_{n}", f"edge_div_{n}"])
+        return ((v[f"edge_div_{n}"] - v[f"edge_ref_{n}"]) * 1e12, (v[f"edge_div_{n}"] - v[f"edge_refi_{n}"]) * 1e12)
 
     def release(self):
         """The filter's outer nodes let go: vcp and vc follow the pump from here."""
@@ -733,6 +745,11 @@ class LockRun:
     def record(self, path):
         """vc, vtune, nbias and vcp of the running transient to PATH (wrdata)."""
         self.session.send([f"wrdata {path} v(vc) v(vtune) v(nbias) v(vcp)"])
+
+
+def alter_pulse(source, values):
+    """The control line that gives SOURCE's PULSE the parameters VALUES."""
+    return f"alter @{source}[pulse] = [ " + " ".join(f"{x:.6e}" for x in values) + " ]"
 
 
 def next_delay(points, gain_fc_per_ps):
@@ -842,11 +859,14 @@ def trim_in_lock(c, folder, kit, ns, icp=ICP, vcp=0.9, gain_fc_per_ps=None, ripp
     at aligned edges. Returns {"trim", "path" [(trial, bit)], "at_end" (the bit never changed:
     the SAR ended at a range end), "q_untrimmed_fc" (trim 0 at aligned edges, the mean of the
     first trial's two aligned cycles, which must agree), "q_trimmed_fc" (the final code at
-    aligned edges), "spo_trimmed_ps" (the final code's lock point as the skew of ref behind div
-    at the PFD's pins, positive where ref must lag div: the bench's drivers' own mismatch left
-    out), "delay_trimmed_ps" (at the bench's sources), "codes", "cycles", "unclean" (order reads
-    away from the rails)} and, with RIPPLE, "ripple": the free filter's record (t, vc, vtune,
-    nbias, vcp), its window (whole cycles, each in lock) and the charges of its cycles."""
+    aligned edges), "lock_point_ps" (the final code's lock point, t_div - t_ref at the PFD's
+    pins: positive where div's edge is later), "lock_point_refi_ps" (t_div - t_refi, against the
+    ref stage's output inside the PFD), "delay_trimmed_ps" (the lock point at the bench's
+    sources, div's against ref's), "gain_fc_per_ps" (the last slope of the lock search), "codes",
+    "cycles", "unclean" (order reads away from the rails), "busy_lock_v" (busy at the end of
+    each cycle at the final code's lock point)} and, with RIPPLE, "ripple": the free filter's
+    record (t, vc, vtune, nbias, vcp), its window (whole cycles, each in lock) and the charges of
+    its cycles."""
     import numpy as np
     folder = pathlib.Path(folder)
     gain = gain_fc_per_ps if gain_fc_per_ps is not None else calibration.pump_law(icp) * 1e3
@@ -860,11 +880,12 @@ def trim_in_lock(c, folder, kit, ns, icp=ICP, vcp=0.9, gain_fc_per_ps=None, ripp
             raise ngspice.SimulationFailed(f"trim search: its first trial is trim {path[0][0]}, not 0")
         untrimmed = settled_charge(search.codes[0]["first"], "trim 0 at aligned edges")
         settled = search.lock(final, first=(0.0,), tol_ps=FINAL_TOL_PS)
-        skew = lock.skew_ps()
+        pins, inner = lock.skews_ps()
+        in_lock = lock.busy_v[-(len(settled["cycles"]) + len(settled["first"])):]
         out = {"trim": final, "path": path, "at_end": int(len({b for _, b in path}) == 1),
                "q_untrimmed_fc": untrimmed, "q_trimmed_fc": settled["first"][0],
-               "spo_trimmed_ps": skew, "delay_trimmed_ps": settled["delay_ps"], "codes": search.codes,
-               "cycles": lock.count,
+               "lock_point_ps": pins, "lock_point_refi_ps": inner, "delay_trimmed_ps": settled["delay_ps"],
+               "gain_fc_per_ps": search.gain, "codes": search.codes, "cycles": lock.count,
                "unclean": [(t, v["order_v"]) for t, v in search.codes.items()
                            if min(v["order_v"], c["vdd"] - v["order_v"]) > ORDER_CLEAR * c["vdd"]]}
         if ripple:
@@ -872,6 +893,7 @@ def trim_in_lock(c, folder, kit, ns, icp=ICP, vcp=0.9, gain_fc_per_ps=None, ripp
             charges = [lock.cycle(settled["delay_ps"])[0] for _ in range(RIPPLE_WARM + RIPPLE_CYCLES)]
             if any(abs(q) > LOCK_TOL_PS * search.gain for q in charges):
                 raise ngspice.SimulationFailed(f"ripple run: the free filter left lock (charge a cycle {charges} fC)")
+            in_lock += lock.busy_v[-len(charges):]
             last = lock.index - 1
             window = (cycle_window(last - RIPPLE_CYCLES + 1)[0], cycle_window(last)[1])
             lock.record(folder / f"{name}_ripple.txt")
@@ -880,6 +902,104 @@ def trim_in_lock(c, folder, kit, ns, icp=ICP, vcp=0.9, gain_fc_per_ps=None, ripp
             if not all(np.array_equal(table[k][0], t) for k in table):
                 raise ngspice.SimulationFailed("ripple record: its columns do not share one time axis")
             out["ripple"] = {"t": t, **{k: table[k][1] for k in table}, "window": window, "charges": charges}
+    out["busy_lock_v"] = in_lock
+    return out
+
+
+def lock_point(run, delay_ps, gain_fc_per_ps, tol_ps=FINAL_TOL_PS):
+    """The div delay (ps, at the sources) where the charge a cycle is within TOL_PS of the slope,
+    by Newton steps from DELAY_PS in the running transient: (delay, slope, cycles)."""
+    points = []
+    gain = gain_fc_per_ps
+    for _ in range(LOCK_CYCLES):
+        if abs(delay_ps) > LOCK_REACH_PS:
+            raise ngspice.SimulationFailed(f"lock point beyond {LOCK_REACH_PS} ps (next delay {delay_ps:+.1f} ps after {points})")
+        charge = run.cycle(delay_ps)[0]
+        points.append((delay_ps, charge))
+        if abs(charge) <= tol_ps * gain:
+            return delay_ps, gain, points
+        delay_ps, gain = next_delay(points, gain)
+    raise ngspice.SimulationFailed(f"lock point not reached in {LOCK_CYCLES} cycles: "
+                                   + ", ".join(f"{d:+.2f} ps {q:+.4f} fC" for d, q in points))
+
+
+def flip_point(run, centre_ps, step_ps=FLIP_STEP_PS, tol_ps=FLIP_TOL_PS, most=FLIP_CYCLES):
+    """The div delay (ps, at the sources) where the order output changes, one cycle a trial:
+    steps of STEP_PS from CENTRE_PS until the bit changes, then bisection until the bracket is
+    TOL_PS or less; (its midpoint, the trials). Order reads 1 while div's edge comes first, so
+    the bit falls as the delay grows. More than MOST cycles, or a bit that rises with the delay,
+    fail."""
+    tried = []
+
+    def bit(delay):
+        if len(tried) >= most:
+            raise ngspice.SimulationFailed(f"order flip not found in {most} cycles: "
+                                           + ", ".join(f"{d:+.3f} ps:{b}" for d, b in tried))
+        volts = run.cycle(delay)[1]
+        tried.append((delay, int(volts > run.vdd / 2)))
+        return tried[-1][1]
+
+    first = bit(centre_ps)
+    direction = 1 if first else -1
+    near, far = centre_ps, centre_ps + direction * step_ps
+    while bit(far) == first:
+        near, far = far, far + direction * step_ps
+    lo, hi = sorted((near, far))
+    while hi - lo > tol_ps:
+        mid = (lo + hi) / 2
+        if bit(mid):
+            lo = mid
+        else:
+            hi = mid
+    ones = [d for d, b in tried if b]
+    zeros = [d for d, b in tried if not b]
+    if ones and zeros and max(ones) > min(zeros):
+        raise ngspice.SimulationFailed("the order bit does not fall with the delay: "
+                                       + ", ".join(f"{d:+.3f} ps:{b}" for d, b in sorted(tried)))
+    return (lo + hi) / 2, tried
+
+
+def busy_bit(volts, vdd, what):
+    """busy's logic level from its voltage; a read away from both rails fails."""
+    if min(volts, vdd - volts) > ORDER_CLEAR * vdd:
+        raise ngspice.SimulationFailed(f"busy {what} reads {volts:.3f} V, away from both rails")
+    return int(volts > vdd / 2)
+
+
+def front_and_busy(c, folder, kit, ns, trim, delay_ps, gain_fc_per_ps, icp=ICP, vcp=0.9, edges=front.EDGES_PS,
+                   name="pump_front"):
+    """At code TRIM with vcp held at VCP, one session: for each ref edge of EDGES (ps, 10-90%) the
+    zero-charge point, found from DELAY_PS (the lock point at the sources), and the order's flip
+    point; then busy with div BUSY_OFFSET_PS late and early, each in a transient from the
+    operating point. Returns {"edges": {edge: {"lock_ps", "lock_refi_ps", "flip_ps",
+    "flip_refi_ps", "delay_ps", "flip_delay_ps", "cycles", "tried"}}, "busy_late", "busy_early",
+    "busy_late_v", "busy_early_v"}; points are t_div - t_ref at the PFD's pins (and against refi),
+    delays at the sources."""
+    folder = pathlib.Path(folder)
+    vdd = c["vdd"]
+    out = {"edges": {}}
+    with ngspice.Session(session_deck(c, kit, ns, icp, vcp), folder, name) as session:
+        run = LockRun(session, vdd)
+        gain = gain_fc_per_ps
+        if edges:
+            run.start(trim, vcp)
+        for edge in edges:
+            run.ref_edge_ps = edge
+            first = run.count
+            delay, gain, _ = lock_point(run, delay_ps, gain)
+            pins, inner = run.skews_ps()
+            flip, tried = flip_point(run, delay)
+            out["edges"][edge] = {"lock_ps": pins, "lock_refi_ps": inner, "flip_ps": pins + flip - delay,
+                                  "flip_refi_ps": inner + flip - delay, "delay_ps": delay, "flip_delay_ps": flip,
+                                  "cycles": run.count - first, "tried": tried}
+            delay_ps = delay
+        for key, offset in (("late", BUSY_OFFSET_PS), ("early", -BUSY_OFFSET_PS)):
+            run.ref_edge_ps = REF_EDGE_PS
+            run.start(trim, vcp)
+            for _ in range(BUSY_CYCLES):
+                run.cycle(offset)
+            out[f"busy_{key}_v"] = run.busy_v[-1]
+            out[f"busy_{key}"] = busy_bit(run.busy_v[-1], vdd, f"with div {offset:+g} ps")
     return out
 
 
@@ -1114,6 +1234,32 @@ def cpu_s():
     return used.ru_utime + used.ru_stime
 
 
+def front_figures(c, folder, kit, ns, trim, cost, edges):
+    """At a corner, front_and_busy at the trimmed code: busy with div late and early, and for
+    each ref edge of EDGES the zero-charge and flip points; lines printed, figures returned."""
+    mark = cpu_s()
+    found = front_and_busy(c, folder, kit, ns, trim["trim"], trim["delay_trimmed_ps"], trim["gain_fc_per_ps"],
+                           edges=edges)
+    cost["front"] = cpu_s() - mark
+    out = {"busy_late": found["busy_late"], "busy_early": found["busy_early"]}
+    print(f"busy with div {BUSY_OFFSET_PS:+d} / {-BUSY_OFFSET_PS:+d} ps at the sources: "
+          f"{found['busy_late_v']:.3f} / {found['busy_early_v']:.3f} V", flush=True)
+    points = found["edges"]
+    for edge, p in points.items():
+        print(f"ref edge {edge} ps: zero charge at {p['lock_ps']:+.2f} ps, order flips at {p['flip_ps']:+.2f} ps "
+              f"(t_div - t_ref at the pins; against refi {p['lock_refi_ps']:+.2f} / {p['flip_refi_ps']:+.2f} ps), "
+              f"{p['cycles']} cycles; flip trials " + " ".join(f"{d:+.3f}:{b}" for d, b in p["tried"]), flush=True)
+        out[f"lock_point_e{edge}_ps"] = p["lock_ps"]
+        out[f"arbiter_flip_e{edge}_ps"] = p["flip_ps"]
+    if points:
+        locks = [p["lock_ps"] for p in points.values()]
+        flips = [p["flip_ps"] for p in points.values()]
+        out["front_match_ps"] = max(abs(p["lock_ps"] - p["flip_ps"]) for p in points.values())
+        out["lock_point_move_ps"] = max(locks) - min(locks)
+        out["arbiter_flip_move_ps"] = max(flips) - min(flips)
+    return out
+
+
 def lock_figures(c, folder, kit, ns, gain_fc_per_ps, cost):
     """The trim in lock, the ripple with the filter free at its lock point, the ring's gain and
     the spur; their lines printed, their figures returned."""
@@ -1125,6 +1271,10 @@ def lock_figures(c, folder, kit, ns, gain_fc_per_ps, cost):
           + f", {trim['cycles']} cycles in lock", flush=True)
     for t, volts in trim["unclean"]:
         print(f"trim {t:+d}: order read {volts:.3f} V, away from both rails", flush=True)
+    busy = [busy_bit(v, c["vdd"], "in lock") for v in trim["busy_lock_v"]]
+    print(f"lock point at trim {trim['trim']:+d}: {trim['lock_point_ps']:+.2f} ps t_div - t_ref at the pins, "
+          f"{trim['lock_point_refi_ps']:+.2f} ps against refi, {trim['delay_trimmed_ps']:+.2f} ps at the sources; "
+          f"busy over its {len(busy)} cycles in lock " + "".join(map(str, busy)), flush=True)
     rec = trim["ripple"]
     fref = calibration.FREF
     harmonics = [k * fref for k in RIPPLE_HARMONICS]
@@ -1140,7 +1290,9 @@ def lock_figures(c, folder, kit, ns, gain_fc_per_ps, cost):
         "trim_code": trim["trim"],
         "trim_at_end": trim["at_end"],
         "q_trimmed_fc": trim["q_trimmed_fc"],
-        "spo_trimmed_ps": trim["spo_trimmed_ps"],
+        "lock_point_ps": trim["lock_point_ps"],
+        "lock_point_refi_ps": trim["lock_point_refi_ps"],
+        "busy_lock": max(busy),
         "vc_ripple_mv": vc[0] * 1e3,
     }
     figures |= {f"vc_ripple_{k}x_mv": a * 1e3 for k, a in zip(RIPPLE_HARMONICS[1:], vc[1:])}
@@ -1230,7 +1382,8 @@ def corner_figures(c, folder, kit, ns, cost):
         sides.append((*st["i"], st["en"][1], dc))
     start = start_time(sides, vdd)
 
-    _, lock = lock_figures(c, folder, kit, ns, gain, cost)
+    trim, lock = lock_figures(c, folder, kit, ns, gain, cost)
+    lock |= front_figures(c, folder, kit, ns, trim, cost, front.EDGES_PS if c["name"] in FRONT_CORNERS else ())
     return {
         "icp_up_ua": up9 * 1e6,
         "icp_dn_ua": dn9 * 1e6,
@@ -1247,7 +1400,7 @@ def corner_figures(c, folder, kit, ns, cost):
         "gain_linearity_pct": linearity,
         "gain_near_ua": near_lock["gain_a"] * 1e6,
         "gain_ratio": near_lock["ratio"],
-        "static_phase_ps": charge / gain,
+        "static_phase_ps": -charge / gain,
         "q_vcp_lo_fc": qv[0],
         "q_0v9_fc": qv[SPO_VCP.index(0.9)],
         "q_vcp_hi_fc": qv[-1],

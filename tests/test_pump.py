@@ -98,8 +98,8 @@ def test_garbled_charge_fails():
 
 def test_flat_offset():
     worst, at9, lo, hi = pump.spo_figures(SPO_VCP, np.full(7, 0.11), G)
-    assert worst == pytest.approx(20) and at9 == pytest.approx(20)
-    assert lo == pytest.approx(20) and hi == pytest.approx(20)
+    assert worst == pytest.approx(-20) and at9 == pytest.approx(-20)
+    assert lo == pytest.approx(-20) and hi == pytest.approx(-20)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -107,14 +107,14 @@ def test_worst_is_the_largest_magnitude_with_its_sign(order):
     q = np.zeros(7)
     q[0], q[-1] = (-0.33, 0.22)[::order]
     worst, _, lo, hi = pump.spo_figures(SPO_VCP, q, G)
-    assert worst == pytest.approx(-60)
-    assert (lo, hi) == pytest.approx((q[0] / G, q[-1] / G))
+    assert worst == pytest.approx(60)
+    assert (lo, hi) == pytest.approx((-q[0] / G, -q[-1] / G))
 
 
 def test_offset_at_0v9_is_read_at_0v9():
     q = (SPO_VCP - 0.6) * 0.1
     _, at9, _, _ = pump.spo_figures(SPO_VCP, q, G)
-    assert at9 == pytest.approx(0.03 / G)
+    assert at9 == pytest.approx(-0.03 / G)
 
 
 def test_offset_without_a_0v9_point_fails():
@@ -211,11 +211,12 @@ def test_lock_plan_holds_each_phase_and_measures_its_last_cycle():
         assert delays[k] == pytest.approx(p * 1e-12) and delays[k - 1] == delays[k]
 
 
-def test_clock_pwl_puts_edges_where_asked():
+def test_clock_pwl_puts_half_supply_where_asked():
     pwl = pump.clock_pwl(1.8, [0.0, 20e-12])
     points = np.array(pwl[4:-1].split(), dtype=float).reshape(-1, 2)
-    rises = points[1:][np.diff(points[:, 1]) > 0]
-    assert rises[:, 0] == pytest.approx([pump.T_REF / 2 + pump.EDGE, 1.5 * pump.T_REF + 20e-12 + pump.EDGE])
+    ends = points[1:][np.diff(points[:, 1]) > 0]
+    ramp = pump.REF_EDGE_PS * 1e-12 / 0.8
+    assert ends[:, 0] - ramp / 2 == pytest.approx([pump.T_REF / 2, 1.5 * pump.T_REF + 20e-12])
 
 
 def test_nodeset_only_for_nodes_the_bias_cell_has():
@@ -591,9 +592,59 @@ def test_the_session_deck_holds_what_the_session_alters(tmp_path):
         assert f"v_trim{b} s_trim{b} 0 " in deck
     assert "vhold vhold 0 0.75" in deck
     assert "rhold_vcp vhold vcp 1" in deck and "rhold_vc vhold vc 1" in deck
-    div = next(line for line in deck.splitlines() if line.startswith("vdiv "))
-    assert div == f"vdiv divs 0 {pump.clock_pulse(1.8, 0.0)}"
-    assert ".save i(vam) v(order)" in deck
+    div = next(line for line in deck.splitlines() if line.startswith("v_div "))
+    assert div == f"v_div divs 0 {pump.clock_pulse(1.8, 0.0, pump.front.DIV_CLOCK_EDGE_PS)}"
+    ref = next(line for line in deck.splitlines() if line.startswith("v_ref "))
+    assert ref == f"v_ref refs 0 {pump.clock_pulse(1.8, 0.0)}"
+    assert ".save i(vam) v(order) v(busy)" in deck
+
+
+def test_the_session_alters_the_pulses_it_holds():
+    line = pump.alter_pulse("v_div", pump.front.pulse_values(1.8, 20e-12, 100))
+    values = [float(x) for x in line[line.rindex("[") + 1:line.rindex("]")].split()]
+    assert line.startswith("alter @v_div[pulse] = [")
+    assert values[2] + values[3] / 2 == pytest.approx(pump.T_REF / 2 + 20e-12)
+
+
+class FakeRun:
+    """A LockRun stand-in whose order output flips at FLIP ps and whose charge is GAIN (d - ZERO)."""
+
+    def __init__(self, flip, zero=0.0, gain=0.005, vdd=1.8):
+        self.flip, self.zero, self.gain, self.vdd = flip, zero, gain, vdd
+        self.delays = []
+
+    def cycle(self, delay):
+        self.delays.append(delay)
+        return self.gain * (delay - self.zero), self.vdd * (delay < self.flip)
+
+
+@pytest.mark.parametrize("flip", [-7.33, -0.05, 0.0, 3.21, 9.9])
+def test_flip_point_is_bracketed_to_a_tenth_of_a_ps(flip):
+    run = FakeRun(flip)
+    found, tried = pump.flip_point(run, 0.0)
+    assert abs(found - flip) <= pump.FLIP_TOL_PS / 2
+    assert len(tried) <= pump.FLIP_CYCLES
+
+
+def test_flip_point_beyond_its_cycles_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.flip_point(FakeRun(100.0), 0.0)
+
+
+def test_lock_point_newton_reaches_zero_charge():
+    run = FakeRun(0.0, zero=12.3)
+    delay, _, points = pump.lock_point(run, 0.0, 0.005)
+    assert delay == pytest.approx(12.3, abs=pump.FINAL_TOL_PS)
+
+
+@pytest.mark.parametrize("volts, bit", [(0.01, 0), (1.79, 1)])
+def test_busy_reads_its_rails(volts, bit):
+    assert pump.busy_bit(volts, 1.8, "test") == bit
+
+
+def test_busy_between_the_rails_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.busy_bit(0.9, 1.8, "test")
 
 
 def test_order_bits_that_follow_the_lock_points_pass_in_any_order_of_codes():
