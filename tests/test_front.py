@@ -6,8 +6,8 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import front  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from benches import front  # noqa: E402
 
 
 def devices(path):
