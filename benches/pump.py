@@ -1,7 +1,7 @@
 """Pump bench: PFD, charge pump, loop filter and bias block on transistors, from real drivers;
 the trim in lock, the reference spur with the ring's gain.
 
-Six ngspice runs at a corner, four in a mismatch sample (below), on what signoff gives (figures
+Seven ngspice runs at tt, six at the other corners and four in a mismatch sample (below), on what signoff gives (figures
 from the schematic: transistors with junction areas and estimated wire loads):
 
   1. DC, one session: the pump's output held by a bench source swept over vcp 0.3-1.5 V, its
@@ -13,10 +13,11 @@ from the schematic: transistors with junction areas and estimated wire loads):
        cp_mismatch_worst_pct       worst |Iup - Idn| / Idn(0.9 V) over the sweep
        cp_current_err_worst_pct    worst departure of either current from its 0.9 V value
        cp_off_na                   worst |current| into vcp with en low (both switches on vcp)
-  2. Transient in lock: ref and div from two PWL sources (50 ps edges behind 100 ohm, kit
-     inverters); PFD into the pump into the filter, filter nodes started at 0.9 V; the pump's
-     current into the filter read through a 0 V ammeter. The PFD's en rises through a kit
-     inverter at 1 ns, so the run starts from the PFD's reset state (with en high from the
+  2. Transient in lock: ref and div from the front (benches/front.py: ref from a bench source
+     through 100 ohm into the IP's ref pin, div from a copy of the divider's output stage
+     clocked from a second source, 100 ps edges at both); PFD into the pump into the filter,
+     filter nodes started at 0.9 V; the pump's current into the filter read through a 0 V
+     ammeter. The PFD's en rises through a kit inverter at 1 ns, so the run starts from the PFD's reset state (with en high from the
      start, the operating point left the flops' keeper loops at mid-rail: in tt mismatch sample
      8 both UP switches off and the servo railed, and the charge a cycle rang for about 150 ns).
      Aligned edges first, then div moved against ref from -50 to +50 ps in 10 ps steps
@@ -70,9 +71,10 @@ from the schematic: transistors with junction areas and estimated wire loads):
        trim_code, trim_at_end      the SAR's result; 1 where every bit was the same (the SAR ended
                                    at a range end without reaching the order's threshold)
        q_trimmed_fc                charge a cycle at the final code, aligned edges
-       spo_trimmed_ps              the static offset at the final code: the skew of ref behind
-                                   div at the PFD's pins at its lock point (positive: ref must lag
-                                   div; the bench drivers' own mismatch left out)
+       lock_point_ps               the static offset at the final code: t_div - t_ref at the
+                                   PFD's pins at its lock point (lock_point_refi_ps against the
+                                   ref stage's output)
+       busy_lock                   busy over the cycles in lock: 1 if any read high
        vc_ripple_mv                amplitude at 100 MHz of vc over the last RIPPLE_CYCLES cycles,
                                    linear trend removed (ripple_amplitudes); vc_ripple_2x_mv and
                                    vc_ripple_3x_mv at 200 and 300 MHz
@@ -87,6 +89,17 @@ from the schematic: transistors with junction areas and estimated wire loads):
                                    V of a quadratic f(vc))
        ref_spur_dbc                20 log10(Kvco a1 / (2 fref)), a1 = vc_ripple_mv: narrowband FM,
                                    each sideband Kvco a1 / (2 fref) of the carrier (spur_dbc)
+
+  7. Front and busy, one session at the trimmed code, vcp 0.9 V (front_and_busy): at tt only
+     (FRONT_CORNERS), for ref edges of 50, 100 and 150 ps at the source, the zero-charge point
+     (Newton steps as in 5) and the order's flip point (steps of FLIP_STEP_PS, then bisection to
+     FLIP_TOL_PS, one cycle a trial); then at every corner busy with div 3 ns late and 3 ns
+     early, three cycles from the operating point, the last read.
+       lock_point_eE_ps, arbiter_flip_eE_ps   the two points at ref edge E, t_div - t_ref at
+                                   the pins
+       front_match_ps              the largest |zero charge - flip| over the three edges
+       lock_point_move_ps, arbiter_flip_move_ps   each point's spread over the three edges
+       busy_late, busy_early       busy's level at the last cycle's read
 
 The spur counts the vc path only: Kvco is the ring's DC gain through the level shifter, which
 at 100 MHz passes less than at DC, so it bounds the ripple that reaches vtune from vc from

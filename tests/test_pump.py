@@ -514,6 +514,53 @@ def test_a_lock_point_out_of_reach_fails():
         pump.TrimSearch(Plant(lock0=900.0), 0.9, G).order_at(0)
 
 
+
+# the front's points and busy
+
+@pytest.mark.parametrize("threshold", [-7.3, 0.0, 4.05, 11.9])
+def test_the_flip_point_is_bracketed_to_its_tolerance(threshold):
+    plant = Plant(threshold)
+    plant.start(0, 0.9)
+    flip, tried = pump.flip_point(plant, 0.0)
+    assert abs(flip - threshold) <= pump.FLIP_TOL_PS / 2
+    assert len(tried) <= pump.FLIP_CYCLES
+
+
+def test_a_flip_beyond_its_cycles_fails():
+    plant = Plant(threshold=1000.0)
+    plant.start(0, 0.9)
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.flip_point(plant, 0.0)
+
+
+def test_an_order_bit_rising_with_the_delay_fails():
+    class Backwards(Plant):
+        def cycle(self, delay):
+            q, order = super().cycle(delay)
+            return q, self.vdd - order
+    plant = Backwards(threshold=3.0)
+    plant.start(0, 0.9)
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.flip_point(plant, 0.0)
+
+
+def test_the_lock_point_is_where_the_charge_is_zero():
+    plant = Plant(lock0=-9.0)
+    plant.start(0, 0.9)
+    delay, slope, points = pump.lock_point(plant, 0.0, 1.4 * G)
+    assert delay == pytest.approx(-9.0, abs=pump.FINAL_TOL_PS)
+    assert len(points) <= pump.LOCK_CYCLES
+
+
+@pytest.mark.parametrize("volts, bit", [(0.02, 0), (1.79, 1)])
+def test_busy_reads_its_rail(volts, bit):
+    assert pump.busy_bit(volts, 1.8, "here") == bit
+
+
+def test_busy_away_from_both_rails_fails():
+    with pytest.raises(ngspice.SimulationFailed):
+        pump.busy_bit(0.9, 1.8, "here")
+
 # the ripple's Fourier amplitude and the spur
 
 def uneven_record(start, stop, seed=3):
