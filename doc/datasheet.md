@@ -13,7 +13,7 @@ the model, the schematic or an extracted layout; nothing here is extracted yet.
 
 | block | cell | what it is |
 |---|---|---|
-| PFD | citrell_pfd | tristate PFD of two resettable flops; each flop's precharged node discharged by stacks gated by both outputs (three-stage reset loop, no common reset node); vcp-side windows around a dump-off window; `order` for the trim from an arbiter on copies of ref and div and a latch set while both are high (1 = div's edge first) |
+| PFD | citrell_pfd | tristate PFD of two resettable flops; each flop's precharged node discharged by stacks gated by both outputs (three-stage reset loop, no common reset node); vcp-side windows around a dump-off window; ref enters through a copy of the divider's output stage and its load, so both flops see the same edge whatever drives the ref pin; `order` for the trim from an arbiter on copies of the two inputs and a latch set while both are high (1 = div's edge first); `busy` from one flop on each input's delayed copy (about 2 ns) sampling minimum inverters on the window nodes (1 = UP or DN still high) |
 | charge pump | citrell_cp | current steering with a dump node held at vcp by a complementary-input unity-gain amplifier; cascoded DN mirror; UP a PMOS servoed by a replica to carry DN's current at every vcp; en cuts only the main UP drains and the DN output cascode (start 92-185 ns); 5-bit signed UP trim, -32% to +30% in 2% steps; 4-bit range Icp = ibias*(10 + icp[2:0])/(30 - 13*icp3), steps <= x1.10 |
 | filter | citrell_lpf | R1 24 k + C1 230 pF, C2 5.75 pF, R3 40 k + C3 3.3 pF; res_high_po resistors at the ring loads' width, MIM capacitors (C1: 128 units); preset gates on n1, vcp and vc |
 | bias | citrell_bias | Iref = (VDD/2)/Rb, Rb of res_high_po; start-up and power-down; replica half stage setting the ring's tail current; native-follower level shifter with a two-stage vtune amplifier; temperature term 6.8 I_P - 1.4 Iref per load unit; vpreset 0.76 / 0.91 / 1.05 V from a temperature-flat PNP level through a buffered ladder |
@@ -23,6 +23,27 @@ the model, the schematic or an extracted layout; nothing here is extracted yet.
 | ratio word | rtl/citrell_mash.sv | MASH 1-1-1, 20 bits; spread off: n = 10 constant, accumulators cleared; spread on: third accumulator preloaded at half scale (no phase step); eight-entry ratio FIFO to the DIV domain, re-centred after lock |
 | calibration logic | rtl/citrell_logic.sv | sequencer, band search and DIV-edge counter, Kvco count, pump range, trim, lock detector, register port, spread profile and the ratio modulator; clocked from the reference, except the DIV-edge counter and the FIFO's read side |
 | calibration (model) | model/calibration.py | band search, Kvco count, pump range and trim SAR in Python; the logic bench shows the RTL equal to it cycle by cycle |
+
+## Ports
+
+| port | direction | what it is |
+|---|---|---|
+| vdd, vss | supply | 1.8 V +-5% and ground, one pair for the analog blocks |
+| ref | in | 100 MHz reference, CMOS levels; enters through the PFD's own input stage |
+| en | in | ring enable (its tails) |
+| pd | in | bias block power-down |
+| cp_en, pfd_en | in | pump enable and PFD enable; pfd_en follows cp_en by 320 ns at release |
+| preset_en, psel1, psel0 | in | filter preset on, and which of the three presets (low, centre, high) |
+| band5..band0 | in | ring band, 64 bands |
+| trim4..trim0 | in | signed UP trim, -32% to +30% in 2% steps |
+| icp3..icp0 | in | pump range code |
+| n3..n0 | in | divider ratio 4..15, registered on div's edge |
+| rstb | in | divider reset, active low |
+| div | out | divided clock, 100 MHz in lock, to the logic |
+| clk_out | out | 1.0 GHz clock to the PHY (20 fF load assumed) |
+| vc | out | control voltage, for test only |
+| order | out | 1 when div's edge comes first (the trim's comparator) |
+| busy | out | 1 when UP or DN is still high about 2 ns after an edge (the lock detector's slip input) |
 
 ## Calibration and control logic
 
