@@ -184,7 +184,8 @@ TSTEP = "2p 20p"      # print step and largest internal step of the switching tr
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 # trim in lock and ripple (one session)
 LOCK_TOL_PS = 1.0         # a trial code's lock point: |charge a cycle| at most this many ps of the slope
-FINAL_TOL_PS = 0.1        # the final code's (its offset and the ripple run)
+FINAL_TOL_PS = 0.25       # the final code's (its offset and the ripple run); at 0.1 the charge a
+                          # cycle's scatter, about 0.001 fC at the 100 ps step, stalled it at ss_hot
 LOCK_CYCLES = 5           # cycles a code may take to reach its lock point
 LOCK_REACH_PS = 500       # a lock point beyond this from aligned edges fails
 PHASE_PER_CODE_PS = -4.0  # first guess of the lock point's move a trim code (3.8-4.1 ps at tt, scratch)
@@ -277,7 +278,6 @@ def dut(pfd, cp_out, lpf):
 
 
 PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its inputs grounded, its outputs unused
-FED_PFD = "pfd_en ref div pup pupb pdn pdnb"  # PFD off, its inputs from the front, its outputs unused
 PARKED_LPF = "lvcp lvc"                       # filter on its own held node
 LIVE_PFD = "pfd_en ref div up upb dn dnb"     # PFD driving the pump, its en from pfd_enable
 
@@ -469,20 +469,20 @@ set num_threads=1
 
 def start_deck(c, folder, kit, ns):
     """cp_en rises at START_AT with the bias running and vcp held at 0.9 V: UP steered to vcp,
-    then DN steered to vcp. The PFD is off (en low) with ref and div running from the front."""
+    then DN steered to vcp. The PFD is off with its inputs grounded: its outputs are not
+    connected to the pump here, so running clocks would only cost simulation time."""
     vdd = c["vdd"]
     controls = code_levels() | {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "pd": 0, "psel1": 0, "psel0": 1,
                                 "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     return f"""* pump bench, transient: the pump's start after cp_en
 {preamble(c, kit)}
-{dut(FED_PFD, "vcp", PARKED_LPF)}
+{dut(PARKED_PFD, "vcp", PARKED_LPF)}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 vlf lvcp 0 0.9
 {drivers}
-{front.front(vdd, clock_pwl(vdd, [0.0] * int(START_RUN / T_REF)), clock_pwl(vdd, [0.0] * int(START_RUN / T_REF), front.DIV_CLOCK_EDGE_PS))}
 * cp_en through a kit inverter: its source falls at START_AT
 v_en s_en 0 pwl(0 {vdd} {START_AT:.4e} {vdd} {START_AT + EDGE:.4e} 0)
 x_en s_en 0 0 vio vio en sky130_fd_sc_hd__inv_1
@@ -813,6 +813,7 @@ class TrimSearch:
 
     def __init__(self, run, vcp, gain_fc_per_ps):
         self.run, self.vcp, self.gain = run, vcp, gain_fc_per_ps
+        self.nominal = gain_fc_per_ps   # the tolerance's scale: a secant from noisy cycles must not shrink it
         self.codes = {}       # trim -> {"bit", "delay_ps", "order_v", "cycles", "first"}
         self.tried = []
 
@@ -844,7 +845,7 @@ class TrimSearch:
                                                f"(next delay {delay:+.1f} ps after {points})")
             charge, volts = self.run.cycle(delay)
             points.append((delay, charge))
-            if abs(charge) <= tol_ps * self.gain:
+            if abs(charge) <= tol_ps * self.nominal:
                 return {"bit": int(volts > self.run.vdd / 2), "delay_ps": delay, "order_v": volts,
                         "cycles": points, "first": [q for _, q in early], "charge_fc": charge}
             delay, self.gain = next_delay(points, self.gain)
@@ -929,7 +930,7 @@ def lock_point(run, delay_ps, gain_fc_per_ps, tol_ps=FINAL_TOL_PS):
             raise ngspice.SimulationFailed(f"lock point beyond {LOCK_REACH_PS} ps (next delay {delay_ps:+.1f} ps after {points})")
         charge = run.cycle(delay_ps)[0]
         points.append((delay_ps, charge))
-        if abs(charge) <= tol_ps * gain:
+        if abs(charge) <= tol_ps * gain_fc_per_ps:
             return delay_ps, gain, points
         delay_ps, gain = next_delay(points, gain)
     raise ngspice.SimulationFailed(f"lock point not reached in {LOCK_CYCLES} cycles: "

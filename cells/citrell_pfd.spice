@@ -215,19 +215,16 @@ xml8 orderb order vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 
 * ---- busy: a window still open about 2 ns after ref's edge or after div's, sampled by one flop
 * on each input's delayed copy; a flop on ref alone misses div early by 3 ns, whose DN window
-* closes at ref. The window nodes feed minimum inverters, so the pump's switch gates see no load.
+* closes at ref. A minimum NAND on the dump-side windows (wiu, wid, each low while its window is
+* open): on the vcp-side windows (wou, wod) its load raised the gain near lock.
 * Delay from the ref pin to cr 2.16 / 2.87 / 1.58 ns at tt / ss_hot / ff_cold (scratch deck of
 * this cell, 100 ps edges): ss_hot's must stay under the 3 ns test's window, which closes about
 * 3.5 ns after ref there
-xbw1 wub wou vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbw2 wub wou vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbw3 wdb wod vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbw4 wdb wod vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* win = nand(wub, wdb): a window open
-xbw5 win wub vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbw6 win wdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbw7 win wub winn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbw8 winn wdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* win = nand(wiu, wid): a window open
+xbw5 win wiu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw6 win wid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw7 win wiu winn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbw8 winn wid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * refi's delay: two RC sections of 7.2 k and 102 fF (tau about 0.9 ns, settled within a
 * half period), then inverters to the clocks
 xbr1 ar1 refi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -373,8 +370,6 @@ cw_rdv2 rdv2 vss 0.3f
 cw_refi refi vss 1f  $ dummy of the divider's div wire
 cw_refr refi vss 5f  $ dummy of the top's div route
 cw_ref ref vss 1f
-cw_wub wub vss 0.5f
-cw_wdb wdb vss 0.5f
 cw_win win vss 1f
 cw_winn winn vss 0.2f
 cw_ar1 ar1 vss 0.5f

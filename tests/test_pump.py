@@ -711,3 +711,16 @@ def test_a_record_that_ends_a_femtosecond_short_of_its_window_still_covers_it():
     t = t[t < 82e-9 - 1e-15]
     t = np.append(t, 82e-9 - 1e-16)
     assert pump.ripple_amplitudes(t, np.full(t.size, 0.9), 52e-9, 82e-9, [100e6])[0] < 1e-12
+
+
+def test_a_noisy_secant_does_not_shrink_the_lock_tolerance():
+    class Scripted(Plant):
+        charges = [1.0 * G, 0.4 * G, 0.2 * G]
+
+        def cycle(self, delay):
+            self.count += 1
+            return self.charges[self.count - 1], 0.0
+    plant = Scripted()
+    plant.start(0, 0.9)
+    delay, slope, points = pump.lock_point(plant, 0.0, G, tol_ps=0.25)
+    assert len(points) == 3 and slope == pytest.approx(0.6 * G)
