@@ -121,12 +121,14 @@ pump's arrays (m = 10 to 100) vary as single units would: a pfet of 100 units W 
 rms in current over twelve draws, 0.4% with mult = 100 (scratch), so the samples' UP/DN
 mismatch is about ten times that of the arrays as drawn.
 
-CPU seconds (this process's ngspice children, printed as cpu_<run>_s and bench_cpu_s), one
-bench at a time beside another worker's simulations (load 1-4 on 8 cores), scratch runs of
-this bench and of the bench before the trim and spur (9578c1e's cells and bench):
-                   DC    2 lock   3 held   4 start   5 trim + ripple   6 ring   whole run
-  tt corner        111   116      121      10        47                45       451 (before: 430)
-  tt sample 2      12    -        25       -         51                40       128 (before: 85)
+CPU seconds (this process's ngspice children, printed as cpu_<run>_s and bench_cpu_s), three
+corners side by side beside other workers' simulations (load 6-8 on 8 cores), signoff sim of
+0da428e's cells (tt, ff_cold on the cells before its tolerance change):
+                   DC    2 lock   3 held   4 start   5 trim + ripple   6 ring   7 front   whole run
+  tt corner        151   194      196      11        77                41       174       845
+  ss_hot corner    54    231      171      13        57                32       29        587
+  ff_cold corner   79    185      191      11        93                40       48        646
+  tt sample 2      12    -        25       -         51                40       -         128 (9578c1e, load 1-4)
 Run 5 is 10-15 cycles in lock (each 2.3-4 CPU-s), five operating points and the ripple's 3
 cycles; run 6 about 250 ns of the ring at 20 ps steps. Under signoff sim's nine runs at once
 the same runs read 43-95 (run 5) and 42-68 (run 6) CPU-s.

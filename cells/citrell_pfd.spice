@@ -3,7 +3,7 @@
 * their outputs (su, sd), and every vcp-side pulse ends at one edge (e, from au), so the reset
 * delay does not depend on the inputs' separation (third review E3). ref enters through a copy
 * of the divider's output stage (fourth review F1); busy samples the windows (F4). Pump bench, code 0101:
-* charge per ps near lock over the DC current 1.082 / 1.094 / 1.067 (first cut 1.29-1.34),
+* charge per ps near lock over the DC current 1.077 / 1.088 / 1.064,
 * vcp-side pulse in lock (UP / DN) 182 / 180, 247 / 242, 139 / 141 ps at tt / ss_hot / ff_cold
 
 * ---- ref stage: a copy of the divider's output stage and its load (citrell_mmd xd09-xd20), so
@@ -158,8 +158,7 @@ xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * arbiter carried the flops' and the slow copies' mismatch, 12 ps in tt sample 2; the arbiter
 * on ref and div themselves kicked back onto them and took the pump's gain near lock from
 * 1.08 to 0.995 of its DC current at tt (pump bench decks, scratch). After the trim in lock the
-* static offset is -2.7 / -1.6 / -1.3 ps at tt / ss_hot / ff_cold, -6.5 to +1.9 ps over their
-* 24 mismatch samples (pump bench)
+* lock point is +0.8 / +3.1 / +1.7 ps (t_div - t_refi) at tt / ss_hot / ff_cold (pump bench)
 * copies of ref and div, two inverters of 4 / 2 um each: the copy's delay varies 0.36 ps rms
 * over twenty draws of the kit's mismatch (1 / 0.5 then 2 / 1 um: 1.76 ps; the 1 / 0.5 um copies
 * left a 5 ps threshold in tt sample 2; scratch decks)
