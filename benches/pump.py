@@ -121,12 +121,14 @@ pump's arrays (m = 10 to 100) vary as single units would: a pfet of 100 units W 
 rms in current over twelve draws, 0.4% with mult = 100 (scratch), so the samples' UP/DN
 mismatch is about ten times that of the arrays as drawn.
 
-CPU seconds (this process's ngspice children, printed as cpu_<run>_s and bench_cpu_s), one
-bench at a time beside another worker's simulations (load 1-4 on 8 cores), scratch runs of
-this bench and of the bench before the trim and spur (9578c1e's cells and bench):
-                   DC    2 lock   3 held   4 start   5 trim + ripple   6 ring   whole run
-  tt corner        111   116      121      10        47                45       451 (before: 430)
-  tt sample 2      12    -        25       -         51                40       128 (before: 85)
+CPU seconds (this process's ngspice children, printed as cpu_<run>_s and bench_cpu_s), three
+corners side by side beside other workers' simulations (load 6-8 on 8 cores), signoff sim of
+0da428e's cells (tt, ff_cold on the cells before its tolerance change):
+                   DC    2 lock   3 held   4 start   5 trim + ripple   6 ring   7 front   whole run
+  tt corner        151   194      196      11        77                41       174       845
+  ss_hot corner    54    231      171      13        57                32       29        587
+  ff_cold corner   79    185      191      11        93                40       48        646
+  tt sample 2      12    -        25       -         51                40       -         128 (9578c1e, load 1-4)
 Run 5 is 10-15 cycles in lock (each 2.3-4 CPU-s), five operating points and the ripple's 3
 cycles; run 6 about 250 ns of the ring at 20 ps steps. Under signoff sim's nine runs at once
 the same runs read 43-95 (run 5) and 42-68 (run 6) CPU-s.
@@ -184,7 +186,8 @@ TSTEP = "2p 20p"      # print step and largest internal step of the switching tr
 KIT = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 # trim in lock and ripple (one session)
 LOCK_TOL_PS = 1.0         # a trial code's lock point: |charge a cycle| at most this many ps of the slope
-FINAL_TOL_PS = 0.1        # the final code's (its offset and the ripple run)
+FINAL_TOL_PS = 0.25       # the final code's (its offset and the ripple run); at 0.1 the charge a
+                          # cycle's scatter, about 0.001 fC at the 100 ps step, stalled it at ss_hot
 LOCK_CYCLES = 5           # cycles a code may take to reach its lock point
 LOCK_REACH_PS = 500       # a lock point beyond this from aligned edges fails
 PHASE_PER_CODE_PS = -4.0  # first guess of the lock point's move a trim code (3.8-4.1 ps at tt, scratch)
@@ -277,7 +280,6 @@ def dut(pfd, cp_out, lpf):
 
 
 PARKED_PFD = "pfd_en 0 0 pup pupb pdn pdnb"   # PFD off, its inputs grounded, its outputs unused
-FED_PFD = "pfd_en ref div pup pupb pdn pdnb"  # PFD off, its inputs from the front, its outputs unused
 PARKED_LPF = "lvcp lvc"                       # filter on its own held node
 LIVE_PFD = "pfd_en ref div up upb dn dnb"     # PFD driving the pump, its en from pfd_enable
 
@@ -469,20 +471,20 @@ set num_threads=1
 
 def start_deck(c, folder, kit, ns):
     """cp_en rises at START_AT with the bias running and vcp held at 0.9 V: UP steered to vcp,
-    then DN steered to vcp. The PFD is off (en low) with ref and div running from the front."""
+    then DN steered to vcp. The PFD is off with its inputs grounded: its outputs are not
+    connected to the pump here, so running clocks would only cost simulation time."""
     vdd = c["vdd"]
     controls = code_levels() | {"up": 1, "upb": 0, "dn": 0, "dnb": 1, "pd": 0, "psel1": 0, "psel0": 1,
                                 "pfd_en": 0, "preset_en": 0}
     drivers = "\n".join(driven(n, v, vdd) for n, v in controls.items())
     return f"""* pump bench, transient: the pump's start after cp_en
 {preamble(c, kit)}
-{dut(FED_PFD, "vcp", PARKED_LPF)}
+{dut(PARKED_PFD, "vcp", PARKED_LPF)}
 vdd_pfd vddp 0 {vdd}
 vdd_cp vddc 0 {vdd}
 vdd_b vddb 0 {vdd}
 vlf lvcp 0 0.9
 {drivers}
-{front.front(vdd, clock_pwl(vdd, [0.0] * int(START_RUN / T_REF)), clock_pwl(vdd, [0.0] * int(START_RUN / T_REF), front.DIV_CLOCK_EDGE_PS))}
 * cp_en through a kit inverter: its source falls at START_AT
 v_en s_en 0 pwl(0 {vdd} {START_AT:.4e} {vdd} {START_AT + EDGE:.4e} 0)
 x_en s_en 0 0 vio vio en sky130_fd_sc_hd__inv_1
@@ -813,6 +815,7 @@ class TrimSearch:
 
     def __init__(self, run, vcp, gain_fc_per_ps):
         self.run, self.vcp, self.gain = run, vcp, gain_fc_per_ps
+        self.nominal = gain_fc_per_ps   # the tolerance's scale: a secant from noisy cycles must not shrink it
         self.codes = {}       # trim -> {"bit", "delay_ps", "order_v", "cycles", "first"}
         self.tried = []
 
@@ -844,7 +847,7 @@ class TrimSearch:
                                                f"(next delay {delay:+.1f} ps after {points})")
             charge, volts = self.run.cycle(delay)
             points.append((delay, charge))
-            if abs(charge) <= tol_ps * self.gain:
+            if abs(charge) <= tol_ps * self.nominal:
                 return {"bit": int(volts > self.run.vdd / 2), "delay_ps": delay, "order_v": volts,
                         "cycles": points, "first": [q for _, q in early], "charge_fc": charge}
             delay, self.gain = next_delay(points, self.gain)
@@ -929,7 +932,7 @@ def lock_point(run, delay_ps, gain_fc_per_ps, tol_ps=FINAL_TOL_PS):
             raise ngspice.SimulationFailed(f"lock point beyond {LOCK_REACH_PS} ps (next delay {delay_ps:+.1f} ps after {points})")
         charge = run.cycle(delay_ps)[0]
         points.append((delay_ps, charge))
-        if abs(charge) <= tol_ps * gain:
+        if abs(charge) <= tol_ps * gain_fc_per_ps:
             return delay_ps, gain, points
         delay_ps, gain = next_delay(points, gain)
     raise ngspice.SimulationFailed(f"lock point not reached in {LOCK_CYCLES} cycles: "
