@@ -25,10 +25,17 @@ Runs, all with one thread:
   moreN_T   a further transient at T for the points that a figure reads and T's table lacks
             (bands chosen at other temperatures, vc beyond VC_CORE: needed_points), until none
             is lacking.
-  dc_codes  the pump's currents at the codes that calibration picks, at the other temperatures.
-  near_N    benches/pump.py's near_lock_gain at each code picked (at the corner's temperature):
-            the charge per second of phase error near lock against the DC current, and the
-            UP and DN pulse widths of its lock run.
+  trim_N    benches/pump.py's trim_in_lock at each code picked (at the corner's temperature):
+            citrell_trim's SAR on the transistor PFD's order output in lock, with vcp held at
+            the vc where the loop locks (1.0 GHz on the band chosen at the corner's temperature;
+            a code that only another calibration temperature picks, on the band chosen there at
+            that temperature). The logic trims after lock and runs on the trimmed code, so every
+            later pump figure is taken at it.
+  dc_codes  the pump's currents at the codes that calibration picks, each at its trimmed code,
+            at the three temperatures.
+  near_N    benches/pump.py's near_lock_gain at each code picked and its trim (at the corner's
+            temperature): the charge per second of phase error near lock against the DC
+            current, and the UP and DN pulse widths of its lock run.
   isf_*     at the corner's temperature, on the band chosen there at the vc of 1.0 GHz: an
             unkicked reference run and one run a device group of stage 2 (pair, load, tail:
             found by their connections in the ring's stage subcircuit), each with KICKS charge
@@ -48,13 +55,14 @@ Runs, all with one thread:
             every element's contribution, summed by the bias cell's sections (its '* ---'
             headings in cells/citrell_bias.spice; the bench netlist has no comments).
   pump_noise  .noise of the pump's current into vcp held at that vc, UP and DN both on (the
-            reset pulse), at the code picked there, with the bias block's ibias.
+            reset pulse), at the code picked there and its trim, with the bias block's ibias.
 
 Then the model (model/): hold (hold.py), the loop at every calibration temperature crossed with
 every running temperature (band search and Kvco count at the calibration temperature with the
 preset settled, the pump code of the cell's law as the logic picks it, then Icp as the DC
 current at the running temperature times the code's gain near lock over its DC current, the
-local Kvco at the operating vc on that band and the filter at the running temperature: loop.py),
+local Kvco at the operating vc on that band and the filter at the running temperature: loop.py;
+the pump's figures at the trimmed code),
 spread (spread.py), and the random jitter estimate at the corner's temperature (noise.py): the
 ring's device groups through E, the bias block's groups as frequency noise through E, the pump
 through H (its density with both switches on times the pulse's duty, which bounds its flicker
@@ -64,7 +72,8 @@ Prints hold_vc_min_v, hold_vc_max_v, spread_peak_pct, bw_khz twice (the lowest c
 highest: each is judged against its end of the window; bw_min_* and bw_max_* name their
 calibration and running temperatures), peaking_db (the largest case), rj_ps (an estimate, with
 each source's share: rj_<source>_ps, rj_share_<source>_pct), isf_rms_pair, isf_rms_load,
-isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v, icp_gain_ratio and supporting figures,
+isf_rms_tail, kvco_cold_mhz_per_v, kvco_hot_mhz_per_v, icp_gain_ratio, trim_code (the trim at the
+code picked at the corner's temperature; a line gives each trim's path) and supporting figures,
 and each run group's CPU time (cpu_*_s, bench_cpu_s); writes tuning_T.csv (band, vc, frequency
 at every measured point, a file a temperature) and pn_sources.csv (each source's phase noise at
 the output and the total, 10 kHz-100 MHz) in its run folder, for doc/plots/make_plots.py.
@@ -573,11 +582,12 @@ def choose(tables, scans, presets):
 
 # --- dc: presets and pump currents
 
-def dc_session(c, folder, codes, presets=True, name="dc"):
+def dc_session(c, folder, codes, presets=True, name="dc", trims=None):
     """Operating points: the presets at every temperature of TEMPS (PRESETS), and the pump's UP
-    and DN currents into vcp held at 0.9 V at CODES {T: [code, ...]}. Returns ({T: {key: V}},
-    {T: {code: (up, dn)}})."""
+    and DN currents into vcp held at 0.9 V at CODES {T: [code, ...]}, each at its trim code of
+    TRIMS {code: trim} (trim 0 without). Returns ({T: {key: V}}, {T: {code: (up, dn)}})."""
     vdd = c["vdd"]
+    trims = trims or {}
     body = []
     for T in TEMPS:
         if not presets and not codes.get(T):
@@ -588,6 +598,7 @@ def dc_session(c, folder, codes, presets=True, name="dc"):
                      f"let pre_{key}_{tag(T)} = v(vpreset)", f"print pre_{key}_{tag(T)}"]
         for code in codes.get(T, ()):
             body += [f"alter vi{k} dc={vdd * ((code >> k) & 1)}" for k in range(4)]
+            body += [f"alter vt{k} dc={vdd * ((trims.get(code, 0) & 31) >> k & 1)}" for k in range(5)]
             for side, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
                 body += [f"alter v{n} dc={vdd * lv}" for n, lv in zip(("up", "upb", "dn", "dnb"), levels)]
                 sign = "" if side == "up" else "-"
@@ -1082,12 +1093,12 @@ def bias_noise_session(c, band, vc, sens, sections, folder):
         raise SimulationFailed(str(error)) from error
 
 
-def pump_noise_session(c, code, vcp, folder):
+def pump_noise_session(c, code, trim, vcp, folder):
     """.noise of the pump's current into vcp held at VCP with UP and DN both on (the PFD's reset
-    pulse), at code CODE with the bias block's ibias: (frequency, S_i in A^2/Hz)."""
+    pulse), at code CODE and trim TRIM with the bias block's ibias: (frequency, S_i in A^2/Hz)."""
     vdd = c["vdd"]
     levels = {"en": 1, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
-    levels |= {f"trim{k}": 0 for k in range(5)} | {f"icp{k}": (code >> k) & 1 for k in range(4)}
+    levels |= {f"trim{k}": (trim & 31) >> k & 1 for k in range(5)} | {f"icp{k}": (code >> k) & 1 for k in range(4)}
     lo, hi, per_decade = NOISE_GRID
     lines = [
         f"* citrell model bench: pump noise with UP and DN on ({c['name']})",
@@ -1127,17 +1138,44 @@ def on_grid(f, fn, s, name):
     return np.exp(np.interp(np.log(f), np.log(fn), np.log(s)))
 
 
-def pump_gains(c, codes, folder):
-    """pump.near_lock_gain at each code of CODES at the corner's temperature, with its lock run's
-    UP and DN pulse widths: {code: (dict, pulse s)}."""
+def trim_vcs(tables, picks, codes, T):
+    """{code: vc}: where each pump code is trimmed in lock. The code picked at the corner's
+    temperature T at the vc where that loop locks (1.0 GHz on its band at T); a code that only
+    another calibration temperature picks, at the vc where the loop calibrated there locks."""
+    out = {}
+    for Tc in [T] + [Tx for Tx in TEMPS if Tx != T]:
+        if codes[Tc] in out:
+            continue
+        vc, _, side = operating(tables, picks[Tc].band, Tc, F_TARGET)
+        if side:
+            raise SimulationFailed(f"1.0 GHz lies {side} band {picks[Tc].band}'s table at {Tc:g} C: no vc to trim at")
+        out[codes[Tc]] = vc
+    return out
+
+
+def pump_trims(c, vcs, folder, kit, ns):
+    """pump.trim_in_lock at each code of VCS {code: vc} with vcp held at its vc, at the corner's
+    temperature: {code: its result (trim, path, at_end, offsets)}."""
     from benches import pump
 
-    kit = ngspice.kit_cells(pump.KIT, folder)
-    ns = pump.nodeset(c["netlist"].read_text())
     out = {}
-    for code in sorted(set(codes)):
+    for code, vc in sorted(vcs.items()):
+        found = pump.trim_in_lock(c, folder, kit, ns, icp=code, vcp=vc, name=f"trim_{code}")
+        print(f"trim path at code {code:04b}, vcp held at {vc:.4f} V (trial:order bit): "
+              + " ".join(f"{t}:{b}" for t, b in found["path"]), flush=True)
+        out[code] = {**found, "vc": vc}
+    return out
+
+
+def pump_gains(c, trims, folder, kit, ns):
+    """pump.near_lock_gain at each code of TRIMS {code: trim} at its trim, at the corner's
+    temperature, with its lock run's UP and DN pulse widths: {code: (dict, pulse s)}."""
+    from benches import pump
+
+    out = {}
+    for code, trim in sorted(trims.items()):
         name = f"near_{code}"
-        gain = pump.near_lock_gain(c, folder, kit, ns, icp=code, name=name)
+        gain = pump.near_lock_gain(c, folder, kit, ns, icp=code, name=name, trim=trim)
         log = (pathlib.Path(folder) / f"{name}.log").read_text()
         values = ngspice.measures(log)
         widths = {side: [values.get(f"{side}w{j}") for j in range(pump.NEAR_CYCLES)] for side in ("up", "dn")}
@@ -1288,19 +1326,24 @@ def main():
     write_tables(folder, points, neighbours, scans, presets)
     low, high, beyond = hold_figures(tables, picks, presets)
 
-    # the law's codes, their DC currents at every running temperature and gain near lock
+    # the law's codes, each trimmed in lock where its loop locks; their DC currents at the
+    # trimmed code at every running temperature and gain near lock
+    from benches import pump
     codes, kvco_counts = pump_codes(tables, picks, presets)
     mark = cpu_s()
-    more = {Tr: sorted(set(codes.values()) - set(icp.get(Tr, {}))) for Tr in TEMPS}
-    if any(more.values()):
-        _, more_icp = dc_session(c, folder, more, presets=False, name="dc_codes")
-        for Tr, found in more_icp.items():
-            icp.setdefault(Tr, {}).update(found)
-    gains = pump_gains(c, codes.values(), folder)
+    kit = ngspice.kit_cells(pump.KIT, folder)
+    ns = pump.nodeset(netlist)
+    trims = pump_trims(c, trim_vcs(tables, picks, codes, T), folder, kit, ns)
+    cost["trim"] = cpu_s() - mark
+    mark = cpu_s()
+    trim_of = {code: found["trim"] for code, found in trims.items()}
+    _, icp_run = dc_session(c, folder, {Tr: sorted(trim_of) for Tr in TEMPS}, presets=False, name="dc_codes",
+                            trims=trim_of)
+    gains = pump_gains(c, trim_of, folder, kit, ns)
     cost["pump"] = cpu_s() - mark
 
     # the loop at every calibration and running temperature, both spread ends
-    cases, loop_beyond = loop_grid(tables, picks, codes, icp, gains, filters)
+    cases, loop_beyond = loop_grid(tables, picks, codes, icp_run, gains, filters)
     (bw_lo_key, bw_lo), (bw_hi_key, bw_hi) = measure.bandwidth_ends({k: v[1] for k, v in cases.items()})
     pk_key, pk = measure.worst_peaking({k: v[2] for k, v in cases.items()})
     spreads = {k: spread.spread_peak_pct(v[0]) for k, v in cases.items() if k[2] == F_TARGET}
@@ -1328,7 +1371,7 @@ def main():
     mark = cpu_s()
     bias_noise = bias_noise_session(c, band, vc_op, sens, sections, folder)
     code = codes[T]
-    fp, s_on = pump_noise_session(c, code, vc_op, folder)
+    fp, s_on = pump_noise_session(c, code, trim_of[code], vc_op, folder)
     pulse = gains[code][1]
     duty = pulse / (1 / FREF)
     cost["bias_pump_noise"] = cpu_s() - mark
@@ -1376,8 +1419,9 @@ def main():
         print(f"band_{tag(Tx)} = {picks[Tx].band}")
         print(f"icp_code_{tag(Tx)} = {codes[Tx]}")
         print(f"kvco_count_{tag(Tx)}_mhz_per_v = {kvco_counts[Tx] / 1e6:.3f}")
-        print(f"icp_dc_{tag(Tx)}_ua = {icp_at(icp, Tx, codes[Tx]) * 1e6:.4f}")
-        print(f"gain_law_ratio_{tag(Tx)} = {icp_at(icp, Tx, codes[Tx], gains) * kvco_counts[Tx] / calibration.GAIN_TARGET:.4f}")
+        print(f"trim_code_{tag(Tx)} = {trim_of[codes[Tx]]}")
+        print(f"icp_dc_{tag(Tx)}_ua = {icp_at(icp_run, Tx, codes[Tx]) * 1e6:.4f}")
+        print(f"gain_law_ratio_{tag(Tx)} = {icp_at(icp_run, Tx, codes[Tx], gains) * kvco_counts[Tx] / calibration.GAIN_TARGET:.4f}")
         for key in ("lo", "centre", "hi"):
             print(f"preset_{key}_{tag(Tx)}_v = {presets[Tx][key]:.4f}")
         r1, c1, c2, r3, c3 = (getattr(filters[Tx][0], a) for a in ("r1", "c1", "c2", "r3", "c3"))
@@ -1393,7 +1437,17 @@ def main():
     mism = max(abs(icp[T][cd][0] / icp[T][cd][1] - 1) for cd in range(16))
     print(f"icp_mismatch_{tag(T)}_pct = {100 * mism:.3f}")
     print(f"icp_gain_ratio = {gains[code][0]['ratio']:.4f}")
+    print(f"trim_code = {trim_of[code]}")
+    print(f"icp_near_lock_ua = {gains[code][0]['gain_a'] * 1e6:.4f}")
+    for cd, found in sorted(trims.items()):
+        print(f"trim_code{cd} = {found['trim']}")
+        print(f"trim_vc_code{cd}_v = {found['vc']:.4f}")
+        print(f"trim_at_end_code{cd} = {found['at_end']}")
+        print(f"trim_lock_point_code{cd}_ps = {found['lock_point_ps']:.2f}")
+        print(f"trim_delay_code{cd}_ps = {found['delay_trimmed_ps']:.2f}")
+        print(f"trim_q_untrimmed_code{cd}_fc = {found['q_untrimmed_fc']:.4f}")
     for cd, (g, width) in sorted(gains.items()):
+        print(f"icp_trim0_dc_code{cd}_ua = {icp_at(icp, T, cd) * 1e6:.4f}")
         print(f"icp_gain_code{cd}_ua = {g['gain_a'] * 1e6:.4f}")
         print(f"icp_gain_ratio_code{cd} = {g['ratio']:.4f}")
         print(f"pfd_pulse_code{cd}_ps = {width * 1e12:.1f}")

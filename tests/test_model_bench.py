@@ -5,6 +5,7 @@ import importlib.util
 import pathlib
 import re
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -112,3 +113,42 @@ def test_on_grid_is_log_log():
         bench.on_grid(np.logspace(3, 8, 9), fn, s, "test")
     with pytest.raises(SimulationFailed):
         bench.on_grid(f, fn, np.array([1.0, 0.0, 1.0]), "test")
+
+
+# --- where each pump code is trimmed
+
+def line_table(f_at_06, slope):
+    vcs = np.round(np.arange(0.6, 1.25, 0.1), 1)
+    return vcs, f_at_06 + slope * (vcs - 0.6)
+
+
+def trim_tables():
+    # bands 6 and 7 at each temperature, 100 MHz/V: 1.0 GHz at vc 0.90 / 0.85 V and 0.80 / 0.95 V
+    return {-40.0: {6: line_table(970e6, 100e6), 7: line_table(975e6, 100e6)},
+            27.0: {6: line_table(980e6, 100e6), 7: line_table(985e6, 100e6)},
+            125.0: {6: line_table(990e6, 100e6), 7: line_table(965e6, 100e6)}}
+
+
+def test_trim_vcs_at_the_corner_and_at_another_calibration():
+    picks = {-40.0: SimpleNamespace(band=6), 27.0: SimpleNamespace(band=7), 125.0: SimpleNamespace(band=7)}
+    codes = {-40.0: 4, 27.0: 5, 125.0: 5}
+    vcs = bench.trim_vcs(trim_tables(), picks, codes, 27.0)
+    # code 5 at the corner's own lock (band 7 at 27 C), code 4 where -40 C's loop locks
+    assert sorted(vcs) == [4, 5]
+    assert vcs[5] == pytest.approx(0.75)
+    assert vcs[4] == pytest.approx(0.9)
+
+
+def test_trim_vcs_takes_the_corner_first_in_either_order():
+    picks = {T: SimpleNamespace(band=7) for T in bench.TEMPS}
+    codes = {T: 5 for T in bench.TEMPS}
+    assert bench.trim_vcs(trim_tables(), picks, codes, 125.0) == {5: pytest.approx(0.95)}
+    assert bench.trim_vcs(trim_tables(), picks, codes, -40.0) == {5: pytest.approx(0.85)}
+
+
+def test_trim_vcs_refuses_a_target_beyond_the_table():
+    tables = trim_tables()
+    tables[27.0][7] = line_table(1010e6, 100e6)
+    picks = {T: SimpleNamespace(band=7) for T in bench.TEMPS}
+    with pytest.raises(SimulationFailed):
+        bench.trim_vcs(tables, picks, {T: 5 for T in bench.TEMPS}, 27.0)
