@@ -2,16 +2,16 @@
 and loaded by three citrell_buf (divider, clock output, dummy), as in the product.
 
 Session 1 runs all 64 bands at vc = 0.3 V and 1.5 V in one ngspice session (alter on the band
-and vc sources), 50 steps a cycle of the band below at the same vc, with margin. Session 2 takes
-the band nearest 1.0 GHz at vc = 0.9 V and runs it at 0.8, 0.9 and 1.0 V (local Kvco, power,
-swing), and once more at 0.9 V with 20 fF on every output (node charge). Session 3 powers the
-ring up from zero at -40, 27 and 125 C, one transient a temperature: that band at 0.9 V
-(start-up, drift); at -40 and 125 C, vc stepped over 0.3-1.5 V inside the same run (the
-shifter's slope, and Kvco from 0.8 and 1.0 V, each read after a 150 ns hold); then bands 0 and
-63 at 0.9 V (their drift). Session 4 runs bands 0 and 63 at 0.9 V and reads the least V_DS -
-V_DSsat of stage 2's pair and tail devices over the cycle. Frequency comes from interpolated
-zero crossings of the differential stage-2 output (the clock buffer's input). Figures are
-schematic figures at the corner signoff hands over.
+and vc sources), 50 steps a cycle of the band below at the same vc, with margin. Session 2 runs
+the three bands nearest 1.0 GHz by those ends at vc = 0.9 V (power, swing) and takes the
+nearest; session 2b runs it at 0.8 and 1.0 V (local Kvco), and once more at 0.9 V with 20 fF on
+every output (node charge). Session 3 powers the ring up from zero at -40, 27 and 125 C, one
+transient a temperature: that band at 0.9 V (start-up, drift); at -40 and 125 C, vc stepped over
+0.3-1.5 V inside the same run (the shifter's slope, and Kvco from 0.8 and 1.0 V, each read after
+a 150 ns hold); then bands 0 and 63 at 0.9 V (their drift). Session 4 runs bands 0 and 63 at 0.9
+V and reads the least V_DS - V_DSsat of stage 2's pair and tail devices over the cycle.
+Frequency comes from interpolated zero crossings of the differential stage-2 output (the clock
+buffer's input). Figures are schematic figures at the corner signoff hands over.
 
 Operating points are checked (key nodes within the rails at t = 0: an op outside them fails the
 bench); the temperature runs start from zero supply (the start silicon has).
@@ -41,9 +41,9 @@ VC_LOCAL = (0.8, 0.9, 1.0)
 TEMPS = (-40.0, 27.0, 125.0)
 TARGET_MHZ = 1000.0
 # Transients. The band ends: 3 periods after 2.5 ns of start-up; each run's length is set from
-# the lowest frequency already measured below it (the band under it, or the same band at 0.3 V),
-# so the window always holds the periods, and its step from the band under it at the same vc
-# (STEPS_A_CYCLE). The chosen band (Kvco, power, node charge): 10 periods, 12 ps steps.
+# a frequency already measured below it (at 0.3 V the band under it; at 1.5 V the faster of the
+# same band at 0.3 V and the band under it at 1.5 V), so the window always holds the periods, and
+# its step from the band under it at the same vc (STEPS_A_CYCLE). The chosen band (Kvco, power, node charge): 10 periods, 12 ps steps.
 ENDS = dict(step="tstep", stop="tstop", settle="2.5n", periods=3)
 ENDS_WINDOW = 4.4  # periods of the slowest guess after the settle: the first rise and 3 more
 PROBE_F = 20e-15  # added on every output for the node charge
@@ -92,6 +92,7 @@ def deck(body, powerup=None):
     c = corner()
     kick = "pulse(0 300u 0.1n 20p 20p 0.3n 1)" if powerup is None else "pulse(0 300u 30n 20p 20p 0.3n 30n 2)"
     first = guesses(c["vdd"]) if powerup is None else "* no first guesses: the run starts from zero (uic)"
+    keep = saved()
     return f"""* citrell ring bench: ring + bias + three buffers ({c['name']})
 .include {c['header']}
 .include {c['netlist']}
@@ -125,6 +126,7 @@ cq6 o3n 0 1e-18
 * apart by .ic instead let the operating point land on a false solution (ff_cold, band 18).
 ikick o1p 0 {kick}
 {first}
+{keep}
 .control
 set num_threads=1
 option method=trap
@@ -132,6 +134,13 @@ option method=trap
 .endc
 .end
 """
+
+
+def saved():
+    """The .save line: the vectors that the measures read."""
+    vectors = [f"v({node})" for node in OP_NODES + ["clk_out", "ibias"] if node not in ("vtune", "nbias")]
+    vectors += ["v(vtune)", "v(nbias)", "i(vring)", "i(vbias)", "i(vbuf)"]
+    return ".save " + " ".join(vectors)
 
 
 def guesses(vdd):
@@ -253,20 +262,28 @@ def step_line(f_ghz_vector):
 
 
 def session_ends(folder):
-    body = ["let vdd = " + str(corner()["vdd"]), f"let flow = {F_FLOOR_GHZ}"]
+    # every vector carried from one band's run to the next is made here, in the constants
+    # plot: one made by let after a tran lives in that tran's plot and is gone at the next
+    body = ["let vdd = " + str(corner()["vdd"]), f"let flow = {F_FLOOR_GHZ}", f"let fhigh = {F_FLOOR_GHZ}",
+            "let fbelow = 0"]
     body += [f"let fstep{round(vc * 10)} = {F_FIRST_GHZ}" for vc in VC_ENDS]
     expect = []
     for band in BANDS:
         body += set_band(band)
         for vc in VC_ENDS:
             body.append(f"alter vvc dc={vc}")
-            body.append(window("flow"))
+            body.append(window("flow" if vc == VC_ENDS[0] else "fhigh"))
             body.append(step_line(f"fstep{round(vc * 10)}"))
             body += measure(name(band, vc), ENDS)
             expect += [name(band, vc), name(band, vc) + "_buf"]
             body.append(f"let fstep{round(vc * 10)} = {name(band, vc)}/1000*{STEP_AHEAD}")
             if vc == VC_ENDS[0]:
                 body.append(f"let flow = {name(band, vc)}/1000")
+                # at 1.5 V the band runs faster than itself at 0.3 V and than the band under it
+                # at 1.5 V: its window holds the periods of the faster of the two
+                body.append("let fhigh = (flow + fbelow + abs(flow - fbelow))/2")
+            else:
+                body.append(f"let fbelow = {name(band, vc)}/1000")
     body.append("quit")
     _, values = run(deck("\n".join(body)), folder, "ring_ends", expect=expect)
     op_sane(values, [label for label in expect if not label.endswith("_buf")], corner()["vdd"])
@@ -274,32 +291,52 @@ def session_ends(folder):
     return {(band, vc): values[name(band, vc)] for band in BANDS for vc in VC_ENDS}
 
 
+POWER_KEYS = ("ring_power_mw", "bias_power_mw", "buf_power_mw", "vtune_v", "nbias_v", "ibias_v")
+
+
 def session_local(folder, bands):
-    """Each candidate band at 0.9 V alone; the chosen one (BANDS of one) at VC_LOCAL, with the
-    node charge and the swing."""
-    body = ["let vdd = " + str(corner()["vdd"])]
+    """Each candidate band at 0.9 V, with its powers and swing."""
+    body = ["let vdd = " + str(corner()["vdd"]), "alter vvc dc=0.9"]
     expect = []
     for band in bands:
+        label = name(band, 0.9)
         body += set_band(band)
-        for vc in VC_LOCAL if len(bands) == 1 else (0.9,):
-            body.append(f"alter vvc dc={vc}")
-            body += measure(name(band, vc), LOCAL, power=(vc == 0.9))
-            expect += [name(band, vc), name(band, vc) + "_buf"]
-            if vc == 0.9 and len(bands) == 1:
-                body += [f"meas tran swhi max v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
-                         f"meas tran swlo min v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
-                         f"let {name(band, 0.9)}_sw = swhi - swlo", f"print {name(band, 0.9)}_sw"]
-                expect += [name(band, 0.9) + "_sw"]
-    if len(bands) == 1:  # the chosen band: the node charge (probe caps), last
-        band = bands[0]
-        body.append("alter vvc dc=0.9")
-        body += [f"alter cq{k} {PROBE_F}" for k in range(1, 7)]
-        body += measure(name(band, 0.9) + "_c", LOCAL)
-        expect += [name(band, 0.9) + "_c"]
+        body += measure(label, LOCAL, power=True)
+        body += [f"meas tran swhi max v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
+                 f"meas tran swlo min v(o2p) from={LOCAL['settle']} to={LOCAL['stop']}",
+                 f"let {label}_sw = swhi - swlo"]
+        body += [f"let {label}_{key} = {key}" for key in POWER_KEYS]
+        body.append("print " + " ".join([f"{label}_sw"] + [f"{label}_{key}" for key in POWER_KEYS]))
+        expect += [label, label + "_buf", label + "_sw"] + [f"{label}_{key}" for key in POWER_KEYS]
     body.append("quit")
-    _, values = run(deck("\n".join(body)), folder, "ring_local", expect=expect + ["ring_power_mw"])
-    op_sane(values, [label for label in expect if not label.endswith(("_buf", "_sw"))], corner()["vdd"])
-    one_mode(values, [label for label in expect if not label.endswith("_sw")])
+    _, values = run(deck("\n".join(body)), folder, "ring_local", expect=expect)
+    op_sane(values, [name(band, 0.9) for band in bands], corner()["vdd"])
+    one_mode(values, [label for label in expect if label.endswith("_buf")])
+    return values
+
+
+def session_chosen(folder, band, local):
+    """The chosen band at the other points of VC_LOCAL, and at 0.9 V with PROBE_F on every output
+    (node charge); LOCAL holds its 0.9 V run from session_local, which the same deck and run
+    would repeat. Returns its figures under their plain names."""
+    body = ["let vdd = " + str(corner()["vdd"])] + set_band(band)
+    expect = []
+    for vc in VC_LOCAL:
+        if vc != 0.9:
+            body.append(f"alter vvc dc={vc}")
+            body += measure(name(band, vc), LOCAL)
+            expect += [name(band, vc), name(band, vc) + "_buf"]
+    body.append("alter vvc dc=0.9")
+    body += [f"alter cq{k} {PROBE_F}" for k in range(1, 7)]
+    body += measure(name(band, 0.9) + "_c", LOCAL)
+    expect += [name(band, 0.9) + "_c"]
+    body.append("quit")
+    _, values = run(deck("\n".join(body)), folder, "ring_chosen", expect=expect)
+    op_sane(values, [label for label in expect if not label.endswith("_buf")], corner()["vdd"])
+    one_mode(values, expect)
+    label = name(band, 0.9)
+    values.update({key: local[key] for key in (label, label + "_buf", label + "_sw")})
+    values.update({key: local[f"{label}_{key}"] for key in POWER_KEYS})
     return values
 
 
@@ -530,7 +567,7 @@ def session_sat(folder):
     for dev in (d for devices in SAT_DEVICES.values() for d in devices):
         here = f"@m.xring.xs2.{dev}.msky130_fd_pr__nfet_01v8"
         saves += [f"{here}[vds]", f"{here}[vdsat]", f"{here}[id]"]
-    body = ["let vdd = " + str(corner()["vdd"]), "save all " + " ".join(saves)]
+    body = ["let vdd = " + str(corner()["vdd"]), "save " + " ".join(saves)]
     expect = []
     for band in SAT_BANDS:
         body += set_band(band) + ["alter vvc dc=0.9"]
@@ -574,7 +611,7 @@ def main():
     candidates = [b for b in (guess - 1, guess, guess + 1) if b in BANDS]
     local = session_local(folder, candidates)
     band = min(candidates, key=lambda b: abs(local[name(b, 0.9)] - TARGET_MHZ))
-    local = session_local(folder, [band])
+    local = session_chosen(folder, band, local)
     temps = session_temp(folder, band, local[name(band, 0.9)])
     sat = session_sat(folder)
 
@@ -629,7 +666,7 @@ def main():
     steps = [ends[b + 1][0] - ends[b][0] for b in BANDS if b + 1 in BANDS]
     print(f"step_max_mhz = {max(steps):.2f}")
     print(f"step_min_mhz = {min(steps):.2f}")
-    for key in ("ring_power_mw", "bias_power_mw", "buf_power_mw", "vtune_v", "nbias_v", "ibias_v"):
+    for key in POWER_KEYS:
         print(f"{key} = {local[key]:.4f}")
     print(f"wrong_sign_bands = {len(wrong)}")
     done = os.times()
