@@ -1444,6 +1444,7 @@ def main():
         print(f"trim_vc_code{cd}_v = {found['vc']:.4f}")
         print(f"trim_at_end_code{cd} = {found['at_end']}")
         print(f"trim_lock_point_code{cd}_ps = {found['lock_point_ps']:.2f}")
+        print(f"trim_lock_point_refi_code{cd}_ps = {found['lock_point_refi_ps']:.2f}")
         print(f"trim_delay_code{cd}_ps = {found['delay_trimmed_ps']:.2f}")
         print(f"trim_q_untrimmed_code{cd}_fc = {found['q_untrimmed_fc']:.4f}")
     for cd, (g, width) in sorted(gains.items()):
