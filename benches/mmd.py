@@ -127,6 +127,8 @@ def deck(c, folder, f_clk, words, change_times, tstop, driver="buf"):
         "xbr srstb 0 0 vdda vdda rstb sky130_fd_sc_hd__buf_2",
         f".tran 1p {tstop:.6e} 0 {period / 60:.4e}",
         ".options method=trap",
+        "* the vectors the measures read",
+        ".save v(clk) v(div) v(rstb) i(vclk) i(vddm)",
         ".control",
         "set num_threads=1",
         "run",
