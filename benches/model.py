@@ -82,10 +82,12 @@ that sat idle just before them (model/ngspice.py side_by_side), else one after t
 same decks either way, so the same figures.
 Exits non-zero when a simulation or a measurement fails.
 
-CPU time (signoff sim at tt / ss_hot / ff_cold beside other simulations, load about 5-6): 513 /
-537 / 513 s, of which tuning 341 / 345 / 338, ISF 107 / 115 / 111, the near-lock run 34 / 41 / 34
-(one code picked), sensitivity 11 / 19 / 12, .noise of the bias block and the pump 2-3, dc and
-filter 8-13. Each further code that calibration picks adds a near-lock run (35-50 s).
+CPU time (signoff sim at tt / ss_hot / ff_cold beside other simulations, load about 5-7): 589 /
+727 / 813 s, of which tuning 292 / 273 / 255, the trims in lock 81 / 171 / 212 and the pump's
+currents with the near-lock runs 74 / 166 / 207 (one code picked at tt, two at ss_hot and
+ff_cold), ISF 101 / 82 / 90, sensitivity 8-12, .noise of the bias block and the pump 3-4, device
+noise 4-5, dc and filter 17-34. Each code that calibration picks costs a trim (81-106 s) and a
+near-lock run with its currents (74-104 s).
 """
 import math
 import pathlib
