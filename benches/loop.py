@@ -95,19 +95,26 @@ from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 ROOT = ngspice.ROOT
 T_REF = 10e-9            # 100 MHz reference
 N_RATIO = 10             # spread off: n = 10 constant
-PHASE_STEP = 1e-9        # the specification's reference phase error: ref leads by 1 ns
-DF_START = -1e6          # settling run: the output starts 1 MHz slow (a band's residual, D15)
+PHASE_STEP = 1e-9        # the settling run's phase error at its first compared edge
+CP_EN_AT = 1e-9          # the release: cp_en rises here, pfd_en the sequencer's gap later
+RELEASE_GAP_DEFAULT = 200e-9
+RELEASE_MARGIN = 3e-9    # pfd_en rises this long before the first compared edge
+NEVER = math.inf
 TR_LEAD = 400e-12        # transistor runs: ref leads by 400 ps, so UP must win and vc rise
 TR_CYCLES = 10           # transistor runs: reference cycles with the loop closed
 SETTLE_FLOOR = 8e-6      # settling run before the window: 1.15 x the model's time to 50 ps + 1 us,
 SETTLE_MAX = 60e-6       # at least the floor; a longer one fails (ss_hot: the model 74.2 ps at 15 us, the run 76.1 ps)
+# SETTLE_MAX is a cost bound: 60 us is about 2,400 CPU-s of the composite (0.4 CPU-s a cycle),
+# the loop bench's whole share of CI at a corner.
 WINDOW_CYCLES = 100
 SMALL_STEP = 30e-12      # after the window: ref leads by 30 ps more, no frequency error
 SMALL_CYCLES = 400       # the small step's settling (about 4 us)
-OFFSET_CYCLES = 200      # the composite started in lock, for the static offset
+OFFSET_CYCLES = 200      # the composite started in lock, for the static offset, before its small step
+PROBE_EDGES = 3          # the open probe that places the run started in lock
 RECORD_END = 12e-9       # a composite record ends this long after a reference edge at the source
 T_DIV0 = 25e-9           # the phase model's first rising divided edge
 INVERTER_DELAY = 60e-12  # kit inverter: about 60 ps to its 50% point
+DIV_DELAY = 0.0          # the phase model's edge to the PFD's pin, as placed (the probe measures it)
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
 TMAX_PHASE = 300e-12     # composite: no 1 GHz node; the PFD's and pump's edges set the steps
 GUARD_BOUND = 300e-12    # the divided edge's step guard stays on until the model is within this
@@ -216,8 +223,9 @@ class Ring:
     at the preset that psel selects, the divider running at n = 10. One short transient a (band,
     preset), kept, so a band the search counts twice is simulated once."""
 
-    def __init__(self, c, folder):
+    def __init__(self, c, folder, progress):
         self.c, self.folder = c, pathlib.Path(folder)
+        self.progress = progress
         self.runs = {}
         self.drifts = []
         self.cpu_s = 0.0
@@ -256,9 +264,11 @@ wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
         """(frequency Hz, vc V) of BAND at PRESET, simulated once."""
         key = (band, preset)
         if key not in self.runs:
-            start = time.process_time()
             name = self.name(band, preset)
+            before = children_cpu_s()
+            self.progress.start(name, RING_STOP)
             log, v = ngspice.run(self.deck(band, preset), self.folder, name, expect=["vc_v", "vpre_v"])
+            self.progress.end(name, RING_STOP, children_cpu_s() - before)
             self.cpu_s += analysis_cpu_s(log)
             if abs(v["vc_v"] - v["vpre_v"]) > 5e-3 or not 0.3 <= v["vc_v"] <= 1.5:
                 raise ngspice.SimulationFailed(f"band {band}, preset {preset}: vc {v['vc_v']:.4f} V against vpreset {v['vpre_v']:.4f} V")
@@ -324,9 +334,9 @@ def f_of(fit, vc):
     return fit["f0"] + fit["k1"] * x + fit["k2"] * x * x
 
 
-def calibrate(c, folder):
+def calibrate(c, folder, progress):
     """The calibration's band, Kvco count and pump range on the transistor ring; the fit."""
-    ring = Ring(c, folder)
+    ring = Ring(c, folder, progress)
     band = calibration.band_search(lambda b: ring.count(b, "centre", calibration.BAND_CYCLES))
     print("calibration path (band:count, 1024 cycles at the centre preset): "
           + " ".join(f"{b}:{n}" for b, n in band.path), flush=True)
@@ -340,12 +350,10 @@ def calibrate(c, folder):
     icp = calibration.pump_range(kvco.kvco_hz_per_v)
     points = [ring.measure(band.band, p) for p in ("lo", "centre", "hi")]
     fit = fit_quadratic([p[1] for p in points], [p[0] for p in points])
-    print(f"calibration codes: band {band.band}, icp {icp} ({icp:04b}), trim 0 "
-          "(trim 0: the trim in lock is the logic's next step)", flush=True)
+    print(f"calibration codes: band {band.band}, icp {icp} ({icp:04b}); the trim in lock follows", flush=True)
     report({
         "cal_band": band.band,
         "cal_icp": icp,
-        "cal_trim": 0,
         "cal_band_count": band.path[[b for b, _ in band.path].index(band.band)][1],
         "cal_kvco_count_lo": kvco.counts[0],
         "cal_kvco_count_hi": kvco.counts[1],
@@ -359,7 +367,7 @@ def calibrate(c, folder):
         "vc_lock_v": fit["vc_lock"],
         "kvco_mhz_per_v": fit["kvco"] / 1e6,
     })
-    return {"band": band.band, "icp": icp, "trim": 0, "fit": fit}
+    return {"band": band.band, "icp": icp, "trim": None, "fit": fit}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -390,14 +398,16 @@ alter v_dnb dc=0
 op
 let i_dn = -i(v_vcp)
 echo i_dn_a = $&i_dn
+let vpre = v(vpreset)
+echo vpreset_v = $&vpre
 .endc
 .end
 """
-    _, v = ngspice.run(deck, folder, "pump", expect=["i_up_a", "i_dn_a"])
+    _, v = ngspice.run(deck, folder, "pump", expect=["i_up_a", "i_dn_a", "vpreset_v"])
     # i(v_vcp) is the current into vcp's source: positive when the pump sources into vcp
     if not (v["i_up_a"] > 0 and v["i_dn_a"] > 0):
         raise ngspice.SimulationFailed(f"pump current of the wrong sign: UP {v['i_up_a']:.3e} A, DN {-v['i_dn_a']:.3e} A")
-    return v["i_up_a"], v["i_dn_a"]
+    return v["i_up_a"], v["i_dn_a"], v["vpreset_v"]
 
 
 def fit_filter(freq, z_vcp, z_vc):
@@ -515,14 +525,16 @@ def link_cosim(folder):
     link.symlink_to(ROOT / "build/cosim/citrell_mash.vvp")
 
 
-def divided_edge(c, folder, cal, vc0, after=TR_FIRST):
+def divided_edge(c, folder, cal, vc0, progress, after=TR_FIRST):
     """Open loop from the preset: the time of the first divided edge after AFTER (the ring and
     the bias settled from the ring's start), the first one the closed runs compare (the runs are
     the same up to the PFD's start; with spread on the first words are 10 too)."""
     vdd = c["vdd"]
     link_cosim(folder)
     probe = after + T_REF + 2e-9                  # one divided cycle, and a ring a few % slow
+    progress.start("tr_probe", probe)
     log, _ = ngspice.run(transistor_deck(c, folder, cal, vc0, None, 0.0, probe), folder, "open", expect=["i_ip"])
+    progress.end("tr_probe", probe, analysis_cpu_s(log))
     waves = ngspice.read_table(folder / "wave.txt", WAVES)
     edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
     if np.sum(edges > T_RSTB) < 3:
@@ -585,7 +597,7 @@ def transistor_checks(div, out, vc, first, cycles=TR_CYCLES, ratios=None):
     }
 
 
-def transistor_run(c, folder, cal, vc0, first, spread, skip=0):
+def transistor_run(c, folder, cal, vc0, first, spread, progress, skip=0):
     """One closed run started in lock; the ten cycles checked start SKIP divided edges after FIRST."""
     vdd = c["vdd"]
     link_cosim(folder)
@@ -593,9 +605,12 @@ def transistor_run(c, folder, cal, vc0, first, spread, skip=0):
     pfd_en_at = first - TR_LEAD - 3e-9
     start_at = first + skip * T_REF
     tstop = start_at + (TR_CYCLES + 0.5) * T_REF     # half a cycle spare: the ring may run a few % off
+    name = "tr_on" if spread else "tr_off"
+    progress.start(name, tstop)
     start = time.time()
     log, values = ngspice.run(transistor_deck(c, folder, cal, vc0, pfd_en_at, ref_delay, tstop, spread), folder, "closed", expect=["i_ip"])
     wall = time.time() - start
+    progress.end(name, tstop, analysis_cpu_s(log))
     waves = ngspice.read_table(folder / "wave.txt", WAVES)
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
     out = lock.rising_edges(*waves["out"], vdd / 2, "out")
@@ -605,15 +620,16 @@ def transistor_run(c, folder, cal, vc0, first, spread, skip=0):
     words = words_at(edges - WORD_SAMPLE, [waves[b] for b in ("n3", "n2", "n1", "n0")], vdd)
     r = transistor_checks(div, out, waves["vc"], start_at, ratios=words)
     r |= {"words": words, "power_mw": -values["i_ip"] * vdd * 1e3, "sim_ns": tstop * 1e9,
+          "div_rise_ps": median_rise_ps(waves["div"], vdd, first - T_REF / 2),
           "wall_s_per_ref_cycle": wall / (tstop / T_REF), "cpu_s": analysis_cpu_s(log)}
     return r
 
 
-def transistors(c, folder, cal, vc0):
+def transistors(c, folder, cal, vc0, progress):
     """The spread-off and spread-on runs (the probe for the first compared edge first)."""
-    first, probe_cpu = divided_edge(c, folder / "tr_probe", cal, vc0)
-    off = transistor_run(c, folder / "tr_off", cal, vc0, first, spread=False)
-    on = transistor_run(c, folder / "tr_on", cal, vc0, first, spread=True, skip=SPREAD_SKIP)
+    first, probe_cpu = divided_edge(c, folder / "tr_probe", cal, vc0, progress)
+    off = transistor_run(c, folder / "tr_off", cal, vc0, first, False, progress)
+    on = transistor_run(c, folder / "tr_on", cal, vc0, first, True, progress, skip=SPREAD_SKIP)
     for name, r in (("off", off), ("on", on)):
         print(f"transistor run, spread {name} (schematic): words {' '.join(map(str, r['words']))}; "
               f"counts {' '.join(map(str, r['tr_counts']))}", flush=True)
@@ -635,6 +651,7 @@ def transistors(c, folder, cal, vc0):
         "tr_probe_cpu_s": probe_cpu,
         "tr_off_cpu_s": off["cpu_s"],
         "tr_on_cpu_s": on["cpu_s"],
+        "tr_div_rise_ps": off["div_rise_ps"],
     }
 
 
@@ -643,63 +660,111 @@ def transistors(c, folder, cal, vc0):
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
-    """A composite run's reference: EDGES rising edges at the source, T_DIV0 - LEAD - the kit
-    inverter's delay plus k T_REF, those from index STEP_AT on STEP_S earlier (ref leads by
-    STEP_S more). The record ends RECORD_END after the last edge at the source. The phase
-    model's step guard stays on for GUARD after T_DIV0."""
-    lead: float
+    """A composite run's timing. FIRST is the phase model's first compared divided edge and
+    ERROR the phase error t_div - t_ref placed there, with the reference's delay from its source
+    to the PFD's pin taken as REF_DELAY. EDGES reference edges are compared from the one paired
+    with FIRST; from index STEP_AT on they come STEP_S earlier (ref leads by STEP_S more). The
+    reference runs from the start of the run and the record ends RECORD_END after the last
+    compared edge at the source. cp_en rises at CP_EN_AT (None: high from the start), pfd_en at
+    PFD_EN_AT (None: never); the phase model's step guard stays on until GUARD_UNTIL."""
+    first: float
+    error: float
     edges: int
+    pfd_en_at: float | None
+    cp_en_at: float | None = None
     step_at: int | None = None
     step_s: float = 0.0
-    guard: float = 0.0
+    guard_until: float = 0.0
+    ref_delay: float = INVERTER_DELAY
 
     @property
     def delay(self):
-        return T_DIV0 - self.lead - INVERTER_DELAY
+        return self.first - self.error - self.ref_delay
 
     def edge(self, k):
         return self.delay + k * T_REF - (self.step_s if self.step_at is not None and k >= self.step_at else 0.0)
+
+    @property
+    def begin(self):
+        return self.edge(0) - T_REF / 2
 
     @property
     def tstop(self):
         return self.edge(self.edges - 1) + RECORD_END
 
 
-def settling_plan(settle, guard=0.0, lead=PHASE_STEP, window=WINDOW_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
-    """The settling run: SETTLE before a WINDOW-cycle lock window, then the small step at the
-    next reference edge and SMALL cycles of its settling."""
-    step_at = int(math.floor(settle / T_REF)) + window + 1
-    return Plan(lead=lead, edges=step_at + small + 1, step_at=step_at, step_s=step_s, guard=guard)
+def release_plan(settle, error, gap, guard=0.0, window=WINDOW_CYCLES):
+    """The settling run as the logic releases the loop: cp_en at CP_EN_AT, pfd_en GAP later, the
+    first compared divided edge RELEASE_MARGIN after pfd_en (or after ref's edge, when ERROR
+    puts that later), SETTLE of settling, then the WINDOW-cycle lock window."""
+    pfd_en_at = CP_EN_AT + gap
+    first = pfd_en_at + RELEASE_MARGIN + max(error, 0.0)
+    edges = int(math.floor(settle / T_REF)) + window + 1
+    return Plan(first=first, error=error, edges=edges, pfd_en_at=pfd_en_at, cp_en_at=CP_EN_AT,
+                guard_until=first + guard)
+
+
+def in_lock_plan(error, ref_delay=INVERTER_DELAY, offset=OFFSET_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
+    """The run started in lock: the reference placed ERROR ahead of the divided edge at the pins
+    (the pump bench's lock point), OFFSET cycles, then the small step at the next edge and SMALL
+    cycles of its settling. The pump runs from the start and pfd_en rises RELEASE_MARGIN before
+    the earlier of the two first edges."""
+    first = T_DIV0
+    pfd_en_at = first - RELEASE_MARGIN - max(error, 0.0)
+    return Plan(first=first, error=error, edges=offset + small + 1, pfd_en_at=pfd_en_at, step_at=offset,
+                step_s=step_s, ref_delay=ref_delay)
+
+
+def probe_plan(ref_delay=INVERTER_DELAY, edges=PROBE_EDGES):
+    """The open probe for the run started in lock: its timing with no phase error placed and the
+    PFD never enabled."""
+    return Plan(first=T_DIV0, error=0.0, edges=edges, pfd_en_at=None, ref_delay=ref_delay)
 
 
 def stepped_reference(vdd, plan):
-    """reference() with the plan's step: two pulse sources in series, the first stopping after
-    STEP_AT pulses where the second, STEP_S earlier in phase, starts."""
-    if plan.step_at is None:
-        return reference(vdd, plan.delay)
+    """The reference from the run's start: 50 ps edges behind 100 ohm into a kit inverter
+    (inverted at the source). With a step, two pulse sources in series, the first stopping
+    after the pulse before STEP_AT where the second, STEP_S earlier in phase, starts."""
+    start = plan.delay % T_REF
+    before = int(round((plan.delay - start) / T_REF))
     high = T_REF / 2 - 50e-12
-    return f"""vref refsrc refstep pulse({vdd} 0 {plan.delay:.6e} 50p 50p {high:.6e} {T_REF:.6e} {plan.step_at})
+    if plan.step_at is None:
+        return reference(vdd, start)
+    return f"""vref refsrc refstep pulse({vdd} 0 {start:.6e} 50p 50p {high:.6e} {T_REF:.6e} {before + plan.step_at})
 vrefstep refstep 0 pulse(0 {-vdd} {plan.edge(plan.step_at):.6e} 50p 50p {high:.6e} {T_REF:.6e})
 rref refsrc refin 100
 xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
 """
 
 
-def composite_deck(c, folder, cal, vc0, plan, tmax=TMAX_PHASE):
+def enable_source(vdd, name, at):
+    """A logic output (cp_en, pfd_en) through a kit buffer: low, rising at AT (None: high from
+    the start, or low throughout for NEVER)."""
+    if at is None:
+        return f"v_{name} {name} 0 {vdd}"
+    if at == NEVER:
+        return f"v_{name} {name} 0 0"
+    return (f"v_{name} {name}_src 0 pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {vdd})\n"
+            f"x_{name} {name}_src 0 0 vio vio {name} sky130_fd_sc_hd__buf_2")
+
+
+def composite_deck(c, folder, cal, vc0, plan, name, tight=False, tmax=TMAX_PHASE):
     vdd, fit = c["vdd"], cal["fit"]
-    ph0 = 1 - (1e9 * T_DIV0 / N_RATIO) % 1        # rises where phi/n + ph0 is an integer
-    return f"""* Citrell loop bench, step 4: the composite (transistor PFD, pump, filter, bias; ring, level
-* shifter and divider as their phase, fitted in step 1)
+    f_start = f_of(fit, vc0)
+    ph0 = (-f_start * (plan.first - DIV_DELAY) / N_RATIO) % 1    # rises where phi/n + ph0 is an integer
+    tolerances = "reltol=1e-4 chgtol=1e-16" if tight else "reltol=3e-4"
+    return f"""* Citrell loop bench: the composite (transistor PFD, pump, filter, bias; ring, level shifter
+* and divider as their phase, fitted in step 1), run {name}
 {header(c, folder, codes(vdd, cal['band'], cal['icp'], cal['trim']), '.include ' + str(ROOT / 'cells/behavioural/citrell_vcodiv_b.spice'))}
 {stepped_reference(vdd, plan)}
-v_cp_en cp_en 0 {vdd}
-{step_source(vdd, 'pfd_en', T_DIV0 - plan.lead - 3e-9)}
+{enable_source(vdd, 'cp_en', plan.cp_en_at)}
+{enable_source(vdd, 'pfd_en', NEVER if plan.pfd_en_at is None else plan.pfd_en_at)}
 xpfd  vdda 0 pfd_en refc div up upb dn dnb order citrell_pfd
 xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
 xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
 xvco  vdda 0 vc div citrell_vcodiv_b f0={fit['f0']:.6e} k1={fit['k1']:.6e} k2={fit['k2']:.6e} vmid=0.9 n={N_RATIO} ph0={ph0:.6f}
-+ guard_until={T_DIV0 + plan.guard:.6e}
++ guard_until={plan.guard_until:.6e}
 cdiv  div 0 5f        $ the divider-to-PFD route
 ctune vtune 0 30f     $ the three triode PMOS gates of the ring and the route
 cnb   nbias 0 200f    $ the ring's tail gates and the route
@@ -707,72 +772,121 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 .ic v(vcp)={vc0:.5f} v(xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f} v(xvco.th)=0
 .control
 set num_threads=1
-option method=trap reltol=3e-4 klu
+option method=trap {tolerances} klu
 save v(refc) v(div) v(vc)
 tran {TSTEP:.3e} {plan.tstop:.6e} 0 {tmax:.3e}
 set numdgt=15
-wrdata {folder}/settle.txt v(refc) v(div) v(vc)
+wrdata {folder}/{name}.txt v(refc) v(div) v(vc)
 rusage all
 .endc
 .end
 """
 
 
-def composite_run(c, folder, cal, vc0, plan):
-    """Run the composite; (reference edges, phase errors) at every compared reference edge from
-    the PFD's start, and the run's CPU seconds. The record must reach the plan's end."""
+def composite_run(c, folder, cal, vc0, plan, name, progress, tight=False):
+    """Run the composite; (waves, reference edges and phase errors at every compared reference
+    edge, cost). The record must reach the plan's end and hold the plan's compared edges."""
     vdd = c["vdd"]
     folder.mkdir(parents=True, exist_ok=True)
-    log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan), folder, "settle")
-    waves = ngspice.read_table(folder / "settle.txt", ["ref", "div", "vc"])
+    progress.start(name, plan.tstop)
+    log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan, name, tight), folder, name)
+    cost = {"cpu_s": analysis_cpu_s(log), "iterations": transient_iterations(log)}
+    progress.end(name, plan.tstop, cost["cpu_s"])
+    waves = ngspice.read_table(folder / f"{name}.txt", ["ref", "div", "vc"])
     t_end = waves["ref"][0][-1]
     if t_end < plan.tstop * (1 - 1e-6):
-        raise ngspice.SimulationFailed(f"the composite run stopped at {t_end * 1e6:.3f} us of {plan.tstop * 1e6:.3f} us")
-    begin = T_DIV0 - plan.lead - 1e-9
+        raise ngspice.SimulationFailed(f"the composite run {name} stopped at {t_end * 1e6:.3f} us of {plan.tstop * 1e6:.3f} us")
     ref_edges = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
     div_edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
-    t_ref, err = lock.phase_errors(ref_edges[ref_edges >= begin], div_edges[div_edges >= begin], T_REF, (begin, t_end))
-    expected = sum(plan.edge(k) - T_REF / 2 >= begin for k in range(plan.edges))
-    if t_ref.size != expected:
-        raise ngspice.SimulationFailed(f"{t_ref.size} reference edges compared in the composite run, the plan gives {expected}")
-    return waves, begin, t_ref, err, {"cpu_s": analysis_cpu_s(log), "iterations": transient_iterations(log)}
+    t_ref, err = lock.phase_errors(ref_edges[ref_edges >= plan.begin], div_edges[div_edges >= plan.begin], T_REF, (plan.begin, t_end))
+    if t_ref.size != plan.edges:
+        raise ngspice.SimulationFailed(f"{t_ref.size} reference edges compared in the composite run {name}, the plan gives {plan.edges}")
+    return waves, t_ref, err, cost
 
 
-def settling(c, folder, cal, vc0, settle, guard):
-    """The settling run: lock figures over the window before the small step, and its edges."""
+def settling(c, folder, cal, vc0, plan, progress):
+    """The settling run from the release: lock figures over its last WINDOW_CYCLES cycles."""
     vdd = c["vdd"]
-    plan = settling_plan(settle, guard)
     start = time.time()
-    waves, begin, t_ref, err, cost = composite_run(c, folder, cal, vc0, plan)
-    wall = time.time() - start
-    stepped = int(np.searchsorted(t_ref, plan.edge(plan.step_at)))
-    if not (stepped < t_ref.size and 0 < t_ref[stepped] - plan.edge(plan.step_at) < 1e-9):
-        raise ngspice.SimulationFailed("the small step's reference edge is not in the settling run's record")
-    stop = plan.edge(plan.step_at) - T_REF / 2
-    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=begin, stop=stop)
-    result |= {"wall": wall, "cycles": plan.tstop / T_REF, "sim_us": plan.tstop * 1e6, "t_ref": t_ref, "err": err,
-               "cpu_s": cost["cpu_s"], "iterations": cost["iterations"], "step_at": stepped}
+    waves, t_ref, err, cost = composite_run(c, folder, cal, vc0, plan, "settle", progress)
+    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=plan.begin)
+    result |= {"wall": time.time() - start, "cycles": plan.tstop / T_REF, "sim_us": plan.tstop * 1e6, "t_ref": t_ref,
+               "err": err, "div_rise_ps": median_rise_ps(waves["div"], vdd, t_ref[-WINDOW_CYCLES]), **cost}
     return result
 
 
-def static_offset(c, folder, cal, vc0, cycles=OFFSET_CYCLES):
-    """The composite started in lock (filter at vc_lock, the reference on the divided edge):
-    its reference edges and phase errors."""
-    plan = Plan(lead=0.0, edges=cycles + 1)
-    _, _, t_ref, err, cost = composite_run(c, folder, cal, vc0, plan)
-    return {"t_ref": t_ref, "err": err, "sim_us": plan.tstop * 1e6} | cost
+def probe_error(c, folder, cal, vc_lock, progress):
+    """The phase error at the pins that the timing places with no error asked for (the fronts'
+    delays against the plan's estimates), from the composite held open at vc_lock."""
+    plan = probe_plan()
+    _, t_ref, err, cost = composite_run(c, folder, cal, vc_lock, plan, "probe", progress, tight=True)
+    if np.ptp(err) > 0.5e-12:
+        raise ngspice.SimulationFailed(f"probe: the open composite's phase error moved {np.ptp(err) * 1e12:.2f} ps over "
+                                       f"{err.size} edges at vc_lock")
+    return float(np.mean(err)), cost["cpu_s"]
+
+
+def in_lock(c, folder, cal, vc_lock, target, bias, progress):
+    """The composite started at the predicted lock point (the filter at vc_lock, the reference
+    TARGET ahead of the divided edge at the pins, BIAS the probe's error), at reltol 1e-4 and
+    chgtol 1e-16: OFFSET_CYCLES, then the small step."""
+    plan = in_lock_plan(target - bias)
+    waves, t_ref, err, cost = composite_run(c, folder, cal, vc_lock, plan, "in_lock", progress, tight=True)
+    step_at = plan.step_at
+    if not (0 < t_ref[step_at] - plan.edge(step_at) < 1e-9):
+        raise ngspice.SimulationFailed("the small step's reference edge is not in the run's record")
+    return {"t_ref": t_ref, "err": err, "step_at": step_at, "sim_us": plan.tstop * 1e6, "first_error": err[0],
+            "div_rise_ps": median_rise_ps(waves["div"], c["vdd"], t_ref[0]), **cost}
 
 
 def offset_figures(t_ref, err, loop, window=WINDOW_CYCLES):
     """static_offset_ps, where LOOP's response to the offset comes to rest (model/step.py
-    offset_fit), its rms residual, and the mean phase error over the last WINDOW cycles, which
-    still holds part of the slow tail."""
+    offset_fit), its rms residual, the mean phase error over the last WINDOW cycles, and the
+    drift over them (the least-squares line's change across the window)."""
     err = np.asarray(err, dtype=float)
+    t_ref = np.asarray(t_ref, dtype=float)
     if err.size < window + 1 or not np.all(np.isfinite(err)):
         raise ValueError(f"static offset: {err.size} phase errors, at least {window + 1} finite ones needed")
     fit = step.offset_fit(loop, t_ref, err)
+    last_t, last_e = t_ref[-window - 1:], err[-window - 1:]
+    slope = np.polyfit(last_t - last_t[0], last_e, 1)[0]
     return {"static_offset_ps": fit["final_s"] * 1e12, "static_offset_fit_rms_ps": fit["rms_s"] * 1e12,
-            "static_offset_mean_ps": float(np.mean(err[-window - 1:]) * 1e12)}
+            "static_offset_mean_ps": float(np.mean(last_e) * 1e12),
+            "static_offset_drift_ps": float(slope * (last_t[-1] - last_t[0]) * 1e12)}
+
+
+def rise_times(t, v, vdd, low=0.1, high=0.9):
+    """(times at the upper crossing, 10-90% times) of every whole rising edge of V(T): from the
+    last rising crossing of LOW x VDD to the next rising crossing of HIGH x VDD, linearly
+    interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("rise time: a signal of finite samples with one time each is needed")
+    lows = lock.rising_edges(t, v, low * vdd, "rise time, low")
+    highs = lock.rising_edges(t, v, high * vdd, "rise time, high")
+    k = np.searchsorted(lows, highs) - 1
+    keep = k >= 0
+    highs, k = highs[keep], k[keep]
+    if highs.size == 0:
+        raise ValueError("rise time: no whole rising edge")
+    return highs, highs - lows[k]
+
+
+def median_rise_ps(wave, vdd, after):
+    """The median 10-90% time of a clock's rising edges after AFTER (s), in ps."""
+    at, rise = rise_times(*wave, vdd)
+    rise = rise[at > after]
+    if rise.size < 3:
+        raise ValueError(f"rise time: {rise.size} rising edges after {after * 1e9:.1f} ns, at least 3 needed")
+    return float(np.median(rise) * 1e12)
+
+
+def agreement_pct(value, reference):
+    """|VALUE / REFERENCE - 1| in %."""
+    if not (math.isfinite(value) and math.isfinite(reference) and reference > 0 and value > 0):
+        raise ValueError(f"agreement of {value!r} with {reference!r}: two positive values needed")
+    return 100 * abs(value / reference - 1)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -852,12 +966,75 @@ def near_lock(c, folder, cal):
     return pump.near_lock_gain(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"], trim=cal["trim"])
 
 
-def second_thread(c, folder, cal, vc_lock):
-    """What runs beside the settling run, one after the other: the pump near lock, the transistor
-    runs, the composite started in lock."""
-    gain = near_lock(c, folder / "near", cal)
-    report(transistors(c, folder, cal, vc_lock))
-    return gain, static_offset(c, folder / "offset", cal, vc_lock)
+def near_span():
+    """The pump bench's near-lock transient's length (s)."""
+    return pump.rise_time(len(pump.lock_plan(pump.NEAR_PS, pump.NEAR_CYCLES)[0]) - 1)
+
+
+def trim_code(c, folder, cal):
+    """The pump bench's trim in lock (citrell_trim's algorithm on the order output) at the
+    calibrated pump code with vcp held at vc_lock: the trim code and the lock point there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = ngspice.kit_cells(pump.KIT, folder)
+    found = pump.trim_in_lock(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"], vcp=cal["fit"]["vc_lock"])
+    print("trim in lock (pump bench, schematic): path " + " ".join(f"{t:+d}:{b}" for t, b in found["path"]), flush=True)
+    if found["at_end"]:
+        raise ngspice.SimulationFailed(f"the trim ended at a range end ({found['trim']:+d}) without reaching the order's threshold")
+    # the pump bench prints the skew of ref behind div; the loop's error is t_div - t_ref
+    return found["trim"], -found["spo_trimmed_ps"] * 1e-12, found["cycles"]
+
+
+RELEASE_GAP = re.compile(r"(?m)^\s*parameter\s+int\s+(PFD_\w+)\s*=\s*(\d+)\s*,?\s*//.*ref cycles")
+
+
+def release_gap(path=ROOT / "rtl/citrell_seq.sv"):
+    """pfd_en's delay after cp_en (s) as the sequencer releases the loop: its parameter in
+    reference cycles from the RTL, else RELEASE_GAP_DEFAULT when the RTL has none; (gap, what
+    set it)."""
+    text = pathlib.Path(path).read_text()
+    found = RELEASE_GAP.findall(text)
+    if len(found) > 1:
+        raise ngspice.SimulationFailed(f"{path}: more than one pfd_en gap parameter: {found}")
+    if found:
+        name, cycles = found[0]
+        return int(cycles) * T_REF, f"{name} = {cycles} reference cycles ({path.name})"
+    return RELEASE_GAP_DEFAULT, f"{RELEASE_GAP_DEFAULT * 1e9:g} ns (the RTL has no gap parameter; it raises both in one cycle)"
+
+
+class Progress:
+    """Each ngspice run's start and end on stdout as they happen, with its simulated span and CPU
+    seconds (kept by name for the cost figures)."""
+
+    def __init__(self):
+        self.cpu = {}
+
+    def start(self, name, span_s=None):
+        planned = f", {span_s * 1e6:.3f} us planned" if span_s else ""
+        print(f"run {name}: start{planned}", flush=True)
+
+    def end(self, name, span_s, cpu_s):
+        self.cpu[name] = self.cpu.get(name, 0.0) + cpu_s
+        print(f"run {name}: end, {span_s * 1e6:.3f} us simulated, {cpu_s:.1f} CPU-s", flush=True)
+
+    def serial(self, name, job, span=lambda result: 0.0):
+        """JOB() run alone, its CPU seconds from this process's finished children; SPAN(result)
+        is its simulated time (s)."""
+        before = children_cpu_s()
+        self.start(name)
+        result = job()
+        self.end(name, span(result), children_cpu_s() - before)
+        return result
+
+
+def children_cpu_s():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def first_thread(c, folder, cal, vc_start, plan, vc_lock, progress):
+    """The settling run, then the transistor runs."""
+    s = settling(c, folder / "settle", cal, vc_start, plan, progress)
+    return s, transistors(c, folder, cal, vc_lock, progress)
 
 
 def main():
@@ -866,72 +1043,95 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if not (ROOT / "build/cosim/citrell_mash.vvp").exists():
         raise ngspice.SimulationFailed("build/cosim/citrell_mash.vvp is missing: run 'make cosim'")
+    progress = Progress()
     wall0 = time.time()
-    cal = calibrate(c, folder / "ring")
+    cal = calibrate(c, folder / "ring", progress)
     fit = cal["fit"]
-    i_up, i_dn = pump_current(c, folder / "pump", cal)
-    filt, filt_err = filter_values(c, folder / "filter", fit["vc_lock"])
+
+    trim, lock_point, cycles = progress.serial("trim", lambda: trim_code(c, folder / "trim", cal), lambda r: r[2] * T_REF)
+    cal["trim"] = trim
+    i_up, i_dn, vpreset = progress.serial("pump_op", lambda: pump_current(c, folder / "pump", cal))
+    filt, filt_err = progress.serial("filter", lambda: filter_values(c, folder / "filter", fit["vc_lock"]))
+    gain = progress.serial("near_lock", lambda: near_lock(c, folder / "near", cal), lambda r: near_span())
     icp = (i_up + i_dn) / 2
-    report({"icp_up_ua": i_up * 1e6, "icp_dn_ua": i_dn * 1e6, "filter_r1_kohm": filt.r1 / 1e3, "filter_c1_pf": filt.c1 * 1e12,
+    report({"cal_trim": trim, "pump_lock_point_ps": lock_point * 1e12, "trim_cycles": cycles,
+            "icp_up_ua": i_up * 1e6, "icp_dn_ua": i_dn * 1e6, "vpreset_centre_op_v": vpreset,
+            "filter_r1_kohm": filt.r1 / 1e3, "filter_c1_pf": filt.c1 * 1e12,
             "filter_c2_pf": filt.c2 * 1e12, "filter_r3_kohm": filt.r3 / 1e3, "filter_c3_pf": filt.c3 * 1e12,
-            "filter_fit_log_error": filt_err, "calibration_wall_s": time.time() - wall0})
-
-    # The 1 ns step is large-signal, where the pump's charge a cycle follows its DC current
-    # (review E3: chord 1.005x), so the settling run's length comes from the model on the DC current.
-    loop_dc = Loop(icp=icp, kvco=fit["kvco"], n=N_RATIO, filt=filt)
-    vc_start = fit["vc_lock"] + DF_START / fit["kvco"]
-    df = f_of(fit, vc_start) - 1e9
-    if "CITRELL_LOOP_SETTLE_US" in os.environ:
-        settle, how = float(os.environ["CITRELL_LOOP_SETTLE_US"]) * 1e-6, "CITRELL_LOOP_SETTLE_US"
-    else:
-        settle, how = settle_length(loop_dc, PHASE_STEP, df)
-    guard = model_within(loop_dc, PHASE_STEP, df, GUARD_BOUND)
-    print(f"settling run: {settle * 1e6:.3f} us before its window, set by {how}; the divided edge's step guard "
-          f"for the first {guard * 1e6:.3f} us (the model within {GUARD_BOUND * 1e12:g} ps)", flush=True)
-    report({"settle_run_us": settle * 1e6, "settle_guard_us": guard * 1e6})
-
-    jobs = int(os.environ.get("CITRELL_LOOP_JOBS", "0")) or max(1, min(2, ngspice.idle_cores()))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        settle_job = pool.submit(settling, c, folder / "settle", cal, vc_start, settle, guard)
-        other_job = pool.submit(second_thread, c, folder, cal, fit["vc_lock"])
-        gain, offset = other_job.result()
-        s = settle_job.result()
-
+            "filter_fit_log_error": filt_err})
     loop = Loop(icp=gain["gain_a"], kvco=fit["kvco"], n=N_RATIO, filt=filt)
+    loop_dc = Loop(icp=icp, kvco=fit["kvco"], n=N_RATIO, filt=filt)
     report({"icp_near_lock_ua": gain["gain_a"] * 1e6, "icp_near_dc_ua": gain["dc_a"] * 1e6, "icp_gain_ratio": gain["ratio"],
             "model_bandwidth_khz": loop.bandwidth_hz() / 1e3, "model_peaking_db": loop.peaking_db(),
             "model_bandwidth_dc_khz": loop_dc.bandwidth_hz() / 1e3})
-    report(offset_figures(offset["t_ref"], offset["err"], loop) | {"offset_cpu_s": offset["cpu_s"], "offset_sim_us": offset["sim_us"],
-                                                                      "offset_iterations": offset["iterations"]})
+
+    # The release: every filter node at the centre preset, the phase model on the calibrated band
+    # (so the start's frequency is the band search's own miss), the reference placed so that its
+    # phase error and the miss push the same way. The large step is large-signal, where the pump's
+    # charge a cycle follows its DC current (third review E3), so the settling run's length comes
+    # from the model on the DC current.
+    df = f_of(fit, vpreset) - 1e9
+    error = -math.copysign(PHASE_STEP, df)
+    gap, gap_how = release_gap()
+    if "CITRELL_LOOP_SETTLE_US" in os.environ:
+        settle, how = float(os.environ["CITRELL_LOOP_SETTLE_US"]) * 1e-6, "CITRELL_LOOP_SETTLE_US"
+    else:
+        settle, how = settle_length(loop_dc, error, df)
+    guard = model_within(loop_dc, error, df, GUARD_BOUND)
+    plan = release_plan(settle, error, gap, guard)
+    print(f"release: filter at the centre preset {vpreset:.4f} V, the ring {df / 1e6:+.3f} MHz from 1 GHz there; "
+          f"cp_en at {CP_EN_AT * 1e9:g} ns, pfd_en {gap * 1e9:g} ns later ({gap_how}); the reference placed "
+          f"{error * 1e12:+.0f} ps from the divided edge", flush=True)
+    print(f"settling run: {settle * 1e6:.3f} us before its window, set by {how}; the divided edge's step guard "
+          f"for the first {guard * 1e6:.3f} us (the model within {GUARD_BOUND * 1e12:g} ps)", flush=True)
+    report({"settle_run_us": settle * 1e6, "settle_guard_us": guard * 1e6, "release_gap_ns": gap * 1e9,
+            "settle_vc_start_v": vpreset, "settle_df_start_mhz": df / 1e6, "settle_error_placed_ps": error * 1e12,
+            "calibration_wall_s": time.time() - wall0})
+
+    bias, _ = probe_error(c, folder / "in_lock", cal, fit["vc_lock"], progress)
+    jobs = int(os.environ.get("CITRELL_LOOP_JOBS", "0")) or max(1, min(2, ngspice.idle_cores()))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        first_job = pool.submit(first_thread, c, folder, cal, vpreset, plan, fit["vc_lock"], progress)
+        lock_job = pool.submit(in_lock, c, folder / "in_lock", cal, fit["vc_lock"], lock_point, bias, progress)
+        s, tr = first_job.result()
+        held = lock_job.result()
+    report(tr)
+
+    before = slice(0, held["step_at"])
+    offset = offset_figures(held["t_ref"][before], held["err"][before], loop)
+    report(offset | {"static_offset_abs_ps": abs(offset["static_offset_ps"]),
+                     "trim_agreement_ps": abs(offset["static_offset_ps"] - lock_point * 1e12),
+                     "in_lock_first_error_ps": held["first_error"] * 1e12, "in_lock_probe_ps": bias * 1e12,
+                     "in_lock_sim_us": held["sim_us"], "in_lock_iterations": held["iterations"]})
+    report({"div_rise_composite_ps": held["div_rise_ps"], "div_rise_settle_ps": s["div_rise_ps"],
+            "div_rise_transistor_ps": tr["tr_div_rise_ps"],
+            "div_rise_mismatch_pct": agreement_pct(held["div_rise_ps"], tr["tr_div_rise_ps"])})
     settled = s["settle_at_ns"] < s["window_start_ns"]
     report({
         "lock_phase_ps": s["lock_phase_ps"],
         "lock_phase_mean_ps": s["mean_phase_ps"],
         "lock_freq_mhz": s["lock_freq_mhz"] * N_RATIO,      # n times the phase model's divided frequency
         "settle_ns": s["settle_ns"],
-        "settle_vc_start_v": vc_start,
-        "settle_df_start_mhz": df / 1e6,
         "settle_freq_ok": int(settled),
         "settle_sim_us": s["sim_us"],
-        "settle_wall_s_per_ref_cycle": s["wall"] / s["cycles"],
         "settle_wall_s": s["wall"],
-        "settle_cpu_s": s["cpu_s"],
         "settle_cpu_s_per_ref_cycle": s["cpu_s"] / s["cycles"],
         "settle_iterations": s["iterations"],
         "lock_run_composite": 1,
     })
 
-    before = slice(0, s["step_at"])
-    large, at = step_error(s["t_ref"][before], s["err"][before], loop, df)
-    large_dc, _ = step_error(s["t_ref"][before], s["err"][before], loop_dc, df)
-    small, gain_fit, rms, offset_fit = small_step_error(s["t_ref"], s["err"], s["step_at"], loop, loop_dc)
+    large, at = step_error(s["t_ref"], s["err"], loop, df)
+    large_dc, _ = step_error(s["t_ref"], s["err"], loop_dc, df)
+    small, gain_fit, rms, offset_fit = small_step_error(held["t_ref"], held["err"], held["step_at"], loop, loop_dc)
     report({"step_error_pct": max(large, small), "step_large_error_pct": large, "step_large_error_at_us": at * 1e6,
             "step_large_error_dc_pct": large_dc, "step_first_error_ps": s["err"][0] * 1e12,
             "step_small_error_pct": small, "step_gain_fit": gain_fit, "step_fit_rms_ps": rms * 1e12,
             "step_fit_offset_ps": offset_fit * 1e12})
+    report({f"cpu_{name}_s": cpu for name, cpu in progress.cpu.items()})
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     mine = resource.getrusage(resource.RUSAGE_SELF)
-    report({"loop_cpu_s": used.ru_utime + used.ru_stime + mine.ru_utime + mine.ru_stime})
+    report({"loop_cpu_s": used.ru_utime + used.ru_stime + mine.ru_utime + mine.ru_stime,
+            "loop_wall_s": time.time() - wall0})
 
 
 if __name__ == "__main__":

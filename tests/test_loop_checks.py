@@ -1,6 +1,7 @@
 """Short tests of the loop bench's measurements (benches/loop.py): synthetic edge times with known
 counts, words, vc change and frequency; the count of a ring; the ring's fit; the filter's fit; the
 model-against-run comparison."""
+import math
 import pathlib
 import sys
 
@@ -285,21 +286,40 @@ def test_a_small_start_takes_the_floor_and_says_so():
     assert "floor" in how
 
 
-def test_plan_steps_the_reference_and_ends_after_an_edge():
-    plan = loop.settling_plan(15.858e-6)
-    assert plan.step_at == 1585 + loop.WINDOW_CYCLES + 1
-    assert plan.edges == plan.step_at + loop.SMALL_CYCLES + 1
+def test_release_plan_enables_in_order_and_ends_after_an_edge():
+    plan = loop.release_plan(15.858e-6, -1e-9, 200e-9)
+    assert plan.cp_en_at == loop.CP_EN_AT
+    assert plan.pfd_en_at == pytest.approx(loop.CP_EN_AT + 200e-9)
+    assert plan.first == pytest.approx(plan.pfd_en_at + loop.RELEASE_MARGIN)     # div leads: its edge first
+    assert plan.edges == 1585 + loop.WINDOW_CYCLES + 1
+    assert plan.edge(0) == pytest.approx(plan.first + 1e-9 - loop.INVERTER_DELAY)
+    assert plan.tstop - plan.edge(plan.edges - 1) == pytest.approx(12e-9, abs=1e-15)
+    assert plan.step_at is None
+
+
+def test_release_plan_with_ref_first_keeps_both_edges_after_pfd_en():
+    plan = loop.release_plan(10e-6, 1e-9, 300e-9)
+    assert plan.pfd_en_at == pytest.approx(loop.CP_EN_AT + 300e-9)
+    assert plan.first - 1e-9 == pytest.approx(plan.pfd_en_at + loop.RELEASE_MARGIN)  # ref leads: its edge first
+
+
+@pytest.mark.parametrize("error", [-4e-12, 9e-12])
+def test_in_lock_plan_steps_the_reference(error):
+    plan = loop.in_lock_plan(error)
+    assert plan.step_at == loop.OFFSET_CYCLES
+    assert plan.edges == loop.OFFSET_CYCLES + loop.SMALL_CYCLES + 1
+    assert plan.edge(0) == pytest.approx(loop.T_DIV0 - error - loop.INVERTER_DELAY)
     assert plan.edge(plan.step_at - 1) - plan.edge(plan.step_at - 2) == pytest.approx(loop.T_REF, abs=1e-15)
     assert plan.edge(plan.step_at) - plan.edge(plan.step_at - 1) == pytest.approx(loop.T_REF - 30e-12, abs=1e-15)
     assert plan.edge(plan.step_at + 1) - plan.edge(plan.step_at) == pytest.approx(loop.T_REF, abs=1e-15)
-    assert plan.tstop - plan.edge(plan.edges - 1) == pytest.approx(12e-9, abs=1e-15)
-    assert plan.edge(0) == pytest.approx(loop.T_DIV0 - 1e-9 - loop.INVERTER_DELAY)
+    assert min(plan.first, plan.first - error) - plan.pfd_en_at == pytest.approx(loop.RELEASE_MARGIN)
+    assert plan.cp_en_at is None
 
 
 def test_stepped_reference_in_ngspice(tmp_path):
-    """The two pulse sources in series give the plan's edges: the step's edge 30 ps early, every
-    later one too, and no edge lost or added."""
-    plan = loop.Plan(lead=1e-9, edges=8, step_at=4, step_s=30e-12)
+    """The two pulse sources in series give the plan's edges from the run's start: the step's
+    edge 30 ps early, every later one too, and no edge lost or added."""
+    plan = loop.Plan(first=25e-9, error=1e-9, edges=8, pfd_en_at=20e-9, step_at=4, step_s=30e-12)
     lines = [line for line in loop.stepped_reference(1.8, plan).splitlines() if line.startswith("v")]
     assert len(lines) == 2
     deck = "\n".join(["* stepped reference", *lines, "rload refsrc 0 1k",
@@ -307,9 +327,87 @@ def test_stepped_reference_in_ngspice(tmp_path):
     ngspice.run(deck, tmp_path, "r")
     t, v = ngspice.read_table(tmp_path / "r.txt", ["r"])["r"]
     falling = lock.rising_edges(t, 1.8 - v, 0.9, "ref")     # the source is inverted: its falls are ref's rises
-    expected = np.array([plan.edge(k) for k in range(9)]) + 25e-12
-    assert falling.size == 9
+    before = [plan.edge(0) - T for T in (2 * loop.T_REF, loop.T_REF)]
+    expected = np.array(before + [plan.edge(k) for k in range(9)]) + 25e-12
+    assert falling.size == expected.size
     assert np.allclose(falling, expected, atol=0.2e-12)
+
+
+def test_enable_sources_rise_once_stay_high_or_stay_low():
+    assert "pwl(0 0 2.010000e-07 0 2.010500e-07 1.8)" in loop.enable_source(1.8, "pfd_en", 201e-9)
+    assert "sky130_fd_sc_hd__buf_2" in loop.enable_source(1.8, "pfd_en", 201e-9)
+    assert loop.enable_source(1.8, "cp_en", None) == "v_cp_en cp_en 0 1.8"
+    assert loop.enable_source(1.8, "pfd_en", loop.NEVER) == "v_pfd_en pfd_en 0 0"
+
+
+def trapezoid(rise, fall=40e-12, period=10e-9, count=5, vdd=1.8, dt=1e-12):
+    """A clock with linear edges: 0-100% in RISE/0.8 up, FALL down."""
+    t = np.arange(0, count * period, dt)
+    phase = t % period
+    ramp = rise / 0.8
+    v = np.clip((phase - 1e-9) / ramp, 0, 1)
+    v = np.where(phase > 6e-9, np.clip(1 - (phase - 6e-9) / (fall / 0.8), 0, 1), v)
+    return t, v * vdd
+
+
+@pytest.mark.parametrize("rise", [66.7e-12, 133e-12])
+def test_rise_time_of_a_known_edge(rise):
+    at, times = loop.rise_times(*trapezoid(rise), 1.8)
+    assert times.size == 5
+    assert np.allclose(times, rise, atol=0.5e-12)
+    assert loop.median_rise_ps(trapezoid(rise), 1.8, 0.0) == pytest.approx(rise * 1e12, abs=0.5)
+
+
+def test_rise_time_reads_the_rising_edge_not_the_falling_one():
+    assert loop.median_rise_ps(trapezoid(100e-12, fall=30e-12), 1.8, 0.0) == pytest.approx(100, abs=0.5)
+    assert loop.median_rise_ps(trapezoid(30e-12, fall=100e-12), 1.8, 0.0) == pytest.approx(30, abs=0.5)
+
+
+@pytest.mark.parametrize("wave", [(np.array([0.0, 1e-9]), np.array([0.0, 0.5])), (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.8])),
+                                  (np.array([]), np.array([]))])
+def test_rise_time_of_a_missing_or_garbled_clock_fails(wave):
+    with pytest.raises(ValueError):
+        loop.median_rise_ps(wave, 1.8, 0.0)
+
+
+def test_rise_time_after_a_late_start_needs_edges():
+    with pytest.raises(ValueError):
+        loop.median_rise_ps(trapezoid(70e-12), 1.8, 45e-9)
+
+
+@pytest.mark.parametrize("value, reference, pct", [(66.7, 70.5, 5.39), (70.5, 66.7, 5.70), (140, 70, 100.0), (35, 70, 50.0)])
+def test_agreement_in_both_orders(value, reference, pct):
+    assert loop.agreement_pct(value, reference) == pytest.approx(pct, abs=0.01)
+
+
+@pytest.mark.parametrize("value", [math.nan, 0.0, -70.0])
+def test_agreement_of_a_missing_value_fails(value):
+    with pytest.raises(ValueError):
+        loop.agreement_pct(value, 70.0)
+    with pytest.raises(ValueError):
+        loop.agreement_pct(70.0, value)
+
+
+def test_release_gap_read_from_the_rtl(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module m #(\n    parameter int BIAS_SETTLE = 2000,  // ref cycles after pd\n"
+                   "    parameter int PFD_GAP = 25,  // ref cycles from cp_en to pfd_en\n) ();\nendmodule\n")
+    gap, how = loop.release_gap(rtl)
+    assert gap == pytest.approx(250e-9)
+    assert "PFD_GAP" in how
+
+
+def test_release_gap_without_a_parameter_is_the_default_and_says_so(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("module m #(parameter int BIAS_SETTLE = 2000) ();\nendmodule\n")
+    gap, how = loop.release_gap(rtl)
+    assert gap == loop.RELEASE_GAP_DEFAULT
+    assert "no gap parameter" in how
+
+
+def test_release_gap_of_a_missing_rtl_fails(tmp_path):
+    with pytest.raises(OSError):
+        loop.release_gap(tmp_path / "none.sv")
 
 
 def step_run(gain, step_s=30e-12, offset=-9e-12, tail=20e-12, noise=0.2e-12, window=100, after=400):
@@ -367,6 +465,15 @@ def test_static_offset_where_the_run_comes_to_rest(final):
     assert r["static_offset_ps"] == pytest.approx(final * 1e12, abs=0.01)
     assert r["static_offset_fit_rms_ps"] < 0.01
     assert r["static_offset_mean_ps"] == pytest.approx(np.mean(err[-101:]) * 1e12)
+
+
+@pytest.mark.parametrize("slope", [-2e-12, 3e-12])
+def test_static_offset_drift_over_the_last_hundred_cycles(slope):
+    t, err = offset_run(5e-12, start=5e-12)
+    assert loop.offset_figures(t, err, MODEL)["static_offset_drift_ps"] == pytest.approx(0, abs=1e-6)
+    err = err + slope * (t - t[0]) / 1e-6          # ps a microsecond: the last 100 cycles span 1 us
+    r = loop.offset_figures(t, err, MODEL)
+    assert r["static_offset_drift_ps"] == pytest.approx(slope * 1e12, abs=0.1)
 
 
 @pytest.mark.parametrize("err", [np.full(60, -1e-11), np.array([np.nan] * 201)])
