@@ -3,7 +3,7 @@ SHELL := bash
 PY    ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps cosim rtl-test pytest test signoff loop plots clean crossings
+.PHONY: all deps cosim rtl-test pytest test signoff loop plot-lock plots clean crossings
 
 all: deps cosim
 
@@ -25,10 +25,20 @@ signoff: all
 
 test: all pytest rtl-test signoff
 
-# The main job: the transistor loop at typical, its lock figures and the lock transient plot.
+# The main job: the transistor loop at typical, its lock figures and the lock transient plot
+# (build/plots). signoff sim keeps the bench's output in its run folder, so the run's progress
+# lines are followed from there as they are written.
+LOOP_RUN := build/signoff/citrell.sim.loop/spec/loop/tt
 loop: all
-	signoff sim signoff/citrell.toml loop --corner tt
-	$(PY) doc/plots/make_plots.py lock build/signoff/citrell.sim.loop/spec/loop/tt
+	mkdir -p build/plots
+	signoff sim signoff/citrell.toml loop --corner tt & sim=$$!; \
+	  tail -n +1 -F --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null & \
+	  wait $$sim
+	$(PY) doc/plots/make_plots.py lock $(LOOP_RUN) "loop bench, tt" build/plots/lock_transient.png
+
+# The committed lock transient plot, from the last `make loop` run.
+plot-lock:
+	$(PY) doc/plots/make_plots.py lock $(LOOP_RUN) "loop bench, tt" doc/plots/lock_transient.png
 
 plots:
 	$(PY) doc/plots/make_plots.py ring build/signoff/citrell.sim.ring/spec/ring/tt

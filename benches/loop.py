@@ -1,9 +1,11 @@
 """Loop bench: Citrell's closed loop at the corner signoff gives, on the codes that calibration
-picks, as the specification's composite (Check), and the model against it.
+picks and the trim it finds in lock, as the specification's composite (Check), and the model
+against it.
 
-The whole transistor loop settling from a 1 ns phase error costs far more than 30 minutes a
-corner (measured: doc/loop-cost.md), so this bench runs the composite that the specification
-puts in its place, and names the run of each figure:
+The whole transistor loop settling from a phase error costs far more than 30 minutes a corner
+(measured: doc/loop-cost.md), so this bench runs the composite that the specification puts in
+its place, and names the run of each figure. Every phase error is t_div - t_ref at the PFD's
+pins (positive: div later, ref leads).
 
   1. calibration (schematic): the whole IP open loop (PFD off, pump on, filter preset on, the
      divider at n = 10), one 65 ns transient for each band that model/calibration.py's band
@@ -12,12 +14,17 @@ puts in its place, and names the run of each figure:
      down. The frequency is read over 55-65 ns, once the bias's vtune loop has settled from the
      kick of the ring's start (a ring that still moves by more than RING_DRIFT_MAX from 40-50 ns
      fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco
-     count at the low and high presets (4096 cycles), then the pump range code for that Kvco. Trim stays 0: the trim in lock is the logic's next
-     step. f(vc) through the three presets' measured vc as a quadratic gives the locked
-     control voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
-  2. the pump's current at the chosen code with vcp at vc_lock (operating points of the
-     transistor bias and pump), and the filter's R1, C1, C2, R3, C3 as netlisted, fitted to its
-     small-signal impedance at vc_lock (AC, 3 kHz-30 MHz).
+     count at the low and high presets (4096 cycles), then the pump range code for that Kvco.
+     f(vc) through the three presets' measured vc as a quadratic gives the locked control
+     voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
+  2. the trim (schematic): the pump bench's trim in lock (benches/pump.py trim_in_lock,
+     citrell_trim's algorithm on the order output) at the calibrated pump code with vcp held at
+     vc_lock: cal_trim, and that code's lock point, pump_lock_point_ps. Every later run is on
+     that code. Then the pump's current at the code with vcp at vc_lock and the bias block's
+     vpreset at the centre preset (operating points), the filter's R1, C1, C2, R3, C3 as
+     netlisted, fitted to its small-signal impedance at vc_lock (AC, 3 kHz-30 MHz), and the
+     pump's gain near lock at the code (pump.near_lock_gain: the charge a second of phase error
+     over -10..+10 ps), icp_near_lock_ua and icp_gain_ratio against the DC current.
   3. transistors alone, started in lock (schematic), twice: spread off (n = 10) and spread on
      (n from rtl/citrell_mash.sv co-simulated in Icarus by d_cosim, through kit buffer cells,
      changing from cycle to cycle; its ten cycles start SPREAD_SKIP cycles later, past the
@@ -26,52 +33,60 @@ puts in its place, and names the run of each figure:
      the start and the PFD 3 ns before the first compared edge (the first divided edge after
      TR_FIRST, once the ring's start has settled, found by an open probe run), the reference
      TR_LEAD ahead of the divided edge, ten reference cycles with the loop closed. Each divided
-     cycle's count of output edges must equal the word at the divider's pins at the edge that starts it:
-     tr_count_errors over both runs; tr_words_excursion_on, the spread-on words' walk against
-     the modulator's ratio (printed, no row); tr_dvc_mv (the change of vc, positive when the correction
-     has the right sign, since ref leads), tr_fout_mhz and power_mw from the spread-off run.
+     cycle's count of output edges must equal the word at the divider's pins at the edge that
+     starts it: tr_count_errors over both runs; tr_words_excursion_on, the spread-on words' walk
+     against the modulator's ratio (printed, no row); tr_dvc_mv (the change of vc, positive
+     when the correction has the right sign, since ref leads), tr_fout_mhz and power_mw from
+     the spread-off run; tr_div_rise_ps, the divider's 10-90% rise time at the PFD's pin.
   4. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level
      shifter and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, f(vc) of
-     step 1); the filter preset DF_START of output away from vc_lock (a frequency error at the
-     start, review D15) and the reference 1 ns ahead. It runs settle_run_us (1.15 x the time
-     after which the model on the pump's DC current stays within 50 ps, plus 1 us, at least
-     SETTLE_FLOOR; a run that would pass SETTLE_MAX fails), then a 100-cycle lock window, then
-     the small step: from the next reference edge on, ref leads by SMALL_STEP more with no
-     frequency error, and SMALL_CYCLES of its settling. The record ends RECORD_END after a
-     reference edge, so the last compared edge always has its divided edge after it.
-     lock_phase_ps, lock_phase_mean_ps and lock_freq_mhz come from the window before the step
-     (model/lock.py); settle_ns, settle_freq_ok. At reltol 3e-4: against 1e-4 at tt its phase
-     errors differ by at most 7 ps and it costs 15% less; at the default 1e-3 the pump's charge a
-     cycle against phase is a staircase that stalled the loop (doc/failures.md). The largest
-     step is TMAX_PHASE: the PFD's and pump's edges set the steps, and the reference's
+     step 1), started as the logic releases the loop: every filter node at the centre preset
+     (vpreset at the operating point), so the ring starts at the band search's own miss there
+     (settle_df_start_mhz); cp_en rises through a kit buffer at CP_EN_AT and pfd_en the
+     sequencer's gap later (its parameter read from rtl/citrell_seq.sv, else
+     RELEASE_GAP_DEFAULT); the reference PHASE_STEP from the first compared divided edge, on the
+     side to which the miss pushes the phase, so that the two add. The release can come at any
+     phase of the reference; 1 ns keeps the PFD in its linear range and the large step
+     comparable with the model. The run lasts settle_run_us (1.15 x the time after which the
+     model on the pump's DC current stays within 50 ps, plus 1 us, at least SETTLE_FLOOR; a run
+     that would pass SETTLE_MAX fails, never clipped), then a 100-cycle lock window; the record
+     ends RECORD_END after a reference edge, so the last compared edge always has its divided
+     edge after it. lock_phase_ps, lock_phase_mean_ps and lock_freq_mhz come from that window
+     (model/lock.py); settle_ns, settle_freq_ok. At reltol 3e-4: at the default 1e-3 the pump's
+     charge a cycle against phase is a staircase that stalled the loop (doc/failures.md). The
+     largest step is TMAX_PHASE: the PFD's and pump's edges set the steps, and the reference's
      breakpoints cover the divided edge near lock; while the model's error is over GUARD_BOUND
      (settle_guard_us) the phase model's step guard covers it (doc/loop-cost.md).
-  5. the pump's gain near lock at the calibrated code (benches/pump.py near_lock_gain: the
-     charge a second of phase error over -10..+10 ps), icp_near_lock_ua, and its ratio to the
-     pump's DC current, icp_gain_ratio; then the composite started in lock (the filter at
-     vc_lock, the reference on the divided edge) for OFFSET_CYCLES: static_offset_ps, where the
-     model's response to the pump's offset (a reference step for the loop), fitted to the run,
-     comes to rest, with its rms residual; static_offset_mean_ps, the mean over the last 100
-     cycles, which still holds part of the response's slow tail.
-  6. the model (model/step.py) built from steps 1, 2 and 5 (Kvco at vc_lock, the pump's gain
-     near lock, the fitted filter) against the settling run, twice. The 1 ns step with the
-     frequency error, from the run's first phase error to the window's end:
-     step_large_error_pct, the largest difference of the trajectories as a share of the step
-     (step_large_error_dc_pct on the DC current). The small step, from the window on: the
+  5. started in lock (composite, reltol 1e-4 and chgtol 1e-16, where the static offset is
+     converged): an open probe (the PFD off, PROBE_EDGES cycles) reads the phase error that the
+     timing gives with none asked for, so that the run can start at the predicted lock point:
+     the filter at vc_lock, the reference pump_lock_point_ps ahead of the divided edge. After
+     OFFSET_CYCLES the reference leads by SMALL_STEP more, with no frequency error, for
+     SMALL_CYCLES. Before the step: static_offset_ps, where the model's response to the
+     offset, fitted to the run, comes to rest, with its rms residual; static_offset_mean_ps and
+     static_offset_drift_ps over the last 100 cycles; trim_agreement_ps, its distance from the
+     pump bench's lock point; div_rise_composite_ps against tr_div_rise_ps.
+  6. the model (model/step.py) built from steps 1 and 2 (Kvco at vc_lock, the pump's gain near
+     lock, the fitted filter) against the composite, twice. The large step, the settling run
+     from its first compared edge to the window's end: step_large_error_pct, the largest
+     difference of the trajectories as a share of the first error (step_large_error_dc_pct on
+     the DC current). The small step, the run started in lock from 100 cycles before it: the
      model's response about a static offset and a tail on its slowest pole, both fitted:
      step_small_error_pct, the largest difference after the step as a share of it;
      step_gain_fit, the multiplier on the DC current that fits the run best, and
      step_fit_rms_ps, its rms residual; step_fit_offset_ps, the offset of the model's fit.
      step_error_pct is the worse of the two cases.
 
-Ring, transistor and composite runs use KLU (ff_cold, the settling run's first 1.5 us: phase
-errors within 2 ps of the default solver's, 35% less CPU). The settling run goes side by side
-with the pump near lock, the transistor runs and the run started in lock, which go one after
-the other (two ngspice processes, one thread each), when two of the bench's cores sat idle just
+Each ngspice run prints its start and its end with its simulated span and CPU seconds as it
+happens (cpu_<run>_s: from the finished process for the runs made one at a time, from the log's
+analysis time for those side by side). Ring, transistor and composite runs use KLU (ff_cold,
+the settling run's first 1.5 us: phase errors within 2 ps of the default solver's, 35% less
+CPU). The settling run and then the transistor runs go side by side with the run started in
+lock (two ngspice processes, one thread each), when two of the bench's cores sat idle just
 before (model/ngspice.py idle_cores), else everything runs in turn (CITRELL_LOOP_JOBS=N sets
 it). The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its recorded
-results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails
-or calibration fails.
+results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails or
+calibration fails.
 """
 import concurrent.futures
 import dataclasses

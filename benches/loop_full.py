@@ -5,7 +5,8 @@ error, spread off, at the corner signoff gives (`make loop-full`, or
 It costs far more than the 30 minutes a corner that CI gives a bench, so CI runs the
 specification's composite (benches/loop.py) and this run's results are recorded in
 doc/loop-cost.md, failures too. Same deck and codes as the loop bench's transistor runs: the
-calibration's band, Kvco count and pump range on the transistor ring (trim 0), the divided edges
+calibration's band, Kvco count and pump range on the transistor ring, the pump bench's trim in
+lock at that code and vc (as the loop bench), the divided edges
 found open loop, then the closed loop from the filter preset at the locked voltage with the
 reference 1 ns ahead of the first divided edge after the ring's start has settled (loop.TR_FIRST),
 run for 25 us and 100 more reference cycles, the record ending 12 ns after a reference edge.
@@ -28,9 +29,11 @@ def main():
     folder = c["dir"] / "loop_full"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = c["vdd"]
-    cal = loop.calibrate(c, folder / "ring")
+    progress = loop.Progress()
+    cal = loop.calibrate(c, folder / "ring", progress)
+    cal["trim"] = progress.serial("trim", lambda: loop.trim_code(c, folder / "trim", cal))[0]
     vc = cal["fit"]["vc_lock"]
-    first, _ = loop.divided_edge(c, folder / "probe", cal, vc)
+    first, _ = loop.divided_edge(c, folder / "probe", cal, vc, progress)
     ref_delay = (first - loop.PHASE_STEP) % loop.T_REF
     pfd_en_at = first - loop.PHASE_STEP - 3e-9
     edges = math.ceil((first + SETTLE + loop.WINDOW_CYCLES * loop.T_REF - ref_delay) / loop.T_REF)

@@ -1,7 +1,7 @@
 """Make the documentation's plots from a bench run (small PNGs, committed with this generator).
 
     python3 doc/plots/make_plots.py ring RUN_FOLDER [RUN_NAME]  # ring tuning curves, RUN_FOLDER/tuning.csv
-    python3 doc/plots/make_plots.py lock RUN_FOLDER [RUN_NAME]  # lock transient, the settling run's waves
+    python3 doc/plots/make_plots.py lock RUN_FOLDER [RUN_NAME [OUT]]  # lock transient, the settling run's waves
     python3 doc/plots/make_plots.py tuning RUN_FOLDER [RUN_NAME]  # model bench: tuning_T.csv at -40, 27, 125 C
     python3 doc/plots/make_plots.py noise RUN_FOLDER [RUN_NAME]   # model bench: pn_sources.csv
 
@@ -43,16 +43,18 @@ def ring(run, label):
     fig.savefig(HERE / "ring_tuning.png")
 
 
-def lock_transient(run, label):
-    """The settling run's phase error and vc: the loop bench's composite (loop/settle.txt), or the
-    whole-transistor run (loop_full/wave.txt) when RUN is a loop_full run."""
+def lock_transient(run, label, out=None):
+    """The settling run's phase error and vc: the loop bench's composite (loop/settle/settle.txt),
+    or the whole-transistor run (loop_full/wave.txt) when RUN is a loop_full run. Written to OUT,
+    else beside this script."""
     if (run / "loop_full/wave.txt").exists():
         waves = ngspice.read_table(run / "loop_full/wave.txt", ["ref", "div", "out", "vc"])
         what, name = "whole loop on transistors (make loop-full)", "lock_transient_full.png"
+        start = "from a 1 ns phase error"
     else:
-        settle = next(p for p in (run / "loop/settle/settle.txt", run / "loop/settle.txt") if p.exists())
-        waves = ngspice.read_table(settle, ["ref", "div", "vc"])
+        waves = ngspice.read_table(run / "loop/settle/settle.txt", ["ref", "div", "vc"])
         what, name = "composite: transistor PFD, pump, filter, bias; ring and divider as their phase", "lock_transient.png"
+        start = "as the logic releases the loop (centre preset, cp_en then pfd_en, trimmed code)"
     vdd = float(np.max(waves["ref"][1]))
     ref = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
     div = lock.rising_edges(*waves["div"], vdd / 2, "div")
@@ -70,9 +72,9 @@ def lock_transient(run, label):
     b.set_ylabel("vc (V)")
     b.set_xlabel("time (us)")
     b.grid(alpha=0.3)
-    a.set_title(f"Lock from a 1 ns phase error (the composite also starts 1 MHz off), spread off, schematic\n{what}\nrun: loop bench, {label}", fontsize=7)
+    a.set_title(f"Lock {start}, spread off, schematic\n{what}\nrun: {label}", fontsize=7)
     fig.tight_layout()
-    fig.savefig(HERE / name)
+    fig.savefig(pathlib.Path(out) if out else HERE / name)
 
 
 def model_file(run, name):
@@ -174,4 +176,7 @@ def noise_plot(run, label):
 if __name__ == "__main__":
     kind, folder = sys.argv[1], pathlib.Path(sys.argv[2])
     label = sys.argv[3] if len(sys.argv) > 3 else str(folder)
-    {"ring": ring, "lock": lock_transient, "tuning": tuning, "noise": noise_plot}[kind](folder, label)
+    if kind == "lock":
+        lock_transient(folder, label, sys.argv[4] if len(sys.argv) > 4 else None)
+    else:
+        {"ring": ring, "tuning": tuning, "noise": noise_plot}[kind](folder, label)
