@@ -43,8 +43,8 @@ pins (positive: div later, ref leads).
      step 1), started as the logic releases the loop: every filter node at the centre preset
      (vpreset at the operating point), so the ring starts at the band search's own miss there
      (settle_df_start_mhz); cp_en rises through a kit buffer at CP_EN_AT and pfd_en the
-     sequencer's gap later (its parameter read from rtl/citrell_seq.sv, else
-     RELEASE_GAP_DEFAULT); the reference PHASE_STEP from the first compared divided edge, on the
+     sequencer's gap later (its parameter PUMP_SETTLE, read from
+     rtl/citrell_seq.sv at run time); the reference PHASE_STEP from the first compared divided edge, on the
      side to which the miss pushes the phase, so that the two add. The release can come at any
      phase of the reference; 1 ns keeps the PFD in its linear range and the large step
      comparable with the model. The run lasts settle_run_us (1.15 x the time after which the
@@ -112,7 +112,6 @@ T_REF = 10e-9            # 100 MHz reference
 N_RATIO = 10             # spread off: n = 10 constant
 PHASE_STEP = 1e-9        # the settling run's phase error at its first compared edge
 CP_EN_AT = 1e-9          # the release: cp_en rises here, pfd_en the sequencer's gap later
-RELEASE_GAP_DEFAULT = 200e-9
 RELEASE_MARGIN = 3e-9    # pfd_en rises this long before the first compared edge
 NEVER = math.inf
 TR_LEAD = 400e-12        # transistor runs: ref leads by 400 ps, so UP must win and vc rise
@@ -999,21 +998,11 @@ def trim_code(c, folder, cal):
     return found["trim"], -found["spo_trimmed_ps"] * 1e-12, found["cycles"]
 
 
-RELEASE_GAP = re.compile(r"(?m)^\s*parameter\s+int\s+(PFD_\w+)\s*=\s*(\d+)\s*,?\s*//.*ref cycles")
-
-
-def release_gap(path=ROOT / "rtl/citrell_seq.sv"):
-    """pfd_en's delay after cp_en (s) as the sequencer releases the loop: its parameter in
-    reference cycles from the RTL, else RELEASE_GAP_DEFAULT when the RTL has none; (gap, what
-    set it)."""
-    text = pathlib.Path(path).read_text()
-    found = RELEASE_GAP.findall(text)
-    if len(found) > 1:
-        raise ngspice.SimulationFailed(f"{path}: more than one pfd_en gap parameter: {found}")
-    if found:
-        name, cycles = found[0]
-        return int(cycles) * T_REF, f"{name} = {cycles} reference cycles ({path.name})"
-    return RELEASE_GAP_DEFAULT, f"{RELEASE_GAP_DEFAULT * 1e9:g} ns (the RTL has no gap parameter; it raises both in one cycle)"
+def release_gap(rtl=calibration.RTL):
+    """pfd_en's delay after cp_en (s) as the sequencer releases the loop, from its parameter in
+    the RTL (model/calibration.py release_timing); (gap, what set it)."""
+    _, cycles = calibration.release_timing(rtl)
+    return cycles * T_REF, f"PUMP_SETTLE = {cycles} reference cycles in citrell_seq"
 
 
 class Progress:

@@ -389,25 +389,26 @@ def test_agreement_of_a_missing_value_fails(value):
 
 
 def test_release_gap_read_from_the_rtl(tmp_path):
-    rtl = tmp_path / "seq.sv"
-    rtl.write_text("module m #(\n    parameter int BIAS_SETTLE = 2000,  // ref cycles after pd\n"
-                   "    parameter int PFD_GAP = 25,  // ref cycles from cp_en to pfd_en\n) ();\nendmodule\n")
-    gap, how = loop.release_gap(rtl)
+    (tmp_path / "citrell_seq.sv").write_text("module citrell_seq #(\n    parameter int BIAS_SETTLE = 2000,  // ref cycles\n"
+                                             "    parameter int PUMP_SETTLE   = 25,    // ref cycles from cp_en to pfd_en\n) ();\nendmodule\n")
+    (tmp_path / "citrell_logic.sv").write_text("module citrell_logic #(\n    parameter int PRESET_HOLD = 2560  // ref cycles\n) ();\nendmodule\n")
+    gap, how = loop.release_gap(tmp_path)
     assert gap == pytest.approx(250e-9)
-    assert "PFD_GAP" in how
+    assert "PUMP_SETTLE = 25" in how
 
 
-def test_release_gap_without_a_parameter_is_the_default_and_says_so(tmp_path):
-    rtl = tmp_path / "seq.sv"
-    rtl.write_text("module m #(parameter int BIAS_SETTLE = 2000) ();\nendmodule\n")
-    gap, how = loop.release_gap(rtl)
-    assert gap == loop.RELEASE_GAP_DEFAULT
-    assert "no gap parameter" in how
+def test_release_gap_of_the_project_rtl():
+    gap, _ = loop.release_gap()
+    assert 200e-9 <= gap <= 1e-6
 
 
-def test_release_gap_of_a_missing_rtl_fails(tmp_path):
-    with pytest.raises(OSError):
-        loop.release_gap(tmp_path / "none.sv")
+@pytest.mark.parametrize("seq", ["module citrell_seq #(parameter int BIAS_SETTLE = 2000) ();\nendmodule\n", None])
+def test_release_gap_without_its_parameter_or_file_fails(tmp_path, seq):
+    (tmp_path / "citrell_logic.sv").write_text("module citrell_logic #(\n    parameter int PRESET_HOLD = 2560\n) ();\nendmodule\n")
+    if seq is not None:
+        (tmp_path / "citrell_seq.sv").write_text(seq)
+    with pytest.raises((ValueError, OSError)):
+        loop.release_gap(tmp_path)
 
 
 def step_run(gain, step_s=30e-12, offset=-9e-12, tail=20e-12, noise=0.2e-12, window=100, after=400):
