@@ -16,7 +16,9 @@ pins (positive: div later, ref leads).
      fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco
      count at the low and high presets (4096 cycles), then the pump range code for that Kvco.
      f(vc) through the three presets' measured vc as a quadratic gives the locked control
-     voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v).
+     voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v). The divider's clock
+     (clk_div) on the chosen band at the centre preset gives div_clock_rise_ps, its 10-90% rise,
+     to which the phase model's output edge is fitted.
   2. the trim (schematic): the pump bench's trim in lock (benches/pump.py trim_in_lock,
      citrell_trim's algorithm on the order output) at the calibrated pump code with vcp held at
      vc_lock: cal_trim, and that code's lock point, pump_lock_point_ps. Every later run is on
@@ -29,19 +31,23 @@ pins (positive: div later, ref leads).
      (n from rtl/citrell_mash.sv co-simulated in Icarus by d_cosim, through kit buffer cells,
      changing from cycle to cycle; its ten cycles start SPREAD_SKIP cycles later, past the
      modulator's first words of 10). Every analog block as transistors (cells/citrell.spice),
-     the reference through a kit inverter; the filter preset to vc_lock, the pump enabled from
-     the start and the PFD 3 ns before the first compared edge (the first divided edge after
+     the reference from the front (benches/front.py), a clock buffer's input on div; the filter
+     preset to vc_lock, the pump enabled from the start and the PFD 3 ns before the first
+     compared edge (the first divided edge after
      TR_FIRST, once the ring's start has settled, found by an open probe run), the reference
      TR_LEAD ahead of the divided edge, ten reference cycles with the loop closed. Each divided
      cycle's count of output edges must equal the word at the divider's pins at the edge that
      starts it: tr_count_errors over both runs; tr_words_excursion_on, the spread-on words' walk
      against the modulator's ratio (printed, no row); tr_dvc_mv (the change of vc, positive
      when the correction has the right sign, since ref leads), tr_fout_mhz and power_mw from
-     the spread-off run; tr_div_rise_ps, the divider's 10-90% rise time at the PFD's pin.
+     the spread-off run; tr_div_rise_ps, the divider's 10-90% rise time at the PFD's pin, and
+     tr_div_clock_rise_ps, its clock's.
   4. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level
      shifter and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, f(vc) of
-     step 1), started as the logic releases the loop: every filter node at the centre preset
-     (vpreset at the operating point), so the ring starts at the band search's own miss there
+     step 1) clocking a copy of the divider's output stage and its loads (the front's div
+     stage), the reference from the front; started as the logic releases the loop: every filter
+     node at the centre preset (vpreset at the operating point), so the ring starts at the band
+     search's own miss there
      (settle_df_start_mhz); cp_en rises through a kit buffer at CP_EN_AT and pfd_en the
      sequencer's gap later (its parameter PUMP_SETTLE, read from
      rtl/citrell_seq.sv at run time); the reference PHASE_STEP from the first compared divided edge, on the
@@ -65,7 +71,8 @@ pins (positive: div later, ref leads).
      SMALL_CYCLES. Before the step: static_offset_ps, where the model's response to the
      offset, fitted to the run, comes to rest, with its rms residual; static_offset_mean_ps and
      static_offset_drift_ps over the last 100 cycles; trim_agreement_ps, its distance from the
-     pump bench's lock point; div_rise_composite_ps against tr_div_rise_ps.
+     pump bench's lock point; div_rise_composite_ps against tr_div_rise_ps at div's pin, and
+     model_clock_rise_ps, the phase model's edge into the stage, against tr_div_clock_rise_ps.
   6. the model (model/step.py) built from steps 1 and 2 (Kvco at vc_lock, the pump's gain near
      lock, the fitted filter) against the composite, twice. The large step, the settling run
      from its first compared edge to the window's end: step_large_error_pct, the largest
@@ -103,6 +110,7 @@ from scipy import optimize
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import front  # noqa: E402
 import pump  # noqa: E402
 from model import calibration, lock, ngspice, step  # noqa: E402
 from model.loop import NOMINAL, Filter, Loop  # noqa: E402
@@ -127,8 +135,8 @@ OFFSET_CYCLES = 200      # the composite started in lock, for the static offset,
 PROBE_EDGES = 3          # the open probe that places the run started in lock
 RECORD_END = 12e-9       # a composite record ends this long after a reference edge at the source
 T_DIV0 = 25e-9           # the phase model's first rising divided edge
-INVERTER_DELAY = 60e-12  # kit inverter: about 60 ps to its 50% point
-DIV_DELAY = 0.0          # the phase model's edge to the PFD's pin, as placed (the probe measures it)
+REF_DELAY = 0.0          # ref's source to its pin, and the phase model's edge to div's pin,
+DIV_DELAY = 0.0          # as placed; the open probe measures what they are
 TSTEP = 20e-12           # trap, 50 steps a VCO period at 1 GHz (transistor ring)
 TMAX_PHASE = 300e-12     # composite: no 1 GHz node; the PFD's and pump's edges set the steps
 GUARD_BOUND = 300e-12    # the divided edge's step guard stays on until the model is within this
@@ -168,8 +176,11 @@ def codes(vdd, band, icp, trim=0, psel="centre", preset_en=0):
     return "\n".join(f"v_{name} {name} 0 {vdd * level:.4f}" for name, level in levels.items())
 
 
+KIT = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_1"]
+
+
 def header(c, folder, code_text, extra="", kit=True):
-    kit_line = f".include {ngspice.kit_cells(['sky130_fd_sc_hd__inv_2', 'sky130_fd_sc_hd__buf_2'], folder)}" if kit else ""
+    kit_line = f".include {ngspice.kit_cells(KIT, folder)}" if kit else ""
     return f""".include {c['header']}
 .include {c['netlist']}
 .include {ROOT / 'cells/citrell.spice'}
@@ -182,12 +193,18 @@ vdd_io vio 0 {c['vdd']}
 """
 
 
-def reference(vdd, delay):
-    """The reference: 50 ps edges behind 100 ohm into a kit inverter (inverted at the source)."""
-    return f"""vref refsrc 0 pulse({vdd} 0 {delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})
-rref refsrc refin 100
-xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
-"""
+def first_crossing(at):
+    """The first time AT + k T_REF (k any integer) at which a front edge that starts at or after
+    t = 0 can cross vdd/2."""
+    start = at % T_REF
+    return start + T_REF if start < front.ramp(front.REF_EDGE_PS) else start
+
+
+def reference(vdd, at):
+    """The reference from the front (benches/front.py): its source crosses vdd/2 at AT + k T_REF,
+    through the front's source resistance into the IP's ref pin (refc)."""
+    return (f"v_ref refs 0 {front.pulse(vdd, first_crossing(at) - T_REF / 2, front.REF_EDGE_PS)}\n"
+            f"r_ref refs refc {front.SOURCE_OHMS}")
 
 
 def step_source(vdd, name, at):
@@ -242,6 +259,7 @@ class Ring:
         self.progress = progress
         self.runs = {}
         self.drifts = []
+        self.clock_rise_ps = {}
         self.cpu_s = 0.0
 
     def deck(self, band, preset):
@@ -269,7 +287,7 @@ meas tran vc_v avg v(vc) from={RING_SETTLED:.3e} to={RING_STOP:.3e}
 meas tran vpre_v avg v(xdut.vpreset) from={RING_SETTLED:.3e} to={RING_STOP:.3e}
 rusage time
 set numdgt=15
-wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
+wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out) v(xdut.clk_div)
 .endc
 .end
 """
@@ -286,8 +304,10 @@ wrdata {self.folder}/{self.name(band, preset)}.txt v(clk_out)
             self.cpu_s += analysis_cpu_s(log)
             if abs(v["vc_v"] - v["vpre_v"]) > 5e-3 or not 0.3 <= v["vc_v"] <= 1.5:
                 raise ngspice.SimulationFailed(f"band {band}, preset {preset}: vc {v['vc_v']:.4f} V against vpreset {v['vpre_v']:.4f} V")
-            f, drift = settled_frequency(*ngspice.read_table(self.folder / f"{name}.txt", ["out"])["out"], self.c["vdd"])
+            waves = ngspice.read_table(self.folder / f"{name}.txt", ["out", "clk"])
+            f, drift = settled_frequency(*waves["out"], self.c["vdd"])
             self.runs[key] = (f, v["vc_v"])
+            self.clock_rise_ps[key] = median_rise_ps(waves["clk"], self.c["vdd"], RING_SETTLED)
             self.drifts.append(drift)
             print(f"ring band {band} preset {preset}: {f / 1e6:.3f} MHz at vc {v['vc_v']:.4f} V, "
                   f"{drift:+.3f}% from {RING_EARLY[0] * 1e9:g}-{RING_EARLY[1] * 1e9:g} ns (schematic)", flush=True)
@@ -381,7 +401,10 @@ def calibrate(c, folder, progress):
         "vc_lock_v": fit["vc_lock"],
         "kvco_mhz_per_v": fit["kvco"] / 1e6,
     })
-    return {"band": band.band, "icp": icp, "trim": None, "fit": fit}
+    clock = ring.clock_rise_ps[(band.band, "centre")]
+    print(f"divider clock (clk_div) on band {band.band} at the centre preset: {clock:.1f} ps 10-90% (schematic)", flush=True)
+    report({"div_clock_rise_ps": clock})
+    return {"band": band.band, "icp": icp, "trim": None, "fit": fit, "clock_ps": clock}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -509,6 +532,7 @@ xdut vdda 0 refc en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
 + n3 n2 n1 n0 div clk_out vc order busy citrell
 cload clk_out 0 20f   $ the PHY's clock input and its route
+xdivload div 0 0 vio vio div_logic sky130_fd_sc_hd__clkbuf_1   $ the logic's input on div
 
 * filter preset to the locked voltage (review R7), ring started off balance
 .ic v(xdut.vcp)={vc0:.5f} v(xdut.xlpf.n1)={vc0:.5f} v(vc)={vc0:.5f}
@@ -517,10 +541,10 @@ cload clk_out 0 20f   $ the PHY's clock input and its route
 .control
 set num_threads=1
 option method=trap klu
-save v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0) i(vdd_ip)
+save v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0) v(xdut.clk_div) i(vdd_ip)
 tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 set numdgt=15
-wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0)
+wrdata {folder}/wave.txt v(refc) v(div) v(clk_out) v(vc) v(n3) v(n2) v(n1) v(n0) v(xdut.clk_div)
 meas tran i_ip avg i(vdd_ip) from={max(tstop - window * T_REF, 0):.6e} to={tstop:.6e}
 rusage time
 .endc
@@ -528,7 +552,7 @@ rusage time
 """
 
 
-WAVES = ["ref", "div", "out", "vc", "n3", "n2", "n1", "n0"]
+WAVES = ["ref", "div", "out", "vc", "n3", "n2", "n1", "n0", "clk"]
 
 
 def link_cosim(folder):
@@ -635,6 +659,7 @@ def transistor_run(c, folder, cal, vc0, first, spread, progress, skip=0):
     r = transistor_checks(div, out, waves["vc"], start_at, ratios=words)
     r |= {"words": words, "power_mw": -values["i_ip"] * vdd * 1e3, "sim_ns": tstop * 1e9,
           "div_rise_ps": median_rise_ps(waves["div"], vdd, first - T_REF / 2),
+          "clock_rise_ps": median_rise_ps(waves["clk"], vdd, first - T_REF / 2),
           "wall_s_per_ref_cycle": wall / (tstop / T_REF), "cpu_s": analysis_cpu_s(log)}
     return r
 
@@ -666,6 +691,7 @@ def transistors(c, folder, cal, vc0, progress):
         "tr_off_cpu_s": off["cpu_s"],
         "tr_on_cpu_s": on["cpu_s"],
         "tr_div_rise_ps": off["div_rise_ps"],
+        "tr_div_clock_rise_ps": off["clock_rise_ps"],
     }
 
 
@@ -689,7 +715,7 @@ class Plan:
     step_at: int | None = None
     step_s: float = 0.0
     guard_until: float = 0.0
-    ref_delay: float = INVERTER_DELAY
+    ref_delay: float = REF_DELAY
 
     @property
     def delay(self):
@@ -718,7 +744,7 @@ def release_plan(settle, error, gap, guard=0.0, window=WINDOW_CYCLES):
                 guard_until=first + guard)
 
 
-def in_lock_plan(error, ref_delay=INVERTER_DELAY, offset=OFFSET_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
+def in_lock_plan(error, ref_delay=REF_DELAY, offset=OFFSET_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
     """The run started in lock: the reference placed ERROR ahead of the divided edge at the pins
     (the pump bench's lock point), OFFSET cycles, then the small step at the next edge and SMALL
     cycles of its settling. The pump runs from the start and pfd_en rises RELEASE_MARGIN before
@@ -729,26 +755,25 @@ def in_lock_plan(error, ref_delay=INVERTER_DELAY, offset=OFFSET_CYCLES, small=SM
                 step_s=step_s, ref_delay=ref_delay)
 
 
-def probe_plan(ref_delay=INVERTER_DELAY, edges=PROBE_EDGES):
+def probe_plan(ref_delay=REF_DELAY, edges=PROBE_EDGES):
     """The open probe for the run started in lock: its timing with no phase error placed and the
     PFD never enabled."""
     return Plan(first=T_DIV0, error=0.0, edges=edges, pfd_en_at=None, ref_delay=ref_delay)
 
 
 def stepped_reference(vdd, plan):
-    """The reference from the run's start: 50 ps edges behind 100 ohm into a kit inverter
-    (inverted at the source). With a step, two pulse sources in series, the first stopping
-    after the pulse before STEP_AT where the second, STEP_S earlier in phase, starts."""
-    start = plan.delay % T_REF
-    before = int(round((plan.delay - start) / T_REF))
-    high = T_REF / 2 - 50e-12
+    """reference() from the run's start with the plan's edges. With a step, two pulse sources in
+    series: the first stops after the pulse before STEP_AT, where the second, STEP_S earlier in
+    phase, starts."""
+    start = first_crossing(plan.delay)
     if plan.step_at is None:
         return reference(vdd, start)
-    return f"""vref refsrc refstep pulse({vdd} 0 {start:.6e} 50p 50p {high:.6e} {T_REF:.6e} {before + plan.step_at})
-vrefstep refstep 0 pulse(0 {-vdd} {plan.edge(plan.step_at):.6e} 50p 50p {high:.6e} {T_REF:.6e})
-rref refsrc refin 100
-xrefinv refin 0 0 vio vio refc sky130_fd_sc_hd__inv_2
-"""
+    before = int(round((plan.delay - start) / T_REF))
+    early, late = (front.pulse_values(vdd, t - T_REF / 2, front.REF_EDGE_PS) for t in (start, plan.edge(plan.step_at)))
+    values = lambda a: f"{a[0]} {a[1]:g} {a[2]:.6e} {a[3]:.4e} {a[4]:.4e} {a[5]:.6e} {a[6]:.6e}"     # noqa: E731
+    return (f"v_ref refs refstep pulse({values(early)} {before + plan.step_at})\n"
+            f"v_refstep refstep 0 pulse({values(late)})\n"
+            f"r_ref refs refc {front.SOURCE_OHMS}")
 
 
 def enable_source(vdd, name, at):
@@ -762,10 +787,19 @@ def enable_source(vdd, name, at):
             f"x_{name} {name}_src 0 0 vio vio {name} sky130_fd_sc_hd__buf_2")
 
 
+def edge_width(rise_s, n=N_RATIO, f=1e9):
+    """The phase model's w for a 10-90% rise of RISE_S at its output: tanh(sin(2 pi x) / w) takes
+    atanh(0.8) w / pi of a divided cycle (N / F) from 10 to 90%."""
+    if not (math.isfinite(rise_s) and 0 < rise_s < 0.1 * n / f):
+        raise ValueError(f"divider clock edge {rise_s!r} s")
+    return math.pi * rise_s * f / (n * math.atanh(0.8))
+
+
 def composite_deck(c, folder, cal, vc0, plan, name, tight=False, tmax=TMAX_PHASE):
     vdd, fit = c["vdd"], cal["fit"]
     f_start = f_of(fit, vc0)
     ph0 = (-f_start * (plan.first - DIV_DELAY) / N_RATIO) % 1    # rises where phi/n + ph0 is an integer
+    w = edge_width(cal["clock_ps"] * 1e-12)
     tolerances = "reltol=1e-4 chgtol=1e-16" if tight else "reltol=3e-4"
     return f"""* Citrell loop bench: the composite (transistor PFD, pump, filter, bias; ring, level shifter
 * and divider as their phase, fitted in step 1), run {name}
@@ -777,9 +811,10 @@ xpfd  vdda 0 pfd_en refc div up upb dn dnb order busy citrell_pfd
 xcp   vdda 0 cp_en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0 citrell_cp
 xlpf  vdda 0 vcp vc vpreset preset_en citrell_lpf
 xbias vdda 0 pd vc psel1 psel0 vtune nbias ibias vpreset citrell_bias
-xvco  vdda 0 vc div citrell_vcodiv_b f0={fit['f0']:.6e} k1={fit['k1']:.6e} k2={fit['k2']:.6e} vmid=0.9 n={N_RATIO} ph0={ph0:.6f}
-+ guard_until={plan.guard_until:.6e}
-cdiv  div 0 5f        $ the divider-to-PFD route
+xvco  vdda 0 vc divclk citrell_vcodiv_b f0={fit['f0']:.6e} k1={fit['k1']:.6e} k2={fit['k2']:.6e} vmid=0.9 n={N_RATIO} ph0={ph0:.6f}
++ w={w:.5f} rout={front.SOURCE_OHMS} guard_until={plan.guard_until:.6e}
+v_front vddf 0 {vdd}
+{front.div_stage("divclk", "div", "vddf")}
 ctune vtune 0 30f     $ the three triode PMOS gates of the ring and the route
 cnb   nbias 0 200f    $ the ring's tail gates and the route
 
@@ -787,10 +822,10 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 .control
 set num_threads=1
 option method=trap {tolerances} klu
-save v(refc) v(div) v(vc)
+save v(refc) v(div) v(vc) v(divclk)
 tran {TSTEP:.3e} {plan.tstop:.6e} 0 {tmax:.3e}
 set numdgt=15
-wrdata {folder}/{name}.txt v(refc) v(div) v(vc)
+wrdata {folder}/{name}.txt v(refc) v(div) v(vc) v(divclk)
 rusage all
 .endc
 .end
@@ -806,7 +841,7 @@ def composite_run(c, folder, cal, vc0, plan, name, progress, tight=False):
     log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan, name, tight), folder, name)
     cost = {"cpu_s": analysis_cpu_s(log), "iterations": transient_iterations(log)}
     progress.end(name, plan.tstop, cost["cpu_s"])
-    waves = ngspice.read_table(folder / f"{name}.txt", ["ref", "div", "vc"])
+    waves = ngspice.read_table(folder / f"{name}.txt", ["ref", "div", "vc", "clk"])
     t_end = waves["ref"][0][-1]
     if t_end < plan.tstop * (1 - 1e-6):
         raise ngspice.SimulationFailed(f"the composite run {name} stopped at {t_end * 1e6:.3f} us of {plan.tstop * 1e6:.3f} us")
@@ -850,7 +885,8 @@ def in_lock(c, folder, cal, vc_lock, target, bias, progress):
     if not (0 < t_ref[step_at] - plan.edge(step_at) < 1e-9):
         raise ngspice.SimulationFailed("the small step's reference edge is not in the run's record")
     return {"t_ref": t_ref, "err": err, "step_at": step_at, "sim_us": plan.tstop * 1e6, "first_error": err[0],
-            "div_rise_ps": median_rise_ps(waves["div"], c["vdd"], t_ref[0]), **cost}
+            "div_rise_ps": median_rise_ps(waves["div"], c["vdd"], t_ref[0]),
+            "clock_rise_ps": median_rise_ps(waves["clk"], c["vdd"], t_ref[0]), **cost}
 
 
 def offset_figures(t_ref, err, loop, window=WINDOW_CYCLES):
@@ -994,8 +1030,7 @@ def trim_code(c, folder, cal):
     print("trim in lock (pump bench, schematic): path " + " ".join(f"{t:+d}:{b}" for t, b in found["path"]), flush=True)
     if found["at_end"]:
         raise ngspice.SimulationFailed(f"the trim ended at a range end ({found['trim']:+d}) without reaching the order's threshold")
-    # the pump bench prints the skew of ref behind div; the loop's error is t_div - t_ref
-    return found["trim"], -found["spo_trimmed_ps"] * 1e-12, found["cycles"]
+    return found["trim"], found["lock_point_ps"] * 1e-12, found["cycles"]
 
 
 def release_gap(rtl=calibration.RTL):
@@ -1082,7 +1117,8 @@ def main():
     else:
         settle, how = settle_length(loop_dc, error, df)
     guard = model_within(loop_dc, error, df, GUARD_BOUND)
-    plan = release_plan(settle, error, gap, guard)
+    bias, _ = probe_error(c, folder / "in_lock", cal, fit["vc_lock"], progress)
+    plan = release_plan(settle, error - bias, gap, guard)
     print(f"release: filter at the centre preset {vpreset:.4f} V, the ring {df / 1e6:+.3f} MHz from 1 GHz there; "
           f"cp_en at {CP_EN_AT * 1e9:g} ns, pfd_en {gap * 1e9:g} ns later ({gap_how}); the reference placed "
           f"{error * 1e12:+.0f} ps from the divided edge", flush=True)
@@ -1092,7 +1128,6 @@ def main():
             "settle_vc_start_v": vpreset, "settle_df_start_mhz": df / 1e6, "settle_error_placed_ps": error * 1e12,
             "calibration_wall_s": time.time() - wall0})
 
-    bias, _ = probe_error(c, folder / "in_lock", cal, fit["vc_lock"], progress)
     jobs = int(os.environ.get("CITRELL_LOOP_JOBS", "0")) or max(1, min(2, ngspice.idle_cores()))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         first_job = pool.submit(first_thread, c, folder, cal, vpreset, plan, fit["vc_lock"], progress)
@@ -1107,9 +1142,14 @@ def main():
                      "trim_agreement_ps": abs(offset["static_offset_ps"] - lock_point * 1e12),
                      "in_lock_first_error_ps": held["first_error"] * 1e12, "in_lock_probe_ps": bias * 1e12,
                      "in_lock_sim_us": held["sim_us"], "in_lock_iterations": held["iterations"]})
+    print(f"divided edge, 10-90% at div's pin: composite {held['div_rise_ps']:.1f} ps, transistor {tr['tr_div_rise_ps']:.1f} ps; "
+          f"the divider's clock: phase model {held['clock_rise_ps']:.1f} ps, transistor {tr['tr_div_clock_rise_ps']:.1f} ps "
+          f"in lock ({cal['clock_ps']:.1f} ps in calibration, fitted)", flush=True)
     report({"div_rise_composite_ps": held["div_rise_ps"], "div_rise_settle_ps": s["div_rise_ps"],
             "div_rise_transistor_ps": tr["tr_div_rise_ps"],
-            "div_rise_mismatch_pct": agreement_pct(held["div_rise_ps"], tr["tr_div_rise_ps"])})
+            "div_rise_mismatch_pct": agreement_pct(held["div_rise_ps"], tr["tr_div_rise_ps"]),
+            "model_clock_rise_ps": held["clock_rise_ps"],
+            "model_clock_mismatch_pct": agreement_pct(held["clock_rise_ps"], tr["tr_div_clock_rise_ps"])})
     settled = s["settle_at_ns"] < s["window_start_ns"]
     report({
         "lock_phase_ps": s["lock_phase_ps"],

@@ -11,6 +11,7 @@ import pytest
 from model import lock, ngspice, step  # noqa: E402
 
 sys.path.append(str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import front  # noqa: E402
 import loop  # noqa: E402
 from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 
@@ -292,7 +293,7 @@ def test_release_plan_enables_in_order_and_ends_after_an_edge():
     assert plan.pfd_en_at == pytest.approx(loop.CP_EN_AT + 200e-9)
     assert plan.first == pytest.approx(plan.pfd_en_at + loop.RELEASE_MARGIN)     # div leads: its edge first
     assert plan.edges == 1585 + loop.WINDOW_CYCLES + 1
-    assert plan.edge(0) == pytest.approx(plan.first + 1e-9 - loop.INVERTER_DELAY)
+    assert plan.edge(0) == pytest.approx(plan.first + 1e-9 - loop.REF_DELAY)
     assert plan.tstop - plan.edge(plan.edges - 1) == pytest.approx(12e-9, abs=1e-15)
     assert plan.step_at is None
 
@@ -308,7 +309,7 @@ def test_in_lock_plan_steps_the_reference(error):
     plan = loop.in_lock_plan(error)
     assert plan.step_at == loop.OFFSET_CYCLES
     assert plan.edges == loop.OFFSET_CYCLES + loop.SMALL_CYCLES + 1
-    assert plan.edge(0) == pytest.approx(loop.T_DIV0 - error - loop.INVERTER_DELAY)
+    assert plan.edge(0) == pytest.approx(loop.T_DIV0 - error - loop.REF_DELAY)
     assert plan.edge(plan.step_at - 1) - plan.edge(plan.step_at - 2) == pytest.approx(loop.T_REF, abs=1e-15)
     assert plan.edge(plan.step_at) - plan.edge(plan.step_at - 1) == pytest.approx(loop.T_REF - 30e-12, abs=1e-15)
     assert plan.edge(plan.step_at + 1) - plan.edge(plan.step_at) == pytest.approx(loop.T_REF, abs=1e-15)
@@ -322,15 +323,45 @@ def test_stepped_reference_in_ngspice(tmp_path):
     plan = loop.Plan(first=25e-9, error=1e-9, edges=8, pfd_en_at=20e-9, step_at=4, step_s=30e-12)
     lines = [line for line in loop.stepped_reference(1.8, plan).splitlines() if line.startswith("v")]
     assert len(lines) == 2
-    deck = "\n".join(["* stepped reference", *lines, "rload refsrc 0 1k",
-                      ".control", "tran 1p 110n", "set numdgt=15", f"wrdata {tmp_path}/r.txt v(refsrc)", ".endc", ".end", ""])
+    deck = "\n".join(["* stepped reference", *lines, "rload refs 0 1k",
+                      ".control", "tran 1p 110n", "set numdgt=15", f"wrdata {tmp_path}/r.txt v(refs)", ".endc", ".end", ""])
     ngspice.run(deck, tmp_path, "r")
     t, v = ngspice.read_table(tmp_path / "r.txt", ["r"])["r"]
-    falling = lock.rising_edges(t, 1.8 - v, 0.9, "ref")     # the source is inverted: its falls are ref's rises
+    rising = lock.rising_edges(t, v, 0.9, "ref")
     before = [plan.edge(0) - T for T in (2 * loop.T_REF, loop.T_REF)]
-    expected = np.array(before + [plan.edge(k) for k in range(9)]) + 25e-12
-    assert falling.size == expected.size
-    assert np.allclose(falling, expected, atol=0.2e-12)
+    expected = np.array(before + [plan.edge(k) for k in range(9)])
+    assert rising.size == expected.size
+    assert np.allclose(rising, expected, atol=0.2e-12)
+    rise = loop.rise_times(t, v, 1.8)[1]
+    assert np.allclose(rise, front.REF_EDGE_PS * 1e-12, atol=0.5e-12)
+
+
+@pytest.mark.parametrize("at, first", [(24e-9, 4e-9), (10e-9, 10e-9), (0.03e-9, 10.03e-9), (-1e-9, 9e-9), (0.2e-9, 0.2e-9)])
+def test_first_crossing_leaves_room_for_the_edge(at, first):
+    assert loop.first_crossing(at) == pytest.approx(first, abs=1e-18)
+    assert loop.first_crossing(at) >= front.ramp(front.REF_EDGE_PS) / 2
+
+
+def test_reference_crosses_where_asked_through_the_front():
+    text = loop.reference(1.8, 24e-9)
+    assert f"r_ref refs refc {front.SOURCE_OHMS}" in text
+    assert front.pulse(1.8, 4e-9 - loop.T_REF / 2, front.REF_EDGE_PS) in text
+
+
+@pytest.mark.parametrize("rise_ps", [50, 66.7, 105])
+def test_edge_width_inverts_the_models_rise(rise_ps):
+    w = loop.edge_width(rise_ps * 1e-12)
+    x = np.linspace(-0.05, 0.05, 200001)                  # a divided cycle's phase about the edge
+    v = 0.5 * (1 + np.tanh(np.sin(2 * np.pi * x) / w))
+    t = x * loop.N_RATIO / 1e9
+    rise = np.interp(0.9, v, t) - np.interp(0.1, v, t)
+    assert rise == pytest.approx(rise_ps * 1e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("rise_s", [0.0, -1e-12, math.nan, math.inf, 1.5e-9])
+def test_edge_width_of_a_missing_or_absurd_edge_fails(rise_s):
+    with pytest.raises(ValueError):
+        loop.edge_width(rise_s)
 
 
 def test_enable_sources_rise_once_stay_high_or_stay_low():
