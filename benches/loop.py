@@ -4,8 +4,9 @@ against it.
 
 The whole transistor loop settling from a phase error costs far more than 30 minutes a corner
 (measured: doc/loop-cost.md), so this bench runs the composite that the specification puts in
-its place, and names the run of each figure. Every phase error is t_div - t_ref at the PFD's
-pins (positive: div later, ref leads).
+its place, and names the run of each figure. Every phase error is t_div - t_refi at the PFD's
+flops (positive: div later, ref leads): div at its pin, ref after the IP's ref stage (refi inside
+citrell_pfd). At the pins the same error holds the ref stage's delay as well, about 185 ps.
 
   1. calibration (schematic): the whole IP open loop (PFD off, pump on, filter preset on, the
      divider at n = 10), one 65 ns transient for each band that model/calibration.py's band
@@ -21,7 +22,8 @@ pins (positive: div later, ref leads).
      to which the phase model's output edge is fitted.
   2. the trim (schematic): the pump bench's trim in lock (benches/pump.py trim_in_lock,
      citrell_trim's algorithm on the order output) at the calibrated pump code with vcp held at
-     vc_lock: cal_trim, and that code's lock point, pump_lock_point_ps. Every later run is on
+     vc_lock: cal_trim, and that code's lock point at the flops, pump_lock_point_ps (at the
+     pins pump_lock_point_pins_ps; ref_stage_delay_ps the difference). Every later run is on
      that code. Then the pump's current at the code with vcp at vc_lock and the bias block's
      vpreset at the centre preset (operating points), the filter's R1, C1, C2, R3, C3 as
      netlisted, fitted to its small-signal impedance at vc_lock (AC, 3 kHz-30 MHz), and the
@@ -701,8 +703,8 @@ def transistors(c, folder, cal, vc0, progress):
 @dataclasses.dataclass(frozen=True)
 class Plan:
     """A composite run's timing. FIRST is the phase model's first compared divided edge and
-    ERROR the phase error t_div - t_ref placed there, with the reference's delay from its source
-    to the PFD's pin taken as REF_DELAY. EDGES reference edges are compared from the one paired
+    ERROR the phase error t_div - t_refi placed there, with the reference's delay from its
+    source to the PFD's flops taken as REF_DELAY. EDGES reference edges are compared from the one paired
     with FIRST; from index STEP_AT on they come STEP_S earlier (ref leads by STEP_S more). The
     reference runs from the start of the run and the record ends RECORD_END after the last
     compared edge at the source. cp_en rises at CP_EN_AT (None: high from the start), pfd_en at
@@ -745,7 +747,7 @@ def release_plan(settle, error, gap, guard=0.0, window=WINDOW_CYCLES):
 
 
 def in_lock_plan(error, ref_delay=REF_DELAY, offset=OFFSET_CYCLES, small=SMALL_CYCLES, step_s=SMALL_STEP):
-    """The run started in lock: the reference placed ERROR ahead of the divided edge at the pins
+    """The run started in lock: the reference placed ERROR ahead of the divided edge at the flops
     (the pump bench's lock point), OFFSET cycles, then the small step at the next edge and SMALL
     cycles of its settling. The pump runs from the start and pfd_en rises RELEASE_MARGIN before
     the earlier of the two first edges."""
@@ -822,10 +824,10 @@ cnb   nbias 0 200f    $ the ring's tail gates and the route
 .control
 set num_threads=1
 option method=trap {tolerances} klu
-save v(refc) v(div) v(vc) v(divclk)
+save v(refc) v(div) v(vc) v(divclk) v(xpfd.refi)
 tran {TSTEP:.3e} {plan.tstop:.6e} 0 {tmax:.3e}
 set numdgt=15
-wrdata {folder}/{name}.txt v(refc) v(div) v(vc) v(divclk)
+wrdata {folder}/{name}.txt v(refc) v(div) v(vc) v(divclk) v(xpfd.refi)
 rusage all
 .endc
 .end
@@ -841,11 +843,11 @@ def composite_run(c, folder, cal, vc0, plan, name, progress, tight=False):
     log, _ = ngspice.run(composite_deck(c, folder, cal, vc0, plan, name, tight), folder, name)
     cost = {"cpu_s": analysis_cpu_s(log), "iterations": transient_iterations(log)}
     progress.end(name, plan.tstop, cost["cpu_s"])
-    waves = ngspice.read_table(folder / f"{name}.txt", ["ref", "div", "vc", "clk"])
+    waves = ngspice.read_table(folder / f"{name}.txt", ["ref", "div", "vc", "clk", "refi"])
     t_end = waves["ref"][0][-1]
     if t_end < plan.tstop * (1 - 1e-6):
         raise ngspice.SimulationFailed(f"the composite run {name} stopped at {t_end * 1e6:.3f} us of {plan.tstop * 1e6:.3f} us")
-    ref_edges = lock.rising_edges(*waves["ref"], vdd / 2, "ref")
+    ref_edges = lock.rising_edges(*waves["refi"], vdd / 2, "refi")
     div_edges = lock.rising_edges(*waves["div"], vdd / 2, "div")
     t_ref, err = lock.phase_errors(ref_edges[ref_edges >= plan.begin], div_edges[div_edges >= plan.begin], T_REF, (plan.begin, t_end))
     if t_ref.size != plan.edges:
@@ -858,14 +860,14 @@ def settling(c, folder, cal, vc0, plan, progress):
     vdd = c["vdd"]
     start = time.time()
     waves, t_ref, err, cost = composite_run(c, folder, cal, vc0, plan, "settle", progress)
-    result = lock.measure(waves["ref"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=plan.begin)
+    result = lock.measure(waves["refi"], waves["div"], waves["div"], vdd / 2, cycles=WINDOW_CYCLES, start=plan.begin)
     result |= {"wall": time.time() - start, "cycles": plan.tstop / T_REF, "sim_us": plan.tstop * 1e6, "t_ref": t_ref,
                "err": err, "div_rise_ps": median_rise_ps(waves["div"], vdd, t_ref[-WINDOW_CYCLES]), **cost}
     return result
 
 
 def probe_error(c, folder, cal, vc_lock, progress):
-    """The phase error at the pins that the timing places with no error asked for (the fronts'
+    """The phase error at the flops that the timing places with no error asked for (the fronts'
     delays against the plan's estimates), from the composite held open at vc_lock."""
     plan = probe_plan()
     _, t_ref, err, cost = composite_run(c, folder, cal, vc_lock, plan, "probe", progress, tight=True)
@@ -877,7 +879,7 @@ def probe_error(c, folder, cal, vc_lock, progress):
 
 def in_lock(c, folder, cal, vc_lock, target, bias, progress):
     """The composite started at the predicted lock point (the filter at vc_lock, the reference
-    TARGET ahead of the divided edge at the pins, BIAS the probe's error), at reltol 1e-4 and
+    TARGET ahead of the divided edge at the flops, BIAS the probe's error), at reltol 1e-4 and
     chgtol 1e-16: OFFSET_CYCLES, then the small step."""
     plan = in_lock_plan(target - bias)
     waves, t_ref, err, cost = composite_run(c, folder, cal, vc_lock, plan, "in_lock", progress, tight=True)
@@ -1023,14 +1025,15 @@ def near_span():
 
 def trim_code(c, folder, cal):
     """The pump bench's trim in lock (citrell_trim's algorithm on the order output) at the
-    calibrated pump code with vcp held at vc_lock: the trim code and the lock point there."""
+    calibrated pump code with vcp held at vc_lock: the trim code, the lock point there at the
+    flops and at the pins, and the cycles run."""
     folder.mkdir(parents=True, exist_ok=True)
     kit = ngspice.kit_cells(pump.KIT, folder)
     found = pump.trim_in_lock(c, folder, kit, pump.nodeset(c["netlist"].read_text()), icp=cal["icp"], vcp=cal["fit"]["vc_lock"])
     print("trim in lock (pump bench, schematic): path " + " ".join(f"{t:+d}:{b}" for t, b in found["path"]), flush=True)
     if found["at_end"]:
         raise ngspice.SimulationFailed(f"the trim ended at a range end ({found['trim']:+d}) without reaching the order's threshold")
-    return found["trim"], found["lock_point_ps"] * 1e-12, found["cycles"]
+    return found["trim"], found["lock_point_refi_ps"] * 1e-12, found["lock_point_ps"] * 1e-12, found["cycles"]
 
 
 def release_gap(rtl=calibration.RTL):
@@ -1087,13 +1090,15 @@ def main():
     cal = calibrate(c, folder / "ring", progress)
     fit = cal["fit"]
 
-    trim, lock_point, cycles = progress.serial("trim", lambda: trim_code(c, folder / "trim", cal), lambda r: r[2] * T_REF)
+    trim, lock_point, lock_point_pins, cycles = progress.serial("trim", lambda: trim_code(c, folder / "trim", cal),
+                                                               lambda r: r[3] * T_REF)
     cal["trim"] = trim
     i_up, i_dn, vpreset = progress.serial("pump_op", lambda: pump_current(c, folder / "pump", cal))
     filt, filt_err = progress.serial("filter", lambda: filter_values(c, folder / "filter", fit["vc_lock"]))
     gain = progress.serial("near_lock", lambda: near_lock(c, folder / "near", cal), lambda r: near_span())
     icp = (i_up + i_dn) / 2
-    report({"cal_trim": trim, "pump_lock_point_ps": lock_point * 1e12, "trim_cycles": cycles,
+    report({"cal_trim": trim, "pump_lock_point_ps": lock_point * 1e12, "pump_lock_point_pins_ps": lock_point_pins * 1e12,
+            "ref_stage_delay_ps": (lock_point_pins - lock_point) * 1e12, "trim_cycles": cycles,
             "icp_up_ua": i_up * 1e6, "icp_dn_ua": i_dn * 1e6, "vpreset_centre_op_v": vpreset,
             "filter_r1_kohm": filt.r1 / 1e3, "filter_c1_pf": filt.c1 * 1e12,
             "filter_c2_pf": filt.c2 * 1e12, "filter_r3_kohm": filt.r3 / 1e3, "filter_c3_pf": filt.c3 * 1e12,
