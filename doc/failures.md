@@ -634,3 +634,39 @@ otherwise.
   offset +3.6 / +7.8 / +3.8 ps against -15.6 at tt, and model_agreement 8.0 / 16.2 / 4.1% against
   6.8 / 9.4 / 4.9 (loop bench, CI run of 78cd34f). The rows are met; the margin at ss_hot shrank.
   Not yet looked into.
+
+## The matched front, busy and the release (fourth review)
+
+The ref input stage works as intended. With ref driven by 50, 100 and 150 ps edges at the
+source, the zero-charge point and the order arbiter's flip point both move by 20.6 ps and
+stay within 0.84 ps of each other at tt (pump bench, signoff sim of 0da428e's cells). Against
+the stage's output (refi) the zero-charge point sits at +0.70 to +0.80 ps and the flip point
+at -0.14 to -0.04 ps. What went wrong on the way:
+
+- busy's inverters on the vcp-side windows (wou, wod) raised the pump's gain near lock to
+  1.110 of its DC current at ss_hot, over the 1.1 row (1.097 at tt, 1.088 at ff_cold; pump
+  bench, signoff sim on 3e7ab98's cells). The bench's short near-lock run read 1.098 at ss_hot
+  with the inverters and 1.086 with their gates grounded, so the load on wou and wod was the
+  cause (scratch).
+  Upsizing the two NOR gates 1.25x brought the ratio back to 1.088, but the larger gates slowed
+  the reset edge: the pulse in lock grew to 253.5 ps at ss_hot (row 250) and the front's match
+  to 2.16 ps at tt (row 2). Fix (0da428e): busy's NAND reads the dump-side windows (wiu, wid)
+  directly, with no inverters. Gain ratio 1.077 / 1.088 / 1.064, pulse 182 / 247 / 141 ps at
+  tt / ss_hot / ff_cold, front match 0.84 ps at tt.
+- The trim in lock stalled at ss_hot on the final code: the charge a cycle scatters by about
+  0.001 fC at the session's 100 ps step, which is 0.2 ps of phase, and the 0.1 ps tolerance
+  was scaled by the last secant, which a noisy pair of cycles had halved. Fix (0da428e): the
+  tolerance is scaled by the bench's measured slope, and the final lock point is found to
+  0.25 ps.
+- The pump's start run drove ref and div through the parked PFD for 600 ns and took 177 CPU-s
+  at ff_cold against 11 with the inputs grounded. The PFD's outputs do not reach the pump in
+  that deck. Fix (0da428e): inputs grounded again.
+- Once ref's stage sat inside the IP, the loop bench still read its phase errors at the pins.
+  Every error then held the stage's delay: static offset +184.6 ps, lock_phase 210.5 ps and no
+  settling at tt, and 238.1 / 218.2 ps at ss_hot (loop bench, signoff sim on 9d481b9). The pump
+  bench's lock point at the same code, taken at the pins too, agreed within 0.37 / 0.70 ps, so
+  the trim itself was right. Fix (a6e009d): the loop bench reads ref after the IP's stage
+  (xpfd.refi), where the flops compare it with div. At ff_cold the composite then settled in
+  12.1 us to a static offset of +1.01 ps, 0.20 ps from the pump bench's lock point, with
+  lock_phase 13.7 ps and the model within 7.3% on the large step (loop bench, signoff sim on
+  a6e009d).
