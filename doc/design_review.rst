@@ -277,13 +277,13 @@ what it shows; nothing here was judged by reading alone.
      - A
      - ref enters the IP through a copy of the divider's output stage and its load inside citrell_pfd; the pump bench's decks and the composite take ref and div from one front (benches/front.py); every offset as t_div - t_ref
      - pump bench: zero-charge and arbiter flip points with ref driven by 50, 100 and 150 ps edges (row front_match); tests/test_front.py (the front's and the PFD's stages are the divider's); loop rows trim_agreement and static_offset_trimmed
-     - not yet on main: the matched front, busy sampler and release start are being run at every corner
+     - runs in CI: zero-charge and flip points within 0.84 ps at tt over 50-150 ps ref edges (both move 20.6 ps); on the trimmed code the static offset is +0.46 / +1.75 / +0.25 ps at the flops and 0.36 / 0.79 / 0.33 ps from the pump bench's lock point at tt / ss_hot / ff_cold (pump and loop benches, CI run of 47f25e6)
    * - F2
      - the run started in lock is biased by its tolerances (+17.15 ps at reltol 3e-4, +13.37 at reltol 1e-4 and chgtol 1e-16 on trim -4)
      - B
      - the run started in lock and the 30 ps step's settling at reltol 1e-4 and chgtol 1e-16, from the predicted lock point
      - loop bench static_offset_ps with its fit residual and its drift over the last 100 cycles; model_agreement
-     - not yet on main: the matched front, busy sampler and release start are being run at every corner
+     - runs in CI: the 30 ps step agrees with the model within 0.71 / 0.74 / 0.61%; the large step misses at ss_hot (1116%, two cycle slips from the release; pending model_agreement) (loop bench, CI run of 47f25e6)
    * - F3
      - a mismatch sample draws one unit for a whole array (mult stays 1), so the pump samples' UP/DN mismatch is about ten times the arrays'
      - B
@@ -295,7 +295,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - busy sampler in citrell_pfd (minimum inverters on the window nodes into a flop clocked by a delayed copy of ref); one busy port, up and dn off the top
      - pump bench busy in lock and with div 3 ns late and early (rows busy_in_lock, busy_late, busy_early); row pump_gain_ratio with the sampler on
-     - not yet on main: the matched front, busy sampler and release start are being run at every corner
+     - runs in CI: busy 0 in lock, 1 with div 3 ns late and early at every corner; gain ratio 1.077 / 1.088 / 1.064 with the sampler on the dump-side windows (pump bench, CI run of 47f25e6)
    * - F5
      - a lost lock powers the ring down (POWER_DOWN, then the 2000-cycle bias wait)
      - B
@@ -307,7 +307,7 @@ what it shows; nothing here was judged by reading alone.
      - A
      - citrell_seq re-applies the centre preset after the Kvco count and holds it 2560 cycles (CENTRE_HOLD); cp_en with preset_en's fall and pfd_en 32 cycles (320 ns) later; the composite's settling run starts as the logic releases the loop
      - logic bench: the release order and the calibration time; loop bench lock rows from the release at every corner
-     - not yet on main: the matched front, busy sampler and release start are being run at every corner
+     - runs in CI: from the release the loop settles in 15.7 / 34.6 / 12.1 us with lock_phase 29.0 / 29.7 / 12.6 ps at tt / ss_hot / ff_cold (loop bench, CI run of 47f25e6)
    * - F7
      - the drawn ring in every bench can break CI's budget (an unmerged extraction about 9x the schematic's instances)
      - B

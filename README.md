@@ -8,7 +8,7 @@ at 1.8 V +-5% from -40 to 125 C.
 
 ```
  ref 100M ─► PFD ─up/dn─► CP ─vcp─► LPF ─vc─► bias (Iref = k*VDD/Rb, inverting replica
-   (kit inv)  ▲                                    level shifter) ─vtune, nbias─► ring (3 CML
+   (own stage)▲                                    level shifter) ─vtune, nbias─► ring (3 CML
               │                                                                   stages, 6-bit bands)
               │ div                                                     o1 ─► buf ─┐   o2 ─► buf ─► clk_out
               └──────────── MMD (2/3 x3, TSPC, 4..15) ◄── clk ◄─────────────────────┘   o3 ─► dummy buf
@@ -26,37 +26,40 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 
 | figure | tt (ss_hot, ff_cold) | limit | run |
 |---|---|---|---|
-| lock phase error, last 100 reference cycles | 24.9 ps (33.6, 22.3) | <= 50 ps | loop bench, CI run of 646bd9d at each corner, composite settling run on the calibrated codes, started 1 ns and 1 MHz off; schematic |
-| lock frequency | 1000.00 MHz at each | 999.9-1000.1 | same run |
-| calibrated band, pump code | 7, 1 (11, 1; 3, 3) | | loop bench, model/calibration.py on the transistor IP |
-| ten transistor cycles spread off and ten spread on: count errors; vc change with ref 400 ps ahead | 0 (0, 0); +0.47 mV (+0.31, +0.91) | 0; >= 0.1 mV | loop bench, whole transistor loop with the co-simulated modulator |
-| model against transistors, the worse of the 1 ns and 30 ps steps | 8.0% (16.2, 4.1) | <= 20% | loop bench (model Icp the pump's gain near lock) |
-| power, loop in lock | 18.0 mW | <= 40 mW | loop bench, tt |
+| lock phase error at the PFD's flops (div against ref after the IP's input stage), last 100 reference cycles | 29.0 ps (29.7, 12.6) | <= 50 ps | loop bench, CI run of 47f25e6 at each corner, composite settling run on the trimmed code from the logic's release (filter at the centre preset, pfd_en 320 ns after cp_en); schematic |
+| lock frequency | 1000.01 MHz (999.99, 999.99) | 999.9-1000.1 | same run |
+| calibrated band, pump code, trim | 7, 1, -3 (11, 1, -3; 3, 3, -2) | | loop bench, model/calibration.py and the pump bench's trim in lock on the transistor IP |
+| ten transistor cycles spread off and ten spread on: count errors; vc change with ref 400 ps ahead | 0 (0, 0); +0.28 mV (+0.14, +0.70) | 0; >= 0.1 mV | loop bench, whole transistor loop with the co-simulated modulator |
+| model against transistors, the worse of the 1 ns and 30 ps steps | 11.0% (1116: misses at ss_hot, where the composite slips two cycles from the release and the linear model has no slip; 7.2) | <= 20% | loop bench (model Icp the pump's gain near lock at the trimmed code) |
+| static offset on the trimmed code; against the pump bench's lock point | +0.46 ps (+1.75, +0.25); 0.36 ps (0.79, 0.33) | <= 10 ps; <= 3 ps | loop bench, composite started in lock at reltol 1e-4, chgtol 1e-16 |
+| power, loop in lock | 18.2 mW | <= 40 mW | loop bench, tt |
 | ring range, band 0 at 0.3 V / band 63 at 1.5 V | 700 / 2742 MHz (629 / 2454, 822 / 3189) | <= 900 / >= 1100 | ring bench, signoff sim on 32bef9d at each corner |
 | ring drift, band of 1 GHz, vc 0.9 V, over -40, 27 and 125 C | 0.71% (1.09, 0.55) | <= 2% | ring bench |
 | ring swing, single-ended; q_max | 0.553 V, 0.62 pC (0.556, 0.73; 0.544, 0.52) | >= 0.5 V, >= 0.5 pC | ring bench |
 | Kvco at -40 over Kvco at 125 C | 0.930 (1.011, 0.838: misses at ff_cold) | 0.9-1.1 | ring bench |
-| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.792-0.905 V (0.771-0.935, 0.836-0.938) | 0.3-1.5 V | model bench, signoff sim on f769a20 at each corner (model) |
-| peak spread | 0.514% (0.514, 0.515) | 0.45-0.55% | same (model) |
-| bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 259-294 kHz, 1.29 dB (250-287, 1.17; 237-331, 1.57) | 210-390 kHz, <= 2 dB | same (model) |
-| random jitter 1-20 MHz, spread on | 6.14 ps (an estimate from ISF and .noise, every source that moves the ring: bias block 5.38 ps, of it the level shifter 4.38; ring tail 2.00, pair 1.82, load 1.14; pump 0.04) | <= 12 ps | same, tt (model); 9.09 / 5.42 ps at ss_hot / ff_cold |
-| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.082 (1.094, 1.067) | <= 250 ps; 0.9-1.1 | pump bench, CI run of 646bd9d |
-| reference spur after the trim in lock, spread off; over 8 tt samples | -163.0 dBc (-164.4, -163.9); -163.8 to -161.4 dBc | <= -35 dBc | pump bench, CI run of 646bd9d: vc ripple at 100 MHz (10-14 nV) with the ring's Kvco from vc, the vc path only |
+| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.792-0.905 V (0.771-0.935, 0.836-0.938) | 0.3-1.5 V | model bench, CI run of 47f25e6 at each corner (model, on the trimmed pump codes) |
+| peak spread | 0.515% (0.514, 0.515) | 0.45-0.55% | same |
+| bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 244-278 kHz, 1.33 dB (230-270, 1.21; 225-315, 1.62) | 210-390 kHz, <= 2 dB | same (model) |
+| random jitter 1-20 MHz, spread on | 6.13 ps (an estimate from ISF and .noise, every source that moves the ring) | <= 12 ps | same, tt (model); 9.08 / 5.41 ps at ss_hot / ff_cold |
+| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.077 (1.088, 1.064) | <= 250 ps; 0.9-1.1 | pump bench, CI run of 47f25e6 |
+| PFD inputs: zero-charge point against the order's flip point, ref edges of 50, 100 and 150 ps | 0.84 ps | <= 2 ps | pump bench, CI run of 47f25e6, tt |
+| busy in lock; with div 3 ns late and early | 0; 1 and 1 at every corner | 0; 1 | pump bench, CI run of 47f25e6 |
+| reference spur after the trim in lock, spread off; over 8 tt samples | -162.7 dBc (-164.6, -163.4); -163.9 to -161.6 dBc | <= -35 dBc | pump bench, CI run of 47f25e6: vc ripple at 100 MHz with the ring's Kvco from vc, the vc path only |
 | divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
 | modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
 | calibration logic around the model: failed checks over 19 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of 646bd9d: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
-| calibration time, reset to spread on | 35,585 reference cycles (356 us) | | same run, case cold_start_1p00 (RTL around the plant) |
+| calibration time, reset to spread on | 34,028 reference cycles (340 us) | | logic bench, signoff sim on 4a560c3, case cold_start_1p00 (RTL around the plant) |
 
 Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning
 near 1 GHz at -40, 27 and 125 C, model bench) from the CI run of c6efbf5; model_noise.png (phase
 noise by source, model from schematic blocks, signoff sim of the model bench on f769a20);
 lock_transient.png (loop bench, schematic, CI run of c6efbf5). The blocks at four corner crossings are in doc/crossings.md.
 
-Open (signoff/pending): the lock rows on the trimmed pump code (trim-in-loop), the ring
-layout, the logic's flow, two of the four planted faults, the duty bench, CI's CPU time (226
-core-minutes on two cores against 200); Kvco over temperature at ff_cold (three attempts recorded in doc/failures.md); what the
-crossings found. The whole transistor loop settling from 1 ns takes hours a corner; its recorded
+Open (signoff/pending): the model against the transistors at ss_hot, the ring layout, the
+logic's flow, two of the four planted faults, the duty bench, CI's CPU time (362 core-minutes
+against 200, 85 minutes wall on eight cores); Kvco over temperature at ff_cold (three attempts
+recorded in doc/failures.md); the bias block's noise in band; what the crossings found. The whole transistor loop settling from 1 ns takes hours a corner; its recorded
 runs are in doc/loop-cost.md.
 
 ## Tools

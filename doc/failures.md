@@ -670,3 +670,15 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   12.1 us to a static offset of +1.01 ps, 0.20 ps from the pump bench's lock point, with
   lock_phase 13.7 ps and the model within 7.3% on the large step (loop bench, signoff sim on
   a6e009d).
+- On the committed bench every lock row holds on the trimmed code from the logic's release:
+  lock_phase 29.0 / 29.7 / 12.6 ps, static offset +0.46 / +1.75 / +0.25 ps, trim agreement
+  0.36 / 0.79 / 0.33 ps at tt / ss_hot / ff_cold (loop bench, CI run of 47f25e6). The model
+  no longer follows the large step at ss_hot: 1116% against 11.0 / 7.2 at tt / ff_cold. There
+  the release leaves the ring 7.79 MHz fast at the centre preset, the reference is placed 1 ns
+  off on the side the miss pushes, and the composite's divided clock gains two cycles in its
+  first 4 us, so it slips twice while the linear model does not. Not mended: the model has no
+  PFD range (pending model_agreement).
+- The loop bench's cost rose to 65 / 81 / 68 CPU-minutes at tt / ss_hot / ff_cold from 24-25
+  (same CI run): the run started in lock at the tight tolerances takes 1240-1377 CPU-s, and the
+  settling run 0.73-0.85 CPU-s a reference cycle against about 0.4 before the front and the ref
+  stage, 38.5 us long at ss_hot from the release. CI took 362 CPU-minutes (pending ci-wall).
