@@ -193,7 +193,7 @@ what it shows; nothing here was judged by reading alone.
      - A
      - pump bench prints the offset over vcp; trim in lock at the operating vc
      - pump bench spo_worst_ps, spo_at_0v9_ps; lock rows on calibrated codes with trim
-     - pump bench (signoff sim on 786c320, schematic): untrimmed offset +27 / +8 / -0.7 ps at vcp 0.3 / 0.9 / 1.5 V (tt); the trim in lock at 0.9 V leaves -2.7 / -1.6 / -1.3 ps at tt / ss_hot / ff_cold and -6.5 to +1.9 ps over 24 mismatch samples; the lock rows still run at trim 0: on the trimmed code the loop bench's lock_phase read 40.6 / 55.8 / 32.2 ps (pending pump-offset-vcp, trim-in-loop)
+     - runs in CI: untrimmed offset +27 / +8 / -0.7 ps at vcp 0.3 / 0.9 / 1.5 V at tt (pump bench, signoff sim on 786c320); the loop bench trims in lock at its calibrated code and vc_lock (trim -3 / -3 / -2) and locks 0.36 / 0.79 / 0.33 ps from that trim's lock point, lock_phase 29.0 / 29.7 / 12.6 ps at tt / ss_hot / ff_cold (loop bench, CI run of 47f25e6; pending pump-offset-vcp)
    * - D15
      - settling run stops on an overflow in res_xhigh_po's expression
      - B
