@@ -26,3 +26,7 @@ idle core. The whole CI run's time is in the closing record of each landing.
 | model | 7.2-7.8 / 7.7-7.8 / 7.6-8.5 (tt / ss_hot / ff_cold, two runs each of one bench, the CPU time rising with the machine's load; 22.4 / 22.3 / 21.0 in the CI run of d6f1f46); at tt each temperature's tuning run 97-107 s, the four ISF runs 22-24 s each, dc and filter 30 s, noise 5 s; a further tuning run (a band or vc that the first pass lacks; none at these corners) about 66 s for six points (scratch run, ss_hot, 125 C) | 3, and 3 for fault-circuit-1; its first tuning runs and ISF runs side by side were tried (commit f516fc3; tt: 2.97 minutes wall for 7.9 CPU-minutes, figures as in the CI run of c6efbf5), but in the whole of CI that raised every bench's CPU time by 13-18% (200 CPU-minutes against 176), so they run one after another, as in c6efbf5 | signoff sim of the model bench at each corner (load 5-7 on 8 cores), commits daa4d43 and b84af13 |
 | model, this round (cells of f769a20) | 18.0 / 19.5 / 18.9 (1081 / 1169 / 1137 CPU-s at tt / ss_hot / ff_cold, load 6-10); tuning 625-678 s, ISF 235-243 s, pump near-lock runs 99-191 s; with the bias first guesses of 69eaf89 1441 s at tt under load 9-11 | 3, and 3 for fault-circuit-1 | signoff sim of the model bench on f769a20 and 69eaf89 |
 | mash | under 1 | 1 | mash bench |
+| all of CI, eight cores, this round (matched front, release start, trimmed code) | 362 CPU-minutes (21553 s user, 183 s system), 85.4 minutes wall; signoff's spec check 4853 s, its two faults 198 s | 1 | .ci/run on a clean clone of 47f25e6, empty HOME, the machine otherwise idle |
+| loop, same run | 64.7 / 80.3 / 68.4 (3880 / 4816 / 4107 CPU-s at tt / ss_hot / ff_cold); the run started in lock 1327 / 1240 / 1377 CPU-s, the settling run 0.73 CPU-s a reference cycle at ss_hot over 39.8 us | 3 | the same CI run |
+| model, same run | 9.7 / 11.6 / 11.9 (583 / 695 / 713 CPU-s), each picked pump code trimmed in lock | 3, and 1 for fault-circuit-1 | the same CI run |
+| pump, same run | 14.2 / 9.6 / 10.7 (852 / 576 / 641 CPU-s; the front run at tt included); a mismatch sample 2.5-4.0 (149-238 CPU-s) | 3 + 8 samples at tt | the same CI run |
