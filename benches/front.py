@@ -9,9 +9,9 @@ with DIV_CLOCK_EDGE_PS edges through SOURCE_OHMS (citrell_buf's output at 1 GHz 
 rises in 105 ps 10-90% at tt, scratch deck). With equal edges the two paths are the same circuit,
 so aligned sources give aligned edges at the PFD's flops.
 
-Offsets are t_div - t_ref at the PFD's pins (vdd/2 crossings), positive where div's edge is
-later. At the pins they hold the ref stage's delay, since ref's pin lies before its stage and
-div's after the divider's.
+Offsets are t_div - t_ref (vdd/2 crossings), positive where div's edge is later. At the pins
+they hold the ref stage's delay, since ref's pin lies before its stage and div's after the
+divider's; the flops compare div with the stage's output (refi), where the lock rows read them.
 
 div_stage() is the netlist fragment for a bench that drives db's clock from elsewhere (the loop
 bench's phase model); front() gives both inputs from two bench waveforms. The fragments go after
@@ -101,9 +101,11 @@ def pulse_values(vdd, delay, edge_ps, period=T_REF):
     return [0, vdd, start, r, r, period / 2 - r, period]
 
 
-def pulse(vdd, delay, edge_ps, period=T_REF):
+def pulse(vdd, delay, edge_ps, period=T_REF, count=None):
+    """pulse_values as a PULSE source, stopping after COUNT pulses when given."""
     a = pulse_values(vdd, delay, edge_ps, period)
-    return f"pulse({a[0]} {a[1]:g} {a[2]:.6e} {a[3]:.4e} {a[4]:.4e} {a[5]:.6e} {a[6]:.6e})"
+    tail = "" if count is None else f" {count}"
+    return f"pulse({a[0]} {a[1]:g} {a[2]:.6e} {a[3]:.4e} {a[4]:.4e} {a[5]:.6e} {a[6]:.6e}{tail})"
 
 
 def pwl(vdd, delays, edge_ps, period=T_REF):

@@ -771,10 +771,10 @@ def stepped_reference(vdd, plan):
     if plan.step_at is None:
         return reference(vdd, start)
     before = int(round((plan.delay - start) / T_REF))
-    early, late = (front.pulse_values(vdd, t - T_REF / 2, front.REF_EDGE_PS) for t in (start, plan.edge(plan.step_at)))
-    values = lambda a: f"{a[0]} {a[1]:g} {a[2]:.6e} {a[3]:.4e} {a[4]:.4e} {a[5]:.6e} {a[6]:.6e}"     # noqa: E731
-    return (f"v_ref refs refstep pulse({values(early)} {before + plan.step_at})\n"
-            f"v_refstep refstep 0 pulse({values(late)})\n"
+    early = front.pulse(vdd, start - T_REF / 2, front.REF_EDGE_PS, count=before + plan.step_at)
+    late = front.pulse(vdd, plan.edge(plan.step_at) - T_REF / 2, front.REF_EDGE_PS)
+    return (f"v_ref refs refstep {early}\n"
+            f"v_refstep refstep 0 {late}\n"
             f"r_ref refs refc {front.SOURCE_OHMS}")
 
 
