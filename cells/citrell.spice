@@ -1,17 +1,4 @@
-* citrell: the clock generator's analog core, joining the leaf blocks (architecture, block diagram).
-* Not a leaf: the loop bench includes it after the leaf cells. The logic (ratio word, codes,
-* enables) drives it from outside through kit buffer cells.
-*
-* en      ring and buffers running
-* cp_en   pump running (its bias and servo settle; its switches stay on the dump node)
-* pfd_en  PFD running (low: UP and DN held off, the loop is open and vc holds); the logic
-*         raises it after cp_en, once the pump has settled (about 1 us from a disabled pump)
-* ref     100 MHz reference, CMOS, from the PHY
-* div     divided clock (to the logic: the ratio FIFO's read clock and the edge counters)
-* clk_out 1.0 GHz CMOS output clock (buffer 2)
-* vc      control voltage (observation)
-* order   PFD's arbiter, for the pump trim
-* busy    a PFD window still open about 2 ns after an input edge, for the lock detector
+* citrell: the analog core, joining the leaf blocks
 .subckt citrell vdd vss ref en cp_en pfd_en pd rstb preset_en psel1 psel0
 + band5 band4 band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
 + n3 n2 n1 n0 div clk_out vc order busy

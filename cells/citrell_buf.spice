@@ -1,10 +1,4 @@
-* citrell_buf: CML-to-CMOS buffer, self-biased (ports vdd vss inp inn out).
-*
-* A ring stage's outputs (~1.2-1.75 V, ~0.3 V a side) drive an NMOS pair with an lvt PMOS
-* mirror load, which turns the differential swing into one single-ended swing; two inverters
-* square it into out. The tail is mirrored from a resistor-fed diode inside the cell, so
-* the cell needs no bias port. Sized for 1.75 GHz at tt and 1.5 GHz at ss_hot; out drives
-* the divider's first TSPC clock (~10 fF) or the clock output's load.
+* citrell_buf: CML-to-CMOS buffer, self-biased
 .subckt citrell_buf vdd vss inp inn out
 * bias: 17 k of high_po from vdd into a diode, ~55 uA; the tail mirrors it x6
 xrb vdd rbm vss sky130_fd_pr__res_high_po w=0.69 l=32

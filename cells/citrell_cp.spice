@@ -1,14 +1,4 @@
 .subckt citrell_cp vdd vss en up upb dn dnb vcp ibias trim4 trim3 trim2 trim1 trim0 icp3 icp2 icp1 icp0
-* current-steering pump: cascoded NMOS DN sink; UP a weak-inversion PMOS whose gate a servo sets
-* so that a replica (same legs, same switches) into a replica DN sink sits at vcp (compliance
-* 0.3-1.5 V at 1.71 V, design review R12); UP and DN steer between vcp and a dump node held at
-* vcp by A2. Range: DN = ibias x (10 + icp[2:0]) / (30 - 13 icp3). Trim t = trim[4:0] two's
-* complement: UP = 100 + 2t units against the 100-unit replica, UP = DN x (1 + 2t/100), -32% to
-* +30% in steps of 2% (trim 0 is 100 units, as before the range was widened).
-* en low: only the main UP drains and the DN output cascode are cut; bias, replica, servo and
-* dump buffer keep running: the current is within 2% 131 / 185 / 92 ns after en at tt / ss_hot /
-* ff_cold (pump bench; 127 / 175 / 91 with the +-16% trim's 115 UP units; the first cut took
-* about 1 us)
 
 * ---- control complements (min inverters)
 xmi1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,49 +1,4 @@
-* citrell_mmd: multi-modulus divider, ratio 4..15, TSPC logic (the architecture, Blocks).
-*
-* Ports: vdd vss clk rstb n3 n2 n1 n0 div
-*   clk      CMOS clock from buffer 1 (citrell_buf), to 1.5 GHz at ss_hot
-*   rstb     low: defined state (asynchronous; needs no clk)
-*   n3..n0   ratio word, unsigned, 4..15 (a word 0..3 divides by n+4: n2 is then taken as 1)
-*   div      CMOS pulse one clk period wide at f_clk/n; its rising edge is the PFD's divided edge
-*
-* Structure: three 2/3 cells in a chain (the classic modular 2/3 chain with mod-in/mod-out),
-* each cell two positive-edge TSPC flip-flops with the logic in their first stage:
-*   cell i, clocked by the rising edge of its input ci:  q' = ~q & ~(m & p),  m' = q & mi
-*   cell 0: c0 = clk, mi0 = m1;  cell 1: c1 = q0, mi1 = m2;  cell 2: c2 = q1, mi2 = 1.
-* A cell divides by 2, or by 3 once a division cycle when p = 1; m is high for one period of
-* ci once a cycle, so ratio = 8 + 4 p2 + 2 p1 + p0 with all three cells.
-* Extension (n = 4..7): with n3 = 0 cell 2 is held at (q2 = 0, m2 = 1), so mi1 = 1 and cell 1
-* is the last cell: ratio = 4 + 2 p1 + p0. Cell 2 is held in the state it has at every div
-* edge of the three-cell chain, so a change of n3 either way gives the right count at once.
-*   m2' = q2 | ~n3,  q2' = n3 & ~q2 & ~(m2 & p2)
-*
-* Ratio word: a 4-bit TSPC register clocked by the div flop's rising edge (dk) captures n once
-* a division cycle, at the clk edge that raises div; the word captured at a div rising edge sets
-* the length of the cycle that this edge starts. The cells read the registered bits only after
-* that edge (p0 at the next clk edge, p1, p2 and n3 at later edges of the same cycle), so the
-* register is the one place where n is sampled. A word that changes just after div's rising
-* edge is taken at the next div rising edge, n >= 4 clk periods later, and sets the cycle after
-* it: one cycle of latency (the architecture's ratio FIFO is read on div's rising edge).
-* Timing of n at the pins: it may change from div's rising edge on (dk rises ~1 inverter before
-* the div pin; the mmd bench changes n ~0.25 ns after dk at ss_hot) and must be settled one clk
-* period before the div rising edge that captures it.
-*
-* div: a fourth TSPC flop in cell 0 (a copy of m0's flop, clocked by clk) drives the register
-* clock and, through three inverters, the div pin; its data settle a clk period before the edge,
-* so div's delay from clk does not depend on n (review R8).
-*
-* Reset: rstb low forces q0 = q1 = q2 = 0, m0 = m1 = 0, m2 = 1, div = 0 and the register to
-* word 0 (which runs as n = 4). After rstb rises, div first rises on the 4th clk rising edge
-* (counted from the first clk rising edge after release), and that edge's word sets the first
-* cycle: the count is right from the first cycle. rstb is released asynchronously: a clk rising
-* edge that comes less than ~0.2 ns after rstb's rise may not count as the first (FQ0's stage 2
-* must precharge once with rst low).
-*
-* clk pin: ~23 fF of switched capacitance (mmd bench, tt, schematic); 159 MOS devices.
-* Devices: L = 0.15 um everywhere (speed); cell 0 runs at clk (1.5 GHz), cells 1 and 2 at
-* clk/2 and below, so only cell 0's flops and the div flop are wide.
-* Critical paths at 1.5 GHz, one clk period each: clk -> qb0 -> q0 -> m1 -> FM0 stage 1 (NAND,
-* late input nearest the output); clk -> db -> dk -> register pb0 -> FQ0 stage 1.
+* citrell_mmd: multi-modulus divider, ratio 4..15, TSPC
 .subckt citrell_mmd vdd vss clk rstb n3 n2 n1 n0 div
 
 * ---- reset: rst = ~rstb
@@ -188,6 +143,8 @@ xe13 mb2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xe14 mb2 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ======== ratio register, clocked by dk (div's rising edge) ========
+* n may change from div's rising edge on and must settle one clk period before the next:
+* the word captured there sets the cycle that edge starts (one cycle of latency)
 * input inverters: n1, n2, n3 enter through one inverter so that the flop stores p1, p2, n3r
 xi01 nb1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi02 nb1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,10 +1,4 @@
 .subckt citrell_pfd vdd vss en ref div up upb dn dnb order busy
-* tristate PFD: two true single-phase set flops; both reset together from delayed copies of
-* their outputs (su, sd), and every vcp-side pulse ends at one edge (e, from au), so the reset
-* delay does not depend on the inputs' separation (third review E3). ref enters through a copy
-* of the divider's output stage (fourth review F1); busy samples the windows (F4). Pump bench, code 0101:
-* charge per ps near lock over the DC current 1.077 / 1.088 / 1.064,
-* vcp-side pulse in lock (UP / DN) 182 / 180, 247 / 242, 139 / 141 ps at tt / ss_hot / ff_cold
 
 * ---- ref stage: a copy of the divider's output stage and its load (citrell_mmd xd09-xd20), so
 * the flops and the arbiter see on refi the edge that div brings, whatever drives ref
@@ -153,15 +147,9 @@ xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * the two rising edges; while both copies are high the decision sets or resets a NOR latch,
 * which holds it until the next cycle. No setup time: the latch's input is open over the whole
 * overlap. At the falling edges the gating (both) closes one gate before the arbiter can flip
-* on the first copy to fall. The first cut sampled qd with a flop clocked by qu: it read "div
-* led" only past that flop's setup time, div 72 ps ahead at tt; copies of qu and qd into this
-* arbiter carried the flops' and the slow copies' mismatch, 12 ps in tt sample 2; the arbiter
-* on ref and div themselves kicked back onto them and took the pump's gain near lock from
-* 1.08 to 0.995 of its DC current at tt (pump bench decks, scratch). After the trim in lock the
-* lock point is +0.8 / +3.1 / +1.7 ps (t_div - t_refi) at tt / ss_hot / ff_cold (pump bench)
+* on the first copy to fall.
 * copies of ref and div, two inverters of 4 / 2 um each: the copy's delay varies 0.36 ps rms
-* over twenty draws of the kit's mismatch (1 / 0.5 then 2 / 1 um: 1.76 ps; the 1 / 0.5 um copies
-* left a 5 ps threshold in tt sample 2; scratch decks)
+* over twenty draws of the kit's mismatch (scratch decks)
 xmi1 rc1 refi vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi2 rc1 refi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi3 rc rc1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -173,7 +161,7 @@ xmi8 dc dc1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * arbiter: wd = nand(dc, wr) falls when div came first, wr = nand(rc, wd) when ref did; each
 * input on the top of its stack, the cross-coupled gate below (its node already at vss). 4 um:
 * the threshold (copies and arbiter) lies 0.65-0.8 ps rms from zero over twelve draws of the
-* kit's mismatch (1 um: 1.5 ps; scratch deck of this section alone, 0.5 ps steps)
+* kit's mismatch (scratch deck of this section alone, 0.5 ps steps)
 xma1 wd dc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 wd wr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma3 wd dc wdn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -215,7 +203,7 @@ xml8 orderb order vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 * ---- busy: a window still open about 2 ns after ref's edge or after div's, sampled by one flop
 * on each input's delayed copy; a flop on ref alone misses div early by 3 ns, whose DN window
 * closes at ref. A minimum NAND on the dump-side windows (wiu, wid, each low while its window is
-* open): on the vcp-side windows (wou, wod) its load raised the gain near lock.
+* open), off the vcp-side windows that set the gain near lock.
 * Delay from the ref pin to cr 2.16 / 2.87 / 1.58 ns at tt / ss_hot / ff_cold (scratch deck of
 * this cell, 100 ps edges): ss_hot's must stay under the 3 ns test's window, which closes about
 * 3.5 ns after ref there

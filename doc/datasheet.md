@@ -24,6 +24,20 @@ the model, the schematic or an extracted layout; nothing here is extracted yet.
 | calibration logic | rtl/citrell_logic.sv | sequencer, band search and DIV-edge counter, Kvco count, pump range, trim, lock detector, register port, spread profile and the ratio modulator; clocked from the reference, except the DIV-edge counter and the FIFO's read side |
 | calibration (model) | model/calibration.py | band search, Kvco count, pump range and trim SAR in Python; the logic bench shows the RTL equal to it cycle by cycle |
 
+The divider is three 2/3 cells in the classic modular chain (cell i divides by 2, or by 3 once
+a cycle when its bit is set), so the ratio is 8 + 4 n2 + 2 n1 + n0; with n3 low the third cell
+is held in the state it has at every divided edge, and the ratio is 4 + 2 n1 + n0, so a change
+of n3 counts right at once. A four-bit register clocked on div's rising edge captures n: the
+word may change from that edge on and must settle one clock period before the next, and sets
+the cycle that the next edge starts (one cycle of latency, which the ratio FIFO allows for).
+div is retimed by a fourth flop on the divider's clock, so its delay does not depend on n.
+rstb low forces every cell and the register to a defined state without a clock; div first
+rises on the fourth clock edge after the release. The PFD's two flops reset together from
+delayed copies of both outputs, and both vcp-side windows end at one edge, so the reset delay
+does not depend on the inputs' separation (third review, E3). The pump keeps its bias, replica,
+servo and dump buffer running with cp_en low, and cuts only the main UP drains and the DN
+output cascode, so it settles within 2% 92-185 ns after cp_en (pump bench).
+
 ## Ports
 
 | port | direction | what it is |

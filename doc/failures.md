@@ -606,7 +606,11 @@ otherwise.
   their mismatch (12 ps in tt sample 2). Fix (1f14670): an arbiter on copies of ref and div (4 / 2 um
   inverters), its decision held in a latch gated while both copies are high. An arbiter on ref and
   div themselves took the pump's gain near lock from 1.08 to 0.995 of the DC current (kickback). Its threshold spreads
-  0.65-0.8 ps rms over twelve mismatch draws of the section (scratch).
+  0.65-0.8 ps rms over twelve mismatch draws of the section (scratch); with 1 um arbiter devices
+  it spread 1.5 ps. The input copies' delay varied 1.76 ps rms over twenty draws at 1 / 0.5 um
+  and then 2 / 1 um inverters (the 1 / 0.5 um copies left a 5 ps threshold in tt sample 2), and
+  0.36 ps at 4 / 2 um, the sizes kept. After the trim in lock the lock point was +0.8 / +3.1 /
+  +1.7 ps (t_div - t_refi) at tt / ss_hot / ff_cold (pump bench on that cut).
 - The +-16% trim did not reach zero charge in tt mismatch samples 2 and 4 (0.122 and 0.030 fC
   short). Fix (f2c408b): -32..+30% in 2% steps, 68 fixed units and legs of 32, 16, 8, 4 and 2,
   trim 0 still 100 units, so every bench at trim 0 is unchanged.
