@@ -2,12 +2,15 @@
 
 1.0 GHz spread-spectrum clock generator for a serial-link PHY's transmit clock, SKY130 (sky130A),
 1.8 V +-5%, -40 to 125 C, from a 100 MHz reference. Status: every analog block exists as
-transistors (schematic with junction areas and estimated wire loads), re-ported to the published
-ring's operating point; the loop locks on the codes that the calibration algorithm picks at
-every corner; the phase-domain model is built from blocks measured at each corner; the
-calibration logic is RTL, checked against the calibration algorithm cycle by cycle. The ring
-layout, the logic's flow and the duty bench are not built (signoff/pending lists what is open). Every figure names its run and says whether it comes from
-the model, the schematic or an extracted layout; nothing here is extracted yet.
+transistors (schematic with junction areas and estimated wire loads). The calibration logic is
+RTL (sequencer, band search, Kvco count, pump range, trim in lock, lock detector, registers,
+spread profile and modulator), checked cycle by cycle against the calibration algorithm by its
+self-checking bench and by a reset test. The loop locks on the codes that the logic picks, from
+the logic's release, at every corner (composite runs of the loop bench), and the phase-domain
+model is built from blocks measured at each corner. Not built: the ring's layout (nothing here
+is extracted), the logic's stock OpenROAD flow and the duty bench; signoff/pending lists every
+open item. Every figure names its run and says whether it comes from the model or the
+schematic.
 
 ## Blocks
 
