@@ -99,7 +99,7 @@ xcnb vss nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 
 
 * --- PTAT core: I_P = VT ln(8)/R1 (Q2 eight times Q1), OTA_P holds qa at qb
 xq1 vss vss qa sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq2 vss vss qc sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8
+xq2 vss vss qc sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8 mult=8
 xr1 qb qc vss sky130_fd_pr__res_high_po w=0.35 l=4.46
 xm1 qa pp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 qb pp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -147,7 +147,7 @@ xrv sv vss vss sky130_fd_pr__res_high_po w=0.35 l=26
 * vc 0.3 V (slope); a resistor of the family carries no flicker
 xr0 x vss vss sky130_fd_pr__res_high_po w=0.35 l=37.4
 * replica: four of the ring's tuning units at Vsd = Vx
-xrep x vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4
+xrep x vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4 mult=4
 * OTA2: holds x at r by vtune; two stages, so that vtune reaches down to ~0.2 V. Its input noise
 * reaches vtune about 1.5x (the replica's g_ds over its g_m), so the pair has 4x the first cut's
 * gate area. A 48/2 pair at twice the current cut the noise further, but its gate capacitance and

@@ -35,8 +35,8 @@ xmi20 i0b icp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * ---- reference: ibias (10 uA from the bias block) into a cascoded diode of 30 (or 17) units.
 * Unit NMOS W4/L1: 0.33-0.59 uA, weak-to-moderate inversion, Vdsat ~0.1 V; L=1 for matching.
 xmcr ibias vcn dref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmdr dref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17
-xmdr3 dref g3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13
+xmdr dref ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=17 mult=17
+xmdr3 dref g3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13
 * g3 = ibias while icp3 = 0, vss while icp3 = 1
 xmg3n g3 i3b ibias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmg3p g3 icp3 ibias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -54,21 +54,21 @@ xmg2d g2 i2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * ---- cascode bias: 4 units into a PMOS diode (vbp), mirrored 1:1 into a narrow NMOS diode:
 * vcn = Vgs(cascode) + ~0.15 V, so the mirror drains sit near 0.15 V.
-xmb1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmb1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xmb2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb4 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb5 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * vcnd: the DN output cascode's own copy of vcn at 3x current (fast start), held at vss while en
 * is low (no DN current), so vcn, the replica and the servo stay settled
-xmb6 vcnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
-xmb7 vcnd vcnd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=3
+xmb6 vcnd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xmb7 vcnd vcnd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 m=3 mult=3
 xmb8 vcnd enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- DN sink: 10 + icp[2:0] units, cascode, steering switches to vcp or dump
-xmdn ddn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xmdn ddn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 xmdn0 ddn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmdn1 ddn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmdn2 ddn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmdn1 ddn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xmdn2 ddn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * cascode and switches at half the first cut's width; with the PFD's common window end the
 * charge per ps near lock is 1.07-1.09x the DC current (first cut 1.29-1.34x; pump bench)
 xmdnc cdn vcnd ddn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -76,16 +76,16 @@ xmsdn vcp dn cdn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xmsdnb dump dnb cdn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- replica of the DN sink, switch always on, into node rr
-xmrn drn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10
+xmrn drn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
 xmrn0 drn g0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrn1 drn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xmrn1 drn g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- replica UP source: 100 units PMOS W1/L2 (weak inversion); W0.5/L1 units, a quarter of the
 * gate, left UP 11-28% below DN in five tt mismatch samples (pump bench), out of the trim's range
-xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
+xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100 mult=100
 xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drain gates: the main UP source's drains cut off while en is low (no UP current) with the servo
@@ -95,12 +95,12 @@ xmgr drp vss drm vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 * ---- main UP source: 68 fixed units + trim legs 32 (on while trim4 = 0), 16, 8, 4, 2, each
 * leg of the replica's unit. The first cut's +-16% (legs 16..1) missed zero in two of eight tt
 * mismatch samples (pump bench)
-xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 $ 100 - 32
-xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ sign leg, 32%
-xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ 16%
-xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ 8%
-xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ 4%
-xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ LSB 2%, two units
+xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 mult=68 $ 100 - 32
+xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ sign leg, 32%
+xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16%
+xmup2 dum gt2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ 8%
+xmup1 dum gt1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4 $ 4%
+xmup0 dum gt0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 $ LSB 2%, two units
 xmsup vcp upb dup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsupb dump up dup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * trim gate selects: gt4 = vgp while trim4 = 0; gtk = vgp while trimk = 1; else vdd
@@ -124,7 +124,7 @@ xmt0u gt0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * NMOS half (works from ~0.7 V up), tail 4 units
 xms1 sa1 rr stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 vgp vcp stn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms3 stn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xms3 stn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * lvt mirror, so the input pair keeps its drain headroom to vcp 1.5 V at ss, 1.71 V, -40 C: with
 * pfet_01v8 sa1 sat at 0.57 V and UP rose to 13.9 uA at 1.5 V; lvt: sa1 1.03 V, UP within 0.7%
 * of DN over 0.3-1.5 V (crossing ss_cold, DC)
@@ -146,19 +146,19 @@ xrcz ccz rr vss sky130_fd_pr__res_high_po w=0.35 l=19.14
 * must take alone while the other switch is steered to vcp (long pulses in acquisition).
 xma1 aa1 vcp atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2 dump dump atn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xma3 atn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48
+xma3 atn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=48 mult=48
 * NMOS half's mirror lvt, so the input pair keeps its drain headroom to vcp 1.5 V at ss, 1.71 V,
 * -40 C: held-vcp charge a cycle at 1.5 V -5.08 fC with pfet_01v8 W8/L1, -0.60 with lvt W16/L2
 * (crossing ss_cold). L = 2: lvt at L = 1 moved the charge at 0.9 V by +0.10 to +0.33 fC over
 * the corners, at L = 2 by +0.01 to +0.20. Untrimmed offset at tt +56 / +2 / -35 ps at vcp
 * 0.3 / 0.9 / 1.5 V (was +56 / -6 / -128; pump bench)
-xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
-xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
+xma4 aa1 aa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 mult=8
+xma5 dump aa1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 mult=8
 xma6 ab1 vcp atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma7 dump dump atp vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xma8 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12
-xma9 ab1 ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xma10 dump ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+xma8 atp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12
+xma9 ab1 ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xma10 dump ab1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * 1.0 pF: (22.35 um)^2 x 2 fF/um2
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

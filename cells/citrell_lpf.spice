@@ -4,13 +4,13 @@
 * is a ratio (24.0 / 28.0 / 20.6 k at tt / ss_hot / ff_cold, op at 0.9 V, sign-off models)
 xr1 vcp n1 vss sky130_fd_pr__res_high_po w=0.35 l=23.16
 * C1 230 pF: 128 MIM units of (29.98 um)^2 drawn with edge growth, 2 fF/um2
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=128
+xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=29.83 l=29.83 m=128 mult=128
 * C2 5.75 pF, pole 1.18 MHz with R1
-xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66 m=4
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=26.66 l=26.66 m=4 mult=4
 * R3 40 k, third pole 1.2 MHz with C3 (40.0 / 46.7 / 34.3 k, as R1)
 xr3 vcp vc vss sky130_fd_pr__res_high_po w=0.35 l=39.24
 * C3 3.3 pF
-xc3 vc vss sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57 m=2
+xc3 vc vss sky130_fd_pr__cap_mim_m3_1 w=28.57 l=28.57 m=2 mult=2
 
 * preset_en complement (min inverter; drives three gates)
 xmpi pb preset_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

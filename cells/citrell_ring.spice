@@ -2,7 +2,7 @@
 
 * load unit: res_high_po 0.35 x 14 um, the family of Rb and the filter's R1
 .subckt citrell_ring_unit top bot vss n=1
-xrh top bot vss sky130_fd_pr__res_high_po w=0.35 l=14 m={n}
+xrh top bot vss sky130_fd_pr__res_high_po w=0.35 l=14 m={n} mult={n}
 .ends citrell_ring_unit
 
 * one stage: op follows ip, on follows in; gb5..gb0 load switches (low = on),
@@ -19,8 +19,8 @@ xpairn op in cs vss sky130_fd_pr__nfet_01v8 w=320 l=0.30 ad=92.8 as=92.8 pd=640.
 * base: 17 units always on; one tuning PMOS (0.84/0.35 lvt) a load unit, gate at vtune
 xloadp op vdd vss citrell_ring_unit n=17
 xloadn on vdd vss citrell_ring_unit n=17
-xtunep op vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=17
-xtunen on vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=17
+xtunep op vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=17 mult=17
+xtunen on vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=17 mult=17
 * segment k: 2^k units and their tuning PMOS behind a switch at the vdd end (2.5 um a
 * unit: its capacitance hangs behind the resistor), so the tuning conductance follows the band.
 * Switches are drawn as 5 um fingers (16 / 8 / 4 / 2 at segments 5-2) with sp and sn on the
@@ -31,8 +31,8 @@ xswitchp5 sp5 gb5 vdd vdd sky130_fd_pr__pfet_01v8 w=80.0 l=0.15 ad=11.6 as=13.05
 xswitchn5 sn5 gb5 vdd vdd sky130_fd_pr__pfet_01v8 w=80.0 l=0.15 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xloadp5 sp5 op vss citrell_ring_unit n=32
 xloadn5 sn5 on vss citrell_ring_unit n=32
-xtunep5 op vtune sp5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=32
-xtunen5 on vtune sn5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=32
+xtunep5 op vtune sp5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=32 mult=32
+xtunen5 on vtune sn5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=32 mult=32
 cw_sp5 sp5 vss 12f $ wire ~120 um met1
 cw_sn5 sn5 vss 12f $ wire ~120 um met1
 * segment 4: 16 units
@@ -40,8 +40,8 @@ xswitchp4 sp4 gb4 vdd vdd sky130_fd_pr__pfet_01v8 w=40.0 l=0.15 ad=5.8 as=7.25 p
 xswitchn4 sn4 gb4 vdd vdd sky130_fd_pr__pfet_01v8 w=40.0 l=0.15 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xloadp4 sp4 op vss citrell_ring_unit n=16
 xloadn4 sn4 on vss citrell_ring_unit n=16
-xtunep4 op vtune sp4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
-xtunen4 on vtune sn4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16
+xtunep4 op vtune sp4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16 mult=16
+xtunen4 on vtune sn4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=16 mult=16
 cw_sp4 sp4 vss 7f $ wire ~70 um met1
 cw_sn4 sn4 vss 7f $ wire ~70 um met1
 * segment 3: 8 units
@@ -49,8 +49,8 @@ xswitchp3 sp3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=2.9 as=4.35 p
 xswitchn3 sn3 gb3 vdd vdd sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xloadp3 sp3 op vss citrell_ring_unit n=8
 xloadn3 sn3 on vss citrell_ring_unit n=8
-xtunep3 op vtune sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8
-xtunen3 on vtune sn3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8
+xtunep3 op vtune sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8 mult=8
+xtunen3 on vtune sn3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=8 mult=8
 cw_sp3 sp3 vss 4.5f $ wire ~45 um met1
 cw_sn3 sn3 vss 4.5f $ wire ~45 um met1
 * segment 2: 4 units
@@ -58,8 +58,8 @@ xswitchp2 sp2 gb2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=1.45 as=2.9 p
 xswitchn2 sn2 gb2 vdd vdd sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xloadp2 sp2 op vss citrell_ring_unit n=4
 xloadn2 sn2 on vss citrell_ring_unit n=4
-xtunep2 op vtune sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4
-xtunen2 on vtune sn2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4
+xtunep2 op vtune sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4 mult=4
+xtunen2 on vtune sn2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4 mult=4
 cw_sp2 sp2 vss 3f $ wire ~30 um met1
 cw_sn2 sn2 vss 3f $ wire ~30 um met1
 * segment 1: 2 units
@@ -67,8 +67,8 @@ xswitchp1 sp1 gb1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 p
 xswitchn1 sn1 gb1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xloadp1 sp1 op vss citrell_ring_unit n=2
 xloadn1 sn1 on vss citrell_ring_unit n=2
-xtunep1 op vtune sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2
-xtunen1 on vtune sn1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2
+xtunep1 op vtune sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
+xtunen1 on vtune sn1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
 cw_sp1 sp1 vss 2.5f $ wire ~25 um met1
 cw_sn1 sn1 vss 2.5f $ wire ~25 um met1
 * segment 0: 1 unit
