@@ -287,9 +287,9 @@ what it shows; nothing here was judged by reading alone.
    * - F3
      - a mismatch sample draws one unit for a whole array (mult stays 1), so the pump samples' UP/DN mismatch is about ten times the arrays'
      - B
-     - mult equal to m on every arrayed kit device, in the cells and the extracted netlist
-     - a known-answer test (an array of m = 100 against 100 separate devices, sigma within 30% over 12 draws); the pump samples rerun
-     - not built: the bias block's noise round takes mult on the arrays and its test (pending pump-mismatch)
+     - mult equal to m on every arrayed kit device in the cells (pump, ring, filter, bias); the extracted netlist is not built yet
+     - tests/test_mismatch.py: an array of m = 100 with mult against 100 separate units, and without mult, over 24 seeds with the kit's mismatch on; a static check that every arrayed kit device in the cells carries mult equal to m; the pump samples rerun
+     - sigma of the current 0.90% with mult against 0.76% over 100 units (1.19x), 8.36% without mult (11.1x); a .op of the whole core identical before and after; pump samples at tt: UP/DN mismatch at 0.9 V -3.2 to +3.4% (was -8.9 to +14.9%), trim codes -11 to +8 with none at a range end (was -16 to +5), lock points -0.5 to +5.2 ps (pump bench, signoff sim at 14712c7; pending pump-mismatch)
    * - F4
      - the lock detector's busy input has no circuit; up and dn leave the top on the pump's switch gates
      - B

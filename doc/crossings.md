@@ -13,15 +13,17 @@ outside CI, by `make crossings` (configuration benches/crossings.toml, which jud
 
 ## Divider (mmd bench, schematic)
 
-Run: `signoff sim benches/crossings.toml mmd --corner C` at commit 94c1573 (citrell_mmd and
-citrell_buf as at their last change). Each about 5 minutes on one core.
+Run: `signoff sim benches/crossings.toml mmd --corner C` at commit 78bafa8 (citrell_mmd and
+citrell_buf as at their last change), two crossings at a time. CPU seconds are user and system
+of the whole `signoff sim`, its own time included. The figures are those of the earlier run at
+94c1573, digit for digit.
 
-| crossing | count errors, 145 changes at 1.0 GHz | at 1.5 GHz | clk to div delay (ps) | delay spread over n (ps) | power (mW) |
-|---|---|---|---|---|---|
-| ss_cold | 0 | 0 | 236.1 | 0.154 | 0.205 |
-| ff_hot_lowv | 0 | 0 | 173.1 | 0.858 | 0.227 |
-| ss_rc_low | 0 | 0 | 235.1 | 0.184 | 0.211 |
-| ff_rc_high | 0 | 0 | 145.5 | 0.176 | 0.263 |
+| crossing | count errors, 145 changes at 1.0 GHz | at 1.5 GHz | clk to div delay (ps) | delay at 1.5 GHz (ps) | delay spread over n (ps) | power (mW) | clk input (fF) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | 0 | 236.1 | 234.9 | 0.154 | 0.205 | 22.2 | 223 |
+| ff_hot_lowv | 0 | 0 | 173.1 | 171.9 | 0.858 | 0.227 | 24.3 | 219 |
+| ss_rc_low | 0 | 0 | 235.1 | 234.2 | 0.184 | 0.211 | 22.7 | 244 |
+| ff_rc_high | 0 | 0 | 145.5 | 144.1 | 0.176 | 0.263 | 24.0 | 250 |
 
 Nothing stopped working; nothing to mend.
 
@@ -69,7 +71,11 @@ What stopped working, and what was done:
   not in the product). The table is after both mends; the specification's three corners were
   rerun with each (pump bench, schematic).
 - Open: with cp_en low, 342 nA leaks into vcp at ff_hot_lowv (at vcp 0.3 V; 8.8 nA at ss_hot).
-  It matters only while the pump is disabled.
+  It matters only while the pump is disabled. A .op of citrell_cp alone (ibias an ideal 10 uA,
+  both switches on vcp, code 0101, trim 0; commit 78bafa8) gives 323 nA at ff_hot_lowv and 8.7
+  nA at ss_hot, all of it the UP drain gate xmgu's subthreshold current (pfet_01v8 W10/L0.15,
+  gate at vdd, 1.18 V across it: the UP array pulls its drain dum to 1.707 V, and dup sits at
+  0.53 V) passed on to vcp through the UP switch xmsup; the DN side gives 0.14 nA.
 - The trim's reach at 0.9 V is thinnest at ff_rc_high: its low end gives -0.044 fC against an
   untrimmed +0.132 fC, with no mismatch.
 

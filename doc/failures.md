@@ -682,3 +682,18 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   (same CI run): the run started in lock at the tight tolerances takes 1240-1377 CPU-s, and the
   settling run 0.73-0.85 CPU-s a reference cycle against about 0.4 before the front and the ref
   stage, 38.5 us long at ss_hot from the release. CI took 362 CPU-minutes (pending ci-wall).
+
+## Mismatch as drawn (fourth review F3)
+
+- The kit scales each device's mismatch by 1/sqrt(w l mult) and mult stayed 1, so a mismatch
+  sample drew one unit's mismatch for a whole array. Over 24 seeds with the kit's mismatch on,
+  a pfet_01v8 W1/L2 array of m = 100 spreads 8.36% rms in current without mult, 0.90% with mult
+  = 100, and 100 separate units 0.76% (tests/test_mismatch.py). Fix (14712c7): mult equal to m
+  on every arrayed kit device in the cells; a .op of the whole core at tt with mismatch off is
+  identical before and after.
+- The pump's tt samples then give UP/DN mismatch at 0.9 V of -3.2 to +3.4% (was -8.9 to +14.9%,
+  CI run of 47f25e6), but the trim in lock still ends at codes -11 to +8 (was -16 to +5) with
+  lock points -0.5 to +5.2 ps at the PFD's flops (pump bench, signoff sim at 14712c7). The code
+  follows the untrimmed charge a cycle at 0.9 V (-0.19 to +0.23 fC) rather than the DC mismatch;
+  the switches, cascodes and the PFD are single devices, which mult does not change (pending
+  pump-mismatch).
