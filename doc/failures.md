@@ -690,7 +690,8 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   a pfet_01v8 W1/L2 array of m = 100 spreads 8.36% rms in current without mult, 0.90% with mult
   = 100, and 100 separate units 0.76% (tests/test_mismatch.py). Fix (14712c7): mult equal to m
   on every arrayed kit device in the cells; a .op of the whole core at tt with mismatch off is
-  identical before and after.
+  identical before and after, and so are the pump bench's 54 nominal figures at tt (against the
+  CI run of 47f25e6).
 - The pump's tt samples then give UP/DN mismatch at 0.9 V of -3.2 to +3.4% (was -8.9 to +14.9%,
   CI run of 47f25e6), but the trim in lock still ends at codes -11 to +8 (was -16 to +5) with
   lock points -0.5 to +5.2 ps at the PFD's flops (pump bench, signoff sim at 14712c7). The code
