@@ -121,6 +121,7 @@ module citrell_logic #(
 
   // ---------------------------------------------------------------- SEQUENCER
   logic spread_request, spread_cancel, recentre;
+  logic [3:0] ratio;
 
   citrell_seq #(
     .BIAS_SETTLE(BIAS_SETTLE), .PRESET_HOLD(PRESET_HOLD)
@@ -128,7 +129,7 @@ module citrell_logic #(
     .ref_clk(ref_clk), .rst_n(rst_n),
     .cal_enable(cal_enable), .spread_enable(spread_enable),
     .band_override(band_override), .icp_override(icp_override), .trim_override(trim_override),
-    .recalibrate(recalibrate), .pfd_busy(pfd_busy),
+    .recalibrate(recalibrate), .pfd_busy(pfd_busy), .n_int_set(n_int_set),
     .band_search(band_search), .band_kvco(band_kvco), .band_cancel(band_cancel),
     .band_done(band_done), .band_fail(band_fail), .band_reason(band_reason),
     .kvco_lo(kvco_lo), .kvco_hi(kvco_hi),
@@ -137,7 +138,7 @@ module citrell_logic #(
     .locked(locked), .div_dead(div_dead), .lock_enable(lock_enable), .div_watch(div_watch),
     .spread_request(spread_request), .spread_cancel(spread_cancel), .spread_on(spread_on),
     .icp_code(icp_cal), .preset_en(preset_en), .pd(pd), .cp_en(cp_en), .pfd_en(pfd_en),
-    .div_rstb(div_rstb), .recentre(recentre),
+    .div_rstb(div_rstb), .recentre(recentre), .ratio(ratio),
     .cal_done(cal_done), .cal_fail(cal_fail), .lost(lost), .state_code(state_code),
     .retries(retries), .reason(reason)
   );
@@ -152,20 +153,21 @@ module citrell_logic #(
   citrell_ssc u_ssc (
     .ref_clk(ref_clk), .rst_n(rst_n),
     .request(spread_request), .cancel(spread_cancel),
-    .step(ssc_step), .depth(ssc_depth), .n_int_set(n_int_set),
+    .step(ssc_step), .depth(ssc_depth), .ratio(ratio),
     .n_int(n_int), .frac(frac), .spread_en(spread_en)
   );
 
   assign spread_on = spread_en;
 
   // The divider's reset also clears the ratio FIFO. A lost lock leaves the divider running,
-  // and eight ref cycles after spread falls every entry holds 10, long before the first count.
+  // and eight ref cycles after spread falls every entry holds the ratio, long before the first
+  // count.
   logic mash_rstb;
   assign mash_rstb = rstb & div_rstb;
 
   citrell_mash u_mash (
     .ref_clk(ref_clk), .rstb(mash_rstb), .n_int(n_int), .frac(frac), .spread_en(spread_en),
-    .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n)
+    .n_fixed(ratio), .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n)
   );
 
   // ---------------------------------------------------------------- ANALOG CODES

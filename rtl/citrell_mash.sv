@@ -12,27 +12,28 @@
 //
 // Ratio range (the architecture, Frequency plan and loop): with spread on, N_int is clamped to
 // 7..11 so that n = N_int + y stays within the divider's 4..15. The spread profile uses
-// N = 9 + F/2^20 with F = 2^20-1-D, N = 9.99999..9.95005, n within 6..13.
+// N = N_int + F/2^20 with N_int = n_fixed - 1 and F = 2^20-1-D: at n_fixed = 10,
+// N = 9.99999..9.95005 and n within 6..13; at n_fixed 9..11, n within 5..14.
 //
 // Mode changes (the design review, R11):
-//  * spread_en low: N_int = 10, F = 0, accumulators and carry history held in their start
-//    state, n = 10 on every word (integer mode carries no modulator noise). When spread_en falls
-//    the next word is 10 and no fractional residue is kept: a later start is identical to the
-//    first one.
-//  * spread_en high: the modulator starts from the start state below, and n continues from 10
-//    with no phase step.
+//  * spread_en low: F = 0, accumulators and carry history held in their start state,
+//    n = n_fixed on every word (integer mode carries no modulator noise). When spread_en falls
+//    the next word is n_fixed and no fractional residue is kept: a later start is identical to
+//    the first one.
+//  * spread_en high: the modulator starts from the start state below, and n continues from
+//    n_fixed with no phase step when N_int = n_fixed - 1 and F is near 2^20.
 // Start state. Summing y - F/M from the first modulated word k = 1 (carry history cleared):
 //   S[k] = sum_{j<=k} (n[j] - N_target[j]) = e1[0]/M - (e3[k] - 2 e3[k-1] + e3[k-2])/M,  k >= 2,
 // so the lasting phase offset of the divider after the switch is e1[0]/M of a VCO period and
 // the rest is the shaped term, |S| < 2, of zero mean. Hence:
 //  * the first accumulator starts at 0: any preload P moves the divider phase by P/2^20 VCO
 //    periods for good; the preload that makes the first carry come out at once (all ones,
-//    P = 2^20-1) gives n = 10, 12, 9, 10, ... and a lasting step of +1 VCO period;
+//    P = 2^20-1) gives n = 10, 12, 9, 10, ... (N_int = 9) and a lasting step of +1 VCO period;
 //  * from all three cleared, F = 2^20-1 gives n = 9, 12, 9, 10, ... (S = -1, +1, 0): no lasting
 //    step, but one word of 9 and a +-1 VCO-period doublet as the first words;
 //  * the third accumulator starts at half scale, e3[0] = 2^19: its first carry then comes out
 //    with the first word (e3[1] = 2^19 + F >= 2^20 for any F >= 2^19), which stands in for the
-//    first carry that stage 1 does not give, so the words run 10, 10, 10, ... from the switch,
+//    first carry that stage 1 does not give, so the words run N_int + 1, ... from the switch,
 //    with mean offset e1[0]/M = 0. Stages 2 and 3 do not move the mean: past k = 2 the only
 //    initial value left in S is e1[0].
 // tb/citrell_mash_tb.sv checks this start on the profile's ramp (F = 2^20-1-33k) against the
@@ -51,19 +52,20 @@
 // nearest the DIV edge, becomes 4 or 5: that entry is three or four writes away on either
 // side, so a read stays at least 3 T - |t_div - t_ref| from any write of the entry it reads
 // (about 22 ns with DIV 8 ns off ref), and DIV may wander by two reference periods before a read
-// comes within one period of a write. While spread is off every entry holds 10, so any offset
-// reads 10 and re-centring drops or repeats only words of 10.
+// comes within one period of a write. While spread is off every entry holds n_fixed, so any offset
+// reads n_fixed and re-centring drops or repeats only words of n_fixed.
 //
 // Reset: rstb low clears both domains at once (asynchronous assertion); each domain releases
 // through its own two-flop synchroniser. The DIV side is held in reset until DIV edges arrive,
-// with n_out = 10.
+// with n_out = 10. The FIFO resets to words of 10 and holds n_fixed eight ref cycles after release.
 
 module citrell_mash (
     input  logic        ref_clk,    // 100 MHz reference
     input  logic        rstb,       // active-low, asynchronous assertion
     input  logic [3:0]  n_int,      // integer part of the ratio, spread on (clamped 7..11)
     input  logic [19:0] frac,       // F: fractional part F/2^20, spread on
-    input  logic        spread_en,  // 0: n = 10, modulator held in its start state
+    input  logic        spread_en,  // 0: n = n_fixed, modulator held in its start state
+    input  logic [3:0]  n_fixed,    // ratio with spread off
     input  logic        recentre,   // ref-domain pulse: re-centre the FIFO's read pointer
     input  logic        div_clk,    // divider output, DIV domain
     output logic [3:0]  n_ref,      // ratio word in the ref domain (the FIFO's write data)
@@ -72,7 +74,7 @@ module citrell_mash (
 
   localparam int          W       = 20;
   localparam logic [W-1:0] E3_START = 20'h8_0000;  // half scale, see the header
-  localparam logic [3:0]  N_OFF   = 4'd10;
+  localparam logic [3:0]  N_RESET = 4'd10;
   localparam logic [3:0]  NINT_LO = 4'd7;
   localparam logic [3:0]  NINT_HI = 4'd11;
   localparam int          DEPTH   = 8;
@@ -115,7 +117,7 @@ module citrell_mash (
   // sum modulo 16 is exact.
   assign n_sum = nint_c + {3'd0, c1} + {3'd0, c2} + {3'd0, c3} + {3'd0, c3_qq}
                - {3'd0, c2_q} - {2'd0, c3_q, 1'b0};
-  assign n_next = spread_en ? n_sum : N_OFF;
+  assign n_next = spread_en ? n_sum : n_fixed;
 
   always_ff @(posedge ref_clk or negedge rrst_n)
     if (!rrst_n) begin
@@ -125,7 +127,7 @@ module citrell_mash (
       c2_q  <= 1'b0;
       c3_q  <= 1'b0;
       c3_qq <= 1'b0;
-      n_ref <= N_OFF;
+      n_ref <= N_RESET;
     end else if (!spread_en) begin
       e1    <= '0;
       e2    <= '0;
@@ -133,7 +135,7 @@ module citrell_mash (
       c2_q  <= 1'b0;
       c3_q  <= 1'b0;
       c3_qq <= 1'b0;
-      n_ref <= N_OFF;
+      n_ref <= n_fixed;
     end else begin
       e1    <= s1[W-1:0];
       e2    <= s2[W-1:0];
@@ -160,7 +162,7 @@ module citrell_mash (
 
   always_ff @(posedge ref_clk or negedge rrst_n)
     if (!rrst_n) begin
-      for (int i = 0; i < DEPTH; i++) mem[i] <= N_OFF;
+      for (int i = 0; i < DEPTH; i++) mem[i] <= N_RESET;
       wptr   <= '0;
       wptr_g <= '0;
       rc_tgl <= 1'b0;
@@ -182,7 +184,7 @@ module citrell_mash (
       wg_s2 <= '0;
       rc_s  <= '0;
       rptr  <= '0;
-      n_out <= N_OFF;
+      n_out <= N_RESET;
     end else begin
       wg_s1 <= wptr_g;
       wg_s2 <= wg_s1;

@@ -75,7 +75,7 @@ module citrell_regs (
   assign icp_value   = (wdata > 16'd15) ? 4'd15 : wdata[3:0];
   assign trim_value  = (wsigned < -16'sd16) ? 5'b10000 :
                        (wsigned > 16'sd15)  ? 5'b01111 : wdata[4:0];
-  assign n_int_value = (wdata < 16'd4) ? 4'd4 : (wdata > 16'd15) ? 4'd15 : wdata[3:0];
+  assign n_int_value = (wdata < 16'd9) ? 4'd9 : (wdata > 16'd11) ? 4'd11 : wdata[3:0];
   assign step_value  = (wdata < 16'd1) ? 10'd1 : (wdata > 16'd1023) ? 10'd1023 : wdata[9:0];
   assign depth_value = (wdata > DEPTH_MAX) ? DEPTH_MAX : wdata;
 
@@ -84,7 +84,7 @@ module citrell_regs (
       A_BAND:  out_of_range = wdata > 16'd63;
       A_ICP:   out_of_range = wdata > 16'd15;
       A_TRIM:  out_of_range = (wsigned < -16'sd16) || (wsigned > 16'sd15);
-      A_N_INT: out_of_range = (wdata < 16'd4) || (wdata > 16'd15);
+      A_N_INT: out_of_range = (wdata < 16'd9) || (wdata > 16'd11);
       A_STEP:  out_of_range = (wdata < 16'd1) || (wdata > 16'd1023);
       A_DEPTH: out_of_range = wdata > DEPTH_MAX;
       default: out_of_range = 1'b0;

@@ -22,6 +22,7 @@ module citrell_seq #(
     input  logic        trim_override,
     input  logic        recalibrate,
     input  logic        pfd_busy,
+    input  logic [3:0]  n_int_set,
 
     // ENGINES
     output logic        band_search,     // one-cycle starts
@@ -52,6 +53,7 @@ module citrell_seq #(
     output logic        pfd_en,
     output logic        div_rstb,
     output logic        recentre,
+    output logic [3:0]  ratio,           // n_int as the last calibration started
 
     // STATUS
     output logic        cal_done,
@@ -138,6 +140,7 @@ module citrell_seq #(
       spread_cancel <= 1'b0;
       recentre     <= 1'b0;
       icp_code     <= 4'd1;
+      ratio        <= 4'd10;
       cal_fail     <= 1'b0;
       lost         <= 1'b0;
       retries      <= '0;
@@ -163,6 +166,7 @@ module citrell_seq #(
         // Start from the pd pulse with a clean record
         state        <= POWER_DOWN;
         timer        <= PD_LAST;
+        ratio        <= n_int_set;
         cal_fail     <= 1'b0;
         retries      <= '0;
         reason       <= '0;
@@ -172,6 +176,7 @@ module citrell_seq #(
       end else if (in_lock && !locked) begin
         // Lost lock: spread off at once and recalibrate with the bias and ring running
         state        <= first_step;
+        ratio        <= n_int_set;
         band_search  <= (first_step == BAND_SEARCH);
         band_kvco    <= (first_step == KVCO_COUNT);
         timer        <= HOLD_LAST;
@@ -191,6 +196,7 @@ module citrell_seq #(
         end else begin
           state   <= POWER_DOWN;
           timer   <= PD_LAST;
+          ratio   <= n_int_set;
           retries <= retries + 3'd1;
         end
       end else begin
@@ -278,6 +284,7 @@ module citrell_seq #(
             end else begin
               // DIV edges are coming, so the retry keeps the bias running
               state       <= first_step;
+              ratio       <= n_int_set;
               band_search <= (first_step == BAND_SEARCH);
               band_kvco   <= (first_step == KVCO_COUNT);
               timer       <= HOLD_LAST;

@@ -7,14 +7,13 @@ module citrell_ssc (
     input  logic        cancel,         // off at once, whatever D
     input  logic [9:0]  step,
     input  logic [15:0] depth,
-    input  logic [3:0]  n_int_set,      // ratio with spread off
-    output logic [3:0]  n_int,
+    input  logic [3:0]  ratio,          // n with spread off, 9..11
+    output logic [3:0]  n_int,          // integer part with spread on
     output logic [19:0] frac,
     output logic        spread_en
 );
 
   localparam logic [19:0] FRAC_TOP  = 20'hF_FFFF;
-  localparam logic [3:0]  NINT_SSC  = 4'd9;
 
   // ---------------------------------------------------------------- PROFILE
   logic [15:0] offset;      // D, saturating, 0..depth
@@ -67,7 +66,8 @@ module citrell_ssc (
     end
 
   // ---------------------------------------------------------------- RATIO
-  assign n_int = spread_en ? NINT_SSC : n_int_set;
+  // N = ratio - 1 + F/2^20 runs from just below the ratio down by D/2^20
+  assign n_int = ratio - 4'd1;
   assign frac  = spread_en ? FRAC_TOP - {4'd0, offset} : 20'd0;
 
 endmodule

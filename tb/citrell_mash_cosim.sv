@@ -18,6 +18,6 @@ module citrell_mash_cosim #(
 
   citrell_mash u_mash (
     .ref_clk(ref_clk), .rstb(rstb), .n_int(N_INT), .frac(FRAC), .spread_en(spread_en),
-    .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n_out)
+    .n_fixed(4'd10), .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n_out)
   );
 endmodule

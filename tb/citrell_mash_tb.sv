@@ -8,6 +8,8 @@
 //  2. range: every word within 4..15 and within clamp(N_int) - 3 .. + 4;
 //  3. spread off: n = 10 on every word, with N_int and F toggling; spread_en falling mid-run
 //     gives 10 on the next word, and a later start repeats the first start word for word;
+//     n = n_fixed at n_fixed 9 and 11 through both domains, and the start at spread on
+//     (criteria of 4) from each with N_int = n_fixed - 1;
 //  4. spread on: the profile's ramp F = 2^20-1-33k from n = 10. The running phase
 //     S[k] = sum (n - 9 - F/2^20) must stay within +-0.5 over the first 16 words, average within
 //     +-0.05 over the first 256 (no lasting step) and stay within +-2 over two triangles; the
@@ -40,12 +42,13 @@ module citrell_mash_tb;
   logic [3:0]  n_int;
   logic [19:0] frac;
   logic        spread_en;
+  logic [3:0]  n_fixed = 4'd10;
   logic        recentre;
   wire  [3:0]  n_ref, n_out;
 
   citrell_mash dut (
     .ref_clk(ref_clk), .rstb(rstb), .n_int(n_int), .frac(frac), .spread_en(spread_en),
-    .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n_out)
+    .n_fixed(n_fixed), .recentre(recentre), .div_clk(div_clk), .n_ref(n_ref), .n_out(n_out)
   );
 
   int failures = 0;
@@ -321,17 +324,18 @@ module citrell_mash_tb;
 
   // Phase criteria on a word sequence: returns the number of criteria missed.
   int pw [6348];                           // words examined by phase_misses
+  int pbase = 10;                          // n before the switch, N_int + 1
 
   function automatic int phase_misses(input string who, input bit show);
     real s, smax, s16, m256;
     int  miss, first10;
     s = 0.0; smax = 0.0; s16 = 0.0; m256 = 0.0; first10 = 1;
     for (int k = 0; k < 6348; k++) begin
-      s += pw[k] - 9.0 - fprof(k) / real'(M);
+      s += pw[k] - (pbase - 1.0) - fprof(k) / real'(M);
       if (k < 16 && (s > s16 || -s > s16)) s16 = (s > 0) ? s : -s;
       if (k < 256) m256 += s / 256.0;
       if (s > smax || -s > smax) smax = (s > 0) ? s : -s;
-      if (k < 8 && pw[k] != 10) first10 = 0;
+      if (k < 8 && pw[k] != pbase) first10 = 0;
     end
     miss = 0;
     if (!first10)        miss++;
@@ -374,6 +378,41 @@ module citrell_mash_tb;
         fail("phase: the criteria do not catch a wrong start");
     end
     cyc(2);
+  endtask
+
+  // ---------------------------------------------------------------- 3, 4. other ratios
+  task automatic test_fixed(input int ratio);
+    mstate_t s;
+    int      n, bad, mism;
+    spread_en = 1'b0; n_int = 4'(ratio - 1); frac = fprof(0);
+    n_fixed = 4'(ratio);
+    cyc(20);
+    bad = 0;
+    for (int k = 0; k < 200; k++) begin
+      @(negedge ref_clk);
+      if (n_ref !== n_fixed || n_out !== n_fixed) bad++;
+    end
+    if (bad) fail($sformatf("n_fixed %0d: %0d words differ with spread off", ratio, bad));
+    @(negedge ref_clk);
+    spread_en = 1'b1;
+    mism = 0;
+    s = start_state(0);
+    for (int k = 0; k < 6348; k++) begin
+      frac = fprof(k);
+      @(negedge ref_clk);
+      pw[k] = n_ref;
+      mstep(s, ratio - 1, fprof(k), n);
+      if (n != n_ref) mism++;
+      frac = fprof(k + 1);
+    end
+    spread_en = 1'b0;
+    pbase = ratio;
+    if (mism) fail($sformatf("n_fixed %0d: RTL differs from the model on %0d words", ratio, mism));
+    if (phase_misses($sformatf("RTL from n_fixed %0d", ratio), 1) != 0)
+      fail($sformatf("n_fixed %0d: step at spread on", ratio));
+    pbase = 10;
+    n_fixed = 4'd10;
+    cyc(20);
   endtask
 
   // ---------------------------------------------------------------- 5. FIFO
@@ -504,6 +543,8 @@ module citrell_mash_tb;
     for (int i = 0; i < 3; i++) test_mean(7 + ($random(seed) & 3), $random(seed) & (M - 1));
     test_off();
     test_phase();
+    test_fixed(9);
+    test_fixed(11);
     test_fifo();
     $display("reset_unknowns = %0d", reset_unknowns);
     if (reset_unknowns) failures++;
