@@ -11,7 +11,9 @@ SYNC = 3                 # a DIV count read at edge e holds the DIV edges before
 TRIM_SETTLE = 128        # cycles from a trim trial to its first vote
 VOTES = 256
 TRIAL = TRIM_SETTLE + 1 + VOTES - 1
-ORDER_LAG = 2            # a vote at edge v reads the order flop through two flops: the plant's cycle v - 2
+# A vote at edge v counts the PFD's event at edge v - 3: the order latch settles after its own
+# edge, then two synchroniser flops. The plant's cycle c holds the event at edge c + 1.
+ORDER_LAG = 4
 BAND_LAG = 1             # the band output is registered once more than the search's own band
 REASONS = {"slow": 1, "fast": 2, "does not rise": 3, "misses": 4}
 FAIL_KVCO, FAIL_LOCK, FAIL_NO_DIV = 5, 6, 7

@@ -177,6 +177,7 @@ class Plant:
         self.guessed_ratios = 0   # second DIV edges in one cycle whose ratio was taken as n's last value
         self.strobe = 0
         self.order_stuck = None   # a PFD order flop stuck at 0 or 1
+        self.order_noise = None   # a random.Random: order drawn afresh each cycle
 
     @property
     def vc(self):
@@ -210,9 +211,10 @@ class Plant:
         f = self.ring.frequency(c.band, self.nodes[2]) if running else 0.0
         self.frequency = f
 
-        # The busy flop takes its sample after this window's reference edge, so the logic's next
-        # edge is the first to see it.
+        # The busy flop and the order latch settle after this window's reference edge, so the
+        # logic's next edge is the first to see them.
         busy = self.busy
+        order = self.order
         events, rises = self._divider(c, f)
         closed = c.pfd_en and c.cp_en and not c.preset_en
         self._pfd(c, rises, closed)
@@ -220,7 +222,7 @@ class Plant:
 
         self.t = t0 + REF_PS
         self.strobe ^= 1
-        return pack_stimulus(self.order, busy, self.strobe, events)
+        return pack_stimulus(order, busy, self.strobe, events)
 
     def _divider(self, c, f):
         events, rises = [], []
@@ -304,6 +306,8 @@ class Plant:
         self.busy = busy
         if self.order_stuck is not None:
             self.order = self.order_stuck
+        elif self.order_noise is not None:
+            self.order = self.order_noise.getrandbits(1)
         if closed:
             i_dn = pump_law(c.icp) * self.icp_gain
             i_up = i_dn * (1 + TRIM_STEP * c.trim + self.mismatch)

@@ -1,5 +1,6 @@
 import math
 import os
+import random
 import pathlib
 import sys
 
@@ -47,9 +48,16 @@ async def start(dut, case, ring, **plant):
     b = Bench(dut, Plant(ring, **plant), case)
     vc_log = []
     order_log = []
-    b.hooks.append(lambda bench: (vc_log.append(bench.plant.vc), order_log.append(bench.plant.order)))
+    votes_log = []
+    frequency_log = []
+    votes = dut.dut.u_trim.ones
+    b.hooks.append(lambda bench: (vc_log.append(bench.plant.vc), order_log.append(bench.plant.order),
+                                  votes_log.append(votes.value.to_unsigned()),
+                                  frequency_log.append(bench.plant.frequency)))
     b.vc_log = vc_log
     b.order_log = order_log
+    b.votes_log = votes_log
+    b.frequency_log = frequency_log
     await b.reset()
     b.reset_at = b.cycle + 1
     return b
@@ -210,7 +218,16 @@ def check_trim(b, after, offset_pct, expect_flag=False):
         b.check(False, f"trim not seen: {error}")
         return
     b.check(asked == trials[:len(asked)], f"trims tried {trials}, model {asked}")
+    # The logic's count of ones at each decision against the plant's order bits in its window
+    for k, (first, last) in enumerate(windows[:len(asked)]):
+        decision = last + analysis.ORDER_LAG - 1
+        counted = b.votes_log[decision] if decision < len(b.votes_log) else None
+        wanted = sum(b.order_log[first:last])
+        b.check(counted == wanted, f"trial {k}: the logic counts {counted} ones, the plant's window {wanted}")
     b.check(b.now.trim == result, f"trim {b.now.trim}, model {result}")
+    if offset_pct is None:
+        b.check(b.now.trim_flag == int(expect_flag), f"trim_flag {b.now.trim_flag}, expected {int(expect_flag)}")
+        return
     ideal, _ = analysis.trim_trials(offset_pct)
     b.check(abs(b.now.trim - ideal) <= 1, f"trim {b.now.trim}, static offset's trim {ideal}")
     b.check(b.now.trim_flag == int(expect_flag), f"trim_flag {b.now.trim_flag}, expected {int(expect_flag)}")
@@ -501,6 +518,107 @@ async def temperature_ramp(dut):
     b.finish(f"vc {vc[0]:.3f} -> {vc[-1]:.3f} V")
 
 
+# ---------------------------------------------------------------------- RATIO
+def mean(values):
+    return sum(values) / len(values) if values else math.nan
+
+
+async def check_ratio(b, ring, ratio, mark, done):
+    """The calibration started after MARK at n_int RATIO: the model's band on the plant's counts,
+    n = RATIO from the band search to spread on, the output at RATIO x 100 MHz before spread on
+    and at the modulator's mean ratio over a triangle of spread."""
+    search = search_after_pd(b, last_pd_pulse(b))
+    result = await check_calibration(b, search)
+    want = calibration.band_search(lambda band: ring.count(band, 0.9, 1024, ratio=ratio))
+    b.check(done and b.now.spread_on == 1 and b.now.locked == 1, f"n_int {ratio}: not locked with spread on")
+    b.check(result is not None and result.band == want.band == b.now.band,
+            f"n_int {ratio}: band {b.now.band}, model {want.band} at ratio {ratio}")
+    spread_at = next((c for c, v in analysis.changes(b.trace, "spread_on", mark) if v == 1 and c > mark), None)
+    if search is None or spread_at is None:
+        b.check(False, f"n_int {ratio}: no band search or spread on seen")
+        return ""
+    ratios = {v for _, v in analysis.changes(b.trace, "n", search + 64, spread_at)}
+    b.check(ratios == {ratio}, f"n_int {ratio}: n took {sorted(ratios)} from the band search to spread on")
+    released = [c for c, v in analysis.changes(b.trace, "preset_en", mark) if v == 0 and c > mark]
+    check_trim(b, released[-1] if released else mark, MISMATCH * 100)
+    before = mean(b.frequency_log[spread_at - 200:spread_at])
+    b.check(abs(before / (ratio * 1e8) - 1) <= 1e-4, f"n_int {ratio}: {before / 1e6:.3f} MHz before spread on")
+
+    offsets = []
+    handle = profile(b.dut)
+    b.hooks.append(lambda x: offsets.append(handle.value.to_unsigned()))
+    start_at = b.cycle
+    await b.run(TRIANGLE)
+    b.hooks.pop()
+    spread = mean(b.frequency_log[start_at + 1:start_at + 1 + TRIANGLE])
+    expected = 1e8 * (ratio - mean(offsets) / 2 ** 20)
+    b.check(abs(spread / expected - 1) <= 2e-4,
+            f"n_int {ratio}: {spread / 1e6:.3f} MHz over a triangle, modulator's mean {expected / 1e6:.3f}")
+    locked = [v for _, v in analysis.changes(b.trace, "locked", spread_at)]
+    b.check(locked == [1], f"n_int {ratio}: lock not held over a triangle: {locked}")
+    vc = b.vc_log[start_at:]
+    b.check(VC_RANGE[0] < min(vc) and max(vc) < VC_RANGE[1], f"vc {min(vc):.3f}..{max(vc):.3f} V at a rail")
+    b.check(b.plant.guessed_ratios == 0, f"{b.plant.guessed_ratios} DIV cycles with a guessed ratio")
+    bandwidth = b.plant.loop(b.now.band, b.now.icp, n=ratio).bandwidth_hz()
+    return (f"n_int {ratio}: band {b.now.band}, icp {b.now.icp}, trim {b.now.trim}, {before / 1e6:.3f} MHz "
+            f"before spread, {spread / 1e6:.3f} over a triangle (modulator {expected / 1e6:.3f}), "
+            f"loop {bandwidth / 1e3:.0f} kHz on the band's chord Kvco")
+
+
+async def ratio_start(dut, ratio):
+    ring = Ring(TABLE)
+    b = await start(dut, f"ratio_{ratio}", ring)
+    await b.run(4)
+    await b.write(N_INT, ratio)
+    read = await b.read(N_INT)
+    b.check(read == ratio, f"n_int written {ratio}: reads {read}")
+    flags = await b.read(FLAGS)
+    b.check(flags & 1 == 0, f"n_int written {ratio}: clamp flag set")
+    await b.write(CTRL, 0x0003 | 1 << 5)
+    mark = b.cycle
+    done = await b.run(CAL_CYCLES, until=lambda x: x.cycle > mark + 8 and spreading(x))
+    detail = await check_ratio(b, ring, ratio, mark, done)
+    b.finish(detail)
+
+
+@cocotb.test()
+async def ratio_9(dut):
+    await ratio_start(dut, 9)
+
+
+@cocotb.test()
+async def ratio_11(dut):
+    await ratio_start(dut, 11)
+
+
+@cocotb.test()
+async def ratio_write_in_lock(dut):
+    """n_int written in lock with spread on: n stays at 10 until a recalibration takes 11."""
+    ring = Ring(TABLE)
+    b, done, _ = await full_start(dut, "ratio_write_in_lock", ring)
+    b.check(done and b.now.spread_on == 1, "spread not on")
+    mark = b.cycle
+    await b.write(N_INT, 11)
+    taken = set()
+    integer = set()
+    seq, ssc = dut.dut.u_seq.ratio, dut.dut.u_ssc.n_int
+    b.hooks.append(lambda x: (taken.add(seq.value.to_unsigned()), integer.add(ssc.value.to_unsigned())))
+    await b.run(2 * TRIANGLE)
+    b.hooks.pop()
+    b.check(taken == {10} and integer == {9}, f"ratio {sorted(taken)}, integer part {sorted(integer)} after the write")
+    locked = [v for _, v in analysis.changes(b.trace, "locked", mark)]
+    b.check(locked == [1], f"lock not held after the write: {locked}")
+    words = {v for _, v in analysis.changes(b.trace, "n", mark)}
+    b.check(min(words) >= 6 and max(words) <= 14, f"n took {sorted(words)} after the write")
+    held = mean(b.frequency_log[mark:mark + 2 * TRIANGLE])
+    b.check(abs(held / 1e9 - 1) <= 0.004, f"{held / 1e6:.3f} MHz after the write")
+    await b.write(CTRL, 0x0003 | 1 << 5)
+    again = b.cycle
+    done = await b.run(CAL_CYCLES, until=lambda x: x.cycle > again + 8 and spreading(x))
+    detail = await check_ratio(b, ring, 11, again, done)
+    b.finish(f"{held / 1e6:.3f} MHz over two triangles after the write; then {detail}")
+
+
 # ---------------------------------------------------------------------- SPREAD AND REGISTERS
 def profile(dut):
     return dut.dut.u_ssc.offset
@@ -532,8 +650,8 @@ async def spread_writes(dut):
         steps = {abs(y - x) for x, y in zip(after, after[1:]) if y != x}
         b.check(max(steps) == 50, f"new steps {sorted(steps)}")
     for addr, value, want in ((STEP, 0, 1), (STEP, 5000, 1023), (DEPTH, 60000, 52371), (BAND_SET, 100, 63),
-                              (ICP_SET, 99, 15), (TRIM_SET, -100, -16), (TRIM_SET, 300, 15), (N_INT, 2, 4),
-                              (N_INT, 20, 15), (TRIM_SET, 0x8000, -16)):
+                              (ICP_SET, 99, 15), (TRIM_SET, -100, -16), (TRIM_SET, 300, 15), (N_INT, 2, 9),
+                              (N_INT, 20, 11), (N_INT, 8, 9), (N_INT, 12, 11), (TRIM_SET, 0x8000, -16)):
         await b.write(addr, value)
         read = await b.read(addr)
         got = signed5(read) if addr == TRIM_SET else read
@@ -599,6 +717,20 @@ async def order_stuck(dut):
 
 
 @cocotb.test()
+async def order_random(dut):
+    """The order bit drawn at random each cycle (fixed seed): the logic's count of ones at every
+    decision equals the plant's bits in the vote window, and the trim the model's on them."""
+    b = await start(dut, "order_random", Ring(TABLE))
+    b.plant.order_noise = random.Random(20261224)
+    done = await b.run(CAL_CYCLES, until=spreading)
+    b.check(done and b.now.cal_done == 1, "calibration did not end")
+    released = [c for c, v in analysis.changes(b.trace, "preset_en", 0) if v == 0]
+    check_trim(b, released[-1] if released else 0, None)
+    tried = [v for _, v in analysis.changes(b.trace, "trim", released[-1] if released else 0)]
+    b.finish(f"trims {tried}")
+
+
+@cocotb.test()
 async def reset_mid_calibration(dut):
     """Reset asserted mid band search and mid Kvco count: every output at its reset value."""
     b = await start(dut, "reset_mid_calibration", Ring(TABLE))
@@ -635,3 +767,4 @@ async def register_resets(dut):
     flags = await b.read(FLAGS)
     b.check(flags == 0, f"flags {flags:#06x} after reset")
     b.finish("map reset values")
+
