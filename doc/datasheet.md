@@ -20,7 +20,7 @@ the model, the schematic or an extracted layout; nothing here is extracted yet.
 | ring | citrell_ring | three NMOS pairs (300/0.30 um) with res_high_po loads (17 base units plus 2^k per band bit) and tails (6/0.30 um a unit) switched together; a triode lvt PMOS (0.84/0.35 um) per load unit from vtune; no MIM |
 | buffer | citrell_buf | NMOS pair with lvt PMOS mirror load, two inverters; self-biased; on stage 1 (divider), stage 2 (output), stage 3 (dummy) |
 | divider | citrell_mmd | three TSPC 2/3 cells with extension, ratio 4..15; ratio word registered on the divided edge (one cycle of latency); output retimed by clk, so its delay does not depend on n |
-| ratio word | rtl/citrell_mash.sv | MASH 1-1-1, 20 bits; spread off: n = 10 constant, accumulators cleared; spread on: third accumulator preloaded at half scale (no phase step); eight-entry ratio FIFO to the DIV domain, re-centred after lock |
+| ratio word | rtl/citrell_mash.sv | MASH 1-1-1, 20 bits; spread off: n = n_int constant, accumulators cleared; spread on: third accumulator preloaded at half scale (no phase step); eight-entry ratio FIFO to the DIV domain, re-centred after lock |
 | calibration logic | rtl/citrell_logic.sv | sequencer, band search and DIV-edge counter, Kvco count, pump range, trim, lock detector, register port, spread profile and the ratio modulator; clocked from the reference, except the DIV-edge counter and the FIFO's read side |
 | calibration (model) | model/calibration.py | band search, Kvco count, pump range and trim SAR in Python; the logic bench shows the RTL equal to it cycle by cycle |
 
@@ -68,12 +68,26 @@ In the logic bench's cold start on the tt ring table (cases cold_start_0p45 to c
 the RTL in Icarus around the cycle-level plant, signoff sim of the logic bench on 4a560c3) the
 logic reaches spread on 34,028 reference cycles (340 us) after reset, locked 4095 cycles after
 pfd_en; a ring 1.3 times as fast slips once and takes 36,176. A slip (the running difference of
-reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to 10,
+reference and DIV edges moving by 2) drops locked at once, turns spread off, returns n to n_int,
 clears the trim and the modulator and calibrates again from the band search, with the bias,
 ring and divider running, so the output clock never stops. A lock timeout retries the same way.
 Only a window with no DIV edge (a ring that did not start) pulses pd again and counts a retry;
 in the logic bench's dead_ring case the bias stays stuck through the first pulse, and the second
 one starts the ring and the calibration ends as a cold start (band 7 on the tt table, one retry).
+
+The output runs at n_int x 100 MHz with spread off (900 MHz, 1.0 GHz or 1.1 GHz, the span of
+the ring's bands), and the spread lowers the ratio from n_int by D/2^20. The sequencer takes
+n_int when a calibration starts (reset, cal_enable rising, recalibrate, a lost lock, a retry),
+with the loop open, so a write in lock moves nothing until the next calibration. The band search
+and the Kvco count work in DIV edges, so they carry over to another n_int: a count of 1024 is
+n_int x 100 MHz at the ring, and the count difference that picks the pump code is Kvco/n_int,
+the loop gain's own factor (Icp x Kvco / N), so the code holds the gain whatever n_int. The
+bench's plant puts the loop at 221, 216 and 211 kHz at n_int 9, 10 and 11 (each on its band's
+chord Kvco, pump code 0 at all three). The spread's depth is in units of the ratio, so
+the default depth gives a profile peak of 0.555% at n_int 9 and 0.454% at 11. In the logic
+bench (signoff sim on 576d11b's RTL) cases ratio_9 and ratio_11 calibrate to bands 4 and 10 of
+the tt table and lock at 900.000 and 1100.000 MHz before spread on, with 897.443 and
+1097.440 MHz over a triangle of spread.
 
 | cal_fail reason (flags[15:8]) | cause |
 |---|---|
@@ -95,7 +109,7 @@ addr on it and we low) clears its sticky bit.
 | 1 | band_set | 5:0 | 32 | rw, 0..63 |
 | 2 | icp_set | 3:0 | 1 | rw, 0..15 |
 | 3 | trim_set | 4:0, signed | 0 | rw, -16..15 |
-| 4 | n_int | 3:0 | 10 | rw, 4..15; does not move n yet (pending) |
+| 4 | n_int | 3:0 | 10 | rw, 9..11, taken when a calibration starts |
 | 5 | ssc_step | 15:0 | 33 | rw, 1..1023, taken at D = 0 |
 | 6 | ssc_depth | 15:0 | 52371 | rw, 0..52371, taken at D = 0 |
 | 7 | status | 0 cal_done, 1 cal_fail, 2 locked, 3 spread_on, 4 trim_flag, 5 lost (sticky), 11:8 state | | ro |
