@@ -1,101 +1,8 @@
-"""Loop bench: Citrell's closed loop at the corner signoff gives, on the codes that calibration
-picks and the trim it finds in lock, as the specification's composite (Check), and the model
-against it.
+"""Loop bench: the closed loop at the corner, as the specification's composite (Check) on the
+codes that calibration and the trim in lock pick, and the model against it.
 
-The whole transistor loop settling from a phase error costs far more than 30 minutes a corner
-(measured: doc/loop-cost.md), so this bench runs the composite that the specification puts in
-its place, and names the run of each figure. Every phase error is t_div - t_refi at the PFD's
-flops (positive: div later, ref leads): div at its pin, ref after the IP's ref stage (refi inside
-citrell_pfd). At the pins the same error holds the ref stage's delay as well, about 185 ps.
-
-  1. calibration (schematic): the whole IP open loop (PFD off, pump on, filter preset on, the
-     divider at n = 10), one 65 ns transient for each band that model/calibration.py's band
-     search visits, with vc at the centre preset that the bias cell's psel gives; the count of DIV
-     edges in 1024 reference cycles is the ring's frequency times 1024 T_ref / N, rounded
-     down. The frequency is read over 55-65 ns, once the bias's vtune loop has settled from the
-     kick of the ring's start (a ring that still moves by more than RING_DRIFT_MAX from 40-50 ns
-     fails): the product counts for 10 us on a running ring. On the chosen band, the Kvco
-     count at the low and high presets (4096 cycles), then the pump range code for that Kvco.
-     f(vc) through the three presets' measured vc as a quadratic gives the locked control
-     voltage (vc_lock_v) and the local gain there (kvco_mhz_per_v). The divider's clock
-     (clk_div) on the chosen band at the centre preset gives div_clock_rise_ps, its 10-90% rise,
-     to which the phase model's output edge is fitted.
-  2. the trim (schematic): the pump bench's trim in lock (benches/pump.py trim_in_lock,
-     citrell_trim's algorithm on the order output) at the calibrated pump code with vcp held at
-     vc_lock: cal_trim, and that code's lock point at the flops, pump_lock_point_ps (at the
-     pins pump_lock_point_pins_ps; ref_stage_delay_ps the difference). Every later run is on
-     that code. Then the pump's current at the code with vcp at vc_lock and the bias block's
-     vpreset at the centre preset (operating points), the filter's R1, C1, C2, R3, C3 as
-     netlisted, fitted to its small-signal impedance at vc_lock (AC, 3 kHz-30 MHz), and the
-     pump's gain near lock at the code (pump.near_lock_gain: the charge a second of phase error
-     over -10..+10 ps), icp_near_lock_ua and icp_gain_ratio against the DC current.
-  3. transistors alone, started in lock (schematic), twice: spread off (n = 10) and spread on
-     (n from rtl/citrell_mash.sv co-simulated in Icarus by d_cosim, through kit buffer cells,
-     changing from cycle to cycle; its ten cycles start SPREAD_SKIP cycles later, past the
-     modulator's first words of 10). Every analog block as transistors (cells/citrell.spice),
-     the reference from the front (benches/front.py), a clock buffer's input on div; the filter
-     preset to vc_lock, the pump enabled from the start and the PFD 3 ns before the first
-     compared edge (the first divided edge after
-     TR_FIRST, once the ring's start has settled, found by an open probe run), the reference
-     TR_LEAD ahead of the divided edge, ten reference cycles with the loop closed. Each divided
-     cycle's count of output edges must equal the word at the divider's pins at the edge that
-     starts it: tr_count_errors over both runs; tr_words_excursion_on, the spread-on words' walk
-     against the modulator's ratio (printed, no row); tr_dvc_mv (the change of vc, positive
-     when the correction has the right sign, since ref leads), tr_fout_mhz and power_mw from
-     the spread-off run; tr_div_rise_ps, the divider's 10-90% rise time at the PFD's pin, and
-     tr_div_clock_rise_ps, its clock's.
-  4. settling (composite): the transistor PFD, pump, filter and bias, with the ring, level
-     shifter and divider as their phase (cells/behavioural/citrell_vcodiv_b.spice, f(vc) of
-     step 1) clocking a copy of the divider's output stage and its loads (the front's div
-     stage), the reference from the front; started as the logic releases the loop: every filter
-     node at the centre preset (vpreset at the operating point), so the ring starts at the band
-     search's own miss there
-     (settle_df_start_mhz); cp_en rises through a kit buffer at CP_EN_AT and pfd_en the
-     sequencer's gap later (its parameter PUMP_SETTLE, read from
-     rtl/citrell_seq.sv at run time); the reference PHASE_STEP from the first compared divided edge, on the
-     side to which the miss pushes the phase, so that the two add. The release can come at any
-     phase of the reference; 1 ns keeps the PFD in its linear range and the large step
-     comparable with the model. The run lasts settle_run_us (1.15 x the time after which the
-     model on the pump's DC current stays within 50 ps, plus 1 us, at least SETTLE_FLOOR; a run
-     that would pass SETTLE_MAX fails, never clipped), then a 100-cycle lock window; the record
-     ends RECORD_END after a reference edge, so the last compared edge always has its divided
-     edge after it. lock_phase_ps, lock_phase_mean_ps and lock_freq_mhz come from that window
-     (model/lock.py); settle_ns, settle_freq_ok. At reltol 3e-4: at the default 1e-3 the pump's
-     charge a cycle against phase is a staircase that stalled the loop (doc/failures.md). The
-     largest step is TMAX_PHASE: the PFD's and pump's edges set the steps, and the reference's
-     breakpoints cover the divided edge near lock; while the model's error is over GUARD_BOUND
-     (settle_guard_us) the phase model's step guard covers it (doc/loop-cost.md).
-  5. started in lock (composite, reltol 1e-4 and chgtol 1e-16, where the static offset is
-     converged): an open probe (the PFD off, PROBE_EDGES cycles) reads the phase error that the
-     timing gives with none asked for, so that the run can start at the predicted lock point:
-     the filter at vc_lock, the reference pump_lock_point_ps ahead of the divided edge. After
-     OFFSET_CYCLES the reference leads by SMALL_STEP more, with no frequency error, for
-     SMALL_CYCLES. Before the step: static_offset_ps, where the model's response to the
-     offset, fitted to the run, comes to rest, with its rms residual; static_offset_mean_ps and
-     static_offset_drift_ps over the last 100 cycles; trim_agreement_ps, its distance from the
-     pump bench's lock point; div_rise_composite_ps against tr_div_rise_ps at div's pin, and
-     model_clock_rise_ps, the phase model's edge into the stage, against tr_div_clock_rise_ps.
-  6. the model (model/step.py) built from steps 1 and 2 (Kvco at vc_lock, the pump's gain near
-     lock, the fitted filter) against the composite, twice. The large step, the settling run
-     from its first compared edge to the window's end: step_large_error_pct, the largest
-     difference of the trajectories as a share of the first error (step_large_error_dc_pct on
-     the DC current). The small step, the run started in lock from 100 cycles before it: the
-     model's response about a static offset and a tail on its slowest pole, both fitted:
-     step_small_error_pct, the largest difference after the step as a share of it;
-     step_gain_fit, the multiplier on the DC current that fits the run best, and
-     step_fit_rms_ps, its rms residual; step_fit_offset_ps, the offset of the model's fit.
-     step_error_pct is the worse of the two cases.
-
-Each ngspice run prints its start and its end with its simulated span and CPU seconds as it
-happens (cpu_<run>_s: from the finished process for the runs made one at a time, from the log's
-analysis time for those side by side). Ring, transistor and composite runs use KLU (ff_cold,
-the settling run's first 1.5 us: phase errors within 2 ps of the default solver's, 35% less
-CPU). The settling run and then the transistor runs go side by side with the run started in
-lock (two ngspice processes, one thread each), when two of the bench's cores sat idle just
-before (model/ngspice.py idle_cores), else everything runs in turn (CITRELL_LOOP_JOBS=N sets
-it). The whole-transistor settling run is `make loop-full` (benches/loop_full.py); its recorded
-results are in doc/loop-cost.md. Exits non-zero when any simulation or measure fails or
-calibration fails.
+Every phase error is t_div - t_refi at the PFD's flops (positive: div later, ref leads); at the
+pins it also holds the ref stage's delay, about 185 ps.
 """
 import concurrent.futures
 import dataclasses
@@ -132,8 +39,8 @@ SETTLE_MAX = 60e-6       # at least the floor; a longer one fails (ss_hot: the m
 # the loop bench's whole share of CI at a corner.
 WINDOW_CYCLES = 100
 SMALL_STEP = 30e-12      # after the window: ref leads by 30 ps more, no frequency error
-SMALL_CYCLES = 400       # the small step's settling (about 4 us)
-OFFSET_CYCLES = 200      # the composite started in lock, for the static offset, before its small step
+SMALL_CYCLES = 300       # the small step's settling; the fit over 400 moved 0.06% at most (CI runs of 47f25e6)
+OFFSET_CYCLES = 150      # started in lock, before the small step; over 200 the offset moved 0.1 ps at most
 PROBE_EDGES = 3          # the open probe that places the run started in lock
 RECORD_END = 12e-9       # a composite record ends this long after a reference edge at the source
 T_DIV0 = 25e-9           # the phase model's first rising divided edge
@@ -155,7 +62,7 @@ PSEL = {"lo": ((0, 0), 0.75), "centre": ((0, 1), 0.90), "hi": ((1, 0), 1.05)}
 # The ring's start kicks the bias's vtune loop, which rings back over 45-60 ns (ff_cold band 2:
 # vtune +28 mV at 7-12 ns, the ring 1.1% slow; ss_hot band 9 still 0.09% slow at 50 ns). Every
 # ring frequency is read after it, and every closed transistor run compares edges after it.
-RING_STOP = 65e-9        # ring transient
+RING_STOP = 65e-9        # ring transient; the product counts for 10 us on a running ring
 RING_SETTLED = 55e-9     # frequency from clk_out's edges after this (within 0.03% of 80 ns, three corners)
 RING_EARLY = (40e-9, 50e-9)   # an earlier window: the ring's drift from it to the last
 RING_DRIFT_MAX = 0.25    # % between the two windows, else the ring has not settled (start window: 1.1%)
@@ -403,6 +310,7 @@ def calibrate(c, folder, progress):
         "vc_lock_v": fit["vc_lock"],
         "kvco_mhz_per_v": fit["kvco"] / 1e6,
     })
+    # the phase model's output edge is fitted to this
     clock = ring.clock_rise_ps[(band.band, "centre")]
     print(f"divider clock (clk_div) on band {band.band} at the centre preset: {clock:.1f} ps 10-90% (schematic)", flush=True)
     report({"div_clock_rise_ps": clock})
@@ -681,10 +589,10 @@ def transistors(c, folder, cal, vc0, progress):
         "tr_count_errors_off": off["tr_count_errors"],
         "tr_count_errors_on": on["tr_count_errors"],
         "tr_word_changes_on": int(np.sum(np.diff(on["words"]) != 0)),
-        "tr_words_excursion_on": words_excursion(on["words"]),
-        "tr_dvc_mv": off["tr_dvc_mv"],
+        "tr_words_excursion_on": words_excursion(on["words"]),     # printed, no row
+        "tr_dvc_mv": off["tr_dvc_mv"],      # positive: the correction's sign, since ref leads
         "tr_dvc_on_mv": on["tr_dvc_mv"],
-        "tr_fout_mhz": off["tr_fout_mhz"],
+        "tr_fout_mhz": off["tr_fout_mhz"],      # spread off
         "power_mw": off["power_mw"],
         "tr_sim_ns": off["sim_ns"],
         "tr_wall_s_per_ref_cycle": max(off["wall_s_per_ref_cycle"], on["wall_s_per_ref_cycle"]),
@@ -699,6 +607,8 @@ def transistors(c, folder, cal, vc0, progress):
 
 # ---------------------------------------------------------------------------------------------
 # 4. the composite: transistor PFD, pump, filter and bias; the ring and divider as their phase
+# The whole transistor loop would take 2.5-4 hours a corner to settle ("The transistor loop's
+# cost"); `make loop-full` runs it.
 
 @dataclasses.dataclass(frozen=True)
 class Plan:
@@ -802,6 +712,10 @@ def composite_deck(c, folder, cal, vc0, plan, name, tight=False, tmax=TMAX_PHASE
     f_start = f_of(fit, vc0)
     ph0 = (-f_start * (plan.first - DIV_DELAY) / N_RATIO) % 1    # rises where phi/n + ph0 is an integer
     w = edge_width(cal["clock_ps"] * 1e-12)
+    # At the default reltol 1e-3 the pump's charge a cycle against phase is a staircase that
+    # stalled the loop ("Design failures", Loop). chgtol 1e-16 where the static offset is read:
+    # at the default it came out 3-4 ps off (fourth review F2). KLU: phase errors within 2 ps of
+    # the default solver's at 35% less CPU (ff_cold, the settling run's first 1.5 us).
     tolerances = "reltol=1e-4 chgtol=1e-16" if tight else "reltol=3e-4"
     return f"""* Citrell loop bench: the composite (transistor PFD, pump, filter, bias; ring, level shifter
 * and divider as their phase, fitted in step 1), run {name}
@@ -1092,9 +1006,10 @@ def main():
 
     trim, lock_point, lock_point_pins, cycles = progress.serial("trim", lambda: trim_code(c, folder / "trim", cal),
                                                                lambda r: r[3] * T_REF)
-    cal["trim"] = trim
+    cal["trim"] = trim      # every later run is on this code
     i_up, i_dn, vpreset = progress.serial("pump_op", lambda: pump_current(c, folder / "pump", cal))
     filt, filt_err = progress.serial("filter", lambda: filter_values(c, folder / "filter", fit["vc_lock"]))
+    # the pump's charge a second of phase error over -10..+10 ps, the model's Icp
     gain = progress.serial("near_lock", lambda: near_lock(c, folder / "near", cal), lambda r: near_span())
     icp = (i_up + i_dn) / 2
     report({"cal_trim": trim, "pump_lock_point_ps": lock_point * 1e12, "pump_lock_point_pins_ps": lock_point_pins * 1e12,
@@ -1133,6 +1048,7 @@ def main():
             "settle_vc_start_v": vpreset, "settle_df_start_mhz": df / 1e6, "settle_error_placed_ps": error * 1e12,
             "calibration_wall_s": time.time() - wall0})
 
+    # two ngspice processes side by side when two cores sat idle, else in turn
     jobs = int(os.environ.get("CITRELL_LOOP_JOBS", "0")) or max(1, min(2, ngspice.idle_cores()))
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         first_job = pool.submit(first_thread, c, folder, cal, vpreset, plan, fit["vc_lock"], progress)
@@ -1169,6 +1085,8 @@ def main():
         "lock_run_composite": 1,
     })
 
+    # large step: the settling run from its first compared edge to the window's end; small step:
+    # the run started in lock from WINDOW_CYCLES before its step, about a fitted offset and tail
     large, at = step_error(s["t_ref"], s["err"], loop, df)
     large_dc, _ = step_error(s["t_ref"], s["err"], loop_dc, df)
     small, gain_fit, rms, offset_fit = small_step_error(held["t_ref"], held["err"], held["step_at"], loop, loop_dc)
