@@ -27,7 +27,8 @@ from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 ROOT = ngspice.ROOT
 T_REF = 10e-9            # 100 MHz reference
 N_RATIO = 10             # spread off: n = 10 constant
-PHASE_STEP = 1e-9        # the settling run's phase error at its first compared edge
+PHASE_STEP = 1e-9        # the settling run's phase error at its first compared edge: the release may come
+                         # at any phase; 1 ns keeps the PFD linear and the step comparable with the model
 CP_EN_AT = 1e-9          # the release: cp_en rises here, pfd_en the sequencer's gap later
 RELEASE_MARGIN = 3e-9    # pfd_en rises this long before the first compared edge
 NEVER = math.inf
@@ -39,8 +40,8 @@ SETTLE_MAX = 60e-6       # at least the floor; a longer one fails (ss_hot: the m
 # the loop bench's whole share of CI at a corner.
 WINDOW_CYCLES = 100
 SMALL_STEP = 30e-12      # after the window: ref leads by 30 ps more, no frequency error
-SMALL_CYCLES = 300       # the small step's settling; the fit over 400 moved 0.06% at most (CI runs of 47f25e6)
-OFFSET_CYCLES = 150      # started in lock, before the small step; over 200 the offset moved 0.1 ps at most
+SMALL_CYCLES = 300       # the small step's settling; over 400 its error moved 0.07% at most, none worse
+OFFSET_CYCLES = 200      # started in lock, before the small step; with 150 the small step's error rose (ss_hot)
 PROBE_EDGES = 3          # the open probe that places the run started in lock
 RECORD_END = 12e-9       # a composite record ends this long after a reference edge at the source
 T_DIV0 = 25e-9           # the phase model's first rising divided edge

@@ -47,18 +47,19 @@ transistor runs use ngspice's default (1e-3) with trap and a 20 ps step ceiling.
    divider as their phase (cells/behavioural/citrell_vcodiv_b.spice) with f(vc) from step 1; the
    filter preset 1 MHz of output below vc_lock and the specification's 1 ns phase error. The
    run lasts 1.15 times the model's time to 50 ps (on the pump's DC current, since the 1 ns
-   step is large-signal) plus 1 us, then the 100-cycle lock window, then a small step: from the
-   next reference edge on, the reference leads by 30 ps more, for 400 more cycles. lock_phase_ps
-   and lock_freq_mhz come from the window before the step. The length is printed with the rule
-   that set it, and a run that would need more than 60 us fails. Every composite record ends
-   12 ns after a reference edge, so the last compared edge has its divided edge inside the
-   record. The run is at reltol 3e-4 (1e-4 before): at the default 1e-3 the pump's charge a
-   cycle against phase is a staircase that stalls the loop (doc/failures.md). Its largest step
-   is 300 ps, with the phase model's step guard on the divided edge while the model's error is
-   over 300 ps (below).
+   step is large-signal) plus 1 us, then the 100-cycle lock window, from which lock_phase_ps and
+   lock_freq_mhz come. The length is printed with the rule that set it, and a run that would
+   need more than 60 us fails. Every composite record ends 12 ns after a reference edge, so the
+   last compared edge has its divided edge inside the record. The run is at reltol 3e-4: at the
+   default 1e-3 the pump's charge a cycle against phase is a staircase that stalls the loop
+   ("Design failures", Loop). Its largest step is 300 ps, with the phase model's step guard on
+   the divided edge while the model's error is over 300 ps (below).
 5. The pump's gain near lock at the calibrated code (the pump bench's near_lock_gain), then a
-   composite run started in lock (200 cycles) for the static offset: the model's response to
-   the pump's offset fitted to it gives static_offset_ps, where the run comes to rest.
+   composite run started at the predicted lock point, at reltol 1e-4 and chgtol 1e-16 (fourth
+   review F2): 200 cycles for the static offset (the model's response to the pump's offset
+   fitted to it gives static_offset_ps, where the run comes to rest), then a small step: from
+   the next reference edge on, the reference leads by 30 ps more, for 300 more cycles (400
+   before commit 54b465a).
 6. The model (model/step.py) from steps 1, 2 and 5, with the pump's gain near lock as its Icp,
    against step 4 twice: the 1 ns step from the start to the window (step_large_error_pct) and
    the small step about a fitted static offset and tail (step_small_error_pct, with the
