@@ -28,5 +28,6 @@ idle core. The whole CI run's time is in the closing record of each landing.
 | mash | under 1 | 1 | mash bench |
 | all of CI, eight cores, this round (matched front, release start, trimmed code) | 362 CPU-minutes (21553 s user, 183 s system), 85.4 minutes wall; signoff's spec check 4853 s, its two faults 198 s | 1 | .ci/run on a clean clone of 47f25e6, empty HOME, the machine otherwise idle |
 | loop, same run | 64.7 / 80.3 / 68.4 (3880 / 4816 / 4107 CPU-s at tt / ss_hot / ff_cold); the run started in lock 1327 / 1240 / 1377 CPU-s, the settling run 0.73 CPU-s a reference cycle at ss_hot over 39.8 us | 3 | the same CI run |
+| loop, shorter small step (commit 8add668) | about 61 / 77 / 65 at the CI run's rate: the run started in lock 16% fewer Newton iterations (1,578,080 against 1,883,138 at ss_hot), its figures as before; every other part unchanged to the iteration | 3 | the CI run's decks and a whole run at ss_hot of the run started in lock; signoff sim at tt on 54b465a (3,184 CPU-s, load 3-6); "The transistor loop's cost" |
 | model, same run | 9.7 / 11.6 / 11.9 (583 / 695 / 713 CPU-s), each picked pump code trimmed in lock | 3, and 1 for fault-circuit-1 | the same CI run |
 | pump, same run | 14.2 / 9.6 / 10.7 (852 / 576 / 641 CPU-s; the front run at tt included); a mismatch sample 2.5-4.0 (149-238 CPU-s) | 3 + 8 samples at tt | the same CI run |

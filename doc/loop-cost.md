@@ -243,6 +243,69 @@ starts from the window's error (means of +3 to +19 ps, the settling tail on the 
 so it spans about 3 to 50 ps, where the pump's gain lies between its DC current and its gain within 10 ps of lock:
 the run fits 1.13-1.25 times the DC current against 1.29-1.34 near lock.
 
+### The composite in the CI run of 47f25e6: where its points sit, and the run started in lock
+
+The CI run's records (every accepted time point is in the composite's waveform file) and scratch
+runs of its decks on this machine, one thread each, two at a time (load 2-4):
+
+| run | accepted / rejected points a reference cycle | Newton iterations | a point's steps |
+|---|---|---|---|
+| settling run, tt, first 2 us (step guard on) | 180-190 / about 55 | 1,840,386 in all (910 a cycle) | 10-20 ps over about 750 ps at the reference's rising edge, the PFD and the pump; about 30 at the two falling edges; 300 ps between |
+| settling run, tt, last 2 us | 131 / about 55 | | the same, the divided edge inside the reference's fine steps |
+| run started in lock, tt (reltol 1e-4, chgtol 1e-16) | 685 / 300 | 1,946,747 (3,240 a cycle) | median 3.2 ps: 330 points at the rising edge and the pump, 200 at the falling edges, about 30 at each edge of the busy window (2.1 ns after each reference edge) |
+
+The settling run repeats to the iteration in a rerun (1,840,386 at tt, the run below), and its
+points are the circuit's own edges: the step ceiling, the solver and the tolerances were tried
+before (above) and nothing cheaper kept its figures. Its length comes from the model and is
+not clipped, so it stays 1,500-2,900 CPU-s a corner and is most of the bench.
+
+The run started in lock costs 3.6 times as much a cycle as the settling run, all of it from
+chgtol 1e-16. Scratch runs of its CI deck, the whole 6.04 us:
+
+| tolerances | corner | analysis CPU-s | Newton iterations | static_offset_ps | step_small_error_pct; step_gain_fit |
+|---|---|---|---|---|---|
+| reltol 1e-4, chgtol 1e-16 (the CI run, load about 8) | tt / ss_hot | 1,327 / 1,240 | 1,946,747 / 1,883,138 | 0.46 / 1.75 | 0.71; 1.047 / 0.74; 1.054 |
+| reltol 3e-4, chgtol 1e-16 (folder x1) | tt | 415 for the first 2.06 us, then stopped: 2.0 CPU-s a cycle, not much below the CI run's 2.2 under a heavier load | | | |
+| reltol 3e-4, default chgtol (folder x2) | tt / ss_hot | 339 / 322 | 435,285 / 397,801 | 3.79 / 7.06 | 14.8; 1.053 / 17.2; 1.093 |
+
+At the settling run's tolerances the offset moves by 3.3-5.3 ps (the fourth review's F2 again)
+and the small step's error by 14-16 points, so the small step needs the tight tolerances as much
+as the offset does, and the two stay one run.
+
+What the fits need of its length was read from the CI records cut short (a run's first k
+cycles are the same whatever follows them), with the bench's own figure code:
+
+| cycles before the step / after it | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| static_offset_ps, drift over the last 100 cycles: 200 (the CI run) | 0.46, +0.02 | 1.75, +0.17 | 0.25, +0.11 |
+| the same over 150 | 0.40, -0.09 | 1.85, +0.44 | 0.26, +0.19 |
+| the same over 120 | 0.35, -0.19 | 1.96, +0.61 | 0.28, +0.26 |
+| step_small_error_pct; step_gain_fit; fit rms (ps): 400 after (the CI run) | 0.71; 1.047; 0.10 | 0.74; 1.054; 0.12 | 0.61; 1.035; 0.04 |
+| the same, 300 after | 0.71; 1.041; 0.10 | 0.70; 1.048; 0.13 | 0.53; 1.031; 0.03 |
+| the same, 250 after | 0.71; 1.040; 0.11 | 0.80; 1.049; 0.14 | 0.47; 1.029; 0.02 |
+| the same, 200 after | 0.70; 1.055; 0.11 | 0.85; 1.074; 0.12 | 0.44; 1.028; 0.02 |
+
+The bench now takes 300 cycles after the step, where no corner's error is worse than with 400.
+A whole run of 150 cycles before the step and 300 after (ss_hot, folder n_ss_hot: 1,124 CPU-s,
+1,422,388 iterations) gave step_small_error_pct 0.91 against 0.74, since the step came while
+the offset was still settling, so the 200 cycles before it stay.
+A whole run of 200 and 300 (ss_hot, folder m_ss_hot, the CI deck ending 1 us sooner) gave the
+cut records' figures to the last digit (static_offset_ps 1.749, step_small_error_pct 0.700,
+step_gain_fit 1.048) with 1,578,080 iterations against 1,883,138: 16% less, about 210 CPU-s a
+corner at the CI run's rate (1,235 CPU-s here under a load of 4-6).
+
+The loop bench at tt on commit 54b465a (150 cycles before the step, 300 after; `signoff sim`,
+CITRELL_LOOP_JOBS=1, load 3-6) repeated every figure of the CI run outside the run started in
+lock to the printed digit (calibration, trim, settling, lock rows, large step, transistor
+runs); that run gave static_offset_ps 0.40 (0.46 in CI), trim_agreement_ps 0.42 (0.36),
+step_small_error_pct 0.61 (0.71), step_gain_fit 1.043 (1.047), with 1,467,863 iterations.
+CPU-s against the CI run: ring runs 264 (359), trim 40 (70), near-lock 43 (95), probe 9 (17),
+settling 1,481 (1,757), transistor probe, off, on 54 + 143 + 218 (43 + 95 + 125), the run
+started in lock 967 (1,327); loop_cpu_s 3,184 (3,880), 54 minutes wall. The same work costs
+from 0.6 to 1.7 times as much with the machine's load, so the iteration counts are the
+comparison. The bench stays about 60 / 77 / 65 CPU-minutes a corner at the CI run's rate, the
+settling run most of it.
+
 ## The ring's start window (the ff_cold sign case)
 
 The calibration read each ring over 5-16 ns of its run; the closed transistor runs compared
