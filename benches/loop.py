@@ -75,11 +75,15 @@ citrell_pfd). At the pins the same error holds the ref stage's delay as well, ab
      static_offset_drift_ps over the last 100 cycles; trim_agreement_ps, its distance from the
      pump bench's lock point; div_rise_composite_ps against tr_div_rise_ps at div's pin, and
      model_clock_rise_ps, the phase model's edge into the stage, against tr_div_clock_rise_ps.
-  6. the model (model/step.py) built from steps 1 and 2 (Kvco at vc_lock, the pump's gain near
-     lock, the fitted filter) against the composite, twice. The large step, the settling run
-     from its first compared edge to the window's end: step_large_error_pct, the largest
-     difference of the trajectories as a share of the first error (step_large_error_dc_pct on
-     the DC current). The small step, the run started in lock from 100 cycles before it: the
+  6. the models built from steps 1 and 2 against the composite, twice. The large step, the
+     settling run from its first compared edge to the window's end, its phase error made
+     continuous across reference periods: step_large_error_pct, the largest difference of the
+     trajectories as a share of the first error, against model/cycles.py (the loop edge by edge:
+     the tri-state PFD with its slips, the pump's DC currents up and down and its gain near lock
+     over the first 10 ps of a window, the fitted filter solved exactly, the ring on the fitted
+     f(vc) from the centre preset); step_large_slips and step_large_slips_model, the net cycle
+     slips of each; step_large_error_linear_pct against model/step.py (Kvco at vc_lock, the
+     pump's gain near lock; step_large_error_dc_pct on the DC current). The small step, the run started in lock from 100 cycles before it: the
      model's response about a static offset and a tail on its slowest pole, both fitted:
      step_small_error_pct, the largest difference after the step as a share of it;
      step_gain_fit, the multiplier on the DC current that fits the run best, and
@@ -114,7 +118,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import front  # noqa: E402
 import pump  # noqa: E402
-from model import calibration, lock, ngspice, step  # noqa: E402
+from model import calibration, cycles, lock, ngspice, step  # noqa: E402
 from model.loop import NOMINAL, Filter, Loop  # noqa: E402
 
 ROOT = ngspice.ROOT
@@ -944,25 +948,51 @@ def agreement_pct(value, reference):
 # ---------------------------------------------------------------------------------------------
 # 5. the model against the composite
 
-def step_error(t_ref, err, loop, df_hz):
-    """The largest difference (% of the first error, the phase step) between a run's phase errors
-    ERR (s) at reference edges T_REF (s) and model/step.py's response of LOOP to the same start:
-    the first error as a reference phase step at the first edge, and an output DF_HZ off its
-    locked frequency. Returns (pct, time of the worst difference from the first edge, s)."""
+def compared_errors(t_ref, err):
+    """A run's reference edges from the first (s) and its phase errors made continuous: each
+    error pairs its reference edge with the nearest divided edge, so a cycle slip shows as a
+    jump of one period, which the unwrap takes out."""
     t_ref = np.asarray(t_ref, dtype=float)
     err = np.asarray(err, dtype=float)
     if t_ref.ndim != 1 or t_ref.shape != err.shape or t_ref.size < 20:
         raise ValueError(f"step comparison: {t_ref.size} edges, at least 20 needed with one error each")
     if not (np.all(np.isfinite(t_ref)) and np.all(np.isfinite(err))) or np.any(np.diff(t_ref) <= 0):
         raise ValueError("step comparison: times must increase and every value be finite")
-    step_s = err[0]
-    if abs(step_s) < 1e-12:
+    if abs(err[0]) < 1e-12:
         raise ValueError("step comparison: no phase step at the first edge")
-    t = t_ref - t_ref[0]
-    model = step.settling(loop, t, step_s=step_s, df_hz=df_hz)
+    return t_ref - t_ref[0], np.unwrap(err, period=T_REF)
+
+
+def periods_gained(err):
+    """Whole reference periods by which a continuous phase error ends: the net cycle slips."""
+    return int(round(float(err[-1]) / T_REF))
+
+
+def trajectory_difference(t, err, model):
+    """The largest difference of two trajectories (% of the first error) and its time."""
     diff = np.abs(err - model)
     worst = int(np.argmax(diff))
-    return float(100 * diff[worst] / abs(step_s)), float(t[worst])
+    return float(100 * diff[worst] / abs(err[0])), float(t[worst])
+
+
+def step_error(t_ref, err, loop, df_hz):
+    """The largest difference (% of the first error, the phase step) between a run's phase errors
+    ERR (s) at reference edges T_REF (s), made continuous, and model/step.py's response of LOOP to
+    the same start: the first error as a reference phase step at the first edge, and an output
+    DF_HZ off its locked frequency. Returns (pct, time of the worst difference from the first
+    edge, s)."""
+    t, e = compared_errors(t_ref, err)
+    return trajectory_difference(t, e, step.settling(loop, t, step_s=e[0], df_hz=df_hz))
+
+
+def cycle_step_error(t_ref, err, pump_model, filt, ring, vc_start):
+    """The same comparison against model/cycles.py, the loop edge by edge from the release with
+    every filter node at VC_START: (pct, time of the worst difference, s, the run's net cycle
+    slips, the model's, the model's lost edges)."""
+    t, e = compared_errors(t_ref, err)
+    run = cycles.settle(pump_model, filt, ring, N_RATIO, vc_start, e[0], t.size, period=T_REF)
+    pct, at = trajectory_difference(t, e, run.error)
+    return pct, at, periods_gained(e), periods_gained(run.error), run.slips
 
 
 def small_step_error(t_ref, err, step_at, loop, loop_dc, window=WINDOW_CYCLES, step_s=SMALL_STEP):
@@ -1169,10 +1199,15 @@ def main():
         "lock_run_composite": 1,
     })
 
-    large, at = step_error(s["t_ref"], s["err"], loop, df)
+    edges = cycles.Pump(up=i_up, down=i_dn, near=gain["gain_a"])
+    ring = cycles.Ring(fit["f0"], fit["k1"], fit["k2"])
+    large, at, slips, slips_model, lost = cycle_step_error(s["t_ref"], s["err"], edges, filt, ring, vpreset)
+    linear, linear_at = step_error(s["t_ref"], s["err"], loop, df)
     large_dc, _ = step_error(s["t_ref"], s["err"], loop_dc, df)
     small, gain_fit, rms, offset_fit = small_step_error(held["t_ref"], held["err"], held["step_at"], loop, loop_dc)
     report({"step_error_pct": max(large, small), "step_large_error_pct": large, "step_large_error_at_us": at * 1e6,
+            "step_large_slips": slips, "step_large_slips_model": slips_model, "step_large_lost_edges_model": lost,
+            "step_large_error_linear_pct": linear, "step_large_error_linear_at_us": linear_at * 1e6,
             "step_large_error_dc_pct": large_dc, "step_first_error_ps": s["err"][0] * 1e12,
             "step_small_error_pct": small, "step_gain_fit": gain_fit, "step_fit_rms_ps": rms * 1e12,
             "step_fit_offset_ps": offset_fit * 1e12})

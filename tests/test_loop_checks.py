@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from model import lock, ngspice, step  # noqa: E402
+from model import cycles, lock, ngspice, step  # noqa: E402
 
 sys.path.append(str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import front  # noqa: E402
@@ -212,6 +212,28 @@ def test_step_comparison_catches_a_swapped_frequency_sign_and_double_gain():
     assert loop.step_error(T_EDGES, err, MODEL, +1e6)[0] > 50
     double = Loop(icp=8.8e-6, kvco=127e6, n=10, filt=NOMINAL)
     assert loop.step_error(T_EDGES, step.settling(double, t, step_s=1e-9), MODEL, 0.0)[0] > 20
+
+
+def wrapped(e, period=10e-9):
+    return (e + period / 2) % period - period / 2
+
+
+@pytest.mark.parametrize("df", [3e6, 30e6])
+def test_edge_by_edge_comparison_of_the_model_with_itself_is_zero(df):
+    pump = cycles.Pump(up=4.2e-6, down=4.6e-6, near=4.4e-6)
+    ring = cycles.Ring(1e9 + df, 127e6)
+    run = cycles.settle(pump, NOMINAL, ring, 10, 0.9, -1e-9, 1500)
+    pct, _, slips, slips_model, lost = loop.cycle_step_error(T_EDGES, wrapped(run.error), pump, NOMINAL, ring, 0.9)
+    assert pct < 1e-6
+    assert slips == slips_model == loop.periods_gained(run.error)
+    assert (lost > 0) == (df > 10e6)
+
+
+def test_linear_comparison_reads_the_run_across_a_slip():
+    t = T_EDGES - T_EDGES[0]
+    err = step.settling(MODEL, t, step_s=-1e-9, df_hz=30e6)
+    assert err.min() < -10e-9
+    assert loop.step_error(T_EDGES, wrapped(err), MODEL, 30e6)[0] < 1e-6
 
 
 @pytest.mark.parametrize("case", ["short", "nan", "backwards", "nostep"])
