@@ -4,7 +4,9 @@ slips where the phase passes a reference period.
 
 PFD (tri-state, no reset delay): a reference edge sets UP and a divided edge sets DN, unless
 that flop is set already, in which case the edge is lost (a cycle slip); with both set, both
-reset at once. The pump drives i into vcp:
+reset at once. After a reset by a reference edge no window opens until the reference has
+fallen (the reference flop's dynamic node precharges only while the reference is low; DN's
+window closes on it). The pump drives i into vcp:
 
     UP alone:  i = +i_up,  DN alone:  i = -i_down,  otherwise 0
     over the first SPAN of a window the near-lock gain applies instead (i = +-near),
@@ -111,17 +113,23 @@ class Run:
         return self.lost_ref + self.lost_div
 
 
-def settle(pump, filt, ring, n, vc_start, first_error, edges, period=10e-9, ref_high=None):
+def settle(pump, filt, ring, n, vc_start, first_error, edges, period=10e-9, ref_high=None, opens=0.0, blind=0.0):
     """The loop from a release: every filter node at VC_START, the PFD armed, the first compared
     divided edge FIRST_ERROR (s, |FIRST_ERROR| < PERIOD / 2) from reference edge 0 at t = 0,
     EDGES reference edges at k PERIOD, each high for REF_HIGH (s, PERIOD / 2 unless given). The
     run starts half a period before edge 0 and ends once the divided edge paired with the last
-    reference edge has come; the PFD compares nothing after the last reference edge."""
+    reference edge has come; the PFD compares nothing after the last reference edge.
+
+    The PFD's timing: after a reset the reference flop's dynamic node precharges OPENS after the
+    reference is low, and until then no window is open (a divided edge in that time sets DN,
+    whose window opens then); an edge within BLIND of a reset is lost."""
     ref_high = period / 2 if ref_high is None else ref_high
     if not (abs(first_error) < period / 2):
         raise ValueError(f"first error {first_error!r} s: within half a period")
     if not (0 < ref_high < period / 2 + abs(first_error)) or edges < 1:
         raise ValueError(f"{edges} edges, the reference high for {ref_high!r} s")
+    if not (0 <= opens < period / 2 and 0 <= blind < period / 2):
+        raise ValueError(f"PFD timing: opens {opens!r} s, blind {blind!r} s")
     modes = FilterModes(filt)
     z = modes.modes(np.full(3, float(vc_start)))
     t = -period / 2
@@ -129,18 +137,19 @@ def settle(pump, filt, ring, n, vc_start, first_error, edges, period=10e-9, ref_
     if not -1 < theta < 0:
         raise ValueError(f"the ring at {vc_start} V does not bring the first divided edge within the half period")
     up = down = False
-    armed = True             # the reference flop's dynamic node precharged (the windows open)
+    armed_at = -math.inf     # the reference flop's dynamic node precharged from then (windows open)
+    reset_at = -math.inf
     window = None            # s, when the pump's present window opened
     k_ref, next_div = 0, 0
     t_div, vc_at, charge_at = [], [], []
     charge = 0.0
     lost_ref = lost_div = 0
 
-    def flowing():
-        return up != down and (up or armed)
+    def flowing(at):
+        return up != down and (up or at >= armed_at)
 
     def current(at):
-        if not flowing():
+        if not flowing(at):
             return 0.0
         near = at - window < pump.span * (1 - 1e-9)
         return (pump.near if near else pump.up) if up else -(pump.near if near else pump.down)
@@ -150,14 +159,19 @@ def settle(pump, filt, ring, n, vc_start, first_error, edges, period=10e-9, ref_
         f = ring.frequency(modes.vc(z0, i, s - t0))
         return (t1 - t0) / 2 * float(WEIGHTS @ f) / n
 
+    def reset(at):
+        nonlocal up, down, armed_at, reset_at
+        up = down = False
+        reset_at = at
+        armed_at = max(at, (k_ref - 1) * period + ref_high) + opens
+
     while k_ref < edges or len(t_div) < edges:
         t_next_ref = k_ref * period
-        falls = (k_ref - 1) * period + ref_high
         stop = t_next_ref if k_ref < edges else t + period
-        if flowing() and window + pump.span > t:
+        if flowing(t) and window + pump.span > t:
             stop = min(stop, window + pump.span)
-        if not armed and falls > t:
-            stop = min(stop, falls)
+        if armed_at > t:
+            stop = min(stop, armed_at)
         i = current(t)
         gained = phase(z, i, t, stop)
         if theta + gained >= next_div:
@@ -169,30 +183,27 @@ def settle(pump, filt, ring, n, vc_start, first_error, edges, period=10e-9, ref_
             t_div.append(t)
             if k_ref >= edges:
                 continue
-            if down:
+            if down or t - reset_at < blind:
                 lost_div += 1
             elif up:
-                up = False
-                armed = t >= falls
+                reset(t)
             else:
-                down, window = True, t
+                down, window = True, max(t, armed_at)
             continue
         z = modes.advance(z, i, stop - t)
         charge += i * (stop - t)
         theta += gained
         t = stop
-        if not armed and t >= falls:
-            armed = True
-            if down:
-                window = t
+        if down and not up and t == armed_at:
+            window = t
         if k_ref < edges and t == t_next_ref:
             vc_at.append(float(z @ modes.out))
             charge_at.append(charge)
             k_ref += 1
-            if up:
+            if up or t - reset_at < blind:
                 lost_ref += 1
             elif down:
-                down, armed = False, False
+                reset(t)
             else:
                 up, window = True, t
     return Run(np.arange(edges) * period, np.array(t_div), lost_ref, lost_div, np.array(vc_at),

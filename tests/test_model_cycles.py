@@ -66,17 +66,35 @@ def test_open_loop_error_and_slips_against_closed_form():
     assert slow.lost_ref == int(slow.error[-1] // T) == 2 and slow.lost_div == 0
 
 
-def test_down_window_opens_only_once_the_reference_falls():
+@pytest.mark.parametrize("high, opens", [(5.4e-9, 0.0), (5.0e-9, 0.4e-9)])
+def test_down_window_opens_only_once_the_reference_falls(high, opens):
     # DN's window closes on the reference flop's precharge: past the reference's high time a
     # fast ring's correction a cycle stops growing with the error. Microfarads keep vc still.
     still = Filter(r1=1e3, c1=1e-6, c2=1e-6, r3=1e3, c3=1e-6)
     pump = Pump(up=1e-6, down=1e-6, near=1e-6)
-    run = settle(pump, still, Ring(1.01e9, KVCO), N, 0.9, -1e-9, 80, ref_high=5.4e-9)
+    run = settle(pump, still, Ring(1.01e9, KVCO), N, 0.9, -1e-9, 80, ref_high=high, opens=opens)
     e = -1e-9 + np.arange(80) * (N / 1.01e9 - T)
     assert np.max(np.abs(run.error - e)) < 1e-13
     assert e[-1] < -T / 2 - 2e-9 and run.slips == 0
     expected = -1e-6 * np.cumsum(np.minimum(-e, T - 5.4e-9))
     assert np.max(np.abs(run.charge - expected)) < 1e-4 * abs(expected[-1])
+
+
+@pytest.mark.parametrize("blind, lost", [(0.0, 0), (1e-9, 1)])
+def test_an_edge_within_the_blind_time_after_a_reset_is_lost(blind, lost):
+    # the divided edge 9.52 ns early at the end comes 0.48 ns after the reference edge before
+    still = Filter(r1=1e3, c1=1e-6, c2=1e-6, r3=1e3, c3=1e-6)
+    pump = Pump(up=1e-6, down=1e-6, near=1e-6)
+    run = settle(pump, still, Ring(1.01e9, KVCO), N, 0.9, -1e-9, 87, blind=blind)
+    e = -1e-9 + np.arange(87) * (N / 1.01e9 - T)
+    assert e[-1] == pytest.approx(-9.515e-9, abs=1e-12)
+    assert run.lost_div == lost and run.lost_ref == 0
+    last = run.charge[-1] - run.charge[-2]
+    if lost:
+        # the slip leaves the reference first: UP until the divided edge
+        assert last == pytest.approx(1e-6 * (T + e[-1]), rel=1e-3)
+    else:
+        assert last == pytest.approx(-1e-6 * (T - 5e-9), rel=1e-3)
 
 
 @pytest.mark.parametrize("df, slips", [(1e6, False), (30e6, True)])
