@@ -988,7 +988,9 @@ def step_error(t_ref, err, loop, df_hz):
 def cycle_step_error(t_ref, err, pump_model, filt, ring, vc_start):
     """The same comparison against model/cycles.py, the loop edge by edge from the release with
     every filter node at VC_START: (pct, time of the worst difference, s, the run's net cycle
-    slips, the model's, the model's lost edges)."""
+    slips, the model's, the model's lost edges). The PFD's windows open as the reference falls,
+    with no blind time after a reset: the bench measures neither of the transistor PFD's two
+    timings."""
     t, e = compared_errors(t_ref, err)
     run = cycles.settle(pump_model, filt, ring, N_RATIO, vc_start, e[0], t.size, period=T_REF)
     pct, at = trajectory_difference(t, e, run.error)

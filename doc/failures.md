@@ -682,3 +682,32 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   (same CI run): the run started in lock at the tight tolerances takes 1240-1377 CPU-s, and the
   settling run 0.73-0.85 CPU-s a reference cycle against about 0.4 before the front and the ref
   stage, 38.5 us long at ss_hot from the release. CI took 362 CPU-minutes (pending ci-wall).
+
+## The large step against a model with the PFD's range
+
+The linear model cannot follow a loop that slips, so the loop bench now compares the large step
+with a model that runs the loop edge by edge: the tri-state PFD's two flops, which lose an edge
+that meets their flop set, the pump's DC currents up and down with its gain near lock over the
+first 10 ps of a window, the fitted filter solved exactly between edges, and the ring on the
+fitted f(vc) from the centre preset. The comparison now reads the composite's phase error made
+continuous across reference periods; the linear model's figure on the same trajectory is
+2275% at ss_hot (1116% against the wrapped error before). Every figure below comes from the
+settling records of the CI run of 47f25e6, read offline; the model takes about 1 CPU-s a corner.
+
+- With an ideal PFD the model did not slip at all at ss_hot: 2268%.
+- The composite's pump charge a cycle, rebuilt from its vc record through the fitted filter,
+  matches the ideal windows up to a divided edge 4.4 ns early, then stays at 4.40 ns of DN
+  current however early the edge comes. DN's window closes on the reference flop's precharge,
+  which waits for the reference to fall (5.02 ns after its rise at refi) and then about 0.6 ns
+  more. With the window gated at the reference's fall and no further delay: 1190% at ss_hot
+  (one slip against the composite's two), 1.63% at tt, 7.18% at ff_cold, against 2275 / 11.0 /
+  7.21% for the linear model.
+- The same rebuilt charge shows the first slip at a divided edge 9.05 ns early: the edge then
+  falls about 0.95 ns after the reset by the reference edge before and is lost. With both
+  timings read from the composite (0.6 ns, 0.95 ns) the model slips twice, as the composite
+  does, and agrees within 53.8% at ss_hot. Moving either timing by 50 ps moves the figure
+  between 9.2% and 259%, so the figure at ss_hot rests on the PFD's timing to tens of
+  picoseconds. Those two figures came from the composite that the model is compared with, so
+  they are no part of the bench. Not mended: a measurement of the transistor PFD's precharge
+  delay and blind time at the corner (pending model_agreement).
+
