@@ -1201,9 +1201,9 @@ def main():
         "lock_run_composite": 1,
     })
 
-    edges = cycles.Pump(up=i_up, down=i_dn, near=gain["gain_a"])
+    pump_model = cycles.Pump(up=i_up, down=i_dn, near=gain["gain_a"])
     ring = cycles.Ring(fit["f0"], fit["k1"], fit["k2"])
-    large, at, slips, slips_model, lost = cycle_step_error(s["t_ref"], s["err"], edges, filt, ring, vpreset)
+    large, at, slips, slips_model, lost = cycle_step_error(s["t_ref"], s["err"], pump_model, filt, ring, vpreset)
     linear, linear_at = step_error(s["t_ref"], s["err"], loop, df)
     large_dc, _ = step_error(s["t_ref"], s["err"], loop_dc, df)
     small, gain_fit, rms, offset_fit = small_step_error(held["t_ref"], held["err"], held["step_at"], loop, loop_dc)

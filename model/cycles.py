@@ -1,27 +1,3 @@
-"""The loop edge by edge: the tri-state PFD's two flops, the pump's current, the filter's exact
-state update and the ring's phase on f(vc), so that the phase error keeps the PFD's range and
-slips where the phase passes a reference period.
-
-PFD (tri-state, no reset delay): a reference edge sets UP and a divided edge sets DN, unless
-that flop is set already, in which case the edge is lost (a cycle slip); with both set, both
-reset at once. After a reset by a reference edge no window opens until the reference has
-fallen (the reference flop's dynamic node precharges only while the reference is low; DN's
-window closes on it). The pump drives i into vcp:
-
-    UP alone:  i = +i_up,  DN alone:  i = -i_down,  otherwise 0
-    over the first SPAN of a window the near-lock gain applies instead (i = +-near),
-
-so that a window of width w carries near w up to SPAN and near SPAN + i_side (w - SPAN)
-beyond. Filter (model/loop.py's topology), x = (v1 on C1, vcp on C2, vc on C3):
-
-    C1 dv1/dt = (vcp - v1) / R1
-    C2 dvcp/dt = i - (vcp - v1) / R1 - (vcp - vc) / R3
-    C3 dvc/dt = (vcp - vc) / R3
-
-solved exactly between events in the modes of dx/dt = A x + b i (real, one of them zero).
-Ring and divider: the divided phase theta in cycles, d theta/dt = f(vc) / N, a divided edge
-where theta passes an integer; the integral over each stretch by Gauss-Legendre quadrature.
-"""
 import math
 from dataclasses import dataclass
 
@@ -33,6 +9,9 @@ NODES, WEIGHTS = np.polynomial.legendre.leggauss(8)
 
 @dataclass(frozen=True)
 class Pump:
+    """i into vcp: +up with UP alone, -down with DN alone, else 0; over the first SPAN of a window
+    +-near instead, so a window of width w carries near w up to SPAN and near SPAN + i (w - SPAN)
+    beyond."""
     up: float            # A, UP's DC current
     down: float          # A, DN's DC current
     near: float          # A, charge a second of error near lock
@@ -47,7 +26,8 @@ class Pump:
 
 @dataclass(frozen=True)
 class Ring:
-    """f(vc) = f0 + k1 (vc - vmid) + k2 (vc - vmid)^2, in Hz."""
+    """f(vc) = f0 + k1 (vc - vmid) + k2 (vc - vmid)^2 in Hz; the divided phase theta in cycles
+    follows d theta/dt = f(vc) / N, a divided edge where theta passes an integer."""
     f0: float
     k1: float
     k2: float = 0.0
@@ -59,7 +39,14 @@ class Ring:
 
 
 class FilterModes:
-    """The filter's state update in the modes of A: z = V^-1 x, dz/dt = lambda z + g i."""
+    """model/loop.py's filter, x = (v1 on C1, vcp on C2, vc on C3), under the pump's current i:
+
+        C1 dv1/dt = (vcp - v1) / R1
+        C2 dvcp/dt = i - (vcp - v1) / R1 - (vcp - vc) / R3
+        C3 dvc/dt = (vcp - vc) / R3
+
+    solved exactly in the modes of dx/dt = A x + b i (real, one of them zero):
+    z = V^-1 x, dz/dt = lambda z + g i."""
 
     def __init__(self, filt):
         if min(filt.c2, filt.r3, filt.c3) <= 0:
@@ -120,9 +107,12 @@ def settle(pump, filt, ring, n, vc_start, first_error, edges, period=10e-9, ref_
     run starts half a period before edge 0 and ends once the divided edge paired with the last
     reference edge has come; the PFD compares nothing after the last reference edge.
 
-    The PFD's timing: after a reset the reference flop's dynamic node precharges OPENS after the
-    reference is low, and until then no window is open (a divided edge in that time sets DN,
-    whose window opens then); an edge within BLIND of a reset is lost."""
+    PFD, tri-state: a reference edge sets UP and a divided edge sets DN, unless that flop is set
+    already, when the edge is lost (a cycle slip); with both set, both reset at once. After a
+    reset the reference flop's dynamic node precharges OPENS after the reference is low, and
+    until then no window is open (a divided edge in that time sets DN, whose window opens
+    then); an edge within BLIND of a reset is lost. The divided phase over each stretch between
+    events by Gauss-Legendre quadrature of f(vc(t))."""
     ref_high = period / 2 if ref_high is None else ref_high
     if not (abs(first_error) < period / 2):
         raise ValueError(f"first error {first_error!r} s: within half a period")
