@@ -705,9 +705,9 @@ settling records of the CI run of 47f25e6, read offline; the model takes about 1
 - The same rebuilt charge shows the first slip at a divided edge 9.05 ns early: the edge then
   falls about 0.95 ns after the reset by the reference edge before and is lost. With both
   timings read from the composite (0.6 ns, 0.95 ns) the model slips twice, as the composite
-  does, and agrees within 53.8% at ss_hot. Moving either timing by 50 ps moves the figure
-  between 9.2% and 259%, so the figure at ss_hot rests on the PFD's timing to tens of
-  picoseconds. Those two figures came from the composite that the model is compared with, so
+  does, and agrees within 53.8% at ss_hot. The blind time 50 ps either way gives 102% and
+  9.2%, the delay 100 ps either way 259% and 86.3%, so the figure at ss_hot rests on the PFD's
+  timing to tens of picoseconds. Those two figures came from the composite that the model is compared with, so
   they are no part of the bench. Not mended: a measurement of the transistor PFD's precharge
   delay and blind time at the corner (pending model_agreement).
 
