@@ -73,8 +73,8 @@ xmrn2 drn g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xmrnc crn vcn drn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrns rr vdd crn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- replica UP source: 100 units PMOS W1/L2 (weak inversion); W0.5/L1 units, a quarter of the
-* gate, left UP 11-28% below DN in five tt mismatch samples (pump bench), out of the trim's range
+* ---- replica UP source: 100 units PMOS W1/L2 (weak inversion); the gate area sets UP/DN matching:
+* -3.2 to +3.4% at 0.9 V over the eight tt mismatch samples (pump bench, mult as drawn)
 xmrp drm vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100 mult=100
 xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -83,8 +83,8 @@ xmrps rr vss drp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xmgu dup enb dum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmgr drp vss drm vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- main UP source: 68 fixed units + trim legs 32 (on while trim4 = 0), 16, 8, 4, 2, each
-* leg of the replica's unit. The first cut's +-16% (legs 16..1) missed zero in two of eight tt
-* mismatch samples (pump bench)
+* leg of the replica's unit; -32% to +30% in 2% steps. The eight tt mismatch samples trim in lock
+* to codes -11 to +8 (pump bench)
 xmup dum vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 mult=68 $ 100 - 32
 xmup4 dum gt4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32 $ sign leg, 32%
 xmup3 dum gt3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16 $ 16%
