@@ -188,6 +188,7 @@ NOISE_GRID = (1e4, 1e8, 20)  # .noise of the bias block and the pump: 10 kHz-100
 BIAS_GROUPS = (("ptat", "ptat"), ("temperature", "temperature"), ("shifter", "level_shifter"),
                ("tail", "tail_bias"), ("preset", "preset"), ("mirror", "mirrors"), ("start", "start_up"),
                ("power", "power_down"), ("iref", "reference"), ("reference", "reference"), ("filter", "filters"))
+WIDE = (1e4, 20e6)          # the in-band window of the rj_wide_ps row, Hz
 PN_POINTS = 241         # offsets 10 kHz-100 MHz, 60 a decade
 K_BOLTZMANN = 1.380649e-23
 
@@ -1380,6 +1381,11 @@ def main():
     rj, f_pn, levels = jitter(c, cases, isf_fig, noise_data, bias_noise, (fp, s_on, duty))
     write_noise(folder, f_pn, levels, rj.l_total)
 
+    bias_sources = {name for name in levels if name.startswith("bias_")}
+    wide, wide_bias, wide_rest = noise.split(f_pn, levels, bias_sources, WIDE[0], WIDE[1])
+    _, rj_bias, rj_rest = noise.split(f_pn, levels, bias_sources)
+    wide_by_source = noise.budget(f_pn, levels, WIDE[0], WIDE[1]).rj_by_source
+
     kv_cold = operating(tables, picks[-40.0].band, -40.0, F_TARGET)[1]
     kv_hot = operating(tables, picks[125.0].band, 125.0, F_TARGET)[1]
 
@@ -1392,6 +1398,7 @@ def main():
         ("bw_khz", bw_hi / 1e3),
         ("peaking_db", pk),
         ("rj_ps", rj.rj_ps),
+        ("rj_wide_ps", wide),
         ("isf_rms_pair", isf_fig["pair"][0].gamma_rms),
         ("isf_rms_load", isf_fig["load"][0].gamma_rms),
         ("isf_rms_tail", isf_fig["tail"][0].gamma_rms),
@@ -1402,8 +1409,14 @@ def main():
         if not math.isfinite(value):
             raise SimulationFailed(f"{name} is not finite")
         print(f"{name} = {value:.4f}")
+    print(f"rj_wide_bias_ps = {wide_bias:.3f}")
+    print(f"rj_wide_rest_ps = {wide_rest:.3f}")
+    print(f"rj_bias_ps = {rj_bias:.3f}")
+    print(f"rj_rest_ps = {rj_rest:.3f}")
+    for at, label in ((1e4, "10khz"), (3e4, "30khz"), (1e5, "100khz"), (1e6, "1mhz")):
+        print(f"pn_{label}_dbc = {float(np.interp(math.log(at), np.log(f_pn), rj.l_total)):.2f}")
     print("rj_ps is an estimate (the model's phase noise from the ISF and .noise of the blocks; "
-          "ngspice has no periodic noise analysis), judged at tt")
+          "ngspice has no periodic noise analysis), judged at tt; rj_wide_ps the same over 10 kHz-20 MHz")
 
     # supporting figures
     print(f"bw_min_khz = {bw_lo / 1e3:.2f}")
@@ -1488,6 +1501,7 @@ def main():
     for name, ps in rj.rj_by_source.items():
         print(f"rj_{name}_ps = {ps:.3f}")
         print(f"rj_share_{name}_pct = {100 * rj.shares[name]:.2f}")
+        print(f"rj_wide_{name}_ps = {wide_by_source[name]:.3f}")
     print(f"noise_fit_worst_pct = {100 * noise_data[3]:.2f}")
     if noise_data[4]:
         print(f"res_noise_sim_ratio = {float(np.median(noise_data[4])):.4f}")

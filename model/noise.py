@@ -317,6 +317,17 @@ def budget(f, levels, f1=1e6, f2=20e6, f0=1e9):
     )
 
 
+def split(f, levels, part, f1=1e6, f2=20e6, f0=1e9):
+    """Random jitter (ps) of all LEVELS, of the sources named in PART, and of the rest, each
+    integrated over f1..f2 as budget does."""
+    inside = {name: level for name, level in levels.items() if name in part}
+    outside = {name: level for name, level in levels.items() if name not in part}
+    if not inside or not outside:
+        raise ValueError("split: both parts need at least one source")
+    return (budget(f, levels, f1, f2, f0).rj_ps, budget(f, inside, f1, f2, f0).rj_ps,
+            budget(f, outside, f1, f2, f0).rj_ps)
+
+
 def loop_budget(loop, f, ring, pump=None, vc=None, temp_c=27.0, spread_on=True, f1=1e6, f2=20e6, f0=1e9,
                 frequency=None):
     """The output's budget: RING {name: L_ring} through E, PUMP (S_cp) through H, R1 and R3,

@@ -278,3 +278,24 @@ def test_frequency_noise_outside_the_bandwidth_by_hand():
     for bad in ([0.0, 1e4], [float("nan"), 1e4], None):
         with pytest.raises(ValueError):
             noise.frequency_in_loop(loop, [10e6, 1e3], bad)
+
+
+def test_split_adds_up_in_power_by_hand():
+    f = np.logspace(4, 8, 81)
+    levels = {"bias_a": np.full(f.size, -100.0), "bias_b": np.full(f.size, -103.0), "ring": np.full(f.size, -106.0)}
+    total, bias, rest = noise.split(f, levels, {"bias_a", "bias_b"}, 1e4, 20e6)
+    width = 20e6 - 1e4
+    by_hand = lambda dbc: math.sqrt(2 * 10 ** (dbc / 10) * width) / (2 * math.pi * 1e9) * 1e12
+    assert rest == pytest.approx(by_hand(-106.0), rel=1e-9)
+    assert bias == pytest.approx(math.hypot(by_hand(-100.0), by_hand(-103.0)), rel=1e-9)
+    assert total == pytest.approx(math.hypot(bias, rest), rel=1e-9)
+    assert noise.split(f, levels, {"ring"})[2] < total
+
+
+def test_split_needs_both_parts():
+    f = np.logspace(4, 8, 11)
+    levels = {"a": np.full(f.size, -100.0)}
+    with pytest.raises(ValueError):
+        noise.split(f, levels, {"a"})
+    with pytest.raises(ValueError):
+        noise.split(f, levels, set())
