@@ -682,3 +682,54 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   (same CI run): the run started in lock at the tight tolerances takes 1240-1377 CPU-s, and the
   settling run 0.73-0.85 CPU-s a reference cycle against about 0.4 before the front and the ref
   stage, 38.5 us long at ss_hot from the release. CI took 362 CPU-minutes (pending ci-wall).
+
+## Fourth review F9: the bias block's noise in band
+
+- History of the bias cell's sizes, moved from its comments: xyx at L 8 slowed y at power-up,
+  so it stayed at L 4; a 48/2 OTA2 pair at twice the current cut the level shifter's noise but
+  its gate capacitance and Miller cap slowed the vc steps of the ring bench's sweep; ratios of
+  one resistor family replaced the first cut's mirrored currents into resistors, whose thermal
+  and flicker noise had set most of vtune's; R_0 carries about 40 uA, as 1.75 Iref did.
+- The static references were filtered by 5 M res_high_po with 0.3-1.9 pF MOS caps, corners of
+  16-64 kHz. The PTAT core's noise, 7.5x in the temperature term, reached x inside the loop's
+  bandwidth: 208.0 ps from 10 kHz to 20 MHz at tt, 207.4 of it the bias block, 16.5 the rest;
+  phase noise -51.9 / -55.4 / -89.4 dBc/Hz at 10 kHz / 100 kHz / 1 MHz (model bench, signoff
+  sim on 7bcf4d4's cells, 396 CPU-s, integrated from its phase noise by source).
+- Attempts (scratch .noise of the ring's frequency through vtune and nbias with -475.3 and
+  +1558.8 MHz/V at band 7, vc 0.905 V, tt, the bias block's groups through the loop of the same
+  run; 3-10 CPU-s each). First, the three filters at 10 M (res_high_po 0.35 x 10000 um) with 16
+  MOS caps of 20 x 20 um each (46-47 pF; 32-45 pF for r's PMOS cap): the bias block's in-band
+  share from 204 to 36.8 ps. The devices after the filters then set it: OTA2's pair (xo1, xo2),
+  the tail replica's stack (xqn1-4), the replica (xrep), xyx, OTA_P's mirror (xp8, xp9). Second,
+  OTA2's pair 32/2 and its mirror 16/2, OTA3's pair 16/1, xyd and xyx 16/8, OTA_P's mirror 6/3:
+  28.5 ps, but vc to vtune peaked 8.1 dB (3.5 before) and OTA_P's mirror moved the PTAT current,
+  so vtune by -21 mV at the operating point. Third, OTA2's mirror back at 8/1, OTA_P's mirror
+  unchanged and OTA2's nulling resistor 0.35 x 2 um: 28.4 ps, peaking 4.1 dB, vtune within
+  0.6 mV of before; a 48/2 pair there gave 27.2 ps at 4.7-6.4 dB peaking and was not taken.
+- The third attempt in the model bench (signoff sim at tt on 0163f46's cells, 538 CPU-s): jitter
+  10 kHz-20 MHz 32.0 ps (row 25), the bias block 27.6 ps (level shifter 21.0, tail bias 16.3,
+  PTAT 7.1), the rest 16.3 ps; 1-20 MHz 5.42 ps, the bias block 4.56 ps (budget 5); phase noise
+  -72.8 / -70.9 / -91.4 dBc/Hz at 10 kHz / 100 kHz / 1 MHz; hold_vc 0.800-0.912 V, bandwidth
+  238-278 kHz, peaking 1.35 dB, drift -0.14%. What is left in band: the tail replica's stack
+  and the replica's own tuning units (xrep, four units of the ring's, not resized here) pass
+  their flicker to nbias and vtune 1:1, as the loops that hold them must; cutting them means a
+  larger replica with every ratio scaled.
+- That cell failed the ring bench at tt (signoff sim on 0163f46's cells): its power-up runs read
+  the ring 300 ns after a 10 ns supply ramp, and at -40 C the ring read 1091 then 1491 MHz there
+  (not settled). With 47 pF on each filtered node, the fast start charges them through the
+  block's own bias currents, and the filtered nodes reach 1 mV of their final value only after
+  3.3-6.9 us (scratch transient from zero supply, below), within the sequencer's 20 us bias wait
+  but far beyond the bench's 300 ns. Not mended: 0163f46's cell was taken back; the filters need
+  a precharge that settles within the bench's window, or the ring bench's power-up runs need the
+  sequencer's wait.
+- Settling of 0163f46's cell from zero supply (scratch: supply ramped over 1 us, pd low, the ring
+  held off with its gates on vtune and nbias, the pump's diode on ibias, the filter preset from
+  20 us; 19-25 CPU-s a run), time to within 1 mV of the operating point, fast falling at 4.4-9.4
+  us: yf 5.1 / 4.5 / 5.9 us at tt 27 / -40 / 125 C, 6.9 us at ss_hot 125 C, 4.1 / 5.1 us at
+  ff_cold -40 / 125 C, but 2.2 mV off at 100 us at ss -40 C; ndq 3.3-5.6 us everywhere; r 4.4-5.5
+  us at 27 and 125 C, and 2.5-3.5 mV off at 100 us at -40 C at every corner (x with it).
+- The preset did not settle in that run at any corner: 80 us after preset_en, vc was 2.0 mV
+  (ff_cold, -40 C) to 59 mV (ss_hot, 125 C) from the operating point's vpreset, and vpreset
+  itself 2.0-56 mV off, so no time constant could be fitted. The preset path (OTA_v, its ladders
+  and the filter's gates) is the one in the committed cell. Not mended (pending
+  bias-preset-settling).
