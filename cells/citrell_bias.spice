@@ -90,8 +90,8 @@ xqn2 qn1 nbias qn2 vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=
 xqn3 qn2 nbias qn3 vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=58.58 ps=58.58
 xqn4 qn3 nbias vss vss sky130_fd_pr__nfet_01v8 w=28.5 l=0.30 ad=8.27 as=8.27 pd=58.58 ps=58.58
 * OTA3: nbias rises while q sits above sw
-xn1 n1 q nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xn2 nbias sw nt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1 n1 q nt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 against flicker
+xn2 nbias sw nt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn3 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn4 nbias n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xn5 nt ndq vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -119,8 +119,8 @@ xpp pp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 * gate yf is filtered (5 M x ~0.5 pF) and only xyx's own noise reaches x.
 xmy y pp vdd vdd sky130_fd_pr__pfet_01v8 w=29.92 l=2 ad=8.68 as=8.68 pd=60.42 ps=60.42
 xny y nd vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=1 ad=1.6 as=1.6 pd=11.58 ps=11.58
-xyd y y vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xyx x yf vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 4 against flicker; L 8 slowed y at power-up
+xyd y y vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xyx x yf vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2: its flicker goes straight to x
 xryf y yf vss sky130_fd_pr__res_high_po w=0.35 l=5077
 xsyf y fast yf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsyfp y fastb yf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -128,8 +128,8 @@ xcyf vss yf vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=
 
 * --- replica level shifter
 * reference divider from vdd: r at 0.158 vdd below vdd (~0.28 V, mid-swing of the ring's tuning
-* PMOS), sw at 0.542 vdd below vdd for the tail replica. Ratios of one family replace the first
-* cut's mirrored currents into resistors, whose thermal and flicker noise set most of vtune's.
+* PMOS), sw at 0.542 vdd below vdd for the tail replica; ratios of one family, no mirrored
+* currents into resistors.
 xdrs top pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdra top rtap vss sky130_fd_pr__res_high_po w=0.35 l=27.5
 xdrb rtap sw vss sky130_fd_pr__res_high_po w=0.35 l=69.2
@@ -143,17 +143,15 @@ xcrf r vdd r r sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.
 xmv x vc sv vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * R_v ~27 k: Kvco ~100 MHz/V at 1 GHz
 xrv sv vss vss sky130_fd_pr__res_high_po w=0.35 l=26
-* base conductance I_0 = V_x / R_0 (~40 uA, as 1.75 Iref was): keeps the tuning PMOS near triode at
-* vc 0.3 V (slope); a resistor of the family carries no flicker
+* base conductance I_0 = V_x / R_0 (~40 uA): keeps the tuning PMOS near triode at vc 0.3 V
+* (slope); a resistor of the family carries no flicker
 xr0 x vss vss sky130_fd_pr__res_high_po w=0.35 l=37.4
 * replica: four of the ring's tuning units at Vsd = Vx
 xrep x vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4
 * OTA2: holds x at r by vtune; two stages, so that vtune reaches down to ~0.2 V. Its input noise
-* reaches vtune about 1.5x (the replica's g_ds over its g_m), so the pair has 4x the first cut's
-* gate area. A 48/2 pair at twice the current cut the noise further, but its gate capacitance and
-* Miller cap slowed the vc steps of the ring bench's sweep.
-xo1 o1 r ot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2 o2 x ot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* reaches vtune about 1.5x (the replica's g_ds over its g_m).
+xo1 o1 r ot vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 64 um2 against flicker, W/L of 16 for g_m
+xo2 o2 x ot vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xo3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo4 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo5 ot nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -161,7 +159,7 @@ xo6 vtune o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xo7 vtune nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Miller compensation, nulling resistor
 xcc o2 cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xrz cz vtune vss sky130_fd_pr__res_high_po w=0.35 l=0.7
+xrz cz vtune vss sky130_fd_pr__res_high_po w=0.35 l=2 $ ~2.9 k: the larger pair's gate on x peaked vc to vtune at 0.7
 xcvt vtune vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * --- vpreset from a level that does not scale with vdd: Vbe3 + 6 I_P R_x over the ten-unit

@@ -733,3 +733,11 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   itself 2.0-56 mV off, so no time constant could be fitted. The preset path (OTA_v, its ladders
   and the filter's gates) is the one in the committed cell. Not mended (pending
   bias-preset-settling).
+- Taken instead, with the filters as they were: OTA2's pair 32/2 and nulling resistor 0.35 x 2
+  um, OTA3's pair 16/1, xyd and xyx 16/8. Model bench at tt (signoff sim on the committed cell,
+  433 CPU-s): jitter 10 kHz-20 MHz 147.3 ps (bias block 146.4, rest 16.3), 1-20 MHz 5.67 ps with
+  the bias block's share 4.86 ps (budget 5, met), phase noise -52.3 / -60.1 / -90.8 dBc/Hz at
+  10 kHz / 100 kHz / 1 MHz; hold_vc 0.801-0.912 V, bandwidth 242 kHz, peaking 1.34 dB. Ring
+  bench at tt (signoff sim, 7.0 CPU-minutes): every row met, drift 0.676%, shifter slope 9.1%,
+  Kvco ratio 0.931, swing 0.552 V, q_max 0.623 pC, saturation 78.9 mV, power 14.23 mW, and the
+  power-up runs at -40, 27 and 125 C settled. ss_hot and ff_cold not run.
