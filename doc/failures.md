@@ -742,4 +742,4 @@ at -0.14 to -0.04 ps. What went wrong on the way:
   Kvco ratio 0.931, swing 0.552 V, q_max 0.623 pC, saturation 78.9 mV, power 14.23 mW, and the
   power-up runs at -40, 27 and 125 C settled. ss_hot and ff_cold not run.
 - xyd and xyx at 16/8 did not slow the ring bench's power-up at tt (settled at -40, 27 and
-  125 C); the earlier L 8 note was on a cell without the fast start's switches.
+  125 C); ss_hot and ff_cold were not run.
