@@ -855,6 +855,7 @@ def isf_session(c, band, vc, f0, groups, node, folder):
             q_all["c_node"] = measure.node_capacitance(tk, vk, tr, vr, times[:KICKS], KICK_DURATION, KICK_Q,
                                                        delays[:KICKS], KICK_MARGIN)
             q_all["swing"] = measure.swing(tr, vr, t0, t_stop, "o2p")
+            q_all["swing_diff"] = measure.swing(t_ref, d_ref, t0, t_stop, "o2p - o2n")
     out.update(q_all)
     return out
 
@@ -1480,6 +1481,14 @@ def main():
     print(f"isf_q_max_fc = {isf_fig['q_max'] * 1e15:.2f}")
     print(f"isf_c_node_ff = {isf['c_node'] * 1e15:.2f}")
     print(f"isf_swing_v = {isf['swing']:.4f}")
+    # the published ring's q_max is C_out times its output's swing, the output marked across the
+    # pair (+ Vout -): on that normalisation each Gamma grows by the differential over the
+    # single-ended swing
+    norm = isf["swing_diff"] / isf["swing"]
+    print(f"isf_swing_diff_v = {isf['swing_diff']:.4f}")
+    print(f"isf_norm_ratio = {norm:.4f}")
+    for g in GROUPS:
+        print(f"isf_rms_{g}_published_norm = {isf_fig[g][0].gamma_rms * norm:.4f}")
     for g in GROUPS:
         print(f"isf_dc_{g} = {isf_fig[g][0].gamma_dc:.4f}")
         print(f"isf_linear_miss_{g}_pct = {100 * isf_fig[g][1]:.2f}")

@@ -283,7 +283,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - the run started in lock and the 30 ps step's settling at reltol 1e-4 and chgtol 1e-16, from the predicted lock point
      - loop bench static_offset_ps with its fit residual and its drift over the last 100 cycles; model_agreement
-     - runs in CI: the 30 ps step agrees with the model within 0.71 / 0.74 / 0.61%; the large step misses at ss_hot (1116%, two cycle slips from the release; pending model_agreement) (loop bench, CI run of 47f25e6)
+     - runs in CI: the 30 ps step agrees with the model within 0.71 / 0.74 / 0.61%; the large step, against an edge-by-edge model with the PFD's slips, agrees within 1.63 / 7.18% at tt / ff_cold and misses at ss_hot (1190%: the model slips once where the composite slips twice; offline on the records of the CI run of 47f25e6; pending model_agreement)
    * - F3
      - a mismatch sample draws one unit for a whole array (mult stays 1), so the pump samples' UP/DN mismatch is about ten times the arrays'
      - B
@@ -325,4 +325,4 @@ what it shows; nothing here was judged by reading alone.
      - A
      - static references filtered with corners well below 1 kHz; the level shifter's flicker cut with larger input devices; the bias block below the loop's other sources from 10 kHz to 20 MHz at tt
      - model bench rows: the jitter from 10 kHz to 20 MHz at tt (at most 25 ps) and the bias block's share; the phase-noise plot redrawn
-     - not built: the bias block's noise round takes the filtered references and the rows (pending bias-inband-noise)
+     - runs, unmet: the model bench prints the 10 kHz-20 MHz jitter and the bias block's share (row jitter_in_band); 147.3 ps at tt on the committed cell (larger OTA2 and OTA3 pairs and temperature-term mirror), 32.0 ps with the references filtered at 330-500 Hz, which was taken back because its 47 pF nodes settle in 3-7 us from zero supply while the ring bench reads the ring 300 ns after power-up (model bench, signoff sim at tt; pending jitter_in_band and bias-inband-noise)
