@@ -315,8 +315,14 @@ Icp the DC current times the gain near lock):
 The jitter row is judged at tt (an estimate: ngspice has no periodic noise analysis). Before
 this round's bias block the bias alone put 38.7 / 48.2 / 33.9 ps in (model bench on 6a3cdee's
 cells). The bias block's own budget is 5 ps at tt (pending bias-noise-budget). ISF against the
-published 1.86 / 1.72 / 1.00: the model normalises to q_max = C_node x peak-to-peak swing, so the
-ratios (1.18 : 1 : 0.76 at tt, 1.08 : 1 : 0.58 published) compare, the absolute values do not.
+published 1.86 / 1.72 / 1.00 ("Voltage-Controlled Oscillator (VCO)", slides "ISF Example:
+3-Stage Ring Oscillator" to "Phase Noise Calculation"): the model normalises each Gamma to q_max =
+C_node x the single-ended peak-to-peak swing of a stage output; the slides take q_max = C_out x
+V_out, 601 mV p-p, with V_out marked across the pair (+ Vout -). On that normalisation each
+Gamma grows by the differential over the single-ended swing, 0.9950 / 0.5562 V = 1.789 at tt,
+to 1.550 / 1.308 / 0.987 for the pair, load and tail (model bench, signoff sim at tt on this
+round's cells, printed as isf_rms_*_published_norm); the model's own 0.866 / 0.731 / 0.552.
+The phase noise does not depend on the choice: Gamma / q_max is the same in both.
 
 Loop bench (CI run of 47f25e6; lock figures from the composite's settling run on the
 trimmed code, started as the logic releases the loop: filter at the centre preset, pfd_en 320
