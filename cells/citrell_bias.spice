@@ -150,8 +150,8 @@ xr0 x vss vss sky130_fd_pr__res_high_po w=0.35 l=37.4
 xrep x vtune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4 mult=4
 * OTA2: holds x at r by vtune; two stages, so that vtune reaches down to ~0.2 V. Its input noise
 * reaches vtune about 1.5x (the replica's g_ds over its g_m).
-xo1 o1 r ot vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 64 um2 against flicker, W/L of 16 for g_m
-xo2 o2 x ot vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xo1 o1 r ot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xo2 o2 x ot vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo4 o2 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo5 ot nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -159,7 +159,7 @@ xo6 vtune o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xo7 vtune nd vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Miller compensation, nulling resistor
 xcc o2 cz sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xrz cz vtune vss sky130_fd_pr__res_high_po w=0.35 l=2 $ ~2.9 k: the larger pair's gate on x peaked vc to vtune at 0.7
+xrz cz vtune vss sky130_fd_pr__res_high_po w=0.35 l=0.7
 xcvt vtune vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * --- vpreset from a level that does not scale with vdd: Vbe3 + 6 I_P R_x over the ten-unit

@@ -791,3 +791,9 @@ settling records of the CI run of 47f25e6, read offline; the model takes about 1
   power-up runs at -40, 27 and 125 C settled. ss_hot and ff_cold not run.
 - xyd and xyx at 16/8 did not slow the ring bench's power-up at tt (settled at -40, 27 and
   125 C); ss_hot and ff_cold were not run.
+- OTA2's pair at 32/2 (64 um2, a 2 um nulling resistor) cut the bias block's 1-20 MHz share to
+  4.86 ps at tt, but the ring bench's shifter slope deviation then read 23.01% at ss_hot and
+  21.71% at ff_cold against 20% (15.9 / 16.2% before): the larger pair slows vtune's answer to
+  the sweep's vc steps. Taken back to 16/1 with the 0.7 um nulling resistor: 18.06% at ss_hot,
+  16.1% at ff_cold, and the bias block's share 5.09 ps at tt against its 5 ps budget (ring and
+  model benches, signoff sim; pending bias-noise-budget).
