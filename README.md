@@ -53,7 +53,7 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 
 Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning
 near 1 GHz at -40, 27 and 125 C, model bench) from the CI run of c6efbf5; model_noise.png (phase
-noise by source, model from schematic blocks, signoff sim of the model bench on f769a20);
+noise by source, model from schematic blocks, model bench in the CI run of bf141f8);
 lock_transient.png (loop bench, schematic, CI run of c6efbf5). The blocks at four corner crossings are in doc/crossings.md.
 
 Open (signoff/pending): the model against the transistors at ss_hot, the ring layout, the

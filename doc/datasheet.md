@@ -376,8 +376,8 @@ model_agreement).
 
 Plots (doc/plots/): ring_tuning.png (every band, ring bench, schematic, CI run of c6efbf5);
 model_tuning.png (the bands near 1 GHz at -40, 27 and 125 C, model bench, CI run of c6efbf5);
-model_noise.png (phase noise by source at tt, model from schematic blocks, signoff sim of the
-model bench on f769a20); lock_transient.png (loop bench, schematic, CI run of c6efbf5, on the
+model_noise.png (phase noise by source at tt, model from schematic blocks, model bench in the
+CI run of bf141f8); lock_transient.png (loop bench, schematic, CI run of c6efbf5, on the
 cells before this round).
 
 ## Known limits of this cut
