@@ -33,22 +33,23 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 | model against transistors, the worse of the 1 ns and 30 ps steps | 11.0% (1116: misses at ss_hot, where the composite slips two cycles from the release and the linear model has no slip; 7.2) | <= 20% | loop bench (model Icp the pump's gain near lock at the trimmed code) |
 | static offset on the trimmed code; against the pump bench's lock point | +0.46 ps (+1.75, +0.25); 0.36 ps (0.79, 0.33) | <= 10 ps; <= 3 ps | loop bench, composite started in lock at reltol 1e-4, chgtol 1e-16 |
 | power, loop in lock | 18.2 mW | <= 40 mW | loop bench, tt |
-| ring range, band 0 at 0.3 V / band 63 at 1.5 V | 700 / 2742 MHz (629 / 2454, 822 / 3189) | <= 900 / >= 1100 | ring bench, signoff sim on 32bef9d at each corner |
-| ring drift, band of 1 GHz, vc 0.9 V, over -40, 27 and 125 C | 0.71% (1.09, 0.55) | <= 2% | ring bench |
-| ring swing, single-ended; q_max | 0.553 V, 0.62 pC (0.556, 0.73; 0.544, 0.52) | >= 0.5 V, >= 0.5 pC | ring bench |
-| Kvco at -40 over Kvco at 125 C | 0.930 (1.011, 0.838: misses at ff_cold) | 0.9-1.1 | ring bench |
-| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.792-0.905 V (0.771-0.935, 0.836-0.938) | 0.3-1.5 V | model bench, CI run of 47f25e6 at each corner (model, on the trimmed pump codes) |
+| ring range, band 0 at 0.3 V / band 63 at 1.5 V | 700 / 2741 MHz (628 / 2453, 821 / 3191) | <= 900 / >= 1100 | ring bench, CI run of bf141f8 at each corner |
+| ring drift, band of 1 GHz, vc 0.9 V, over -40, 27 and 125 C | 0.66% (0.98, 0.58) | <= 2% | ring bench |
+| ring swing, single-ended; q_max | 0.552 V, 0.62 pC (0.555, 0.72; 0.543, 0.52) | >= 0.5 V, >= 0.5 pC | ring bench |
+| Kvco at -40 over Kvco at 125 C | 0.931 (1.010, 0.839: misses at ff_cold) | 0.9-1.1 | ring bench |
+| hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.800-0.911 V (0.777-0.935, 0.841-0.944) | 0.3-1.5 V | model bench, CI run of bf141f8 at each corner (model, on the trimmed pump codes) |
 | peak spread | 0.515% (0.514, 0.515) | 0.45-0.55% | same |
-| bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 244-278 kHz, 1.33 dB (230-270, 1.21; 225-315, 1.62) | 210-390 kHz, <= 2 dB | same (model) |
-| random jitter 1-20 MHz, spread on | 6.13 ps (an estimate from ISF and .noise, every source that moves the ring) | <= 12 ps | same, tt (model); 9.08 / 5.41 ps at ss_hot / ff_cold |
-| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.077 (1.088, 1.064) | <= 250 ps; 0.9-1.1 | pump bench, CI run of 47f25e6 |
+| bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 242-278 kHz, 1.34 dB (230-272, 1.22; 231-314, 1.59) | 210-390 kHz, <= 2 dB | same (model) |
+| random jitter 1-20 MHz, spread on | 5.87 ps (an estimate from ISF and .noise, every source that moves the ring) | <= 12 ps | same, tt (model); 8.88 / 5.20 ps at ss_hot / ff_cold |
+| jitter 10 kHz-20 MHz, spread on; the bias block's share | 148.3 ps; 147.4 ps (172.7, 172.2; 124.7, 122.6): misses | <= 25 ps at tt | same (model); 208.0 ps before this round's bias cell |
+| UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.074 (1.087, 1.063) | <= 250 ps; 0.9-1.1 | pump bench, CI run of bf141f8 |
 | PFD inputs: zero-charge point against the order's flip point, ref edges of 50, 100 and 150 ps | 0.84 ps | <= 2 ps | pump bench, CI run of 47f25e6, tt |
 | busy in lock; with div 3 ns late and early | 0; 1 and 1 at every corner | 0; 1 | pump bench, CI run of 47f25e6 |
-| reference spur after the trim in lock, spread off; over 8 tt samples | -162.7 dBc (-164.6, -163.4); -163.9 to -161.6 dBc | <= -35 dBc | pump bench, CI run of 47f25e6: vc ripple at 100 MHz with the ring's Kvco from vc, the vc path only |
+| reference spur after the trim in lock, spread off; over 8 tt samples (mult as drawn: trims -11 to +8) | -162.7 dBc (-163.9, -162.9); -163.8 to -161.8 dBc | <= -35 dBc | pump bench, CI run of bf141f8: vc ripple at 100 MHz with the ring's Kvco from vc, the vc path only |
 | divider counts, n changing every cycle over 4..15 | 0 errors at 1.0 and 1.5 GHz, every corner and four crossings | 0 | mmd bench |
 | modulator mean ratio over 2^16 cycles | within 2.0e-5 | 1e-4 | mash bench (Icarus, RTL) |
 | ratio FIFO, every start offset, DIV +-8 ns | 0 failures | 0 | mash bench (Icarus, RTL) |
-| calibration logic around the model: failed checks over 19 cases; outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of 646bd9d: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
+| calibration logic around the model: failed checks over 24 cases (n_int 9, 10 and 11); outputs unknown after reset | 0; 0 | 0; 0 | logic bench, CI run of bf141f8: the RTL in Icarus (cocotb) around a cycle-level plant on the ring bench's tt table, against model/calibration.py cycle by cycle |
 | calibration time, reset to spread on | 34,028 reference cycles (340 us) | | logic bench, signoff sim on 4a560c3, case cold_start_1p00 (RTL around the plant) |
 
 Plots (doc/plots/, at tt): ring_tuning.png (ring bench, schematic) and model_tuning.png (tuning
