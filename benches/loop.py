@@ -1033,8 +1033,8 @@ def main():
     cal = calibrate(c, folder / "ring", progress)
     fit = cal["fit"]
 
-    trim, lock_point, lock_point_pins, cycles = progress.serial("trim", lambda: trim_code(c, folder / "trim", cal),
-                                                               lambda r: r[3] * T_REF)
+    trim, lock_point, lock_point_pins, trim_cycles = progress.serial("trim", lambda: trim_code(c, folder / "trim", cal),
+                                                                    lambda r: r[3] * T_REF)
     cal["trim"] = trim      # every later run is on this code
     i_up, i_dn, vpreset = progress.serial("pump_op", lambda: pump_current(c, folder / "pump", cal))
     filt, filt_err = progress.serial("filter", lambda: filter_values(c, folder / "filter", fit["vc_lock"]))
@@ -1042,7 +1042,7 @@ def main():
     gain = progress.serial("near_lock", lambda: near_lock(c, folder / "near", cal), lambda r: near_span())
     icp = (i_up + i_dn) / 2
     report({"cal_trim": trim, "pump_lock_point_ps": lock_point * 1e12, "pump_lock_point_pins_ps": lock_point_pins * 1e12,
-            "ref_stage_delay_ps": (lock_point_pins - lock_point) * 1e12, "trim_cycles": cycles,
+            "ref_stage_delay_ps": (lock_point_pins - lock_point) * 1e12, "trim_cycles": trim_cycles,
             "icp_up_ua": i_up * 1e6, "icp_dn_ua": i_dn * 1e6, "vpreset_centre_op_v": vpreset,
             "filter_r1_kohm": filt.r1 / 1e3, "filter_c1_pf": filt.c1 * 1e12,
             "filter_c2_pf": filt.c2 * 1e12, "filter_r3_kohm": filt.r3 / 1e3, "filter_c3_pf": filt.c3 * 1e12,

@@ -797,3 +797,9 @@ settling records of the CI run of 47f25e6, read offline; the model takes about 1
   the sweep's vc steps. Taken back to 16/1 with the 0.7 um nulling resistor: 18.06% at ss_hot,
   16.1% at ff_cold, and the bias block's share 5.09 ps at tt against its 5 ps budget (ring and
   model benches, signoff sim; pending bias-noise-budget).
+- The CI run of bf141f8 stopped the loop bench at tt and ff_cold after its runs, at the large
+  step's comparison: main() held the trim's cycle count in a local named cycles, which hid the
+  edge-by-edge model's module of that name once the two branches were merged ('int' object has
+  no attribute 'Pump'). Fix: the local is trim_cycles. The comparison then ran offline on that CI
+  run's settling records through the bench's own functions: 1.62% at tt and 7.85% at ff_cold, no
+  slip in either; every lock row of those two runs was met before the stop.
