@@ -30,7 +30,7 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 | lock frequency | 1000.01 MHz (999.99, 999.99) | 999.9-1000.1 | same run |
 | calibrated band, pump code, trim | 7, 1, -3 (11, 1, -3; 3, 3, -2) | | loop bench, model/calibration.py and the pump bench's trim in lock on the transistor IP |
 | ten transistor cycles spread off and ten spread on: count errors; vc change with ref 400 ps ahead | 0 (0, 0); +0.28 mV (+0.14, +0.70) | 0; >= 0.1 mV | loop bench, whole transistor loop with the co-simulated modulator |
-| model against transistors, the worse of the 1 ns and 30 ps steps | 11.0% (1116: misses at ss_hot, where the composite slips two cycles from the release and the linear model has no slip; 7.2) | <= 20% | loop bench (model Icp the pump's gain near lock at the trimmed code) |
+| model against transistors, the worse of the 1 ns and 30 ps steps | 1.62% (1240: misses at ss_hot, where the composite slips a cycle from the release and the edge-by-edge model does not; 7.85) | <= 20% | the loop bench's comparison run offline on the settling records of the CI run of bf141f8 (edge-by-edge model, model/cycles.py); the 30 ps step from the CI run of 47f25e6 |
 | static offset on the trimmed code; against the pump bench's lock point | +0.46 ps (+1.75, +0.25); 0.36 ps (0.79, 0.33) | <= 10 ps; <= 3 ps | loop bench, composite started in lock at reltol 1e-4, chgtol 1e-16 |
 | power, loop in lock | 18.2 mW | <= 40 mW | loop bench, tt |
 | ring range, band 0 at 0.3 V / band 63 at 1.5 V | 700 / 2741 MHz (628 / 2453, 821 / 3191) | <= 900 / >= 1100 | ring bench, CI run of bf141f8 at each corner |
@@ -57,10 +57,10 @@ near 1 GHz at -40, 27 and 125 C, model bench) from the CI run of c6efbf5; model_
 noise by source, model from schematic blocks, model bench in the CI run of bf141f8);
 lock_transient.png (loop bench, schematic, CI run of c6efbf5). The blocks at four corner crossings are in doc/crossings.md.
 
-Open (signoff/pending): the model against the transistors at ss_hot, the ring layout, the
+Open (signoff/pending): the jitter from 10 kHz to 20 MHz (148 ps at tt against 25: the bias block's references are filtered at 16-64 kHz), the model against the transistors at ss_hot, the ring layout, the
 logic's flow, two of the four planted faults, the duty bench, CI's CPU time (362 core-minutes
 against 200, 85 minutes wall on eight cores); Kvco over temperature at ff_cold (three attempts
-recorded in doc/failures.md); the bias block's noise in band; what the crossings found. The whole transistor loop settling from 1 ns takes hours a corner; its recorded
+recorded in doc/failures.md); what the crossings found. The whole transistor loop settling from 1 ns takes hours a corner; its recorded
 runs are in doc/loop-cost.md.
 
 ## Tools
