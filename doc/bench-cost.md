@@ -31,3 +31,4 @@ idle core. The whole CI run's time is in the closing record of each landing.
 | loop, shorter small step (commit 8add668) | about 61 / 77 / 65 at the CI run's rate: the run started in lock 16% fewer Newton iterations (1,578,080 against 1,883,138 at ss_hot), its figures as before; every other part unchanged to the iteration | 3 | the CI run's decks and a whole run at ss_hot of the run started in lock; signoff sim at tt on 54b465a (3,184 CPU-s, load 3-6); "The transistor loop's cost" |
 | model, same run | 9.7 / 11.6 / 11.9 (583 / 695 / 713 CPU-s), each picked pump code trimmed in lock | 3, and 1 for fault-circuit-1 | the same CI run |
 | pump, same run | 14.2 / 9.6 / 10.7 (852 / 576 / 641 CPU-s; the front run at tt included); a mismatch sample 2.5-4.0 (149-238 CPU-s) | 3 + 8 samples at tt | the same CI run |
+| CI run of bf141f8 (eight cores, with the crossings' ring and pump runs beside it: load 5-12) | pump 834 / 596 / 636 CPU-s, a mismatch sample 159-203 (mult as drawn); model 541 / 700 / 781; ring 8.9 / 8.2 / 11.0 CPU-minutes; logic 76 CPU-s (24 cases); the loop bench's settling run 1.02 CPU-s a reference cycle at tt; the loop bench stopped at its comparison at tt and ff_cold (a name clash, doc/failures.md), so neither its whole cost nor CI's was recorded | 1 | .ci/run on a clean clone of bf141f8, empty HOME |
