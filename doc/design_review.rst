@@ -325,4 +325,4 @@ what it shows; nothing here was judged by reading alone.
      - A
      - static references filtered with corners well below 1 kHz; the level shifter's flicker cut with larger input devices; the bias block below the loop's other sources from 10 kHz to 20 MHz at tt
      - model bench rows: the jitter from 10 kHz to 20 MHz at tt (at most 25 ps) and the bias block's share; the phase-noise plot redrawn
-     - runs, unmet: the model bench prints the 10 kHz-20 MHz jitter and the bias block's share (row jitter_in_band); 147.3 ps at tt on the committed cell (larger OTA2 and OTA3 pairs and temperature-term mirror), 32.0 ps with the references filtered at 330-500 Hz, which was taken back because its 47 pF nodes settle in 3-7 us from zero supply while the ring bench reads the ring 300 ns after power-up (model bench, signoff sim at tt; pending jitter_in_band and bias-inband-noise)
+     - runs, unmet: the model bench prints the 10 kHz-20 MHz jitter and the bias block's share (row jitter_in_band); 148.3 ps at tt on the committed cell (larger OTA3 pair and temperature-term mirror; CI run of bf141f8), 32.0 ps with the references filtered at 330-500 Hz, which was taken back because its 47 pF nodes settle in 3-7 us from zero supply while the ring bench reads the ring 300 ns after power-up (model bench, signoff sim at tt; pending jitter_in_band and bias-inband-noise)
