@@ -97,7 +97,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - trim in lock from the PFD's order flop
      - logic bench case order_stuck (trim_flag); pump bench trim run and row ref_spur_mismatch
-     - logic: runs in CI (pass); the trim on the transistor pump is not built (pending ``logic-pump-trim``)
+     - runs in CI: logic bench (24 cases, 0 failures, with order_random on the order bit's real lag); the pump bench's trim in lock on the transistor PFD and pump, 8 tt samples trimmed to -11..+8 with mult as drawn (CI run of bf141f8); the loop bench runs on that trim
    * - R14
      - hold and Kvco from chords at one temperature
      - B
@@ -127,7 +127,7 @@ what it shows; nothing here was judged by reading alone.
      - B
      - loop bench runs on the codes that calibration picks
      - loop bench prints the calibration's path and codes
-     - loop bench runs calibration.py's band search, Kvco count and pump range on the transistor IP and prints path and codes (CI run of 0518235, schematic: tt band 7, icp 1); the logic bench shows the RTL equal to calibration.py cycle by cycle; trim 0 until the trim runs on the transistor pump (pending ``logic-pump-trim``)
+     - loop bench runs calibration.py's band search, Kvco count and pump range on the transistor IP and prints path and codes (CI run of 0518235, schematic: tt band 7, icp 1); the logic bench shows the RTL equal to calibration.py cycle by cycle; the trim in lock on the transistor pump at the calibrated code (loop bench, CI run of 47f25e6: trims -3 / -3 / -2)
    * - D4
      - transistor cycles with spread off only
      - B

@@ -586,7 +586,8 @@ otherwise.
   Fix (44b471e): the divider's reset also resets citrell_mash, whose DIV side then gives 10 until
   DIV edges return. The slip case passes (logic bench, 18 of 18 cases, CI run of 0518235).
 - The n_int register cannot move n: citrell_mash holds n = 10 with spread off and clamps N_int to
-  7..11 with spread on. Open (pending logic-n-register).
+  7..11 with spread on. Fix (576d11b): n_int, clamped to 9..11, is taken when a calibration
+  starts; spread off n = n_int, spread on from n_int with no step (logic bench ratio_9, ratio_11).
 
 ## CI on two cores
 
