@@ -39,7 +39,7 @@ every corner from the CI run, written by doc/make_tables.py, and the block figur
 | Kvco at -40 over Kvco at 125 C | 0.931 (1.010, 0.839: misses at ff_cold) | 0.9-1.1 | ring bench |
 | hold: vc needed for 995-1000 MHz, -40 to 125 C | 0.800-0.911 V (0.777-0.935, 0.841-0.944) | 0.3-1.5 V | model bench, CI run of bf141f8 at each corner (model, on the trimmed pump codes) |
 | peak spread | 0.515% (0.514, 0.515) | 0.45-0.55% | same |
-| bandwidth, lowest and highest case over calibration and run temperatures; worst peaking | 242-278 kHz, 1.34 dB (230-272, 1.22; 231-314, 1.59) | 210-390 kHz, <= 2 dB | same (model) |
+| bandwidth, lowest and highest case over calibration and run temperatures, with settled presets; worst peaking | 242-278 kHz, 1.34 dB (230-272, 1.22; 231-314, 1.59) | 210-390 kHz, <= 2 dB | same (model); a calibration at 1.71 V and -40 C picks a higher pump code and a higher bandwidth (datasheet, Calibration and control logic) |
 | random jitter 1-20 MHz, spread on | 5.87 ps (an estimate from ISF and .noise, every source that moves the ring) | <= 12 ps | same, tt (model); 8.88 / 5.20 ps at ss_hot / ff_cold |
 | jitter 10 kHz-20 MHz, spread on; the bias block's share | 148.3 ps; 147.4 ps (172.7, 172.2; 124.7, 122.6): misses | <= 25 ps at tt | same (model); 208.0 ps before this round's bias cell |
 | UP/DN pulse in lock; gain near lock over the DC current | 182 ps (247, 141); 1.074 (1.087, 1.063) | <= 250 ps; 0.9-1.1 | pump bench, CI run of bf141f8 |
